@@ -1,0 +1,944 @@
+# ------------------------------------------------------------------------
+# characterize.tcl   combinational cell characterisation in ngspice
+# ------------------------------------------------------------------------
+
+namespace eval wuxcor::characterize {
+    variable default_cells {inv_1 buf_2 nand3_2 mux2_1 clkbuf_8}
+
+    # Grids: slew in ns, load in pF. inv_1 and nand3_2 drive and feed the victim net, so
+    # their tables are held to 1 % between points and take the fine grid.
+    variable grids [dict create \
+        default [list [wuxcor::table::geometric 0.005 1.5 12] [wuxcor::table::geometric 0.0005 0.3 14]] \
+        fine    [list [wuxcor::table::geometric 0.005 1.5 20] [wuxcor::table::geometric 0.0005 0.3 20]]]
+    variable fine_cells {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_2}
+
+    # Reference point for side states and pin capacitance
+    variable reference {slew 0.08 load 0.004}
+
+    # Input levels that count as a logic value, as a share of vdd
+    variable logic_low  0.1
+    variable logic_high 0.9
+}
+
+# ------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------
+
+proc wuxcor::characterize::command {words} {
+    variable default_cells
+    set options [wuxcor::options $words [dict create \
+        cells $default_cells corner tt out lib/hd/tt.lib work build/wuxcor jobs 0]]
+    set corner [dict get $options corner]
+    set cells [lmap cell [dict get $options cells] {wuxcor::kit::cell_name $cell}]
+    set library [library $cells $corner [dict get $options work] [dict get $options jobs]]
+    dict set library command "wuxcor liberty -cells {[dict get $options cells]} -corner $corner"
+    wuxcor::liberty::write [dict get $options out] $library
+    puts "wrote [dict get $options out] ([llength $cells] cells at $corner)"
+}
+
+# Characterise cells at one corner; returns the library dict the writer takes.
+proc wuxcor::characterize::library {cells corner work {jobs 0} {sessions arc}} {
+    set header [wuxcor::liberty::corner_header $corner]
+    set setup [prepare $cells $corner $work $header $jobs]
+    set points [dict create]
+    foreach cell $cells {
+        dict set points $cell [grid_points {*}[grid_of $cell]]
+    }
+    set values [run_points $setup $header $points grid $sessions $jobs]
+    set written {}
+    dict for {cell data} $setup {
+        lappend written [cell_model $data $header [dict get $points $cell] [dict get $values $cell]]
+    }
+    return [dict create name "wuxcor_sky130_fd_sc_hd__$corner" corner [wuxcor::kit::corner $corner] \
+                header $header cells $written command ""]
+}
+
+# {slews loads} of a cell's tables.
+proc wuxcor::characterize::grid_of {cell} {
+    variable grids
+    variable fine_cells
+    return [dict get $grids [expr {$cell in $fine_cells ? "fine" : "default"}]]
+}
+
+# Cell views, truth tables, leakage and the slowest side states of every arc edge.
+proc wuxcor::characterize::prepare {cells corner work header {jobs 0}} {
+    set root [file join $work $corner liberty]
+    set setup {}
+    foreach cell $cells {
+        dict set setup $cell [cell_setup $cell $corner [file join $root $cell]]
+    }
+
+    # truth tables and leakage
+    set folders {}
+    dict for {cell data} $setup {
+        lappend folders [states_deck $data]
+    }
+    wuxcor::ngspice::run_all $folders [file join $root states.jobs] $jobs
+    dict for {cell data} $setup {
+        dict set setup $cell [states_read $data]
+    }
+
+    # slowest side states
+    set folders {}
+    dict for {cell data} $setup {
+        if {[llength [side_trials $data]]} {
+            lappend folders [sides_deck $data $header]
+        }
+    }
+    if {[llength $folders]} {
+        wuxcor::ngspice::run_all $folders [file join $root sides.jobs] $jobs
+    }
+    dict for {cell data} $setup {
+        dict set setup $cell [sides_read $data $header]
+    }
+    return $setup
+}
+
+# Transients at each cell's {edge i j slew load} points on every arc; {cell {arc_key values}}.
+proc wuxcor::characterize::run_points {setup header points name {sessions arc} {jobs 0}} {
+    set folders {}
+    set root ""
+    dict for {cell data} $setup {
+        lappend folders {*}[point_decks $data $header [dict get $points $cell] $name $sessions]
+        set root [file dirname [dict get $data folder]]
+    }
+    wuxcor::ngspice::run_all $folders [file join $root $name.jobs] $jobs
+    set found {}
+    dict for {cell data} $setup {
+        foreach arc [dict get $data arcs] {
+            dict set found $cell [arc_key $arc] [point_values $data $arc [dict get $points $cell] $name $sessions]
+        }
+    }
+    return $found
+}
+
+# ------------------------------------------------------------------------
+# Cell setup
+# ------------------------------------------------------------------------
+
+proc wuxcor::characterize::cell_setup {cell corner folder} {
+    set netlist [wuxcor::kit::cell_netlist]
+    set ports [wuxcor::spice::ports $netlist $cell]
+    set lef [wuxcor::kit::lef_cell $cell]
+    set inputs {}
+    set outputs {}
+    foreach port $ports {
+        if {$port in $wuxcor::kit::supplies} {
+            continue
+        }
+        if {![dict exists $lef pins $port]} {
+            error "$cell: port $port of the SPICE netlist is not a LEF pin"
+        }
+        switch -- [dict get $lef pins $port] {
+            input { lappend inputs $port }
+            output { lappend outputs $port }
+            default { error "$cell: pin $port is [dict get $lef pins $port]; only inputs and outputs are handled" }
+        }
+    }
+    foreach supply $wuxcor::kit::supplies {
+        if {$supply ni $ports} {
+            error "$cell: the SPICE netlist has no $supply port"
+        }
+    }
+    if {[llength $outputs] != 1 || ![llength $inputs]} {
+        error "$cell: one output and one or more inputs are handled, not [llength $outputs] outputs"
+    }
+    return [dict create cell $cell corner $corner folder $folder netlist $netlist ports $ports \
+                inputs $inputs output [lindex $outputs 0] area [dict get $lef area] \
+                vdd [dict get [wuxcor::kit::corner $corner] vdd]]
+}
+
+proc wuxcor::characterize::node {port} {
+    switch -- $port {
+        VPWR - VPB { return vpwr }
+        VGND - VNB { return vgnd }
+        default { return [string tolower $port] }
+    }
+}
+
+proc wuxcor::characterize::ports_text {data} {
+    return [join [lmap port [dict get $data ports] {node $port}]]
+}
+
+# Level parameters of every input, a start and an end value each.
+proc wuxcor::characterize::levels_text {data} {
+    set lines {}
+    foreach pin [dict get $data inputs] {
+        lappend lines ".param start_[node $pin]=0 end_[node $pin]=0"
+    }
+    return [join $lines \n]
+}
+
+proc wuxcor::characterize::sources_text {data} {
+    set lines {}
+    foreach pin [dict get $data inputs] {
+        set n [node $pin]
+        lappend lines "v$n $n 0 pwl(0 'start_$n' 't0' 'start_$n' 't0+ramp' 'end_$n')"
+    }
+    return [join $lines \n]
+}
+
+proc wuxcor::characterize::deck_values {data title runs} {
+    return [dict create TITLE $title CORNER_NAME [dict get $data corner] \
+                CORNER [wuxcor::ngspice::corner_lines [dict get $data corner]] \
+                NETLIST [dict get $data netlist] LEVELS [levels_text $data] \
+                SOURCES [sources_text $data] PORTS [ports_text $data] CELL [dict get $data cell] \
+                OUTPUT [node [dict get $data output]] RUNS $runs]
+}
+
+# ------------------------------------------------------------------------
+# Truth table and leakage
+# ------------------------------------------------------------------------
+
+proc wuxcor::characterize::vectors {count} {
+    set found {}
+    for {set value 0} {$value < (1 << $count)} {incr value} {
+        set bits {}
+        for {set bit [expr {$count - 1}]} {$bit >= 0} {incr bit -1} {
+            lappend bits [expr {($value >> $bit) & 1}]
+        }
+        lappend found $bits
+    }
+    return $found
+}
+
+proc wuxcor::characterize::states_deck {data} {
+    set vdd [dict get $data vdd]
+    set runs {}
+    set index 0
+    foreach vector [vectors [llength [dict get $data inputs]]] {
+        foreach pin [dict get $data inputs] bit $vector {
+            set n [node $pin]
+            lappend runs "alterparam start_$n=[expr {$bit * $vdd}]" "alterparam end_$n=[expr {$bit * $vdd}]"
+        }
+        lappend runs reset op
+        lappend runs "let out_$index = v([node [dict get $data output]])"
+        lappend runs "let supply_$index = -i(vpwr)"
+        lappend runs "print out_$index supply_$index"
+        incr index
+    }
+    set deck [wuxcor::ngspice::render states.sp \
+        [deck_values $data "[dict get $data cell] input states" [join $runs \n]]]
+    return [wuxcor::ngspice::prepare [file join [dict get $data folder] states] $deck]
+}
+
+proc wuxcor::characterize::states_read {data} {
+    variable logic_low
+    variable logic_high
+    set vdd [dict get $data vdd]
+    set vectors [vectors [llength [dict get $data inputs]]]
+    set names {}
+    for {set index 0} {$index < [llength $vectors]} {incr index} {
+        lappend names out_$index supply_$index
+    }
+    set folder [file join [dict get $data folder] states]
+    set values [wuxcor::ngspice::results $folder $names]
+    set table {}
+    set leakage {}
+    set index 0
+    foreach vector $vectors {
+        set level [expr {[dict get $values out_$index] / $vdd}]
+        if {$level >= $logic_high} {
+            lappend table 1
+        } elseif {$level <= $logic_low} {
+            lappend table 0
+        } else {
+            error "$folder: [dict get $data output] settles at [format %.3f [dict get $values out_$index]] V\
+                   for [vector_text [dict get $data inputs] $vector]"
+        }
+        # nW from A at vdd
+        lappend leakage [expr {[dict get $values supply_$index] * $vdd * 1e9}]
+        incr index
+    }
+    dict set data table $table
+    dict set data leakage_by_vector $leakage
+    dict set data function [function_text [dict get $data inputs] $table]
+    dict set data arcs [arcs_of [dict get $data inputs] $table]
+    return $data
+}
+
+proc wuxcor::characterize::vector_text {pins vector} {
+    return [join [lmap pin $pins bit $vector {string cat $pin = $bit}] " "]
+}
+
+proc wuxcor::characterize::when_term {pins vector} {
+    return [join [lmap pin $pins bit $vector {expr {$bit ? $pin : "!$pin"}}] &]
+}
+
+# ------------------------------------------------------------------------
+# Logic function
+# ------------------------------------------------------------------------
+
+proc wuxcor::characterize::combine {first second} {
+    set differ 0
+    set merged ""
+    foreach a [split $first ""] b [split $second ""] {
+        if {$a eq $b} {
+            append merged $a
+        } elseif {$a ne "-" && $b ne "-"} {
+            incr differ
+            append merged -
+        } else {
+            return ""
+        }
+    }
+    if {$differ != 1} {
+        return ""
+    }
+    return $merged
+}
+
+proc wuxcor::characterize::covers {implicant minterm} {
+    foreach a [split $implicant ""] b [split $minterm ""] {
+        if {$a ne "-" && $a ne $b} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Prime implicants (Quine-McCluskey) and a cover: essential primes first, then the widest.
+proc wuxcor::characterize::minimum_cover {minterms} {
+    set primes {}
+    set current [lsort -unique $minterms]
+    while {[llength $current]} {
+        set used [dict create]
+        set next {}
+        foreach a $current {
+            foreach b $current {
+                if {[set merged [combine $a $b]] ne ""} {
+                    lappend next $merged
+                    dict set used $a 1
+                    dict set used $b 1
+                }
+            }
+        }
+        foreach a $current {
+            if {![dict exists $used $a]} {
+                lappend primes $a
+            }
+        }
+        set current [lsort -unique $next]
+    }
+    set primes [lsort -unique $primes]
+    set chosen {}
+    set left $minterms
+    foreach minterm $minterms {
+        set holders [lmap prime $primes {if {![covers $prime $minterm]} continue; set prime}]
+        if {[llength $holders] == 1 && [lindex $holders 0] ni $chosen} {
+            lappend chosen [lindex $holders 0]
+        }
+    }
+    while {1} {
+        set left [lmap minterm $minterms {
+            set covered 0
+            foreach prime $chosen {
+                if {[covers $prime $minterm]} { set covered 1; break }
+            }
+            if {$covered} continue
+            set minterm
+        }]
+        if {![llength $left]} {
+            break
+        }
+        set best ""
+        set best_count 0
+        foreach prime $primes {
+            set count 0
+            foreach minterm $left {
+                incr count [covers $prime $minterm]
+            }
+            if {$count > $best_count || ($count == $best_count && $count > 0
+                    && [string length [string map {- ""} $prime]] < [string length [string map {- ""} $best]])} {
+                set best $prime
+                set best_count $count
+            }
+        }
+        if {$best_count == 0} {
+            error "no prime implicant covers [lindex $left 0]"
+        }
+        lappend chosen $best
+    }
+    return [lsort -decreasing $chosen]
+}
+
+proc wuxcor::characterize::function_text {pins table} {
+    set minterms {}
+    foreach vector [vectors [llength $pins]] value $table {
+        if {$value} {
+            lappend minterms [join $vector ""]
+        }
+    }
+    if {![llength $minterms] || [llength $minterms] == [llength $table]} {
+        error "output is constant over every input vector"
+    }
+    set terms {}
+    foreach implicant [minimum_cover $minterms] {
+        set literals {}
+        foreach pin $pins bit [split $implicant ""] {
+            switch -- $bit {
+                1 { lappend literals $pin }
+                0 { lappend literals !$pin }
+            }
+        }
+        lappend terms [join $literals &]
+    }
+    if {[llength $terms] == 1} {
+        return [lindex $terms 0]
+    }
+    return [join [lmap term $terms {
+        if {[string first & $term] >= 0} {
+            set term ($term)
+        }
+        set term
+    }] " | "]
+}
+
+# ------------------------------------------------------------------------
+# Arcs
+# ------------------------------------------------------------------------
+
+# One arc per input pin and sense; a pin of both senses gets one arc each, told apart by when.
+proc wuxcor::characterize::arcs_of {pins table} {
+    set arcs {}
+    foreach pin $pins {
+        set sides [lsearch -all -inline -not -exact $pins $pin]
+        set states [dict create positive_unate {} negative_unate {}]
+        foreach side [vectors [llength $sides]] {
+            set assignment [dict create]
+            foreach name $sides bit $side {
+                dict set assignment $name $bit
+            }
+            dict set assignment $pin 0
+            set low [lindex $table [vector_index $pins $assignment]]
+            dict set assignment $pin 1
+            set high [lindex $table [vector_index $pins $assignment]]
+            if {$low != $high} {
+                dict lappend states [expr {$high ? "positive_unate" : "negative_unate"}] $side
+            }
+        }
+        set senses [lmap sense {positive_unate negative_unate} {
+            expr {[llength [dict get $states $sense]] ? $sense : [continue]}
+        }]
+        foreach sense $senses {
+            set when ""
+            if {[llength $senses] > 1} {
+                set minterms [lmap side [dict get $states $sense] {join $side ""}]
+                set terms {}
+                foreach implicant [minimum_cover $minterms] {
+                    lappend terms [join [lmap name $sides bit [split $implicant ""] {
+                        expr {$bit eq "-" ? [continue] : ($bit ? $name : "!$name")}
+                    }] &]
+                }
+                set when [join $terms " | "]
+            }
+            lappend arcs [dict create pin $pin sense $sense sides $sides \
+                              states [dict get $states $sense] when $when]
+        }
+    }
+    return $arcs
+}
+
+proc wuxcor::characterize::arc_key {arc} {
+    return "[dict get $arc pin]_[string range [dict get $arc sense] 0 2]"
+}
+
+# Input edge that gives an output edge on this arc.
+proc wuxcor::characterize::input_edge {arc output_edge} {
+    if {[dict get $arc sense] eq "positive_unate"} {
+        return $output_edge
+    }
+    return [expr {$output_edge eq "rise" ? "fall" : "rise"}]
+}
+
+# ------------------------------------------------------------------------
+# Transient runs
+# ------------------------------------------------------------------------
+
+proc wuxcor::characterize::nearest {values target} {
+    set best [lindex $values 0]
+    foreach value $values {
+        if {abs(log($value / $target)) < abs(log($best / $target))} {
+            set best $value
+        }
+    }
+    return $best
+}
+
+proc wuxcor::characterize::reference_point {cell} {
+    variable reference
+    lassign [grid_of $cell] slews loads
+    return [list [nearest $slews [dict get $reference slew]] [nearest $loads [dict get $reference load]]]
+}
+
+# Control lines for one transient: levels, ramp, load, then the run; slew in ns, load in pF.
+proc wuxcor::characterize::transient {data arc side edge slew load header} {
+    set vdd [dict get $data vdd]
+    set pin [dict get $arc pin]
+    set lines {}
+    foreach name [dict get $arc sides] bit $side {
+        set n [node $name]
+        lappend lines "alterparam start_$n=[expr {$bit * $vdd}]" "alterparam end_$n=[expr {$bit * $vdd}]"
+    }
+    set rising [expr {$edge eq "rise"}]
+    lappend lines "alterparam start_[node $pin]=[expr {$rising ? 0 : $vdd}]"
+    lappend lines "alterparam end_[node $pin]=[expr {$rising ? $vdd : 0}]"
+    set ramp [wuxcor::measure::ramp $slew $edge $header]
+    lappend lines [format "alterparam ramp=%.6ge-9" $ramp] [format "alterparam load=%.6ge-12" $load]
+    lappend lines reset
+    set stop [expr {0.02 + $ramp + 1.0 + 50.0 * $load}]
+
+    # A step cap tied to the run's length, not the input ramp: a slow input can still give a
+    # sharp output edge, and a cap of ramp/20 moved delays by up to 0.8 % in a probe. The
+    # deck's tight reltol and trtol place the steps where the waveforms bend.
+    set step [expr {$stop / 300.0}]
+    lappend lines [format "tran %.6gn %.6gn 0 %.6gn" $step $stop $step]
+    return [list $lines $stop]
+}
+
+proc wuxcor::characterize::measures {data arc edge header tag} {
+    set vdd [dict get $data vdd]
+    set pin [node [dict get $arc pin]]
+    set out [node [dict get $data output]]
+    set in_edge [input_edge $arc $edge]
+    return [list \
+        [wuxcor::measure::delay d_$tag $pin $in_edge $out $edge $header $vdd] \
+        [wuxcor::measure::slew s_$tag $out $edge $header $vdd]]
+}
+
+# ------------------------------------------------------------------------
+# Side states
+# ------------------------------------------------------------------------
+
+# {arc edge side} trials of every arc edge with more than one sensitising state.
+proc wuxcor::characterize::side_trials {data} {
+    set trials {}
+    foreach arc [dict get $data arcs] {
+        if {[llength [dict get $arc states]] < 2} {
+            continue
+        }
+        foreach edge {rise fall} {
+            foreach side [dict get $arc states] {
+                lappend trials [list $arc $edge $side]
+            }
+        }
+    }
+    return $trials
+}
+
+proc wuxcor::characterize::trial_tag {arc edge side} {
+    return "[arc_key $arc]_${edge}_[join $side ""]"
+}
+
+proc wuxcor::characterize::sides_deck {data header} {
+    lassign [reference_point [dict get $data cell]] slew load
+    set runs {}
+    foreach trial [side_trials $data] {
+        lassign $trial arc edge side
+        lassign [transient $data $arc $side [input_edge $arc $edge] $slew $load $header] lines
+        lappend runs {*}$lines
+        set measure [measures $data $arc $edge $header [trial_tag $arc $edge $side]]
+        lappend runs [lindex $measure 0]
+    }
+    set deck [wuxcor::ngspice::render arc.sp \
+        [deck_values $data "[dict get $data cell] side states" [join $runs \n]]]
+    return [wuxcor::ngspice::prepare [file join [dict get $data folder] sides] $deck]
+}
+
+# Slowest of the candidate delays; ties keep the first.
+proc wuxcor::characterize::slowest {candidates} {
+    set best ""
+    foreach {side delay} $candidates {
+        if {$best eq "" || $delay > $best_delay} {
+            set best $side
+            set best_delay $delay
+        }
+    }
+    if {$best eq ""} {
+        error "no side state to choose from"
+    }
+    return $best
+}
+
+proc wuxcor::characterize::sides_read {data header} {
+    set trials [side_trials $data]
+    set values {}
+    if {[llength $trials]} {
+        set names [lmap trial $trials {string cat d_ [trial_tag {*}$trial]}]
+        set values [wuxcor::ngspice::results [file join [dict get $data folder] sides] $names]
+    }
+    set arcs {}
+    foreach arc [dict get $data arcs] {
+        foreach edge {rise fall} {
+            if {[llength [dict get $arc states]] == 1} {
+                dict set arc side_$edge [lindex [dict get $arc states] 0]
+                continue
+            }
+            set candidates {}
+            foreach side [dict get $arc states] {
+                lappend candidates $side [dict get $values d_[trial_tag $arc $edge $side]]
+            }
+            dict set arc side_$edge [slowest $candidates]
+        }
+        lappend arcs $arc
+    }
+    dict set data arcs $arcs
+    return $data
+}
+
+# ------------------------------------------------------------------------
+# Grids
+# ------------------------------------------------------------------------
+
+proc wuxcor::characterize::grid_points {slews loads} {
+    set points {}
+    foreach edge {rise fall} {
+        set i 0
+        foreach slew $slews {
+            set j 0
+            foreach load $loads {
+                lappend points [list $edge $i $j $slew $load]
+                incr j
+            }
+            incr i
+        }
+    }
+    return $points
+}
+
+# Control lines of one grid point, with delay, slew and supply and input charge.
+proc wuxcor::characterize::point_runs {data arc point header} {
+    lassign $point edge i j slew load
+    set side [dict get $arc side_$edge]
+    set in_edge [input_edge $arc $edge]
+    lassign [transient $data $arc $side $in_edge $slew $load $header] lines stop
+    set tag ${edge}_${i}_$j
+    lappend lines {*}[measures $data $arc $edge $header $tag]
+    lappend lines [format "meas tran q_%s integ i(vpwr) from=0 to=%.6gn" $tag $stop]
+    lappend lines [format "meas tran qin_%s integ i(v%s) from=0 to=%.6gn" $tag [node [dict get $arc pin]] $stop]
+    return $lines
+}
+
+proc wuxcor::characterize::point_names {point} {
+    lassign $point edge i j
+    set tag ${edge}_${i}_$j
+    return [list d_$tag s_$tag q_$tag qin_$tag]
+}
+
+proc wuxcor::characterize::point_decks {data header points name sessions} {
+    set folders {}
+    foreach arc [dict get $data arcs] {
+        set title "[dict get $data cell] [dict get $arc pin] to [dict get $data output] ([dict get $arc sense])"
+        set base [file join [dict get $data folder] $name [arc_key $arc]]
+        if {$sessions eq "arc"} {
+            set runs {}
+            foreach point $points {
+                lappend runs {*}[point_runs $data $arc $point $header]
+            }
+            set deck [wuxcor::ngspice::render arc.sp [deck_values $data $title [join $runs \n]]]
+            lappend folders [wuxcor::ngspice::prepare $base $deck]
+        } elseif {$sessions eq "point"} {
+            foreach point $points {
+                set runs [point_runs $data $arc $point $header]
+                set deck [wuxcor::ngspice::render arc.sp [deck_values $data $title [join $runs \n]]]
+                lappend folders [wuxcor::ngspice::prepare [file join $base [join [lrange $point 0 2] _]] $deck]
+            }
+        } else {
+            error "sessions must be arc or point, not '$sessions'"
+        }
+    }
+    return $folders
+}
+
+proc wuxcor::characterize::point_values {data arc points name sessions} {
+    set base [file join [dict get $data folder] $name [arc_key $arc]]
+    if {$sessions eq "arc"} {
+        set names {}
+        foreach point $points {
+            lappend names {*}[point_names $point]
+        }
+        return [wuxcor::ngspice::results $base $names]
+    }
+    set values {}
+    foreach point $points {
+        set folder [file join $base [join [lrange $point 0 2] _]]
+        set values [dict merge $values [wuxcor::ngspice::results $folder [point_names $point]]]
+    }
+    return $values
+}
+
+# Delay and transition in ns at one point, from the raw values of a run.
+proc wuxcor::characterize::timing_at {values point header} {
+    lassign $point edge i j
+    set tag ${edge}_${i}_$j
+    return [list [expr {[dict get $values d_$tag] * 1e9}] \
+                 [expr {[wuxcor::measure::transition [dict get $values s_$tag] $header] * 1e9}]]
+}
+
+# Leakage in nW of an input vector given as pin levels.
+proc wuxcor::characterize::leakage_of {data assignment} {
+    return [lindex [dict get $data leakage_by_vector] [vector_index [dict get $data inputs] $assignment]]
+}
+
+proc wuxcor::characterize::vector_index {pins assignment} {
+    set index 0
+    foreach pin $pins {
+        set index [expr {($index << 1) | [dict get $assignment $pin]}]
+    }
+    return $index
+}
+
+proc wuxcor::characterize::cell_model {data header points found} {
+    lassign [grid_of [dict get $data cell]] slews loads
+    set vdd [dict get $data vdd]
+    set arcs {}
+    set pins [dict create]
+    foreach arc [dict get $data arcs] {
+        set values [dict get $found [arc_key $arc]]
+        set tables [dict create]
+        foreach point $points {
+            lassign $point edge i j slew load
+            set tag ${edge}_${i}_$j
+            set side [dict get $arc side_$edge]
+            set in_edge [input_edge $arc $edge]
+            lassign [transient $data $arc $side $in_edge $slew $load $header] - stop
+
+            # leakage over the window, half in each state
+            set before [dict create]
+            foreach name [dict get $arc sides] bit $side {
+                dict set before $name $bit
+            }
+            set after $before
+            dict set before [dict get $arc pin] [expr {$in_edge eq "rise" ? 0 : 1}]
+            dict set after [dict get $arc pin] [expr {$in_edge eq "rise" ? 1 : 0}]
+            set leak [expr {0.5 * ([leakage_of $data $before] + [leakage_of $data $after]) * 1e-9}]
+
+            # ns, ns, pJ
+            lassign [timing_at $values $point $header] delay transition
+            set energy [expr {-[dict get $values q_$tag] * $vdd - $leak * $stop * 1e-9}]
+            if {$edge eq "rise"} {
+                set energy [expr {$energy - $load * 1e-12 * $vdd * $vdd}]
+            }
+            dict set tables cell_$edge $i $j $delay
+            dict set tables ${edge}_transition $i $j $transition
+            dict set tables ${edge}_power $i $j [expr {$energy * 1e12}]
+            dict set tables qin_$in_edge $i $j [dict get $values qin_$tag]
+        }
+        foreach kind {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
+            set rows {}
+            for {set i 0} {$i < [llength $slews]} {incr i} {
+                set row {}
+                for {set j 0} {$j < [llength $loads]} {incr j} {
+                    lappend row [dict get $tables $kind $i $j]
+                }
+                lappend rows $row
+            }
+            dict set arc $kind $rows
+        }
+        dict set arc output [dict get $data output]
+        lappend arcs $arc
+
+        # pin capacitance: charge over swing at the reference point, first arc of the pin
+        set pin [dict get $arc pin]
+        if {![dict exists $pins $pin]} {
+            lassign [reference_point [dict get $data cell]] slew load
+            set i [lsearch -exact $slews $slew]
+            set j [lsearch -exact $loads $load]
+            set rise [expr {-[dict get $tables qin_rise $i $j] / $vdd * 1e12}]
+            set fall [expr {[dict get $tables qin_fall $i $j] / $vdd * 1e12}]
+            if {$rise <= 0 || $fall <= 0} {
+                error "[dict get $data cell]: pin $pin charge has the wrong sign (rise $rise pF, fall $fall pF)"
+            }
+            dict set pins $pin [dict create direction input capacitance [expr {0.5 * ($rise + $fall)}] \
+                                    rise_capacitance $rise fall_capacitance $fall]
+        }
+    }
+
+    set ordered [dict create]
+    foreach pin [dict get $data inputs] {
+        if {![dict exists $pins $pin]} {
+            error "[dict get $data cell]: input $pin has no arc to the output"
+        }
+        dict set ordered $pin [dict get $pins $pin]
+    }
+    dict set ordered [dict get $data output] [dict create direction output function [dict get $data function]]
+
+    set leakage {}
+    set total 0.0
+    foreach vector [vectors [llength [dict get $data inputs]]] value [dict get $data leakage_by_vector] {
+        lappend leakage [dict create when [when_term [dict get $data inputs] $vector] value $value]
+        set total [expr {$total + $value}]
+    }
+    return [dict create name [dict get $data cell] area [dict get $data area] pins $ordered arcs $arcs \
+                slews $slews loads $loads \
+                leakage $leakage cell_leakage_power [expr {$total / [llength $leakage]}]]
+}
+
+# ------------------------------------------------------------------------
+# Speed benchmark
+# ------------------------------------------------------------------------
+
+# One cell twice on the same decks and grid: one session per arc, then one process per point.
+proc wuxcor::characterize::speed_command {words} {
+    set options [wuxcor::options $words [dict create cell inv_1 corner tt work build/wuxcor/speed \
+                                          jobs 0 report ""]]
+    set cell [wuxcor::kit::cell_name [dict get $options cell]]
+    set corner [dict get $options corner]
+    set jobs [dict get $options jobs]
+    if {$jobs < 1} {
+        set jobs [wuxcor::ngspice::cores]
+    }
+    set runs [llength [grid_points {*}[grid_of $cell]]]
+    set timing {}
+    foreach sessions {arc point} {
+        set start [clock milliseconds]
+        set library [library [list $cell] $corner [file join [dict get $options work] $sessions] $jobs $sessions]
+        set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+        set arcs [llength [dict get [lindex [dict get $library cells] 0] arcs]]
+        dict set timing $sessions [list [expr {$arcs * $runs}] $seconds]
+    }
+    lassign [dict get $timing arc] transients arc_seconds
+    lassign [dict get $timing point] - point_seconds
+    set lines [list \
+        "Characterisation speed, $cell at $corner" \
+        "" \
+        "Command: bin/wuxcor speed -cell [dict get $options cell] -corner $corner" \
+        "Cores: [wuxcor::ngspice::cores], GNU parallel workers: $jobs" \
+        "Grid transients per run: $transients (each run also has its state and side-state sessions)" \
+        "" \
+        [format "%-26s %10s" "Mode" "Wall (s)"] \
+        [format "%-26s %10.1f" "one session per arc" $arc_seconds] \
+        [format "%-26s %10.1f" "one process per point" $point_seconds] \
+        "" \
+        [format "Ratio: %.1f" [expr {$point_seconds / $arc_seconds}]]]
+    puts [join $lines \n]
+    if {[dict get $options report] ne ""} {
+        set channel [open [dict get $options report] w]
+        puts $channel [join $lines \n]
+        close $channel
+    }
+}
+
+# ------------------------------------------------------------------------
+# Between grid points
+# ------------------------------------------------------------------------
+
+# Timing group of a Liberty cell for one arc.
+proc wuxcor::characterize::timing_group {library cell arc} {
+    foreach group [wuxcor::liberty::subgroups $library cell $cell] {
+        foreach pin [wuxcor::liberty::subgroups $group pin] {
+            foreach timing [wuxcor::liberty::subgroups $pin timing] {
+                set attributes [dict get $timing attributes]
+                if {[dict get $attributes related_pin] eq [dict get $arc pin]
+                    && [dict get $attributes timing_sense] eq [dict get $arc sense]} {
+                    return $timing
+                }
+            }
+        }
+    }
+    error "the library has no [dict get $arc sense] arc from [dict get $arc pin] in $cell"
+}
+
+proc wuxcor::characterize::table_of {library timing kind} {
+    set groups [wuxcor::liberty::subgroups $timing $kind]
+    if {[llength $groups] != 1} {
+        error "timing group from [dict get $timing attributes related_pin] has [llength $groups] $kind tables"
+    }
+    return [wuxcor::liberty::table $library [lindex $groups 0]]
+}
+
+# Table against fresh runs at the geometric middle of every table interval, delay and transition.
+proc wuxcor::characterize::between {path cells corner work {jobs 0}} {
+    set library [wuxcor::liberty::read $path]
+    set header [wuxcor::liberty::corner_header $corner]
+    set setup [prepare $cells $corner $work $header $jobs]
+    set rows {}
+    dict for {cell data} $setup {
+        foreach arc [dict get $data arcs] {
+            set timing [timing_group $library $cell $arc]
+            foreach kind {cell_rise cell_fall rise_transition fall_transition} {
+                dict set tables $cell [arc_key $arc] $kind [table_of $library $timing $kind]
+            }
+        }
+    }
+
+    # one point per interval of each cell's own table indices
+    set points [dict create]
+    dict for {cell data} $setup {
+        set first [dict get $tables $cell [arc_key [lindex [dict get $data arcs] 0]] cell_rise]
+        dict set points $cell [grid_points [wuxcor::table::middles [dict get $first index_1]] \
+                                   [wuxcor::table::middles [dict get $first index_2]]]
+        dict set indices $cell [list [dict get $first index_1] [dict get $first index_2]]
+    }
+
+    set values [run_points $setup $header $points between arc $jobs]
+    dict for {cell data} $setup {
+        foreach arc [dict get $data arcs] {
+            set key [arc_key $arc]
+            foreach point [dict get $points $cell] {
+                lassign $point edge i j slew load
+                lassign [timing_at [dict get $values $cell $key] $point $header] delay transition
+                foreach kind [list cell_$edge ${edge}_transition] simulated [list $delay $transition] {
+                    set table [dict get $tables $cell $key $kind]
+                    if {[list [dict get $table index_1] [dict get $table index_2]] ne [dict get $indices $cell]} {
+                        error "$cell $key $kind has indices of its own; between takes one grid per cell"
+                    }
+                    set looked [wuxcor::table::lookup [dict get $table index_1] [dict get $table index_2] \
+                                    [dict get $table rows] $slew $load]
+                    lappend rows [dict create cell $cell pin [dict get $arc pin] sense [dict get $arc sense] \
+                                      kind $kind slew $slew load $load table $looked ngspice $simulated \
+                                      error [expr {($looked - $simulated) / abs($simulated)}]]
+                }
+            }
+        }
+    }
+    return $rows
+}
+
+# Worst row by absolute error; ties keep the first.
+proc wuxcor::characterize::worst {rows} {
+    set found ""
+    foreach row $rows {
+        if {$found eq "" || abs([dict get $row error]) > abs([dict get $found error])} {
+            set found $row
+        }
+    }
+    if {$found eq ""} {
+        error "no rows to take the worst of"
+    }
+    return $found
+}
+
+proc wuxcor::characterize::between_command {words} {
+    set options [wuxcor::options $words [dict create cells {inv_1 nand3_2} corner tt lib lib/hd/tt.lib \
+                                          work build/wuxcor jobs 0 report ""]]
+    set cells [lmap cell [dict get $options cells] {wuxcor::kit::cell_name $cell}]
+    set rows [between [dict get $options lib] $cells [dict get $options corner] \
+                  [dict get $options work] [dict get $options jobs]]
+    set lines [list "Table error between grid points, [dict get $options lib] at [dict get $options corner]" "" \
+        "Command: bin/wuxcor between -cells {[dict get $options cells]} -corner [dict get $options corner] -lib [dict get $options lib]" \
+        "Points: the geometric middle of every table interval, against fresh ngspice runs on the same decks." "" \
+        [format "%-26s %-4s %-16s %6s %10s %10s %10s %10s %8s" Cell Pin Table Points "Slew (ns)" "Load (pF)" \
+             "Table (ns)" "ngspice" "Error %"]]
+    set groups [dict create]
+    foreach row $rows {
+        dict lappend groups [list [dict get $row cell] [dict get $row pin] [dict get $row sense] [dict get $row kind]] $row
+    }
+    dict for {key group} $groups {
+        lassign $key cell pin sense kind
+        set row [worst $group]
+        lappend lines [format "%-26s %-4s %-16s %6d %10.4g %10.4g %10.5g %10.5g %8.3f" \
+            [string map {sky130_fd_sc_hd__ ""} $cell] $pin $kind [llength $group] [dict get $row slew] \
+            [dict get $row load] [dict get $row table] [dict get $row ngspice] [expr {100 * [dict get $row error]}]]
+    }
+    set row [worst $rows]
+    lappend lines "" [format "Worst: %.3f %% (%s %s %s)" [expr {100 * [dict get $row error]}] \
+        [dict get $row cell] [dict get $row pin] [dict get $row kind]]
+    puts [join $lines \n]
+    if {[dict get $options report] ne ""} {
+        set channel [open [dict get $options report] w]
+        puts $channel [join $lines \n]
+        close $channel
+    }
+    return $rows
+}

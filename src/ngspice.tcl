@@ -1,0 +1,188 @@
+# ------------------------------------------------------------------------
+# ngspice.tcl   run folders, job lists and result parsing
+# ------------------------------------------------------------------------
+
+namespace eval wuxcor::ngspice {
+    # Lines of a log that make every value in it worthless
+    variable fatal {
+        {^\s*(Error|ERROR|Fatal|FATAL)\b}
+        {^\s*error:}
+        {simulation\(s\) aborted}
+        {Timestep too small}
+        {no such command}
+        {Unable to open}
+        {^\s*Undefined parameter}
+        {^\s*Too (few|many) parameters}
+        {doAnalyses: }
+        {could not find a valid modelname}
+        {unknown subckt}
+    }
+}
+
+proc wuxcor::ngspice::require {program} {
+    if {[auto_execok $program] eq ""} {
+        error "$program is not on PATH"
+    }
+}
+
+# ------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------
+
+proc wuxcor::ngspice::template {name} {
+    set path [wuxcor::path decks $name]
+    if {![file readable $path]} {
+        error "deck template not found: $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Fill @KEY@ fields of a deck template; a field left over is an error.
+proc wuxcor::ngspice::render {name values} {
+    set map {}
+    dict for {key value} $values {
+        lappend map @$key@ $value
+    }
+    set text [string map $map [template $name]]
+    if {[regexp {@[A-Z_0-9]+@} $text field]} {
+        error "deck template $name: field $field has no value"
+    }
+    return $text
+}
+
+# Model and corner lines that head every deck.
+proc wuxcor::ngspice::corner_lines {corner} {
+    set corner [wuxcor::kit::corner $corner]
+    return [join [list \
+        ".lib \"[wuxcor::kit::models]\" [dict get $corner models]" \
+        ".temp [dict get $corner temp]" \
+        ".param vdd=[dict get $corner vdd]"] \n]
+}
+
+# A fresh run folder holding the deck and the start-up file ngspice reads from its working folder.
+proc wuxcor::ngspice::prepare {folder deck} {
+    file delete -force $folder
+    file mkdir $folder
+    set channel [open [file join $folder deck.sp] w]
+    puts $channel $deck
+    close $channel
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+    close $channel
+    return $folder
+}
+
+# ------------------------------------------------------------------------
+# Job lists
+# ------------------------------------------------------------------------
+
+proc wuxcor::ngspice::cores {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        error "nproc did not give a core count"
+    }
+    return $count
+}
+
+# Run every folder's deck under GNU parallel, one thread per ngspice, one worker per core.
+proc wuxcor::ngspice::run_all {folders listfile {jobs 0}} {
+    require ngspice
+    require parallel
+    if {$jobs < 1} {
+        set jobs [cores]
+    }
+    file mkdir [file dirname $listfile]
+    set channel [open $listfile w]
+    foreach folder $folders {
+        puts $channel "cd '[file normalize $folder]' && ngspice -b deck.sp > ngspice.log 2>&1"
+    }
+    close $channel
+    set joblog $listfile.joblog
+    file delete -force $joblog
+    set status [catch {exec parallel --will-cite --jobs $jobs --joblog $joblog < $listfile 2>@1} output]
+    set failed {}
+    foreach folder $folders {
+        set log [file join $folder ngspice.log]
+        if {![file exists $log]} {
+            lappend failed $folder
+        }
+    }
+    if {![file exists $joblog]} {
+        error "GNU parallel wrote no job log for $listfile: $output"
+    }
+    set channel [open $joblog]
+    gets $channel
+    while {[gets $channel line] >= 0} {
+        set fields [split $line \t]
+        if {[lindex $fields 6] ne "0"} {
+            regexp {cd '([^']*)'} [lindex $fields 8] -> folder
+            lappend failed $folder
+        }
+    }
+    close $channel
+    if {[llength $failed]} {
+        error "ngspice failed in [lindex $failed 0] (see ngspice.log there; [llength $failed] run folder(s) failed)"
+    }
+    if {$status} {
+        error "GNU parallel failed on $listfile: $output"
+    }
+}
+
+# ------------------------------------------------------------------------
+# Results
+# ------------------------------------------------------------------------
+
+# Values printed as "name = number"; every expected name must be there exactly once.
+proc wuxcor::ngspice::parse {text expected source} {
+    variable fatal
+    # ngspice prints names in lower case
+    set wanted [dict create]
+    foreach name $expected {
+        dict set wanted [string tolower $name] $name
+    }
+    set values [dict create]
+    set counts [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*\.?meas\S*\s+\S+\s+(\S+).*failed!} $line -> name]} {
+            error "$source: measure $name failed"
+        }
+        foreach pattern $fatal {
+            if {[regexp $pattern $line]} {
+                error "$source: ngspice reported: [string trim $line]"
+            }
+        }
+        if {[regexp {^\s*([A-Za-z_][A-Za-z_0-9]*)\s*=\s*(\S+)} $line -> name value]} {
+            set name [string tolower $name]
+            if {[dict exists $wanted $name]} {
+                set name [dict get $wanted $name]
+                dict incr counts $name
+                if {![string is double -strict $value]} {
+                    error "$source: $name is not a number: '$value'"
+                }
+                dict set values $name $value
+            }
+        }
+    }
+    foreach name $expected {
+        if {![dict exists $counts $name]} {
+            error "$source: no value printed for $name"
+        }
+        if {[dict get $counts $name] > 1} {
+            error "$source: $name printed [dict get $counts $name] times"
+        }
+    }
+    return $values
+}
+
+proc wuxcor::ngspice::results {folder expected} {
+    set log [file join $folder ngspice.log]
+    if {![file readable $log]} {
+        error "$folder: no ngspice.log"
+    }
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    return [parse $text $expected $log]
+}
