@@ -3,13 +3,16 @@
 # ------------------------------------------------------------------------
 
 namespace eval wuxcor::characterize {
-    variable default_cells {inv_1 buf_2 nand3_2 mux2_1 clkbuf_8}
+    variable default_cells {inv_1 buf_2 nand2_1 nand3_2 mux2_1 clkbuf_8}
 
     # Grids: slew in ns, load in pF. inv_1 and nand3_2 drive and feed the victim net, so
-    # their tables are held to 1 % between points and take the fine grid.
+    # their tables are held to 1 % between points and take the fine grid. Its slew axis is
+    # split to steps of 0.15 ns at the top, where a 20 x 20 geometric grid left the fall
+    # delay up to 2.4 % low between points, because delay bends there with slew.
     variable grids [dict create \
         default [list [wuxcor::table::geometric 0.005 1.5 12] [wuxcor::table::geometric 0.0005 0.3 14]] \
-        fine    [list [wuxcor::table::geometric 0.005 1.5 20] [wuxcor::table::geometric 0.0005 0.3 20]]]
+        fine    [list [wuxcor::table::refine [wuxcor::table::geometric 0.005 1.5 24] 0.15] \
+                      [wuxcor::table::geometric 0.0005 0.3 24]]]
     variable fine_cells {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_2}
 
     # Reference point for side states and pin capacitance
@@ -909,6 +912,18 @@ proc wuxcor::characterize::worst {rows} {
     return $found
 }
 
+# The worst row of a group against a relative bound: ok, or the miss with its error.
+proc wuxcor::characterize::within {rows bound} {
+    set row [worst $rows]
+    set error [dict get $row error]
+    if {abs($error) <= $bound} {
+        return ok
+    }
+    return [format "%.3f %% (%.3f ps) at slew %.4g ns, load %.4g pF: table %.5g ns, ngspice %.5g ns" \
+                [expr {100 * $error}] [expr {1000 * ([dict get $row table] - [dict get $row ngspice])}] \
+                [dict get $row slew] [dict get $row load] [dict get $row table] [dict get $row ngspice]]
+}
+
 proc wuxcor::characterize::between_command {words} {
     set options [wuxcor::options $words [dict create cells {inv_1 nand3_2} corner tt lib lib/hd/tt.lib \
                                           work build/wuxcor jobs 0 report ""]]
@@ -918,8 +933,8 @@ proc wuxcor::characterize::between_command {words} {
     set lines [list "Table error between grid points, [dict get $options lib] at [dict get $options corner]" "" \
         "Command: bin/wuxcor between -cells {[dict get $options cells]} -corner [dict get $options corner] -lib [dict get $options lib]" \
         "Points: the geometric middle of every table interval, against fresh ngspice runs on the same decks." "" \
-        [format "%-26s %-4s %-16s %6s %10s %10s %10s %10s %8s" Cell Pin Table Points "Slew (ns)" "Load (pF)" \
-             "Table (ns)" "ngspice" "Error %"]]
+        [format "%-10s %-4s %-16s %6s %10s %10s %10s %10s %8s %9s" Cell Pin Table Points "Slew (ns)" "Load (pF)" \
+             "Table (ns)" "ngspice" "Error %" "Error ps"]]
     set groups [dict create]
     foreach row $rows {
         dict lappend groups [list [dict get $row cell] [dict get $row pin] [dict get $row sense] [dict get $row kind]] $row
@@ -927,9 +942,10 @@ proc wuxcor::characterize::between_command {words} {
     dict for {key group} $groups {
         lassign $key cell pin sense kind
         set row [worst $group]
-        lappend lines [format "%-26s %-4s %-16s %6d %10.4g %10.4g %10.5g %10.5g %8.3f" \
+        lappend lines [format "%-10s %-4s %-16s %6d %10.4g %10.4g %10.5g %10.5g %8.3f %9.3f" \
             [string map {sky130_fd_sc_hd__ ""} $cell] $pin $kind [llength $group] [dict get $row slew] \
-            [dict get $row load] [dict get $row table] [dict get $row ngspice] [expr {100 * [dict get $row error]}]]
+            [dict get $row load] [dict get $row table] [dict get $row ngspice] [expr {100 * [dict get $row error]}] \
+            [expr {1000 * ([dict get $row table] - [dict get $row ngspice])}]]
     }
     set row [worst $rows]
     lappend lines "" [format "Worst: %.3f %% (%s %s %s)" [expr {100 * [dict get $row error]}] \

@@ -13,7 +13,7 @@ namespace eval wuxcor {
     }
 }
 
-foreach module {kit table liberty spice ngspice measure characterize} {
+foreach module {kit table liberty spice ngspice measure characterize mapping} {
     source [file join [file dirname [info script]] $module.tcl]
 }
 

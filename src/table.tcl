@@ -65,3 +65,22 @@ proc wuxcor::table::middles {index} {
     }
     return $found
 }
+
+# Points added so that no interval of index is wider than step; each wide interval is split evenly.
+proc wuxcor::table::refine {index step} {
+    if {$step <= 0} {
+        error "a refining step must be positive (got $step)"
+    }
+    set found [lrange $index 0 0]
+    foreach low [lrange $index 0 end-1] high [lrange $index 1 end] {
+        if {$high <= $low} {
+            error "an index must rise (got $low then $high)"
+        }
+        set parts [expr {int(ceil(($high - $low) / double($step) - 1e-9))}]
+        for {set k 1} {$k < $parts} {incr k} {
+            lappend found [expr {$low + ($high - $low) * $k / double($parts)}]
+        }
+        lappend found $high
+    }
+    return $found
+}

@@ -1,0 +1,150 @@
+=============
+Design review
+=============
+
+The table in section 1 answers each finding of the design review of the architecture
+(Design review of the architecture, section 1). Every row gives the failing case, its
+severity, the fix as built or as planned, and the test or run that covers it. Plan
+references are to the sections of the plan. A part that is not built yet has a row in
+``signoff/pending`` under the key named in the table.
+
+The characteriser is the part built so far. ``bin/wuxcor liberty`` characterises
+sky130_fd_sc_hd__inv_1, buf_2, nand2_1, nand3_2, mux2_1 and clkbuf_8 at tt from the kit's
+netlists and writes ``lib/hd/tt.lib``. nand2_1 is there because Yosys's ``abc -liberty``
+stopped on an assertion with a library whose only NAND gate has three inputs. The grids
+are the project's own, with slews from 0.005 to 1.5 ns and loads from 0.0005 to 0.3 pF
+(300 fF). Most cells use a geometric 12 x 14 grid. inv_1 and nand3_2 use 29 slews (a
+geometric grid of 24 points whose steps above 0.3 ns are split to 0.15 ns at most) and
+24 geometric loads. Side inputs are held at the slowest sensitising state, which is found
+by simulating every state at one grid point. CI (``.ci/run``) characterises the whole tt
+library afresh and runs ``signoff run signoff/hd.toml``.
+
+1. Findings and fixes
+=====================
+
+The table below lists the findings R1 to R11 in the order of the design review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 34 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - When each net's SPEF is read with ``-max`` and no name, OpenSTA keeps only the last file, so the victim driver sees 1.8 fF in place of 136.1 fF and every whole-path item is wrong.
+     - High
+     - Planned. Every net's file is read once under ``early`` and once under ``late``, the two are bound with ``define_scene -spef_min early -spef_max late``, and the STA script fails if ``report_parasitic_annotation -report_unannotated`` lists a routed driver (the plan, section 10).
+     - Not built yet; pending rows wuxcor:route and wuxcor:correlate.
+   * - R2
+     - Aggressor modes placed at the driver inputs do not match the Miller-factor table. The delay of clkbuf_8 (about 105 ps) lets a short victim finish before the aggressor moves, and the inverting inv_1 turns a same-edge input pair into opposite edges on the wires. The fit at an unseen route is then off by 0.49 or more.
+     - High
+     - Planned. Modes are defined on the wires at the pin end, with directions taken from each driver's Liberty function. Early and late put the aggressor's 50 % crossing at the victim's quiet t50, and earliest and latest start the aggressor's transition at the victim's t0. The path run follows the same rule (the plan, section 9).
+     - Not built yet; pending rows wuxcor:delay and wuxcor:correlate.
+   * - R3
+     - The stage deck drives inv_1 with a straight ramp while the path run uses the real nand3_2 edge. At 300 µm and 0.21 µm a 10 ps placement error moves the stage delay by about 4.9 %.
+     - High
+     - Planned. The nand3_2 output edge is recorded per corner and edge and replayed as a PWL source in the stage deck. Both decks place the aggressor from a quiet run of the same circuit (the plan, sections 9 and 10).
+     - Not built yet; pending rows wuxcor:delay and wuxcor:correlate.
+   * - R4
+     - A gated point that misses could be moved to ``signoff/pending``, and CI would then pass with the gate missed.
+     - High
+     - Planned. Early, nominal and late at the unseen routes, and the min and max paths, stay in their gates, and a miss fails CI. Only earliest and latest may be listed with their measured error (the plan, sections 10 and 12). Section 2, case 1 widens this.
+     - Not built yet; pending rows wuxcor:delay and wuxcor:correlate.
+   * - R5
+     - The 5 % coupled-stage bound leaves no room for table error. At 600 µm and 0.21 µm (falling victim, late mode) OpenSTA loads inv_1 with about 197 fF, beyond the kit's largest index, and the grounded approximation alone used 4.2 % of the bound.
+     - High
+     - Built: the project's own grids up to 300 fF, and a 1 % between-point bound for inv_1 and nand3_2 as the project's own test. Planned in ``delay``: the wire-level placement of R2 and the delay-matched factor reported beside the charge-based one. A wider bound for a whole class of arcs needs a measured reason, is at most twice the specification's, and is decided at review (the plan, sections 6 and 10).
+     - ``tests/between.test`` checks delay and slew against fresh ngspice runs at one point per table interval, and the fresh characterisation in ``.ci/run`` rebuilds the tables. The result is in ``reports/between.txt``, and a miss is listed with its error in ``signoff/pending``. The placement and the delay-matched factor are not built yet; pending row wuxcor:delay.
+   * - R6
+     - A rising victim at 800 µm and 0.56 µm has an early factor near −0.05, which ``-coupling_reduction_factor`` refuses, so the gated min path cannot run.
+     - High
+     - Planned. For a bound with negative alpha, a folded copy of the SPEF carries alpha·C12 in the ground capacitance and is read without a factor. Those points are marked in the report, and a test uses a route with negative alpha (the plan, section 10).
+     - Not built yet; pending rows wuxcor:route and wuxcor:correlate.
+   * - R7
+     - The sky130_fd_bd_sram__openram_dff flop is edge-triggered, so dQ/dD is zero at DC and UNM(h) and UNM(l) have no unity-gain point at the stage's ports.
+     - Medium
+     - Planned. The stage brings out the master node a_11_624# as a probe port, and the DC sweep reads it with clk0 low. A sweep without a unity-gain point fails (the plan, sections 7 and 11).
+     - Not built yet; pending row wuxcor:bench.
+   * - R8
+     - The specification's session runs one ``route`` and one ``delay`` for one route, while ``correlate`` needs 23 routes and ``glitch`` needs its own pair on csb0.
+     - Medium
+     - Planned. ``correlate`` runs ``route`` and ``delay`` over its grids and reuses finished runs, and ``glitch`` draws its own pair (the plan, section 2).
+     - Not built yet; pending rows wuxcor:correlate and wuxcor:glitch.
+   * - R9
+     - At 50 µm and 0.56 µm, k_c·Vdd (about 0.38 V) is below V_T (about 0.45 V). Quadrature then gives zero and equation 6 does not, and the 0.1 % comparison divides by zero.
+     - Medium
+     - Planned. The noise current is zero when k_c·Vdd does not exceed V_T, the comparison has an absolute floor of 1e-6 V·ns, V_T is named per corner and polarity, and tests sit on both sides of the boundary (the plan, section 11).
+     - Not built yet; pending row wuxcor:glitch.
+   * - R10
+     - The bisection had no step count, and a playback at the curve's own offset cannot see an alignment error. A 5 ps offset at 40 ps width needs about 150 mV more amplitude.
+     - Medium
+     - Planned. The bisection takes 10 steps (1.8 mV), adjacent widths differ by a ratio of at most 1.3, each width's placement is corrected by the pin-to-master delay, and the playback searches its own offset at two unseen widths (the plan, section 11).
+     - Not built yet; pending row wuxcor:glitch.
+   * - R11
+     - Three model paths escape CI. Picking the fastest side state of mux2_1 would pass, the pin-stage characteriser never runs, the generated pulse width is not measured (a factor of 2 between base and half-height width would pass), and C12 taken from the SPEF would let the pF fault hide itself.
+     - Medium
+     - Part built. CI characterises all six cells afresh, including mux2_1 with its side input at the slowest state. Planned: dfxtp_1 and the din0[3] stage join the fresh sample, a second-calculation row measures the pulse width, and C12 for alpha is taken from the simulated SPICE subcircuit (the plan, sections 9, 13 and 16).
+     - ``tests/characterize.test`` checks the slowest-state pick in both orders, signoff's arcs check simulates mux2_1 again at that state, and ``.ci/run`` runs the fresh characterisation. dfxtp_1 and the din0[3] stage are not built yet; pending rows wuxcor:dfxtp_1 and wuxcor:bench. The pulse width and C12 are not built yet; pending rows wuxcor:glitch and wuxcor:delay.
+
+The tcltest files below, all in ``tests/``, cover the characteriser as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Test file
+     - Checks
+   * - ``tests/measure.test``
+     - RC step response, t50 = RC·ln 2 within 1 %
+   * - ``tests/liberty.test``
+     - reading of the kit's Liberty header
+   * - ``tests/ngspice.test``
+     - parsing of ngspice results
+   * - ``tests/characterize.test``
+     - slowest side state in both orders, logic function and arcs
+   * - ``tests/table.test``
+     - table interpolation and grids
+   * - ``tests/between.test``
+     - 1 % between-point bound for inv_1 and nand3_2 against fresh ngspice runs
+   * - ``tests/mapping.test``
+     - Yosys ``abc -liberty`` mapping of ``tests/cases/select_logic.v``
+
+2. Second review of the plan
+============================
+
+Three further cases were raised against the plan after it was written. They were found
+by reading the plan, and none of them was simulated. Each adds a rule to the description
+of a part that is not built yet, as the table below shows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 40 10 18
+
+   * - Case
+     - Rule
+     - Part
+     - Status
+   * - The gate of the plan, section 12, judges only early, nominal and late, so an error in the half-ramp placement of earliest and latest would reach the report without failing CI.
+     - The coupled-stage gate covers all five modes (earliest, early, nominal, late, latest) on the 8 unseen routes and both victim edges. A class of arcs may take a wider bound only with a measured reason, and at most twice the specification's.
+     - ``delay``, ``correlate``
+     - Not built yet; pending row wuxcor:review:five-modes.
+   * - The budget of the plan, section 16, counts the pin benches at tt only. Running them again at ss and ff would not fit in 60 minutes on 2 cores.
+     - The budget holds tt, ss and ff within 60 minutes on 2 cores. Each planted fault reruns on one route that exposes it, and bench runs per corner are cut before any gated point is.
+     - CI
+     - Not built yet; pending row wuxcor:review:ci-budget.
+   * - Bisection between 0 and Vdd assumes that the two ends bracket a flip. At a narrow width where even a full pulse does not flip the flop, the search would still return an amplitude.
+     - Before each search, a 0 V pulse must keep the captured value and a pulse of Vdd must flip it, or the run fails. The curve starts at the narrowest width that flips.
+     - ``glitch``
+     - Not built yet; pending row wuxcor:review:immunity-bounds.
+
+For scale, the fresh tt characterisation of the five cells took about 3.5 minutes of wall
+time on 8 cores. The CI time on 2 cores has not been measured yet.
+
+3. Checked and found sound
+==========================
+
+The parts listed as sound in Design review of the architecture, section 2, stand as
+written there and are not repeated here.

@@ -1,0 +1,89 @@
+#!/usr/bin/env tclsh
+# ------------------------------------------------------------------------
+# all.tcl   runs every test file and counts the results
+# ------------------------------------------------------------------------
+
+package require Tcl 8.6
+package require tcltest 2
+
+set home [file dirname [file dirname [file normalize [info script]]]]
+source [file join $home src main.tcl]
+
+# Library under test: the one just built when make gives it, else the committed copy
+if {![info exists ::env(WUXCOR_LIB)] || $::env(WUXCOR_LIB) eq ""} {
+    set ::env(WUXCOR_LIB) [file join $home lib hd tt.lib]
+}
+puts "library under test: $::env(WUXCOR_LIB)"
+
+# Tests that fail and stand as listed misses in signoff/pending (wuxcor:test:NAME)
+proc listed_misses {path} {
+    if {![file readable $path]} {
+        error "$path not found"
+    }
+    set channel [open $path]
+    set names {}
+    while {[gets $channel line] >= 0} {
+        if {[regexp {^wuxcor:test:(\S+)} $line -> name]} {
+            lappend names $name
+        }
+    }
+    close $channel
+    return $names
+}
+
+# Record each test's outcome by the change in tcltest's failure count
+rename ::tcltest::test ::tcltest::test_counted
+proc ::tcltest::test {name args} {
+    set before $::tcltest::numTests(Failed)
+    set total $::tcltest::numTests(Total)
+    uplevel 1 [list ::tcltest::test_counted $name {*}$args]
+    if {$::tcltest::numTests(Total) == $total} {
+        return
+    }
+    if {$::tcltest::numTests(Failed) > $before} {
+        lappend ::failed $name
+    } else {
+        lappend ::passed $name
+    }
+}
+
+set passed {}
+set failed {}
+set misses [listed_misses [file join $home signoff pending]]
+::tcltest::configure -verbose {body error}
+
+set pattern [expr {[llength $argv] ? [lindex $argv 0] : "*.test"}]
+foreach path [lsort [glob -directory [file join $home tests] $pattern]] {
+    puts "== [file tail $path]"
+    set ::tcltest::numTests(Skipped) 0
+    if {[catch {namespace eval ::test [list source $path]} message]} {
+        puts "[file tail $path] stopped: $message"
+        lappend failed [file tail $path]
+    }
+    if {$::tcltest::numTests(Skipped) > 0} {
+        puts "[file tail $path]: $::tcltest::numTests(Skipped) test(s) skipped"
+        lappend failed "[file tail $path]:skipped"
+    }
+}
+
+# Listed misses are reported; any other failure, or a listed test that passes, fails the run
+set status 0
+foreach name $failed {
+    if {$name in $misses} {
+        puts "listed miss: $name"
+    } else {
+        puts "FAILED: $name"
+        set status 1
+    }
+}
+foreach name $misses {
+    if {$name in $passed} {
+        puts "FAILED: $name passes but stands in signoff/pending; remove its row"
+        set status 1
+    } elseif {$name ni $failed && $pattern eq "*.test"} {
+        puts "FAILED: listed miss $name was not run"
+        set status 1
+    }
+}
+puts "[llength $passed] passed, [llength $failed] failed"
+exit $status

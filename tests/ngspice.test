@@ -1,0 +1,60 @@
+# ------------------------------------------------------------------------
+# ngspice.test   ngspice log parsing and run lists
+# ------------------------------------------------------------------------
+
+namespace import ::tcltest::*
+
+proc log_of {name} {
+    set channel [open [wuxcor::path tests cases $name]]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test parse-good {both values of a clean log} -body {
+    wuxcor::ngspice::parse [log_of ngspice_good.log] {d_rise s_rise} good
+} -result {d_rise 6.931455e-10 s_rise 1.386294e-09}
+
+test parse-upper-case {names asked in upper case match ngspice's lower case} -body {
+    wuxcor::ngspice::parse [log_of ngspice_good.log] {D_RISE} good
+} -result {D_RISE 6.931455e-10}
+
+test parse-garbled {a garbled number is refused} -body {
+    wuxcor::ngspice::parse [log_of ngspice_garbled.log] {d_rise s_rise} garbled
+} -returnCodes error -result {garbled: d_rise is not a number: '6.93#455e-10'}
+
+test parse-missing {a measure that printed nothing is refused} -body {
+    wuxcor::ngspice::parse [log_of ngspice_good.log] {d_rise s_rise q_rise} good
+} -returnCodes error -result {good: no value printed for q_rise}
+
+test parse-failed {a measure printed as failed is refused} -body {
+    wuxcor::ngspice::parse [log_of ngspice_failed.log] {d_rise s_rise} failed
+} -returnCodes error -match glob -result {failed: *s_rise*}
+
+test parse-timestep {an aborted transient spoils every value in the log} -body {
+    wuxcor::ngspice::parse [log_of ngspice_timestep.log] {d_rise s_rise} timestep
+} -returnCodes error -match glob -result {timestep: ngspice reported: *Timestep too small*}
+
+test parse-twice {a value printed twice is refused} -body {
+    wuxcor::ngspice::parse "[log_of ngspice_good.log]\n[log_of ngspice_good.log]" {d_rise} twice
+} -returnCodes error -result {twice: d_rise printed 2 times}
+
+test parse-empty {an empty log is refused} -body {
+    wuxcor::ngspice::parse "" {d_rise} empty
+} -returnCodes error -result {empty: no value printed for d_rise}
+
+test results-no-log {a run folder without a log is refused} -body {
+    wuxcor::ngspice::results [wuxcor::path build tests no_such_run] {d_rise}
+} -returnCodes error -match glob -result {*no_such_run: no ngspice.log}
+
+# A deck that ngspice rejects stops the run list with the folder named
+test run-bad-deck {a failed run names its folder} -body {
+    set folder [wuxcor::ngspice::prepare [wuxcor::path build tests ngspice bad] \
+        "* bad deck\nr1 a 0 1k\n.control\nsource no_such_file.sp\ntran 1n 10n\nquit\n.endc\n.end"]
+    wuxcor::ngspice::run_all [list $folder] [wuxcor::path build tests ngspice bad.jobs] 1
+    wuxcor::ngspice::results $folder {d_rise}
+} -returnCodes error -match glob -result {*bad*}
+
+test render-leftover {a deck field left without a value is refused} -body {
+    wuxcor::ngspice::render arc.sp {TITLE t}
+} -returnCodes error -match glob -result {deck template arc.sp: field @*@ has no value}

@@ -1,0 +1,61 @@
+# wuxcor
+
+wuxcor tells an integrator of the sky130 SRAM macros what happens when a route runs beside a macro pin. It characterises the hd cells of a launch path and the input stage that each pin reaches in ngspice, measures how much a neighbouring aggressor moves the victim's delay (Miller factors that OpenSTA reads with the SPEF), and how large a glitch the pin tolerates. Every number in a written model comes from the project's own ngspice runs on the kit's transistor netlists and the combined sky130 device models.
+
+## 1. Set-up
+
+Two commands set up and prove a fresh machine, from the repository's root:
+
+```
+make demo     # main job: characterise the default cells at tt into build/lib/hd/tt.lib
+make check    # the tests: tcltest suite and signoff run on the library just built
+```
+
+`.ci/run` installs the Debian packages it needs (tcllib, parallel), checks the tools below and calls `make -k check`. It needs `PDK_ROOT` naming the folder that holds sky130A (default `/opt/pdk`).
+
+## 2. Tools
+
+The project drives the tools in the table below, as installed on the machine.
+
+| Tool | Version seen | Used for |
+|---|---|---|
+| tclsh with tcllib | 8.6.16 | the program and its tcltest suite |
+| ngspice | 45 | every simulation, one thread per run |
+| GNU parallel | 20240222 | run lists, one worker per core |
+| OpenSTA (`sta`) | 3.1.0 | reading the written Liberty and SPEF, path timing |
+| Yosys | 0.69 | mapping a small design onto the written library |
+| Magic | 8.3 | route drawing and extraction |
+| `signoff` | 1.6c | sign-off of the written library |
+
+`signoff` is the project's sign-off command and is needed to prove any change. It re-simulates the written Liberty in ngspice and compares it with the kit's tables. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+
+## 3. Commands
+
+The commands built so far are listed below. Flags take the OpenSTA form `-key value`.
+
+| Command | Writes |
+|---|---|
+| `bin/wuxcor liberty -cells {inv_1 ...} -corner tt -out FILE` | a Liberty library of the cells at the corner |
+| `bin/wuxcor between -cells {inv_1 nand3_2} -lib FILE -report FILE` | table error between grid points against fresh ngspice runs |
+| `bin/wuxcor speed -cell inv_1 -report FILE` | one session per arc against one ngspice process per point |
+
+The work folder is `build/wuxcor` unless `-work` names another. Each ngspice run has its own run folder there, and a run that fails or prints no value for a measure stops the command with that folder's path.
+
+## 4. Characterisation
+
+Thresholds and `slew_derate_from_library` are read from the kit's hd Liberty header of the corner (tt_025C_1v80 at tt). A header without one of them stops the command. Each arc is simulated in one ngspice session that loads the models once and steps through its grid with `alterparam` and `reset`. The grids are the project's own, with slews from 0.005 to 1.5 ns and loads from 0.5 fF to 300 fF. Most cells take a geometric grid of 12 slews by 14 loads. inv_1 and nand3_2, which feed and drive the victim net, take 29 slews by 24 loads, held to 1 % of ngspice between grid points by `tests/between.test` (misses are listed in `signoff/pending`). Side inputs of an arc are held at the slowest sensitising state, found by simulating each such state at one reference point.
+
+The library holds sky130_fd_sc_hd__nand2_1 beside the launch-path cells because Yosys's `abc -liberty` stopped on an assertion with a library whose only NAND gate has three inputs.
+
+## 5. Reports
+
+The short reports under `reports/` each name the command that wrote them.
+
+| Report | Contents |
+|---|---|
+| `reports/between.txt` | worst table error between grid points of inv_1 and nand3_2 |
+| `reports/speed.txt` | characterisation speed, session per arc against process per point |
+
+## 6. Open items
+
+`signoff/pending` lists every figure not met yet and every part of the specification not built yet, one row each. CI prints it at the end of every run.
