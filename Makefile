@@ -4,31 +4,50 @@
 
 WUXCOR  = bin/wuxcor
 CORNER  = tt
-CELLS   = inv_1 buf_2 nand2_1 nand3_2 mux2_1 clkbuf_8
-BUILT   = build/lib/hd/$(CORNER).lib
+MACRO   = sky130_sram_1kbyte_1rw1r_32x256_8
+CELLS   = inv_1 buf_2 nand2_1 nand3_2 mux2_1 clkbuf_8 dfxtp_1
+PINS    = din0[3] addr0[2] csb0
+
+# CI rebuilds this sample afresh and compares it with the committed sample
+SAMPLE_CELLS = inv_1 mux2_1 dfxtp_1
+SAMPLE_PINS  = din0[3]
+
+HD      = lib/hd/$(CORNER).lib
+STAGES  = lib/pins/$(MACRO)_$(CORNER).lib
 
 export TMPDIR ?= /tmp
 
-.PHONY: demo models check test signoff bench between clean
+.PHONY: demo models sample check test signoff bench between clean
 
-# Main job: the default cells characterised afresh at tt
-demo: $(BUILT)
+# Main job: the default cells and the default macro's pin stages, afresh
+demo:
+	$(WUXCOR) liberty -cells "$(CELLS)" -corner $(CORNER) -out build/$(HD)
+	$(WUXCOR) bench -macro $(MACRO) -pins "$(PINS)" -corner $(CORNER) -lib build/$(STAGES)
 
-$(BUILT): src/*.tcl decks/*.sp
-	$(WUXCOR) liberty -cells "$(CELLS)" -corner $(CORNER) -out $@
-
-# Committed library, rebuilt whole
+# Committed libraries, rebuilt whole, and the committed samples
 models:
-	$(WUXCOR) liberty -cells "$(CELLS)" -corner $(CORNER) -out lib/hd/$(CORNER).lib
+	$(WUXCOR) liberty -cells "$(CELLS)" -corner $(CORNER) -out $(HD)
+	$(WUXCOR) liberty -cells "$(SAMPLE_CELLS)" -corner $(CORNER) -out lib/hd/sample/$(CORNER).lib
+	$(WUXCOR) bench -macro $(MACRO) -pins "$(PINS)" -corner $(CORNER) -lib $(STAGES)
+	$(WUXCOR) bench -macro $(MACRO) -pins "$(PINS)" -corner $(CORNER) -characterize "$(SAMPLE_PINS)" \
+	    -lib lib/pins/sample/$(MACRO)_$(CORNER).lib
 
-# Tests on the library just built, then sign-off of it
-check: test signoff
+# Fresh sample, stage netlists and launch path
+sample:
+	$(WUXCOR) liberty -cells "$(SAMPLE_CELLS)" -corner $(CORNER) -out build/lib/hd/sample/$(CORNER).lib
+	$(WUXCOR) bench -macro $(MACRO) -pins "$(PINS)" -corner $(CORNER) -characterize "$(SAMPLE_PINS)" \
+	    -lib build/lib/pins/sample/$(MACRO)_$(CORNER).lib
 
-test: $(BUILT)
-	WUXCOR_LIB=$(BUILT) tclsh tests/all.tcl
+# Tests, then sign-off of the committed libraries against the fresh sample
+check: sample
+	$(MAKE) -k test signoff
 
-signoff: $(BUILT)
+test:
+	WUXCOR_LIB=$(HD) tclsh tests/all.tcl
+
+signoff:
 	signoff run signoff/hd.toml
+	signoff run signoff/sram_pins.toml
 
 # Speed of one session per arc against one process per point
 bench:
@@ -36,7 +55,7 @@ bench:
 
 # Table error between grid points of the cells that drive and feed the victim
 between:
-	$(WUXCOR) between -cells "inv_1 nand3_2" -corner $(CORNER) -lib lib/hd/$(CORNER).lib -report reports/between.txt
+	$(WUXCOR) between -cells "inv_1 nand3_2" -corner $(CORNER) -lib $(HD) -report reports/between.txt
 
 clean:
 	rm -rf build

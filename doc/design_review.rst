@@ -66,8 +66,8 @@ The table below lists the findings R1 to R11 in the order of the design review.
    * - R7
      - The sky130_fd_bd_sram__openram_dff flop is edge-triggered, so dQ/dD is zero at DC and UNM(h) and UNM(l) have no unity-gain point at the stage's ports.
      - Medium
-     - Planned. The stage brings out the master node a_11_624# as a probe port, and the DC sweep reads it with clk0 low. A sweep without a unity-gain point fails (the plan, sections 7 and 11).
-     - Not built yet; pending row wuxcor:bench.
+     - Part built. ``bench`` writes each stage with a PROBE port on the master node a_11_624# of sky130_fd_bd_sram__openram_dff, through a renamed copy of the flop with one more port. Planned: the DC sweep reads PROBE with clk0 low, and a sweep without a unity-gain point fails (the plan, sections 7 and 11).
+     - ``tests/bench.test`` checks the ports ``D CLK Q VDD VSS PROBE`` of every written stage, and signoff's logic check runs the stages with PROBE left open. The DC sweep is not built yet; pending row wuxcor:glitch.
    * - R8
      - The specification's session runs one ``route`` and one ``delay`` for one route, while ``correlate`` needs 23 routes and ``glitch`` needs its own pair on csb0.
      - Medium
@@ -86,8 +86,8 @@ The table below lists the findings R1 to R11 in the order of the design review.
    * - R11
      - Three model paths escape CI. Picking the fastest side state of mux2_1 would pass, the pin-stage characteriser never runs, the generated pulse width is not measured (a factor of 2 between base and half-height width would pass), and C12 taken from the SPEF would let the pF fault hide itself.
      - Medium
-     - Part built. CI characterises all six cells afresh, including mux2_1 with its side input at the slowest state. Planned: dfxtp_1 and the din0[3] stage join the fresh sample, a second-calculation row measures the pulse width, and C12 for alpha is taken from the simulated SPICE subcircuit (the plan, sections 9, 13 and 16).
-     - ``tests/characterize.test`` checks the slowest-state pick in both orders, signoff's arcs check simulates mux2_1 again at that state, and ``.ci/run`` runs the fresh characterisation. dfxtp_1 and the din0[3] stage are not built yet; pending rows wuxcor:dfxtp_1 and wuxcor:bench. The pulse width and C12 are not built yet; pending rows wuxcor:glitch and wuxcor:delay.
+     - Part built. CI characterises a fixed sample afresh (inv_1, mux2_1 with its side inputs, dfxtp_1 and the din0[3] stage), and signoff's rebuilt check compares it with the committed sample. Planned: a second-calculation row measures the pulse width, and C12 for alpha is taken from the simulated SPICE subcircuit (the plan, sections 9, 13 and 16).
+     - ``make sample`` in ``.ci/run`` and the ``[[rebuilt]]`` entries of ``signoff/hd.toml`` and ``signoff/sram_pins.toml``. ``tests/characterize.test`` checks the slowest-state pick in both orders, ``tests/sequential.test`` the setup and hold search and the stage D capacitance against a small-signal run, and ``tests/bench.test`` the stage cut. The pulse width and C12 are not built yet; pending rows wuxcor:glitch and wuxcor:delay.
 
 The tcltest files below, all in ``tests/``, cover the characteriser as built.
 
@@ -110,7 +110,11 @@ The tcltest files below, all in ``tests/``, cover the characteriser as built.
    * - ``tests/between.test``
      - 1 % between-point bound for inv_1 and nand3_2 against fresh ngspice runs
    * - ``tests/mapping.test``
-     - Yosys ``abc -liberty`` mapping of ``tests/cases/select_logic.v``
+     - Yosys mapping of ``tests/cases/select_logic.v`` (``abc -liberty``) and ``tests/cases/select_register.v`` (``dfflibmap`` and ``abc``)
+   * - ``tests/sequential.test``
+     - setup and hold search of dfxtp_1 against a 1 ps bracket on each side, bracket refusal, stage D capacitance against a small-signal run
+   * - ``tests/bench.test``
+     - stage cut rule on ``tests/cases/stage_cut.sp``, the cut stages of the macro, clock load against a small-signal sum, launch path
 
 2. Second review of the plan
 ============================

@@ -12,7 +12,8 @@ namespace eval wuxcor::characterize {
     variable grids [dict create \
         default [list [wuxcor::table::geometric 0.005 1.5 12] [wuxcor::table::geometric 0.0005 0.3 14]] \
         fine    [list [wuxcor::table::refine [wuxcor::table::geometric 0.005 1.5 24] 0.15] \
-                      [wuxcor::table::geometric 0.0005 0.3 24]]]
+                      [wuxcor::table::geometric 0.0005 0.3 24]] \
+        stage   [list [wuxcor::table::geometric 0.005 1.5 8] [wuxcor::table::geometric 0.0005 0.3 8]]]
     variable fine_cells {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_2}
 
     # Reference point for side states and pin capacitance
@@ -42,24 +43,42 @@ proc wuxcor::characterize::command {words} {
 # Characterise cells at one corner; returns the library dict the writer takes.
 proc wuxcor::characterize::library {cells corner work {jobs 0} {sessions arc}} {
     set header [wuxcor::liberty::corner_header $corner]
-    set setup [prepare $cells $corner $work $header $jobs]
-    set points [dict create]
-    foreach cell $cells {
-        dict set points $cell [grid_points {*}[grid_of $cell]]
+    set combinational [lmap cell $cells {expr {[is_flop $cell] ? [continue] : $cell}}]
+    set flops [lmap cell $cells {expr {[is_flop $cell] ? $cell : [continue]}}]
+    set models [dict create]
+
+    if {[llength $combinational]} {
+        set setup [prepare $combinational $corner $work $header $jobs]
+        set points [dict create]
+        foreach cell $combinational {
+            dict set points $cell [grid_points {*}[grid_of $cell]]
+        }
+        set values [run_points $setup $header $points grid $sessions $jobs]
+        dict for {cell data} $setup {
+            dict set models $cell [cell_model $data $header [dict get $points $cell] [dict get $values $cell]]
+        }
     }
-    set values [run_points $setup $header $points grid $sessions $jobs]
-    set written {}
-    dict for {cell data} $setup {
-        lappend written [cell_model $data $header [dict get $points $cell] [dict get $values $cell]]
+
+    if {[llength $flops]} {
+        set root [file join $work $corner liberty]
+        set descriptions [lmap cell $flops {flop_setup $cell $corner [file join $root $cell]}]
+        foreach data $descriptions {
+            dict set models [dict get $data cell] [flop_model_run $data $header $root $jobs]
+        }
     }
+
+    set written [lmap cell $cells {dict get $models $cell}]
     return [dict create name "wuxcor_sky130_fd_sc_hd__$corner" corner [wuxcor::kit::corner $corner] \
-                header $header cells $written command ""]
+                header $header cells $written command "" notes [expr {[llength $flops] ? [constraint_notes] : {}}]]
 }
 
 # {slews loads} of a cell's tables.
 proc wuxcor::characterize::grid_of {cell} {
     variable grids
     variable fine_cells
+    if {[string match *_stage $cell]} {
+        return [dict get $grids stage]
+    }
     return [dict get $grids [expr {$cell in $fine_cells ? "fine" : "default"}]]
 }
 
@@ -148,13 +167,14 @@ proc wuxcor::characterize::cell_setup {cell corner folder} {
     }
     return [dict create cell $cell corner $corner folder $folder netlist $netlist ports $ports \
                 inputs $inputs output [lindex $outputs 0] area [dict get $lef area] \
-                vdd [dict get [wuxcor::kit::corner $corner] vdd]]
+                vdd [dict get [wuxcor::kit::corner $corner] vdd] \
+                supplies {VGND primary_ground VNB pwell VPB nwell VPWR primary_power}]
 }
 
 proc wuxcor::characterize::node {port} {
     switch -- $port {
-        VPWR - VPB { return vpwr }
-        VGND - VNB { return vgnd }
+        VPWR - VPB - VDD { return vpwr }
+        VGND - VNB - VSS { return vgnd }
         default { return [string tolower $port] }
     }
 }
@@ -773,7 +793,7 @@ proc wuxcor::characterize::cell_model {data header points found} {
         set total [expr {$total + $value}]
     }
     return [dict create name [dict get $data cell] area [dict get $data area] pins $ordered arcs $arcs \
-                slews $slews loads $loads \
+                slews $slews loads $loads supplies [dict get $data supplies] \
                 leakage $leakage cell_leakage_power [expr {$total / [llength $leakage]}]]
 }
 

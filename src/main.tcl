@@ -10,10 +10,11 @@ namespace eval wuxcor {
         liberty  wuxcor::characterize::command
         speed    wuxcor::characterize::speed_command
         between  wuxcor::characterize::between_command
+        bench    wuxcor::bench::command
     }
 }
 
-foreach module {kit table liberty spice ngspice measure characterize mapping} {
+foreach module {kit table liberty spice ngspice measure characterize sequential mapping bench} {
     source [file join [file dirname [info script]] $module.tcl]
 }
 

@@ -50,6 +50,7 @@ proc wuxcor::mapping::map {liberty verilog top folder} {
         "read_liberty -lib $liberty" \
         "read_verilog [file normalize $verilog]" \
         "synth -flatten -top $top" \
+        "dfflibmap -liberty $liberty" \
         "abc -liberty $liberty" \
         "opt_clean" \
         "write_json $json"] "; "]

@@ -39,3 +39,9 @@ test map-garbled-library {a library cut short is refused} -body {
 test map-missing-module {a netlist without the top module is refused} -body {
     wuxcor::mapping::cell_counts {modules {other {cells {}}}} select_logic
 } -returnCodes error -result {the mapped netlist has no module select_logic}
+
+test map-select-register {select_register maps its registers onto the library's flip-flop} -body {
+    set counts [wuxcor::mapping::map $::env(WUXCOR_LIB) [wuxcor::path tests cases select_register.v] \
+                    select_register [file join $work register]]
+    dict get $counts sky130_fd_sc_hd__dfxtp_1
+} -result 4

@@ -1,0 +1,628 @@
+# ------------------------------------------------------------------------
+# sequential.tcl   flip-flop characterisation in ngspice
+# ------------------------------------------------------------------------
+
+namespace eval wuxcor::characterize {
+    # Kit flip-flops: data, clock (rising edge) and output pins
+    variable flops {
+        sky130_fd_sc_hd__dfxtp_1 {data D clock CLK output Q}
+    }
+
+    # Constraint tables: clock slew by data slew, in ns
+    variable constraint_slews [wuxcor::table::geometric 0.005 1.5 3]
+
+    # Setup and hold: a capture counts while the clock-to-output delay is pushed out by no
+    # more than this share of its value with data long settled
+    variable push_out 0.10
+    variable bisection_steps 14
+
+    # Data slew of clock-to-output runs, in ns; data settles long before the clock
+    variable data_slew 0.08
+}
+
+# ------------------------------------------------------------------------
+# Setup
+# ------------------------------------------------------------------------
+
+proc wuxcor::characterize::is_flop {cell} {
+    variable flops
+    return [dict exists $flops $cell]
+}
+
+# A kit flip-flop, described from its netlist and LEF as combinational cells are.
+proc wuxcor::characterize::flop_setup {cell corner folder} {
+    variable flops
+    set data [cell_setup $cell $corner $folder]
+    return [dict merge $data [dict get $flops $cell] [dict create open {}]]
+}
+
+# Control lines that set parameters and run one transient.
+proc wuxcor::characterize::flop_transient {values stop {step 0}} {
+    set lines {}
+    dict for {name value} $values {
+        lappend lines [format "alterparam %s=%.9g" $name $value]
+    }
+    lappend lines reset
+    if {$step > 0} {
+        lappend lines [format "tran %.6gn %.6gn" [expr {$step * 1e9}] [expr {$stop * 1e9}]]
+    } else {
+        set step [expr {$stop / 600.0}]
+        lappend lines [format "tran %.6gn %.6gn 0 %.6gn" [expr {$step * 1e9}] [expr {$stop * 1e9}] [expr {$step * 1e9}]]
+    }
+    return $lines
+}
+
+proc wuxcor::characterize::flop_deck {data title runs {options ""}} {
+    set values [dict create TITLE $title CORNER_NAME [dict get $data corner] \
+                    CORNER [wuxcor::ngspice::corner_lines [dict get $data corner]] \
+                    NETLIST [dict get $data netlist] OPTIONS $options \
+                    CLOCK [node [dict get $data clock]] DATA [node [dict get $data data]] \
+                    PORTS [ports_text $data] CELL [dict get $data cell] \
+                    OUTPUT [node [dict get $data output]] RUNS [join $runs \n]]
+    return [wuxcor::ngspice::render flop.sp $values]
+}
+
+# ------------------------------------------------------------------------
+# Timeline
+# ------------------------------------------------------------------------
+
+# Clock and data times of one run, in s: the first clock edge stores the opposite of the
+# value under test, and the third edge (the second rise) is the one measured.
+# span is how far data may move on either side of that edge, and settle is the time
+# the output needs to reach its rail after the first edge.
+proc wuxcor::characterize::timeline {header clock_slew data_slew span {settle 0}} {
+    set rc [expr {[wuxcor::measure::ramp $clock_slew rise $header] * 1e-9}]
+    set rd [expr {[wuxcor::measure::ramp $data_slew rise $header] * 1e-9}]
+    set tc1 50e-12
+    set tc2 [expr {$tc1 + $rc + 0.5e-9 + $settle}]
+    set tc3 [expr {max($tc2 + $rc + 0.5e-9, $tc1 + $rc + 1e-9 + $rd + $span)}]
+    set crossing [expr {$tc3 + $rc * [dict get $header input_threshold_pct_rise] / 100.0}]
+    return [dict create rc $rc rd $rd tc1 $tc1 tc2 $tc2 tc3 $tc3 crossing $crossing]
+}
+
+# Start of a data ramp whose threshold crossing lies at time, for a data edge.
+proc wuxcor::characterize::data_start {header time rd edge} {
+    return [expr {$time - $rd * [dict get $header input_threshold_pct_$edge] / 100.0}]
+}
+
+proc wuxcor::characterize::opposite {edge} {
+    wuxcor::measure::check_edge $edge
+    return [expr {$edge eq "rise" ? "fall" : "rise"}]
+}
+
+# ------------------------------------------------------------------------
+# Clock to output
+# ------------------------------------------------------------------------
+
+# One clock-to-output transient for an output edge; returns {lines stop}.
+proc wuxcor::characterize::clock_run {data header edge clock_slew load tag} {
+    variable data_slew
+    set vdd [dict get $data vdd]
+    set times [timeline $header $clock_slew $data_slew 1e-9 [expr {50e-9 * $load}]]
+    set value [expr {$edge eq "rise" ? $vdd : 0.0}]
+    set start [data_start $header [expr {[dict get $times crossing] - 1e-9}] [dict get $times rd] $edge]
+    set stop [expr {[dict get $times tc3] + [dict get $times rc] + 1e-9 + 50e-9 * $load}]
+    set values [dict create rc [dict get $times rc] tc1 [dict get $times tc1] tc2 [dict get $times tc2] \
+        tc3 [dict get $times tc3] rd [dict get $times rd] td1 $start td2 [expr {$stop + 1e-9}] \
+        d0 [expr {$vdd - $value}] d1 $value d2 $value load [expr {$load * 1e-12}]]
+    set lines [flop_transient $values $stop]
+
+    # after the falling clock edge, the next clock rise is the measured one
+    set from [expr {[dict get $times tc2] * 1e9}]
+    set clock [node [dict get $data clock]]
+    set out [node [dict get $data output]]
+    lappend lines [wuxcor::measure::delay d_$tag $clock rise $out $edge $header $vdd ${from}e-9]
+    lappend lines [wuxcor::measure::slew s_$tag $out $edge $header $vdd ${from}e-9]
+    set window [format "from=%.6gn to=%.6gn" [expr {[dict get $times tc3] * 1e9}] [expr {$stop * 1e9}]]
+    lappend lines "meas tran q_$tag integ i(vpwr) $window"
+    lappend lines "meas tran qclk_$tag integ i(vclk) $window"
+    return [list $lines [expr {$stop - [dict get $times tc3]}]]
+}
+
+# ------------------------------------------------------------------------
+# Setup and hold
+# ------------------------------------------------------------------------
+
+# Control lines of one constraint search. kind is setup or hold, and edge is the data
+# transition nearest the clock edge, as in Liberty's rise_constraint and fall_constraint:
+# a setup run stores the value that edge brings, a hold run the value it takes away.
+# The reference run gives the settled clock-to-output delay, both ends of the bracket must
+# disagree, then a fixed count of bisection steps follows.
+# A bracket {low high} in s replaces the default one, and steps the default step count.
+proc wuxcor::characterize::constraint_runs {data header kind edge clock_slew data_slew load tag {bracket {}} {steps ""}} {
+    variable push_out
+    variable bisection_steps
+    if {$steps eq ""} {
+        set steps $bisection_steps
+    }
+    if {$kind ni {setup hold}} {
+        error "constraint kind must be setup or hold, not '$kind'"
+    }
+    set stored [expr {$kind eq "setup" ? $edge : [opposite $edge]}]
+    set vdd [dict get $data vdd]
+    set clock [node [dict get $data clock]]
+    set out [node [dict get $data output]]
+
+    # data may sit this far on either side of the clock crossing
+    set reach [expr {([wuxcor::measure::ramp $clock_slew rise $header]
+                      + [wuxcor::measure::ramp $data_slew $edge $header]) * 1e-9 + 0.5e-9}]
+    set times [timeline $header $clock_slew $data_slew [expr {$reach + [wuxcor::measure::ramp $data_slew rise $header] * 1e-9 + 1e-9}] \
+                   [expr {50e-9 * $load}]]
+    set crossing [dict get $times crossing]
+    set rd [dict get $times rd]
+    set stop [expr {$crossing + $reach + $rd + 2e-9 + 50e-9 * $load}]
+    set value [expr {$stored eq "rise" ? $vdd : 0.0}]
+    set other [expr {$vdd - $value}]
+    set sign [expr {$stored eq "rise" ? 1 : -1}]
+    set half [expr {[dict get $header output_threshold_pct_$stored] / 100.0 * $vdd}]
+    set early [data_start $header [expr {$crossing - $reach - $rd - 1e-9}] $rd $stored]
+
+    # reference: data settled long before and held long after the edge
+    set base [dict create rc [dict get $times rc] tc1 [dict get $times tc1] tc2 [dict get $times tc2] \
+        tc3 [dict get $times tc3] rd $rd load [expr {$load * 1e-12}] d0 $other d1 $value]
+    set reference [dict merge $base [dict create td1 $early td2 [expr {$stop + 1e-9}] d2 $value]]
+    set lines [flop_transient $reference $stop]
+    set from [expr {[dict get $times tc2] * 1e9}]
+    lappend lines [wuxcor::measure::delay r_$tag $clock rise $out $stored $header $vdd ${from}e-9]
+    lappend lines [format "let deadline = %.9g + %.6g * r_%s" $crossing [expr {1 + $push_out}] $tag]
+
+    # search variable: setup time before, or hold time after, the clock crossing
+    if {$kind eq "setup"} {
+        set moving td1
+        set place [format "let position = %.9g - offset - %.9g" $crossing \
+                       [expr {$rd * [dict get $header input_threshold_pct_$edge] / 100.0}]]
+        set fixed [dict create td2 [expr {$stop + 1e-9}] d2 $value]
+    } else {
+        set moving td2
+        set place [format "let position = %.9g + offset - %.9g" $crossing \
+                       [expr {$rd * [dict get $header input_threshold_pct_$edge] / 100.0}]]
+        set fixed [dict create td1 $early d2 $other]
+    }
+    dict for {name setting} $fixed {
+        lappend lines [format "alterparam %s=%.9g" $name $setting]
+    }
+
+    # one trial at the offset held in 'offset'; sets 'pass'
+    set trial [list \
+        $place \
+        "alterparam $moving = \$&position" \
+        reset \
+        [format "tran %.6gn %.6gn 0 %.6gn" [expr {$stop / 600 * 1e9}] [expr {$stop * 1e9}] [expr {$stop / 600 * 1e9}]] \
+        "meas tran at_deadline find v($out) at=\$&deadline" \
+        [format "meas tran at_end find v($out) at=%.9g" [expr {$stop - 1e-12}]] \
+        [format "let pass = (%d * (at_deadline - %.6g) gt 0) * (%d * (at_end - %.6g) gt 0)" \
+             $sign $half $sign $half]]
+
+    set high [expr {$reach}]
+    set low [expr {-$reach}]
+    if {[llength $bracket]} {
+        lassign $bracket low high
+    }
+    lappend lines "let offset = $high" {*}$trial "let pass_high_$tag = pass"
+    lappend lines "let offset = $low" {*}$trial "let pass_low_$tag = pass"
+    lappend lines "let high = $high" "let low = $low" "let count = 0"
+    lappend lines "while count lt $steps"
+    lappend lines "let offset = (high + low) / 2" {*}$trial
+    lappend lines "if pass gt 0.5" "let high = offset" "else" "let low = offset" "end"
+    lappend lines "let count = count + 1" "end"
+    lappend lines "let c_$tag = high" "print pass_high_$tag pass_low_$tag c_$tag"
+    return $lines
+}
+
+# The searched value of a constraint run, once its bracket is proved.
+proc wuxcor::characterize::constraint_value {values tag folder} {
+    set high [dict get $values pass_high_$tag]
+    set low [dict get $values pass_low_$tag]
+    if {$high < 0.5 || $low > 0.5} {
+        error "$folder: constraint search $tag has no bracket (far end passes: $high, near end passes: $low)"
+    }
+    return [dict get $values c_$tag]
+}
+
+proc wuxcor::characterize::constraint_names {tag} {
+    return [list r_$tag pass_high_$tag pass_low_$tag c_$tag]
+}
+
+# Lines that make the vectors a search carries from run to run, before the first run.
+proc wuxcor::characterize::constraint_keep {tags} {
+    set names {deadline position offset pass high low count}
+    foreach tag $tags {
+        lappend names {*}[lrange [constraint_names $tag] 1 end]
+    }
+    return [lmap name $names {string cat "let $name = 0"}]
+}
+
+# One constraint search in a session of its own; returns {value reference_delay} in s.
+proc wuxcor::characterize::constraint_search {data header kind edge clock_slew data_slew load folder {bracket {}} {steps ""}} {
+    set runs [constraint_runs $data $header $kind $edge $clock_slew $data_slew $load one $bracket $steps]
+    set deck [flop_deck $data "[dict get $data cell] $kind, data $edge" [list {*}[constraint_keep one] {*}$runs]]
+    wuxcor::ngspice::run_all [list [wuxcor::ngspice::prepare $folder $deck]] $folder.jobs 1
+    set values [wuxcor::ngspice::results $folder [constraint_names one]]
+    return [list [constraint_value $values one $folder] [dict get $values r_one]]
+}
+
+# ------------------------------------------------------------------------
+# Leakage and pins
+# ------------------------------------------------------------------------
+
+# Stored states as {data clock stored}: every level of data and clock with either stored value.
+proc wuxcor::characterize::flop_states {} {
+    return [vectors 3]
+}
+
+# Supply current once the flop has stored a value and its inputs have settled. Some inner
+# nodes settle through leakage alone: the supply current still fell 200-fold from 5 ns to
+# 100 us in a probe on dfxtp_1, and moved by 0.5 % from 100 us to 1 ms, so each state runs
+# for 100 us.
+proc wuxcor::characterize::leakage_runs {data header} {
+    set vdd [dict get $data vdd]
+    set times [timeline $header 0.02 0.02 0]
+    set stop 100e-6
+    set lines {}
+    set index 0
+    foreach state [flop_states] {
+        lassign $state level clock stored
+        set values [dict create rc [dict get $times rc] rd [dict get $times rd] load 1e-15 \
+            tc1 [dict get $times tc1] d0 [expr {$stored * $vdd}] d1 [expr {$level * $vdd}] d2 [expr {$level * $vdd}] \
+            td1 [expr {[dict get $times tc1] + [dict get $times rc] + 1.5e-9}] td2 [expr {$stop + 1e-9}]]
+        # the clock ends low after a fall, or stays high after the storing edge
+        if {$clock} {
+            dict set values tc2 [expr {$stop + 1e-9}]
+            dict set values tc3 [expr {$stop + 3e-9}]
+        } else {
+            dict set values tc2 [dict get $times tc2]
+            dict set values tc3 [expr {$stop + 3e-9}]
+        }
+        lappend lines {*}[flop_transient $values $stop 10e-9]
+        lappend lines [format "meas tran leak_%d avg i(vpwr) from=%.6gn to=%.6gn" $index \
+                           [expr {0.9 * $stop * 1e9}] [expr {$stop * 1e9}]]
+        lappend lines [format "meas tran level_%d find v(%s) at=%.6gn" $index \
+                           [node [dict get $data output]] [expr {($stop - 1e-12) * 1e9}]]
+        incr index
+    }
+    return $lines
+}
+
+# Data pin: a rise then a fall with the clock held low, so the first latch is open.
+# Clock pin: a fall then a rise with data equal to the stored value, so the output holds.
+proc wuxcor::characterize::pin_runs {data header slew tag} {
+    set vdd [dict get $data vdd]
+    set lines {}
+
+    # data pin
+    set times [timeline $header $slew $slew 0]
+    set rd [dict get $times rd]
+    set first 0.2e-9
+    set second [expr {$first + $rd + 1.5e-9}]
+    set stop [expr {$second + $rd + 1.5e-9}]
+    set values [dict create rc [dict get $times rc] tc1 [expr {$stop + 1e-9}] tc2 [expr {$stop + 3e-9}] \
+        tc3 [expr {$stop + 5e-9}] rd $rd td1 $first td2 $second d0 0 d1 $vdd d2 0 load 1e-15]
+    lappend lines {*}[flop_transient $values $stop]
+    foreach {name from to} [list rise [expr {$first - 0.1e-9}] [expr {$second - 0.1e-9}] \
+                                 fall [expr {$second - 0.1e-9}] $stop] {
+        set window [format "from=%.6gn to=%.6gn" [expr {$from * 1e9}] [expr {$to * 1e9}]]
+        lappend lines "meas tran qd_${name}_$tag integ i(vdata) $window"
+        lappend lines "meas tran ed_${name}_$tag integ i(vpwr) $window"
+        lappend lines [format "let wd_${name}_$tag = %.9g" [expr {$to - $from}]]
+        lappend lines "print wd_${name}_$tag"
+    }
+
+    # clock pin, output holding a stored 1
+    set times [timeline $header $slew $slew 0]
+    set rc [dict get $times rc]
+    set stop [expr {[dict get $times tc3] + $rc + 1.5e-9}]
+    set values [dict create rc $rc tc1 [dict get $times tc1] tc2 [dict get $times tc2] tc3 [dict get $times tc3] \
+        rd $rd td1 [expr {$stop + 1e-9}] td2 [expr {$stop + 3e-9}] d0 $vdd d1 $vdd d2 $vdd load 1e-15]
+    lappend lines {*}[flop_transient $values $stop]
+    foreach {name from to} [list fall [expr {[dict get $times tc2] - 0.1e-9}] [expr {[dict get $times tc3] - 0.1e-9}] \
+                                 rise [expr {[dict get $times tc3] - 0.1e-9}] $stop] {
+        set window [format "from=%.6gn to=%.6gn" [expr {$from * 1e9}] [expr {$to * 1e9}]]
+        lappend lines "meas tran qc_${name}_$tag integ i(vclk) $window"
+        lappend lines "meas tran ec_${name}_$tag integ i(vpwr) $window"
+        lappend lines [format "let wc_${name}_$tag = %.9g" [expr {$to - $from}]]
+        lappend lines "print wc_${name}_$tag"
+    }
+    lappend lines [format "meas tran held_$tag find v(%s) at=%.6gn" [node [dict get $data output]] [expr {($stop - 1e-12) * 1e9}]]
+    return $lines
+}
+
+proc wuxcor::characterize::pin_names {tag} {
+    set names {}
+    foreach edge {rise fall} {
+        lappend names qd_${edge}_$tag ed_${edge}_$tag wd_${edge}_$tag qc_${edge}_$tag ec_${edge}_$tag wc_${edge}_$tag
+    }
+    lappend names held_$tag
+    return $names
+}
+
+# ------------------------------------------------------------------------
+# Sessions
+# ------------------------------------------------------------------------
+
+# Run folders of one flop: states, pins, clock to output, and one per constraint kind and edge.
+proc wuxcor::characterize::flop_decks {data header} {
+    variable constraint_slews
+    set cell [dict get $data cell]
+    set root [dict get $data folder]
+    lassign [grid_of $cell] slews loads
+    set folders {}
+
+    set deck [flop_deck $data "$cell stored states" [leakage_runs $data $header] \
+                  ".option abstol=1e-14 gmin=1e-15"]
+    lappend folders [wuxcor::ngspice::prepare [file join $root states] $deck]
+
+    set runs [pin_runs $data $header [reference_slew $cell] ref]
+    lappend folders [wuxcor::ngspice::prepare [file join $root pins] [flop_deck $data "$cell pins" $runs]]
+
+    set runs {}
+    foreach point [grid_points $slews $loads] {
+        lassign $point edge i j slew load
+        lassign [clock_run $data $header $edge $slew $load ${edge}_${i}_$j] lines
+        lappend runs {*}$lines
+    }
+    lappend folders [wuxcor::ngspice::prepare [file join $root clock] \
+                         [flop_deck $data "$cell [dict get $data clock] to [dict get $data output]" $runs]]
+
+    # Vectors made by let after a transient belong to that run's plot and vanish with the
+    # next one, so every vector the search carries over is made first, in the const plot.
+    lassign [reference_point $cell] - load
+    foreach kind {setup hold} {
+        foreach edge {rise fall} {
+            set runs {}
+            set tags {}
+            set i 0
+            foreach clock_slew $constraint_slews {
+                set j 0
+                foreach data_slew $constraint_slews {
+                    lappend runs {*}[constraint_runs $data $header $kind $edge $clock_slew $data_slew $load ${i}_$j]
+                    lappend tags ${i}_$j
+                    incr j
+                }
+                incr i
+            }
+            set keep [constraint_keep $tags]
+            lappend folders [wuxcor::ngspice::prepare [file join $root ${kind}_$edge] \
+                                 [flop_deck $data "$cell $kind, data $edge" [list {*}$keep {*}$runs]]]
+        }
+    }
+    return $folders
+}
+
+proc wuxcor::characterize::reference_slew {cell} {
+    return [lindex [reference_point $cell] 0]
+}
+
+# ------------------------------------------------------------------------
+# Model
+# ------------------------------------------------------------------------
+
+proc wuxcor::characterize::flop_model {data header} {
+    variable constraint_slews
+    set cell [dict get $data cell]
+    set root [dict get $data folder]
+    set vdd [dict get $data vdd]
+    set clock [dict get $data clock]
+    set input [dict get $data data]
+    set output [dict get $data output]
+    lassign [grid_of $cell] slews loads
+
+    # leakage, checking that each state holds its stored value
+    set names {}
+    set count [llength [flop_states]]
+    for {set index 0} {$index < $count} {incr index} {
+        lappend names leak_$index level_$index
+    }
+    set values [wuxcor::ngspice::results [file join $root states] $names]
+    set leakage {}
+    set total 0.0
+    set index 0
+    foreach state [flop_states] {
+        lassign $state level clock_level stored
+        set seen [expr {[dict get $values level_$index] / $vdd}]
+        if {($stored && $seen < 0.9) || (!$stored && $seen > 0.1)} {
+            error "[file join $root states]: $output is [format %.3f [dict get $values level_$index]] V\
+                   where it should hold $stored"
+        }
+        set power [expr {-[dict get $values leak_$index] * $vdd * 1e9}]
+        set when [join [list [expr {$level ? $input : "!$input"}] [expr {$clock_level ? $clock : "!$clock"}] \
+                             [expr {$stored ? $output : "!$output"}]] &]
+        lappend leakage [dict create when $when value $power]
+        set total [expr {$total + $power}]
+        incr index
+    }
+    set mean_leakage [expr {$total / $count * 1e-9}]
+
+    # pins: charge over swing, energy less leakage over its window
+    set values [wuxcor::ngspice::results [file join $root pins] [pin_names ref]]
+    if {[dict get $values held_ref] / $vdd < 0.9} {
+        error "[file join $root pins]: $output did not hold its stored 1 through the clock-pin run"
+    }
+    set pins [dict create]
+    set data_pin [dict create direction input]
+    set clock_pin [dict create direction input clock true]
+    foreach edge {rise fall} sign {-1 1} {
+        dict set data_pin ${edge}_capacitance [expr {$sign * [dict get $values qd_${edge}_ref] / $vdd * 1e12}]
+        dict set clock_pin ${edge}_capacitance [expr {$sign * [dict get $values qc_${edge}_ref] / $vdd * 1e12}]
+        dict set data_pin ${edge}_energy [expr {(-[dict get $values ed_${edge}_ref] * $vdd
+            - $mean_leakage * [dict get $values wd_${edge}_ref]) * 1e12}]
+        dict set clock_pin ${edge}_energy [expr {(-[dict get $values ec_${edge}_ref] * $vdd
+            - $mean_leakage * [dict get $values wc_${edge}_ref]) * 1e12}]
+    }
+    foreach pin {data_pin clock_pin} {
+        set entry [set $pin]
+        if {[dict get $entry rise_capacitance] <= 0 || [dict get $entry fall_capacitance] <= 0} {
+            error "$cell: pin charge has the wrong sign ([dict get $entry rise_capacitance],\
+                   [dict get $entry fall_capacitance] pF)"
+        }
+        dict set entry capacitance [expr {0.5 * ([dict get $entry rise_capacitance] + [dict get $entry fall_capacitance])}]
+        set $pin $entry
+    }
+
+    # clock to output
+    set points [grid_points $slews $loads]
+    set names {}
+    foreach point $points {
+        lassign $point edge i j
+        lappend names d_${edge}_${i}_$j s_${edge}_${i}_$j q_${edge}_${i}_$j qclk_${edge}_${i}_$j
+    }
+    set values [wuxcor::ngspice::results [file join $root clock] $names]
+    set tables [dict create]
+    foreach point $points {
+        lassign $point edge i j slew load
+        set tag ${edge}_${i}_$j
+        lassign [clock_run $data $header $edge $slew $load $tag] - window
+        lassign [timing_at $values $point $header] delay transition
+        set energy [expr {-[dict get $values q_$tag] * $vdd - $mean_leakage * $window}]
+        if {$edge eq "rise"} {
+            set energy [expr {$energy - $load * 1e-12 * $vdd * $vdd}]
+        }
+        dict set tables cell_$edge $i $j $delay
+        dict set tables ${edge}_transition $i $j $transition
+        dict set tables ${edge}_power $i $j [expr {$energy * 1e12}]
+    }
+    set arc [dict create pin $clock sense non_unate type rising_edge when "" output $output]
+    foreach kind {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
+        dict set arc $kind [table_rows $tables $kind [llength $slews] [llength $loads]]
+    }
+
+    # setup and hold
+    set constraints {}
+    foreach kind {setup hold} {
+        set group [dict create pin $clock type ${kind}_rising]
+        foreach edge {rise fall} {
+            set folder [file join $root ${kind}_$edge]
+            set names {}
+            set count [llength $constraint_slews]
+            for {set i 0} {$i < $count} {incr i} {
+                for {set j 0} {$j < $count} {incr j} {
+                    lappend names {*}[constraint_names ${i}_$j]
+                }
+            }
+            set values [wuxcor::ngspice::results $folder $names]
+            set rows {}
+            for {set i 0} {$i < $count} {incr i} {
+                set row {}
+                for {set j 0} {$j < $count} {incr j} {
+                    lappend row [expr {[constraint_value $values ${i}_$j $folder] * 1e9}]
+                }
+                lappend rows $row
+            }
+            dict set group ${edge}_constraint $rows
+        }
+        lappend constraints $group
+    }
+    dict set data_pin constraints $constraints
+
+    dict set pins $input $data_pin
+    dict set pins $clock $clock_pin
+    dict set pins $output [dict create direction output function IQ]
+    return [dict create name $cell area [dict get $data area] pins $pins arcs [list $arc] \
+                slews $slews loads $loads constraint_slews $constraint_slews \
+                ff [dict create clocked_on $clock next_state $input] \
+                leakage $leakage cell_leakage_power [expr {$mean_leakage * 1e9}] \
+                supplies [dict get $data supplies]]
+}
+
+proc wuxcor::characterize::table_rows {tables kind rows columns} {
+    set found {}
+    for {set i 0} {$i < $rows} {incr i} {
+        set row {}
+        for {set j 0} {$j < $columns} {incr j} {
+            lappend row [dict get $tables $kind $i $j]
+        }
+        lappend found $row
+    }
+    return $found
+}
+
+# Every session of one flop in one job list, then its model.
+proc wuxcor::characterize::flop_model_run {data header root {jobs 0}} {
+    set folders [flop_decks $data $header]
+    wuxcor::ngspice::run_all $folders [file join $root [dict get $data cell].jobs] $jobs
+    return [flop_model $data $header]
+}
+
+# Definition of setup and hold, for the header comment of a library.
+proc wuxcor::characterize::constraint_notes {} {
+    variable push_out
+    variable bisection_steps
+    set percent [format %g [expr {100 * $push_out}]]
+    return [list \
+        "Setup and hold: the least data-to-clock separation, at the delay thresholds, at which the" \
+        "flip-flop stores the new value with its clock-to-output delay pushed out by at most $percent %" \
+        "over the delay with data long settled; found by bisection in $bisection_steps steps."]
+}
+
+# ------------------------------------------------------------------------
+# SRAM pin stages
+# ------------------------------------------------------------------------
+
+# A stage cut by bench: ports D (the macro pin), CLK (clk0), Q, VDD, VSS and PROBE.
+proc wuxcor::characterize::stage_setup {cell netlist corner folder} {
+    set ports [wuxcor::spice::ports $netlist $cell]
+    foreach port {D CLK Q VDD VSS} {
+        if {$port ni $ports} {
+            error "$netlist: stage $cell has no port $port"
+        }
+    }
+    return [dict create cell $cell corner $corner folder $folder netlist [file normalize $netlist] \
+                ports $ports inputs {D CLK} output Q data D clock CLK area "" open {PROBE} \
+                vdd [dict get [wuxcor::kit::corner $corner] vdd] supplies {VDD primary_power VSS primary_ground}]
+}
+
+# Characterise stage netlists as flip-flops and write their library.
+proc wuxcor::characterize::stage_library {stages corner work out name command {jobs 0}} {
+    set header [wuxcor::liberty::corner_header $corner]
+    set root [file join $work $corner stages]
+    set descriptions {}
+    set folders {}
+    dict for {cell netlist} $stages {
+        set data [stage_setup $cell $netlist $corner [file join $root $cell]]
+        lappend descriptions $data
+        lappend folders {*}[flop_decks $data $header]
+    }
+    wuxcor::ngspice::run_all $folders [file join $root stages.jobs] $jobs
+    set written [lmap data $descriptions {flop_model $data $header}]
+    set library [dict create name $name corner [wuxcor::kit::corner $corner] header $header \
+                     cells $written command $command notes [constraint_notes]]
+    wuxcor::liberty::write $out $library
+    return $library
+}
+
+# ------------------------------------------------------------------------
+# Small-signal pin capacitance
+# ------------------------------------------------------------------------
+
+# Mean small-signal capacitance of a pin over its swing, in pF, with other inputs held
+# at the levels given (0 or 1). A second calculation beside charge over swing.
+proc wuxcor::characterize::ac_capacitance {netlist cell pin held corner folder {levels 36} {frequency 1e6}} {
+    set vdd [dict get [wuxcor::kit::corner $corner] vdd]
+    set data [dict create ports [wuxcor::spice::ports $netlist $cell]]
+    if {$pin ni [dict get $data ports]} {
+        error "$netlist: $cell has no port $pin"
+    }
+    set sources {}
+    dict for {name level} $held {
+        lappend sources "vheld_[node $name] [node $name] 0 [expr {$level * $vdd}]"
+    }
+    set runs {}
+    set names {}
+    for {set k 0} {$k <= $levels} {incr k} {
+        set level [expr {$vdd * $k / double($levels)}]
+        lappend runs "alter vpin dc = $level" "ac lin 1 $frequency $frequency"
+        lappend runs [format "let c_%d = imag(-i(vpin)) / (2 * pi * %g)" $k $frequency] "print c_$k"
+        lappend names c_$k
+    }
+    set deck [wuxcor::ngspice::render pin_ac.sp [dict create TITLE "$cell $pin small-signal capacitance" \
+        CORNER_NAME $corner CORNER [wuxcor::ngspice::corner_lines $corner] NETLIST [file normalize $netlist] \
+        PIN [node $pin] HELD [join $sources \n] PORTS [ports_text $data] CELL $cell RUNS [join $runs \n]]]
+    wuxcor::ngspice::run_all [list [wuxcor::ngspice::prepare $folder $deck]] $folder.jobs 1
+    set values [wuxcor::ngspice::results $folder $names]
+    # trapezoids over the swing, as charge over swing integrates it
+    set total 0.0
+    foreach name $names {
+        set total [expr {$total + [dict get $values $name]}]
+    }
+    set total [expr {$total - 0.5 * ([dict get $values c_0] + [dict get $values c_$levels])}]
+    return [expr {$total / $levels * 1e12}]
+}

@@ -7,11 +7,11 @@ wuxcor tells an integrator of the sky130 SRAM macros what happens when a route r
 Two commands set up and prove a fresh machine, from the repository's root:
 
 ```
-make demo     # main job: characterise the default cells at tt into build/lib/hd/tt.lib
-make check    # the tests: tcltest suite and signoff run on the library just built
+make demo     # main job: the default cells and the default macro's pin stages at tt, under build/
+make check    # the tests: a fresh sample, the tcltest suite and signoff on the written libraries
 ```
 
-`.ci/run` installs the Debian packages it needs (tcllib, parallel), checks the tools below and calls `make -k check`. It needs `PDK_ROOT` naming the folder that holds sky130A (default `/opt/pdk`).
+`.ci/run` installs the Debian packages it needs (tcllib, parallel), checks the tools below and calls `make -k check`. It needs `PDK_ROOT` naming the folder that holds sky130A (default `/opt/pdk`). `make models` rebuilds the committed libraries whole, which CI does not do. CI characterises a fixed sample afresh (inv_1, mux2_1, dfxtp_1 and the din0[3] stage) and signoff compares it with the committed sample under `lib/hd/sample/` and `lib/pins/sample/`.
 
 ## 2. Tools
 
@@ -35,17 +35,30 @@ The commands built so far are listed below. Flags take the OpenSTA form `-key va
 
 | Command | Writes |
 |---|---|
-| `bin/wuxcor liberty -cells {inv_1 ...} -corner tt -out FILE` | a Liberty library of the cells at the corner |
+| `bin/wuxcor liberty -cells {inv_1 ...} -corner tt -out FILE` | a Liberty library of the hd cells at the corner |
+| `bin/wuxcor bench -macro M -pins {din0[3] addr0[2] csb0} -corner tt` | one stage netlist per pin under `build/stages/<corner>/`, the launch path as Verilog and SPICE under `build/bench/<corner>/`, and the stage Liberty (`-lib`, default `build/lib/pins/<macro>_<corner>.lib`) |
 | `bin/wuxcor between -cells {inv_1 nand3_2} -lib FILE -report FILE` | table error between grid points against fresh ngspice runs |
 | `bin/wuxcor speed -cell inv_1 -report FILE` | one session per arc against one ngspice process per point |
 
-The work folder is `build/wuxcor` unless `-work` names another. Each ngspice run has its own run folder there, and a run that fails or prints no value for a measure stops the command with that folder's path.
+The work folder is `build/wuxcor` unless `-work` names another. Each ngspice run has its own run folder there, and a run that fails or prints no value for a measure stops the command with that folder's path. `bench -characterize {din0[3]}` characterises only the stages named, and `-characterize {}` none.
 
 ## 4. Characterisation
 
 Thresholds and `slew_derate_from_library` are read from the kit's hd Liberty header of the corner (tt_025C_1v80 at tt). A header without one of them stops the command. Each arc is simulated in one ngspice session that loads the models once and steps through its grid with `alterparam` and `reset`. The grids are the project's own, with slews from 0.005 to 1.5 ns and loads from 0.5 fF to 300 fF. Most cells take a geometric grid of 12 slews by 14 loads. inv_1 and nand3_2, which feed and drive the victim net, take 29 slews by 24 loads, held to 1 % of ngspice between grid points by `tests/between.test` (misses are listed in `signoff/pending`). Side inputs of an arc are held at the slowest sensitising state, found by simulating each such state at one reference point.
 
 The library holds sky130_fd_sc_hd__nand2_1 beside the launch-path cells because Yosys's `abc -liberty` stopped on an assertion with a library whose only NAND gate has three inputs.
+
+Flip-flops (dfxtp_1 and the pin stages) are characterised in the same way. Setup and hold are the least data-to-clock separation, at the delay thresholds, at which the flop stores the new value with its clock-to-output delay pushed out by at most 10 % over the delay with data long settled. Each is found by bisection in 14 steps inside one ngspice session, after both ends of the bracket have been run and found to disagree. Constraint tables are 3 × 3 over clock and data slew. Leakage per stored state is read after 100 µs of settling, because inner nodes of the flop settle through leakage alone.
+
+Each pin stage is cut from the macro's SPICE netlist by `bench`: the flop that the pin reaches first, the clock buffer pdriver_1 from clk0, and the other 47 gate cells on the buffered clock net as one capacitor measured in ngspice. The stage subcircuit has the ports in the table below.
+
+| Port | Net |
+|---|---|
+| D | the macro pin |
+| CLK | clk0 |
+| Q | the flop's output |
+| VDD, VSS | the macro supplies |
+| PROBE | the master latch node a_11_624# |
 
 ## 5. Reports
 
