@@ -15,8 +15,8 @@ stopped on an assertion with a library whose only NAND gate has three inputs. Th
 are the project's own, with slews from 0.005 to 1.5 ns and loads from 0.0005 to 0.3 pF
 (300 fF). Most cells use a geometric 12 x 14 grid. inv_1 and nand3_2 use 29 slews (a
 geometric grid of 24 points whose steps above 0.3 ns are split to 0.15 ns at most) and
-24 geometric loads. Side inputs are held at the slowest sensitising state, which is found
-by simulating every state at one grid point. CI (``.ci/run``) characterises the whole tt
+24 geometric loads. An input that sensitises the output in more than one state of the
+other inputs gets one arc per state, written with ``when`` and ``sdf_cond``. CI (``.ci/run``) characterises the whole tt
 library afresh and runs ``signoff run signoff/hd.toml``.
 
 1. Findings and fixes
@@ -87,7 +87,7 @@ The table below lists the findings R1 to R11 in the order of the design review.
      - Three model paths escape CI. Picking the fastest side state of mux2_1 would pass, the pin-stage characteriser never runs, the generated pulse width is not measured (a factor of 2 between base and half-height width would pass), and C12 taken from the SPEF would let the pF fault hide itself.
      - Medium
      - Part built. CI characterises a fixed sample afresh (inv_1, mux2_1 with its side inputs, dfxtp_1 and the din0[3] stage), and signoff's rebuilt check compares it with the committed sample. Planned: a second-calculation row measures the pulse width, and C12 for alpha is taken from the simulated SPICE subcircuit (the plan, sections 9, 13 and 16).
-     - ``make sample`` in ``.ci/run`` and the ``[[rebuilt]]`` entries of ``signoff/hd.toml`` and ``signoff/sram_pins.toml``. ``tests/characterize.test`` checks the slowest-state pick in both orders, ``tests/sequential.test`` the setup and hold search and the stage D capacitance against a small-signal run, and ``tests/bench.test`` the stage cut. The pulse width and C12 are not built yet; pending rows wuxcor:glitch and wuxcor:delay.
+     - ``make sample`` in ``.ci/run`` and the ``[[rebuilt]]`` entries of ``signoff/hd.toml`` and ``signoff/sram_pins.toml``. ``tests/characterize.test`` checks one arc per sensitising state, ``tests/mux_states.test`` the mux2_1 arcs in both states against fresh runs and in OpenSTA, ``tests/sequential.test`` the setup and hold search and the stage D capacitance against a small-signal run, and ``tests/bench.test`` the stage cut. The pulse width and C12 are not built yet; pending rows wuxcor:glitch and wuxcor:delay.
 
 The tcltest files below, all in ``tests/``, cover the characteriser as built.
 
@@ -104,7 +104,7 @@ The tcltest files below, all in ``tests/``, cover the characteriser as built.
    * - ``tests/ngspice.test``
      - parsing of ngspice results
    * - ``tests/characterize.test``
-     - slowest side state in both orders, logic function and arcs
+     - logic function, one arc per sensitising state with its ``when`` and ``sdf_cond``
    * - ``tests/table.test``
      - table interpolation and grids
    * - ``tests/between.test``
@@ -138,14 +138,16 @@ of a part that is not built yet, as the table below shows.
    * - The budget of the plan, section 16, counts the pin benches at tt only. Running them again at ss and ff would not fit in 60 minutes on 2 cores.
      - The budget holds tt, ss and ff within 60 minutes on 2 cores. Each planted fault reruns on one route that exposes it, and bench runs per corner are cut before any gated point is.
      - CI
-     - Not built yet; pending row wuxcor:review:ci-budget.
+     - Part built. CI rebuilds a fixed sample of the libraries instead of the whole, and its 2-core time is measured at each landing (26 minutes at tt so far). The ss and ff runs are not built yet; pending row wuxcor:review:ci-budget.
    * - Bisection between 0 and Vdd assumes that the two ends bracket a flip. At a narrow width where even a full pulse does not flip the flop, the search would still return an amplitude.
      - Before each search, a 0 V pulse must keep the captured value and a pulse of Vdd must flip it, or the run fails. The curve starts at the narrowest width that flips.
      - ``glitch``
      - Not built yet; pending row wuxcor:review:immunity-bounds.
 
-For scale, the fresh tt characterisation of the five cells took about 3.5 minutes of wall
-time on 8 cores. The CI time on 2 cores has not been measured yet.
+For scale, ``.ci/run`` on a clean clone, pinned to 2 cores with ``taskset -c 0,1``, took
+1542 s at the commit that added dfxtp_1 and the pin stages. It characterised the fresh
+sample (inv_1, mux2_1, dfxtp_1 and the din0[3] stage), ran the tcltest suite and both
+signoff configurations. Other runs used the machine's other cores at the time.
 
 3. Checked and found sound
 ==========================

@@ -82,7 +82,7 @@ proc wuxcor::characterize::grid_of {cell} {
     return [dict get $grids [expr {$cell in $fine_cells ? "fine" : "default"}]]
 }
 
-# Cell views, truth tables, leakage and the slowest side states of every arc edge.
+# Cell views, truth tables, leakage and arcs.
 proc wuxcor::characterize::prepare {cells corner work header {jobs 0}} {
     set root [file join $work $corner liberty]
     set setup {}
@@ -98,20 +98,6 @@ proc wuxcor::characterize::prepare {cells corner work header {jobs 0}} {
     wuxcor::ngspice::run_all $folders [file join $root states.jobs] $jobs
     dict for {cell data} $setup {
         dict set setup $cell [states_read $data]
-    }
-
-    # slowest side states
-    set folders {}
-    dict for {cell data} $setup {
-        if {[llength [side_trials $data]]} {
-            lappend folders [sides_deck $data $header]
-        }
-    }
-    if {[llength $folders]} {
-        wuxcor::ngspice::run_all $folders [file join $root sides.jobs] $jobs
-    }
-    dict for {cell data} $setup {
-        dict set setup $cell [sides_read $data $header]
     }
     return $setup
 }
@@ -421,7 +407,10 @@ proc wuxcor::characterize::function_text {pins table} {
 # Arcs
 # ------------------------------------------------------------------------
 
-# One arc per input pin and sense; a pin of both senses gets one arc each, told apart by when.
+# One arc per input pin, sense and sensitising state of the other inputs. A pin that
+# sensitises in more than one state gets one arc per state, told apart by when, because
+# the state moves the delay by more than the stage bound (mux2_1 A0 falls up to 52 ps
+# sooner with A1 low than with A1 high).
 proc wuxcor::characterize::arcs_of {pins table} {
     set arcs {}
     foreach pin $pins {
@@ -440,30 +429,34 @@ proc wuxcor::characterize::arcs_of {pins table} {
                 dict lappend states [expr {$high ? "positive_unate" : "negative_unate"}] $side
             }
         }
-        set senses [lmap sense {positive_unate negative_unate} {
-            expr {[llength [dict get $states $sense]] ? $sense : [continue]}
-        }]
-        foreach sense $senses {
-            set when ""
-            if {[llength $senses] > 1} {
-                set minterms [lmap side [dict get $states $sense] {join $side ""}]
-                set terms {}
-                foreach implicant [minimum_cover $minterms] {
-                    lappend terms [join [lmap name $sides bit [split $implicant ""] {
-                        expr {$bit eq "-" ? [continue] : ($bit ? $name : "!$name")}
-                    }] &]
+        set count [expr {[llength [dict get $states positive_unate]] + [llength [dict get $states negative_unate]]}]
+        foreach sense {positive_unate negative_unate} {
+            foreach side [dict get $states $sense] {
+                set when ""
+                set condition ""
+                if {$count > 1} {
+                    set when [when_term $sides $side]
+                    set condition [sdf_condition $sides $side]
                 }
-                set when [join $terms " | "]
+                lappend arcs [dict create pin $pin sense $sense sides $sides state $side \
+                                  side_rise $side side_fall $side when $when sdf_cond $condition]
             }
-            lappend arcs [dict create pin $pin sense $sense sides $sides \
-                              states [dict get $states $sense] when $when]
         }
     }
     return $arcs
 }
 
+# SDF condition of a side state, in Liberty's sdf_cond syntax.
+proc wuxcor::characterize::sdf_condition {pins vector} {
+    return [join [lmap pin $pins bit $vector {string cat "$pin == 1'b$bit"}] " && "]
+}
+
 proc wuxcor::characterize::arc_key {arc} {
-    return "[dict get $arc pin]_[string range [dict get $arc sense] 0 2]"
+    set key "[dict get $arc pin]_[string range [dict get $arc sense] 0 2]"
+    if {[dict get $arc when] ne ""} {
+        append key _[join [dict get $arc state] ""]
+    }
+    return $key
 }
 
 # Input edge that gives an output edge on this arc.
@@ -527,86 +520,6 @@ proc wuxcor::characterize::measures {data arc edge header tag} {
     return [list \
         [wuxcor::measure::delay d_$tag $pin $in_edge $out $edge $header $vdd] \
         [wuxcor::measure::slew s_$tag $out $edge $header $vdd]]
-}
-
-# ------------------------------------------------------------------------
-# Side states
-# ------------------------------------------------------------------------
-
-# {arc edge side} trials of every arc edge with more than one sensitising state.
-proc wuxcor::characterize::side_trials {data} {
-    set trials {}
-    foreach arc [dict get $data arcs] {
-        if {[llength [dict get $arc states]] < 2} {
-            continue
-        }
-        foreach edge {rise fall} {
-            foreach side [dict get $arc states] {
-                lappend trials [list $arc $edge $side]
-            }
-        }
-    }
-    return $trials
-}
-
-proc wuxcor::characterize::trial_tag {arc edge side} {
-    return "[arc_key $arc]_${edge}_[join $side ""]"
-}
-
-proc wuxcor::characterize::sides_deck {data header} {
-    lassign [reference_point [dict get $data cell]] slew load
-    set runs {}
-    foreach trial [side_trials $data] {
-        lassign $trial arc edge side
-        lassign [transient $data $arc $side [input_edge $arc $edge] $slew $load $header] lines
-        lappend runs {*}$lines
-        set measure [measures $data $arc $edge $header [trial_tag $arc $edge $side]]
-        lappend runs [lindex $measure 0]
-    }
-    set deck [wuxcor::ngspice::render arc.sp \
-        [deck_values $data "[dict get $data cell] side states" [join $runs \n]]]
-    return [wuxcor::ngspice::prepare [file join [dict get $data folder] sides] $deck]
-}
-
-# Slowest of the candidate delays; ties keep the first.
-proc wuxcor::characterize::slowest {candidates} {
-    set best ""
-    foreach {side delay} $candidates {
-        if {$best eq "" || $delay > $best_delay} {
-            set best $side
-            set best_delay $delay
-        }
-    }
-    if {$best eq ""} {
-        error "no side state to choose from"
-    }
-    return $best
-}
-
-proc wuxcor::characterize::sides_read {data header} {
-    set trials [side_trials $data]
-    set values {}
-    if {[llength $trials]} {
-        set names [lmap trial $trials {string cat d_ [trial_tag {*}$trial]}]
-        set values [wuxcor::ngspice::results [file join [dict get $data folder] sides] $names]
-    }
-    set arcs {}
-    foreach arc [dict get $data arcs] {
-        foreach edge {rise fall} {
-            if {[llength [dict get $arc states]] == 1} {
-                dict set arc side_$edge [lindex [dict get $arc states] 0]
-                continue
-            }
-            set candidates {}
-            foreach side [dict get $arc states] {
-                lappend candidates $side [dict get $values d_[trial_tag $arc $edge $side]]
-            }
-            dict set arc side_$edge [slowest $candidates]
-        }
-        lappend arcs $arc
-    }
-    dict set data arcs $arcs
-    return $data
 }
 
 # ------------------------------------------------------------------------
@@ -852,14 +765,17 @@ proc wuxcor::characterize::timing_group {library cell arc} {
         foreach pin [wuxcor::liberty::subgroups $group pin] {
             foreach timing [wuxcor::liberty::subgroups $pin timing] {
                 set attributes [dict get $timing attributes]
+                set when [expr {[dict exists $attributes when] ? [dict get $attributes when] : ""}]
                 if {[dict get $attributes related_pin] eq [dict get $arc pin]
-                    && [dict get $attributes timing_sense] eq [dict get $arc sense]} {
+                    && [dict get $attributes timing_sense] eq [dict get $arc sense]
+                    && $when eq [dict get $arc when]} {
                     return $timing
                 }
             }
         }
     }
-    error "the library has no [dict get $arc sense] arc from [dict get $arc pin] in $cell"
+    error "the library has no [dict get $arc sense] arc from [dict get $arc pin] in $cell\
+           [expr {[dict get $arc when] eq "" ? "" : "when [dict get $arc when]"}]"
 }
 
 proc wuxcor::characterize::table_of {library timing kind} {
@@ -977,4 +893,74 @@ proc wuxcor::characterize::between_command {words} {
         close $channel
     }
     return $rows
+}
+
+# ------------------------------------------------------------------------
+# Points against fresh runs
+# ------------------------------------------------------------------------
+
+# Library against fresh ngspice runs at given points of one cell. Each point is a dict of
+# pin, state (side inputs as a list of bits, in the cell's input order less the pin),
+# edge (of the output), slew (ns) and load (pF). Returns one row per point and kind.
+proc wuxcor::characterize::points_against {path cell corner points work {jobs 0}} {
+    set library [wuxcor::liberty::read $path]
+    set header [wuxcor::liberty::corner_header $corner]
+    set setup [prepare [list $cell] $corner $work $header $jobs]
+    set data [dict get $setup $cell]
+
+    # one transient per point on the arc whose state it names
+    set arcs {}
+    set index 0
+    foreach point $points {
+        set found ""
+        foreach arc [dict get $data arcs] {
+            if {[dict get $arc pin] eq [dict get $point pin] && [dict get $arc state] eq [dict get $point state]} {
+                set found $arc
+            }
+        }
+        if {$found eq ""} {
+            error "$cell has no arc from [dict get $point pin] with its other inputs at [dict get $point state]"
+        }
+        dict lappend arcs [arc_key $found] [list [dict get $point edge] $index 0 [dict get $point slew] [dict get $point load]]
+        incr index
+    }
+    set chosen [lmap arc [dict get $data arcs] {expr {[dict exists $arcs [arc_key $arc]] ? $arc : [continue]}}]
+    dict set data arcs $chosen
+    set folders {}
+    foreach arc $chosen {
+        set one [dict replace $data arcs [list $arc]]
+        lappend folders {*}[point_decks $one $header [dict get $arcs [arc_key $arc]] points arc]
+    }
+    wuxcor::ngspice::run_all $folders [file join [dict get $data folder] points.jobs] $jobs
+
+    set rows {}
+    foreach arc $chosen {
+        set key [arc_key $arc]
+        set timing [timing_group $library $cell $arc]
+        set values [point_values $data $arc [dict get $arcs $key] points arc]
+        foreach point [dict get $arcs $key] {
+            lassign $point edge i j slew load
+            lassign [timing_at $values $point $header] delay transition
+            foreach kind [list cell_$edge ${edge}_transition] simulated [list $delay $transition] {
+                set table [table_of $library $timing $kind]
+                set looked [wuxcor::table::lookup [dict get $table index_1] [dict get $table index_2] \
+                                [dict get $table rows] $slew $load]
+                lappend rows [dict create cell $cell pin [dict get $arc pin] when [dict get $arc when] kind $kind \
+                                  slew $slew load $load table $looked ngspice $simulated \
+                                  error [expr {($looked - $simulated) / abs($simulated)}]]
+            }
+        }
+    }
+    return $rows
+}
+
+# Within a relative bound or an absolute one in ns, whichever is larger: ok, or the miss.
+proc wuxcor::characterize::within_either {row bound floor} {
+    set difference [expr {[dict get $row table] - [dict get $row ngspice]}]
+    if {abs($difference) <= max($bound * abs([dict get $row ngspice]), $floor)} {
+        return ok
+    }
+    return [format "%s when %s: %.2f %% (%.2f ps) at slew %.5g ns, load %.4g pF" [dict get $row kind] \
+                [dict get $row when] [expr {100 * [dict get $row error]}] [expr {1000 * $difference}] \
+                [dict get $row slew] [dict get $row load]]
 }

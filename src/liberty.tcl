@@ -441,6 +441,7 @@ proc wuxcor::liberty::arc_text {arc delay_template energy_template} {
     lappend out "                timing_type : \"$type\";"
     if {[dict get $arc when] ne ""} {
         lappend out "                when : \"[dict get $arc when]\";"
+        lappend out "                sdf_cond : \"[dict get $arc sdf_cond]\";"
     }
     foreach kind {cell_rise rise_transition cell_fall fall_transition} {
         lappend out [table_text 16 $kind $delay_template [dict get $arc $kind]]

@@ -31,36 +31,35 @@ test function-constant {an output that never changes is refused} -body {
 } -returnCodes error -result {output is constant over every input vector}
 
 # Arcs
-test arcs-nand3 {each nand3 input has one negative arc, side inputs high} -body {
+test arcs-nand3 {each nand3 input has one negative arc, side inputs high, no when} -body {
     lmap arc [wuxcor::characterize::arcs_of {A B C} $::test::cells::nand3] {
-        list [dict get $arc pin] [dict get $arc sense] [dict get $arc states]
+        list [dict get $arc pin] [dict get $arc sense] [dict get $arc state] [dict get $arc when]
     }
-} -result {{A negative_unate {{1 1}}} {B negative_unate {{1 1}}} {C negative_unate {{1 1}}}}
+} -result {{A negative_unate {1 1} {}} {B negative_unate {1 1} {}} {C negative_unate {1 1} {}}}
 
-test arcs-mux2-data {a mux2 data input sensitises in two side states} -body {
-    set arc [lindex [wuxcor::characterize::arcs_of {A0 A1 S} $::test::cells::mux] 0]
-    list [dict get $arc pin] [dict get $arc sense] [dict get $arc states] [dict get $arc when]
-} -result {A0 positive_unate {{0 0} {1 0}} {}}
+test arcs-mux2-data {a mux2 data input gets one arc per sensitising state} -body {
+    lmap arc [lrange [wuxcor::characterize::arcs_of {A0 A1 S} $::test::cells::mux] 0 1] {
+        list [dict get $arc pin] [dict get $arc sense] [dict get $arc when] [dict get $arc sdf_cond]
+    }
+} -result {{A0 positive_unate !A1&!S {A1 == 1'b0 && S == 1'b0}} {A0 positive_unate A1&!S {A1 == 1'b1 && S == 1'b0}}}
 
 test arcs-mux2-select {the mux2 select is non-unate, one arc per sense with its when} -body {
-    lmap arc [lrange [wuxcor::characterize::arcs_of {A0 A1 S} $::test::cells::mux] 2 end] {
-        list [dict get $arc sense] [dict get $arc when]
+    lmap arc [lrange [wuxcor::characterize::arcs_of {A0 A1 S} $::test::cells::mux] 4 end] {
+        list [dict get $arc pin] [dict get $arc sense] [dict get $arc when]
     }
-} -result {{positive_unate !A0&A1} {negative_unate A0&!A1}}
+} -result {{S positive_unate !A0&A1} {S negative_unate A0&!A1}}
 
-# Slowest side state
-test slowest-later {the slower state is picked when it comes second} -body {
-    wuxcor::characterize::slowest {{0 0} 0.1 {1 0} 0.3}
-} -result {1 0}
+test arcs-mux2-count {mux2 has six arcs: two per data input, two for the select} -body {
+    llength [wuxcor::characterize::arcs_of {A0 A1 S} $::test::cells::mux]
+} -result 6
 
-test slowest-earlier {the slower state is picked when it comes first} -body {
-    wuxcor::characterize::slowest {{1 0} 0.3 {0 0} 0.1}
-} -result {1 0}
+test arcs-state-held {each arc holds its side inputs at its own state on both edges} -body {
+    lmap arc [wuxcor::characterize::arcs_of {A0 A1 S} $::test::cells::mux] {
+        expr {[dict get $arc side_rise] eq [dict get $arc state] && [dict get $arc side_fall] eq [dict get $arc state]}
+    }
+} -result {1 1 1 1 1 1}
 
-test slowest-close {a state slower by 10 fs is still the slower} -body {
-    wuxcor::characterize::slowest {{0 0} 1.0000e-10 {1 0} 1.0001e-10}
-} -result {1 0}
-
-test slowest-none {no candidate is refused} -body {
-    wuxcor::characterize::slowest {}
-} -returnCodes error -result {no side state to choose from}
+test arcs-keys {arc keys are unique within a cell} -body {
+    set keys [lmap arc [wuxcor::characterize::arcs_of {A0 A1 S} $::test::cells::mux] {wuxcor::characterize::arc_key $arc}]
+    list [llength $keys] [llength [lsort -unique $keys]] [lindex $keys 0]
+} -result {6 6 A0_pos_00}

@@ -44,7 +44,7 @@ The work folder is `build/wuxcor` unless `-work` names another. Each ngspice run
 
 ## 4. Characterisation
 
-Thresholds and `slew_derate_from_library` are read from the kit's hd Liberty header of the corner (tt_025C_1v80 at tt). A header without one of them stops the command. Each arc is simulated in one ngspice session that loads the models once and steps through its grid with `alterparam` and `reset`. The grids are the project's own, with slews from 0.005 to 1.5 ns and loads from 0.5 fF to 300 fF. Most cells take a geometric grid of 12 slews by 14 loads. inv_1 and nand3_2, which feed and drive the victim net, take 29 slews by 24 loads, held to 1 % of ngspice between grid points by `tests/between.test` (misses are listed in `signoff/pending`). Side inputs of an arc are held at the slowest sensitising state, found by simulating each such state at one reference point.
+Thresholds and `slew_derate_from_library` are read from the kit's hd Liberty header of the corner (tt_025C_1v80 at tt). A header without one of them stops the command. Each arc is simulated in one ngspice session that loads the models once and steps through its grid with `alterparam` and `reset`. The grids are the project's own, with slews from 0.005 to 1.5 ns and loads from 0.5 fF to 300 fF. Most cells take a geometric grid of 12 slews by 14 loads. inv_1 and nand3_2, which feed and drive the victim net, take 29 slews by 24 loads, held to 1 % of ngspice between grid points by `tests/between.test` (misses are listed in `signoff/pending`). An input that sensitises the output in more than one state of the other inputs (the data inputs of mux2_1) gets one arc per state, characterised over the whole grid and written with `when` and `sdf_cond`. OpenSTA picks among them by `set_case_analysis`, and without it takes the largest for max paths and the smallest for min paths.
 
 The library holds sky130_fd_sc_hd__nand2_1 beside the launch-path cells because Yosys's `abc -liberty` stopped on an assertion with a library whose only NAND gate has three inputs.
 
