@@ -12,6 +12,8 @@ PINS    = din0[3] addr0[2] csb0
 SAMPLE_CELLS = inv_1 mux2_1 dfxtp_1
 SAMPLE_PINS  = din0[3]
 
+OTHER_CORNERS = ss ff
+
 HD      = lib/hd/$(CORNER).lib
 STAGES  = lib/pins/$(MACRO)_$(CORNER).lib
 
@@ -32,11 +34,19 @@ models:
 	$(WUXCOR) bench -macro $(MACRO) -pins "$(PINS)" -corner $(CORNER) -characterize "$(SAMPLE_PINS)" \
 	    -lib lib/pins/sample/$(MACRO)_$(CORNER).lib
 
-# Fresh sample, stage netlists and launch path
+# Fresh sample, stage netlists and launch paths at every corner, and the CI routes: one
+# training route at tt and the unseen route that couples most, which the delay bench runs
 sample:
 	$(WUXCOR) liberty -cells "$(SAMPLE_CELLS)" -corner $(CORNER) -out build/lib/hd/sample/$(CORNER).lib
 	$(WUXCOR) bench -macro $(MACRO) -pins "$(PINS)" -corner $(CORNER) -characterize "$(SAMPLE_PINS)" \
 	    -lib build/lib/pins/sample/$(MACRO)_$(CORNER).lib
+	for corner in $(OTHER_CORNERS); do \
+	    $(WUXCOR) bench -macro $(MACRO) -pins "$(PINS)" -corner $$corner -characterize "" || exit 1; \
+	done
+	$(WUXCOR) route -length 800 -spacing 0.14 -corner $(CORNER)
+	for corner in $(CORNER) $(OTHER_CORNERS); do \
+	    $(WUXCOR) route -length 600 -spacing 0.21 -corner $$corner || exit 1; \
+	done
 
 # Tests, then sign-off of the committed libraries against the fresh sample
 check: sample
@@ -49,9 +59,11 @@ signoff:
 	signoff run signoff/hd.toml
 	signoff run signoff/sram_pins.toml
 
-# Speed of one session per arc against one process per point
+# Speed: one session per arc against one process per point, and one session per route
+# and edge against one process per mode
 bench:
 	$(WUXCOR) speed -cell inv_1 -corner $(CORNER) -report reports/speed.txt
+	$(WUXCOR) delay_speed -length 600 -spacing 0.21 -corner $(CORNER) -report reports/delay_speed.txt
 
 # Table error between grid points of the cells that drive and feed the victim
 between:

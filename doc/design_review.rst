@@ -36,18 +36,18 @@ The table below lists the findings R1 to R11 in the order of the design review.
    * - R1
      - When each net's SPEF is read with ``-max`` and no name, OpenSTA keeps only the last file, so the victim driver sees 1.8 fF in place of 136.1 fF and every whole-path item is wrong.
      - High
-     - Planned. Every net's file is read once under ``early`` and once under ``late``, the two are bound with ``define_scene -spef_min early -spef_max late``, and the STA script fails if ``report_parasitic_annotation -report_unannotated`` lists a routed driver (the plan, section 10).
-     - Not built yet; pending rows wuxcor:route and wuxcor:correlate.
+     - Built in ``route``. Every net's file is read once under ``early`` and once under ``late``, the two are bound with ``define_scene -spef_min early -spef_max late``, and ``sta/read_spef.tcl`` fails if ``report_parasitic_annotation -report_unannotated`` lists a routed driver. The real factors arrive with ``correlate``.
+     - ``tests/route.test`` reads a training and an unseen route's SPEF under both names and reproduces the single-annotation loss of two unnamed reads; ``make sample`` in CI builds 800 µm at 0.14 µm and 600 µm at 0.21 µm afresh. The factors are not built yet; pending row wuxcor:correlate.
    * - R2
      - Aggressor modes placed at the driver inputs do not match the Miller-factor table. The delay of clkbuf_8 (about 105 ps) lets a short victim finish before the aggressor moves, and the inverting inv_1 turns a same-edge input pair into opposite edges on the wires. The fit at an unseen route is then off by 0.49 or more.
      - High
-     - Planned. Modes are defined on the wires at the pin end, with directions taken from each driver's Liberty function. Early and late put the aggressor's 50 % crossing at the victim's quiet t50, and earliest and latest start the aggressor's transition at the victim's t0. The path run follows the same rule (the plan, section 9).
-     - Not built yet; pending rows wuxcor:delay and wuxcor:correlate.
+     - Built in ``delay``. Modes are placed on the wires at the pin end, with the aggressor driver's direction read from its Liberty function. Early and late put the aggressor's threshold crossing on the victim's quiet one, and earliest and latest start the aggressor's equivalent ramp with the victim's, from a run of the aggressor alone. The path run will follow the same rule.
+     - ``tests/delay.test`` (ideal ramps give -1, 0, 1, 2, 3, and the driver's direction from its function) and signoff's ``delay_L600_S0p21`` bench at tt, ss and ff. The path run is not built yet; pending row wuxcor:correlate.
    * - R3
      - The stage deck drives inv_1 with a straight ramp while the path run uses the real nand3_2 edge. At 300 µm and 0.21 µm a 10 ps placement error moves the stage delay by about 4.9 %.
      - High
-     - Planned. The nand3_2 output edge is recorded per corner and edge and replayed as a PWL source in the stage deck. Both decks place the aggressor from a quiet run of the same circuit (the plan, sections 9 and 10).
-     - Not built yet; pending rows wuxcor:delay and wuxcor:correlate.
+     - Built in ``delay``. The nand3_2 output edges of the launch path are recorded once per corner and replayed as a PWL source at the victim driver's input, and the aggressor is placed from the quiet run of the same circuit.
+     - Signoff's delay bench runs the replayed edge at every corner. The path run that must use the same edges is not built yet; pending row wuxcor:correlate.
    * - R4
      - A gated point that misses could be moved to ``signoff/pending``, and CI would then pass with the gate missed.
      - High
@@ -61,8 +61,8 @@ The table below lists the findings R1 to R11 in the order of the design review.
    * - R6
      - A rising victim at 800 µm and 0.56 µm has an early factor near −0.05, which ``-coupling_reduction_factor`` refuses, so the gated min path cannot run.
      - High
-     - Planned. For a bound with negative alpha, a folded copy of the SPEF carries alpha·C12 in the ground capacitance and is read without a factor. Those points are marked in the report, and a test uses a route with negative alpha (the plan, section 10).
-     - Not built yet; pending rows wuxcor:route and wuxcor:correlate.
+     - Part built. ``delay`` reports alpha as measured and never clips it. Planned: for a bound with negative alpha, a folded copy of the SPEF carries alpha·C12 in the ground capacitance and is read without a factor, and those points are marked in the report (the plan, section 10).
+     - ``tests/delay.test`` prints a negative early factor with its sign. The folded SPEF is not built yet; pending row wuxcor:correlate.
    * - R7
      - The sky130_fd_bd_sram__openram_dff flop is edge-triggered, so dQ/dD is zero at DC and UNM(h) and UNM(l) have no unity-gain point at the stage's ports.
      - Medium
@@ -86,8 +86,8 @@ The table below lists the findings R1 to R11 in the order of the design review.
    * - R11
      - Three model paths escape CI. Picking the fastest side state of mux2_1 would pass, the pin-stage characteriser never runs, the generated pulse width is not measured (a factor of 2 between base and half-height width would pass), and C12 taken from the SPEF would let the pF fault hide itself.
      - Medium
-     - Part built. CI characterises a fixed sample afresh (inv_1, mux2_1 with its side inputs, dfxtp_1 and the din0[3] stage), and signoff's rebuilt check compares it with the committed sample. Planned: a second-calculation row measures the pulse width, and C12 for alpha is taken from the simulated SPICE subcircuit (the plan, sections 9, 13 and 16).
-     - ``make sample`` in ``.ci/run`` and the ``[[rebuilt]]`` entries of ``signoff/hd.toml`` and ``signoff/sram_pins.toml``. ``tests/characterize.test`` checks one arc per sensitising state, ``tests/mux_states.test`` the mux2_1 arcs in both states against fresh runs and in OpenSTA, ``tests/sequential.test`` the setup and hold search and the stage D capacitance against a small-signal run, and ``tests/bench.test`` the stage cut. The pulse width and C12 are not built yet; pending rows wuxcor:glitch and wuxcor:delay.
+     - Part built. CI characterises a fixed sample afresh (inv_1, mux2_1 with its side inputs, dfxtp_1 and the din0[3] stage), and signoff's rebuilt check compares it with the committed sample. Planned: a second-calculation row measures the pulse width, (the plan, sections 9, 13 and 16). C12 for alpha is taken from the simulated SPICE subcircuit, never from the SPEF.
+     - ``make sample`` in ``.ci/run`` and the ``[[rebuilt]]`` entries of ``signoff/hd.toml`` and ``signoff/sram_pins.toml``. ``tests/characterize.test`` checks one arc per sensitising state, ``tests/mux_states.test`` the mux2_1 arcs in both states against fresh runs and in OpenSTA, ``tests/sequential.test`` the setup and hold search and the stage D capacitance against a small-signal run, and ``tests/bench.test`` the stage cut. ``wuxcor::delay::couplings_of`` reads C12 from the route subcircuit that the session includes. The pulse width is not built yet; pending row wuxcor:glitch.
 
 The tcltest files below, all in ``tests/``, cover the characteriser as built.
 
@@ -113,6 +113,14 @@ The tcltest files below, all in ``tests/``, cover the characteriser as built.
      - Yosys mapping of ``tests/cases/select_logic.v`` (``abc -liberty``) and ``tests/cases/select_register.v`` (``dfflibmap`` and ``abc``)
    * - ``tests/sequential.test``
      - setup and hold search of dfxtp_1 against a 1 ps bracket on each side, bracket refusal, stage D capacitance against a small-signal run
+   * - ``tests/route.test``
+     - Magic routes, SPEF against Magic's lumped extraction and sheet resistance × L/W, a pF case, OpenSTA's named reads
+   * - ``tests/delay.test``
+     - Miller factors of ideal ramps against the lecture's table, the ordering check, errors
+   * - ``tests/mux_states.test``
+     - mux2_1 arcs in each side state against fresh runs, and OpenSTA's choice by case analysis
+   * - ``tests/sta.test``
+     - OpenSTA links and times the launch path
    * - ``tests/bench.test``
      - stage cut rule on ``tests/cases/stage_cut.sp``, the cut stages of the macro, clock load against a small-signal sum, launch path
 
@@ -134,7 +142,7 @@ of a part that is not built yet, as the table below shows.
    * - The gate of the plan, section 12, judges only early, nominal and late, so an error in the half-ramp placement of earliest and latest would reach the report without failing CI.
      - The coupled-stage gate covers all five modes (earliest, early, nominal, late, latest) on the 8 unseen routes and both victim edges. A class of arcs may take a wider bound only with a measured reason, and at most twice the specification's.
      - ``delay``, ``correlate``
-     - Not built yet; pending row wuxcor:review:five-modes.
+     - Part built. ``delay`` measures all five modes on both edges and signoff's delay bench checks their ordering at three corners. The coupled-stage gate on the unseen routes arrives with ``correlate``; pending row wuxcor:review:five-modes.
    * - The budget of the plan, section 16, counts the pin benches at tt only. Running them again at ss and ff would not fit in 60 minutes on 2 cores.
      - The budget holds tt, ss and ff within 60 minutes on 2 cores. Each planted fault reruns on one route that exposes it, and bench runs per corner are cut before any gated point is.
      - CI

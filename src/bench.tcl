@@ -56,7 +56,7 @@ proc wuxcor::bench::command {words} {
     }
 
     # stage Liberty of the pins asked for, all by default
-    set chosen [dict get $options characterize]
+    set chosen [lsearch -all -inline -not -exact [dict get $options characterize] ""]
     if {$chosen eq "*"} {
         set chosen [dict get $options pins]
     }

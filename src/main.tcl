@@ -11,10 +11,13 @@ namespace eval wuxcor {
         speed    wuxcor::characterize::speed_command
         between  wuxcor::characterize::between_command
         bench    wuxcor::bench::command
+        route    wuxcor::route::command
+        delay    wuxcor::delay::command
+        delay_speed wuxcor::delay::speed_command
     }
 }
 
-foreach module {kit table liberty spice ngspice measure characterize sequential mapping bench} {
+foreach module {kit table liberty spice ngspice measure characterize sequential mapping bench spef route delay} {
     source [file join [file dirname [info script]] $module.tcl]
 }
 

@@ -29,8 +29,12 @@ proc wuxcor::ngspice::require {program} {
 # Decks
 # ------------------------------------------------------------------------
 
+# A template by name under decks/, or by absolute path.
 proc wuxcor::ngspice::template {name} {
     set path [wuxcor::path decks $name]
+    if {[file pathtype $name] eq "absolute"} {
+        set path $name
+    }
     if {![file readable $path]} {
         error "deck template not found: $path"
     }

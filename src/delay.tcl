@@ -1,0 +1,745 @@
+# ------------------------------------------------------------------------
+# delay.tcl   Miller factors of the coupled stage in ngspice
+# ------------------------------------------------------------------------
+
+namespace eval wuxcor::delay {
+    variable modes {earliest early nominal late latest}
+
+    # Aggressor on the wire at the pin end: edge against the victim's, driver input ramp
+    # against the victim driver's, and what is placed on the victim's quiet run
+    #   mode      edge      ramp  placement
+    variable placements {
+        earliest  {same      0.5   start}
+        early     {same      1.0   crossing}
+        nominal   {quiet     0     none}
+        late      {opposite  1.0   crossing}
+        latest    {opposite  0.5   start}
+    }
+
+    # Ordering: alpha may step down by this much from one mode to the next and still count
+    # as non-decreasing; it is the resolution of the charge measurement
+    variable resolution 0.01
+
+    # The victim edge starts this long after time zero, so that an aggressor placed ahead
+    # of it still starts after zero
+    variable lead_time 1.5e-9
+
+    variable victim_driver sky130_fd_sc_hd__inv_1
+    variable sink sky130_fd_sc_hd__inv_1
+}
+
+# ------------------------------------------------------------------------
+# Recorded victim driver edges
+# ------------------------------------------------------------------------
+
+# Run the launch path once and keep both nand3_2 output edges as PWL points.
+proc wuxcor::delay::record_edges {path cell corner folder models} {
+    set vdd [dict get [wuxcor::kit::corner $corner] vdd]
+    set data [file join [file normalize $folder] nand_y.txt]
+    set deck [wuxcor::ngspice::render edge_record.sp [dict create TITLE "launch path edges" \
+        CORNER_NAME $corner MODELS $models PATH [file normalize $path] CELL $cell RAMP 50p DATA $data]]
+    wuxcor::ngspice::prepare $folder $deck
+    wuxcor::ngspice::run_all [list $folder] $folder.jobs 1
+    wuxcor::ngspice::results $folder {}
+    if {![file readable $data]} {
+        error "$folder: ngspice wrote no waveform"
+    }
+    set samples [read_samples $data]
+
+    # nand3_2 falls after the clock edge at 5 ns and rises after the one at 9 ns
+    return [dict create \
+        fall [cut_edge $samples 5e-9 9e-9 $vdd $folder] \
+        rise [cut_edge $samples 9e-9 12e-9 $vdd $folder]]
+}
+
+proc wuxcor::delay::read_samples {path} {
+    set channel [open $path]
+    set samples {}
+    set number 0
+    while {[gets $channel line] >= 0} {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {![llength $words]} {
+            continue
+        }
+        lassign $words time value
+        if {[llength $words] != 2 || ![string is double -strict $time] || ![string is double -strict $value]} {
+            close $channel
+            error "$path:$number: garbled waveform line: $line"
+        }
+        lappend samples $time $value
+    }
+    close $channel
+    if {[llength $samples] < 4} {
+        error "$path: no waveform"
+    }
+    return $samples
+}
+
+# One edge between two times: points from just before it leaves its level to just after
+# it settles, on a 1 ps step, with times from the first point.
+proc wuxcor::delay::cut_edge {samples from to vdd source} {
+    set window {}
+    foreach {time value} $samples {
+        if {$time >= $from && $time <= $to} {
+            lappend window $time $value
+        }
+    }
+    if {[llength $window] < 4} {
+        error "$source: no samples between $from and $to s"
+    }
+    set first [lindex $window 1]
+    set last [lindex $window end]
+    if {abs($last - $first) < 0.9 * $vdd} {
+        error "$source: the edge between $from and $to s swings only [format %.3f [expr {$last - $first}]] V"
+    }
+    set band [expr {0.002 * $vdd}]
+    set start ""
+    set stop ""
+    foreach {time value} $window {
+        if {$start eq "" && abs($value - $first) > $band} {
+            set start $time
+        }
+        if {abs($value - $last) > $band} {
+            set stop $time
+        }
+    }
+    set start [expr {$start - 10e-12}]
+    set stop [expr {$stop + 10e-12}]
+    set points {}
+    set count [expr {int(ceil(($stop - $start) / 1e-12))}]
+    for {set k 0} {$k <= $count} {incr k} {
+        set time [expr {$start + $k * 1e-12}]
+        lappend points [expr {$k * 1e-12}] [interpolate $window $time]
+    }
+    lset points 1 $first
+    lset points end $last
+    return [dict create points $points edge [expr {$last > $first ? "rise" : "fall"}]]
+}
+
+proc wuxcor::delay::interpolate {samples time} {
+    set previous_time ""
+    foreach {sample value} $samples {
+        if {$sample >= $time} {
+            if {$previous_time eq "" || $sample == $previous_time} {
+                return $value
+            }
+            return [expr {$previous_value + ($value - $previous_value) * ($time - $previous_time) / ($sample - $previous_time)}]
+        }
+        set previous_time $sample
+        set previous_value $value
+    }
+    return $previous_value
+}
+
+# PWL text of an edge whose points move by the deck parameter shift.
+proc wuxcor::delay::edge_text {edge} {
+    set points [dict get $edge points]
+    set words [list 0 [lindex $points 1]]
+    foreach {time value} $points {
+        lappend words [format "'%.6g+shift'" $time] [format %.6g $value]
+    }
+    return [join $words]
+}
+
+# ------------------------------------------------------------------------
+# Session
+# ------------------------------------------------------------------------
+
+# Control lines of one session: a quiet run, the aggressor alone for each edge and ramp
+# the modes need, then each mode placed on the quiet run. circuit gives the nodes
+# (drive, pin, far: the aggressor at the pin end), the couplings as {farads victim_node
+# aggressor_node}, the victim edge (rise or fall at the pin), the victim driver's input
+# edge and its equivalent full ramp, and the aggressor driver's logic (buffer or inverter).
+proc wuxcor::delay::session_runs {circuit header vdd modes stop} {
+    variable placements
+    variable lead_time
+    set edge [dict get $circuit edge]
+    set input_edge [dict get $circuit input_edge]
+    set opposite [expr {$edge eq "rise" ? "fall" : "rise"}]
+    set step [expr {$stop / 2000.0}]
+    set tran [format "tran %.6gn %.6gn 0 %.6gn" [expr {$step * 1e9}] [expr {$stop * 1e9}] [expr {$step * 1e9}]]
+    set span [expr {([dict get $header slew_upper_threshold_pct_$edge] - [dict get $header slew_lower_threshold_pct_$edge]) / 100.0}]
+    set derate [dict get $header slew_derate_from_library]
+    set drive [dict get $circuit drive]
+    set pin [dict get $circuit pin]
+    set far [dict get $circuit far]
+    set lines {}
+
+    # vectors carried from run to run live in the const plot
+    set keep {tin tpin_quiet full_quiet t0 a_begin}
+    foreach name {same_1.0 same_0.5 opposite_1.0 opposite_0.5} {
+        lappend keep delay_[string map {. p} $name] lead_[string map {. p} $name]
+    }
+    foreach name $keep {
+        lappend lines "let $name = 0"
+    }
+
+    # levels of the aggressor driver's input for a wire edge
+    set start [expr {$edge eq "rise" ? 0.0 : $vdd}]
+    set finish [expr {$vdd - $start}]
+
+    # quiet run: victim's input and pin crossings, and its equivalent ramp at the pin
+    lappend lines [format "alterparam shift=%.6g" $lead_time] \
+        [format "alterparam a_from=%.6g" [driver_level $circuit $start $vdd]] \
+        [format "alterparam a_to=%.6g" [driver_level $circuit $start $vdd]] reset $tran
+    lappend lines {*}[crossings $header $vdd $drive $input_edge $pin $edge quiet]
+    lappend lines "let tin = tin_quiet" "let tpin_quiet = tpin_quiet_m" \
+        [format "let full_quiet = abs(upper_quiet - lower_quiet) * %.6g / %.6g" $derate $span] \
+        "let t0 = tpin_quiet - full_quiet / 2"
+    lappend lines {*}[charge_lines $circuit $lead_time tpin_quiet_m quiet $edge $vdd]
+    if {"nominal" in $modes} {
+        lappend lines "let delay_nominal = tpin_quiet_m - tin" \
+            [format "let slew_nominal = abs(upper_quiet - lower_quiet) / %.6g" $derate] \
+            "let alpha_nominal = alpha_quiet" "print delay_nominal slew_nominal alpha_nominal"
+    }
+
+    # aggressor alone, victim held: its pin-end crossing and ramp, for each edge and ramp
+    set used {}
+    foreach mode $modes {
+        lassign [dict get $placements $mode] relation ratio placement
+        if {$relation ne "quiet" && [list $relation $ratio] ni $used} {
+            lappend used [list $relation $ratio]
+        }
+    }
+    set ramp [dict get $circuit ramp]
+    foreach pair $used {
+        lassign $pair relation ratio
+        set tag [string map {. p} ${relation}_$ratio]
+        set wire [expr {$relation eq "same" ? $edge : $opposite}]
+        set from [expr {$wire eq "rise" ? 0.0 : $vdd}]
+        set to [expr {$vdd - $from}]
+        set push_edge [expr {[dict get $circuit aggressor] eq "buffer" ? $wire : ($wire eq "rise" ? "fall" : "rise")}]
+        set length [expr {$ramp * $ratio}]
+        set begin 1e-9
+        lappend lines [format "alterparam shift=%.6g" [expr {10 * $stop}]] \
+            [format "alterparam a_start=%.6g" $begin] [format "alterparam a_ramp=%.6g" $length] \
+            [format "alterparam a_from=%.6g" [driver_level $circuit $from $vdd]] \
+            [format "alterparam a_to=%.6g" [driver_level $circuit $to $vdd]] reset $tran
+        set threshold [expr {[dict get $header input_threshold_pct_$push_edge] / 100.0}]
+        lappend lines [format "meas tran far_%s when v(%s)=%.6g cross=last" $tag $far \
+                           [expr {[dict get $header output_threshold_pct_$wire] / 100.0 * $vdd}]]
+        lappend lines {*}[slew_lines $header $vdd $far $wire far_$tag]
+        lappend lines [format "let delay_%s = far_%s - %.9g" $tag $tag [expr {$begin + $length * $threshold}]]
+        lappend lines [format "let lead_%s = far_%s - abs(upper_far_%s - lower_far_%s) * %.6g / %.6g / 2 - %.9g" \
+                           $tag $tag $tag $tag $derate $span $begin]
+        lappend lines [format "let aggressor_slew_%s = abs(upper_far_%s - lower_far_%s) / %.6g" $tag $tag $tag $derate]
+        lappend lines "print aggressor_slew_$tag"
+    }
+
+    # each mode on the victim's quiet run
+    foreach mode $modes {
+        lassign [dict get $placements $mode] relation ratio placement
+        if {$relation eq "quiet"} {
+            continue
+        }
+        set tag [string map {. p} ${relation}_$ratio]
+        set wire [expr {$relation eq "same" ? $edge : $opposite}]
+        set from [expr {$wire eq "rise" ? 0.0 : $vdd}]
+        set to [expr {$vdd - $from}]
+        set push_edge [expr {[dict get $circuit aggressor] eq "buffer" ? $wire : ($wire eq "rise" ? "fall" : "rise")}]
+        set length [expr {$ramp * $ratio}]
+        set threshold [expr {[dict get $header input_threshold_pct_$push_edge] / 100.0}]
+        if {$placement eq "crossing"} {
+            lappend lines [format "let a_begin = tpin_quiet - delay_%s - %.9g" $tag [expr {$length * $threshold}]]
+        } else {
+            lappend lines "let a_begin = t0 - lead_$tag"
+        }
+        lappend lines [format "alterparam shift=%.6g" $lead_time] "alterparam a_start = \$&a_begin" \
+            [format "alterparam a_ramp=%.6g" $length] \
+            [format "alterparam a_from=%.6g" [driver_level $circuit $from $vdd]] \
+            [format "alterparam a_to=%.6g" [driver_level $circuit $to $vdd]] reset $tran
+        lappend lines {*}[crossings $header $vdd $drive $input_edge $pin $edge $mode]
+        lappend lines "let delay_$mode = tpin_${mode}_m - tin" \
+            [format "let slew_%s = abs(upper_%s - lower_%s) / %.6g" $mode $mode $mode $derate]
+        lappend lines {*}[charge_lines $circuit "min" tpin_${mode}_m $mode $edge $vdd]
+        lappend lines "print delay_$mode slew_$mode alpha_$mode"
+    }
+    return $lines
+}
+
+# Input level of the aggressor driver that gives a wire level.
+proc wuxcor::delay::driver_level {circuit level vdd} {
+    if {[dict get $circuit aggressor] eq "buffer"} {
+        return $level
+    }
+    return [expr {$vdd - $level}]
+}
+
+# Crossing of the driver input and the last crossing of the pin, and the pin's slew points.
+proc wuxcor::delay::crossings {header vdd drive input_edge pin edge tag} {
+    set lines {}
+    lappend lines [format "meas tran tin_%s when v(%s)=%.6g cross=1" $tag $drive \
+                       [expr {[dict get $header input_threshold_pct_$input_edge] / 100.0 * $vdd}]]
+    lappend lines [format "meas tran tpin_%s_m when v(%s)=%.6g cross=last" $tag $pin \
+                       [expr {[dict get $header output_threshold_pct_$edge] / 100.0 * $vdd}]]
+    lappend lines {*}[slew_lines $header $vdd $pin $edge $tag]
+    return $lines
+}
+
+proc wuxcor::delay::slew_lines {header vdd node edge tag} {
+    return [list \
+        [format "meas tran lower_%s when v(%s)=%.6g cross=last" $tag $node \
+             [expr {[dict get $header slew_lower_threshold_pct_$edge] / 100.0 * $vdd}]] \
+        [format "meas tran upper_%s when v(%s)=%.6g cross=last" $tag $node \
+             [expr {[dict get $header slew_upper_threshold_pct_$edge] / 100.0 * $vdd}]]]
+}
+
+# Charge through every coupling capacitor from the window's start to the pin's last
+# crossing, as alpha = dQ / (0.5 C12 vdd), signed so that a quiet aggressor gives 1.
+# The window starts at the first stimulus edge: the victim's, or the aggressor's where
+# it is placed earlier ("min").
+proc wuxcor::delay::charge_lines {circuit begin end tag edge vdd} {
+    variable lead_time
+    set lines {}
+    if {$begin eq "min"} {
+        lappend lines [format "let window = (a_begin lt %.9g) * a_begin + (a_begin ge %.9g) * %.9g" \
+                           $lead_time $lead_time $lead_time]
+    } else {
+        lappend lines [format "let window = %.9g" $begin]
+    }
+    set total 0.0
+    set terms {}
+    set index 0
+    foreach coupling [dict get $circuit couplings] {
+        lassign $coupling farads victim aggressor
+        set total [expr {$total + $farads}]
+        foreach {name node} [list v $victim a $aggressor] {
+            lappend lines "meas tran ${name}s_${index}_$tag find v($node) at=\$&window"
+            lappend lines "meas tran ${name}e_${index}_$tag find v($node) at=\$&$end"
+        }
+        lappend terms [format "%.6g * (ve_%d_%s - ae_%d_%s - vs_%d_%s + as_%d_%s)" \
+                           $farads $index $tag $index $tag $index $tag $index $tag]
+        incr index
+    }
+    if {$total <= 0} {
+        error "the circuit has no coupling capacitance"
+    }
+    set sign [expr {$edge eq "rise" ? 1 : -1}]
+    lappend lines "let charge_$tag = 0"
+    foreach term $terms {
+        lappend lines "let charge_$tag = charge_$tag + $term"
+    }
+    lappend lines [format "let alpha_%s = %d * charge_%s / (0.5 * %.9g * %.6g)" $tag $sign $tag $total $vdd]
+    return $lines
+}
+
+proc wuxcor::delay::mode_names {modes} {
+    set names {}
+    foreach mode $modes {
+        lappend names delay_$mode slew_$mode alpha_$mode
+    }
+    return $names
+}
+
+# ------------------------------------------------------------------------
+# Ordering
+# ------------------------------------------------------------------------
+
+# Steps down from earliest to latest beyond the resolution, as {from to alpha alpha} each.
+proc wuxcor::delay::steps_down {alphas} {
+    variable resolution
+    set found {}
+    set modes [dict keys $alphas]
+    foreach from [lrange $modes 0 end-1] to [lrange $modes 1 end] {
+        set first [dict get $alphas $from]
+        set second [dict get $alphas $to]
+        if {![string is double -strict $first] || ![string is double -strict $second]} {
+            error "alpha of $from or $to is not a number ($first, $second)"
+        }
+        if {$second < $first - $resolution} {
+            lappend found [list $from $to $first $second]
+        }
+    }
+    return $found
+}
+
+# ------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------
+
+proc wuxcor::delay::command {words} {
+    variable modes
+    set options [wuxcor::options $words [dict create net din0\[3\] mode $modes length "" spacing "" \
+        routes "" corner tt macro $wuxcor::bench::default_macro aggressor sky130_fd_sc_hd__clkbuf_8 \
+        work build/wuxcor route_dir build/routes stages build/stages path build/bench stage "" \
+        models "" ordering stop sessions route jobs 0]]
+    set result [run $options]
+    foreach line [summary $result] {
+        puts $line
+    }
+    if {[dict get $options ordering] eq "count"} {
+        foreach line [figures $result] {
+            puts $line
+        }
+    }
+    return $result
+}
+
+proc wuxcor::delay::check_modes {chosen} {
+    variable modes
+    foreach mode $chosen {
+        if {$mode ni $modes} {
+            error "unknown mode '$mode' (known: [join $modes {, }])"
+        }
+    }
+    # keep the table's order, earliest to latest
+    return [lmap mode $modes {expr {$mode in $chosen ? $mode : [continue]}}]
+}
+
+# Routes asked for, or the one route that the route folder holds.
+proc wuxcor::delay::routes_of {options corner} {
+    if {[dict get $options routes] ne "" || [dict get $options length] ne "" || [dict get $options spacing] ne ""} {
+        return [wuxcor::route::routes_of $options]
+    }
+    set root [file join [dict get $options route_dir] $corner]
+    set found [lsort [glob -nocomplain -directory $root -tails */route.sp]]
+    if {[llength $found] != 1} {
+        error "give -length and -spacing or -routes: $root holds [llength $found] routes, not one\
+               (run wuxcor route first)"
+    }
+    set name [file dirname [lindex $found 0]]
+    if {![regexp {^L([0-9.]+)_S([0-9.]+)$} $name -> length spacing]} {
+        error "$root/$name: not a route folder name"
+    }
+    return [list [list $name $length $spacing]]
+}
+
+# Buffer or inverter, from a one-input cell's Liberty function.
+proc wuxcor::delay::logic_of {library cell} {
+    foreach group [wuxcor::liberty::subgroups $library cell $cell] {
+        foreach pin [wuxcor::liberty::subgroups $group pin] {
+            set attributes [dict get $pin attributes]
+            if {[dict exists $attributes function]} {
+                set function [string map {" " ""} [dict get $attributes function]]
+                if {[regexp {^\(?[A-Z][A-Z0-9_]*\)?$} $function]} {
+                    return buffer
+                }
+                if {[regexp {^!\(?[A-Z][A-Z0-9_]*\)?$} $function]} {
+                    return inverter
+                }
+                error "$cell: function '$function' is neither a buffer nor an inverter"
+            }
+        }
+    }
+    error "the hd library has no cell $cell with a function"
+}
+
+# Coupling capacitors of a route subcircuit, with node names as the coupled deck sees them.
+proc wuxcor::delay::couplings_of {path} {
+    set ports {victim_in victim_in victim_out pin aggressor_in aggressor_in aggressor_out aggressor_out}
+    set found {}
+    set cell ""
+    foreach entry [wuxcor::spice::lines $path] {
+        lassign $entry number line
+        set words [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $words 0]] eq ".subckt"} {
+            set cell [lindex $words 1]
+            continue
+        }
+        if {![string match -nocase c* [lindex $words 0]]} {
+            continue
+        }
+        lassign $words name first second value
+        if {[llength $words] != 4 || ![string is double -strict $value]} {
+            error "$path:$number: garbled capacitor line: $line"
+        }
+        if {![string match victim* $first] || ![string match aggressor* $second]} {
+            continue
+        }
+        set nodes {}
+        foreach node [list $first $second] {
+            lappend nodes [expr {[dict exists $ports $node] ? [dict get $ports $node] : "xroute.$node"}]
+        }
+        lappend found [list $value {*}$nodes]
+    }
+    if {$cell eq ""} {
+        error "$path: no subcircuit"
+    }
+    if {![llength $found]} {
+        error "$path: no coupling capacitor between victim and aggressor nodes"
+    }
+    return [list $cell $found]
+}
+
+proc wuxcor::delay::total_capacitance {path} {
+    set total 0.0
+    foreach entry [wuxcor::spice::lines $path] {
+        set words [regexp -all -inline {\S+} [lindex $entry 1]]
+        if {[string match -nocase c* [lindex $words 0]] && [string is double -strict [lindex $words 3]]} {
+            set total [expr {$total + [lindex $words 3]}]
+        }
+    }
+    return $total
+}
+
+# Equivalent full ramp of an edge: its slew threshold times stretched to the whole swing.
+proc wuxcor::delay::full_ramp {edge header vdd} {
+    set points [dict get $edge points]
+    set direction [dict get $edge edge]
+    set lower [expr {[dict get $header slew_lower_threshold_pct_$direction] / 100.0 * $vdd}]
+    set upper [expr {[dict get $header slew_upper_threshold_pct_$direction] / 100.0 * $vdd}]
+    set times {}
+    foreach level [list $lower $upper] {
+        set previous_time ""
+        foreach {time value} $points {
+            if {$previous_time ne "" && ($previous_value - $level) * ($value - $level) <= 0 && $value != $previous_value} {
+                lappend times [expr {$previous_time + ($level - $previous_value) * ($time - $previous_time) / ($value - $previous_value)}]
+                break
+            }
+            set previous_time $time
+            set previous_value $value
+        }
+    }
+    if {[llength $times] != 2} {
+        error "the recorded $direction edge does not cross its slew thresholds"
+    }
+    return [expr {abs([lindex $times 1] - [lindex $times 0]) / (($upper - $lower) / $vdd)}]
+}
+
+proc wuxcor::delay::run {options} {
+    set corner [dict get $options corner]
+    set setting [wuxcor::kit::corner $corner]
+    set header [wuxcor::liberty::corner_header $corner]
+    set vdd [dict get $setting vdd]
+    set modes [check_modes [dict get $options mode]]
+    if {[dict get $options sessions] ni {route mode}} {
+        error "sessions must be route or mode, not '[dict get $options sessions]'"
+    }
+    if {[dict get $options ordering] ni {stop count}} {
+        error "ordering must be stop or count, not '[dict get $options ordering]'"
+    }
+    set routes [routes_of $options $corner]
+    set macro [dict get $options macro]
+    set cell [wuxcor::bench::stage_cell_name $macro [dict get $options net]]
+    set stage [dict get $options stage]
+    if {$stage eq ""} {
+        set stage [file join [dict get $options stages] $corner $cell.sp]
+    }
+    set path [file join [dict get $options path] $corner launch_path.sp]
+    foreach {file step} [list $stage "wuxcor bench -corner $corner" $path "wuxcor bench -corner $corner"] {
+        if {![file readable $file]} {
+            error "$file not found (run $step first)"
+        }
+    }
+    if {[dict get $options models] eq ""} {
+        set models [wuxcor::ngspice::corner_lines $corner]
+    } else {
+        if {![file readable [dict get $options models]]} {
+            error "models file not found: [dict get $options models]"
+        }
+        set models ".include \"[file normalize [dict get $options models]]\""
+    }
+    set library [wuxcor::liberty::read [wuxcor::path lib hd tt.lib]]
+    variable victim_driver
+    variable sink
+    set aggressor [wuxcor::kit::cell_name [dict get $options aggressor]]
+    set aggressor_logic [logic_of $library $aggressor]
+    if {[logic_of $library $victim_driver] ne "inverter"} {
+        error "$victim_driver is expected to invert"
+    }
+
+    # nand3_2 edges of the launch path, once per corner
+    set root [file join [dict get $options work] $corner delay]
+    set edges [record_edges $path $wuxcor::bench::launch_name $corner [file join $root edges] $models]
+
+    # one session per route and victim edge
+    set sessions {}
+    set folders {}
+    foreach route $routes {
+        lassign $route name length spacing
+        set file [file join [dict get $options route_dir] $corner $name route.sp]
+        if {![file readable $file]} {
+            error "$file not found (run wuxcor route -length $length -spacing $spacing -corner $corner first)"
+        }
+        lassign [couplings_of $file] route_cell couplings
+        set stop [expr {$wuxcor::delay::lead_time + 2e-9 + 60e3 * [total_capacitance $file]}]
+        foreach edge {rise fall} {
+            set input [expr {$edge eq "rise" ? "fall" : "rise"}]
+            set recorded [dict get $edges $input]
+            set circuit [dict create drive drive pin pin far aggressor_out edge $edge input_edge $input \
+                aggressor $aggressor_logic ramp [full_ramp $recorded $header $vdd] couplings $couplings]
+            # one session for all modes, or one process per mode for the speed benchmark
+            set groups [list $modes]
+            if {[dict get $options sessions] eq "mode"} {
+                set groups [lmap mode $modes {list $mode}]
+            }
+            set used {}
+            foreach group $groups {
+                set runs [session_runs $circuit $header $vdd $group $stop]
+                set deck [wuxcor::ngspice::render coupled.sp [dict create \
+                    TITLE "coupled stage of [dict get $options net], $name, victim $edge" CORNER_NAME $corner \
+                    MODELS $models CELLS [wuxcor::kit::cell_netlist] STAGE [file normalize $stage] \
+                    ROUTE [file normalize $file] EDGE [edge_text $recorded] DRIVER $victim_driver \
+                    ROUTE_CELL $route_cell STAGE_CELL $cell AGGRESSOR $aggressor SINK $sink RUNS [join $runs \n]]]
+                set folder [file join $root $name $edge]
+                if {[llength $groups] > 1} {
+                    set folder [file join $root $name ${edge}_[lindex $group 0]]
+                }
+                lappend folders [wuxcor::ngspice::prepare $folder $deck]
+                lappend used $folder $group
+            }
+            lappend sessions [list $name $length $spacing $edge $used]
+        }
+    }
+    wuxcor::ngspice::run_all $folders [file join $root delay.jobs] [dict get $options jobs]
+
+    # results and the ordering check
+    set rows {}
+    set names [mode_names $modes]
+    foreach session $sessions {
+        lassign $session name length spacing edge used
+        set values [dict create]
+        foreach {folder group} $used {
+            set wanted [mode_names $group]
+            foreach mode $group {
+                lassign [dict get $wuxcor::delay::placements $mode] relation ratio
+                if {$relation ne "quiet"} {
+                    lappend wanted aggressor_slew_[string map {. p} ${relation}_$ratio]
+                }
+            }
+            set values [dict merge $values [wuxcor::ngspice::results $folder [lsort -unique $wanted]]]
+        }
+        set alphas [dict create]
+        foreach mode $modes {
+            dict set alphas $mode [dict get $values alpha_$mode]
+        }
+        set steps [steps_down $alphas]
+        if {[llength $steps] && [dict get $options ordering] eq "stop"} {
+            set text [join [lmap step $steps {
+                lassign $step from to first second
+                format "%s %.4f to %s %.4f" $from $first $to $second
+            }] "; "]
+            error "alpha steps down on route $name, victim $edge: $text (run folder $folder)"
+        }
+        lappend rows [dict create route $name length $length spacing $spacing edge $edge values $values \
+                          alphas $alphas steps [llength $steps] folder $folder \
+                          c12 [sum_of [lindex [couplings_of [file join [dict get $options route_dir] $corner $name route.sp]] 1]]]
+    }
+    return [dict create corner $corner modes $modes rows $rows net [dict get $options net]]
+}
+
+proc wuxcor::delay::sum_of {couplings} {
+    set total 0.0
+    foreach coupling $couplings {
+        set total [expr {$total + [lindex $coupling 0]}]
+    }
+    return $total
+}
+
+proc wuxcor::delay::summary {result} {
+    set lines [list [format "Miller factors of %s at %s" [dict get $result net] [dict get $result corner]] ""]
+    set header [format "%-14s %-5s %-9s %8s %10s %10s" Route Edge Mode Alpha "Delay ps" "Slew ps"]
+    lappend lines $header
+    foreach row [dict get $result rows] {
+        foreach mode [dict get $result modes] {
+            set values [dict get $row values]
+            lappend lines [format "%-14s %-5s %-9s %8.4f %10.2f %10.2f" [dict get $row route] [dict get $row edge] $mode \
+                [dict get $values alpha_$mode] [expr {[dict get $values delay_$mode] * 1e12}] \
+                [expr {[dict get $values slew_$mode] * 1e12}]]
+        }
+        lappend lines [format "%-14s %-5s C12 %.2f fF, ordering steps down: %d" [dict get $row route] \
+                           [dict get $row edge] [expr {[dict get $row c12] * 1e15}] [dict get $row steps]]
+    }
+    return $lines
+}
+
+# Figures as name = number, for a signoff bench.
+proc wuxcor::delay::figures {result} {
+    set lines {}
+    set steps 0
+    foreach row [dict get $result rows] {
+        foreach mode [dict get $result modes] {
+            lappend lines [format "alpha_%s_%s = %.6g" $mode [dict get $row edge] [dict get $row alphas $mode]]
+        }
+        incr steps [dict get $row steps]
+    }
+    lappend lines "steps_down = $steps"
+    return $lines
+}
+
+# ------------------------------------------------------------------------
+# Second calculation
+# ------------------------------------------------------------------------
+
+# Alphas of ideal ramps on linear capacitors against the lecture's table: ok, or the misses.
+proc wuxcor::delay::against_table {alphas {tolerance 0.02}} {
+    set expected {earliest -1 early 0 nominal 1 late 2 latest 3}
+    set misses {}
+    dict for {mode value} $expected {
+        if {![dict exists $alphas $mode]} {
+            error "no alpha for mode $mode"
+        }
+        if {abs([dict get $alphas $mode] - $value) > $tolerance} {
+            lappend misses [format "%s %.4f against %g" $mode [dict get $alphas $mode] $value]
+        }
+    }
+    if {[llength $misses]} {
+        return [join $misses "; "]
+    }
+    return ok
+}
+
+# One session on a deck of ideal sources; returns alphas by mode.
+proc wuxcor::delay::ideal_alphas {template circuit points folder} {
+    variable modes
+    set header [wuxcor::liberty::corner_header tt]
+    set runs [session_runs $circuit $header 1.8 $modes 4e-9]
+    set deck [wuxcor::ngspice::render $template [dict create EDGE [edge_text [dict create points $points]] \
+                                                     RUNS [join $runs \n]]]
+    wuxcor::ngspice::prepare $folder $deck
+    wuxcor::ngspice::run_all [list $folder] $folder.jobs 1
+    set values [wuxcor::ngspice::results $folder [mode_names $modes]]
+    set alphas [dict create]
+    foreach mode $modes {
+        dict set alphas $mode [dict get $values alpha_$mode]
+    }
+    return $alphas
+}
+
+# ------------------------------------------------------------------------
+# Speed benchmark
+# ------------------------------------------------------------------------
+
+# One route twice: one session per route and edge, then one process per mode.
+proc wuxcor::delay::speed_command {words} {
+    set options [wuxcor::options $words [dict create length 600 spacing 0.21 corner tt \
+        work build/wuxcor/delay_speed jobs 0 report ""]]
+    set jobs [dict get $options jobs]
+    if {$jobs < 1} {
+        set jobs [wuxcor::ngspice::cores]
+    }
+    set timing {}
+    set alphas {}
+    foreach sessions {route mode} {
+        set start [clock milliseconds]
+        set result [command [list -length [dict get $options length] -spacing [dict get $options spacing] \
+            -corner [dict get $options corner] -work [file join [dict get $options work] $sessions] \
+            -sessions $sessions -jobs $jobs]]
+        dict set timing $sessions [expr {([clock milliseconds] - $start) / 1000.0}]
+        dict set alphas $sessions [lmap row [dict get $result rows] {dict values [dict get $row alphas]}]
+    }
+    if {[dict get $alphas route] ne [dict get $alphas mode]} {
+        error "the two ways gave different factors: [dict get $alphas route] against [dict get $alphas mode]"
+    }
+    set route [dict get $timing route]
+    set mode [dict get $timing mode]
+    set lines [list \
+        "Miller-factor speed, route L[dict get $options length] S[dict get $options spacing] at [dict get $options corner]" \
+        "" \
+        "Command: bin/wuxcor delay_speed -length [dict get $options length] -spacing [dict get $options spacing] -corner [dict get $options corner]" \
+        "Cores: [wuxcor::ngspice::cores], GNU parallel workers: $jobs" \
+        "Both ways record the nand3_2 edges first and gave the same factors." \
+        "" \
+        [format "%-34s %10s" "Mode" "Wall (s)"] \
+        [format "%-34s %10.1f" "one session per route and edge" $route] \
+        [format "%-34s %10.1f" "one process per mode" $mode] \
+        "" \
+        [format "Ratio: %.1f" [expr {$mode / $route}]]]
+    puts [join $lines \n]
+    if {[dict get $options report] ne ""} {
+        set channel [open [dict get $options report] w]
+        puts $channel [join $lines \n]
+        close $channel
+    }
+}

@@ -1,0 +1,112 @@
+# ------------------------------------------------------------------------
+# delay.test   Miller factors: second calculation, ordering, errors
+# ------------------------------------------------------------------------
+
+namespace import ::tcltest::*
+
+namespace eval ::test::delay {
+    variable root [wuxcor::path build tests delay]
+    variable pair [wuxcor::path tests cases ideal_pair.sp]
+
+    # a 100 ps ramp on the victim, the aggressor on the far plate of one capacitor
+    proc circuit {edge} {
+        dict create drive pin pin pin far far edge $edge input_edge $edge aggressor buffer \
+            ramp 100e-12 couplings {{10e-15 pin far}}
+    }
+    proc points {edge} {
+        expr {$edge eq "rise" ? {0 0 100e-12 1.8} : {0 1.8 100e-12 0}}
+    }
+}
+
+# Lecture's table on ideal sources
+foreach edge {rise fall} {
+    test ideal-$edge "ideal ramps give -1, 0, 1, 2, 3 within 0.02 (victim $edge)" -body {
+        set alphas [wuxcor::delay::ideal_alphas $::test::delay::pair [::test::delay::circuit $edge] \
+                        [::test::delay::points $edge] [file join $::test::delay::root ideal_$edge]]
+        wuxcor::delay::against_table $alphas
+    } -result ok
+}
+
+test ideal-swapped-edge {a victim edge named the wrong way misses the table} -body {
+    set alphas [wuxcor::delay::ideal_alphas $::test::delay::pair [::test::delay::circuit fall] \
+                    [::test::delay::points rise] [file join $::test::delay::root ideal_swapped]]
+    expr {[wuxcor::delay::against_table $alphas] ne "ok"}
+} -result 1
+
+test table-just-past {0.021 off the table misses} -body {
+    wuxcor::delay::against_table {earliest -1 early 0.021 nominal 1 late 2 latest 3}
+} -result {early 0.0210 against 0}
+
+test table-inside {0.019 off the table passes} -body {
+    wuxcor::delay::against_table {earliest -1 early -0.019 nominal 1 late 2 latest 3}
+} -result ok
+
+test table-missing {a missing mode is refused} -body {
+    wuxcor::delay::against_table {earliest -1 early 0 nominal 1 late 2}
+} -returnCodes error -result {no alpha for mode latest}
+
+# Ordering
+test ordering-just-past {a step down just past the resolution is found} -body {
+    wuxcor::delay::steps_down {earliest -0.5 early 0.8 nominal 0.95 late 2.9 latest 2.8899}
+} -result {{late latest 2.9 2.8899}}
+
+test ordering-just-inside {a step down just inside the resolution passes} -body {
+    wuxcor::delay::steps_down {earliest -0.5 early 0.8 nominal 0.95 late 2.9 latest 2.8901}
+} -result {}
+
+test ordering-equal {equal late and latest factors pass} -body {
+    wuxcor::delay::steps_down {earliest -0.48 early 0.62 nominal 0.89 late 2.891 latest 2.891}
+} -result {}
+
+test ordering-first-pair {a step down between the first two modes is found too} -body {
+    llength [wuxcor::delay::steps_down {earliest 0.2 early 0.1 nominal 1 late 2 latest 3}]
+} -result 1
+
+test ordering-garbled {an alpha that is not a number is refused} -body {
+    wuxcor::delay::steps_down {earliest -1 early x nominal 1 late 2 latest 3}
+} -returnCodes error -match glob -result {alpha of earliest or early is not a number*}
+
+# Negative factors keep their sign
+test negative-alpha {a negative early factor is printed as measured} -body {
+    set result [dict create modes {early} rows [list [dict create edge rise alphas {early -0.0512} steps 0]]]
+    lindex [wuxcor::delay::figures $result] 0
+} -result {alpha_early_rise = -0.0512}
+
+# Errors
+test corner-nokit {the corner nokit stops the command} -body {
+    wuxcor::delay::command {-corner nokit -length 600 -spacing 0.21}
+} -returnCodes error -result {unknown corner 'nokit' (known: tt, ss, ff)}
+
+test unknown-mode {an unknown mode stops the command} -body {
+    wuxcor::delay::command {-mode {early sideways} -length 600 -spacing 0.21}
+} -returnCodes error -match glob -result {unknown mode 'sideways'*}
+
+test outside-range {a route outside the training range stops the command} -body {
+    wuxcor::delay::command {-length 900 -spacing 0.21}
+} -returnCodes error -match glob -result {length 900 um is outside the training range*}
+
+test missing-route {a route not yet drawn stops the command with the step to run} -body {
+    wuxcor::delay::command [list -length 600 -spacing 0.21 -route_dir [file join $::test::delay::root none]]
+} -returnCodes error -match glob -result {*route.sp not found (run wuxcor route -length 600 -spacing 0.21 -corner tt first)}
+
+test garbled-coupling {a garbled capacitor line in a route subcircuit stops the command} -body {
+    file mkdir $::test::delay::root
+    set path [file join $::test::delay::root garbled_route.sp]
+    set channel [open $path w]
+    puts $channel ".subckt route_x victim_in victim_out aggressor_in aggressor_out VSS\nCcoupling_0 victim_in aggressor_in 1.2ff\n.ends"
+    close $channel
+    wuxcor::delay::couplings_of $path
+} -returnCodes error -match glob -result {*garbled_route.sp:2: garbled capacitor line*}
+
+test garbled-waveform {a garbled waveform line stops the edge recording} -body {
+    set path [file join $::test::delay::root garbled_wave.txt]
+    set channel [open $path w]
+    puts $channel "1e-12 0.0\n2e-12 0.x1"
+    close $channel
+    wuxcor::delay::read_samples $path
+} -returnCodes error -match glob -result {*garbled_wave.txt:2: garbled waveform line*}
+
+test buffer-logic {the aggressor driver's direction comes from its Liberty function} -body {
+    set library [wuxcor::liberty::read $::env(WUXCOR_LIB)]
+    list [wuxcor::delay::logic_of $library sky130_fd_sc_hd__clkbuf_8] [wuxcor::delay::logic_of $library sky130_fd_sc_hd__inv_1]
+} -result {buffer inverter}

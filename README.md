@@ -37,8 +37,11 @@ The commands built so far are listed below. Flags take the OpenSTA form `-key va
 |---|---|
 | `bin/wuxcor liberty -cells {inv_1 ...} -corner tt -out FILE` | a Liberty library of the hd cells at the corner |
 | `bin/wuxcor bench -macro M -pins {din0[3] addr0[2] csb0} -corner tt` | one stage netlist per pin under `build/stages/<corner>/`, the launch path as Verilog and SPICE under `build/bench/<corner>/`, and the stage Liberty (`-lib`, default `build/lib/pins/<macro>_<corner>.lib`) |
+| `bin/wuxcor route -victim din0[3] -layer met2 -aggressor sky130_fd_sc_hd__clkbuf_8 -length L -spacing S -corner tt` | two parallel met2 wires drawn and extracted in Magic, one SPEF per net and the same segments as a SPICE subcircuit, under `build/routes/<corner>/L<L>_S<S>/`; `-routes training`, `unseen` or `all` builds a grid |
+| `bin/wuxcor delay -net din0[3] -mode {earliest early nominal late latest} -length L -spacing S -corner tt` | delay, slew and Miller factor of the coupled stage for each aggressor mode and victim edge, with the ordering check |
 | `bin/wuxcor between -cells {inv_1 nand3_2} -lib FILE -report FILE` | table error between grid points against fresh ngspice runs |
 | `bin/wuxcor speed -cell inv_1 -report FILE` | one session per arc against one ngspice process per point |
+| `bin/wuxcor delay_speed -length L -spacing S -report FILE` | one session per route and edge against one process per mode |
 
 The work folder is `build/wuxcor` unless `-work` names another. Each ngspice run has its own run folder there, and a run that fails or prints no value for a measure stops the command with that folder's path. `bench -characterize {din0[3]}` characterises only the stages named, and `-characterize {}` none.
 
@@ -60,7 +63,25 @@ Each pin stage is cut from the macro's SPICE netlist by `bench`: the flop that t
 | VDD, VSS | the macro supplies |
 | PROBE | the master latch node a_11_624# |
 
-## 5. Reports
+## 5. Routes and Miller factors
+
+`route` draws the victim and the aggressor as minimum-width met2 wires (0.14 µm, read from the tech file's DRC rule) over substrate and extracts them with `cthresh 0` in the corner's Magic extract style: `ngspice()` at tt, `ngspice(hrhc)` at ss and `ngspice(lrlc)` at ff. Resistance is the style's sheet resistance from the tech file times the number of squares, because Magic's `extresist` crashed on such a pair. Each wire is split into pi sections of 25 µm (at least 4) and the coupling is spread over the section pairs. OpenSTA reads each net's SPEF under the names `early` and `late`, bound by `define_scene`, and the command fails if any routed driver is left unannotated.
+
+The training routes are 50, 100, 200, 400 and 800 µm long at 0.14, 0.28 and 0.56 µm spacing, and the unseen routes 75, 150, 300 and 600 µm at 0.21 and 0.42 µm. `route` refuses a length or spacing outside the training range.
+
+`delay` simulates inv_1 driving the victim route into the din0[3] stage, with clkbuf_8 driving the aggressor route into an inv_1. The victim driver's input is the nand3_2 output edge of the launch path, recorded once per corner and replayed. One ngspice session per route and victim edge runs the victim with the aggressor quiet, the aggressor alone, then each mode, with the aggressor placed on the wire at the pin end as the table below gives.
+
+| Mode | Aggressor wire edge | Aggressor driver input ramp | Placement |
+|---|---|---|---|
+| earliest | same as the victim's | half the victim driver's | its equivalent ramp starts at the victim's |
+| early | same | equal | its threshold crossing on the victim's |
+| nominal | held at the victim's starting level | none | none |
+| late | opposite | equal | its threshold crossing on the victim's |
+| latest | opposite | half | its equivalent ramp starts at the victim's |
+
+The Miller factor is alpha = dQ/(0.5·C12·Vdd), where dQ is the charge through every coupling capacitor of the simulated subcircuit from the first stimulus edge to the victim's last threshold crossing at the pin, and C12 is taken from that subcircuit. alpha must not fall by more than 0.01 from one mode to the next, earliest to latest. A step down stops the command, and `-ordering count` prints the number of steps instead, which signoff's delay bench holds at zero at tt, ss and ff.
+
+## 6. Reports
 
 The short reports under `reports/` each name the command that wrote them.
 
@@ -68,7 +89,8 @@ The short reports under `reports/` each name the command that wrote them.
 |---|---|
 | `reports/between.txt` | worst table error between grid points of inv_1 and nand3_2 |
 | `reports/speed.txt` | characterisation speed, session per arc against process per point |
+| `reports/delay_speed.txt` | Miller-factor speed, session per route and edge against process per mode |
 
-## 6. Open items
+## 7. Open items
 
 `signoff/pending` lists every figure not met yet and every part of the specification not built yet, one row each. CI prints it at the end of every run.
