@@ -56,8 +56,8 @@ The table below lists the findings R1 to R11 in the order of the design review.
    * - R5
      - The 5 % coupled-stage bound leaves no room for table error. At 600 µm and 0.21 µm (falling victim, late mode) OpenSTA loads inv_1 with about 197 fF, beyond the kit's largest index, and the grounded approximation alone used 4.2 % of the bound.
      - High
-     - Built: the project's own grids up to 300 fF, and a 1 % between-point bound for inv_1 and nand3_2 as the project's own test. Planned in ``delay``: the wire-level placement of R2 and the delay-matched factor reported beside the charge-based one. A wider bound for a whole class of arcs needs a measured reason, is at most twice the specification's, and is decided at review (the plan, sections 6 and 10).
-     - ``tests/between.test`` checks delay and slew against fresh ngspice runs at one point per table interval, and the fresh characterisation in ``.ci/run`` rebuilds the tables. The result is in ``reports/between.txt``, and a miss is listed with its error in ``signoff/pending``. The placement and the delay-matched factor are not built yet; pending row wuxcor:delay.
+     - Built: the project's own grids up to 300 fF, and a 1 % between-point bound for inv_1 and nand3_2 as the project's own test. Built in ``delay``: the wire-level placement of R2, and with ``-matched 1`` the delay-matched factor and the grounded error beside the charge-based factor. A wider bound for a whole class of arcs needs a measured reason, is at most twice the specification's, and is decided at review (the plan, sections 6 and 10).
+     - ``tests/between.test`` checks delay and slew against fresh ngspice runs at one point per table interval, and the fresh characterisation in ``.ci/run`` rebuilds the tables. The result is in ``reports/between.txt``, and a miss is listed with its error in ``signoff/pending``. ``tests/delay.test`` checks the delay-matched bisection on linear RC cases (k of 1 and 0), and ``reports/delay_tt.txt`` gives the method's error over both route grids at tt.
    * - R6
      - A rising victim at 800 µm and 0.56 µm has an early factor near −0.05, which ``-coupling_reduction_factor`` refuses, so the gated min path cannot run.
      - High
@@ -142,7 +142,7 @@ of a part that is not built yet, as the table below shows.
    * - The gate of the plan, section 12, judges only early, nominal and late, so an error in the half-ramp placement of earliest and latest would reach the report without failing CI.
      - The coupled-stage gate covers all five modes (earliest, early, nominal, late, latest) on the 8 unseen routes and both victim edges. A class of arcs may take a wider bound only with a measured reason, and at most twice the specification's.
      - ``delay``, ``correlate``
-     - Part built. ``delay`` measures all five modes on both edges and signoff's delay bench checks their ordering at three corners. The coupled-stage gate on the unseen routes arrives with ``correlate``; pending row wuxcor:review:five-modes.
+     - Part built. ``delay`` measures all five modes on both edges and signoff's delay bench checks their ordering at three corners. The coupled-stage gate on the unseen routes arrives with ``correlate``; pending row wuxcor:review:five-modes. The grid study in ``reports/delay_tt.txt`` shows that the charge-based factor holds early, nominal and late within 0.77 of the bound on all 46 route and edge points at tt, while latest misses on 28 and earliest on 35 (32 of them below the least factor a grounded network holds). The delay-matched factor meets latest, 0.06 to 0.92 below alpha, so the choice of factor for the fit is open for review.
    * - The budget of the plan, section 16, counts the pin benches at tt only. Running them again at ss and ff would not fit in 60 minutes on 2 cores.
      - The budget holds tt, ss and ff within 60 minutes on 2 cores. Each planted fault reruns on one route that exposes it, and bench runs per corner are cut before any gated point is.
      - CI

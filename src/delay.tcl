@@ -363,7 +363,7 @@ proc wuxcor::delay::command {words} {
     set options [wuxcor::options $words [dict create net din0\[3\] mode $modes length "" spacing "" \
         routes "" corner tt macro $wuxcor::bench::default_macro aggressor sky130_fd_sc_hd__clkbuf_8 \
         work build/wuxcor route_dir build/routes stages build/stages path build/bench stage "" \
-        models "" ordering stop sessions route jobs 0]]
+        models "" ordering stop sessions route matched 0 report "" jobs 0]]
     set result [run $options]
     foreach line [summary $result] {
         puts $line
@@ -372,6 +372,15 @@ proc wuxcor::delay::command {words} {
         foreach line [figures $result] {
             puts $line
         }
+    }
+    if {[dict get $options report] ne ""} {
+        if {![dict get $options matched]} {
+            error "a report needs the grounded runs: give -matched 1"
+        }
+        set channel [open [dict get $options report] w]
+        puts $channel [join [report_lines $result "bin/wuxcor delay [join $words]"] \n]
+        close $channel
+        puts "wrote [dict get $options report]"
     }
     return $result
 }
@@ -576,29 +585,27 @@ proc wuxcor::delay::run {options} {
                 if {[llength $groups] > 1} {
                     set folder [file join $root $name ${edge}_[lindex $group 0]]
                 }
-                lappend folders [wuxcor::ngspice::prepare $folder $deck]
+                if {![wuxcor::ngspice::finished $folder $deck [wanted_names $group]]} {
+                    lappend folders [wuxcor::ngspice::prepare $folder $deck]
+                }
                 lappend used $folder $group
             }
-            lappend sessions [list $name $length $spacing $edge $used]
+            lappend sessions [list $name $length $spacing $edge $used \
+                [dict create circuit $circuit stop $stop file $file route_cell $route_cell recorded $recorded]]
         }
     }
-    wuxcor::ngspice::run_all $folders [file join $root delay.jobs] [dict get $options jobs]
+    if {[llength $folders]} {
+        wuxcor::ngspice::run_all $folders [file join $root delay.jobs] [dict get $options jobs]
+    }
 
     # results and the ordering check
     set rows {}
     set names [mode_names $modes]
     foreach session $sessions {
-        lassign $session name length spacing edge used
+        lassign $session name length spacing edge used setting
         set values [dict create]
         foreach {folder group} $used {
-            set wanted [mode_names $group]
-            foreach mode $group {
-                lassign [dict get $wuxcor::delay::placements $mode] relation ratio
-                if {$relation ne "quiet"} {
-                    lappend wanted aggressor_slew_[string map {. p} ${relation}_$ratio]
-                }
-            }
-            set values [dict merge $values [wuxcor::ngspice::results $folder [lsort -unique $wanted]]]
+            set values [dict merge $values [wuxcor::ngspice::results $folder [wanted_names $group]]]
         }
         set alphas [dict create]
         foreach mode $modes {
@@ -613,10 +620,111 @@ proc wuxcor::delay::run {options} {
             error "alpha steps down on route $name, victim $edge: $text (run folder $folder)"
         }
         lappend rows [dict create route $name length $length spacing $spacing edge $edge values $values \
-                          alphas $alphas steps [llength $steps] folder $folder \
-                          c12 [sum_of [lindex [couplings_of [file join [dict get $options route_dir] $corner $name route.sp]] 1]]]
+                          alphas $alphas steps [llength $steps] folder $folder setting $setting \
+                          c12 [sum_of [dict get $setting circuit couplings]]]
     }
-    return [dict create corner $corner modes $modes rows $rows net [dict get $options net]]
+
+    # grounded runs: the method's error at alpha and the delay-matched factor
+    if {[dict get $options matched]} {
+        set rows [matched_rows $rows $modes $header $vdd $root [dict create MODELS $models \
+            CELLS [wuxcor::kit::cell_netlist] STAGE [file normalize $stage] DRIVER $victim_driver \
+            STAGE_CELL $cell AGGRESSOR $aggressor SINK $sink CORNER_NAME $corner] [dict get $options jobs]]
+    }
+    return [dict create corner $corner modes $modes rows $rows net [dict get $options net] \
+                matched [dict get $options matched]]
+}
+
+proc wuxcor::delay::wanted_names {group} {
+    variable placements
+    set wanted [mode_names $group]
+    foreach mode $group {
+        lassign [dict get $placements $mode] relation ratio
+        if {$relation ne "quiet"} {
+            lappend wanted aggressor_slew_[string map {. p} ${relation}_$ratio]
+        }
+    }
+    return [lsort -unique $wanted]
+}
+
+# Least grounded factor a route holds: below -Cg/C12 the victim's nodes would carry a
+# negative capacitance and the run grows without bound, so 90 % of that is the floor.
+proc wuxcor::delay::least_factor {path} {
+    set ground 0.0
+    set coupling 0.0
+    foreach entry [wuxcor::spice::lines $path] {
+        set words [regexp -all -inline {\S+} [lindex $entry 1]]
+        if {![string match -nocase c* [lindex $words 0]] || [llength $words] != 4} {
+            continue
+        }
+        lassign $words name first second value
+        if {[string match victim* $first] && [string match aggressor* $second]} {
+            set coupling [expr {$coupling + $value}]
+        } elseif {[string match victim* $first] && ![string match aggressor* $second]} {
+            set ground [expr {$ground + $value}]
+        }
+    }
+    if {$coupling <= 0} {
+        error "$path: no coupling capacitance"
+    }
+    return [expr {-0.9 * $ground / $coupling}]
+}
+
+# The grounded session of every row: targets are the coupled delays, brackets alpha +- 1.5
+# above the route's least factor.
+proc wuxcor::delay::matched_rows {rows modes header vdd root fields jobs} {
+    set folders {}
+    set plans {}
+    foreach row $rows {
+        set setting [dict get $row setting]
+        set floor [least_factor [dict get $setting file]]
+        set targets [dict create]
+        foreach mode $modes {
+            set alpha [dict get $row alphas $mode]
+            dict set targets $mode [list [dict get $row values delay_$mode] [expr {max($alpha, $floor)}] \
+                                        [expr {max($alpha - 1.5, $floor)}] [expr {$alpha + 1.5}]]
+        }
+        dict set row floor $floor
+        set folder [file join $root [dict get $row route] [dict get $row edge]_matched]
+        set route [file join $folder route.sp]
+        set cell [grounded_route [dict get $setting file] $route]
+        set circuit [dict get $setting circuit]
+        set held [driver_level $circuit [expr {[dict get $row edge] eq "rise" ? 0.0 : $vdd}] $vdd]
+        set runs [matched_runs $circuit $header $vdd $targets [dict get $setting stop]]
+        set deck [wuxcor::ngspice::render grounded.sp [dict merge $fields [dict create \
+            TITLE "grounded coupling, [dict get $row route], victim [dict get $row edge]" \
+            ROUTE [file normalize $route] ROUTE_CELL $cell EDGE [edge_text [dict get $setting recorded]] \
+            HELD $held RUNS [join $runs \n]]]]
+        if {![wuxcor::ngspice::finished $folder $deck [matched_names $modes]]} {
+            # the route copy lives in the run folder, so write it again after the folder is made
+            wuxcor::ngspice::prepare $folder $deck
+            grounded_route [dict get $setting file] $route
+            lappend folders $folder
+        }
+        lappend plans [list $folder $targets $floor]
+    }
+    if {[llength $folders]} {
+        wuxcor::ngspice::run_all $folders [file join $root matched.jobs] $jobs
+    }
+    set found {}
+    foreach row $rows plan $plans {
+        lassign $plan folder targets floor
+        set values [wuxcor::ngspice::results $folder [matched_names $modes]]
+        dict set row floor $floor
+        foreach mode $modes {
+            set coupled [dict get $row values delay_$mode]
+            set grounded [dict get $values at_alpha_$mode]
+            dict set row grounded $mode $grounded
+            dict set row error $mode [expr {($grounded - $coupled) / abs($coupled)}]
+            if {[dict get $row alphas $mode] < $floor} {
+                dict set row judged $mode [format "alpha below %.3f, which the grounded network cannot hold" $floor]
+            } else {
+                dict set row judged $mode [judge $coupled $grounded]
+            }
+            dict set row matched $mode [matched_value $values $mode [dict get $targets $mode] $folder]
+        }
+        lappend found $row
+    }
+    return $found
 }
 
 proc wuxcor::delay::sum_of {couplings} {
@@ -742,4 +850,286 @@ proc wuxcor::delay::speed_command {words} {
         puts $channel [join $lines \n]
         close $channel
     }
+}
+
+# ------------------------------------------------------------------------
+# Delay-matched factor and the method's own error
+# ------------------------------------------------------------------------
+
+namespace eval wuxcor::delay {
+    variable matched_steps 12
+}
+
+# A route subcircuit with each coupling capacitor C replaced by kfac*C to ground at its
+# victim node, as STA's coupling reduction does; written beside the run that uses it.
+proc wuxcor::delay::grounded_route {path target} {
+    set lines {}
+    set cell ""
+    foreach entry [wuxcor::spice::lines $path] {
+        lassign $entry number line
+        set words [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $words 0]] eq ".subckt"} {
+            set cell [lindex $words 1]_grounded
+            set words [lreplace $words 1 1 $cell]
+            set ports [lrange $words 2 end]
+            set ground [lindex $ports end]
+            lappend lines [join $words]
+            continue
+        }
+        if {[string match -nocase c* [lindex $words 0]]} {
+            lassign $words name first second value
+            if {[llength $words] != 4 || ![string is double -strict $value]} {
+                error "$path:$number: garbled capacitor line: $line"
+            }
+            # The aggressor side keeps its plain capacitance: only the victim's delay is
+            # matched, and a negative capacitance there made the aggressor's run unstable.
+            if {[string match victim* $first] && [string match aggressor* $second]} {
+                lappend lines [format "%s_victim %s %s 'kfac*%s'" $name $first $ground $value]
+                lappend lines [format "%s_aggressor %s %s %s" $name $second $ground $value]
+                continue
+            }
+        }
+        if {[string match {.ends*} [string tolower [lindex $words 0]]]} {
+            lappend lines ".ends $cell"
+            continue
+        }
+        lappend lines $line
+    }
+    if {$cell eq ""} {
+        error "$path: no subcircuit"
+    }
+    file mkdir [file dirname $target]
+    set channel [open $target w]
+    puts $channel "* $cell: coupling of [file tail [file dirname $path]] grounded, scaled by kfac\n[join $lines \n]"
+    close $channel
+    return $cell
+}
+
+# Control lines that match each target delay with a grounded factor. For each tag, the run
+# at the tag's alpha gives the method's error, both ends of the bracket are run, and a
+# fixed count of bisection steps follows only where the ends hold the target.
+proc wuxcor::delay::matched_runs {circuit header vdd targets stop {steps ""}} {
+    variable matched_steps
+    if {$steps eq ""} {
+        set steps $matched_steps
+    }
+    set edge [dict get $circuit edge]
+    set step [expr {$stop / 2000.0}]
+    set tran [format "tran %.6gn %.6gn 0 %.6gn" [expr {$step * 1e9}] [expr {$stop * 1e9}] [expr {$step * 1e9}]]
+    set in_level [expr {[dict get $header input_threshold_pct_[dict get $circuit input_edge]] / 100.0 * $vdd}]
+    set out_level [expr {[dict get $header output_threshold_pct_$edge] / 100.0 * $vdd}]
+    set trial [list reset $tran \
+        [format "meas tran t_in when v(%s)=%.6g cross=1" [dict get $circuit drive] $in_level] \
+        [format "meas tran t_pin when v(%s)=%.6g cross=last" [dict get $circuit pin] $out_level] \
+        "let found = t_pin - t_in"]
+
+    set lines {}
+    foreach name {found low high low_delay high_delay middle count} {
+        lappend lines "let $name = 0"
+    }
+    dict for {tag target} $targets {
+        lassign $target delay alpha low high
+        foreach name [list at_alpha_$tag low_delay_$tag high_delay_$tag matched_$tag held_$tag] {
+            lappend lines "let $name = 0"
+        }
+    }
+    dict for {tag target} $targets {
+        lassign $target delay alpha low high
+        lappend lines [format "alterparam kfac=%.9g" $alpha] {*}$trial "let at_alpha_$tag = found"
+        lappend lines [format "alterparam kfac=%.9g" $low] {*}$trial "let low_delay = found" "let low_delay_$tag = found"
+        lappend lines [format "alterparam kfac=%.9g" $high] {*}$trial "let high_delay = found" "let high_delay_$tag = found"
+        lappend lines [format "let held_%s = ((low_delay - %.9g) * (high_delay - %.9g)) le 0" $tag $delay $delay]
+        lappend lines [format "let low = %.9g" $low] [format "let high = %.9g" $high] "let count = 0"
+        lappend lines "if held_$tag gt 0.5" "while count lt $steps" "let middle = (low + high) / 2" \
+            "alterparam kfac = \$&middle" {*}$trial
+        lappend lines [format "if ((found - %.9g) * (low_delay - %.9g)) gt 0" $delay $delay] \
+            "let low = middle" "let low_delay = found" "else" "let high = middle" "let high_delay = found" "end"
+        lappend lines "let count = count + 1" "end" "end"
+        lappend lines "let matched_$tag = (low + high) / 2"
+        lappend lines "print at_alpha_$tag low_delay_$tag high_delay_$tag held_$tag matched_$tag"
+    }
+    return $lines
+}
+
+proc wuxcor::delay::matched_names {tags} {
+    set names {}
+    foreach tag $tags {
+        lappend names at_alpha_$tag low_delay_$tag high_delay_$tag held_$tag matched_$tag
+    }
+    return $names
+}
+
+# Matched factor of one tag, or the failed point with both bracket delays.
+proc wuxcor::delay::matched_value {values tag target folder} {
+    lassign $target delay alpha low high
+    if {[dict get $values held_$tag] < 0.5} {
+        return [list failed [format "bracket %.3g to %.3g does not hold the coupled delay %.4g ps: %.4g and %.4g ps (%s)" \
+            $low $high [expr {$delay * 1e12}] [expr {[dict get $values low_delay_$tag] * 1e12}] \
+            [expr {[dict get $values high_delay_$tag] * 1e12}] $folder]]
+    }
+    return [list ok [dict get $values matched_$tag]]
+}
+
+# Grounded delay at alpha against the coupled delay, within 5 % or 2 ps: ok, or the miss.
+proc wuxcor::delay::judge {coupled grounded {bound 0.05} {floor 2e-12}} {
+    set difference [expr {$grounded - $coupled}]
+    if {abs($difference) <= max($bound * abs($coupled), $floor)} {
+        return ok
+    }
+    return [format "%.2f %% (%.2f ps)" [expr {100 * $difference / abs($coupled)}] [expr {$difference * 1e12}]]
+}
+
+# ------------------------------------------------------------------------
+# Report of the method's own error
+# ------------------------------------------------------------------------
+
+proc wuxcor::delay::grid_of {length spacing} {
+    foreach {name grid} $wuxcor::route::grids {
+        if {[lsearch -real [dict get $grid lengths] $length] >= 0 && [lsearch -real [dict get $grid spacings] $spacing] >= 0} {
+            return $name
+        }
+    }
+    return other
+}
+
+# Share of the 5 % or 2 ps bound that an error uses, for ordering points.
+proc wuxcor::delay::bound_share {coupled grounded} {
+    return [expr {abs($grounded - $coupled) / max(0.05 * abs($coupled), 2e-12)}]
+}
+
+proc wuxcor::delay::histogram_bin {row mode} {
+    if {[string match "alpha below*" [dict get $row judged $mode]]} {
+        return "not held"
+    }
+    set percent [expr {100 * abs([dict get $row error $mode])}]
+    foreach edge {1 2 5 10 20 50} {
+        if {$percent < $edge} {
+            return "< $edge %"
+        }
+    }
+    return ">= 50 %"
+}
+
+proc wuxcor::delay::report_lines {result command} {
+    set modes [dict get $result modes]
+    set lines [list "Method error of the charge-based Miller factor, [dict get $result net] at [dict get $result corner]" "" \
+        "Command: $command" \
+        "Each point: the coupled stage in ngspice, then the same stage with every coupling capacitor" \
+        "grounded at its victim node and scaled by alpha, as STA's reduction does. Error is the grounded" \
+        "delay against the coupled one, judged against 5 % or 2 ps, whichever is larger. The delay-matched" \
+        "factor k is the scale that gives the coupled delay, bisected in $wuxcor::delay::matched_steps steps." \
+        "Aggressor and victim slews are at the pin end of their wires." ""]
+
+    # every point
+    lappend lines [format "%-12s %-8s %-4s %-8s %8s %8s %10s %10s %8s %8s %9s %9s  %s" Route Set Edge Mode \
+        Alpha k "Coupled ps" "Ground ps" "Error %" "Error ps" "Victim ps" "Aggr. ps" Judged]
+    set rows [dict get $result rows]
+    foreach row $rows {
+        set values [dict get $row values]
+        set set [grid_of [dict get $row length] [dict get $row spacing]]
+        foreach mode $modes {
+            lassign [dict get $row matched $mode] status k
+            set k [expr {$status eq "ok" ? [format %.3f $k] : "failed"}]
+            lassign [dict get $wuxcor::delay::placements $mode] relation ratio
+            set aggressor "-"
+            if {$relation ne "quiet"} {
+                set aggressor [format %.1f [expr {[dict get $values aggressor_slew_[string map {. p} ${relation}_$ratio]] * 1e12}]]
+            }
+            set coupled [dict get $values delay_$mode]
+            set grounded [dict get $row grounded $mode]
+            set judged [dict get $row judged $mode]
+            lappend lines [format "%-12s %-8s %-4s %-8s %8.3f %8s %10.2f %10.2f %8.2f %8.2f %9.1f %9s  %s" \
+                [dict get $row route] $set [dict get $row edge] $mode [dict get $row alphas $mode] $k \
+                [expr {$coupled * 1e12}] [expr {$grounded * 1e12}] [expr {100 * [dict get $row error $mode]}] \
+                [expr {($grounded - $coupled) * 1e12}] [expr {[dict get $values slew_$mode] * 1e12}] $aggressor \
+                [expr {$judged eq "ok" ? "ok" : "miss"}]]
+        }
+    }
+
+    # worst per mode and set
+    lappend lines "" "Worst error per mode, as a share of the bound (1.00 is the bound):" ""
+    lappend lines [format "%-8s %-8s %8s %8s %9s  %s" Mode Set Share "Error %" "Error ps" "Route, edge"]
+    foreach set {unseen training} {
+        foreach mode $modes {
+            set worst ""
+            foreach row $rows {
+                if {[grid_of [dict get $row length] [dict get $row spacing]] ne $set} {
+                    continue
+                }
+                set share [bound_share [dict get $row values delay_$mode] [dict get $row grounded $mode]]
+                if {$worst eq "" || $share > [lindex $worst 0]} {
+                    set worst [list $share $row]
+                }
+            }
+            if {$worst eq ""} {
+                continue
+            }
+            lassign $worst share row
+            set coupled [dict get $row values delay_$mode]
+            set grounded [dict get $row grounded $mode]
+            lappend lines [format "%-8s %-8s %8.2f %8.2f %9.2f  %s %s" $mode $set $share \
+                [expr {100 * [dict get $row error $mode]}] [expr {($grounded - $coupled) * 1e12}] \
+                [dict get $row route] [dict get $row edge]]
+        }
+    }
+
+    # histogram by mode
+    set bins {"< 1 %" "< 2 %" "< 5 %" "< 10 %" "< 20 %" "< 50 %" ">= 50 %" "not held"}
+    lappend lines "" "Error histogram by mode (all routes, both edges; 'not held': alpha below the least factor a grounded network holds):" ""
+    foreach mode $modes {
+        set counts [dict create]
+        foreach bin $bins {
+            dict set counts $bin 0
+        }
+        foreach row $rows {
+            dict incr counts [histogram_bin $row $mode]
+        }
+        lappend lines $mode
+        foreach bin $bins {
+            lappend lines [format "  %-9s %4d %s" $bin [dict get $counts $bin] [string repeat # [dict get $counts $bin]]]
+        }
+    }
+
+    # ordering
+    set stepped [lmap row $rows {expr {[dict get $row steps] ? "[dict get $row route] [dict get $row edge]" : [continue]}}]
+    lappend lines "" "Routes and edges whose alpha steps down from earliest to latest by more than $wuxcor::delay::resolution:\
+        [expr {[llength $stepped] ? [join $stepped {, }] : "none"}]"
+
+    # misses and what the delay-matched factor would change
+    set misses {}
+    foreach row $rows {
+        foreach mode $modes {
+            if {[dict get $row judged $mode] ne "ok"} {
+                lappend misses [format "%-12s %-4s %-8s %s" [dict get $row route] [dict get $row edge] $mode \
+                                    [dict get $row judged $mode]]
+            }
+        }
+    }
+    lappend lines "" "Points beyond 5 % or 2 ps: [llength $misses] of [expr {[llength $rows] * [llength $modes]}]" ""
+    lappend lines {*}$misses
+    lappend lines "" "Delay-matched factor against alpha, by mode:" ""
+    lappend lines [format "%-8s %6s %6s %10s %10s %8s" Mode Misses Failed "k-a least" "k-a most" "Matched"]
+    foreach mode $modes {
+        set count 0
+        set failed 0
+        set differences {}
+        foreach row $rows {
+            if {[dict get $row judged $mode] ne "ok"} {
+                incr count
+            }
+            lassign [dict get $row matched $mode] status k
+            if {$status eq "ok"} {
+                lappend differences [expr {$k - [dict get $row alphas $mode]}]
+            } else {
+                incr failed
+            }
+        }
+        set least [expr {[llength $differences] ? [format %.3f [tcl::mathfunc::min {*}$differences]] : "-"}]
+        set most [expr {[llength $differences] ? [format %.3f [tcl::mathfunc::max {*}$differences]] : "-"}]
+        lappend lines [format "%-8s %6d %6d %10s %10s %8d" $mode $count $failed $least $most [llength $differences]]
+    }
+    lappend lines "" "A matched k meets its point by construction, within one bisection step; a failed one could not" \
+        "be bracketed above the least factor. Where a mode misses on many routes, the spread of k - alpha" \
+        "above shows how far the factor that the fit carries would have to move."
+    return $lines
 }

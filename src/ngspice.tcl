@@ -79,6 +79,21 @@ proc wuxcor::ngspice::prepare {folder deck} {
     return $folder
 }
 
+# A run folder that already holds this very deck and every value asked for can be reused.
+proc wuxcor::ngspice::finished {folder deck expected} {
+    set path [file join $folder deck.sp]
+    if {![file readable $path]} {
+        return 0
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {$text ne "$deck\n"} {
+        return 0
+    }
+    return [expr {![catch {results $folder $expected}]}]
+}
+
 # ------------------------------------------------------------------------
 # Job lists
 # ------------------------------------------------------------------------

@@ -110,3 +110,73 @@ test buffer-logic {the aggressor driver's direction comes from its Liberty funct
     set library [wuxcor::liberty::read $::env(WUXCOR_LIB)]
     list [wuxcor::delay::logic_of $library sky130_fd_sc_hd__clkbuf_8] [wuxcor::delay::logic_of $library sky130_fd_sc_hd__inv_1]
 } -result {buffer inverter}
+
+# Delay-matched factor on linear RC cases with known answers
+namespace eval ::test::delay {
+    variable ramp {0 0 50e-12 1.8}
+
+    proc coupled {aggressor folder} {
+        variable ramp
+        set deck [wuxcor::ngspice::render [wuxcor::path tests cases rc_coupled.sp] [dict create \
+            EDGE [wuxcor::delay::edge_text [dict create points $ramp]] AGGRESSOR $aggressor]]
+        wuxcor::ngspice::prepare $folder $deck
+        wuxcor::ngspice::run_all [list $folder] $folder.jobs 1
+        return [dict get [wuxcor::ngspice::results $folder coupled] coupled]
+    }
+
+    proc matched {delay low high folder} {
+        variable ramp
+        set circuit [dict create drive drive pin pin edge rise input_edge rise]
+        set targets [dict create one [list $delay 1.0 $low $high]]
+        set runs [wuxcor::delay::matched_runs $circuit [wuxcor::liberty::corner_header tt] 1.8 $targets 3e-9]
+        set deck [wuxcor::ngspice::render [wuxcor::path tests cases rc_grounded.sp] [dict create \
+            EDGE [wuxcor::delay::edge_text [dict create points $ramp]] RUNS [join $runs \n]]]
+        wuxcor::ngspice::prepare $folder $deck
+        wuxcor::ngspice::run_all [list $folder] $folder.jobs 1
+        set values [wuxcor::ngspice::results $folder [wuxcor::delay::matched_names one]]
+        return [wuxcor::delay::matched_value $values one [dict get $targets one] $folder]
+    }
+
+    # within one bisection step of the bracket
+    proc near {found expected low high} {
+        set step [expr {($high - $low) / pow(2, $wuxcor::delay::matched_steps)}]
+        expr {abs($found - $expected) <= $step ? "ok" : "$found against $expected"}
+    }
+}
+
+test matched-held {aggressor held at ground: k is 1} -body {
+    set delay [::test::delay::coupled "vfar far 0 0" [file join $::test::delay::root rc_held]]
+    lassign [::test::delay::matched $delay -0.5 2.5 [file join $::test::delay::root rc_held_matched]] status k
+    list $status [::test::delay::near $k 1.0 -0.5 2.5]
+} -result {ok ok}
+
+test matched-copy {aggressor a copy of the victim switching with it: k is 0} -body {
+    set copy "vcopy copy 0 pwl([wuxcor::delay::edge_text [dict create points $::test::delay::ramp]])\nrcopy copy far 1k\nccopy far 0 20f"
+    set delay [::test::delay::coupled $copy [file join $::test::delay::root rc_copy]]
+    lassign [::test::delay::matched $delay -0.5 2.5 [file join $::test::delay::root rc_copy_matched]] status k
+    list $status [::test::delay::near $k 0.0 -0.5 2.5]
+} -result {ok ok}
+
+test matched-bracket-misses {a bracket that does not hold the coupled delay fails the point} -body {
+    set delay [::test::delay::coupled "vfar far 0 0" [file join $::test::delay::root rc_miss]]
+    lindex [::test::delay::matched $delay 1.5 2.5 [file join $::test::delay::root rc_miss_matched]] 0
+} -result failed
+
+test matched-reversed {a bracket given high end first still finds k} -body {
+    set delay [::test::delay::coupled "vfar far 0 0" [file join $::test::delay::root rc_reversed]]
+    lassign [::test::delay::matched $delay 2.5 -0.5 [file join $::test::delay::root rc_reversed_matched]] status k
+    list $status [::test::delay::near $k 1.0 -0.5 2.5]
+} -result {ok ok}
+
+# Error judge: 5 % or 2 ps, whichever is larger
+test judge-past-percent {5.1 % on a 50 ps delay misses} -body {
+    wuxcor::delay::judge 50e-12 52.55e-12
+} -result {5.10 % (2.55 ps)}
+
+test judge-floor-inside {1.9 ps on a 20 ps delay passes} -body {
+    wuxcor::delay::judge 20e-12 21.9e-12
+} -result ok
+
+test judge-floor-past {2.1 ps on a 20 ps delay misses} -body {
+    wuxcor::delay::judge 20e-12 17.9e-12
+} -result {-10.50 % (-2.10 ps)}

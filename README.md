@@ -79,7 +79,7 @@ The training routes are 50, 100, 200, 400 and 800 µm long at 0.14, 0.28 and 0.5
 | late | opposite | equal | its threshold crossing on the victim's |
 | latest | opposite | half | its equivalent ramp starts at the victim's |
 
-The Miller factor is alpha = dQ/(0.5·C12·Vdd), where dQ is the charge through every coupling capacitor of the simulated subcircuit from the first stimulus edge to the victim's last threshold crossing at the pin, and C12 is taken from that subcircuit. alpha must not fall by more than 0.01 from one mode to the next, earliest to latest. A step down stops the command, and `-ordering count` prints the number of steps instead, which signoff's delay bench holds at zero at tt, ss and ff.
+The Miller factor is alpha = dQ/(0.5·C12·Vdd), where dQ is the charge through every coupling capacitor of the simulated subcircuit from the first stimulus edge to the victim's last threshold crossing at the pin, and C12 is taken from that subcircuit. With `-matched 1` each route is run again with every coupling capacitor grounded at its victim node and scaled, as STA's reduction does: once at alpha, which gives the method's own error against the coupled delay, and in a bisection of 12 steps for the delay-matched factor. `-routes training`, `unseen` or `all` runs a grid and reuses every run folder that already holds the same deck and its results. alpha must not fall by more than 0.01 from one mode to the next, earliest to latest. A step down stops the command, and `-ordering count` prints the number of steps instead, which signoff's delay bench holds at zero at tt, ss and ff.
 
 ## 6. Reports
 
@@ -89,6 +89,7 @@ The short reports under `reports/` each name the command that wrote them.
 |---|---|
 | `reports/between.txt` | worst table error between grid points of inv_1 and nand3_2 |
 | `reports/speed.txt` | characterisation speed, session per arc against process per point |
+| `reports/delay_tt.txt` | the charge-based factor's own error over the 23 routes at tt, with the delay-matched factor beside it |
 | `reports/delay_speed.txt` | Miller-factor speed, session per route and edge against process per mode |
 
 ## 7. Open items
