@@ -748,11 +748,17 @@ proc wuxcor::characterize::speed_command {words} {
         "" \
         [format "Ratio: %.1f" [expr {$point_seconds / $arc_seconds}]]]
     puts [join $lines \n]
-    if {[dict get $options report] ne ""} {
-        set channel [open [dict get $options report] w]
-        puts $channel [join $lines \n]
-        close $channel
+    write_report [dict get $options report] $lines
+}
+
+# A short report, when a path is given.
+proc wuxcor::characterize::write_report {path lines} {
+    if {$path eq ""} {
+        return
     }
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
 }
 
 # ------------------------------------------------------------------------
@@ -887,11 +893,7 @@ proc wuxcor::characterize::between_command {words} {
     lappend lines "" [format "Worst: %.3f %% (%s %s %s)" [expr {100 * [dict get $row error]}] \
         [dict get $row cell] [dict get $row pin] [dict get $row kind]]
     puts [join $lines \n]
-    if {[dict get $options report] ne ""} {
-        set channel [open [dict get $options report] w]
-        puts $channel [join $lines \n]
-        close $channel
-    }
+    write_report [dict get $options report] $lines
     return $rows
 }
 

@@ -156,7 +156,6 @@ proc wuxcor::delay::session_runs {circuit header vdd modes stop} {
     variable lead_time
     set edge [dict get $circuit edge]
     set input_edge [dict get $circuit input_edge]
-    set opposite [expr {$edge eq "rise" ? "fall" : "rise"}]
     set step [expr {$stop / 2000.0}]
     set tran [format "tran %.6gn %.6gn 0 %.6gn" [expr {$step * 1e9}] [expr {$stop * 1e9}] [expr {$step * 1e9}]]
     set span [expr {([dict get $header slew_upper_threshold_pct_$edge] - [dict get $header slew_lower_threshold_pct_$edge]) / 100.0}]
@@ -202,21 +201,13 @@ proc wuxcor::delay::session_runs {circuit header vdd modes stop} {
             lappend used [list $relation $ratio]
         }
     }
-    set ramp [dict get $circuit ramp]
     foreach pair $used {
-        lassign $pair relation ratio
-        set tag [string map {. p} ${relation}_$ratio]
-        set wire [expr {$relation eq "same" ? $edge : $opposite}]
-        set from [expr {$wire eq "rise" ? 0.0 : $vdd}]
-        set to [expr {$vdd - $from}]
-        set push_edge [expr {[dict get $circuit aggressor] eq "buffer" ? $wire : ($wire eq "rise" ? "fall" : "rise")}]
-        set length [expr {$ramp * $ratio}]
+        lassign [aggressor_setting $circuit $header $vdd {*}$pair] tag wire from to length threshold
         set begin 1e-9
         lappend lines [format "alterparam shift=%.6g" [expr {10 * $stop}]] \
             [format "alterparam a_start=%.6g" $begin] [format "alterparam a_ramp=%.6g" $length] \
             [format "alterparam a_from=%.6g" [driver_level $circuit $from $vdd]] \
             [format "alterparam a_to=%.6g" [driver_level $circuit $to $vdd]] reset $tran
-        set threshold [expr {[dict get $header input_threshold_pct_$push_edge] / 100.0}]
         lappend lines [format "meas tran far_%s when v(%s)=%.6g cross=last" $tag $far \
                            [expr {[dict get $header output_threshold_pct_$wire] / 100.0 * $vdd}]]
         lappend lines {*}[slew_lines $header $vdd $far $wire far_$tag]
@@ -233,13 +224,7 @@ proc wuxcor::delay::session_runs {circuit header vdd modes stop} {
         if {$relation eq "quiet"} {
             continue
         }
-        set tag [string map {. p} ${relation}_$ratio]
-        set wire [expr {$relation eq "same" ? $edge : $opposite}]
-        set from [expr {$wire eq "rise" ? 0.0 : $vdd}]
-        set to [expr {$vdd - $from}]
-        set push_edge [expr {[dict get $circuit aggressor] eq "buffer" ? $wire : ($wire eq "rise" ? "fall" : "rise")}]
-        set length [expr {$ramp * $ratio}]
-        set threshold [expr {[dict get $header input_threshold_pct_$push_edge] / 100.0}]
+        lassign [aggressor_setting $circuit $header $vdd $relation $ratio] tag wire from to length threshold
         if {$placement eq "crossing"} {
             lappend lines [format "let a_begin = tpin_quiet - delay_%s - %.9g" $tag [expr {$length * $threshold}]]
         } else {
@@ -256,6 +241,17 @@ proc wuxcor::delay::session_runs {circuit header vdd modes stop} {
         lappend lines "print delay_$mode slew_$mode alpha_$mode"
     }
     return $lines
+}
+
+# Aggressor of a relation (same or opposite) and ramp ratio: its run tag, wire edge, wire
+# levels, driver input ramp and the input threshold as a share of the ramp.
+proc wuxcor::delay::aggressor_setting {circuit header vdd relation ratio} {
+    set edge [dict get $circuit edge]
+    set wire [expr {$relation eq "same" ? $edge : ($edge eq "rise" ? "fall" : "rise")}]
+    set from [expr {$wire eq "rise" ? 0.0 : $vdd}]
+    set push [expr {[dict get $circuit aggressor] eq "buffer" ? $wire : ($wire eq "rise" ? "fall" : "rise")}]
+    return [list [string map {. p} ${relation}_$ratio] $wire $from [expr {$vdd - $from}] \
+                [expr {[dict get $circuit ramp] * $ratio}] [expr {[dict get $header input_threshold_pct_$push] / 100.0}]]
 }
 
 # Input level of the aggressor driver that gives a wire level.
@@ -845,11 +841,7 @@ proc wuxcor::delay::speed_command {words} {
         "" \
         [format "Ratio: %.1f" [expr {$mode / $route}]]]
     puts [join $lines \n]
-    if {[dict get $options report] ne ""} {
-        set channel [open [dict get $options report] w]
-        puts $channel [join $lines \n]
-        close $channel
-    }
+    wuxcor::characterize::write_report [dict get $options report] $lines
 }
 
 # ------------------------------------------------------------------------

@@ -4,28 +4,9 @@
 
 namespace eval wuxcor::spice {}
 
-# Logical lines of a netlist, continuations joined, as {number text} pairs.
+# Logical lines of a netlist, continuations joined, comments dropped, as {number text} pairs.
 proc wuxcor::spice::lines {path} {
-    if {![file readable $path]} {
-        error "netlist not found: $path"
-    }
-    set channel [open $path]
-    set found {}
-    set number 0
-    while {[gets $channel line] >= 0} {
-        incr number
-        if {[string index $line 0] eq "+"} {
-            if {![llength $found]} {
-                close $channel
-                error "$path:$number: continuation line with nothing to continue"
-            }
-            lset found end 1 "[lindex $found end 1] [string range $line 1 end]"
-            continue
-        }
-        lappend found [list $number $line]
-    }
-    close $channel
-    return $found
+    return [logical_lines $path]
 }
 
 # Port list of one subcircuit.
