@@ -146,16 +146,18 @@ of a part that is not built yet, as the table below shows.
    * - The budget of the plan, section 16, counts the pin benches at tt only. Running them again at ss and ff would not fit in 60 minutes on 2 cores.
      - The budget holds tt, ss and ff within 60 minutes on 2 cores. Each planted fault reruns on one route that exposes it, and bench runs per corner are cut before any gated point is.
      - CI
-     - Part built. CI rebuilds a fixed sample of the libraries instead of the whole, and its 2-core time is measured at each landing (26 minutes at tt so far). The ss and ff runs are not built yet; pending row wuxcor:review:ci-budget.
+     - Part built. CI rebuilds a fixed sample of the libraries instead of the whole, and its 2-core time is measured at each landing (34 minutes with the delay bench at three corners). The ss and ff runs are not built yet; pending row wuxcor:review:ci-budget.
    * - Bisection between 0 and Vdd assumes that the two ends bracket a flip. At a narrow width where even a full pulse does not flip the flop, the search would still return an amplitude.
      - Before each search, a 0 V pulse must keep the captured value and a pulse of Vdd must flip it, or the run fails. The curve starts at the narrowest width that flips.
      - ``glitch``
      - Not built yet; pending row wuxcor:review:immunity-bounds.
 
 For scale, ``.ci/run`` on a clean clone, pinned to 2 cores with ``taskset -c 0,1``, took
-1542 s at the commit that added dfxtp_1 and the pin stages. It characterised the fresh
-sample (inv_1, mux2_1, dfxtp_1 and the din0[3] stage), ran the tcltest suite and both
-signoff configurations. Other runs used the machine's other cores at the time.
+1542 s at the commit that added dfxtp_1 and the pin stages, and 2031 s once routes, the
+delay bench at three corners and the planted aggressor-edge fault were added. It
+characterises the fresh sample (inv_1, mux2_1, dfxtp_1 and the din0[3] stage), draws the
+CI routes, runs the tcltest suite and both signoff configurations. Other runs used the
+machine's other cores at the time.
 
 3. Checked and found sound
 ==========================
