@@ -430,9 +430,8 @@ proc wuxcor::delay::logic_of {library cell} {
     error "the hd library has no cell $cell with a function"
 }
 
-# Coupling capacitors of a route subcircuit, with node names as the coupled deck sees them.
-proc wuxcor::delay::couplings_of {path} {
-    set ports {victim_in victim_in victim_out pin aggressor_in aggressor_in aggressor_out aggressor_out}
+# Capacitors of a route subcircuit as {name node node farads}, and the subcircuit's name.
+proc wuxcor::delay::route_capacitors {path} {
     set found {}
     set cell ""
     foreach entry [wuxcor::spice::lines $path] {
@@ -445,11 +444,29 @@ proc wuxcor::delay::couplings_of {path} {
         if {![string match -nocase c* [lindex $words 0]]} {
             continue
         }
-        lassign $words name first second value
-        if {[llength $words] != 4 || ![string is double -strict $value]} {
+        if {[llength $words] != 4 || ![string is double -strict [lindex $words 3]]} {
             error "$path:$number: garbled capacitor line: $line"
         }
-        if {![string match victim* $first] || ![string match aggressor* $second]} {
+        lappend found $words
+    }
+    if {$cell eq ""} {
+        error "$path: no subcircuit"
+    }
+    return [list $cell $found]
+}
+
+proc wuxcor::delay::is_coupling {first second} {
+    return [expr {[string match victim* $first] && [string match aggressor* $second]}]
+}
+
+# Coupling capacitors of a route subcircuit, with node names as the coupled deck sees them.
+proc wuxcor::delay::couplings_of {path} {
+    set ports {victim_in victim_in victim_out pin aggressor_in aggressor_in aggressor_out aggressor_out}
+    lassign [route_capacitors $path] cell capacitors
+    set found {}
+    foreach capacitor $capacitors {
+        lassign $capacitor name first second value
+        if {![is_coupling $first $second]} {
             continue
         }
         set nodes {}
@@ -457,9 +474,6 @@ proc wuxcor::delay::couplings_of {path} {
             lappend nodes [expr {[dict exists $ports $node] ? [dict get $ports $node] : "xroute.$node"}]
         }
         lappend found [list $value {*}$nodes]
-    }
-    if {$cell eq ""} {
-        error "$path: no subcircuit"
     }
     if {![llength $found]} {
         error "$path: no coupling capacitor between victim and aggressor nodes"
@@ -469,11 +483,8 @@ proc wuxcor::delay::couplings_of {path} {
 
 proc wuxcor::delay::total_capacitance {path} {
     set total 0.0
-    foreach entry [wuxcor::spice::lines $path] {
-        set words [regexp -all -inline {\S+} [lindex $entry 1]]
-        if {[string match -nocase c* [lindex $words 0]] && [string is double -strict [lindex $words 3]]} {
-            set total [expr {$total + [lindex $words 3]}]
-        }
+    foreach capacitor [lindex [route_capacitors $path] 1] {
+        set total [expr {$total + [lindex $capacitor 3]}]
     }
     return $total
 }
@@ -647,15 +658,11 @@ proc wuxcor::delay::wanted_names {group} {
 proc wuxcor::delay::least_factor {path} {
     set ground 0.0
     set coupling 0.0
-    foreach entry [wuxcor::spice::lines $path] {
-        set words [regexp -all -inline {\S+} [lindex $entry 1]]
-        if {![string match -nocase c* [lindex $words 0]] || [llength $words] != 4} {
-            continue
-        }
-        lassign $words name first second value
-        if {[string match victim* $first] && [string match aggressor* $second]} {
+    foreach capacitor [lindex [route_capacitors $path] 1] {
+        lassign $capacitor name first second value
+        if {[is_coupling $first $second]} {
             set coupling [expr {$coupling + $value}]
-        } elseif {[string match victim* $first] && ![string match aggressor* $second]} {
+        } elseif {[string match victim* $first]} {
             set ground [expr {$ground + $value}]
         }
     }
