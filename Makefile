@@ -9,7 +9,7 @@ CELLS   = inv_1 buf_2 nand2_1 nand3_2 mux2_1 clkbuf_8 dfxtp_1
 PINS    = din0[3] addr0[2] csb0
 
 # CI rebuilds this sample afresh and compares it with the committed sample
-SAMPLE_CELLS = inv_1 mux2_1 dfxtp_1
+SAMPLE_CELLS = inv_1 buf_2 nand2_1 mux2_1 dfxtp_1
 SAMPLE_PINS  = din0[3]
 
 OTHER_CORNERS = ss ff
@@ -52,8 +52,9 @@ sample:
 check: sample
 	$(MAKE) -k test signoff
 
+# The library tests read the fresh sample, the others the committed library
 test:
-	WUXCOR_LIB=$(HD) tclsh tests/all.tcl
+	WUXCOR_SAMPLE=build/lib/hd/sample/$(CORNER).lib WUXCOR_LIB=$(HD) tclsh tests/all.tcl
 
 signoff:
 	signoff run signoff/hd.toml

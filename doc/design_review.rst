@@ -16,8 +16,8 @@ are the project's own, with slews from 0.005 to 1.5 ns and loads from 0.0005 to 
 (300 fF). Most cells use a geometric 12 x 14 grid. inv_1 and nand3_2 use 29 slews (a
 geometric grid of 24 points whose steps above 0.3 ns are split to 0.15 ns at most) and
 24 geometric loads. An input that sensitises the output in more than one state of the
-other inputs gets one arc per state, written with ``when`` and ``sdf_cond``. CI (``.ci/run``) characterises the whole tt
-library afresh and runs ``signoff run signoff/hd.toml``.
+other inputs gets one arc per state, written with ``when`` and ``sdf_cond``. CI (``.ci/run``) characterises a fixed
+sample of the library afresh and runs ``signoff run signoff/hd.toml``.
 
 1. Findings and fixes
 =====================
@@ -86,7 +86,7 @@ The table below lists the findings R1 to R11 in the order of the design review.
    * - R11
      - Three model paths escape CI. Picking the fastest side state of mux2_1 would pass, the pin-stage characteriser never runs, the generated pulse width is not measured (a factor of 2 between base and half-height width would pass), and C12 taken from the SPEF would let the pF fault hide itself.
      - Medium
-     - Part built. CI characterises a fixed sample afresh (inv_1, mux2_1 with its side inputs, dfxtp_1 and the din0[3] stage), and signoff's rebuilt check compares it with the committed sample. Planned: a second-calculation row measures the pulse width, (the plan, sections 9, 13 and 16). C12 for alpha is taken from the simulated SPICE subcircuit, never from the SPEF.
+     - Part built. CI characterises a fixed sample afresh (inv_1, buf_2, nand2_1, mux2_1 with its side inputs, dfxtp_1 and the din0[3] stage), and signoff's rebuilt check compares it with the committed sample. buf_2 and nand2_1 are in the sample because ``abc -liberty`` cannot map onto inv_1, mux2_1 and dfxtp_1 alone, and the suite's mapping test reads the fresh sample. Planned: a second-calculation row measures the pulse width, (the plan, sections 9, 13 and 16). C12 for alpha is taken from the simulated SPICE subcircuit, never from the SPEF.
      - ``make sample`` in ``.ci/run`` and the ``[[rebuilt]]`` entries of ``signoff/hd.toml`` and ``signoff/sram_pins.toml``. ``tests/characterize.test`` checks one arc per sensitising state, ``tests/mux_states.test`` the mux2_1 arcs in both states against fresh runs and in OpenSTA, ``tests/sequential.test`` the setup and hold search and the stage D capacitance against a small-signal run, and ``tests/bench.test`` the stage cut. ``wuxcor::delay::couplings_of`` reads C12 from the route subcircuit that the session includes. The pulse width is not built yet; pending row wuxcor:glitch.
 
 The tcltest files below, all in ``tests/``, cover the characteriser as built.

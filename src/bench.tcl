@@ -92,6 +92,7 @@ proc wuxcor::bench::command {words} {
 # Every input is checked before any run folder or output file is touched; outputs are
 # written under temporary names and renamed once all of them are complete.
 proc wuxcor::bench::run {options} {
+    wuxcor::ngspice::require_tools
     set corner [wuxcor::kit::corner [dict get $options corner]]
     set macro [dict get $options macro]
     set pins [dict get $options pins]
@@ -336,6 +337,19 @@ proc wuxcor::bench::check_pin {netlist top pin supplies} {
     set valid [pins $netlist $top $supplies]
     if {[string tolower $pin] ni [lmap name $valid {string tolower $name}]} {
         error "unknown pin '$pin' of $top (valid: [pin_ranges $valid])"
+    }
+}
+
+# Pins of a macro read from its netlist, each checked before any run folder is touched.
+proc wuxcor::bench::check_pins {macro pins} {
+    set file [macro_netlist $macro]
+    set netlist [wuxcor::spice::read $file]
+    if {![wuxcor::spice::has_cell $netlist $macro]} {
+        error "$file: no subcircuit $macro"
+    }
+    set supplies [supplies $netlist $macro]
+    foreach pin $pins {
+        check_pin $netlist $macro $pin $supplies
     }
 }
 

@@ -42,6 +42,7 @@ proc wuxcor::characterize::command {words} {
 
 # Characterise cells at one corner; returns the library dict the writer takes.
 proc wuxcor::characterize::library {cells corner work {jobs 0} {sessions arc}} {
+    wuxcor::ngspice::require_tools
     set header [wuxcor::liberty::corner_header $corner]
     set combinational [lmap cell $cells {expr {[is_flop $cell] ? [continue] : $cell}}]
     set flops [lmap cell $cells {expr {[is_flop $cell] ? $cell : [continue]}}]
@@ -84,6 +85,7 @@ proc wuxcor::characterize::grid_of {cell} {
 
 # Cell views, truth tables, leakage and arcs.
 proc wuxcor::characterize::prepare {cells corner work header {jobs 0}} {
+    wuxcor::ngspice::require_tools
     set root [file join $work $corner liberty]
     set setup {}
     foreach cell $cells {
@@ -472,6 +474,9 @@ proc wuxcor::characterize::input_edge {arc output_edge} {
 # ------------------------------------------------------------------------
 
 proc wuxcor::characterize::nearest {values target} {
+    if {![llength $values]} {
+        error "no grid values to pick the nearest of $target from"
+    }
     set best [lindex $values 0]
     foreach value $values {
         if {abs(log($value / $target)) < abs(log($best / $target))} {

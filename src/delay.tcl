@@ -38,8 +38,10 @@ proc wuxcor::delay::record_edges {path cell corner folder models} {
     set data [file join [file normalize $folder] nand_y.txt]
     set deck [wuxcor::ngspice::render edge_record.sp [dict create TITLE "launch path edges" \
         CORNER_NAME $corner MODELS $models PATH [file normalize $path] CELL $cell RAMP 50p DATA $data]]
-    wuxcor::ngspice::prepare $folder $deck
-    wuxcor::ngspice::run_all [list $folder] $folder.jobs 1
+    if {![wuxcor::ngspice::finished $folder $deck {}] || ![file readable $data]} {
+        wuxcor::ngspice::prepare $folder $deck
+        wuxcor::ngspice::run_all [list $folder] $folder.jobs 1
+    }
     wuxcor::ngspice::results $folder {}
     if {![file readable $data]} {
         error "$folder: ngspice wrote no waveform"
@@ -93,17 +95,15 @@ proc wuxcor::delay::cut_edge {samples from to vdd source} {
     if {abs($last - $first) < 0.9 * $vdd} {
         error "$source: the edge between $from and $to s swings only [format %.3f [expr {$last - $first}]] V"
     }
+    # from the last sample on the first level to the first sample on the last level, so that
+    # an edge sampled only at its ends still gives a ramp
     set band [expr {0.002 * $vdd}]
-    set start ""
-    set stop ""
-    foreach {time value} $window {
-        if {$start eq "" && abs($value - $first) > $band} {
-            set start $time
-        }
-        if {abs($value - $last) > $band} {
-            set stop $time
-        }
-    }
+    set times [lmap {time value} $window {set time}]
+    set values [lmap {time value} $window {set value}]
+    set departure [lsearch -exact -not [lmap value $values {expr {abs($value - $first) > $band}}] 0]
+    set arrival [lsearch -exact -not -all [lmap value $values {expr {abs($value - $last) > $band}}] 0]
+    set start [lindex $times [expr {max($departure - 1, 0)}]]
+    set stop [lindex $times [expr {min([lindex $arrival end] + 1, [llength $times] - 1)}]]
     set start [expr {$start - 10e-12}]
     set stop [expr {$stop + 10e-12}]
     set points {}
@@ -383,6 +383,9 @@ proc wuxcor::delay::command {words} {
 
 proc wuxcor::delay::check_modes {chosen} {
     variable modes
+    if {![llength $chosen]} {
+        error "no aggressor mode given (known: [join $modes {, }])"
+    }
     foreach mode $chosen {
         if {$mode ni $modes} {
             error "unknown mode '$mode' (known: [join $modes {, }])"
@@ -455,8 +458,15 @@ proc wuxcor::delay::route_capacitors {path} {
     return [list $cell $found]
 }
 
-proc wuxcor::delay::is_coupling {first second} {
-    return [expr {[string match victim* $first] && [string match aggressor* $second]}]
+# Victim and aggressor nodes of a coupling capacitor written in either order, or nothing.
+proc wuxcor::delay::coupling_pair {first second} {
+    if {[string match victim* $first] && [string match aggressor* $second]} {
+        return [list $first $second]
+    }
+    if {[string match aggressor* $first] && [string match victim* $second]} {
+        return [list $second $first]
+    }
+    return {}
 }
 
 # Coupling capacitors of a route subcircuit, with node names as the coupled deck sees them.
@@ -466,11 +476,12 @@ proc wuxcor::delay::couplings_of {path} {
     set found {}
     foreach capacitor $capacitors {
         lassign $capacitor name first second value
-        if {![is_coupling $first $second]} {
+        set pair [coupling_pair $first $second]
+        if {![llength $pair]} {
             continue
         }
         set nodes {}
-        foreach node [list $first $second] {
+        foreach node $pair {
             lappend nodes [expr {[dict exists $ports $node] ? [dict get $ports $node] : "xroute.$node"}]
         }
         lappend found [list $value {*}$nodes]
@@ -527,6 +538,8 @@ proc wuxcor::delay::run {options} {
     }
     set routes [routes_of $options $corner]
     set macro [dict get $options macro]
+    wuxcor::bench::check_pins $macro [list [dict get $options net]]
+    wuxcor::ngspice::require_tools
     set cell [wuxcor::bench::stage_cell_name $macro [dict get $options net]]
     set stage [dict get $options stage]
     if {$stage eq ""} {
@@ -555,9 +568,10 @@ proc wuxcor::delay::run {options} {
         error "$victim_driver is expected to invert"
     }
 
-    # nand3_2 edges of the launch path, once per corner
-    set root [file join [dict get $options work] $corner delay]
-    set edges [record_edges $path $wuxcor::bench::launch_name $corner [file join $root edges] $models]
+    # nand3_2 edges of the launch path, once per corner; run folders by net below
+    set base [file join [dict get $options work] $corner delay]
+    set edges [record_edges $path $wuxcor::bench::launch_name $corner [file join $base edges] $models]
+    set root [file join $base [net_folder [dict get $options net]]]
 
     # one session per route and victim edge
     set sessions {}
@@ -641,6 +655,11 @@ proc wuxcor::delay::run {options} {
                 matched [dict get $options matched]]
 }
 
+# Folder name of a net: din0[3] gives din0_3.
+proc wuxcor::delay::net_folder {net} {
+    return [string trimright [string map {[ _ ] ""} $net] _]
+}
+
 proc wuxcor::delay::wanted_names {group} {
     variable placements
     set wanted [mode_names $group]
@@ -653,23 +672,39 @@ proc wuxcor::delay::wanted_names {group} {
     return [lsort -unique $wanted]
 }
 
-# Least grounded factor a route holds: below -Cg/C12 the victim's nodes would carry a
-# negative capacitance and the run grows without bound, so 90 % of that is the floor.
+# Least grounded factor a route holds: below -Cg/C12 at any victim node that node would
+# carry a negative capacitance and the run grows without bound, so 90 % of the least
+# node's ratio is the floor.
 proc wuxcor::delay::least_factor {path} {
-    set ground 0.0
-    set coupling 0.0
+    set ground [dict create]
+    set coupling [dict create]
     foreach capacitor [lindex [route_capacitors $path] 1] {
         lassign $capacitor name first second value
-        if {[is_coupling $first $second]} {
-            set coupling [expr {$coupling + $value}]
+        set pair [coupling_pair $first $second]
+        if {[llength $pair]} {
+            add_to coupling [lindex $pair 0] $value
         } elseif {[string match victim* $first]} {
-            set ground [expr {$ground + $value}]
+            add_to ground $first $value
         }
     }
-    if {$coupling <= 0} {
+    set ratios {}
+    dict for {node value} $coupling {
+        if {$value > 0} {
+            lappend ratios [expr {([dict exists $ground $node] ? [dict get $ground $node] : 0.0) / $value}]
+        }
+    }
+    if {![llength $ratios]} {
         error "$path: no coupling capacitance"
     }
-    return [expr {-0.9 * $ground / $coupling}]
+    return [expr {-0.9 * [tcl::mathfunc::min {*}$ratios]}]
+}
+
+proc wuxcor::delay::add_to {name key value} {
+    upvar 1 $name sums
+    if {[dict exists $sums $key]} {
+        set value [expr {[dict get $sums $key] + $value}]
+    }
+    dict set sums $key $value
 }
 
 # The grounded session of every row: targets are the coupled delays, brackets alpha +- 1.5
@@ -701,6 +736,7 @@ proc wuxcor::delay::matched_rows {rows modes header vdd root fields jobs} {
             # the route copy lives in the run folder, so write it again after the folder is made
             wuxcor::ngspice::prepare $folder $deck
             grounded_route [dict get $setting file] $route
+            wuxcor::ngspice::stamp $folder $deck
             lappend folders $folder
         }
         lappend plans [list $folder $targets $floor]
@@ -882,9 +918,11 @@ proc wuxcor::delay::grounded_route {path target} {
             }
             # The aggressor side keeps its plain capacitance: only the victim's delay is
             # matched, and a negative capacitance there made the aggressor's run unstable.
-            if {[string match victim* $first] && [string match aggressor* $second]} {
-                lappend lines [format "%s_victim %s %s 'kfac*%s'" $name $first $ground $value]
-                lappend lines [format "%s_aggressor %s %s %s" $name $second $ground $value]
+            set pair [coupling_pair $first $second]
+            if {[llength $pair]} {
+                lassign $pair victim aggressor
+                lappend lines [format "%s_victim %s %s 'kfac*%s'" $name $victim $ground $value]
+                lappend lines [format "%s_aggressor %s %s %s" $name $aggressor $ground $value]
                 continue
             }
         }
@@ -897,9 +935,19 @@ proc wuxcor::delay::grounded_route {path target} {
     if {$cell eq ""} {
         error "$path: no subcircuit"
     }
+    # written only when it changes, so that a finished run that includes it stays reusable
+    set text "* $cell: coupling of [file tail [file dirname $path]] grounded, scaled by kfac\n[join $lines \n]\n"
+    if {[file readable $target]} {
+        set channel [open $target]
+        set old [read $channel]
+        close $channel
+        if {$old eq $text} {
+            return $cell
+        }
+    }
     file mkdir [file dirname $target]
     set channel [open $target w]
-    puts $channel "* $cell: coupling of [file tail [file dirname $path]] grounded, scaled by kfac\n[join $lines \n]"
+    puts -nonewline $channel $text
     close $channel
     return $cell
 }
@@ -996,6 +1044,22 @@ proc wuxcor::delay::bound_share {coupled grounded} {
     return [expr {abs($grounded - $coupled) / max(0.05 * abs($coupled), 2e-12)}]
 }
 
+# Row of one set whose error in one mode takes the largest share of the bound, as
+# {share row}; empty when the set has no row.
+proc wuxcor::delay::worst_point {rows mode set} {
+    set worst ""
+    foreach row $rows {
+        if {[grid_of [dict get $row length] [dict get $row spacing]] ne $set} {
+            continue
+        }
+        set share [bound_share [dict get $row values delay_$mode] [dict get $row grounded $mode]]
+        if {$worst eq "" || $share > [lindex $worst 0]} {
+            set worst [list $share $row]
+        }
+    }
+    return $worst
+}
+
 proc wuxcor::delay::histogram_bin {row mode} {
     if {[string match "alpha below*" [dict get $row judged $mode]]} {
         return "not held"
@@ -1050,16 +1114,7 @@ proc wuxcor::delay::report_lines {result command} {
     lappend lines [format "%-8s %-8s %8s %8s %9s  %s" Mode Set Share "Error %" "Error ps" "Route, edge"]
     foreach set {unseen training} {
         foreach mode $modes {
-            set worst ""
-            foreach row $rows {
-                if {[grid_of [dict get $row length] [dict get $row spacing]] ne $set} {
-                    continue
-                }
-                set share [bound_share [dict get $row values delay_$mode] [dict get $row grounded $mode]]
-                if {$worst eq "" || $share > [lindex $worst 0]} {
-                    set worst [list $share $row]
-                }
-            }
+            set worst [worst_point $rows $mode $set]
             if {$worst eq ""} {
                 continue
             }

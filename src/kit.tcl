@@ -13,19 +13,23 @@ namespace eval wuxcor::kit {
     }
 
     variable supplies {VGND VNB VPB VPWR}
+    variable default_root /opt/pdk
 }
 
 # ------------------------------------------------------------------------
 # Paths
 # ------------------------------------------------------------------------
 
+# PDK_ROOT names the folder that holds sky130A, /opt/pdk when it is unset.
 proc wuxcor::kit::root {} {
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        error "PDK_ROOT is not set; it must name the folder that holds sky130A"
+    variable default_root
+    set folder $default_root
+    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
+        set folder $::env(PDK_ROOT)
     }
-    set root [file join $::env(PDK_ROOT) sky130A]
+    set root [file join $folder sky130A]
     if {![file isdirectory $root]} {
-        error "no sky130A kit under PDK_ROOT ($::env(PDK_ROOT))"
+        error "no sky130A kit under PDK_ROOT ($folder)"
     }
     return $root
 }

@@ -25,8 +25,12 @@ foreach module {kit table liberty spice ngspice measure characterize sequential 
 # Flags
 # ------------------------------------------------------------------------
 
-# Flags follow OpenSTA: -key value, with every key known in advance.
+# Flags follow OpenSTA: -key value, with every key known in advance. -help alone lists
+# the flags and their defaults from the same table.
 proc wuxcor::options {words defaults} {
+    if {$words in {-help help}} {
+        return -code error -errorcode {WUXCOR HELP} [flag_lines $defaults]
+    }
     set values $defaults
     while {[llength $words]} {
         set words [lassign $words key]
@@ -43,6 +47,20 @@ proc wuxcor::options {words defaults} {
     return $values
 }
 
+proc wuxcor::flag_lines {defaults} {
+    set width [tcl::mathfunc::max 4 {*}[lmap name [dict keys $defaults] {string length $name}]]
+    set lines {}
+    dict for {name value} $defaults {
+        if {$value eq ""} {
+            set value {''}
+        } elseif {[llength $value] != 1 || [regexp {[\s\[\]$]} $value]} {
+            set value '$value'
+        }
+        lappend lines [format "  -%-*s  %s" $width $name $value]
+    }
+    return [join $lines \n]
+}
+
 proc wuxcor::path {args} {
     variable home
     return [file join $home {*}$args]
@@ -56,19 +74,47 @@ proc wuxcor::main {argv} {
     variable commands
     set words [lassign $argv name]
     if {$name eq "" || $name in {help -help}} {
-        puts "usage: wuxcor COMMAND -flag value ...\ncommands: [join [dict keys $commands] {, }]"
-        return 0
+        return [help $words]
     }
     if {![dict exists $commands $name]} {
         puts stderr "wuxcor: unknown command '$name' (known: [join [dict keys $commands] {, }])"
         return 1
     }
     if {[catch {[dict get $commands $name] $words} message options]} {
-        if {[dict get $options -errorcode] eq "NONE" || [lindex [dict get $options -errorcode] 0] eq "WUXCOR"} {
+        set code [dict get $options -errorcode]
+        if {$code eq {WUXCOR HELP}} {
+            puts "usage: wuxcor $name -flag value ...  (defaults below)\n$message"
+            return 0
+        }
+        # Input and file-system errors are one line; a fault in the program keeps its trace
+        if {[lindex $code 0] in {NONE WUXCOR POSIX CHILDSTATUS CHILDKILLED ARITH}} {
             puts stderr "wuxcor $name: $message"
         } else {
             puts stderr "wuxcor $name: $message\n[dict get $options -errorinfo]"
         }
+        return 1
+    }
+    return 0
+}
+
+# Every command with its flags, or the commands named.
+proc wuxcor::help {names} {
+    variable commands
+    if {![llength $names]} {
+        set names [dict keys $commands]
+        puts "usage: wuxcor COMMAND -flag value ...\ncommands: [join $names {, }]"
+        puts "Each flag takes one value; a list goes in quotes (-mode 'early late')."
+    }
+    foreach name $names {
+        if {![dict exists $commands $name]} {
+            puts stderr "wuxcor: unknown command '$name' (known: [join [dict keys $commands] {, }])"
+            return 1
+        }
+        if {[catch {[dict get $commands $name] -help} message options] && [dict get $options -errorcode] eq {WUXCOR HELP}} {
+            puts "\nwuxcor $name\n$message"
+            continue
+        }
+        puts stderr "wuxcor: $name gave no flag list"
         return 1
     }
     return 0

@@ -5,7 +5,7 @@
 namespace eval wuxcor::ngspice {
     # Lines of a log that make every value in it worthless
     variable fatal {
-        {^\s*(Error|ERROR|Fatal|FATAL)\b}
+        {^\s*(Error|ERROR|Fatal|FATAL)\M}
         {^\s*error:}
         {simulation\(s\) aborted}
         {Timestep too small}
@@ -23,6 +23,12 @@ proc wuxcor::ngspice::require {program} {
     if {[auto_execok $program] eq ""} {
         error "$program is not on PATH"
     }
+}
+
+# Run lists need both; checked before a command touches any run folder.
+proc wuxcor::ngspice::require_tools {} {
+    require ngspice
+    require parallel
 }
 
 # ------------------------------------------------------------------------
@@ -66,7 +72,8 @@ proc wuxcor::ngspice::corner_lines {corner} {
         ".param vdd=[dict get $corner vdd]"] \n]
 }
 
-# A fresh run folder holding the deck and the start-up file ngspice reads from its working folder.
+# A fresh run folder holding the deck, the start-up file ngspice reads from its working
+# folder, and the size and time of every file the deck includes.
 proc wuxcor::ngspice::prepare {folder deck} {
     file delete -force $folder
     file mkdir $folder
@@ -76,19 +83,41 @@ proc wuxcor::ngspice::prepare {folder deck} {
     set channel [open [file join $folder .spiceinit] w]
     puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
     close $channel
+    stamp $folder $deck
     return $folder
 }
 
-# A run folder that already holds this very deck and every value asked for can be reused.
-proc wuxcor::ngspice::finished {folder deck expected} {
-    set path [file join $folder deck.sp]
-    if {![file readable $path]} {
-        return 0
-    }
-    set channel [open $path]
-    set text [read $channel]
+proc wuxcor::ngspice::stamp {folder deck} {
+    set channel [open [file join $folder includes.txt] w]
+    puts $channel [include_stamps $deck]
     close $channel
-    if {$text ne "$deck\n"} {
+}
+
+# Included files as {path size mtime}; a file that is missing stamps as such.
+proc wuxcor::ngspice::include_stamps {deck} {
+    set stamps {}
+    foreach {- path} [regexp -all -inline -line -nocase {^\s*\.(?:include|inc|lib)\s+"?([^"\s]+)"?} $deck] {
+        if {[file exists $path]} {
+            lappend stamps [list $path [file size $path] [file mtime $path]]
+        } else {
+            lappend stamps [list $path missing]
+        }
+    }
+    return $stamps
+}
+
+# A run folder that already holds this very deck, with its included files unchanged since,
+# and every value asked for can be reused.
+proc wuxcor::ngspice::finished {folder deck expected} {
+    foreach name {deck.sp includes.txt} {
+        if {![file readable [file join $folder $name]]} {
+            return 0
+        }
+        set channel [open [file join $folder $name]]
+        set text($name) [read $channel]
+        close $channel
+    }
+    if {$text(deck.sp) ne "$deck\n" || $text(includes.txt) ne "[include_stamps $deck]\n"} {
         return 0
     }
     return [expr {![catch {results $folder $expected}]}]
@@ -106,21 +135,43 @@ proc wuxcor::ngspice::cores {} {
 }
 
 # Run every folder's deck under GNU parallel, one thread per ngspice, one worker per core.
+# Each finished run prints a progress line on stderr, because a grid can run for minutes.
 proc wuxcor::ngspice::run_all {folders listfile {jobs 0}} {
-    require ngspice
-    require parallel
+    require_tools
     if {$jobs < 1} {
         set jobs [cores]
     }
     file mkdir [file dirname $listfile]
     set channel [open $listfile w]
     foreach folder $folders {
-        puts $channel "cd '[file normalize $folder]' && ngspice -b deck.sp > ngspice.log 2>&1"
+        set folder [file normalize $folder]
+        if {[string first ' $folder] >= 0} {
+            close $channel
+            error "a run folder with a single quote cannot go into a job list: $folder"
+        }
+        puts $channel "cd '$folder' && ngspice -b deck.sp > ngspice.log 2>&1; status=\$?; echo 'finished $folder'; exit \$status"
     }
     close $channel
     set joblog $listfile.joblog
     file delete -force $joblog
-    set status [catch {exec parallel --will-cite --jobs $jobs --joblog $joblog < $listfile 2>@1} output]
+
+    # progress as each run ends
+    set base [file normalize [file dirname $listfile]]
+    set start [clock milliseconds]
+    set done 0
+    set output {}
+    set pipe [open [list | parallel --will-cite --jobs $jobs --joblog $joblog < $listfile 2>@1] r]
+    while {[gets $pipe line] >= 0} {
+        if {[regexp {^finished (.*)$} $line -> folder]} {
+            incr done
+            progress [label_of $folder $base] $done [llength $folders] $start
+        } else {
+            lappend output $line
+        }
+    }
+    set status [catch {close $pipe} message]
+    set output [join [list {*}$output $message] \n]
+
     set failed {}
     foreach folder $folders {
         set log [file join $folder ngspice.log]
@@ -147,6 +198,20 @@ proc wuxcor::ngspice::run_all {folders listfile {jobs 0}} {
     if {$status} {
         error "GNU parallel failed on $listfile: $output"
     }
+}
+
+proc wuxcor::ngspice::label_of {folder base} {
+    set prefix $base/
+    if {[string first $prefix $folder] == 0} {
+        return [string range $folder [string length $prefix] end]
+    }
+    return $folder
+}
+
+# One line per finished run: what ran, runs done of the total, time since the list started.
+proc wuxcor::ngspice::progress {label done total start} {
+    puts stderr [format "wuxcor: %-48s %4d of %-4d runs  %7.1f s" $label $done $total \
+                     [expr {([clock milliseconds] - $start) / 1000.0}]]
 }
 
 # ------------------------------------------------------------------------

@@ -823,25 +823,29 @@ proc wuxcor::route::spice_name {name} {
     return route_[string map {. p} $name]
 }
 
+# One net of a written SPEF, as read back, against the network it was written from.
+proc wuxcor::route::check_readback {path read network net} {
+    variable readback_bound
+    set sums [wuxcor::spef::sums $read]
+    set data [dict get $network nets $net]
+    wuxcor::spef::compare "$path ground capacitance" [dict get $sums ground] [dict get $data ground_total] $readback_bound
+    wuxcor::spef::compare "$path coupling capacitance" [dict get $sums coupling] [dict get $network coupling_total] $readback_bound
+    wuxcor::spef::compare "$path resistance" [dict get $sums resistance] [dict get $data resistance_total] $readback_bound
+    wuxcor::spef::compare "$path total capacitance" [dict get $read total] \
+        [expr {[dict get $data ground_total] + [dict get $network coupling_total]}] $readback_bound
+}
+
 # Route files
 proc wuxcor::route::write_route {extraction_file folder name length spacing tech connections} {
     variable nets
     variable design
-    variable readback_bound
     set extraction [wuxcor::spef::read_extraction $extraction_file]
     set network [network $extraction $length $spacing $tech $connections]
     file mkdir $folder
     set spefs [dict create]
     foreach net $nets {
         set path [wuxcor::spef::write [file join $folder $net.spef] $network $net $design]
-        set read [dict get [wuxcor::spef::read $path] $net]
-        set sums [wuxcor::spef::sums $read]
-        set data [dict get $network nets $net]
-        wuxcor::spef::compare "$path ground capacitance" [dict get $sums ground] [dict get $data ground_total] $readback_bound
-        wuxcor::spef::compare "$path coupling capacitance" [dict get $sums coupling] [dict get $network coupling_total] $readback_bound
-        wuxcor::spef::compare "$path resistance" [dict get $sums resistance] [dict get $data resistance_total] $readback_bound
-        wuxcor::spef::compare "$path total capacitance" [dict get $read total] \
-            [expr {[dict get $data ground_total] + [dict get $network coupling_total]}] $readback_bound
+        check_readback $path [dict get [wuxcor::spef::read $path] $net] $network $net
         dict set spefs $net $path
     }
     set spice [file join $folder route.sp]

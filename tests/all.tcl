@@ -9,11 +9,17 @@ package require tcltest 2
 set home [file dirname [file dirname [file normalize [info script]]]]
 source [file join $home src main.tcl]
 
-# Library under test: the one just built when make gives it, else the committed copy
-if {![info exists ::env(WUXCOR_LIB)] || $::env(WUXCOR_LIB) eq ""} {
-    set ::env(WUXCOR_LIB) [file join $home lib hd tt.lib]
+# Libraries under test. The library tests (mapping, mux2_1 states, inv_1 between grid
+# points) read the sample that make sample has just characterised; a missing sample fails
+# them. Tests that need cells outside the sample read the committed library.
+foreach {name default} [list WUXCOR_SAMPLE [file join $home build lib hd sample tt.lib] \
+                            WUXCOR_LIB [file join $home lib hd tt.lib]] {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        set ::env($name) $default
+    }
 }
-puts "library under test: $::env(WUXCOR_LIB)"
+puts "fresh sample under test: $::env(WUXCOR_SAMPLE)"
+puts "committed library, for cells outside the sample: $::env(WUXCOR_LIB)"
 
 # Tests that fail and stand as listed misses in signoff/pending (wuxcor:test:NAME)
 proc listed_misses {path} {

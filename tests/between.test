@@ -29,9 +29,11 @@ test bound-just-past {1.01 % misses the 1 % bound} -body {
     wuxcor::characterize::within [list [row -0.0101]] 0.01
 } -match glob -result {-1.010 % *}
 
-# Fresh ngspice runs at the geometric middle of every interval of the library under test
-set rows [wuxcor::characterize::between $::env(WUXCOR_LIB) \
-              {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_2} tt [wuxcor::path build tests between]]
+# Fresh ngspice runs at the geometric middle of every table interval: inv_1 of the fresh
+# sample, nand3_2 of the committed library, which the sample leaves out
+set rows [concat \
+    [wuxcor::characterize::between $::env(WUXCOR_SAMPLE) sky130_fd_sc_hd__inv_1 tt [wuxcor::path build tests between sample]] \
+    [wuxcor::characterize::between $::env(WUXCOR_LIB) sky130_fd_sc_hd__nand3_2 tt [wuxcor::path build tests between committed]]]
 set groups [dict create]
 foreach entry $rows {
     set cell [string map {sky130_fd_sc_hd__ ""} [dict get $entry cell]]

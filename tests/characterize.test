@@ -63,3 +63,14 @@ test arcs-keys {arc keys are unique within a cell} -body {
     set keys [lmap arc [wuxcor::characterize::arcs_of {A0 A1 S} $::test::cells::mux] {wuxcor::characterize::arc_key $arc}]
     list [llength $keys] [llength [lsort -unique $keys]] [lindex $keys 0]
 } -result {6 6 A0_pos_00}
+
+# Reference point. Grid points are compared on a log scale, so 0.145 lies nearer 0.2 than 0.1.
+test nearest-order {the nearest grid point on a log scale is found in either order} -body {
+    lmap values {{0.05 0.1 0.2} {0.2 0.1 0.05}} {
+        list [wuxcor::characterize::nearest $values 0.14] [wuxcor::characterize::nearest $values 0.145]
+    }
+} -result {{0.1 0.2} {0.1 0.2}}
+
+test nearest-empty {an empty grid is refused} -body {
+    wuxcor::characterize::nearest {} 0.1
+} -returnCodes error -result {no grid values to pick the nearest of 0.1 from}

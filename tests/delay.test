@@ -180,3 +180,154 @@ test judge-floor-inside {1.9 ps on a 20 ps delay passes} -body {
 test judge-floor-past {2.1 ps on a 20 ps delay misses} -body {
     wuxcor::delay::judge 20e-12 17.9e-12
 } -result {-10.50 % (-2.10 ps)}
+
+test judge-percent-inside {4.9 % on a 100 ps delay passes, above and below} -body {
+    lmap grounded {104.9e-12 95.1e-12} {wuxcor::delay::judge 100e-12 $grounded}
+} -result {ok ok}
+
+test judge-percent-past {5.1 % on a 100 ps delay misses, above and below} -body {
+    lmap grounded {105.1e-12 94.9e-12} {wuxcor::delay::judge 100e-12 $grounded}
+} -result {{5.10 % (5.10 ps)} {-5.10 % (-5.10 ps)}}
+
+# Worst point of the report
+namespace eval ::test::delay {
+    proc report_row {route length spacing coupled grounded} {
+        dict create route $route length $length spacing $spacing edge rise \
+            values [dict create delay_nominal $coupled] grounded [dict create nominal $grounded]
+    }
+}
+
+test worst-point-order {the larger share of the bound is the worst, in either row order} -body {
+    set smaller [::test::delay::report_row L400_S0.14 400 0.14 100e-12 103e-12]
+    set larger [::test::delay::report_row L800_S0.28 800 0.28 100e-12 96e-12]
+    lmap rows [list [list $smaller $larger] [list $larger $smaller]] {
+        lassign [wuxcor::delay::worst_point $rows nominal training] share row
+        list [format %.2f $share] [dict get $row route]
+    }
+} -result {{0.80 L800_S0.28} {0.80 L800_S0.28}}
+
+test worst-point-set {each set takes its worst from its own routes only} -body {
+    set rows [list [::test::delay::report_row L400_S0.14 400 0.14 100e-12 103e-12] \
+                   [::test::delay::report_row L300_S0.21 300 0.21 100e-12 110e-12]]
+    list [dict get [lindex [wuxcor::delay::worst_point $rows nominal training] 1] route] \
+         [dict get [lindex [wuxcor::delay::worst_point $rows nominal unseen] 1] route] \
+         [wuxcor::delay::worst_point [lrange $rows 0 0] nominal unseen]
+} -result {L400_S0.14 L300_S0.21 {}}
+
+# Least factor. The floor is -0.9 Cg/Cc from the victim's ground and coupling totals, and
+# the aggressor's ground takes no part. It holds at every node only where both are spread
+# alike along the wire, as route writes them.
+namespace eval ::test::delay {
+    proc least_route {name ground coupling} {
+        variable root
+        file mkdir $root
+        set path [file join $root $name.sp]
+        set channel [open $path w]
+        puts $channel [join [list \
+            ".subckt route_least victim_in victim_out aggressor_in aggressor_out VSS" \
+            "Rvictim_1 victim_in victim_out 100" \
+            "Raggressor_1 aggressor_in aggressor_out 100" \
+            [format "Cvictim_0 victim_in VSS %.6e" [expr {$ground / 2}]] \
+            [format "Cvictim_1 victim_out VSS %.6e" [expr {$ground / 2}]] \
+            "Caggressor_0 aggressor_in VSS 5e-15" \
+            "Caggressor_1 aggressor_out VSS 5e-15" \
+            [format "Ccoupling_0 victim_in aggressor_in %.6e" [expr {$coupling / 2}]] \
+            [format "Ccoupling_1 victim_out aggressor_out %.6e" [expr {$coupling / 2}]] \
+            ".ends route_least"] \n]
+        close $channel
+        return $path
+    }
+}
+
+test least-factor-order {ground over coupling sets the floor, with either one the larger} -body {
+    lmap {name ground coupling} {least_ground 2e-15 1e-15 least_coupling 1e-15 2e-15} {
+        format %.3f [wuxcor::delay::least_factor [::test::delay::least_route $name $ground $coupling]]
+    }
+} -result {-1.800 -0.450}
+
+test least-factor-no-coupling {a route without coupling capacitance is refused} -body {
+    wuxcor::delay::least_factor [::test::delay::least_route least_none 1e-15 0]
+} -returnCodes error -match glob -result {*least_none.sp: no coupling capacitance}
+
+test least-factor-missing {a route file that does not exist is refused} -body {
+    wuxcor::delay::least_factor [file join $::test::delay::root no_such_route.sp]
+} -returnCodes error -match glob -result {netlist not found: */build/tests/delay/no_such_route.sp}
+
+# Edge swing of a recorded edge
+namespace eval ::test::delay {
+    # level held to 1 ns, a 100 ps ramp sampled at its middle, then the new level held to 2 ns
+    proc step {from to} {
+        list 0 $from 1e-9 $from 1.05e-9 [expr {($from + $to) / 2.0}] 1.1e-9 $to 2e-9 $to
+    }
+}
+
+test edge-swing-short {an edge 1 mV short of 0.9 Vdd is refused, rising and falling} -body {
+    lmap {from to} {0 1.619 1.8 0.181} {
+        catch {wuxcor::delay::cut_edge [::test::delay::step $from $to] 0 2e-9 1.8 short} message
+        set message
+    }
+} -result {{short: the edge between 0 and 2e-9 s swings only 1.619 V} {short: the edge between 0 and 2e-9 s swings only -1.619 V}}
+
+test edge-swing-full {an edge 1 mV past 0.9 Vdd is cut, rising and falling} -body {
+    lmap {from to} {0 1.621 1.8 0.179} {
+        set edge [wuxcor::delay::cut_edge [::test::delay::step $from $to] 0 2e-9 1.8 full]
+        list [dict get $edge edge] [lindex [dict get $edge points] 1] [lindex [dict get $edge points] end]
+    }
+} -result {{rise 0 1.621} {fall 1.8 0.179}}
+
+test edge-no-samples {a window the waveform does not reach is refused} -body {
+    wuxcor::delay::cut_edge [::test::delay::step 0 1.8] 3e-9 4e-9 1.8 late
+} -returnCodes error -result {late: no samples between 3e-9 and 4e-9 s}
+
+test edge-ends-only {an edge sampled only at its two levels still gives a ramp between them} -body {
+    set edge [wuxcor::delay::cut_edge {0 0 1e-9 0 1.1e-9 1.8 2e-9 1.8} 0 2e-9 1.8 coarse]
+    set points [dict get $edge points]
+    list [dict get $edge edge] [lindex $points 1] [lindex $points end] \
+        [format %.3f [wuxcor::delay::interpolate $points 60e-12]]
+} -result {rise 0 1.8 0.900}
+
+# Least factor node by node, and couplings written either way round
+namespace eval ::test::delay {
+    proc route_lines {name lines} {
+        variable root
+        file mkdir $root
+        set path [file join $root $name.sp]
+        set channel [open $path w]
+        puts $channel [join [list ".subckt $name victim_in victim_out aggressor_in aggressor_out VSS" {*}$lines ".ends $name"] \n]
+        close $channel
+        return $path
+    }
+}
+
+test least-factor-by-node {the node with the least ground over coupling sets the floor} -body {
+    set path [::test::delay::route_lines least_uneven {
+        "Rvictim_1 victim_in victim_out 100"
+        "Cvictim_0 victim_in VSS 1e-15"
+        "Cvictim_1 victim_out VSS 3e-15"
+        "Ccoupling_0 victim_in aggressor_in 1e-15"
+        "Ccoupling_1 victim_out aggressor_out 1e-15"
+    }]
+    format %.3f [wuxcor::delay::least_factor $path]
+} -result -0.900
+
+test least-factor-by-node-reversed {the same floor when the uneven nodes come the other way round} -body {
+    set path [::test::delay::route_lines least_uneven_reversed {
+        "Rvictim_1 victim_in victim_out 100"
+        "Cvictim_0 victim_in VSS 3e-15"
+        "Cvictim_1 victim_out VSS 1e-15"
+        "Ccoupling_0 victim_in aggressor_in 1e-15"
+        "Ccoupling_1 victim_out aggressor_out 1e-15"
+    }]
+    format %.3f [wuxcor::delay::least_factor $path]
+} -result -0.900
+
+test coupling-aggressor-first {a coupling capacitor written aggressor first counts at its victim node} -body {
+    set path [::test::delay::route_lines coupling_reversed {
+        "Rvictim_1 victim_in victim_out 100"
+        "Cvictim_0 victim_in VSS 2e-15"
+        "Cvictim_1 victim_out VSS 2e-15"
+        "Ccoupling_0 aggressor_in victim_in 1e-15"
+        "Ccoupling_1 victim_out aggressor_out 1e-15"
+    }]
+    list [format %.3f [wuxcor::delay::least_factor $path]] [lindex [wuxcor::delay::couplings_of $path] 1]
+} -result {-1.800 {{1e-15 victim_in aggressor_in} {1e-15 pin aggressor_out}}}

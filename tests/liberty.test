@@ -33,6 +33,19 @@ test header-past-range {a threshold just past 100 % is refused} -body {
     wuxcor::liberty::read_header [file join $cases header_past_range.lib]
 } -returnCodes error -match glob -result {*slew_upper_threshold_pct_rise = 100.5 lies outside 0 to 100 %}
 
+test header-at-zero {a threshold of 0 % is refused} -body {
+    wuxcor::liberty::read_header [file join $cases header_at_zero.lib]
+} -returnCodes error -match glob -result {*header_at_zero.lib: slew_lower_threshold_pct_fall = 0 lies outside 0 to 100 %}
+
+test header-below-range {a threshold just below 0 % is refused} -body {
+    wuxcor::liberty::read_header [file join $cases header_below_range.lib]
+} -returnCodes error -match glob -result {*header_below_range.lib: slew_lower_threshold_pct_fall = -0.5 lies outside 0 to 100 %}
+
+test header-inside-range {thresholds just inside 0 and 100 % are read} -body {
+    set header [wuxcor::liberty::read_header [file join $cases header_inside_range.lib]]
+    list [dict get $header slew_lower_threshold_pct_fall] [dict get $header slew_upper_threshold_pct_rise]
+} -result {0.5 99.5}
+
 test header-absent {a header file that does not exist is refused} -body {
     wuxcor::liberty::read_header [file join $cases no_such_header.lib]
 } -returnCodes error -match glob -result {Liberty header not found: *}

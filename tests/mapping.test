@@ -8,7 +8,7 @@ set design [wuxcor::path tests cases select_logic.v]
 set work [wuxcor::path build tests mapping]
 
 test map-select-logic {select_logic maps onto library cells only} -body {
-    set counts [wuxcor::mapping::map $::env(WUXCOR_LIB) $design select_logic [file join $work good]]
+    set counts [wuxcor::mapping::map $::env(WUXCOR_SAMPLE) $design select_logic [file join $work good]]
     expr {[dict size $counts] > 0}
 } -result 1
 
@@ -25,7 +25,7 @@ test map-missing-library {a missing library is refused} -body {
 } -returnCodes error -match glob -result {mapping input not found: *no_such.lib}
 
 test map-garbled-library {a library cut short is refused} -body {
-    set channel [open $::env(WUXCOR_LIB)]
+    set channel [open $::env(WUXCOR_SAMPLE)]
     set text [read $channel 4000]
     close $channel
     file mkdir $work
@@ -41,7 +41,7 @@ test map-missing-module {a netlist without the top module is refused} -body {
 } -returnCodes error -result {the mapped netlist has no module select_logic}
 
 test map-select-register {select_register maps its registers onto the library's flip-flop} -body {
-    set counts [wuxcor::mapping::map $::env(WUXCOR_LIB) [wuxcor::path tests cases select_register.v] \
+    set counts [wuxcor::mapping::map $::env(WUXCOR_SAMPLE) [wuxcor::path tests cases select_register.v] \
                     select_register [file join $work register]]
     dict get $counts sky130_fd_sc_hd__dfxtp_1
 } -result 4

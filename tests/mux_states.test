@@ -34,8 +34,8 @@ test either-percent-inside {4.9 % off a 100 ps delay is within 5 % or 2 ps} -bod
     wuxcor::characterize::within_either [row 0.0951 0.1] 0.05 0.002
 } -result ok
 
-# Fresh runs at the named points against the library under test
-set rows [wuxcor::characterize::points_against $::env(WUXCOR_LIB) sky130_fd_sc_hd__mux2_1 tt $points \
+# Fresh runs at the named points against the fresh sample
+set rows [wuxcor::characterize::points_against $::env(WUXCOR_SAMPLE) sky130_fd_sc_hd__mux2_1 tt $points \
               [wuxcor::path build tests mux_states]]
 
 test points-count {every named point gave a delay and a transition} -body {
@@ -54,7 +54,7 @@ foreach entry $rows {
 namespace eval ::test::mux {
     proc arrivals {level} {
         wuxcor::ngspice::require sta
-        set environment [list WUXCOR_HD_LIB=$::env(WUXCOR_LIB) \
+        set environment [list WUXCOR_HD_LIB=$::env(WUXCOR_SAMPLE) \
             WUXCOR_VERILOG=[wuxcor::path tests cases mux_case.v] WUXCOR_A1=$level]
         if {[catch {exec env {*}$environment sta -no_init -exit [wuxcor::path sta mux_case.tcl] 2>@1} output]} {
             error "sta failed: [string range $output 0 400]"
@@ -71,7 +71,7 @@ namespace eval ::test::mux {
 
     # A0 to X delay in ns from the library's table of the arc with this when
     proc table_delay {when edge} {
-        set library [wuxcor::liberty::read $::env(WUXCOR_LIB)]
+        set library [wuxcor::liberty::read $::env(WUXCOR_SAMPLE)]
         set arc [dict create pin A0 sense positive_unate when $when]
         set timing [wuxcor::characterize::timing_group $library sky130_fd_sc_hd__mux2_1 $arc]
         set table [wuxcor::characterize::table_of $library $timing cell_$edge]

@@ -48,12 +48,26 @@ test results-no-log {a run folder without a log is refused} -body {
 } -returnCodes error -match glob -result {*no_such_run: no ngspice.log}
 
 # A deck that ngspice rejects stops the run list with the folder named
-test run-bad-deck {a failed run names its folder} -body {
+test run-bad-deck {a deck that ngspice rejects fails the run list, naming its folder} -body {
     set folder [wuxcor::ngspice::prepare [wuxcor::path build tests ngspice bad] \
         "* bad deck\nr1 a 0 1k\n.control\nsource no_such_file.sp\ntran 1n 10n\nquit\n.endc\n.end"]
     wuxcor::ngspice::run_all [list $folder] [wuxcor::path build tests ngspice bad.jobs] 1
-    wuxcor::ngspice::results $folder {d_rise}
-} -returnCodes error -match glob -result {*bad*}
+} -returnCodes error -match glob \
+  -result {ngspice failed in */build/tests/ngspice/bad (see ngspice.log there; 1 run folder(s) failed)}
+
+test run-bad-deck-log {the rejected deck's log holds ngspice's own complaint} -body {
+    set folder [wuxcor::ngspice::prepare [wuxcor::path build tests ngspice bad_log] \
+        "* bad deck\nr1 a 0 1k\n.control\nsource no_such_file.sp\ntran 1n 10n\nquit\n.endc\n.end"]
+    catch {wuxcor::ngspice::run_all [list $folder] [wuxcor::path build tests ngspice bad_log.jobs] 1}
+    set channel [open [file join $folder ngspice.log]]
+    set text [read $channel]
+    close $channel
+    regexp -all -line {^no_such_file\.sp: No such file or directory$|^ERROR: fatal error in ngspice, exit\(1\)$} $text
+} -result 2
+
+test parse-fatal {values printed ahead of ngspice's fatal error are refused} -body {
+    wuxcor::ngspice::parse "[log_of ngspice_good.log]\nERROR: fatal error in ngspice, exit(1)" {d_rise} fatal
+} -returnCodes error -result {fatal: ngspice reported: ERROR: fatal error in ngspice, exit(1)}
 
 test render-leftover {a deck field left without a value is refused} -body {
     wuxcor::ngspice::render arc.sp {TITLE t}

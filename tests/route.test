@@ -423,6 +423,44 @@ test compare-zero {a zero reference is refused} -body {
     wuxcor::spef::compare value 1.0 0 0.01
 } -returnCodes error -result {value: reference is zero}
 
+# Read-back of a written SPEF, one quantity scaled off a 10 fF ground, 5 fF coupling, 100 ohm net
+namespace eval ::test::route {
+    proc readback {key factor} {
+        set network [dict create coupling_total 5.0 nets [dict create victim \
+            [dict create ground_total 10.0 resistance_total 100.0]]]
+        set read [dict create total 15.0 connections {} ground {{victim:1 10.0}} \
+            coupling {{victim:1 aggressor:1 5.0}} resistors {{victim:1 victim:2 100.0}}]
+        if {$key eq "total"} {
+            dict set read total [expr {15.0 * $factor}]
+        } else {
+            set item [lindex [dict get $read $key] 0]
+            lset item end [expr {[lindex $item end] * $factor}]
+            dict set read $key [list $item]
+        }
+        catch {wuxcor::route::check_readback victim.spef $read $network victim} message
+        return $message
+    }
+}
+
+test readback-bound {a read-back value 1.01e-4 off is refused, 0.99e-4 off passes, in both directions} -body {
+    lmap factor {1.000101 0.999899 1.000099 0.999901} {
+        string match {victim.spef ground capacitance: *} [::test::route::readback ground $factor]
+    }
+} -result {1 1 0 0}
+
+test readback-quantities {ground, coupling, resistance and total are each read back} -body {
+    lmap key {ground coupling resistors total} {
+        ::test::route::readback $key 1.000101
+    }
+} -match glob -result {{victim.spef ground capacitance: 10.001 against 10, +0.01 % (bound 0.01 %)}\
+    {victim.spef coupling capacitance: * against 5, +0.01 % (bound 0.01 %)}\
+    {victim.spef resistance: * against 100, +0.01 % (bound 0.01 %)}\
+    {victim.spef total capacitance: * against 15, +0.01 % (bound 0.01 %)}}
+
+test readback-exact {a net read back as written passes} -body {
+    ::test::route::readback ground 1.0
+} -result 0.0
+
 # ------------------------------------------------------------------------
 # Written route
 # ------------------------------------------------------------------------

@@ -1,0 +1,17 @@
+/* Header written for the reader tests: slew_lower_threshold_pct_fall lies at 0 %. */
+library ("header_at_zero") {
+    nom_voltage : 1.8;
+    nom_temperature : 25;
+    input_threshold_pct_rise : 50;
+    input_threshold_pct_fall : 50;
+    output_threshold_pct_rise : 50;
+    output_threshold_pct_fall : 50;
+    slew_lower_threshold_pct_rise : 20;
+    slew_lower_threshold_pct_fall : 0;
+    slew_upper_threshold_pct_rise : 80;
+    slew_derate_from_library : 1;
+    slew_upper_threshold_pct_fall : 80;
+    cell ("unused") {
+        area : 1;
+    }
+}

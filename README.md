@@ -11,7 +11,30 @@ make demo     # main job: the default cells and the default macro's pin stages a
 make check    # the tests: a fresh sample, the tcltest suite and signoff on the written libraries
 ```
 
-`.ci/run` installs the Debian packages it needs (tcllib, parallel), checks the tools below and calls `make -k check`. It needs `PDK_ROOT` naming the folder that holds sky130A (default `/opt/pdk`). `make models` rebuilds the committed libraries whole, which CI does not do. CI characterises a fixed sample afresh (inv_1, mux2_1, dfxtp_1 and the din0[3] stage) and signoff compares it with the committed sample under `lib/hd/sample/` and `lib/pins/sample/`.
+`.ci/run` installs the Debian packages it needs (tcllib, parallel), checks the tools below and calls `make -k check`. The kit is looked for under `PDK_ROOT` (the folder that holds sky130A), which `bin/wuxcor` and `.ci/run` both take as `/opt/pdk` when it is unset. `make models` rebuilds the committed libraries whole, which CI does not do. CI characterises a fixed sample afresh (inv_1, nand2_1, mux2_1, dfxtp_1 and the din0[3] stage) and signoff compares it with the committed sample under `lib/hd/sample/` and `lib/pins/sample/`. The suite's library tests (Yosys mapping, the mux2_1 states and the inv_1 tables between grid points) read that fresh sample, and the tests that need a cell outside it (nand3_2, clkbuf_8 and the whole launch path) read the committed `lib/hd/tt.lib`.
+
+### 1.1 The demo
+
+`make demo` characterises the seven launch-path cells and the three pin stages at tt. It prints a line on stderr for each finished ngspice run (what ran, runs done of the total, seconds since the run list started), so a long step shows that it is alive.
+
+The files below are written under `build/` and are the ones to open afterwards.
+
+| File | How to read it |
+|---|---|
+| `build/lib/hd/tt.lib` | Liberty of the hd cells; `cell_rise` and friends are indexed by input slew (ns) and load (pF), with the kit header's thresholds |
+| `build/lib/pins/sky130_sram_1kbyte_1rw1r_32x256_8_tt.lib` | one cell per pin stage: the pin's capacitance (D), clock-to-Q, and setup and hold against CLK |
+| `build/stages/tt/*.sp` | the stage subcircuits cut from the macro netlist, ports D CLK Q VDD VSS PROBE |
+| `build/bench/tt/launch_path.v`, `.sp` | the launch path into the din0[3] stage, as Verilog for OpenSTA and SPICE for ngspice |
+
+OpenSTA times the launch path on the written libraries with `sta/launch_path.tcl`, for example:
+
+```
+WUXCOR_HD_LIB=build/lib/hd/tt.lib \
+WUXCOR_STAGE_LIB=build/lib/pins/sky130_sram_1kbyte_1rw1r_32x256_8_tt.lib \
+WUXCOR_VERILOG=build/bench/tt/launch_path.v sta -no_init -exit sta/launch_path.tcl
+```
+
+Its report lists each stage of the path from the launch flop's clock to the D pin of the pin stage, max and min.
 
 ## 2. Tools
 
@@ -31,19 +54,19 @@ The project drives the tools in the table below, as installed on the machine.
 
 ## 3. Commands
 
-The commands built so far are listed below. Flags take the OpenSTA form `-key value`.
+The commands built so far are listed below, written as they paste into bash. Flags take the OpenSTA form `-key value`, and a list goes in quotes. `bin/wuxcor help` lists every command with its flags and their defaults, and `bin/wuxcor COMMAND -help` one command.
 
 | Command | Writes |
 |---|---|
-| `bin/wuxcor liberty -cells {inv_1 ...} -corner tt -out FILE` | a Liberty library of the hd cells at the corner |
-| `bin/wuxcor bench -macro M -pins {din0[3] addr0[2] csb0} -corner tt` | one stage netlist per pin under `build/stages/<corner>/`, the launch path as Verilog and SPICE under `build/bench/<corner>/`, and the stage Liberty (`-lib`, default `build/lib/pins/<macro>_<corner>.lib`) |
-| `bin/wuxcor route -victim din0[3] -layer met2 -aggressor sky130_fd_sc_hd__clkbuf_8 -length L -spacing S -corner tt` | two parallel met2 wires drawn and extracted in Magic, one SPEF per net and the same segments as a SPICE subcircuit, under `build/routes/<corner>/L<L>_S<S>/`; `-routes training`, `unseen` or `all` builds a grid |
-| `bin/wuxcor delay -net din0[3] -mode {earliest early nominal late latest} -length L -spacing S -corner tt` | delay, slew and Miller factor of the coupled stage for each aggressor mode and victim edge, with the ordering check |
-| `bin/wuxcor between -cells {inv_1 nand3_2} -lib FILE -report FILE` | table error between grid points against fresh ngspice runs |
+| `bin/wuxcor liberty -cells 'inv_1 nand3_2' -corner tt -out FILE` | a Liberty library of the hd cells at the corner |
+| `bin/wuxcor bench -macro sky130_sram_1kbyte_1rw1r_32x256_8 -pins 'din0[3] addr0[2] csb0' -corner tt` | one stage netlist per pin under `build/stages/<corner>/`, the launch path as Verilog and SPICE under `build/bench/<corner>/`, and the stage Liberty (`-lib`, default `build/lib/pins/<macro>_<corner>.lib`) |
+| `bin/wuxcor route -victim 'din0[3]' -layer met2 -aggressor sky130_fd_sc_hd__clkbuf_8 -length 600 -spacing 0.21 -corner tt` | two parallel met2 wires drawn and extracted in Magic, one SPEF per net and the same segments as a SPICE subcircuit, under `build/routes/<corner>/L<L>_S<S>/`; `-routes training`, `unseen` or `all` builds a grid |
+| `bin/wuxcor delay -net 'din0[3]' -mode 'earliest early nominal late latest' -length 600 -spacing 0.21 -corner tt` | delay, slew and Miller factor of the coupled stage for each aggressor mode and victim edge, with the ordering check |
+| `bin/wuxcor between -cells 'inv_1 nand3_2' -lib FILE -report FILE` | table error between grid points against fresh ngspice runs |
 | `bin/wuxcor speed -cell inv_1 -report FILE` | one session per arc against one ngspice process per point |
-| `bin/wuxcor delay_speed -length L -spacing S -report FILE` | one session per route and edge against one process per mode |
+| `bin/wuxcor delay_speed -length 600 -spacing 0.21 -report FILE` | one session per route and edge against one process per mode |
 
-The work folder is `build/wuxcor` unless `-work` names another. Each ngspice run has its own run folder there, and a run that fails or prints no value for a measure stops the command with that folder's path. `bench -characterize {din0[3]}` characterises only the stages named, and `-characterize {}` none.
+The work folder is `build/wuxcor` unless `-work` names another. Each ngspice run has its own run folder there (for `delay`, under the net's own folder), and a run that fails or prints no value for a measure stops the command with that folder's path. A run folder that already holds the same deck, with every file it includes unchanged since, and all its values is reused. Every input and tool is checked before a command touches a run folder, so a command that stops on bad input leaves earlier results as they were. `bench -characterize {din0[3]}` characterises only the stages named, and `-characterize {}` none.
 
 ## 4. Characterisation
 
