@@ -11,6 +11,8 @@ PINS    = din0[3] addr0[2] csb0
 # CI rebuilds this sample afresh and compares it with the committed sample
 SAMPLE_CELLS = inv_1 buf_2 nand2_1 mux2_1 dfxtp_1
 SAMPLE_PINS  = din0[3]
+SAMPLE_FIT   = -length 100 -spacing 0.28 -matched 0
+FIT          = din0_3_$(CORNER).txt
 
 OTHER_CORNERS = ss ff
 
@@ -19,12 +21,18 @@ STAGES  = lib/pins/$(MACRO)_$(CORNER).lib
 
 export TMPDIR ?= /tmp
 
-.PHONY: demo models sample check test signoff bench between clean
+.PHONY: demo models sample check test signoff bench between correlate clean
 
-# Main job: the default cells and the default macro's pin stages, afresh
+# Main job: the default cells and the default macro's pin stages afresh, then the route
+# that couples most, its Miller factors, and its correlation on the fresh libraries with
+# the committed fit
 demo:
 	$(WUXCOR) liberty -cells "$(CELLS)" -corner $(CORNER) -out build/$(HD)
 	$(WUXCOR) bench -macro $(MACRO) -pins "$(PINS)" -corner $(CORNER) -lib build/$(STAGES)
+	$(WUXCOR) route -length 600 -spacing 0.21 -corner $(CORNER)
+	$(WUXCOR) delay -length 600 -spacing 0.21 -corner $(CORNER)
+	$(WUXCOR) correlate -length 600 -spacing 0.21 -corner $(CORNER) -hd_lib build/$(HD) \
+	    -stage_lib build/$(STAGES) -report build/reports/correlate_L600_S0p21_$(CORNER).txt
 
 # Committed libraries, rebuilt whole, and the committed samples
 models:
@@ -33,9 +41,12 @@ models:
 	$(WUXCOR) bench -macro $(MACRO) -pins "$(PINS)" -corner $(CORNER) -lib $(STAGES)
 	$(WUXCOR) bench -macro $(MACRO) -pins "$(PINS)" -corner $(CORNER) -characterize "$(SAMPLE_PINS)" \
 	    -lib lib/pins/sample/$(MACRO)_$(CORNER).lib
+	$(WUXCOR) fit -corner $(CORNER) -out lib/fit/$(FIT) -report reports/fit_$(CORNER).txt
+	$(WUXCOR) fit -corner $(CORNER) $(SAMPLE_FIT) -out lib/fit/sample/$(FIT)
 
 # Fresh sample, stage netlists and launch paths at every corner, and the CI routes: one
-# training route at tt and the unseen route that couples most, which the delay bench runs
+# training route at tt and the unseen route that couples most, which the delay and correlate
+# benches run; the fit sample draws its own route
 sample:
 	$(WUXCOR) liberty -cells "$(SAMPLE_CELLS)" -corner $(CORNER) -out build/lib/hd/sample/$(CORNER).lib
 	$(WUXCOR) bench -macro $(MACRO) -pins "$(PINS)" -corner $(CORNER) -characterize "$(SAMPLE_PINS)" \
@@ -47,6 +58,7 @@ sample:
 	for corner in $(CORNER) $(OTHER_CORNERS); do \
 	    $(WUXCOR) route -length 600 -spacing 0.21 -corner $$corner || exit 1; \
 	done
+	$(WUXCOR) fit -corner $(CORNER) $(SAMPLE_FIT) -out build/lib/fit/sample/$(FIT)
 
 # Tests, then sign-off of the committed libraries against the fresh sample
 check: sample
@@ -65,6 +77,11 @@ signoff:
 bench:
 	$(WUXCOR) speed -cell inv_1 -corner $(CORNER) -report reports/speed.txt
 	$(WUXCOR) delay_speed -length 600 -spacing 0.21 -corner $(CORNER) -report reports/delay_speed.txt
+
+# The committed correlation report of the route that couples most
+correlate:
+	$(WUXCOR) correlate -length 600 -spacing 0.21 -corner $(CORNER) \
+	    -report reports/correlate_L600_S0p21_$(CORNER).txt
 
 # Table error between grid points of the cells that drive and feed the victim
 between:

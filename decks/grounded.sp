@@ -11,6 +11,7 @@
 
 * Coupling capacitance of each section pair, grounded at both ends and scaled by kfac
 .param shift=1n kfac=1
+@AGGRESSOR_SOURCE@
 
 vpwr vpwr 0 'vdd'
 vgnd vgnd 0 0
@@ -21,7 +22,6 @@ xdriver drive vgnd vgnd vpwr vpwr victim_in @DRIVER@
 xroute victim_in pin aggressor_in aggressor_out vgnd @ROUTE_CELL@
 xstage pin clk q vpwr vgnd probe @STAGE_CELL@
 
-vaggressor push 0 @HELD@
 xaggressor push vgnd vgnd vpwr vpwr aggressor_in @AGGRESSOR@
 xsink aggressor_out vgnd vgnd vpwr vpwr sink @SINK@
 

@@ -36,18 +36,18 @@ The table below lists the findings R1 to R11 in the order of the design review.
    * - R1
      - When each net's SPEF is read with ``-max`` and no name, OpenSTA keeps only the last file, so the victim driver sees 1.8 fF in place of 136.1 fF and every whole-path item is wrong.
      - High
-     - Built in ``route``. Every net's file is read once under ``early`` and once under ``late``, the two are bound with ``define_scene -spef_min early -spef_max late``, and ``sta/read_spef.tcl`` fails if ``report_parasitic_annotation -report_unannotated`` lists a routed driver. The real factors arrive with ``correlate``.
-     - ``tests/route.test`` reads a training and an unseen route's SPEF under both names and reproduces the single-annotation loss of two unnamed reads; ``make sample`` in CI builds 800 µm at 0.14 µm and 600 µm at 0.21 µm afresh. The factors are not built yet; pending row wuxcor:correlate.
+     - Built in ``route`` and ``correlate``. Every net's file is read once under ``early`` and once under ``late``, the two are bound with ``define_scene -spef_min early -spef_max late``, and ``sta/read_spef.tcl`` and ``sta/correlate.tcl`` fail if ``report_parasitic_annotation -report_unannotated`` lists a routed driver. ``correlate`` reads them with the fitted factors.
+     - ``tests/route.test`` reads a training and an unseen route's SPEF under both names and reproduces the single-annotation loss of two unnamed reads. signoff's bench ``corr_L600_S0p21`` times the path with the fitted factors at tt; the other unseen routes stand in the pending row wuxcor:correlate.
    * - R2
      - Aggressor modes placed at the driver inputs do not match the Miller-factor table. The delay of clkbuf_8 (about 105 ps) lets a short victim finish before the aggressor moves, and the inverting inv_1 turns a same-edge input pair into opposite edges on the wires. The fit at an unseen route is then off by 0.49 or more.
      - High
-     - Built in ``delay``. Modes are placed on the wires at the pin end, with the aggressor driver's direction read from its Liberty function. Early and late put the aggressor's threshold crossing on the victim's quiet one, and earliest and latest start the aggressor's equivalent ramp with the victim's, from a run of the aggressor alone. The path run will follow the same rule.
+     - Built in ``delay``. Modes are placed on the wires at the pin end, with the aggressor driver's direction read from its Liberty function. Early and late put the aggressor's threshold crossing on the victim's quiet one, and earliest and latest its extrapolated end (R15), from a run of the aggressor alone. The path run of ``correlate`` places the aggressor with the same routine.
      - ``tests/delay.test`` (ideal ramps give -1, 0, 1, 2, 3, and the driver's direction from its function) and signoff's ``delay_L600_S0p21`` bench at tt, ss and ff. The path run is not built yet; pending row wuxcor:correlate.
    * - R3
      - The stage deck drives inv_1 with a straight ramp while the path run uses the real nand3_2 edge. At 300 µm and 0.21 µm a 10 ps placement error moves the stage delay by about 4.9 %.
      - High
      - Built in ``delay``. The nand3_2 output edges of the launch path are recorded once per corner and replayed as a PWL source at the victim driver's input, and the aggressor is placed from the quiet run of the same circuit.
-     - Signoff's delay bench runs the replayed edge at every corner. The path run that must use the same edges is not built yet; pending row wuxcor:correlate.
+     - Signoff's delay bench runs the replayed edge at every corner. The path run of ``correlate`` takes the aggressor ramps from the same recorded edge and places them with the same routine (``reports/correlate_L600_S0p21_tt.txt``).
    * - R4
      - A gated point that misses could be moved to ``signoff/pending``, and CI would then pass with the gate missed.
      - High
@@ -61,8 +61,8 @@ The table below lists the findings R1 to R11 in the order of the design review.
    * - R6
      - A rising victim at 800 µm and 0.56 µm has an early factor near −0.05, which ``-coupling_reduction_factor`` refuses, so the gated min path cannot run.
      - High
-     - Part built. ``delay`` reports alpha as measured and never clips it. Planned: for a bound with negative alpha, a folded copy of the SPEF carries alpha·C12 in the ground capacitance and is read without a factor, and those points are marked in the report (the plan, section 10).
-     - ``tests/delay.test`` prints a negative early factor with its sign. The folded SPEF is not built yet; pending row wuxcor:correlate.
+     - Built. ``delay`` reports alpha as measured and never clips it. ``correlate`` writes a folded copy of each SPEF for a negative fitted factor, each node taking alpha times its own coupling (R19), reads it without a factor and marks it in the report. A factor that would leave a node negative is refused and listed.
+     - ``tests/delay.test`` prints a negative early factor with its sign; ``tests/correlate.test`` checks the folded copy node by node and the refusal.
    * - R7
      - The sky130_fd_bd_sram__openram_dff flop is edge-triggered, so dQ/dD is zero at DC and UNM(h) and UNM(l) have no unity-gain point at the stage's ports.
      - Medium
@@ -142,7 +142,7 @@ of a part that is not built yet, as the table below shows.
    * - The gate of the plan, section 12, judges only early, nominal and late, so an error in the half-ramp placement of earliest and latest would reach the report without failing CI.
      - The coupled-stage gate covers all five modes (earliest, early, nominal, late, latest) on the 8 unseen routes and both victim edges. A class of arcs may take a wider bound only with a measured reason, and at most twice the specification's.
      - ``delay``, ``correlate``
-     - Part built. ``delay`` measures all five modes on both edges and signoff's delay bench checks their ordering at three corners. The coupled-stage gate on the unseen routes arrives with ``correlate``; pending row wuxcor:review:five-modes. The grid study in ``reports/delay_tt.txt`` shows that the charge-based factor holds early, nominal and late within 0.77 of the bound on all 46 route and edge points at tt, while latest misses on 28 and earliest on 35 (32 of them below the least factor a grounded network holds). The delay-matched factor meets latest, 0.06 to 0.92 below alpha, so the choice of factor for the fit is open for review.
+     - Part built. ``delay`` measures all five modes on both edges and signoff's delay bench checks their ordering at three corners. The coupled-stage gate on the unseen routes arrives with ``correlate``; pending row wuxcor:review:five-modes. The grid study in ``reports/delay_tt.txt``, rerun with the placement of R15, holds every mode within the bound on all 16 unseen route edges at tt (worst 0.91 of the bound, latest at 600 µm and 0.21 µm, falling victim) and misses on 2 of 230 points, both latest on falling training routes at 800 µm (5.73 % and 5.20 %).
    * - The budget of the plan, section 16, counts the pin benches at tt only. Running them again at ss and ff would not fit in 60 minutes on 2 cores.
      - The budget holds tt, ss and ff within 60 minutes on 2 cores. Each planted fault reruns on one route that exposes it, and bench runs per corner are cut before any gated point is.
      - CI
@@ -159,7 +159,55 @@ characterises the fresh sample (inv_1, mux2_1, dfxtp_1 and the din0[3] stage), d
 CI routes, runs the tcltest suite and both signoff configurations. Other runs used the
 machine's other cores at the time.
 
-3. Checked and found sound
+3. Third review
+===============
+
+The grid study of ``delay`` and a placement probe found two faults in the plan's
+translation of the Miller-factor table, and a later reading of the changed plan found four
+more (Design review of the architecture, section 4). The table below gives each with the
+test or run that covers it, or the pending row and the part that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 34 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - With the aggressor's equivalent ramp started at the victim's, clkbuf_8's edge at the pin (8 to 12 times faster than the victim's) ended about 0.7 ns before t50. latest came out 342 ps earlier than late at 600 µm and 0.21 µm with alpha near 3, and earliest fell below the least grounded factor on 32 of 46 route edges.
+     - High
+     - Built in ``delay``. earliest and latest place the aggressor's extrapolated end at the pin (its far slew threshold crossing plus a third of its 20 to 80 % time) on the victim's quiet t50. The placement sweep of the opposite aggressor is reported and its re-crossings are listed as noise failures for ``glitch``.
+     - ``tests/delay.test`` (end placement on a linear RC victim for both edges, ideal ramps against the lecture's table, the re-crossing test) and ``reports/delay_tt.txt`` from ``bin/wuxcor delay -routes all -matched 1 -sweep unseen``. Re-crossing routes stand in the pending row wuxcor:glitch.
+   * - R16
+     - The planted inverted aggressor edited the stage deck only, while the coupled-stage row compares the path deck with STA, so that row could not fail under it.
+     - High
+     - Built. Every deck that moves the aggressor renders its driver source from ``decks/aggressor_source.sp`` (the stage deck, the grounded deck, the path deck of ``correlate`` and the ideal test deck), and ``tests/faults/aggressor_edge_inverted.patch`` edits that piece.
+     - signoff's faults check on ``spec:delay_ordering`` at tt, ss and ff. The coupled-stage row arrives with the correlate benches; pending row wuxcor:fault:aggressor-edge.
+   * - R17
+     - Placing the far slew threshold on t50 leaves ideal ramps at −0.6 and 2.6 in place of −1 and 3, 0.4 outside the 0.02 tolerance.
+     - High
+     - Built. The placement puts the extrapolated rail point on t50, and the ideal-ramp check runs the product's own placement routine.
+     - ``tests/delay.test`` ideal-rise and ideal-fall (−1, 0, 1, 2, 3 within 0.02) and end-placement-rise and end-placement-fall (the source ramp's end on the known t50 within one time step).
+   * - R18
+     - The CI budget lines summed to 22 minutes against 34 measured, and the parts still to come would take CI past 60 minutes.
+     - Medium
+     - Planned. Each part's 2-core time is measured when it lands and written to ``reports/ci_budget.txt``, the planted faults rerun at tt while their rows are tt rows, and a part over its line cuts its own sample first, never a gated point.
+     - Pending row wuxcor:review:ci-budget, until the correlate benches land with their measured lines.
+   * - R19
+     - Folding alpha·C12 into every node's ground capacitance over-counts the coupling by the number of nodes (five times on a 4-segment route, 25 times at 600 µm) and writes negative capacitors.
+     - Medium
+     - Built in ``correlate``. Each node takes alpha times its own coupling, and a factor that would leave any node negative is refused.
+     - ``tests/correlate.test`` fold-nodes (each node of a 4-segment route moves by alpha times its own coupling, 3 fF in all), fold-negative-node and fold-edge-of-holding.
+   * - R20
+     - At 800 µm and 0.14 µm the late load on inv_1 is about 308 fF, past the 300 fF load axis, so OpenSTA extrapolates where the between-point test never looked.
+     - Medium
+     - Planned. The inv_1 load axis runs to 400 fF and the 1 % between-point test covers it.
+     - Pending row wuxcor:review:inv_1-axis.
+
+4. Checked and found sound
 ==========================
 
 The parts listed as sound in Design review of the architecture, section 2, stand as

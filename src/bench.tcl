@@ -38,6 +38,15 @@ namespace eval wuxcor::bench {
     variable launch_stage {xpin_stage {D victim CLK clk Q q}}
     variable launch_ports {inputs {clk launch_d aggressor_in} outputs {q}}
     variable launch_name launch_path
+
+    # The same path with the two routed nets cut open for a route subcircuit: each net
+    # becomes a driver-end and a load-end port, named as the route's own ports
+    variable routed_name launch_path_routed
+    variable routed_nets {
+        victim    {driver victim_in    load victim_out}
+        aggressor {driver aggressor_in load aggressor_out}
+    }
+    variable routed_ports {clk launch_d push q victim_in victim_out aggressor_in aggressor_out vdd vss}
 }
 
 # ------------------------------------------------------------------------
@@ -180,12 +189,14 @@ proc wuxcor::bench::run {options} {
     set folder [file join [dict get $options path] [dict get $corner name]]
     set verilog [file join $folder launch_path.v]
     set spice [file join $folder launch_path.sp]
+    set routed [file join $folder launch_path_routed.sp]
     lappend written [write_temp $verilog [launch_verilog $macro $victim [dict get $stage cell]]]
     lappend written [write_temp $spice [launch_spice $hd $macro $victim [dict get $stage cell] \
                                             [file normalize [dict get $stage file]]]]
+    lappend written [write_temp $routed [routed_spice $hd $macro $victim [dict get $stage cell]]]
     foreach pair $written {
         lassign $pair temp final
-        file rename -force $temp $final
+        replace $temp $final
     }
     dict for {key data} $runs {
         file delete -force [dict get $data final]
@@ -196,7 +207,25 @@ proc wuxcor::bench::run {options} {
         file rename $mult_folder [dict get $mult final]
     }
     return [dict create macro $macro corner [dict get $corner name] netlist $file stages $stages \
-                mult $mult verilog $verilog spice $spice victim $victim]
+                mult $mult verilog $verilog spice $spice routed $routed victim $victim]
+}
+
+# A file that would not change is left as it is, so that run folders which include it stay
+# reusable.
+proc wuxcor::bench::replace {temp final} {
+    if {[file exists $final] && [file size $final] == [file size $temp]} {
+        set texts {}
+        foreach path [list $temp $final] {
+            set channel [open $path]
+            lappend texts [read $channel]
+            close $channel
+        }
+        if {[lindex $texts 0] eq [lindex $texts 1]} {
+            file delete $temp
+            return
+        }
+    }
+    file rename -force $temp $final
 }
 
 proc wuxcor::bench::write_temp {path text} {
@@ -233,7 +262,7 @@ proc wuxcor::bench::summary {result} {
             [dict get $device ratio] [dict get $device m] \
             [expr {[dict get $mult expand] ? "multipliers expanded into copies" : "m= kept as the kit writes it"}]]
     }
-    lappend lines "launch path to [dict get $result victim]: wrote [dict get $result verilog], [dict get $result spice]"
+    lappend lines "launch path to [dict get $result victim]: wrote [dict get $result verilog], [dict get $result spice], [dict get $result routed]"
     return $lines
 }
 
@@ -1146,6 +1175,75 @@ proc wuxcor::bench::launch_spice {hd macro victim stage_cell stage_file} {
                       [join [list ".subckt $launch_name [join $ports]" {*}$instances ".ends $launch_name"] \n]] \n\n]
 }
 
+# The same path with the victim and aggressor nets cut open for a route subcircuit, for the
+# transistor-level path runs. The deck that uses it includes the stage itself.
+proc wuxcor::bench::routed_spice {hd macro victim stage_cell} {
+    variable launch_cells
+    variable launch_stage
+    variable routed_name
+    variable routed_ports
+    set names {}
+    set instances {}
+    foreach {instance name pins} $launch_cells {
+        set cell [wuxcor::spice::cell $hd [wuxcor::kit::cell_name $name]]
+        lappend names [dict get $cell name]
+        set nodes [lmap port [dict get $cell port_names] {
+            switch -- $port {
+                VPWR - VPB { string cat vdd }
+                VGND - VNB { string cat vss }
+                default {
+                    set net [dict get $pins $port]
+                    expr {$net eq "0" ? "vss" : $net eq "1" ? "vdd" : $net}
+                }
+            }
+        }]
+        lappend instances [join [list $instance {*}$nodes [dict get $cell name]]]
+    }
+    lassign $launch_stage instance pins
+    lappend instances [join [list $instance [dict get $pins D] [dict get $pins CLK] [dict get $pins Q] \
+                                 vdd vss stage_probe $stage_cell]]
+    set texts [lmap name [wuxcor::spice::closure $hd [lsort -unique $names]] {
+        wuxcor::spice::copy_text $hd $name
+    }]
+    set header [list \
+        "* $routed_name: launch path into the stage of $macro pin $victim with the routed nets cut open," \
+        "* written by wuxcor bench. hd cells copied from [dict get $hd file]; the stage is not included." \
+        "* Ports: [join $routed_ports { }]; push is the aggressor driver's input, and each routed net" \
+        "* has a driver-end and a load-end port named as the route subcircuit's own."]
+    return [join [list [join $header \n] {*}$texts \
+                      [join [list ".subckt $routed_name [join $routed_ports]" {*}[routed_instances $hd $instances] \
+                                 ".ends $routed_name"] \n]] \n\n]
+}
+
+# Instance lines of the launch path with each routed net split at its driver and its load,
+# and the aggressor driver's input renamed push. A cell drives a net where the kit netlist
+# has a drain or source on its pin; the stage only loads.
+proc wuxcor::bench::routed_instances {hd instances} {
+    variable launch_stage
+    variable routed_nets
+    set found {}
+    foreach line $instances {
+        set words [split $line]
+        set instance [lindex $words 0]
+        set cell [lindex $words end]
+        set nodes [lmap node [lrange $words 1 end-1] {expr {$node eq "aggressor_in" ? "push" : $node}}]
+        set ports [expr {$instance eq [lindex $launch_stage 0] ? {} : [dict get [wuxcor::spice::cell $hd $cell] port_names]}]
+        dict for {net ends} $routed_nets {
+            set position [lsearch -exact $nodes $net]
+            if {$position < 0} {
+                continue
+            }
+            set role load
+            if {[llength $ports] && [wuxcor::spice::port_kind $hd $cell [lindex $ports $position]] eq "driven"} {
+                set role driver
+            }
+            lset nodes $position [dict get $ends $role]
+        }
+        lappend found [join [list $instance {*}$nodes $cell]]
+    }
+    return $found
+}
+
 # ------------------------------------------------------------------------
 # Checks against ngspice (used by the tests)
 # ------------------------------------------------------------------------
@@ -1184,4 +1282,50 @@ proc wuxcor::bench::path_check_deck {folder corner path_file} {
             "meas tran q_high find v(q) at=10.5n" \
             "meas tran aggressor_high find v(xpath.aggressor) at=8.5n"] \n]]]
     return [wuxcor::ngspice::prepare $folder $deck]
+}
+
+# ------------------------------------------------------------------------
+# Routed path nodes
+# ------------------------------------------------------------------------
+
+# Node of an instance pin in a deck that instantiates launch_path_routed as xpath beside
+# the route, and whether the pin drives it: {node driven}. Port nets keep their names, the
+# routed nets take the route's end nodes (the stage pin is the node pin) and inner nets are
+# reached through xpath.
+proc wuxcor::bench::path_node {hd instance pin} {
+    variable launch_cells
+    variable launch_stage
+    variable routed_nets
+    set pins ""
+    if {$instance eq [lindex $launch_stage 0]} {
+        set pins [lindex $launch_stage 1]
+        set driven 0
+    }
+    foreach {name cell cell_pins} $launch_cells {
+        if {$name eq $instance} {
+            set pins $cell_pins
+            set driven [expr {[wuxcor::spice::port_kind $hd [wuxcor::kit::cell_name $cell] $pin] eq "driven"}]
+        }
+    }
+    if {$pins eq ""} {
+        error "the launch path has no instance $instance"
+    }
+    if {![dict exists $pins $pin]} {
+        error "the launch path's $instance has no pin $pin"
+    }
+    set net [dict get $pins $pin]
+    if {[dict exists $routed_nets $net]} {
+        set node [dict get $routed_nets $net [expr {$driven ? "driver" : "load"}]]
+        if {$node eq "victim_out"} {
+            set node pin
+        }
+        return [list $node $driven]
+    }
+    if {$net eq "aggressor_in"} {
+        return [list push $driven]
+    }
+    if {$net in {clk launch_d q}} {
+        return [list $net $driven]
+    }
+    return [list xpath.$net $driven]
 }

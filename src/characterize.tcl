@@ -761,6 +761,7 @@ proc wuxcor::characterize::write_report {path lines} {
     if {$path eq ""} {
         return
     }
+    file mkdir [file dirname $path]
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel

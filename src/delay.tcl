@@ -6,14 +6,15 @@ namespace eval wuxcor::delay {
     variable modes {earliest early nominal late latest}
 
     # Aggressor on the wire at the pin end: edge against the victim's, driver input ramp
-    # against the victim driver's, and what is placed on the victim's quiet run
+    # against the victim driver's, and what is placed on the victim's quiet last threshold
+    # crossing t50 (its threshold crossing, or its extrapolated end at the rail)
     #   mode      edge      ramp  placement
     variable placements {
-        earliest  {same      0.5   start}
+        earliest  {same      0.5   end}
         early     {same      1.0   crossing}
         nominal   {quiet     0     none}
         late      {opposite  1.0   crossing}
-        latest    {opposite  0.5   start}
+        latest    {opposite  0.5   end}
     }
 
     # Ordering: alpha may step down by this much from one mode to the next and still count
@@ -153,93 +154,159 @@ proc wuxcor::delay::edge_text {edge} {
 # edge and its equivalent full ramp, and the aggressor driver's logic (buffer or inverter).
 proc wuxcor::delay::session_runs {circuit header vdd modes stop} {
     variable placements
-    variable lead_time
-    set edge [dict get $circuit edge]
-    set input_edge [dict get $circuit input_edge]
-    set step [expr {$stop / 2000.0}]
-    set tran [format "tran %.6gn %.6gn 0 %.6gn" [expr {$step * 1e9}] [expr {$stop * 1e9}] [expr {$step * 1e9}]]
-    set span [expr {([dict get $header slew_upper_threshold_pct_$edge] - [dict get $header slew_lower_threshold_pct_$edge]) / 100.0}]
     set derate [dict get $header slew_derate_from_library]
-    set drive [dict get $circuit drive]
-    set pin [dict get $circuit pin]
-    set far [dict get $circuit far]
-    set lines {}
-
-    # vectors carried from run to run live in the const plot
-    set keep {tin tpin_quiet full_quiet t0 a_begin}
-    foreach name {same_1.0 same_0.5 opposite_1.0 opposite_0.5} {
-        lappend keep delay_[string map {. p} $name] lead_[string map {. p} $name]
-    }
-    foreach name $keep {
-        lappend lines "let $name = 0"
-    }
-
-    # levels of the aggressor driver's input for a wire edge
-    set start [expr {$edge eq "rise" ? 0.0 : $vdd}]
-    set finish [expr {$vdd - $start}]
-
-    # quiet run: victim's input and pin crossings, and its equivalent ramp at the pin
-    lappend lines [format "alterparam shift=%.6g" $lead_time] \
-        [format "alterparam a_from=%.6g" [driver_level $circuit $start $vdd]] \
-        [format "alterparam a_to=%.6g" [driver_level $circuit $start $vdd]] reset $tran
-    lappend lines {*}[crossings $header $vdd $drive $input_edge $pin $edge quiet]
-    lappend lines "let tin = tin_quiet" "let tpin_quiet = tpin_quiet_m" \
-        [format "let full_quiet = abs(upper_quiet - lower_quiet) * %.6g / %.6g" $derate $span] \
-        "let t0 = tpin_quiet - full_quiet / 2"
-    lappend lines {*}[charge_lines $circuit $lead_time tpin_quiet_m quiet $edge $vdd]
+    set lines [quiet_run $circuit $header $vdd $stop]
     if {"nominal" in $modes} {
         lappend lines "let delay_nominal = tpin_quiet_m - tin" \
             [format "let slew_nominal = abs(upper_quiet - lower_quiet) / %.6g" $derate] \
-            "let alpha_nominal = alpha_quiet" "print delay_nominal slew_nominal alpha_nominal"
+            "let alpha_nominal = alpha_quiet" "let placed_nominal = 0" \
+            "print delay_nominal slew_nominal alpha_nominal placed_nominal"
+        if {[dict exists $circuit probes]} {
+            set names [lmap probe [dict get $circuit probes] {string cat [lindex $probe 0] _nominal}]
+            foreach probe [dict get $circuit probes] {
+                lappend lines "let [lindex $probe 0]_nominal = [lindex $probe 0]_quiet"
+            }
+            lappend lines "print [join $names]"
+        }
     }
-
-    # aggressor alone, victim held: its pin-end crossing and ramp, for each edge and ramp
-    set used {}
+    foreach pair [aggressors_of $modes] {
+        lappend lines {*}[aggressor_alone $circuit $header $vdd $stop {*}$pair]
+    }
     foreach mode $modes {
         lassign [dict get $placements $mode] relation ratio placement
+        if {$relation ne "quiet"} {
+            lappend lines {*}[placed_run $circuit $header $vdd $stop $mode $relation $ratio $placement]
+        }
+    }
+    return $lines
+}
+
+# Time before which the victim's input crossing is not looked for: a launch path settles
+# its first clock edge there.
+proc wuxcor::delay::after_of {circuit} {
+    return [expr {[dict exists $circuit after] ? [dict get $circuit after] : 0}]
+}
+
+# Edge and ramp pairs of the aggressors that some mode needs, in mode order.
+proc wuxcor::delay::aggressors_of {modes} {
+    variable placements
+    set used {}
+    foreach mode $modes {
+        lassign [dict get $placements $mode] relation ratio
         if {$relation ne "quiet" && [list $relation $ratio] ni $used} {
             lappend used [list $relation $ratio]
         }
     }
-    foreach pair $used {
-        lassign [aggressor_setting $circuit $header $vdd {*}$pair] tag wire from to length threshold
-        set begin 1e-9
-        lappend lines [format "alterparam shift=%.6g" [expr {10 * $stop}]] \
-            [format "alterparam a_start=%.6g" $begin] [format "alterparam a_ramp=%.6g" $length] \
-            [format "alterparam a_from=%.6g" [driver_level $circuit $from $vdd]] \
-            [format "alterparam a_to=%.6g" [driver_level $circuit $to $vdd]] reset $tran
-        lappend lines [format "meas tran far_%s when v(%s)=%.6g cross=last" $tag $far \
-                           [expr {[dict get $header output_threshold_pct_$wire] / 100.0 * $vdd}]]
-        lappend lines {*}[slew_lines $header $vdd $far $wire far_$tag]
-        lappend lines [format "let delay_%s = far_%s - %.9g" $tag $tag [expr {$begin + $length * $threshold}]]
-        lappend lines [format "let lead_%s = far_%s - abs(upper_far_%s - lower_far_%s) * %.6g / %.6g / 2 - %.9g" \
-                           $tag $tag $tag $tag $derate $span $begin]
-        lappend lines [format "let aggressor_slew_%s = abs(upper_far_%s - lower_far_%s) / %.6g" $tag $tag $tag $derate]
-        lappend lines "print aggressor_slew_$tag"
+    return $used
+}
+
+proc wuxcor::delay::tran_line {stop} {
+    set step [expr {$stop / 2000.0}]
+    return [format "tran %.6gn %.6gn 0 %.6gn" [expr {$step * 1e9}] [expr {$stop * 1e9}] [expr {$step * 1e9}]]
+}
+
+# Quiet run: the victim's input and pin crossings, its full transition at the pin and its
+# charge, with the vectors that later runs read declared in the const plot first.
+proc wuxcor::delay::quiet_run {circuit header vdd stop} {
+    variable lead_time
+    set edge [dict get $circuit edge]
+    set span [expr {([dict get $header slew_upper_threshold_pct_$edge] - [dict get $header slew_lower_threshold_pct_$edge]) / 100.0}]
+    set derate [dict get $header slew_derate_from_library]
+    set lines {}
+    set keep {tin tpin_quiet full_quiet a_begin}
+    foreach name {same_1.0 same_0.5 opposite_1.0 opposite_0.5} {
+        lappend keep delay_[string map {. p} $name] tail_[string map {. p} $name]
+    }
+    foreach name $keep {
+        lappend lines "let $name = 0"
+    }
+    set held [driver_level $circuit [expr {$edge eq "rise" ? 0.0 : $vdd}] $vdd]
+    lappend lines [format "alterparam shift=%.6g" $lead_time] \
+        [format "alterparam a_from=%.6g" $held] [format "alterparam a_to=%.6g" $held] reset [tran_line $stop]
+    lappend lines {*}[crossings $header $vdd [dict get $circuit drive] [dict get $circuit input_edge] \
+                          [dict get $circuit pin] $edge quiet [after_of $circuit]]
+    lappend lines {*}[probe_lines $circuit quiet]
+    lappend lines "let tin = tin_quiet" "let tpin_quiet = tpin_quiet_m" \
+        [format "let full_quiet = abs(upper_quiet - lower_quiet) * %.6g / %.6g" $derate $span]
+    lappend lines {*}[charge_lines $circuit $lead_time tpin_quiet_m quiet $edge $vdd]
+    return $lines
+}
+
+# Aggressor alone, victim held: from its driver input's start, the delay to its pin-end
+# threshold crossing and the tail to its pin-end extrapolated end.
+proc wuxcor::delay::aggressor_alone {circuit header vdd stop relation ratio} {
+    lassign [aggressor_setting $circuit $header $vdd $relation $ratio] tag wire from to length threshold
+    set derate [dict get $header slew_derate_from_library]
+    set far [dict get $circuit far]
+    set begin 1e-9
+    set lines [list [format "alterparam shift=%.6g" [expr {10 * $stop}]] \
+        [format "alterparam a_start=%.6g" $begin] [format "alterparam a_ramp=%.6g" $length] \
+        [format "alterparam a_from=%.6g" [driver_level $circuit $from $vdd]] \
+        [format "alterparam a_to=%.6g" [driver_level $circuit $to $vdd]] reset [tran_line $stop]]
+    lappend lines {*}[far_edge $header $vdd $far $wire far_$tag]
+    lappend lines [format "let delay_%s = far_far_%s - %.9g" $tag $tag [expr {$begin + $length * $threshold}]]
+    lappend lines [format "let tail_%s = end_far_%s - %.9g" $tag $tag $begin]
+    lappend lines [format "let aggressor_slew_%s = abs(upper_far_%s - lower_far_%s) / %.6g" $tag $tag $tag $derate]
+    lappend lines "print aggressor_slew_$tag"
+    return $lines
+}
+
+# Pin-end edge of the aggressor: its last threshold crossing far_TAG and its extrapolated
+# rail point end_TAG, where a straight ramp through its slew thresholds reaches the rail.
+# With 20 and 80 % thresholds that is the far threshold plus a third of the 20 to 80 % time.
+proc wuxcor::delay::far_edge {header vdd node wire tag} {
+    set lower [expr {[dict get $header slew_lower_threshold_pct_$wire] / 100.0}]
+    set upper [expr {[dict get $header slew_upper_threshold_pct_$wire] / 100.0}]
+    set beyond [expr {($wire eq "rise" ? 1.0 - $upper : $lower) / ($upper - $lower)}]
+    set lines [list [format "meas tran far_%s when v(%s)=%.6g cross=last" $tag $node \
+                         [expr {[dict get $header output_threshold_pct_$wire] / 100.0 * $vdd}]]]
+    lappend lines {*}[slew_lines $header $vdd $node $wire $tag]
+    lappend lines [format "let end_%s = (upper_%s gt lower_%s) * upper_%s + (upper_%s le lower_%s) * lower_%s\
+                           + %.9g * abs(upper_%s - lower_%s)" $tag $tag $tag $tag $tag $tag $tag $beyond $tag $tag]
+    return $lines
+}
+
+# One run with the aggressor placed on the victim's quiet run: its pin-end threshold
+# crossing on t50 (crossing), its extrapolated end on t50 (end), or its crossing at t50 plus
+# offset times the victim's full quiet transition (offset). placed_TAG is where the
+# aggressor's edge landed against that target, measured in this run.
+proc wuxcor::delay::placed_run {circuit header vdd stop tag relation ratio placement {offset 0}} {
+    variable lead_time
+    lassign [aggressor_setting $circuit $header $vdd $relation $ratio] aggressor wire from to length threshold
+    set edge [dict get $circuit edge]
+    set derate [dict get $header slew_derate_from_library]
+    switch -- $placement {
+        crossing - offset {
+            set target [format "tpin_quiet + %.6g * full_quiet" $offset]
+            set lines [list [format "let a_begin = %s - delay_%s - %.9g" $target $aggressor [expr {$length * $threshold}]]]
+            set landed far_a_$tag
+        }
+        end {
+            set target tpin_quiet
+            set lines [list "let a_begin = $target - tail_$aggressor"]
+            set landed end_a_$tag
+        }
+        default {
+            error "unknown placement '$placement'"
+        }
     }
 
-    # each mode on the victim's quiet run
-    foreach mode $modes {
-        lassign [dict get $placements $mode] relation ratio placement
-        if {$relation eq "quiet"} {
-            continue
-        }
-        lassign [aggressor_setting $circuit $header $vdd $relation $ratio] tag wire from to length threshold
-        if {$placement eq "crossing"} {
-            lappend lines [format "let a_begin = tpin_quiet - delay_%s - %.9g" $tag [expr {$length * $threshold}]]
-        } else {
-            lappend lines "let a_begin = t0 - lead_$tag"
-        }
-        lappend lines [format "alterparam shift=%.6g" $lead_time] "alterparam a_start = \$&a_begin" \
-            [format "alterparam a_ramp=%.6g" $length] \
-            [format "alterparam a_from=%.6g" [driver_level $circuit $from $vdd]] \
-            [format "alterparam a_to=%.6g" [driver_level $circuit $to $vdd]] reset $tran
-        lappend lines {*}[crossings $header $vdd $drive $input_edge $pin $edge $mode]
-        lappend lines "let delay_$mode = tpin_${mode}_m - tin" \
-            [format "let slew_%s = abs(upper_%s - lower_%s) / %.6g" $mode $mode $mode $derate]
-        lappend lines {*}[charge_lines $circuit "min" tpin_${mode}_m $mode $edge $vdd]
-        lappend lines "print delay_$mode slew_$mode alpha_$mode"
-    }
+    # ngspice would take a negative start without complaint, so the run stops here
+    lappend lines "if a_begin lt 0" "echo Error: aggressor of $tag placed at \$&a_begin s before time zero" \
+        "quit" "end"
+    lappend lines [format "alterparam shift=%.6g" $lead_time] "alterparam a_start = \$&a_begin" \
+        [format "alterparam a_ramp=%.6g" $length] \
+        [format "alterparam a_from=%.6g" [driver_level $circuit $from $vdd]] \
+        [format "alterparam a_to=%.6g" [driver_level $circuit $to $vdd]] reset [tran_line $stop]
+    lappend lines {*}[crossings $header $vdd [dict get $circuit drive] [dict get $circuit input_edge] \
+                          [dict get $circuit pin] $edge $tag [after_of $circuit]]
+    lappend lines {*}[probe_lines $circuit $tag]
+    lappend lines {*}[far_edge $header $vdd [dict get $circuit far] $wire a_$tag]
+    lappend lines "let delay_$tag = tpin_${tag}_m - tin" \
+        [format "let slew_%s = abs(upper_%s - lower_%s) / %.6g" $tag $tag $tag $derate] \
+        "let placed_$tag = $landed - ($target)" "let start_$tag = a_begin"
+    lappend lines {*}[charge_lines $circuit "min" tpin_${tag}_m $tag $edge $vdd]
+    lappend lines "print delay_$tag slew_$tag alpha_$tag placed_$tag start_$tag"
     return $lines
 }
 
@@ -254,6 +321,12 @@ proc wuxcor::delay::aggressor_setting {circuit header vdd relation ratio} {
                 [expr {[dict get $circuit ramp] * $ratio}] [expr {[dict get $header input_threshold_pct_$push] / 100.0}]]
 }
 
+# The aggressor driver's input source, one piece for every deck that moves the aggressor.
+proc wuxcor::delay::aggressor_source {node from to} {
+    return [wuxcor::ngspice::render aggressor_source.sp [dict create NODE $node \
+        FROM [format %.6g $from] TO [format %.6g $to]]]
+}
+
 # Input level of the aggressor driver that gives a wire level.
 proc wuxcor::delay::driver_level {circuit level vdd} {
     if {[dict get $circuit aggressor] eq "buffer"} {
@@ -263,13 +336,27 @@ proc wuxcor::delay::driver_level {circuit level vdd} {
 }
 
 # Crossing of the driver input and the last crossing of the pin, and the pin's slew points.
-proc wuxcor::delay::crossings {header vdd drive input_edge pin edge tag} {
+proc wuxcor::delay::crossings {header vdd drive input_edge pin edge tag {after 0}} {
     set lines {}
-    lappend lines [format "meas tran tin_%s when v(%s)=%.6g cross=1" $tag $drive \
-                       [expr {[dict get $header input_threshold_pct_$input_edge] / 100.0 * $vdd}]]
+    set delay [expr {$after > 0 ? [format " td=%.6g" $after] : ""}]
+    lappend lines [format "meas tran tin_%s when v(%s)=%.6g%s cross=1" $tag $drive \
+                       [expr {[dict get $header input_threshold_pct_$input_edge] / 100.0 * $vdd}] $delay]
     lappend lines [format "meas tran tpin_%s_m when v(%s)=%.6g cross=last" $tag $pin \
                        [expr {[dict get $header output_threshold_pct_$edge] / 100.0 * $vdd}]]
     lappend lines {*}[slew_lines $header $vdd $pin $edge $tag]
+    return $lines
+}
+
+# Last crossing of every probe of the circuit ({name node level}), as NAME_TAG; meas prints
+# each value itself.
+proc wuxcor::delay::probe_lines {circuit tag} {
+    set lines {}
+    if {[dict exists $circuit probes]} {
+        foreach probe [dict get $circuit probes] {
+            lassign $probe name node level
+            lappend lines [format "meas tran %s_%s when v(%s)=%.6g cross=last" $name $tag $node $level]
+        }
+    }
     return $lines
 }
 
@@ -323,7 +410,7 @@ proc wuxcor::delay::charge_lines {circuit begin end tag edge vdd} {
 proc wuxcor::delay::mode_names {modes} {
     set names {}
     foreach mode $modes {
-        lappend names delay_$mode slew_$mode alpha_$mode
+        lappend names delay_$mode slew_$mode alpha_$mode placed_$mode
     }
     return $names
 }
@@ -350,6 +437,156 @@ proc wuxcor::delay::steps_down {alphas} {
     return $found
 }
 
+# Steps down of the victim delay from earliest to latest, as {from to delay delay} each.
+# Information only: late and latest can swap by a few ps where the wire sets the
+# aggressor's edge.
+proc wuxcor::delay::delay_steps {delays} {
+    set found {}
+    set modes [dict keys $delays]
+    foreach from [lrange $modes 0 end-1] to [lrange $modes 1 end] {
+        set first [dict get $delays $from]
+        set second [dict get $delays $to]
+        if {![string is double -strict $first] || ![string is double -strict $second]} {
+            error "delay of $from or $to is not a number ($first, $second)"
+        }
+        if {$second < $first} {
+            lappend found [list $from $to $first $second]
+        }
+    }
+    return $found
+}
+
+# ------------------------------------------------------------------------
+# Placement sweep
+# ------------------------------------------------------------------------
+
+namespace eval wuxcor::delay {
+    # Offsets x = (t_a50 - t50) / T of the opposite aggressor's pin-end crossing from the
+    # victim's quiet crossing, in units of the victim's full quiet transition T
+    variable sweep_offsets {-0.5 -0.4 -0.3 -0.2 -0.1 0.0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0
+                            1.1 1.2 1.3 1.4 1.5}
+}
+
+# Control lines of a sweep session: the quiet run, the opposite aggressor with the equal
+# ramp alone, then one run per offset with the pin waveform written to the run folder.
+proc wuxcor::delay::sweep_runs {circuit header vdd stop folder} {
+    variable sweep_offsets
+    set lines [quiet_run $circuit $header $vdd $stop]
+    lappend lines {*}[aggressor_alone $circuit $header $vdd $stop opposite 1.0]
+    set index 0
+    foreach offset $sweep_offsets {
+        lappend lines {*}[placed_run $circuit $header $vdd $stop sweep$index opposite 1.0 offset $offset]
+        lappend lines "wrdata [file join [file normalize $folder] sweep$index.txt] v([dict get $circuit pin])"
+        incr index
+    }
+    return $lines
+}
+
+proc wuxcor::delay::sweep_names {} {
+    variable sweep_offsets
+    set names {}
+    for {set index 0} {$index < [llength $sweep_offsets]} {incr index} {
+        lappend names delay_sweep$index placed_sweep$index
+    }
+    return $names
+}
+
+# Time at which a victim that has crossed its threshold and settled within the logic level
+# of its new rail crosses the threshold again, or nothing. A crossing back before it
+# settles is a delay, not a flip.
+proc wuxcor::delay::recrossing {samples edge threshold settled} {
+    set sign [expr {$edge eq "rise" ? 1.0 : -1.0}]
+    set state before
+    foreach {time value} $samples {
+        set past [expr {$sign * ($value - $threshold)}]
+        switch -- $state {
+            before {
+                if {$past >= 0} {
+                    set state crossed
+                }
+            }
+            crossed {
+                if {$sign * ($value - $settled) >= 0} {
+                    set state settled
+                }
+            }
+            settled {
+                if {$past < 0} {
+                    return $time
+                }
+            }
+        }
+    }
+    return ""
+}
+
+# Sweep sessions for the rows whose route lies on the named grid; each row gains a sweep
+# list of {offset delay placed recrossing}.
+proc wuxcor::delay::sweep_rows {rows grid header vdd root jobs} {
+    variable sweep_offsets
+    if {![dict exists $wuxcor::route::grids $grid]} {
+        error "unknown sweep grid '$grid' (known: none, [join [dict keys $wuxcor::route::grids] {, }])"
+    }
+    set folders {}
+    set plans {}
+    foreach row $rows {
+        if {[grid_of [dict get $row length] [dict get $row spacing]] ne $grid} {
+            lappend plans {}
+            continue
+        }
+        set setting [dict get $row setting]
+        set folder [file join $root [dict get $row route] [dict get $row edge]_sweep]
+        set runs [sweep_runs [dict get $setting circuit] $header $vdd [dict get $setting stop] $folder]
+        set deck [wuxcor::ngspice::render coupled.sp [dict merge [dict get $setting fields] [dict create \
+            TITLE "placement sweep, [dict get $row route], victim [dict get $row edge]" RUNS [join $runs \n]]]]
+        set complete [wuxcor::ngspice::finished $folder $deck [sweep_names]]
+        for {set index 0} {$complete && $index < [llength $sweep_offsets]} {incr index} {
+            set complete [file readable [file join $folder sweep$index.txt]]
+        }
+        if {!$complete} {
+            lappend folders [wuxcor::ngspice::prepare $folder $deck]
+        }
+        lappend plans $folder
+    }
+    if {[llength $folders]} {
+        wuxcor::ngspice::run_all $folders [file join $root sweep.jobs] $jobs
+    }
+
+    set found {}
+    foreach row $rows folder $plans {
+        if {$folder ne ""} {
+            set edge [dict get $row edge]
+            set threshold [expr {[dict get $header output_threshold_pct_$edge] / 100.0 * $vdd}]
+            set settled [expr {$edge eq "rise" ? $wuxcor::characterize::logic_high * $vdd \
+                                              : $wuxcor::characterize::logic_low * $vdd}]
+            set values [wuxcor::ngspice::results $folder [sweep_names]]
+            set sweep {}
+            set index 0
+            foreach offset $sweep_offsets {
+                set samples [read_samples [file join $folder sweep$index.txt]]
+                lappend sweep [list $offset [dict get $values delay_sweep$index] [dict get $values placed_sweep$index] \
+                                   [recrossing $samples $edge $threshold $settled]]
+                incr index
+            }
+            dict set row sweep $sweep
+        }
+        lappend found $row
+    }
+    return $found
+}
+
+# Largest delay over the offsets whose victim does not cross again, as {offset delay}.
+proc wuxcor::delay::sweep_worst {sweep} {
+    set worst ""
+    foreach point $sweep {
+        lassign $point offset delay placed again
+        if {$again eq "" && ($worst eq "" || $delay > [lindex $worst 1])} {
+            set worst [list $offset $delay]
+        }
+    }
+    return $worst
+}
+
 # ------------------------------------------------------------------------
 # Command
 # ------------------------------------------------------------------------
@@ -359,7 +596,7 @@ proc wuxcor::delay::command {words} {
     set options [wuxcor::options $words [dict create net din0\[3\] mode $modes length "" spacing "" \
         routes "" corner tt macro $wuxcor::bench::default_macro aggressor sky130_fd_sc_hd__clkbuf_8 \
         work build/wuxcor route_dir build/routes stages build/stages path build/bench stage "" \
-        models "" ordering stop sessions route matched 0 report "" jobs 0]]
+        models "" ordering stop sessions route matched 0 sweep none report "" jobs 0]]
     set result [run $options]
     foreach line [summary $result] {
         puts $line
@@ -594,14 +831,15 @@ proc wuxcor::delay::run {options} {
             if {[dict get $options sessions] eq "mode"} {
                 set groups [lmap mode $modes {list $mode}]
             }
+            set fields [dict create CORNER_NAME $corner MODELS $models CELLS [wuxcor::kit::cell_netlist] \
+                STAGE [file normalize $stage] ROUTE [file normalize $file] EDGE [edge_text $recorded] \
+                DRIVER $victim_driver ROUTE_CELL $route_cell STAGE_CELL $cell AGGRESSOR $aggressor SINK $sink \
+                AGGRESSOR_SOURCE [aggressor_source push 0 0]]
             set used {}
             foreach group $groups {
                 set runs [session_runs $circuit $header $vdd $group $stop]
-                set deck [wuxcor::ngspice::render coupled.sp [dict create \
-                    TITLE "coupled stage of [dict get $options net], $name, victim $edge" CORNER_NAME $corner \
-                    MODELS $models CELLS [wuxcor::kit::cell_netlist] STAGE [file normalize $stage] \
-                    ROUTE [file normalize $file] EDGE [edge_text $recorded] DRIVER $victim_driver \
-                    ROUTE_CELL $route_cell STAGE_CELL $cell AGGRESSOR $aggressor SINK $sink RUNS [join $runs \n]]]
+                set deck [wuxcor::ngspice::render coupled.sp [dict merge $fields [dict create \
+                    TITLE "coupled stage of [dict get $options net], $name, victim $edge" RUNS [join $runs \n]]]]
                 set folder [file join $root $name $edge]
                 if {[llength $groups] > 1} {
                     set folder [file join $root $name ${edge}_[lindex $group 0]]
@@ -612,7 +850,8 @@ proc wuxcor::delay::run {options} {
                 lappend used $folder $group
             }
             lappend sessions [list $name $length $spacing $edge $used \
-                [dict create circuit $circuit stop $stop file $file route_cell $route_cell recorded $recorded]]
+                [dict create circuit $circuit stop $stop file $file route_cell $route_cell recorded $recorded \
+                     fields $fields]]
         }
     }
     if {[llength $folders]} {
@@ -640,9 +879,18 @@ proc wuxcor::delay::run {options} {
             }] "; "]
             error "alpha steps down on route $name, victim $edge: $text (run folder $folder)"
         }
+        set delays [dict create]
+        foreach mode $modes {
+            dict set delays $mode [dict get $values delay_$mode]
+        }
         lappend rows [dict create route $name length $length spacing $spacing edge $edge values $values \
                           alphas $alphas steps [llength $steps] folder $folder setting $setting \
-                          c12 [sum_of [dict get $setting circuit couplings]]]
+                          c12 [sum_of [dict get $setting circuit couplings]] delay_steps [delay_steps $delays]]
+    }
+
+    # placement sweep of the opposite aggressor
+    if {[dict get $options sweep] ne "none"} {
+        set rows [sweep_rows $rows [dict get $options sweep] $header $vdd $root [dict get $options jobs]]
     }
 
     # grounded runs: the method's error at alpha and the delay-matched factor
@@ -731,7 +979,7 @@ proc wuxcor::delay::matched_rows {rows modes header vdd root fields jobs} {
         set deck [wuxcor::ngspice::render grounded.sp [dict merge $fields [dict create \
             TITLE "grounded coupling, [dict get $row route], victim [dict get $row edge]" \
             ROUTE [file normalize $route] ROUTE_CELL $cell EDGE [edge_text [dict get $setting recorded]] \
-            HELD $held RUNS [join $runs \n]]]]
+            AGGRESSOR_SOURCE [aggressor_source push $held $held] RUNS [join $runs \n]]]]
         if {![wuxcor::ngspice::finished $folder $deck [matched_names $modes]]} {
             # the route copy lives in the run folder, so write it again after the folder is made
             wuxcor::ngspice::prepare $folder $deck
@@ -776,17 +1024,21 @@ proc wuxcor::delay::sum_of {couplings} {
 
 proc wuxcor::delay::summary {result} {
     set lines [list [format "Miller factors of %s at %s" [dict get $result net] [dict get $result corner]] ""]
-    set header [format "%-14s %-5s %-9s %8s %10s %10s" Route Edge Mode Alpha "Delay ps" "Slew ps"]
+    set header [format "%-14s %-5s %-9s %8s %10s %10s %10s" Route Edge Mode Alpha "Delay ps" "Slew ps" "Placed ps"]
     lappend lines $header
     foreach row [dict get $result rows] {
         foreach mode [dict get $result modes] {
             set values [dict get $row values]
-            lappend lines [format "%-14s %-5s %-9s %8.4f %10.2f %10.2f" [dict get $row route] [dict get $row edge] $mode \
+            lappend lines [format "%-14s %-5s %-9s %8.4f %10.2f %10.2f %10.2f" [dict get $row route] [dict get $row edge] $mode \
                 [dict get $values alpha_$mode] [expr {[dict get $values delay_$mode] * 1e12}] \
-                [expr {[dict get $values slew_$mode] * 1e12}]]
+                [expr {[dict get $values slew_$mode] * 1e12}] [expr {[dict get $values placed_$mode] * 1e12}]]
         }
-        lappend lines [format "%-14s %-5s C12 %.2f fF, ordering steps down: %d" [dict get $row route] \
-                           [dict get $row edge] [expr {[dict get $row c12] * 1e15}] [dict get $row steps]]
+        lappend lines [format "%-14s %-5s C12 %.2f fF, ordering steps down: %d, delay steps down: %s" [dict get $row route] \
+                           [dict get $row edge] [expr {[dict get $row c12] * 1e15}] [dict get $row steps] \
+                           [expr {[llength [dict get $row delay_steps]] ? [join [lmap step [dict get $row delay_steps] {
+                               lassign $step from to first second
+                               format "%s to %s %.2f ps" $from $to [expr {($second - $first) * 1e12}]
+                           }] {, }] : "none"}]]
     }
     return $lines
 }
@@ -833,7 +1085,7 @@ proc wuxcor::delay::ideal_alphas {template circuit points folder} {
     set header [wuxcor::liberty::corner_header tt]
     set runs [session_runs $circuit $header 1.8 $modes 4e-9]
     set deck [wuxcor::ngspice::render $template [dict create EDGE [edge_text [dict create points $points]] \
-                                                     RUNS [join $runs \n]]]
+        AGGRESSOR_SOURCE [aggressor_source [dict get $circuit far] 0 0] RUNS [join $runs \n]]]
     wuxcor::ngspice::prepare $folder $deck
     wuxcor::ngspice::run_all [list $folder] $folder.jobs 1
     set values [wuxcor::ngspice::results $folder [mode_names $modes]]
@@ -1073,6 +1325,34 @@ proc wuxcor::delay::histogram_bin {row mode} {
     return ">= 50 %"
 }
 
+# Sweep section of the report: the largest delay of each swept route and edge, and every
+# offset at which the victim crosses again after it settled.
+proc wuxcor::delay::sweep_lines {rows} {
+    set swept [lmap row $rows {expr {[dict exists $row sweep] ? $row : [continue]}}]
+    if {![llength $swept]} {
+        return {}
+    }
+    set lines [list "" "Placement sweep of the opposite aggressor (equal ramp): its pin-end crossing at t50 + x T," \
+        "x from [lindex $wuxcor::delay::sweep_offsets 0] to [lindex $wuxcor::delay::sweep_offsets end],\
+         T the victim's full quiet transition. The largest delay is over offsets without a second crossing." ""]
+    lappend lines [format "%-12s %-4s %10s %6s %10s  %s" Route Edge "Late ps" x "Largest ps" "Crosses again after settling at x"]
+    set failures {}
+    foreach row $swept {
+        set worst [sweep_worst [dict get $row sweep]]
+        set again [lmap point [dict get $row sweep] {expr {[lindex $point 3] ne "" ? [lindex $point 0] : [continue]}}]
+        if {[llength $again]} {
+            lappend failures "[dict get $row route] [dict get $row edge]"
+        }
+        set late [expr {[dict exists $row values delay_late] ? [format %.2f [expr {[dict get $row values delay_late] * 1e12}]] : "-"}]
+        lappend lines [format "%-12s %-4s %10s %6s %10s  %s" [dict get $row route] [dict get $row edge] $late \
+            [expr {$worst eq "" ? "-" : [lindex $worst 0]}] \
+            [expr {$worst eq "" ? "-" : [format %.2f [expr {[lindex $worst 1] * 1e12}]]}] \
+            [expr {[llength $again] ? [join $again {, }] : "none"}]]
+    }
+    lappend lines "" "Noise failures handed to glitch (the victim flips again): [expr {[llength $failures] ? [join $failures {, }] : "none"}]"
+    return $lines
+}
+
 proc wuxcor::delay::report_lines {result command} {
     set modes [dict get $result modes]
     set lines [list "Method error of the charge-based Miller factor, [dict get $result net] at [dict get $result corner]" "" \
@@ -1081,11 +1361,13 @@ proc wuxcor::delay::report_lines {result command} {
         "grounded at its victim node and scaled by alpha, as STA's reduction does. Error is the grounded" \
         "delay against the coupled one, judged against 5 % or 2 ps, whichever is larger. The delay-matched" \
         "factor k is the scale that gives the coupled delay, bisected in $wuxcor::delay::matched_steps steps." \
-        "Aggressor and victim slews are at the pin end of their wires." ""]
+        "Aggressor and victim slews are at the pin end of their wires. Placed is where the aggressor's" \
+        "edge landed in the coupled run against its target on the victim's quiet t50 (the target is set" \
+        "from the aggressor's run alone, so the victim's own coupling moves it)." ""]
 
     # every point
-    lappend lines [format "%-12s %-8s %-4s %-8s %8s %8s %10s %10s %8s %8s %9s %9s  %s" Route Set Edge Mode \
-        Alpha k "Coupled ps" "Ground ps" "Error %" "Error ps" "Victim ps" "Aggr. ps" Judged]
+    lappend lines [format "%-12s %-8s %-4s %-8s %8s %8s %10s %10s %8s %8s %9s %9s %9s  %s" Route Set Edge Mode \
+        Alpha k "Coupled ps" "Ground ps" "Error %" "Error ps" "Victim ps" "Aggr. ps" "Placed ps" Judged]
     set rows [dict get $result rows]
     foreach row $rows {
         set values [dict get $row values]
@@ -1101,18 +1383,18 @@ proc wuxcor::delay::report_lines {result command} {
             set coupled [dict get $values delay_$mode]
             set grounded [dict get $row grounded $mode]
             set judged [dict get $row judged $mode]
-            lappend lines [format "%-12s %-8s %-4s %-8s %8.3f %8s %10.2f %10.2f %8.2f %8.2f %9.1f %9s  %s" \
+            lappend lines [format "%-12s %-8s %-4s %-8s %8.3f %8s %10.2f %10.2f %8.2f %8.2f %9.1f %9s %9.1f  %s" \
                 [dict get $row route] $set [dict get $row edge] $mode [dict get $row alphas $mode] $k \
                 [expr {$coupled * 1e12}] [expr {$grounded * 1e12}] [expr {100 * [dict get $row error $mode]}] \
                 [expr {($grounded - $coupled) * 1e12}] [expr {[dict get $values slew_$mode] * 1e12}] $aggressor \
-                [expr {$judged eq "ok" ? "ok" : "miss"}]]
+                [expr {[dict get $values placed_$mode] * 1e12}] [expr {$judged eq "ok" ? "ok" : "miss"}]]
         }
     }
 
     # worst per mode and set
     lappend lines "" "Worst error per mode, as a share of the bound (1.00 is the bound):" ""
     lappend lines [format "%-8s %-8s %8s %8s %9s  %s" Mode Set Share "Error %" "Error ps" "Route, edge"]
-    foreach set {unseen training} {
+    foreach set {unseen training other} {
         foreach mode $modes {
             set worst [worst_point $rows $mode $set]
             if {$worst eq ""} {
@@ -1149,13 +1431,31 @@ proc wuxcor::delay::report_lines {result command} {
     lappend lines "" "Routes and edges whose alpha steps down from earliest to latest by more than $wuxcor::delay::resolution:\
         [expr {[llength $stepped] ? [join $stepped {, }] : "none"}]"
 
+    # delay order
+    lappend lines "" "Victim delay in ps from earliest to latest, with every step down (information, not a gate):" ""
+    lappend lines [format "%-12s %-4s %s  %s" Route Edge [join [lmap mode $modes {format %9s $mode}]] "Steps down"]
+    foreach row $rows {
+        set steps [lmap step [dict get $row delay_steps] {
+            lassign $step from to first second
+            format "%s to %s %.2f ps" $from $to [expr {($second - $first) * 1e12}]
+        }]
+        lappend lines [format "%-12s %-4s %s  %s" [dict get $row route] [dict get $row edge] \
+            [join [lmap mode $modes {format %9.2f [expr {[dict get $row values delay_$mode] * 1e12}]}]] \
+            [expr {[llength $steps] ? [join $steps {, }] : "none"}]]
+    }
+
+    # placement sweep
+    lappend lines {*}[sweep_lines $rows]
+
     # misses and what the delay-matched factor would change
     set misses {}
     foreach row $rows {
         foreach mode $modes {
             if {[dict get $row judged $mode] ne "ok"} {
-                lappend misses [format "%-12s %-4s %-8s %s" [dict get $row route] [dict get $row edge] $mode \
-                                    [dict get $row judged $mode]]
+                lassign [dict get $row matched $mode] status k
+                lappend misses [format "%-12s %-8s %-4s %-8s %-40s k %s" [dict get $row route] \
+                    [grid_of [dict get $row length] [dict get $row spacing]] [dict get $row edge] $mode \
+                    [dict get $row judged $mode] [expr {$status eq "ok" ? [format %.3f $k] : "failed"}]]
             }
         }
     }

@@ -14,10 +14,12 @@ namespace eval wuxcor {
         route    wuxcor::route::command
         delay    wuxcor::delay::command
         delay_speed wuxcor::delay::speed_command
+        fit      wuxcor::fit::command
+        correlate wuxcor::correlate::command
     }
 }
 
-foreach module {kit table liberty spice ngspice measure characterize sequential mapping bench spef route delay} {
+foreach module {kit table liberty spice ngspice measure characterize sequential mapping bench spef route delay fit correlate} {
     source [file join [file dirname [info script]] $module.tcl]
 }
 
@@ -66,6 +68,16 @@ proc wuxcor::path {args} {
     return [file join $home {*}$args]
 }
 
+# A path inside the project as it is seen from the project's root, for reports.
+proc wuxcor::relative {path} {
+    variable home
+    set path [file normalize $path]
+    if {[string first $home/ $path] == 0} {
+        return [string range $path [string length $home/] end]
+    }
+    return $path
+}
+
 # ------------------------------------------------------------------------
 # Dispatch
 # ------------------------------------------------------------------------
@@ -80,6 +92,7 @@ proc wuxcor::main {argv} {
         puts stderr "wuxcor: unknown command '$name' (known: [join [dict keys $commands] {, }])"
         return 1
     }
+    set start [clock milliseconds]
     if {[catch {[dict get $commands $name] $words} message options]} {
         set code [dict get $options -errorcode]
         if {$code eq {WUXCOR HELP}} {
@@ -94,6 +107,7 @@ proc wuxcor::main {argv} {
         }
         return 1
     }
+    puts stderr [format "wuxcor %s: done in %.1f s" $name [expr {([clock milliseconds] - $start) / 1000.0}]]
     return 0
 }
 

@@ -388,3 +388,100 @@ proc wuxcor::spef::compare {what value reference bound} {
     }
     return $difference
 }
+
+# ------------------------------------------------------------------------
+# Folded coupling
+# ------------------------------------------------------------------------
+
+# A copy of a SPEF file with its coupling folded into ground: each node's ground
+# capacitance gains alpha times that node's own coupling and the coupling lines go, as
+# OpenSTA's reduction factor would ground them. A node that would be left negative has no
+# grounded equivalent, so the copy is refused.
+proc wuxcor::spef::fold {path alpha target} {
+    if {![string is double -strict $alpha]} {
+        error "folding factor is not a number: '$alpha'"
+    }
+    read $path
+    set channel [open $path]
+    set lines [split [::read $channel] \n]
+    close $channel
+
+    # per net: ground and coupling by node, in the order nodes appear
+    set nets [dict create]
+    set net ""
+    set section ""
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} [regsub {//.*$} $line ""]]
+        switch -glob -- [lindex $words 0] {
+            *D_NET { set net [lindex $words 1]; dict set nets $net [dict create order {} ground {} coupling {}] }
+            *CAP   { set section cap; continue }
+            *RES - *CONN - *END { set section "" }
+        }
+        if {$section ne "cap" || [llength $words] < 3} {
+            continue
+        }
+        set node [lindex $words 1]
+        set value [lindex $words end]
+        set key [expr {[llength $words] == 3 ? "ground" : "coupling"}]
+        if {$node ni [dict get $nets $net order]} {
+            dict with nets $net {
+                lappend order $node
+            }
+        }
+        set sums [dict get $nets $net $key]
+        dict set sums $node [expr {([dict exists $sums $node] ? [dict get $sums $node] : 0.0) + $value}]
+        dict set nets $net $key $sums
+    }
+
+    # folded values, checked node by node
+    set folded [dict create]
+    dict for {net data} $nets {
+        set values {}
+        set total 0.0
+        foreach node [dict get $data order] {
+            set ground [expr {[dict exists $data ground $node] ? [dict get $data ground $node] : 0.0}]
+            set coupling [expr {[dict exists $data coupling $node] ? [dict get $data coupling $node] : 0.0}]
+            set value [expr {$ground + $alpha * $coupling}]
+            if {$value < 0} {
+                error [format "%s: folding alpha %.4g leaves node %s of %s at %.6g (ground %.6g, coupling %.6g)" \
+                           $path $alpha $node $net $value $ground $coupling]
+            }
+            lappend values $node $value
+            set total [expr {$total + $value}]
+        }
+        dict set folded $net [dict create values $values total $total]
+    }
+
+    # the copy: totals and capacitor sections rewritten, everything else kept
+    set out {}
+    set section ""
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} [regsub {//.*$} $line ""]]
+        switch -glob -- [lindex $words 0] {
+            *D_NET {
+                set net [lindex $words 1]
+                lappend out [format "*D_NET %s %.6g" $net [dict get $folded $net total]]
+                continue
+            }
+            *CAP {
+                set section cap
+                lappend out $line
+                set count 0
+                foreach {node value} [dict get $folded $net values] {
+                    lappend out [format "%d %s %.6g" [incr count] $node $value]
+                }
+                continue
+            }
+            *RES - *CONN - *END { set section "" }
+        }
+        if {$section eq "cap" && [llength $words] >= 3} {
+            continue
+        }
+        lappend out $line
+    }
+    file mkdir [file dirname $target]
+    set channel [open $target w]
+    puts -nonewline $channel [join $out \n]
+    close $channel
+    return $target
+}

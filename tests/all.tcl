@@ -59,17 +59,24 @@ set misses [listed_misses [file join $home signoff pending]]
 ::tcltest::configure -verbose {body error}
 
 set pattern [expr {[llength $argv] ? [lindex $argv 0] : "*.test"}]
-foreach path [lsort [glob -directory [file join $home tests] $pattern]] {
-    puts "== [file tail $path]"
+# Test bodies run at global level, so the runner keeps its own names in a procedure
+proc run_file {file} {
+    puts "== [file tail $file]"
+    set start [clock milliseconds]
     set ::tcltest::numTests(Skipped) 0
-    if {[catch {namespace eval ::test [list source $path]} message]} {
-        puts "[file tail $path] stopped: $message"
-        lappend failed [file tail $path]
+    if {[catch {namespace eval ::test [list source $file]} message]} {
+        puts "[file tail $file] stopped: $message"
+        lappend ::failed [file tail $file]
     }
     if {$::tcltest::numTests(Skipped) > 0} {
-        puts "[file tail $path]: $::tcltest::numTests(Skipped) test(s) skipped"
-        lappend failed "[file tail $path]:skipped"
+        puts "[file tail $file]: $::tcltest::numTests(Skipped) test(s) skipped"
+        lappend ::failed "[file tail $file]:skipped"
     }
+    puts [format "== %s took %.1f s" [file tail $file] [expr {([clock milliseconds] - $start) / 1000.0}]]
+}
+
+foreach file [lsort [glob -directory [file join $home tests] $pattern]] {
+    run_file $file
 }
 
 # Listed misses are reported; any other failure, or a listed test that passes, fails the run

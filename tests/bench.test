@@ -301,6 +301,28 @@ test path-ties {side inputs are constants in Verilog and rails in SPICE} -body {
     list [regexp -all {\.(A1|S)\(1'b0\)} $verilog] [regexp -all {\.(B|C)\(1'b1\)} $verilog] $pins
 } -result {2 2 {A1=vss S=vss B=vdd C=vdd}}
 
+test path-routed {the routed path opens the victim and aggressor nets at the route's own ports} -body {
+    set result [::test::bench::result]
+    set netlist [wuxcor::spice::read [dict get $result routed]]
+    set path [wuxcor::spice::cell $netlist launch_path_routed]
+    set found {}
+    foreach {instance position} {xvictim_driver end xpin_stage 0 xaggressor_driver end xaggressor_sink 0 xaggressor_driver 0} {
+        lappend found $instance=[lindex [dict get [wuxcor::spice::element $netlist $path $instance] node_names] $position]
+    }
+    list [dict get $path port_names] $found [wuxcor::spice::has_cell $netlist [dict get [::test::bench::stage din0\[3\]] cell]]
+} -result {{clk launch_d push q victim_in victim_out aggressor_in aggressor_out vdd vss} {xvictim_driver=victim_in xpin_stage=victim_out xaggressor_driver=aggressor_in xaggressor_sink=aggressor_out xaggressor_driver=push} 0}
+
+test path-nodes {each path pin is found at its node of the routed path deck, with its direction} -body {
+    set hd [wuxcor::spice::read [wuxcor::kit::cell_netlist]]
+    lmap {instance pin} {xlaunch_ff CLK xlaunch_ff Q xpath_nand Y xvictim_driver A xvictim_driver Y xpin_stage D} {
+        wuxcor::bench::path_node $hd $instance $pin
+    }
+} -result {{clk 0} {xpath.launch_q 1} {xpath.nand_y 1} {xpath.nand_y 0} {victim_in 1} {pin 0}}
+
+test path-node-unknown {a pin of an instance the path lacks is refused} -body {
+    wuxcor::bench::path_node [wuxcor::spice::read [wuxcor::kit::cell_netlist]] xnowhere A
+} -returnCodes error -result {the launch path has no instance xnowhere}
+
 # ------------------------------------------------------------------------
 # ngspice checks
 # ------------------------------------------------------------------------

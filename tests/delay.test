@@ -331,3 +331,112 @@ test coupling-aggressor-first {a coupling capacitor written aggressor first coun
     }]
     list [format %.3f [wuxcor::delay::least_factor $path]] [lindex [wuxcor::delay::couplings_of $path] 1]
 } -result {-1.800 {{1e-15 victim_in aggressor_in} {1e-15 pin aggressor_out}}}
+
+# ------------------------------------------------------------------------
+# Placement of the extreme modes
+# ------------------------------------------------------------------------
+
+namespace eval ::test::delay {
+    # 1k and 200 fF driven by a 100 ps ramp: from the ramp's start, 0.5 vdd is reached at
+    # tau ln(2 tau (exp(Tr/tau) - 1) / Tr) = 190.7 ps, so 140.7 ps after the input crossing
+    variable rc_delay 140.7e-12
+
+    # The aggressor's pin end follows its ideal source through 1 ohm, so its extrapolated
+    # end is the source ramp's end, a_start plus the ramp: half the victim's 100 ps
+    proc placement {edge folder} {
+        variable rc_delay
+        set points [expr {$edge eq "rise" ? {0 0 100e-12 1.8} : {0 1.8 100e-12 0}}]
+        set circuit [dict create drive drive pin pin far far edge $edge input_edge $edge aggressor buffer \
+            ramp 100e-12 couplings {{1e-15 pin far}}]
+        set stop 4e-9
+        set runs [wuxcor::delay::session_runs $circuit [wuxcor::liberty::corner_header tt] 1.8 \
+                      {earliest nominal latest} $stop]
+        set deck [wuxcor::ngspice::render [wuxcor::path tests cases rc_placement.sp] [dict create \
+            EDGE [wuxcor::delay::edge_text [dict create points $points]] \
+            AGGRESSOR_SOURCE [wuxcor::delay::aggressor_source push 0 0] RUNS [join $runs \n]]]
+        wuxcor::ngspice::prepare $folder $deck
+        wuxcor::ngspice::run_all [list $folder] $folder.jobs 1
+        set values [wuxcor::ngspice::results $folder [list {*}[wuxcor::delay::mode_names {earliest nominal latest}] \
+                                                          start_earliest start_latest]]
+        set step [expr {$stop / 2000.0}]
+        set t50 [expr {$wuxcor::delay::lead_time + 50e-12 + [dict get $values delay_nominal]}]
+        return [list [format %.3f [expr {[dict get $values delay_nominal] / $rc_delay}]] \
+                    [expr {abs([dict get $values start_earliest] + 50e-12 - $t50) <= $step}] \
+                    [expr {abs([dict get $values start_latest] + 50e-12 - $t50) <= $step}]]
+    }
+}
+
+foreach edge {rise fall} {
+    test end-placement-$edge "extreme modes end the aggressor on the known t50 within one step (victim $edge)" -body {
+        set found [::test::delay::placement $edge [file join $::test::delay::root placement_$edge]]
+        list [expr {abs([lindex $found 0] - 1.0) <= 0.01}] {*}[lrange $found 1 2]
+    } -result {1 1 1}
+}
+
+test placement-before-zero {a placement before time zero stops the run with the offset} -setup {
+    set saved $wuxcor::delay::lead_time
+    set wuxcor::delay::lead_time 0
+} -body {
+    set circuit [dict replace [::test::delay::circuit rise] ramp 400e-12]
+    wuxcor::delay::ideal_alphas $::test::delay::pair $circuit [::test::delay::points rise] \
+        [file join $::test::delay::root before_zero]
+} -cleanup {
+    set wuxcor::delay::lead_time $saved
+} -returnCodes error -match glob -result {*ngspice reported: Error: aggressor of earliest placed at -1.5*E-10 s before time zero}
+
+# ------------------------------------------------------------------------
+# Delay order and the placement sweep
+# ------------------------------------------------------------------------
+
+test delay-steps-falling {a later mode with the smaller delay is a step down} -body {
+    wuxcor::delay::delay_steps {late 1.0e-9 latest 0.99e-9}
+} -result {{late latest 1.0e-9 0.99e-9}}
+
+test delay-steps-rising {the same two delays the other way round are no step down} -body {
+    wuxcor::delay::delay_steps {late 0.99e-9 latest 1.0e-9}
+} -result {}
+
+test delay-steps-garbled {a delay that is not a number is refused} -body {
+    wuxcor::delay::delay_steps {late 1e-9 latest x}
+} -returnCodes error -result {delay of late or latest is not a number (1e-9, x)}
+
+namespace eval ::test::delay {
+    # A victim waveform in ngspice's wrdata form, written and read back as the sweep reads it
+    proc recorded {name pairs} {
+        variable root
+        file mkdir $root
+        set path [file join $root $name.txt]
+        set channel [open $path w]
+        foreach {time value} $pairs {
+            puts $channel [format " %.6e  %.6e" $time $value]
+        }
+        close $channel
+        return [wuxcor::delay::read_samples $path]
+    }
+}
+
+test recross-flagged {a rising victim that settles and is pulled back over 0.9 V is flagged} -body {
+    set samples [::test::delay::recorded recross {0 0 1e-9 0.5 2e-9 1.2 3e-9 1.75 4e-9 1.8 5e-9 0.6 6e-9 1.8}]
+    expr {[wuxcor::delay::recrossing $samples rise 0.9 1.62] == 5e-9}
+} -result 1
+
+test recross-once {a rising victim that crosses once is not flagged} -body {
+    set samples [::test::delay::recorded once {0 0 1e-9 0.5 2e-9 1.2 3e-9 1.75 4e-9 1.8 6e-9 1.8}]
+    wuxcor::delay::recrossing $samples rise 0.9 1.62
+} -result {}
+
+test recross-before-settling {a victim pushed back before it settles is a delay, not a flip} -body {
+    set samples [::test::delay::recorded pushed {0 0 1e-9 1.0 2e-9 0.7 3e-9 1.3 4e-9 1.8 6e-9 1.8}]
+    wuxcor::delay::recrossing $samples rise 0.9 1.62
+} -result {}
+
+test recross-falling {a falling victim that settles and is pushed back over 0.9 V is flagged} -body {
+    set samples [::test::delay::recorded falling {0 1.8 1e-9 1.3 2e-9 0.4 3e-9 0.05 4e-9 1.1 5e-9 0}]
+    expr {[wuxcor::delay::recrossing $samples fall 0.9 0.18] == 4e-9}
+} -result 1
+
+test sweep-worst-order {the largest delay of the sweep is found in either order, re-crossing offsets left out} -body {
+    set first {{0.1 1.0e-9 0 {}} {0.2 1.2e-9 0 {}} {0.3 5e-9 0 4e-9}}
+    set second [lreverse $first]
+    list [wuxcor::delay::sweep_worst $first] [wuxcor::delay::sweep_worst $second]
+} -result {{0.2 1.2e-9} {0.2 1.2e-9}}

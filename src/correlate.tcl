@@ -1,0 +1,619 @@
+# ------------------------------------------------------------------------
+# correlate.tcl   OpenSTA with fitted Miller factors against ngspice paths
+# ------------------------------------------------------------------------
+
+namespace eval wuxcor::correlate {
+    # Pins that bound the compared spans
+    variable stage_pin  xpin_stage/D
+    variable stage_from xvictim_driver/A
+    variable path_from  xlaunch_ff/CLK
+
+    # Coupled-stage bound: 5 % or 2 ps, whichever is larger
+    variable bound 0.05
+    variable floor 2e-12
+
+    # SDC: period and slews in ns; the ngspice clock and data ramps are made from the slews
+    variable period     10
+    variable clock_slew 0.05
+    variable input_slew 0.05
+
+    # ngspice clock: a first edge stores the starting value, the launch edge comes at shift
+    #   name         time (s)
+    variable timing {
+        first_edge   0.1e-9
+        clock_fall   0.6e-9
+        data_change  0.8e-9
+        release      0.9e-9
+        settled      1.2e-9
+    }
+
+    variable routed_drivers {xvictim_driver xaggressor_driver}
+}
+
+# ------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------
+
+proc wuxcor::correlate::command {words} {
+    set options [wuxcor::options $words [dict create net din0\[3\] length 600 spacing 0.21 corner tt \
+        macro $wuxcor::bench::default_macro fit "" hd_lib "" stage_lib "" report "" work build/wuxcor \
+        route_dir build/routes stages build/stages path build/bench stage "" models "" jobs 0]]
+    set result [run $options]
+    foreach line [summary_lines $result] {
+        puts $line
+    }
+    if {[dict get $options report] ne ""} {
+        set lines [report_lines $result "bin/wuxcor correlate [join $words]"]
+        wuxcor::characterize::write_report [dict get $options report] $lines
+        puts "wrote [dict get $options report]"
+    }
+    foreach line [figures $result] {
+        puts $line
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------
+
+proc wuxcor::correlate::run {options} {
+    variable routed_drivers
+    set corner [dict get $options corner]
+    set setting [wuxcor::kit::corner $corner]
+    set header [wuxcor::liberty::corner_header $corner]
+    set vdd [dict get $setting vdd]
+    set length [dict get $options length]
+    set spacing [dict get $options spacing]
+    wuxcor::route::check_range $length $spacing
+    set macro [dict get $options macro]
+    set net [dict get $options net]
+    wuxcor::bench::check_pins $macro [list $net]
+    wuxcor::ngspice::require_tools
+    wuxcor::ngspice::require sta
+
+    # inputs, every one checked before a run folder is touched
+    set libraries {}
+    foreach {key default step} [list hd_lib [wuxcor::path lib hd $corner.lib] "wuxcor liberty -corner $corner" \
+                                    stage_lib [wuxcor::path lib pins ${macro}_$corner.lib] "wuxcor bench -corner $corner"] {
+        set file [expr {[dict get $options $key] eq "" ? $default : [dict get $options $key]}]
+        if {![file readable $file]} {
+            error "Liberty not found: $file (run $step first)"
+        }
+        lappend libraries [file normalize $file]
+    }
+    set cell [wuxcor::bench::stage_cell_name $macro $net]
+    set stage [dict get $options stage]
+    if {$stage eq ""} {
+        set stage [file join [dict get $options stages] $corner $cell.sp]
+    }
+    set folder [file join [dict get $options path] $corner]
+    set spice [file join $folder launch_path.sp]
+    set routed [file join $folder launch_path_routed.sp]
+    set verilog [file join $folder launch_path.v]
+    foreach file [list $stage $spice $routed $verilog] {
+        if {![file readable $file]} {
+            error "$file not found (run wuxcor bench -corner $corner first)"
+        }
+    }
+    set fit [dict get $options fit]
+    if {$fit eq ""} {
+        set fit [wuxcor::fit::default_file $net $corner]
+    }
+    set rows [wuxcor::fit::read $fit]
+    set name [wuxcor::route::route_name $length $spacing]
+    set route [file join [dict get $options route_dir] $corner $name]
+    if {![file readable [file join $route route.sp]]} {
+        wuxcor::route::run [dict create victim $net layer met2 aggressor sky130_fd_sc_hd__clkbuf_8 \
+            length $length spacing $spacing routes "" corner $corner macro $macro work [dict get $options work] \
+            out [dict get $options route_dir] path [dict get $options path] liberty "" jobs [dict get $options jobs]]
+    }
+    set spefs [lmap each {victim aggressor} {file normalize [file join $route $each.spef]}]
+
+    # fitted factors, and how each reaches OpenSTA
+    set root [file join [dict get $options work] $corner correlate [wuxcor::delay::net_folder $net] $name]
+    set factors [dict create]
+    foreach edge {rise fall} {
+        foreach mode $wuxcor::delay::modes {
+            set alpha [wuxcor::fit::factor $rows $mode $edge $length $spacing]
+            dict set factors $mode $edge [spef_setting $alpha $spefs [file join $root spef ${mode}_$edge]]
+        }
+    }
+
+    # OpenSTA: one run per mode and victim edge, that mode's factor under both bounds
+    set jobs {}
+    set runs [dict create]
+    foreach edge {rise fall} {
+        foreach mode $wuxcor::delay::modes {
+            set factor [dict get $factors $mode $edge]
+            if {[dict get $factor status] eq "refused"} {
+                continue
+            }
+            set run [file join $root sta_${mode}_$edge]
+            file delete -force $run
+            file mkdir $run
+            lappend jobs [list $run [sta_job $run $libraries $verilog $factor $factor $edge] sta.log]
+            dict set runs $mode $edge $run
+        }
+    }
+    wuxcor::route::run_jobs $jobs [file join $root sta.jobs] [dict get $options jobs] OpenSTA
+    set reports [dict create]
+    dict for {mode edges} $runs {
+        dict for {edge run} $edges {
+            dict set reports $mode $edge [read_log [file join $run sta.log]]
+        }
+    }
+
+    # ngspice: the whole path, one session per victim edge
+    set path_runs [path_sessions $options $header $vdd $corner $route $spice $routed $stage \
+                       [lindex $libraries 0] $reports $root]
+
+    # comparison
+    set points {}
+    foreach edge {rise fall} {
+        lassign [dict get $path_runs $edge] folder pins values
+        foreach mode $wuxcor::delay::modes {
+            if {![dict exists $reports $mode $edge]} {
+                continue
+            }
+            set report [dict get $reports $mode $edge]
+            lappend points [compare $mode $edge [dict get $report max] $pins $values]
+        }
+    }
+    return [dict create corner $corner net $net route $name length $length spacing $spacing fit [wuxcor::relative $fit] \
+                factors $factors points $points paths [path_points $reports $path_runs] \
+                folders [dict map {edge run} $path_runs {lindex $run 0}]]
+}
+
+# ------------------------------------------------------------------------
+# SPEF for a factor
+# ------------------------------------------------------------------------
+
+# How a fitted factor reaches OpenSTA: read as the reduction factor, folded into ground
+# where it is negative, or refused where no grounded network holds it.
+proc wuxcor::correlate::spef_setting {alpha spefs folder} {
+    if {$alpha >= 0} {
+        return [dict create alpha $alpha status factor factor $alpha files $spefs]
+    }
+    set files {}
+    foreach path $spefs {
+        set target [file join $folder [file tail $path]]
+        if {[catch {wuxcor::spef::fold $path $alpha $target} message]} {
+            return [dict create alpha $alpha status refused reason $message]
+        }
+        lappend files [file normalize $target]
+    }
+    return [dict create alpha $alpha status folded factor folded files $files]
+}
+
+# ------------------------------------------------------------------------
+# OpenSTA
+# ------------------------------------------------------------------------
+
+proc wuxcor::correlate::sta_job {folder libraries verilog early late edge} {
+    variable period
+    variable clock_slew
+    variable input_slew
+    variable stage_pin
+    variable routed_drivers
+    lassign $libraries hd stage
+    set settings [dict create HD_LIB $hd STAGE_LIB $stage VERILOG [file normalize $verilog] \
+        DESIGN $wuxcor::bench::launch_name EARLY_SPEF [dict get $early files] LATE_SPEF [dict get $late files] \
+        EARLY_FACTOR [dict get $early factor] LATE_FACTOR [dict get $late factor] PERIOD $period \
+        CLOCK_SLEW $clock_slew INPUT_SLEW $input_slew EDGE $edge STAGE_PIN $stage_pin \
+        ROUTED_DRIVERS $routed_drivers]
+    set environment [lmap {key value} $settings {wuxcor::route::quote WUXCOR_$key=$value}]
+    return [join [list cd [wuxcor::route::quote [file normalize $folder]] && env {*}$environment \
+        sta -no_init -no_splash -exit [wuxcor::route::quote [wuxcor::path sta correlate.tcl]] \
+        < /dev/null > sta.log 2>&1]]
+}
+
+proc wuxcor::correlate::read_log {path} {
+    return [read_report [wuxcor::route::log_text $path] $path]
+}
+
+# Both paths of one OpenSTA run, as {max pins min pins}; each pin is a dict of pin, cell,
+# edge (rise or fall), slew and arrival in s. A warning, an error, a missing path or a line
+# that is not understood fails.
+proc wuxcor::correlate::read_report {text source} {
+    set complaint [regexp -inline -line {^.*\m(Warning|Error)\M.*$} $text]
+    if {[llength $complaint]} {
+        error "$source: [string trim [lindex $complaint 0]]"
+    }
+    if {[string first "correlate done" $text] < 0} {
+        error "$source: OpenSTA did not finish the report"
+    }
+    set found [dict create]
+    foreach kind {max min} {
+        set start [string first "correlate path $kind\n" $text]
+        if {$start < 0} {
+            error "$source: no $kind path section"
+        }
+        set section [string range $text $start end]
+        set stop [string first "\ncorrelate " $section 1]
+        if {$stop > 0} {
+            set section [string range $section 0 $stop]
+        }
+        dict set found $kind [read_path $section "$source ($kind path)"]
+    }
+    return $found
+}
+
+proc wuxcor::correlate::read_path {section source} {
+    set lines [split $section \n]
+    set begin [lsearch -regexp $lines {^-+$}]
+    if {[string first "Startpoint:" $section] < 0 || $begin < 0} {
+        error "$source: no path reported"
+    }
+    set pins {}
+    foreach line [lrange $lines $begin+1 end] {
+        set line [string trim $line]
+        if {[regexp {^[-0-9.]+\s+data arrival time$} $line]} {
+            if {![llength $pins]} {
+                error "$source: a path with no pins"
+            }
+            return $pins
+        }
+        if {[regexp {^(\S+)\s+(\S+)\s+(\S+)\s+([\^v])\s+(\S+)\s+\((\S+)\)$} $line -> slew delay time edge pin cell]} {
+            foreach value [list $slew $delay $time] {
+                if {![string is double -strict $value]} {
+                    error "$source: garbled report line: $line"
+                }
+            }
+            lappend pins [dict create pin $pin cell $cell edge [expr {$edge eq "^" ? "rise" : "fall"}] \
+                              slew [expr {$slew * 1e-9}] arrival [expr {$time * 1e-9}]]
+            continue
+        }
+        if {[regexp {^([-0-9.]+\s+)?[-0-9.]+\s+[-0-9.]+\s+(clock \S+ \((rise|fall) edge\)|clock network delay \(\S+\)|input external delay)$} $line]} {
+            continue
+        }
+        error "$source: garbled report line: $line"
+    }
+    error "$source: the path has no data arrival time"
+}
+
+# ------------------------------------------------------------------------
+# ngspice path sessions
+# ------------------------------------------------------------------------
+
+# One session per victim edge, each pin of the OpenSTA path probed at its threshold. Returns
+# edge -> {folder pins values}.
+proc wuxcor::correlate::path_sessions {options header vdd corner route spice routed stage hd_lib reports root} {
+    variable timing
+    variable clock_slew
+    variable input_slew
+    set route_file [file join $route route.sp]
+    lassign [wuxcor::delay::couplings_of $route_file] route_cell couplings
+    set hd [wuxcor::spice::read [wuxcor::kit::cell_netlist]]
+    set library [wuxcor::liberty::read $hd_lib]
+    set aggressor [wuxcor::delay::logic_of $library sky130_fd_sc_hd__clkbuf_8]
+    if {[dict get $options models] eq ""} {
+        set models [wuxcor::ngspice::corner_lines $corner]
+    } else {
+        set models ".include \"[file normalize [dict get $options models]]\""
+    }
+    set edges [wuxcor::delay::record_edges $spice $wuxcor::bench::launch_name $corner \
+                   [file join [dict get $options work] $corner delay edges] $models]
+    set stop [expr {$wuxcor::delay::lead_time + 3e-9 + 60e3 * [wuxcor::delay::total_capacitance $route_file]}]
+
+    set clock_ramp [expr {[wuxcor::measure::ramp $clock_slew rise $header] * 1e-9}]
+    set data_ramp [expr {[wuxcor::measure::ramp $input_slew rise $header] * 1e-9}]
+    set first [dict get $timing first_edge]
+    set fall [dict get $timing clock_fall]
+    set clock [format "0 0 %.6g 0 %.6g 'vdd' %.6g 'vdd' %.6g 0 'shift' 0 'shift+%.6g' 'vdd'" \
+                   $first [expr {$first + $clock_ramp}] $fall [expr {$fall + $clock_ramp}] $clock_ramp]
+
+    set folders {}
+    set sessions [dict create]
+    foreach edge {rise fall} {
+        set pins [path_pins $reports $edge]
+        set probes {}
+        set index 0
+        foreach pin $pins {
+            lassign [split [dict get $pin pin] /] instance port
+            lassign [wuxcor::bench::path_node $hd $instance $port] node driven
+            set kind [expr {$driven ? "output" : "input"}]
+            lappend probes [list p$index $node [wuxcor::measure::level $header $kind [dict get $pin edge] $vdd]]
+            incr index
+        }
+
+        # the victim rises at the pin when launch_d rises, through two inversions
+        set start [expr {$edge eq "rise" ? 0.0 : $vdd}]
+        set change [dict get $timing data_change]
+        set launch [format "0 %.6g %.6g %.6g %.6g %.6g" $start $change $start [expr {$change + $data_ramp}] \
+                        [expr {$vdd - $start}]]
+        set input [expr {$edge eq "rise" ? "fall" : "rise"}]
+        set circuit [dict create drive xpath.nand_y pin pin far aggressor_out edge $edge input_edge $input \
+            aggressor $aggressor ramp [wuxcor::delay::full_ramp [dict get $edges $input] $header $vdd] \
+            couplings $couplings probes $probes after [dict get $timing settled]]
+        set runs [wuxcor::delay::session_runs $circuit $header $vdd $wuxcor::delay::modes $stop]
+        set deck [wuxcor::ngspice::render path.sp [dict create \
+            TITLE "launch path of [dict get $options net] over [file tail $route], victim $edge" \
+            CORNER_NAME $corner MODELS $models STAGE [file normalize $stage] PATH [file normalize $routed] \
+            ROUTE [file normalize $route_file] \
+            AGGRESSOR_SOURCE [wuxcor::delay::aggressor_source push 0 0] CLOCK $clock LAUNCH $launch \
+            RELEASE [dict get $timing release] START_LEVEL [expr {$edge eq "rise" ? 0 : $vdd}] \
+            PATH_CELL $wuxcor::bench::routed_name ROUTE_CELL $route_cell RUNS [join $runs \n]]]
+        set folder [file join $root path_$edge]
+        set names [path_names $probes]
+        if {![wuxcor::ngspice::finished $folder $deck $names]} {
+            lappend folders [wuxcor::ngspice::prepare $folder $deck]
+        }
+        dict set sessions $edge [list $folder $pins $names]
+    }
+    if {[llength $folders]} {
+        wuxcor::ngspice::run_all $folders [file join $root path.jobs] [dict get $options jobs]
+    }
+    dict for {edge session} $sessions {
+        lassign $session folder pins names
+        dict set sessions $edge [list $folder $pins [wuxcor::ngspice::results $folder $names]]
+    }
+    return $sessions
+}
+
+# Pins of the path through one victim edge; every mode's run must report the same ones.
+proc wuxcor::correlate::path_pins {reports edge} {
+    set pins ""
+    dict for {mode edges} $reports {
+        if {![dict exists $edges $edge]} {
+            continue
+        }
+        foreach kind {max min} {
+            set these [dict get $edges $edge $kind]
+            set names [lmap pin $these {dict get $pin pin}]
+            if {$pins eq ""} {
+                set pins $these
+                set reference $names
+            } elseif {$names ne $reference} {
+                error "OpenSTA reported other pins for $mode ($kind, victim $edge): [join $names { }]"
+            }
+        }
+    }
+    if {$pins eq ""} {
+        error "no OpenSTA path for the victim $edge edge"
+    }
+    return $pins
+}
+
+proc wuxcor::correlate::path_names {probes} {
+    set names {}
+    foreach mode $wuxcor::delay::modes {
+        lappend names delay_$mode alpha_$mode
+        foreach probe $probes {
+            lappend names [lindex $probe 0]_$mode
+        }
+    }
+    return $names
+}
+
+# ------------------------------------------------------------------------
+# Comparison
+# ------------------------------------------------------------------------
+
+# Every span between consecutive pins of one mode and edge, the coupled stage with its
+# share of the bound, and the whole path.
+proc wuxcor::correlate::compare {mode edge sta_pins pins values} {
+    variable stage_pin
+    variable stage_from
+    variable path_from
+    set times {}
+    set index 0
+    foreach pin $pins {
+        lappend times [dict get $pin pin] [dict get $values p${index}_$mode]
+        incr index
+    }
+    if {[lmap pin $sta_pins {dict get $pin pin}] ne [dict keys $times]} {
+        error "OpenSTA's $mode path (victim $edge) does not hold the probed pins"
+    }
+    set arrivals [dict create]
+    foreach pin $sta_pins {
+        dict set arrivals [dict get $pin pin] [dict get $pin arrival]
+    }
+    set spans {}
+    foreach from [lrange [dict keys $times] 0 end-1] to [lrange [dict keys $times] 1 end] {
+        lappend spans [span $from $to $arrivals $times]
+    }
+    set coupled [span $stage_from $stage_pin $arrivals $times]
+    dict set coupled share [share [dict get $coupled sta] [dict get $coupled ngspice]]
+    return [dict create mode $mode edge $edge spans $spans coupled $coupled \
+                path [span $path_from $stage_pin $arrivals $times]]
+}
+
+proc wuxcor::correlate::span {from to arrivals times} {
+    foreach pin [list $from $to] {
+        if {![dict exists $arrivals $pin] || ![dict exists $times $pin]} {
+            error "the path has no pin $pin"
+        }
+    }
+    set sta [expr {[dict get $arrivals $to] - [dict get $arrivals $from]}]
+    set ngspice [expr {[dict get $times $to] - [dict get $times $from]}]
+    return [dict create from $from to $to sta $sta ngspice $ngspice error [expr {$sta - $ngspice}]]
+}
+
+# Share of the coupled-stage bound, 5 % of the ngspice delay or 2 ps, whichever is larger.
+proc wuxcor::correlate::share {sta ngspice} {
+    variable bound
+    variable floor
+    foreach value [list $sta $ngspice] {
+        if {![string is double -strict $value]} {
+            error "delay is not a number: '$value'"
+        }
+    }
+    return [expr {abs($sta - $ngspice) / max($bound * abs($ngspice), $floor)}]
+}
+
+proc wuxcor::correlate::percent {sta ngspice} {
+    if {$ngspice == 0} {
+        error "a path delay of zero in ngspice"
+    }
+    return [expr {100.0 * ($sta - $ngspice) / abs($ngspice)}]
+}
+
+# Whole paths: min from the early run's min path, max from the late run's max path, each
+# against that mode's ngspice run.
+proc wuxcor::correlate::path_points {reports path_runs} {
+    variable path_from
+    variable stage_pin
+    set found {}
+    foreach edge {rise fall} {
+        lassign [dict get $path_runs $edge] folder pins values
+        foreach {kind mode} {min early max late} {
+            if {![dict exists $reports $mode $edge]} {
+                error "no OpenSTA run of mode $mode for the $kind path (victim $edge): its factor was refused"
+            }
+            set point [compare $mode $edge [dict get $reports $mode $edge $kind] $pins $values]
+            set path [dict get $point path]
+            lappend found [dict create kind $kind mode $mode edge $edge sta [dict get $path sta] \
+                               ngspice [dict get $path ngspice] \
+                               percent [percent [dict get $path sta] [dict get $path ngspice]]]
+        }
+    }
+    return $found
+}
+
+# The item whose value under key is largest in size; ties keep the first.
+proc wuxcor::correlate::worst {items key} {
+    set found ""
+    foreach item $items {
+        set value [dict get $item {*}$key]
+        if {![string is double -strict $value]} {
+            error "not a number under $key: '$value'"
+        }
+        if {$found eq "" || abs($value) > abs([dict get $found {*}$key])} {
+            set found $item
+        }
+    }
+    if {$found eq ""} {
+        error "nothing to take the worst of"
+    }
+    return $found
+}
+
+# ------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------
+
+proc wuxcor::correlate::figures {result} {
+    set stage [worst [dict get $result points] {coupled share}]
+    set path [worst [dict get $result paths] percent]
+    return [list [format "stage_share = %.4f" [dict get $stage coupled share]] \
+                 [format "path_error_pct = %.3f" [expr {abs([dict get $path percent])}]]]
+}
+
+proc wuxcor::correlate::factor_text {factor} {
+    switch -- [dict get $factor status] {
+        factor  { return [format "%.4f" [dict get $factor alpha]] }
+        folded  { return [format "%.4f folded" [dict get $factor alpha]] }
+        refused { return [format "%.4f refused" [dict get $factor alpha]] }
+    }
+}
+
+proc wuxcor::correlate::summary_lines {result} {
+    set lines [list "Correlation of [dict get $result net] over [dict get $result route] at [dict get $result corner]" ""]
+    lappend lines [format "%-9s %-5s %9s %11s %11s %9s %7s" Mode Edge Alpha "STA ps" "ngspice ps" "Error ps" Share]
+    foreach point [dict get $result points] {
+        set coupled [dict get $point coupled]
+        lappend lines [format "%-9s %-5s %9s %11.2f %11.2f %9.2f %7.3f" [dict get $point mode] [dict get $point edge] \
+            [factor_text [dict get $result factors [dict get $point mode] [dict get $point edge]]] \
+            [expr {[dict get $coupled sta] * 1e12}] [expr {[dict get $coupled ngspice] * 1e12}] \
+            [expr {[dict get $coupled error] * 1e12}] [dict get $coupled share]]
+    }
+    lappend lines "" [format "%-5s %-5s %-7s %11s %11s %9s" Path Edge Mode "STA ps" "ngspice ps" "Error %"]
+    foreach path [dict get $result paths] {
+        lappend lines [format "%-5s %-5s %-7s %11.2f %11.2f %9.3f" [dict get $path kind] [dict get $path edge] \
+            [dict get $path mode] [expr {[dict get $path sta] * 1e12}] [expr {[dict get $path ngspice] * 1e12}] \
+            [dict get $path percent]]
+    }
+    set refused {}
+    dict for {mode edges} [dict get $result factors] {
+        dict for {edge factor} $edges {
+            if {[dict get $factor status] eq "refused"} {
+                lappend refused "$mode $edge: [dict get $factor reason]"
+            }
+        }
+    }
+    if {[llength $refused]} {
+        lappend lines "" "Factors no grounded network holds, left out of the comparison:" {*}$refused
+    }
+    return $lines
+}
+
+# Text histogram of errors in percent, one bar per bin; a value on a bin edge falls in the
+# upper bin.
+proc wuxcor::correlate::histogram {values edges} {
+    set counts [lrepeat [expr {[llength $edges] + 1}] 0]
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "histogram value is not a number: '$value'"
+        }
+        set bin 0
+        foreach edge $edges {
+            if {$value >= $edge} {
+                incr bin
+            }
+        }
+        lset counts $bin [expr {[lindex $counts $bin] + 1}]
+    }
+    set lines {}
+    set labels [list "< [lindex $edges 0]"]
+    foreach low [lrange $edges 0 end-1] high [lrange $edges 1 end] {
+        lappend labels "$low to $high"
+    }
+    lappend labels ">= [lindex $edges end]"
+    foreach label $labels count $counts {
+        lappend lines [format "  %-12s %4d %s" $label $count [string repeat # $count]]
+    }
+    return $lines
+}
+
+proc wuxcor::correlate::report_lines {result command} {
+    set lines [list "Correlation of OpenSTA with fitted Miller factors against the whole path in ngspice" "" \
+        "Command: $command" \
+        "Route [dict get $result route] at [dict get $result corner], net [dict get $result net], fit [dict get $result fit]" \
+        "Each mode and victim edge is one OpenSTA run with that mode's fitted factor on both nets' SPEF" \
+        "and one ngspice run of the whole path with the aggressor placed as delay places it. Every span" \
+        "is between consecutive pins of report_checks -format full, at the kit header's thresholds." \
+        "The coupled stage runs from xvictim_driver/A to xpin_stage/D; its share is of 5 % or 2 ps," \
+        "whichever is larger. The min path takes the early run, the max path the late run." ""]
+    lappend lines {*}[summary_lines $result] ""
+
+    # every span
+    lappend lines "Every span, STA against ngspice:" ""
+    lappend lines [format "%-9s %-5s %-20s %-20s %10s %10s %9s" Mode Edge From To "STA ps" "ngspice ps" "Error ps"]
+    foreach point [dict get $result points] {
+        foreach span [dict get $point spans] {
+            lappend lines [format "%-9s %-5s %-20s %-20s %10.2f %10.2f %9.2f" [dict get $point mode] \
+                [dict get $point edge] [dict get $span from] [dict get $span to] [expr {[dict get $span sta] * 1e12}] \
+                [expr {[dict get $span ngspice] * 1e12}] [expr {[dict get $span error] * 1e12}]]
+        }
+    }
+
+    # histograms by mode and by stage
+    set edges {-10 -5 -2 -1 1 2 5 10}
+    lappend lines "" "Coupled-stage error in percent of the ngspice delay, by aggressor mode:"
+    foreach mode $wuxcor::delay::modes {
+        set values {}
+        foreach point [dict get $result points] {
+            if {[dict get $point mode] eq $mode} {
+                set coupled [dict get $point coupled]
+                lappend values [percent [dict get $coupled sta] [dict get $coupled ngspice]]
+            }
+        }
+        lappend lines $mode {*}[histogram $values $edges]
+    }
+    lappend lines "" "Span error in percent of the ngspice delay, by stage (spans of zero delay left out):"
+    set stages [dict create]
+    foreach point [dict get $result points] {
+        foreach span [dict get $point spans] {
+            if {abs([dict get $span ngspice]) > 0} {
+                dict lappend stages "[dict get $span from] to [dict get $span to]" \
+                    [percent [dict get $span sta] [dict get $span ngspice]]
+            }
+        }
+    }
+    dict for {stage values} $stages {
+        lappend lines $stage {*}[histogram $values $edges]
+    }
+    lappend lines "" {*}[figures $result]
+    return $lines
+}

@@ -15,7 +15,7 @@ make check    # the tests: a fresh sample, the tcltest suite and signoff on the 
 
 ### 1.1 The demo
 
-`make demo` characterises the seven launch-path cells and the three pin stages at tt. It prints a line on stderr for each finished ngspice run (what ran, runs done of the total, seconds since the run list started), so a long step shows that it is alive.
+`make demo` characterises the seven launch-path cells and the three pin stages at tt, draws the 600 µm route at 0.21 µm, measures its Miller factors and correlates OpenSTA with the whole path in ngspice on the fresh libraries. It prints a line on stderr for each finished ngspice run (what ran, runs done of the total, seconds since the run list started) and the time of each command, so a long step shows that it is alive. Pinned to 2 cores (`taskset -c 6,7`), the characterisation part took 47 minutes, most of it the flip-flop searches of the three pin stages.
 
 The files below are written under `build/` and are the ones to open afterwards.
 
@@ -25,6 +25,7 @@ The files below are written under `build/` and are the ones to open afterwards.
 | `build/lib/pins/sky130_sram_1kbyte_1rw1r_32x256_8_tt.lib` | one cell per pin stage: the pin's capacitance (D), clock-to-Q, and setup and hold against CLK |
 | `build/stages/tt/*.sp` | the stage subcircuits cut from the macro netlist, ports D CLK Q VDD VSS PROBE |
 | `build/bench/tt/launch_path.v`, `.sp` | the launch path into the din0[3] stage, as Verilog for OpenSTA and SPICE for ngspice |
+| `build/reports/correlate_L600_S0p21_tt.txt` | OpenSTA against ngspice on every stage of the path, per aggressor mode and victim edge; `stage_share` at the end is the worst coupled-stage error as a share of its bound (1 is the bound) |
 
 OpenSTA times the launch path on the written libraries with `sta/launch_path.tcl`, for example:
 
@@ -62,6 +63,8 @@ The commands built so far are listed below, written as they paste into bash. Fla
 | `bin/wuxcor bench -macro sky130_sram_1kbyte_1rw1r_32x256_8 -pins 'din0[3] addr0[2] csb0' -corner tt` | one stage netlist per pin under `build/stages/<corner>/`, the launch path as Verilog and SPICE under `build/bench/<corner>/`, and the stage Liberty (`-lib`, default `build/lib/pins/<macro>_<corner>.lib`) |
 | `bin/wuxcor route -victim 'din0[3]' -layer met2 -aggressor sky130_fd_sc_hd__clkbuf_8 -length 600 -spacing 0.21 -corner tt` | two parallel met2 wires drawn and extracted in Magic, one SPEF per net and the same segments as a SPICE subcircuit, under `build/routes/<corner>/L<L>_S<S>/`; `-routes training`, `unseen` or `all` builds a grid |
 | `bin/wuxcor delay -net 'din0[3]' -mode 'earliest early nominal late latest' -length 600 -spacing 0.21 -corner tt` | delay, slew and Miller factor of the coupled stage for each aggressor mode and victim edge, with the ordering check |
+| `bin/wuxcor fit -net 'din0[3]' -corner tt` | the Miller-factor table of the 15 training routes (`lib/fit/din0_3_tt.txt`), running `route` and `delay` where a result is missing, with the leave-one-out error of the fit |
+| `bin/wuxcor correlate -length 600 -spacing 0.21 -corner tt -report FILE` | OpenSTA with the fitted factors against the whole path in ngspice on one route: every stage, the coupled stage's share of its bound and the whole-path error, printed as `stage_share` and `path_error_pct` |
 | `bin/wuxcor between -cells 'inv_1 nand3_2' -lib FILE -report FILE` | table error between grid points against fresh ngspice runs |
 | `bin/wuxcor speed -cell inv_1 -report FILE` | one session per arc against one ngspice process per point |
 | `bin/wuxcor delay_speed -length 600 -spacing 0.21 -report FILE` | one session per route and edge against one process per mode |
@@ -92,19 +95,31 @@ Each pin stage is cut from the macro's SPICE netlist by `bench`: the flop that t
 
 The training routes are 50, 100, 200, 400 and 800 µm long at 0.14, 0.28 and 0.56 µm spacing, and the unseen routes 75, 150, 300 and 600 µm at 0.21 and 0.42 µm. `route` refuses a length or spacing outside the training range.
 
-`delay` simulates inv_1 driving the victim route into the din0[3] stage, with clkbuf_8 driving the aggressor route into an inv_1. The victim driver's input is the nand3_2 output edge of the launch path, recorded once per corner and replayed. One ngspice session per route and victim edge runs the victim with the aggressor quiet, the aggressor alone, then each mode, with the aggressor placed on the wire at the pin end as the table below gives.
+`delay` simulates inv_1 driving the victim route into the din0[3] stage, with clkbuf_8 driving the aggressor route into an inv_1. The victim driver's input is the nand3_2 output edge of the launch path, recorded once per corner and replayed. One ngspice session per route and victim edge runs the victim with the aggressor quiet, which gives its last threshold crossing t50 at the pin, then the aggressor alone with the victim held, then each mode, with the aggressor placed on the wire at the pin end as the table below gives. The aggressor's end is its extrapolated rail point, the far slew threshold crossing plus a third of its 20 to 80 % time, where a straight ramp through the same thresholds reaches the rail, so ideal ramps give the lecture's −1, 0, 1, 2 and 3.
 
-| Mode | Aggressor wire edge | Aggressor driver input ramp | Placement |
+| Mode | Aggressor wire edge | Aggressor driver input ramp | Placement on the victim's quiet t50 |
 |---|---|---|---|
-| earliest | same as the victim's | half the victim driver's | its equivalent ramp starts at the victim's |
-| early | same | equal | its threshold crossing on the victim's |
+| earliest | same as the victim's | half the victim driver's | the aggressor's extrapolated end |
+| early | same | equal | the aggressor's threshold crossing |
 | nominal | held at the victim's starting level | none | none |
-| late | opposite | equal | its threshold crossing on the victim's |
-| latest | opposite | half | its equivalent ramp starts at the victim's |
+| late | opposite | equal | the aggressor's threshold crossing |
+| latest | opposite | half | the aggressor's extrapolated end |
 
-The Miller factor is alpha = dQ/(0.5·C12·Vdd), where dQ is the charge through every coupling capacitor of the simulated subcircuit from the first stimulus edge to the victim's last threshold crossing at the pin, and C12 is taken from that subcircuit. With `-matched 1` each route is run again with every coupling capacitor grounded at its victim node and scaled, as STA's reduction does: once at alpha, which gives the method's own error against the coupled delay, and in a bisection of 12 steps for the delay-matched factor. `-routes training`, `unseen` or `all` runs a grid and reuses every run folder that already holds the same deck and its results. alpha must not fall by more than 0.01 from one mode to the next, earliest to latest. A step down stops the command, and `-ordering count` prints the number of steps instead, which signoff's delay bench holds at zero at tt, ss and ff.
+Every deck that moves the aggressor takes its driver's input source from one piece, `decks/aggressor_source.sp`. The placement is set from the run of the aggressor alone, and each mode prints where the aggressor's edge landed against its target in the coupled run (`placed`), because the victim's own coupling moves it by a few tens of ps on the long routes. A placement that would start the aggressor before time zero stops the run with the offset in the message.
 
-## 6. Reports
+The Miller factor is alpha = dQ/(0.5·C12·Vdd), where dQ is the charge through every coupling capacitor of the simulated subcircuit from the first stimulus edge to the victim's last threshold crossing at the pin, and C12 is taken from that subcircuit. With `-matched 1` each route is run again with every coupling capacitor grounded at its victim node and scaled, as STA's reduction does: once at alpha, which gives the method's own error against the coupled delay, and in a bisection of 12 steps for the delay-matched factor. `-routes training`, `unseen` or `all` runs a grid and reuses every run folder that already holds the same deck and its results. alpha must not fall by more than 0.01 from one mode to the next, earliest to latest. A step down stops the command, and `-ordering count` prints the number of steps instead, which signoff's delay bench holds at zero at tt, ss and ff. The victim delay of each mode is listed in the same order with every step down and its size. That is information and not a check, because late and latest can swap by a few ps where the wire sets the aggressor's edge.
+
+`-sweep unseen` runs the opposite aggressor (equal ramp) on each route of that grid at 21 placements of its pin-end crossing, t50 + x·T with x from −0.5 to 1.5 in steps of 0.1, where T is the victim's full quiet transition at the pin. The report gives the largest delay over the placements and lists every placement at which the victim, having crossed and settled within 10 % of Vdd of its new rail, is pulled back over the threshold. Such a point is a noise failure for `glitch` and no Miller factor is asked to hold it.
+
+## 6. Fit and correlation
+
+`fit` reads the charge-based factor alpha and the delay-matched factor k of each mode and victim edge from `delay` on the 15 training routes and writes them as one table, `lib/fit/<net>_<corner>.txt`, which `make models` rebuilds and CI compares on a sample route (100 µm at 0.28 µm, alpha only). At any route inside the training range the factor is interpolated bilinearly in (ln L, ln S), and a route outside the range is refused. The leave-one-out pass predicts each interior training route from its two neighbours along each axis where it is interior.
+
+`correlate` times the launch path in OpenSTA once per mode and victim edge, with that mode's fitted factor on both nets' SPEF under the names `early` and `late`, read with `-keep_capacitive_coupling -coupling_reduction_factor` and bound by `define_scene`. A negative factor, which OpenSTA refuses, is folded into the ground capacitance of a copy of each SPEF, every node taking alpha times its own coupling, and a factor that would leave any node negative is not written and is listed. The victim edge is chosen with `-rise_through` or `-fall_through` on `xpin_stage/D`. The SDC sets a 10 ns clock with a 0.05 ns clock transition and 0.05 ns input transitions, and the ngspice sources are ramps with the same transitions by the kit header's thresholds and derate.
+
+The transistor-level reference is the whole path in one ngspice session per victim edge (`decks/path.sp`): the kit's cells as `bench` writes them in `launch_path_routed.sp`, the route subcircuit, the pin stage and the aggressor with its sink, placed mode by mode by the same routine and the same aggressor source as the stage deck. The first clock edge stores the starting value and the launch edge follows at 1.5 ns. Because the launch flop powers up in whichever state the operating point finds, a switch holds the stage pin at its starting rail until 0.9 ns. Every pin that `report_checks -format full` lists is measured at its threshold, so each span between consecutive pins is compared, the coupled stage (`xvictim_driver/A` to `xpin_stage/D`) as a share of 5 % or 2 ps, whichever is larger, and the whole path from `xlaunch_ff/CLK` to `xpin_stage/D` as an error in percent, min with the early factor and max with the late factor. The report adds text histograms of the error by aggressor mode and by stage.
+
+## 7. Reports
 
 The short reports under `reports/` each name the command that wrote them.
 
@@ -112,9 +127,11 @@ The short reports under `reports/` each name the command that wrote them.
 |---|---|
 | `reports/between.txt` | worst table error between grid points of inv_1 and nand3_2 |
 | `reports/speed.txt` | characterisation speed, session per arc against process per point |
-| `reports/delay_tt.txt` | the charge-based factor's own error over the 23 routes at tt, with the delay-matched factor beside it |
+| `reports/delay_tt.txt` | the charge-based factor's own error over the 23 routes at tt, with the delay-matched factor beside it, the delay order of the modes and the placement sweep on the unseen routes |
 | `reports/delay_speed.txt` | Miller-factor speed, session per route and edge against process per mode |
+| `reports/fit_tt.txt` | leave-one-out error of the fit at tt, per mode and edge, for alpha and k |
+| `reports/correlate_L600_S0p21_tt.txt` | the correlation of the 600 µm route at 0.21 µm at tt, every span, mode and edge, with histograms |
 
-## 7. Open items
+## 8. Open items
 
 `signoff/pending` lists every figure not met yet and every part of the specification not built yet, one row each. CI prints it at the end of every run.
