@@ -78,10 +78,9 @@ bench:
 	$(WUXCOR) speed -cell inv_1 -corner $(CORNER) -report reports/speed.txt
 	$(WUXCOR) delay_speed -length 600 -spacing 0.21 -corner $(CORNER) -report reports/delay_speed.txt
 
-# The committed correlation report of the route that couples most
+# The committed correlation report over the unseen routes
 correlate:
-	$(WUXCOR) correlate -length 600 -spacing 0.21 -corner $(CORNER) \
-	    -report reports/correlate_L600_S0p21_$(CORNER).txt
+	$(WUXCOR) correlate -routes unseen -corner $(CORNER) -report reports/correlate_$(CORNER).txt
 
 # Table error between grid points of the cells that drive and feed the victim
 between:

@@ -13,9 +13,9 @@ sky130_fd_sc_hd__inv_1, buf_2, nand2_1, nand3_2, mux2_1 and clkbuf_8 at tt from 
 netlists and writes ``lib/hd/tt.lib``. nand2_1 is there because Yosys's ``abc -liberty``
 stopped on an assertion with a library whose only NAND gate has three inputs. The grids
 are the project's own, with slews from 0.005 to 1.5 ns and loads from 0.0005 to 0.3 pF
-(300 fF). Most cells use a geometric 12 x 14 grid. inv_1 and nand3_2 use 29 slews (a
+(300 fF, 400 fF for inv_1). Most cells use a geometric 12 x 14 grid. inv_1 and nand3_2 use 29 slews (a
 geometric grid of 24 points whose steps above 0.3 ns are split to 0.15 ns at most) and
-24 geometric loads. An input that sensitises the output in more than one state of the
+24 geometric loads, 26 to 400 fF for inv_1. An input that sensitises the output in more than one state of the
 other inputs gets one arc per state, written with ``when`` and ``sdf_cond``. CI (``.ci/run``) characterises a fixed
 sample of the library afresh and runs ``signoff run signoff/hd.toml``.
 
@@ -51,12 +51,12 @@ The table below lists the findings R1 to R11 in the order of the design review.
    * - R4
      - A gated point that misses could be moved to ``signoff/pending``, and CI would then pass with the gate missed.
      - High
-     - Planned. Early, nominal and late at the unseen routes, and the min and max paths, stay in their gates, and a miss fails CI. Only earliest and latest may be listed with their measured error (the plan, sections 10 and 12). Section 2, case 1 widens this.
-     - Not built yet; pending rows wuxcor:delay and wuxcor:correlate.
+     - Part built. Every mode and both paths stay in their gates, a miss fails CI, and section 2, case 1 withdrew the exception for earliest and latest. Rows are written for the 600 µm route at 0.21 µm only (section 5).
+     - ``stage_L600_S0p21`` and ``path_L600_S0p21`` in ``signoff/sram_pins.limits.toml``; the other 7 unseen routes wait under the pending row wuxcor:correlate.
    * - R5
      - The 5 % coupled-stage bound leaves no room for table error. At 600 µm and 0.21 µm (falling victim, late mode) OpenSTA loads inv_1 with about 197 fF, beyond the kit's largest index, and the grounded approximation alone used 4.2 % of the bound.
      - High
-     - Built: the project's own grids up to 300 fF, and a 1 % between-point bound for inv_1 and nand3_2 as the project's own test. Built in ``delay``: the wire-level placement of R2, and with ``-matched 1`` the delay-matched factor and the grounded error beside the charge-based factor. A wider bound for a whole class of arcs needs a measured reason, is at most twice the specification's, and is decided at review (the plan, sections 6 and 10).
+     - Built: the project's own grids up to 300 fF (400 fF for inv_1, R20), and a 1 % between-point bound for inv_1 and nand3_2 as the project's own test. Built in ``delay``: the wire-level placement of R2, and with ``-matched 1`` the delay-matched factor and the grounded error beside the charge-based factor. A wider bound for a whole class of arcs needs a measured reason, is at most twice the specification's, and is decided at review (the plan, sections 6 and 10).
      - ``tests/between.test`` checks delay and slew against fresh ngspice runs at one point per table interval, and the fresh characterisation in ``.ci/run`` rebuilds the tables. The result is in ``reports/between.txt``, and a miss is listed with its error in ``signoff/pending``. ``tests/delay.test`` checks the delay-matched bisection on linear RC cases (k of 1 and 0), and ``reports/delay_tt.txt`` gives the method's error over both route grids at tt.
    * - R6
      - A rising victim at 800 µm and 0.56 µm has an early factor near −0.05, which ``-coupling_reduction_factor`` refuses, so the gated min path cannot run.
@@ -142,7 +142,7 @@ of a part that is not built yet, as the table below shows.
    * - The gate of the plan, section 12, judges only early, nominal and late, so an error in the half-ramp placement of earliest and latest would reach the report without failing CI.
      - The coupled-stage gate covers all five modes (earliest, early, nominal, late, latest) on the 8 unseen routes and both victim edges. A class of arcs may take a wider bound only with a measured reason, and at most twice the specification's.
      - ``delay``, ``correlate``
-     - Part built. ``delay`` measures all five modes on both edges and signoff's delay bench checks their ordering at three corners. The coupled-stage gate on the unseen routes arrives with ``correlate``; pending row wuxcor:review:five-modes. The grid study in ``reports/delay_tt.txt``, rerun with the placement of R15, holds every mode within the bound on all 16 unseen route edges at tt (worst 0.91 of the bound, latest at 600 µm and 0.21 µm, falling victim) and misses on 2 of 230 points, both latest on falling training routes at 800 µm (5.73 % and 5.20 %).
+     - Part built. ``delay`` measures all five modes on both edges and signoff's delay bench checks their ordering at three corners. The coupled-stage row ``stage_L600_S0p21`` takes the worst share over all five modes and both edges; ``reports/correlate_tt.txt`` gives the same figure for all 8 unseen routes at tt, and the rows of the other 7 wait under wuxcor:correlate (section 5). The grid study in ``reports/delay_tt.txt``, rerun with the placement of R15, holds every mode within the bound on all 16 unseen route edges at tt (worst 0.91 of the bound, latest at 600 µm and 0.21 µm, falling victim) and misses on 2 of 230 points, both latest on falling training routes at 800 µm (5.73 % and 5.20 %).
    * - The budget of the plan, section 16, counts the pin benches at tt only. Running them again at ss and ff would not fit in 60 minutes on 2 cores.
      - The budget holds tt, ss and ff within 60 minutes on 2 cores. Each planted fault reruns on one route that exposes it, and bench runs per corner are cut before any gated point is.
      - CI
@@ -204,11 +204,31 @@ test or run that covers it, or the pending row and the part that will cover it.
    * - R20
      - At 800 µm and 0.14 µm the late load on inv_1 is about 308 fF, past the 300 fF load axis, so OpenSTA extrapolates where the between-point test never looked.
      - Medium
-     - Planned. The inv_1 load axis runs to 400 fF and the 1 % between-point test covers it.
-     - Pending row wuxcor:review:inv_1-axis.
+     - Built. The inv_1 load axis runs to 400 fF in 26 geometric points, and the 1 % between-point test covers it.
+     - ``tests/between.test`` on the fresh sample's inv_1 and ``reports/between.txt``: every inv_1 table holds 1 % between points up to 400 fF except cell_fall where the delay crosses zero (listed with its error in ``signoff/pending``).
 
 4. Checked and found sound
 ==========================
 
 The parts listed as sound in Design review of the architecture, section 2, stand as
 written there and are not repeated here.
+
+5. Open case: the victim driver on short routes
+===============================================
+
+Building ``correlate`` over the 8 unseen routes found a case that the plan does not cover.
+It changes the characterisation of section 6 of the plan and waits for a review decision.
+The table below gives the failing case and what was measured.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 40 22
+
+   * - Failing case
+     - Severity
+     - Measured
+     - Status
+   * - On the 75 µm routes a rising victim misses the coupled-stage bound in nominal mode, where alpha is about 0.99 and coupling plays almost no part (shares 1.07 and 1.15 at 0.21 µm and 0.42 µm with the plan's ramp tables).
+     - High
+     - OpenSTA times inv_1 about 6 % fast. Its tables are made with straight input ramps, while nand3_2's falling edge approaches ground slowly: into 13 fF at a 27.4 ps slew a ramp drives inv_1 in 119.7 ps and the recorded nand3_2 edge in 127.5 ps. Probe runs with one library-wide driver waveform (signoff re-simulates with one) moved the miss to the falling victim: the mean edge of the path's gates gave up to 2.6 times the bound, nand3_2's edge on inv_1 alone up to 1.8 times, because the hd cells' rising and falling outputs approach their rails differently.
+     - Open. The rows of the 7 routes other than 600 µm at 0.21 µm are not written; pending row wuxcor:correlate.

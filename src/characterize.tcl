@@ -8,13 +8,21 @@ namespace eval wuxcor::characterize {
     # Grids: slew in ns, load in pF. inv_1 and nand3_2 drive and feed the victim net, so
     # their tables are held to 1 % between points and take the fine grid. Its slew axis is
     # split to steps of 0.15 ns at the top, where a 20 x 20 geometric grid left the fall
-    # delay up to 2.4 % low between points, because delay bends there with slew.
+    # delay up to 2.4 % low between points, because delay bends there with slew. inv_1's
+    # loads run to 400 fF, because the 800 um route at 0.14 um loads it with about 308 fF
+    # at a late factor near 3.
     variable grids [dict create \
         default [list [wuxcor::table::geometric 0.005 1.5 12] [wuxcor::table::geometric 0.0005 0.3 14]] \
         fine    [list [wuxcor::table::refine [wuxcor::table::geometric 0.005 1.5 24] 0.15] \
                       [wuxcor::table::geometric 0.0005 0.3 24]] \
+        wide    [list [wuxcor::table::refine [wuxcor::table::geometric 0.005 1.5 24] 0.15] \
+                      [wuxcor::table::geometric 0.0005 0.4 26]] \
         stage   [list [wuxcor::table::geometric 0.005 1.5 8] [wuxcor::table::geometric 0.0005 0.3 8]]]
-    variable fine_cells {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_2}
+    #   cell                       grid
+    variable cell_grids {
+        sky130_fd_sc_hd__inv_1     wide
+        sky130_fd_sc_hd__nand3_2   fine
+    }
 
     # Reference point for side states and pin capacitance
     variable reference {slew 0.08 load 0.004}
@@ -48,24 +56,34 @@ proc wuxcor::characterize::library {cells corner work {jobs 0} {sessions arc}} {
     set flops [lmap cell $cells {expr {[is_flop $cell] ? $cell : [continue]}}]
     set models [dict create]
 
+    # One job list for every cell, the long flip-flop sessions first, so that the cores
+    # stay busy to the end
+    set root [file join $work $corner liberty]
+    set folders {}
+    set descriptions [lmap cell $flops {flop_setup $cell $corner [file join $root $cell]}]
+    foreach data $descriptions {
+        lappend folders {*}[flop_decks $data $header]
+    }
+    set setup {}
+    set points [dict create]
     if {[llength $combinational]} {
         set setup [prepare $combinational $corner $work $header $jobs]
-        set points [dict create]
-        foreach cell $combinational {
-            dict set points $cell [grid_points {*}[grid_of $cell]]
-        }
-        set values [run_points $setup $header $points grid $sessions $jobs]
         dict for {cell data} $setup {
-            dict set models $cell [cell_model $data $header [dict get $points $cell] [dict get $values $cell]]
+            dict set points $cell [grid_points {*}[grid_of $cell]]
+            lappend folders {*}[point_decks $data $header [dict get $points $cell] grid $sessions]
         }
     }
+    wuxcor::ngspice::run_all $folders [file join $root cells.jobs] $jobs
 
-    if {[llength $flops]} {
-        set root [file join $work $corner liberty]
-        set descriptions [lmap cell $flops {flop_setup $cell $corner [file join $root $cell]}]
-        foreach data $descriptions {
-            dict set models [dict get $data cell] [flop_model_run $data $header $root $jobs]
+    dict for {cell data} $setup {
+        set values {}
+        foreach arc [dict get $data arcs] {
+            dict set values [arc_key $arc] [point_values $data $arc [dict get $points $cell] grid $sessions]
         }
+        dict set models $cell [cell_model $data $header [dict get $points $cell] $values]
+    }
+    foreach data $descriptions {
+        dict set models [dict get $data cell] [flop_model $data $header]
     }
 
     set written [lmap cell $cells {dict get $models $cell}]
@@ -76,11 +94,11 @@ proc wuxcor::characterize::library {cells corner work {jobs 0} {sessions arc}} {
 # {slews loads} of a cell's tables.
 proc wuxcor::characterize::grid_of {cell} {
     variable grids
-    variable fine_cells
+    variable cell_grids
     if {[string match *_stage $cell]} {
         return [dict get $grids stage]
     }
-    return [dict get $grids [expr {$cell in $fine_cells ? "fine" : "default"}]]
+    return [dict get $grids [expr {[dict exists $cell_grids $cell] ? [dict get $cell_grids $cell] : "default"}]]
 }
 
 # Cell views, truth tables, leakage and arcs.

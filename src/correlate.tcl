@@ -35,7 +35,7 @@ namespace eval wuxcor::correlate {
 # ------------------------------------------------------------------------
 
 proc wuxcor::correlate::command {words} {
-    set options [wuxcor::options $words [dict create net din0\[3\] length 600 spacing 0.21 corner tt \
+    set options [wuxcor::options $words [dict create net din0\[3\] length "" spacing "" routes "" corner tt \
         macro $wuxcor::bench::default_macro fit "" hd_lib "" stage_lib "" report "" work build/wuxcor \
         route_dir build/routes stages build/stages path build/bench stage "" models "" jobs 0]]
     set result [run $options]
@@ -57,15 +57,21 @@ proc wuxcor::correlate::command {words} {
 # Run
 # ------------------------------------------------------------------------
 
+# Routes asked for; with neither a grid nor a route, the one that couples most.
+proc wuxcor::correlate::routes_of {options} {
+    if {[dict get $options routes] eq "" && [dict get $options length] eq "" && [dict get $options spacing] eq ""} {
+        dict set options length 600
+        dict set options spacing 0.21
+    }
+    return [wuxcor::route::routes_of $options]
+}
+
 proc wuxcor::correlate::run {options} {
-    variable routed_drivers
     set corner [dict get $options corner]
     set setting [wuxcor::kit::corner $corner]
     set header [wuxcor::liberty::corner_header $corner]
     set vdd [dict get $setting vdd]
-    set length [dict get $options length]
-    set spacing [dict get $options spacing]
-    wuxcor::route::check_range $length $spacing
+    set routes [routes_of $options]
     set macro [dict get $options macro]
     set net [dict get $options net]
     wuxcor::bench::check_pins $macro [list $net]
@@ -88,10 +94,9 @@ proc wuxcor::correlate::run {options} {
         set stage [file join [dict get $options stages] $corner $cell.sp]
     }
     set folder [file join [dict get $options path] $corner]
-    set spice [file join $folder launch_path.sp]
-    set routed [file join $folder launch_path_routed.sp]
-    set verilog [file join $folder launch_path.v]
-    foreach file [list $stage $spice $routed $verilog] {
+    set files [dict create stage $stage spice [file join $folder launch_path.sp] \
+                   routed [file join $folder launch_path_routed.sp] verilog [file join $folder launch_path.v]]
+    dict for {key file} $files {
         if {![file readable $file]} {
             error "$file not found (run wuxcor bench -corner $corner first)"
         }
@@ -101,68 +106,97 @@ proc wuxcor::correlate::run {options} {
         set fit [wuxcor::fit::default_file $net $corner]
     }
     set rows [wuxcor::fit::read $fit]
-    set name [wuxcor::route::route_name $length $spacing]
-    set route [file join [dict get $options route_dir] $corner $name]
-    if {![file readable [file join $route route.sp]]} {
-        wuxcor::route::run [dict create victim $net layer met2 aggressor sky130_fd_sc_hd__clkbuf_8 \
-            length $length spacing $spacing routes "" corner $corner macro $macro work [dict get $options work] \
-            out [dict get $options route_dir] path [dict get $options path] liberty "" jobs [dict get $options jobs]]
-    }
-    set spefs [lmap each {victim aggressor} {file normalize [file join $route $each.spef]}]
-
-    # fitted factors, and how each reaches OpenSTA
-    set root [file join [dict get $options work] $corner correlate [wuxcor::delay::net_folder $net] $name]
-    set factors [dict create]
-    foreach edge {rise fall} {
-        foreach mode $wuxcor::delay::modes {
-            set alpha [wuxcor::fit::factor $rows $mode $edge $length $spacing]
-            dict set factors $mode $edge [spef_setting $alpha $spefs [file join $root spef ${mode}_$edge]]
-        }
-    }
-
-    # OpenSTA: one run per mode and victim edge, that mode's factor under both bounds
-    set jobs {}
-    set runs [dict create]
-    foreach edge {rise fall} {
-        foreach mode $wuxcor::delay::modes {
-            set factor [dict get $factors $mode $edge]
-            if {[dict get $factor status] eq "refused"} {
-                continue
+    foreach route $routes {
+        lassign $route name length spacing
+        foreach edge {rise fall} {
+            foreach mode $wuxcor::delay::modes {
+                wuxcor::fit::factor $rows $mode $edge $length $spacing
             }
-            set run [file join $root sta_${mode}_$edge]
-            file delete -force $run
-            file mkdir $run
-            lappend jobs [list $run [sta_job $run $libraries $verilog $factor $factor $edge] sta.log]
-            dict set runs $mode $edge $run
-        }
-    }
-    wuxcor::route::run_jobs $jobs [file join $root sta.jobs] [dict get $options jobs] OpenSTA
-    set reports [dict create]
-    dict for {mode edges} $runs {
-        dict for {edge run} $edges {
-            dict set reports $mode $edge [read_log [file join $run sta.log]]
         }
     }
 
-    # ngspice: the whole path, one session per victim edge
-    set path_runs [path_sessions $options $header $vdd $corner $route $spice $routed $stage \
-                       [lindex $libraries 0] $reports $root]
+    # routes not drawn yet are drawn first
+    foreach route $routes {
+        lassign $route name length spacing
+        if {![file readable [file join [dict get $options route_dir] $corner $name route.sp]]} {
+            wuxcor::route::run [dict create victim $net layer met2 aggressor sky130_fd_sc_hd__clkbuf_8 \
+                length $length spacing $spacing routes "" corner $corner macro $macro work [dict get $options work] \
+                out [dict get $options route_dir] path [dict get $options path] liberty "" jobs [dict get $options jobs]]
+        }
+    }
+
+    # fitted factors and the OpenSTA runs of every route: one per mode and victim edge with
+    # that mode's factor under both bounds, and one per edge for the whole path, early
+    # factor for min and late for max
+    set plans {}
+    set jobs {}
+    foreach route $routes {
+        lassign $route name length spacing
+        set folder [file join [dict get $options route_dir] $corner $name]
+        set spefs [lmap each {victim aggressor} {file normalize [file join $folder $each.spef]}]
+        set root [file join [dict get $options work] $corner correlate [wuxcor::delay::net_folder $net] $name]
+        set factors [dict create]
+        foreach edge {rise fall} {
+            foreach mode $wuxcor::delay::modes {
+                set alpha [wuxcor::fit::factor $rows $mode $edge $length $spacing]
+                dict set factors $mode $edge [spef_setting $alpha $spefs [file join $root spef ${mode}_$edge]]
+            }
+        }
+        set runs [dict create]
+        foreach edge {rise fall} {
+            foreach mode [list {*}$wuxcor::delay::modes path] {
+                if {$mode eq "path"} {
+                    set early [dict get $factors early $edge]
+                    set late [dict get $factors late $edge]
+                } else {
+                    set early [dict get $factors $mode $edge]
+                    set late $early
+                }
+                if {[dict get $early status] eq "refused" || [dict get $late status] eq "refused"} {
+                    continue
+                }
+                set run [file join $root sta_${mode}_$edge]
+                file delete -force $run
+                file mkdir $run
+                lappend jobs [list $run [sta_job $run $libraries [dict get $files verilog] $early $late $edge] sta.log]
+                dict set runs $mode $edge $run
+            }
+        }
+        lappend plans [dict create name $name length $length spacing $spacing root $root factors $factors \
+                           runs $runs folder $folder]
+    }
+    wuxcor::route::run_jobs $jobs [file join [dict get $options work] $corner correlate sta.jobs] \
+        [dict get $options jobs] OpenSTA
+    set plans [lmap plan $plans {
+        set reports [dict create]
+        dict for {mode edges} [dict get $plan runs] {
+            dict for {edge run} $edges {
+                dict set reports $mode $edge [read_log [file join $run sta.log]]
+            }
+        }
+        dict set plan reports $reports
+    }]
+
+    # ngspice: the whole path, one session per route and victim edge
+    set plans [path_sessions $options $header $vdd $corner $files [lindex $libraries 0] $plans]
 
     # comparison
-    set points {}
-    foreach edge {rise fall} {
-        lassign [dict get $path_runs $edge] folder pins values
-        foreach mode $wuxcor::delay::modes {
-            if {![dict exists $reports $mode $edge]} {
-                continue
+    set found {}
+    foreach plan $plans {
+        set points {}
+        foreach edge {rise fall} {
+            lassign [dict get $plan sessions $edge] folder pins values
+            foreach mode $wuxcor::delay::modes {
+                if {[dict exists $plan reports $mode $edge]} {
+                    lappend points [compare $mode $edge [dict get $plan reports $mode $edge max] $pins $values]
+                }
             }
-            set report [dict get $reports $mode $edge]
-            lappend points [compare $mode $edge [dict get $report max] $pins $values]
         }
+        lappend found [dict create route [dict get $plan name] length [dict get $plan length] \
+            spacing [dict get $plan spacing] factors [dict get $plan factors] points $points \
+            paths [path_points [dict get $plan reports] [dict get $plan sessions]]]
     }
-    return [dict create corner $corner net $net route $name length $length spacing $spacing fit [wuxcor::relative $fit] \
-                factors $factors points $points paths [path_points $reports $path_runs] \
-                folders [dict map {edge run} $path_runs {lindex $run 0}]]
+    return [dict create corner $corner net $net fit [wuxcor::relative $fit] routes $found]
 }
 
 # ------------------------------------------------------------------------
@@ -276,14 +310,12 @@ proc wuxcor::correlate::read_path {section source} {
 # ngspice path sessions
 # ------------------------------------------------------------------------
 
-# One session per victim edge, each pin of the OpenSTA path probed at its threshold. Returns
-# edge -> {folder pins values}.
-proc wuxcor::correlate::path_sessions {options header vdd corner route spice routed stage hd_lib reports root} {
+# One session per route and victim edge, each pin of the OpenSTA path probed at its
+# threshold. Each plan gains sessions: edge -> {folder pins values}.
+proc wuxcor::correlate::path_sessions {options header vdd corner files hd_lib plans} {
     variable timing
     variable clock_slew
     variable input_slew
-    set route_file [file join $route route.sp]
-    lassign [wuxcor::delay::couplings_of $route_file] route_cell couplings
     set hd [wuxcor::spice::read [wuxcor::kit::cell_netlist]]
     set library [wuxcor::liberty::read $hd_lib]
     set aggressor [wuxcor::delay::logic_of $library sky130_fd_sc_hd__clkbuf_8]
@@ -292,9 +324,8 @@ proc wuxcor::correlate::path_sessions {options header vdd corner route spice rou
     } else {
         set models ".include \"[file normalize [dict get $options models]]\""
     }
-    set edges [wuxcor::delay::record_edges $spice $wuxcor::bench::launch_name $corner \
+    set edges [wuxcor::delay::record_edges [dict get $files spice] $wuxcor::bench::launch_name $corner \
                    [file join [dict get $options work] $corner delay edges] $models]
-    set stop [expr {$wuxcor::delay::lead_time + 3e-9 + 60e3 * [wuxcor::delay::total_capacitance $route_file]}]
 
     set clock_ramp [expr {[wuxcor::measure::ramp $clock_slew rise $header] * 1e-9}]
     set data_ramp [expr {[wuxcor::measure::ramp $input_slew rise $header] * 1e-9}]
@@ -304,51 +335,62 @@ proc wuxcor::correlate::path_sessions {options header vdd corner route spice rou
                    $first [expr {$first + $clock_ramp}] $fall [expr {$fall + $clock_ramp}] $clock_ramp]
 
     set folders {}
-    set sessions [dict create]
-    foreach edge {rise fall} {
-        set pins [path_pins $reports $edge]
-        set probes {}
-        set index 0
-        foreach pin $pins {
-            lassign [split [dict get $pin pin] /] instance port
-            lassign [wuxcor::bench::path_node $hd $instance $port] node driven
-            set kind [expr {$driven ? "output" : "input"}]
-            lappend probes [list p$index $node [wuxcor::measure::level $header $kind [dict get $pin edge] $vdd]]
-            incr index
-        }
+    set planned {}
+    foreach plan $plans {
+        set route_file [file join [dict get $plan folder] route.sp]
+        lassign [wuxcor::delay::couplings_of $route_file] route_cell couplings
+        set stop [expr {$wuxcor::delay::lead_time + 3e-9 + 60e3 * [wuxcor::delay::total_capacitance $route_file]}]
+        set sessions [dict create]
+        foreach edge {rise fall} {
+            set pins [path_pins [dict get $plan reports] $edge]
+            set probes {}
+            set index 0
+            foreach pin $pins {
+                lassign [split [dict get $pin pin] /] instance port
+                lassign [wuxcor::bench::path_node $hd $instance $port] node driven
+                set kind [expr {$driven ? "output" : "input"}]
+                lappend probes [list p$index $node [wuxcor::measure::level $header $kind [dict get $pin edge] $vdd]]
+                incr index
+            }
 
-        # the victim rises at the pin when launch_d rises, through two inversions
-        set start [expr {$edge eq "rise" ? 0.0 : $vdd}]
-        set change [dict get $timing data_change]
-        set launch [format "0 %.6g %.6g %.6g %.6g %.6g" $start $change $start [expr {$change + $data_ramp}] \
-                        [expr {$vdd - $start}]]
-        set input [expr {$edge eq "rise" ? "fall" : "rise"}]
-        set circuit [dict create drive xpath.nand_y pin pin far aggressor_out edge $edge input_edge $input \
-            aggressor $aggressor ramp [wuxcor::delay::full_ramp [dict get $edges $input] $header $vdd] \
-            couplings $couplings probes $probes after [dict get $timing settled]]
-        set runs [wuxcor::delay::session_runs $circuit $header $vdd $wuxcor::delay::modes $stop]
-        set deck [wuxcor::ngspice::render path.sp [dict create \
-            TITLE "launch path of [dict get $options net] over [file tail $route], victim $edge" \
-            CORNER_NAME $corner MODELS $models STAGE [file normalize $stage] PATH [file normalize $routed] \
-            ROUTE [file normalize $route_file] \
-            AGGRESSOR_SOURCE [wuxcor::delay::aggressor_source push 0 0] CLOCK $clock LAUNCH $launch \
-            RELEASE [dict get $timing release] START_LEVEL [expr {$edge eq "rise" ? 0 : $vdd}] \
-            PATH_CELL $wuxcor::bench::routed_name ROUTE_CELL $route_cell RUNS [join $runs \n]]]
-        set folder [file join $root path_$edge]
-        set names [path_names $probes]
-        if {![wuxcor::ngspice::finished $folder $deck $names]} {
-            lappend folders [wuxcor::ngspice::prepare $folder $deck]
+            # the victim rises at the pin when launch_d rises, through two inversions
+            set start [expr {$edge eq "rise" ? 0.0 : $vdd}]
+            set change [dict get $timing data_change]
+            set launch [format "0 %.6g %.6g %.6g %.6g %.6g" $start $change $start [expr {$change + $data_ramp}] \
+                            [expr {$vdd - $start}]]
+            set input [expr {$edge eq "rise" ? "fall" : "rise"}]
+            set circuit [dict create drive xpath.nand_y pin pin far aggressor_out edge $edge input_edge $input \
+                aggressor $aggressor ramp [wuxcor::delay::full_ramp [dict get $edges $input] $header $vdd] \
+                couplings $couplings probes $probes after [dict get $timing settled]]
+            set runs [wuxcor::delay::session_runs $circuit $header $vdd $wuxcor::delay::modes $stop]
+            set deck [wuxcor::ngspice::render path.sp [dict create \
+                TITLE "launch path of [dict get $options net] over [dict get $plan name], victim $edge" \
+                CORNER_NAME $corner MODELS $models STAGE [file normalize [dict get $files stage]] \
+                PATH [file normalize [dict get $files routed]] ROUTE [file normalize $route_file] \
+                AGGRESSOR_SOURCE [wuxcor::delay::aggressor_source push 0 0] CLOCK $clock LAUNCH $launch \
+                RELEASE [dict get $timing release] START_LEVEL $start \
+                PATH_CELL $wuxcor::bench::routed_name ROUTE_CELL $route_cell RUNS [join $runs \n]]]
+            set folder [file join [dict get $plan root] path_$edge]
+            set names [path_names $probes]
+            if {![wuxcor::ngspice::finished $folder $deck $names]} {
+                lappend folders [wuxcor::ngspice::prepare $folder $deck]
+            }
+            dict set sessions $edge [list $folder $pins $names]
         }
-        dict set sessions $edge [list $folder $pins $names]
+        dict set plan sessions $sessions
+        lappend planned $plan
     }
     if {[llength $folders]} {
-        wuxcor::ngspice::run_all $folders [file join $root path.jobs] [dict get $options jobs]
+        wuxcor::ngspice::run_all $folders [file join [dict get $options work] $corner correlate path.jobs] \
+            [dict get $options jobs]
     }
-    dict for {edge session} $sessions {
-        lassign $session folder pins names
-        dict set sessions $edge [list $folder $pins [wuxcor::ngspice::results $folder $names]]
-    }
-    return $sessions
+    return [lmap plan $planned {
+        dict for {edge session} [dict get $plan sessions] {
+            lassign $session folder pins names
+            dict set plan sessions $edge [list $folder $pins [wuxcor::ngspice::results $folder $names]]
+        }
+        set plan
+    }]
 }
 
 # Pins of the path through one victim edge; every mode's run must report the same ones.
@@ -449,19 +491,17 @@ proc wuxcor::correlate::percent {sta ngspice} {
     return [expr {100.0 * ($sta - $ngspice) / abs($ngspice)}]
 }
 
-# Whole paths: min from the early run's min path, max from the late run's max path, each
-# against that mode's ngspice run.
-proc wuxcor::correlate::path_points {reports path_runs} {
-    variable path_from
-    variable stage_pin
+# Whole paths from the path run, which reads the early factor for min and the late factor
+# for max: min against the early mode's ngspice run, max against the late mode's.
+proc wuxcor::correlate::path_points {reports sessions} {
     set found {}
     foreach edge {rise fall} {
-        lassign [dict get $path_runs $edge] folder pins values
+        lassign [dict get $sessions $edge] folder pins values
         foreach {kind mode} {min early max late} {
-            if {![dict exists $reports $mode $edge]} {
-                error "no OpenSTA run of mode $mode for the $kind path (victim $edge): its factor was refused"
+            if {![dict exists $reports path $edge]} {
+                error "no OpenSTA path run for the victim $edge edge: the early or late factor was refused"
             }
-            set point [compare $mode $edge [dict get $reports $mode $edge $kind] $pins $values]
+            set point [compare $mode $edge [dict get $reports path $edge $kind] $pins $values]
             set path [dict get $point path]
             lappend found [dict create kind $kind mode $mode edge $edge sta [dict get $path sta] \
                                ngspice [dict get $path ngspice] \
@@ -493,9 +533,20 @@ proc wuxcor::correlate::worst {items key} {
 # Output
 # ------------------------------------------------------------------------
 
+# Every coupled-stage point and every whole-path point of a result, each with its route.
+proc wuxcor::correlate::all_points {result key} {
+    set found {}
+    foreach route [dict get $result routes] {
+        foreach point [dict get $route $key] {
+            lappend found [dict set point route [dict get $route route]]
+        }
+    }
+    return $found
+}
+
 proc wuxcor::correlate::figures {result} {
-    set stage [worst [dict get $result points] {coupled share}]
-    set path [worst [dict get $result paths] percent]
+    set stage [worst [all_points $result points] {coupled share}]
+    set path [worst [all_points $result paths] percent]
     return [list [format "stage_share = %.4f" [dict get $stage coupled share]] \
                  [format "path_error_pct = %.3f" [expr {abs([dict get $path percent])}]]]
 }
@@ -509,31 +560,35 @@ proc wuxcor::correlate::factor_text {factor} {
 }
 
 proc wuxcor::correlate::summary_lines {result} {
-    set lines [list "Correlation of [dict get $result net] over [dict get $result route] at [dict get $result corner]" ""]
-    lappend lines [format "%-9s %-5s %9s %11s %11s %9s %7s" Mode Edge Alpha "STA ps" "ngspice ps" "Error ps" Share]
-    foreach point [dict get $result points] {
-        set coupled [dict get $point coupled]
-        lappend lines [format "%-9s %-5s %9s %11.2f %11.2f %9.2f %7.3f" [dict get $point mode] [dict get $point edge] \
-            [factor_text [dict get $result factors [dict get $point mode] [dict get $point edge]]] \
-            [expr {[dict get $coupled sta] * 1e12}] [expr {[dict get $coupled ngspice] * 1e12}] \
-            [expr {[dict get $coupled error] * 1e12}] [dict get $coupled share]]
-    }
-    lappend lines "" [format "%-5s %-5s %-7s %11s %11s %9s" Path Edge Mode "STA ps" "ngspice ps" "Error %"]
-    foreach path [dict get $result paths] {
-        lappend lines [format "%-5s %-5s %-7s %11.2f %11.2f %9.3f" [dict get $path kind] [dict get $path edge] \
-            [dict get $path mode] [expr {[dict get $path sta] * 1e12}] [expr {[dict get $path ngspice] * 1e12}] \
-            [dict get $path percent]]
-    }
-    set refused {}
-    dict for {mode edges} [dict get $result factors] {
-        dict for {edge factor} $edges {
-            if {[dict get $factor status] eq "refused"} {
-                lappend refused "$mode $edge: [dict get $factor reason]"
+    set lines {}
+    foreach route [dict get $result routes] {
+        lappend lines "Correlation of [dict get $result net] over [dict get $route route] at [dict get $result corner]" ""
+        lappend lines [format "%-9s %-5s %14s %11s %11s %9s %7s" Mode Edge Alpha "STA ps" "ngspice ps" "Error ps" Share]
+        foreach point [dict get $route points] {
+            set coupled [dict get $point coupled]
+            lappend lines [format "%-9s %-5s %14s %11.2f %11.2f %9.2f %7.3f" [dict get $point mode] [dict get $point edge] \
+                [factor_text [dict get $route factors [dict get $point mode] [dict get $point edge]]] \
+                [expr {[dict get $coupled sta] * 1e12}] [expr {[dict get $coupled ngspice] * 1e12}] \
+                [expr {[dict get $coupled error] * 1e12}] [dict get $coupled share]]
+        }
+        lappend lines "" [format "%-5s %-5s %-7s %11s %11s %9s" Path Edge Mode "STA ps" "ngspice ps" "Error %"]
+        foreach path [dict get $route paths] {
+            lappend lines [format "%-5s %-5s %-7s %11.2f %11.2f %9.3f" [dict get $path kind] [dict get $path edge] \
+                [dict get $path mode] [expr {[dict get $path sta] * 1e12}] [expr {[dict get $path ngspice] * 1e12}] \
+                [dict get $path percent]]
+        }
+        set refused {}
+        dict for {mode edges} [dict get $route factors] {
+            dict for {edge factor} $edges {
+                if {[dict get $factor status] eq "refused"} {
+                    lappend refused "$mode $edge: [dict get $factor reason]"
+                }
             }
         }
-    }
-    if {[llength $refused]} {
-        lappend lines "" "Factors no grounded network holds, left out of the comparison:" {*}$refused
+        if {[llength $refused]} {
+            lappend lines "" "Factors no grounded network holds, left out of the comparison:" {*}$refused
+        }
+        lappend lines ""
     }
     return $lines
 }
@@ -567,53 +622,67 @@ proc wuxcor::correlate::histogram {values edges} {
 }
 
 proc wuxcor::correlate::report_lines {result command} {
+    set names [lmap route [dict get $result routes] {dict get $route route}]
     set lines [list "Correlation of OpenSTA with fitted Miller factors against the whole path in ngspice" "" \
         "Command: $command" \
-        "Route [dict get $result route] at [dict get $result corner], net [dict get $result net], fit [dict get $result fit]" \
+        "Routes [join $names {, }] at [dict get $result corner], net [dict get $result net], fit [dict get $result fit]" \
         "Each mode and victim edge is one OpenSTA run with that mode's fitted factor on both nets' SPEF" \
         "and one ngspice run of the whole path with the aggressor placed as delay places it. Every span" \
         "is between consecutive pins of report_checks -format full, at the kit header's thresholds." \
         "The coupled stage runs from xvictim_driver/A to xpin_stage/D; its share is of 5 % or 2 ps," \
-        "whichever is larger. The min path takes the early run, the max path the late run." ""]
-    lappend lines {*}[summary_lines $result] ""
+        "whichever is larger. The whole path is timed in one more OpenSTA run per edge with the early" \
+        "factor for min and the late factor for max, against the early and late ngspice runs." ""]
+    lappend lines {*}[summary_lines $result]
 
     # every span
     lappend lines "Every span, STA against ngspice:" ""
-    lappend lines [format "%-9s %-5s %-20s %-20s %10s %10s %9s" Mode Edge From To "STA ps" "ngspice ps" "Error ps"]
-    foreach point [dict get $result points] {
+    lappend lines [format "%-11s %-9s %-5s %-17s %-17s %10s %10s %9s" Route Mode Edge From To "STA ps" "ngspice ps" "Error ps"]
+    foreach point [all_points $result points] {
         foreach span [dict get $point spans] {
-            lappend lines [format "%-9s %-5s %-20s %-20s %10.2f %10.2f %9.2f" [dict get $point mode] \
-                [dict get $point edge] [dict get $span from] [dict get $span to] [expr {[dict get $span sta] * 1e12}] \
-                [expr {[dict get $span ngspice] * 1e12}] [expr {[dict get $span error] * 1e12}]]
+            lappend lines [format "%-11s %-9s %-5s %-17s %-17s %10.2f %10.2f %9.2f" [dict get $point route] \
+                [dict get $point mode] [dict get $point edge] [dict get $span from] [dict get $span to] \
+                [expr {[dict get $span sta] * 1e12}] [expr {[dict get $span ngspice] * 1e12}] \
+                [expr {[dict get $span error] * 1e12}]]
         }
     }
 
-    # histograms by mode and by stage
+    # histograms by mode and by stage, each with its worst point
     set edges {-10 -5 -2 -1 1 2 5 10}
-    lappend lines "" "Coupled-stage error in percent of the ngspice delay, by aggressor mode:"
+    lappend lines "" "Coupled-stage error in percent of the ngspice delay, by aggressor mode, over all routes and both edges:"
     foreach mode $wuxcor::delay::modes {
-        set values {}
-        foreach point [dict get $result points] {
-            if {[dict get $point mode] eq $mode} {
-                set coupled [dict get $point coupled]
-                lappend values [percent [dict get $coupled sta] [dict get $coupled ngspice]]
-            }
+        set chosen [lmap point [all_points $result points] {expr {[dict get $point mode] eq $mode ? $point : [continue]}}]
+        if {![llength $chosen]} {
+            continue
         }
-        lappend lines $mode {*}[histogram $values $edges]
+        set values [lmap point $chosen {percent [dict get $point coupled sta] [dict get $point coupled ngspice]}]
+        set worst [worst $chosen {coupled share}]
+        lappend lines [format "%s (worst %.3f of the bound, %s %s)" $mode [dict get $worst coupled share] \
+                           [dict get $worst route] [dict get $worst edge]] {*}[histogram $values $edges]
     }
     lappend lines "" "Span error in percent of the ngspice delay, by stage (spans of zero delay left out):"
     set stages [dict create]
-    foreach point [dict get $result points] {
+    foreach point [all_points $result points] {
         foreach span [dict get $point spans] {
             if {abs([dict get $span ngspice]) > 0} {
                 dict lappend stages "[dict get $span from] to [dict get $span to]" \
-                    [percent [dict get $span sta] [dict get $span ngspice]]
+                    [list [percent [dict get $span sta] [dict get $span ngspice]] \
+                         "[dict get $point route] [dict get $point mode] [dict get $point edge]"]
             }
         }
     }
-    dict for {stage values} $stages {
-        lappend lines $stage {*}[histogram $values $edges]
+    dict for {stage entries} $stages {
+        set worst [lindex [lsort -real -decreasing -index 0 [lmap entry $entries {
+            list [expr {abs([lindex $entry 0])}] {*}$entry
+        }]] 0]
+        lappend lines [format "%s (worst %.2f %%, %s)" $stage [lindex $worst 1] [lindex $worst 2]] \
+            {*}[histogram [lmap entry $entries {lindex $entry 0}] $edges]
     }
+    lappend lines "" "Whole-path error in percent, over all routes:"
+    set paths [all_points $result paths]
+    set worst [worst $paths percent]
+    lappend lines [format "min and max (worst %.3f %%, %s %s %s)" [dict get $worst percent] [dict get $worst route] \
+                       [dict get $worst kind] [dict get $worst edge]] \
+        {*}[histogram [lmap path $paths {dict get $path percent}] $edges]
     lappend lines "" {*}[figures $result]
     return $lines
 }

@@ -535,13 +535,6 @@ proc wuxcor::characterize::table_rows {tables kind rows columns} {
     return $found
 }
 
-# Every session of one flop in one job list, then its model.
-proc wuxcor::characterize::flop_model_run {data header root {jobs 0}} {
-    set folders [flop_decks $data $header]
-    wuxcor::ngspice::run_all $folders [file join $root [dict get $data cell].jobs] $jobs
-    return [flop_model $data $header]
-}
-
 # Definition of setup and hold, for the header comment of a library.
 proc wuxcor::characterize::constraint_notes {} {
     variable push_out

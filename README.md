@@ -64,7 +64,7 @@ The commands built so far are listed below, written as they paste into bash. Fla
 | `bin/wuxcor route -victim 'din0[3]' -layer met2 -aggressor sky130_fd_sc_hd__clkbuf_8 -length 600 -spacing 0.21 -corner tt` | two parallel met2 wires drawn and extracted in Magic, one SPEF per net and the same segments as a SPICE subcircuit, under `build/routes/<corner>/L<L>_S<S>/`; `-routes training`, `unseen` or `all` builds a grid |
 | `bin/wuxcor delay -net 'din0[3]' -mode 'earliest early nominal late latest' -length 600 -spacing 0.21 -corner tt` | delay, slew and Miller factor of the coupled stage for each aggressor mode and victim edge, with the ordering check |
 | `bin/wuxcor fit -net 'din0[3]' -corner tt` | the Miller-factor table of the 15 training routes (`lib/fit/din0_3_tt.txt`), running `route` and `delay` where a result is missing, with the leave-one-out error of the fit |
-| `bin/wuxcor correlate -length 600 -spacing 0.21 -corner tt -report FILE` | OpenSTA with the fitted factors against the whole path in ngspice on one route: every stage, the coupled stage's share of its bound and the whole-path error, printed as `stage_share` and `path_error_pct` |
+| `bin/wuxcor correlate -length 600 -spacing 0.21 -corner tt -report FILE` | OpenSTA with the fitted factors against the whole path in ngspice on one route (`-routes unseen` for the grid): every stage, the coupled stage's share of its bound and the whole-path error, printed as `stage_share` and `path_error_pct` |
 | `bin/wuxcor between -cells 'inv_1 nand3_2' -lib FILE -report FILE` | table error between grid points against fresh ngspice runs |
 | `bin/wuxcor speed -cell inv_1 -report FILE` | one session per arc against one ngspice process per point |
 | `bin/wuxcor delay_speed -length 600 -spacing 0.21 -report FILE` | one session per route and edge against one process per mode |
@@ -73,7 +73,7 @@ The work folder is `build/wuxcor` unless `-work` names another. Each ngspice run
 
 ## 4. Characterisation
 
-Thresholds and `slew_derate_from_library` are read from the kit's hd Liberty header of the corner (tt_025C_1v80 at tt). A header without one of them stops the command. Each arc is simulated in one ngspice session that loads the models once and steps through its grid with `alterparam` and `reset`. The grids are the project's own, with slews from 0.005 to 1.5 ns and loads from 0.5 fF to 300 fF. Most cells take a geometric grid of 12 slews by 14 loads. inv_1 and nand3_2, which feed and drive the victim net, take 29 slews by 24 loads, held to 1 % of ngspice between grid points by `tests/between.test` (misses are listed in `signoff/pending`). An input that sensitises the output in more than one state of the other inputs (the data inputs of mux2_1) gets one arc per state, characterised over the whole grid and written with `when` and `sdf_cond`. OpenSTA picks among them by `set_case_analysis`, and without it takes the largest for max paths and the smallest for min paths.
+Thresholds and `slew_derate_from_library` are read from the kit's hd Liberty header of the corner (tt_025C_1v80 at tt). A header without one of them stops the command. Each arc is simulated in one ngspice session that loads the models once and steps through its grid with `alterparam` and `reset`. The grids are the project's own, with slews from 0.005 to 1.5 ns and loads from 0.5 fF to 300 fF. Most cells take a geometric grid of 12 slews by 14 loads. inv_1 and nand3_2, which drive and feed the victim net, take 29 slews by 26 and 24 loads, held to 1 % of ngspice between grid points by `tests/between.test` (misses are listed in `signoff/pending`). inv_1's loads run to 400 fF, because the 800 µm route at 0.14 µm loads it with about 308 fF at a late factor near 3. An input that sensitises the output in more than one state of the other inputs (the data inputs of mux2_1) gets one arc per state, characterised over the whole grid and written with `when` and `sdf_cond`. OpenSTA picks among them by `set_case_analysis`, and without it takes the largest for max paths and the smallest for min paths.
 
 The library holds sky130_fd_sc_hd__nand2_1 beside the launch-path cells because Yosys's `abc -liberty` stopped on an assertion with a library whose only NAND gate has three inputs.
 
@@ -115,9 +115,32 @@ The Miller factor is alpha = dQ/(0.5·C12·Vdd), where dQ is the charge through 
 
 `fit` reads the charge-based factor alpha and the delay-matched factor k of each mode and victim edge from `delay` on the 15 training routes and writes them as one table, `lib/fit/<net>_<corner>.txt`, which `make models` rebuilds and CI compares on a sample route (100 µm at 0.28 µm, alpha only). At any route inside the training range the factor is interpolated bilinearly in (ln L, ln S), and a route outside the range is refused. The leave-one-out pass predicts each interior training route from its two neighbours along each axis where it is interior.
 
-`correlate` times the launch path in OpenSTA once per mode and victim edge, with that mode's fitted factor on both nets' SPEF under the names `early` and `late`, read with `-keep_capacitive_coupling -coupling_reduction_factor` and bound by `define_scene`. A negative factor, which OpenSTA refuses, is folded into the ground capacitance of a copy of each SPEF, every node taking alpha times its own coupling, and a factor that would leave any node negative is not written and is listed. The victim edge is chosen with `-rise_through` or `-fall_through` on `xpin_stage/D`. The SDC sets a 10 ns clock with a 0.05 ns clock transition and 0.05 ns input transitions, and the ngspice sources are ramps with the same transitions by the kit header's thresholds and derate.
+`correlate` times the launch path in OpenSTA once per mode and victim edge, with that mode's fitted factor on both nets' SPEF under the names `early` and `late`, read with `-keep_capacitive_coupling -coupling_reduction_factor` and bound by `define_scene`. A negative factor, which OpenSTA refuses, is folded into the ground capacitance of a copy of each SPEF, every node taking alpha times its own coupling, and a factor that would leave any node negative is not written and is listed. The victim edge is chosen with `-rise_through` or `-fall_through` on `xpin_stage/D`. The SDC sets a 10 ns clock with a 0.05 ns clock transition and 0.05 ns input transitions, and the ngspice clock and data sources are ramps with the same transitions by the kit header's thresholds and derate.
 
-The transistor-level reference is the whole path in one ngspice session per victim edge (`decks/path.sp`): the kit's cells as `bench` writes them in `launch_path_routed.sp`, the route subcircuit, the pin stage and the aggressor with its sink, placed mode by mode by the same routine and the same aggressor source as the stage deck. The first clock edge stores the starting value and the launch edge follows at 1.5 ns. Because the launch flop powers up in whichever state the operating point finds, a switch holds the stage pin at its starting rail until 0.9 ns. Every pin that `report_checks -format full` lists is measured at its threshold, so each span between consecutive pins is compared, the coupled stage (`xvictim_driver/A` to `xpin_stage/D`) as a share of 5 % or 2 ps, whichever is larger, and the whole path from `xlaunch_ff/CLK` to `xpin_stage/D` as an error in percent, min with the early factor and max with the late factor. The report adds text histograms of the error by aggressor mode and by stage.
+The transistor-level reference is the whole path in one ngspice session per victim edge (`decks/path.sp`): the kit's cells as `bench` writes them in `launch_path_routed.sp`, the route subcircuit, the pin stage and the aggressor with its sink, placed mode by mode by the same routine and the same aggressor source as the stage deck. The first clock edge stores the starting value and the launch edge follows at 1.5 ns. Because the launch flop powers up in whichever state the operating point finds, a switch holds the stage pin at its starting rail until 0.9 ns. Every pin that `report_checks -format full` lists is measured at its threshold, so each span between consecutive pins is compared, and the coupled stage (`xvictim_driver/A` to `xpin_stage/D`) as a share of 5 % or 2 ps, whichever is larger. The whole path from `xlaunch_ff/CLK` to `xpin_stage/D` is timed in one more OpenSTA run per victim edge that reads the early factor under `early` and the late factor under `late`, so that its min path is compared with the early ngspice run and its max path with the late one, as an error in percent. The report adds text histograms of the error by aggressor mode and by stage, each with its worst point.
+
+### 6.1 Gates and planted faults
+
+signoff's `sram_pins` configuration runs the 600 µm route at 0.21 µm, where coupling is largest, as its own bench (`corr_L600_S0p21`) and judges the rows in the table below at tt, until the ss and ff libraries that OpenSTA would read exist. `make correlate` runs all 8 unseen routes into `reports/correlate_tt.txt`. The rows of the other 7 routes are not written yet, because the two 75 µm routes miss the coupled-stage bound in nominal mode for a rising victim (section 6.2).
+
+| Row | Figure | Bound |
+|---|---|---|
+| `stage_L600_S0p21` | worst coupled-stage error over the five modes and both edges, as a share of its bound | at most 1 |
+| `path_L600_S0p21` | worst whole-path error, min and max, both edges | at most 10 % |
+| `delay_ordering` | steps down of alpha from earliest to latest at 600 µm and 0.21 µm, at tt, ss and ff | 0 |
+
+Each planted fault below is a patch under `tests/faults/` that signoff applies to a copy of the project, and each reruns the 600 µm route at 0.21 µm.
+
+| Patch | Bug | Rows it fails |
+|---|---|---|
+| `aggressor_edge_inverted.patch` | the aggressor source's edge inverted | `delay_ordering`, `stage_L600_S0p21` |
+| `coupling_pf.patch` | SPEF coupling written in pF under a fF unit; `tests/faults/rewrite_spef.tcl` writes the route's SPEF again, because `route` reads back every SPEF it writes and refuses this one | `stage_L600_S0p21`, `path_L600_S0p21` |
+| `victim_nmos_length.patch` | the NMOS of the victim driver in the routed path netlist twice as long | `stage_L600_S0p21` |
+| `alpha_swap.patch` | the OpenSTA script reads each bound with the other bound's factor | `path_L600_S0p21` |
+
+### 6.2 The short routes
+
+On the 75 µm routes the coupled stage misses its bound for a rising victim even with the aggressor quiet, where alpha is about 0.99 and coupling plays almost no part. OpenSTA gives inv_1 121.9 ps where the path in ngspice takes 129.3 ps at 0.42 µm (5.8 %), and 136.5 against 144.2 ps at 0.21 µm (5.4 %). The cause is the table model of inv_1, not the Miller factor. The tables are made with straight input ramps, while nand3_2's falling edge approaches ground slowly. Into 13 fF at a 27.4 ps slew, a ramp drives inv_1 in 119.7 ps and nand3_2's recorded edge in 127.5 ps. In probe runs whose code is not kept here, two library-wide driver waveforms were tried in place of the ramp (signoff re-simulates with one waveform for all inputs). The mean edge of the path's gates fixed the rising victim but took the falling one 8 % past its delay on the same routes (OpenSTA then times nand3_2's rising output 14 % slower than it is), and nand3_2's own edge on inv_1 alone left the falling victim up to 1.8 times its bound. Rising and falling gate outputs of the hd cells approach their rails differently, so no single input waveform serves both edges of this stage. The case stands open in `signoff/pending` under wuxcor:correlate.
 
 ## 7. Reports
 
@@ -130,7 +153,8 @@ The short reports under `reports/` each name the command that wrote them.
 | `reports/delay_tt.txt` | the charge-based factor's own error over the 23 routes at tt, with the delay-matched factor beside it, the delay order of the modes and the placement sweep on the unseen routes |
 | `reports/delay_speed.txt` | Miller-factor speed, session per route and edge against process per mode |
 | `reports/fit_tt.txt` | leave-one-out error of the fit at tt, per mode and edge, for alpha and k |
-| `reports/correlate_L600_S0p21_tt.txt` | the correlation of the 600 µm route at 0.21 µm at tt, every span, mode and edge, with histograms |
+| `reports/correlate_tt.txt` | the correlation over the 8 unseen routes at tt (`make correlate`): every span, mode and edge, the coupled stage's share of its bound, the whole-path errors, and histograms by mode and by stage with the worst point of each |
+| `reports/ci_budget.txt` | CI time by step on 2 cores, read from a `.ci/run` log by `tests/ci_budget.tcl` |
 
 ## 8. Open items
 
