@@ -1137,11 +1137,10 @@ proc wuxcor::bench::launch_verilog {macro victim stage_cell} {
     return [join $lines \n]
 }
 
-proc wuxcor::bench::launch_spice {hd macro victim stage_cell stage_file} {
+# Instance lines of the launch path, the stage last, and copies of the hd cells they use.
+proc wuxcor::bench::launch_instances {hd stage_cell} {
     variable launch_cells
     variable launch_stage
-    variable launch_ports
-    variable launch_name
     set names {}
     set instances {}
     foreach {instance name pins} $launch_cells {
@@ -1165,6 +1164,13 @@ proc wuxcor::bench::launch_spice {hd macro victim stage_cell stage_file} {
     set texts [lmap name [wuxcor::spice::closure $hd [lsort -unique $names]] {
         wuxcor::spice::copy_text $hd $name
     }]
+    return [list $instances $texts]
+}
+
+proc wuxcor::bench::launch_spice {hd macro victim stage_cell stage_file} {
+    variable launch_ports
+    variable launch_name
+    lassign [launch_instances $hd $stage_cell] instances texts
     set ports [list {*}[dict get $launch_ports inputs] {*}[dict get $launch_ports outputs] vdd vss]
     set header [list \
         "* $launch_name: launch path into the stage of $macro pin $victim, written by wuxcor bench" \
@@ -1178,33 +1184,9 @@ proc wuxcor::bench::launch_spice {hd macro victim stage_cell stage_file} {
 # The same path with the victim and aggressor nets cut open for a route subcircuit, for the
 # transistor-level path runs. The deck that uses it includes the stage itself.
 proc wuxcor::bench::routed_spice {hd macro victim stage_cell} {
-    variable launch_cells
-    variable launch_stage
     variable routed_name
     variable routed_ports
-    set names {}
-    set instances {}
-    foreach {instance name pins} $launch_cells {
-        set cell [wuxcor::spice::cell $hd [wuxcor::kit::cell_name $name]]
-        lappend names [dict get $cell name]
-        set nodes [lmap port [dict get $cell port_names] {
-            switch -- $port {
-                VPWR - VPB { string cat vdd }
-                VGND - VNB { string cat vss }
-                default {
-                    set net [dict get $pins $port]
-                    expr {$net eq "0" ? "vss" : $net eq "1" ? "vdd" : $net}
-                }
-            }
-        }]
-        lappend instances [join [list $instance {*}$nodes [dict get $cell name]]]
-    }
-    lassign $launch_stage instance pins
-    lappend instances [join [list $instance [dict get $pins D] [dict get $pins CLK] [dict get $pins Q] \
-                                 vdd vss stage_probe $stage_cell]]
-    set texts [lmap name [wuxcor::spice::closure $hd [lsort -unique $names]] {
-        wuxcor::spice::copy_text $hd $name
-    }]
+    lassign [launch_instances $hd $stage_cell] instances texts
     set header [list \
         "* $routed_name: launch path into the stage of $macro pin $victim with the routed nets cut open," \
         "* written by wuxcor bench. hd cells copied from [dict get $hd file]; the stage is not included." \

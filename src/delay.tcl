@@ -419,41 +419,34 @@ proc wuxcor::delay::mode_names {modes} {
 # Ordering
 # ------------------------------------------------------------------------
 
-# Steps down from earliest to latest beyond the resolution, as {from to alpha alpha} each.
-proc wuxcor::delay::steps_down {alphas} {
-    variable resolution
+# Steps down from one mode to the next, earliest to latest, by more than a margin, as
+# {from to value value} each; what names the figure in a message.
+proc wuxcor::delay::descents {values margin what} {
     set found {}
-    set modes [dict keys $alphas]
+    set modes [dict keys $values]
     foreach from [lrange $modes 0 end-1] to [lrange $modes 1 end] {
-        set first [dict get $alphas $from]
-        set second [dict get $alphas $to]
+        set first [dict get $values $from]
+        set second [dict get $values $to]
         if {![string is double -strict $first] || ![string is double -strict $second]} {
-            error "alpha of $from or $to is not a number ($first, $second)"
+            error "$what of $from or $to is not a number ($first, $second)"
         }
-        if {$second < $first - $resolution} {
+        if {$second < $first - $margin} {
             lappend found [list $from $to $first $second]
         }
     }
     return $found
 }
 
-# Steps down of the victim delay from earliest to latest, as {from to delay delay} each.
-# Information only: late and latest can swap by a few ps where the wire sets the
-# aggressor's edge.
+# Steps down of alpha beyond the resolution of the charge measurement.
+proc wuxcor::delay::steps_down {alphas} {
+    variable resolution
+    return [descents $alphas $resolution alpha]
+}
+
+# Every step down of the victim delay. Information only: late and latest can swap by a few
+# ps where the wire sets the aggressor's edge.
 proc wuxcor::delay::delay_steps {delays} {
-    set found {}
-    set modes [dict keys $delays]
-    foreach from [lrange $modes 0 end-1] to [lrange $modes 1 end] {
-        set first [dict get $delays $from]
-        set second [dict get $delays $to]
-        if {![string is double -strict $first] || ![string is double -strict $second]} {
-            error "delay of $from or $to is not a number ($first, $second)"
-        }
-        if {$second < $first} {
-            lappend found [list $from $to $first $second]
-        }
-    }
-    return $found
+    return [descents $delays 0 delay]
 }
 
 # ------------------------------------------------------------------------
