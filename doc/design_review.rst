@@ -194,8 +194,8 @@ test or run that covers it, or the pending row and the part that will cover it.
    * - R18
      - The CI budget lines summed to 22 minutes against 34 measured, and the parts still to come would take CI past 60 minutes.
      - Medium
-     - Planned. Each part's 2-core time is measured when it lands and written to ``reports/ci_budget.txt``, the planted faults rerun at tt while their rows are tt rows, and a part over its line cuts its own sample first, never a gated point.
-     - Pending row wuxcor:review:ci-budget, until the correlate benches land with their measured lines.
+     - Part built. Each part's 2-core time is measured when it lands and written to ``reports/ci_budget.txt``, the planted faults rerun at tt while their rows are tt rows, and a part over its line cuts its own sample first, never a gated point. Every cell of a library now runs in one job list, so that the flip-flop searches no longer wait for the combinational arcs.
+     - ``reports/ci_budget.txt``, read by ``tests/ci_budget.tcl`` from a clean-clone ``.ci/run`` pinned to 2 cores: 32.6 minutes with one correlate bench at tt, the ordering bench at three corners and six planted faults. The line stays open in the pending row wuxcor:review:ci-budget until ss, ff, the other correlate benches and glitch are in it.
    * - R19
      - Folding alpha·C12 into every node's ground capacitance over-counts the coupling by the number of nodes (five times on a 4-segment route, 25 times at 600 µm) and writes negative capacitors.
      - Medium
