@@ -115,15 +115,7 @@ proc wuxcor::bench::run {options} {
     if {$victim ni $pins} {
         error "victim pin '$victim' is not among the pins ([join $pins {, }])"
     }
-    set file [macro_netlist $macro]
-    set netlist [wuxcor::spice::read $file]
-    if {![wuxcor::spice::has_cell $netlist $macro]} {
-        error "$file: no subcircuit $macro"
-    }
-    set supplies [supplies $netlist $macro]
-    foreach pin $pins {
-        check_pin $netlist $macro $pin $supplies
-    }
+    lassign [check_pins $macro $pins] file netlist supplies
 
     # stages and their clocks
     set stages [dict create]
@@ -369,7 +361,8 @@ proc wuxcor::bench::check_pin {netlist top pin supplies} {
     }
 }
 
-# Pins of a macro read from its netlist, each checked before any run folder is touched.
+# Pins of a macro read from its netlist, each checked before any run folder is touched;
+# returns the netlist's file, the read netlist and its supplies.
 proc wuxcor::bench::check_pins {macro pins} {
     set file [macro_netlist $macro]
     set netlist [wuxcor::spice::read $file]
@@ -380,6 +373,7 @@ proc wuxcor::bench::check_pins {macro pins} {
     foreach pin $pins {
         check_pin $netlist $macro $pin $supplies
     }
+    return [list $file $netlist $supplies]
 }
 
 proc wuxcor::bench::path_text {path} {

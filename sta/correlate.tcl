@@ -2,22 +2,15 @@
 # correlate.tcl   launch path timed with measured Miller factors
 # ------------------------------------------------------------------------
 
-foreach name {hd_lib stage_lib verilog design early_spef late_spef early_factor late_factor
-              period clock_slew input_slew edge stage_pin routed_drivers} {
-    if {![info exists ::env(WUXCOR_[string toupper $name])] || $::env(WUXCOR_[string toupper $name]) eq ""} {
-        puts "Error: WUXCOR_[string toupper $name] is not set"
-        exit 1
-    }
-}
+source [file join [file dirname [info script]] common.tcl]
+wuxcor_require {hd_lib stage_lib verilog design early_spef late_spef early_factor late_factor
+                period clock_slew input_slew edge stage_pin routed_drivers}
 
 # ------------------------------------------------------------------------
 # Design and constraints
 # ------------------------------------------------------------------------
 
-read_liberty $::env(WUXCOR_HD_LIB)
-read_liberty $::env(WUXCOR_STAGE_LIB)
-read_verilog $::env(WUXCOR_VERILOG)
-link_design $::env(WUXCOR_DESIGN)
+wuxcor_read_design
 
 # The clock is ideal, so its slew at the flops is the clock transition, as in the ngspice ramp
 create_clock -name clk -period $::env(WUXCOR_PERIOD) [get_ports clk]
@@ -42,28 +35,7 @@ foreach bound {early late} {
         }
     }
 }
-define_scene routed -mode [lindex [get_modes *] 0] \
-    -liberty [list $::env(WUXCOR_HD_LIB) $::env(WUXCOR_STAGE_LIB)] -spef_min early -spef_max late
-
-# ------------------------------------------------------------------------
-# Annotation check
-# ------------------------------------------------------------------------
-
-set missing {}
-foreach bound {early late} {
-    sta::redirect_string_begin
-    report_parasitic_annotation -name $bound -report_unannotated
-    set report [sta::redirect_string_end]
-    foreach driver $::env(WUXCOR_ROUTED_DRIVERS) {
-        if {[regexp "(^|\\s)$driver/" $report]} {
-            lappend missing "$driver ($bound)"
-        }
-    }
-}
-if {[llength $missing]} {
-    puts "Error: routed driver(s) not annotated: [join $missing {, }]"
-    exit 1
-}
+wuxcor_bind_and_check
 
 # ------------------------------------------------------------------------
 # Paths through the stage pin

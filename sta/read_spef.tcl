@@ -2,21 +2,14 @@
 # read_spef.tcl   read each routed net's SPEF under both bounds
 # ------------------------------------------------------------------------
 
-foreach name {hd_lib stage_lib verilog design spef early_factor late_factor routed_drivers} {
-    if {![info exists ::env(WUXCOR_[string toupper $name])] || $::env(WUXCOR_[string toupper $name]) eq ""} {
-        puts "Error: WUXCOR_[string toupper $name] is not set"
-        exit 1
-    }
-}
+source [file join [file dirname [info script]] common.tcl]
+wuxcor_require {hd_lib stage_lib verilog design spef early_factor late_factor routed_drivers}
 
 # ------------------------------------------------------------------------
 # Design
 # ------------------------------------------------------------------------
 
-read_liberty $::env(WUXCOR_HD_LIB)
-read_liberty $::env(WUXCOR_STAGE_LIB)
-read_verilog $::env(WUXCOR_VERILOG)
-link_design $::env(WUXCOR_DESIGN)
+wuxcor_read_design
 
 # ------------------------------------------------------------------------
 # Parasitics
@@ -30,30 +23,7 @@ foreach {bound factor} $bounds {
         read_spef -name $bound -keep_capacitive_coupling -coupling_reduction_factor $factor $path
     }
 }
-define_scene routed -mode [lindex [get_modes *] 0] \
-    -liberty [list $::env(WUXCOR_HD_LIB) $::env(WUXCOR_STAGE_LIB)] -spef_min early -spef_max late
-
-# ------------------------------------------------------------------------
-# Annotation check
-# ------------------------------------------------------------------------
-
-set missing {}
-foreach {bound factor} $bounds {
-    sta::redirect_string_begin
-    report_parasitic_annotation -name $bound -report_unannotated
-    set report [sta::redirect_string_end]
-    puts "annotation under $bound:"
-    puts $report
-    foreach driver $::env(WUXCOR_ROUTED_DRIVERS) {
-        if {[regexp "(^|\\s)$driver/" $report]} {
-            lappend missing "$driver ($bound)"
-        }
-    }
-}
-if {[llength $missing]} {
-    puts "Error: routed driver(s) not annotated: [join $missing {, }]"
-    exit 1
-}
+wuxcor_bind_and_check 1
 
 foreach driver $::env(WUXCOR_ROUTED_DRIVERS) {
     foreach pin [get_pins -of_objects [get_cells $driver] -filter "direction == output"] {
