@@ -45,8 +45,8 @@ models:
 	$(WUXCOR) fit -corner $(CORNER) $(SAMPLE_FIT) -out lib/fit/sample/$(FIT)
 
 # Fresh sample, stage netlists and launch paths at every corner, and the CI routes: one
-# training route at tt and the unseen route that couples most, which the delay and correlate
-# benches run; the fit sample draws its own route
+# training route at tt, the 8 unseen routes that the correlate benches run at tt, and the
+# one that couples most at every corner for the delay bench; the fit sample draws its own
 sample:
 	$(WUXCOR) liberty -cells "$(SAMPLE_CELLS)" -corner $(CORNER) -out build/lib/hd/sample/$(CORNER).lib
 	$(WUXCOR) bench -macro $(MACRO) -pins "$(PINS)" -corner $(CORNER) -characterize "$(SAMPLE_PINS)" \
@@ -55,7 +55,8 @@ sample:
 	    $(WUXCOR) bench -macro $(MACRO) -pins "$(PINS)" -corner $$corner -characterize "" || exit 1; \
 	done
 	$(WUXCOR) route -length 800 -spacing 0.14 -corner $(CORNER)
-	for corner in $(CORNER) $(OTHER_CORNERS); do \
+	$(WUXCOR) route -routes unseen -corner $(CORNER)
+	for corner in $(OTHER_CORNERS); do \
 	    $(WUXCOR) route -length 600 -spacing 0.21 -corner $$corner || exit 1; \
 	done
 	$(WUXCOR) fit -corner $(CORNER) $(SAMPLE_FIT) -out build/lib/fit/sample/$(FIT)

@@ -37,12 +37,12 @@ The table below lists the findings R1 to R11 in the order of the design review.
      - When each net's SPEF is read with ``-max`` and no name, OpenSTA keeps only the last file, so the victim driver sees 1.8 fF in place of 136.1 fF and every whole-path item is wrong.
      - High
      - Built in ``route`` and ``correlate``. Every net's file is read once under ``early`` and once under ``late``, the two are bound with ``define_scene -spef_min early -spef_max late``, and ``sta/read_spef.tcl`` and ``sta/correlate.tcl`` fail if ``report_parasitic_annotation -report_unannotated`` lists a routed driver. ``correlate`` reads them with the fitted factors.
-     - ``tests/route.test`` reads a training and an unseen route's SPEF under both names and reproduces the single-annotation loss of two unnamed reads. signoff's bench ``corr_L600_S0p21`` times the path with the fitted factors at tt; the other unseen routes stand in the pending row wuxcor:correlate.
+     - ``tests/route.test`` reads a training and an unseen route's SPEF under both names and reproduces the single-annotation loss of two unnamed reads. signoff's benches ``corr_L75_S0p21`` to ``corr_L600_S0p42`` time the path on each of the 8 unseen routes with the fitted factors at tt.
    * - R2
      - Aggressor modes placed at the driver inputs do not match the Miller-factor table. The delay of clkbuf_8 (about 105 ps) lets a short victim finish before the aggressor moves, and the inverting inv_1 turns a same-edge input pair into opposite edges on the wires. The fit at an unseen route is then off by 0.49 or more.
      - High
      - Built in ``delay``. Modes are placed on the wires at the pin end, with the aggressor driver's direction read from its Liberty function. Early and late put the aggressor's threshold crossing on the victim's quiet one, and earliest and latest its extrapolated end (R15), from a run of the aggressor alone. The path run of ``correlate`` places the aggressor with the same routine.
-     - ``tests/delay.test`` (ideal ramps give -1, 0, 1, 2, 3, and the driver's direction from its function) and signoff's ``delay_L600_S0p21`` bench at tt, ss and ff. The path run is not built yet; pending row wuxcor:correlate.
+     - ``tests/delay.test`` (ideal ramps give -1, 0, 1, 2, 3, and the driver's direction from its function) and signoff's ``delay_L600_S0p21`` bench at tt, ss and ff. The path run of every ``corr_*`` bench places the aggressor with the same routine.
    * - R3
      - The stage deck drives inv_1 with a straight ramp while the path run uses the real nand3_2 edge. At 300 µm and 0.21 µm a 10 ps placement error moves the stage delay by about 4.9 %.
      - High
@@ -51,8 +51,8 @@ The table below lists the findings R1 to R11 in the order of the design review.
    * - R4
      - A gated point that misses could be moved to ``signoff/pending``, and CI would then pass with the gate missed.
      - High
-     - Part built. Every mode and both paths stay in their gates, a miss fails CI, and section 2, case 1 withdrew the exception for earliest and latest. Rows are written for the 600 µm route at 0.21 µm only (section 5).
-     - ``stage_L600_S0p21`` and ``path_L600_S0p21`` in ``signoff/sram_pins.limits.toml``; the other 7 unseen routes wait under the pending row wuxcor:correlate.
+     - Built. Every mode and both paths stay in their gates, a miss fails CI, and section 2, case 1 withdrew the exception for earliest and latest. Rows are written for all 8 unseen routes at tt (section 5 gives the model change that this needed).
+     - The 16 rows ``stage_<route>`` and ``path_<route>`` in ``signoff/sram_pins.limits.toml``, at tt until the ss and ff libraries exist (pending rows wuxcor:corners:ss and wuxcor:corners:ff).
    * - R5
      - The 5 % coupled-stage bound leaves no room for table error. At 600 µm and 0.21 µm (falling victim, late mode) OpenSTA loads inv_1 with about 197 fF, beyond the kit's largest index, and the grounded approximation alone used 4.2 % of the bound.
      - High
@@ -71,8 +71,8 @@ The table below lists the findings R1 to R11 in the order of the design review.
    * - R8
      - The specification's session runs one ``route`` and one ``delay`` for one route, while ``correlate`` needs 23 routes and ``glitch`` needs its own pair on csb0.
      - Medium
-     - Planned. ``correlate`` runs ``route`` and ``delay`` over its grids and reuses finished runs, and ``glitch`` draws its own pair (the plan, section 2).
-     - Not built yet; pending rows wuxcor:correlate and wuxcor:glitch.
+     - Part built. ``fit`` and ``correlate`` run ``route`` and ``delay`` over their grids and reuse finished runs. Planned: ``glitch`` draws its own pair (the plan, section 2).
+     - ``tests/fit.test`` and ``tests/correlate.test``; ``make sample`` draws the 8 unseen routes for the correlate benches. ``glitch`` is not built yet; pending row wuxcor:glitch.
    * - R9
      - At 50 µm and 0.56 µm, k_c·Vdd (about 0.38 V) is below V_T (about 0.45 V). Quadrature then gives zero and equation 6 does not, and the 0.1 % comparison divides by zero.
      - Medium
@@ -123,6 +123,10 @@ The tcltest files below, all in ``tests/``, cover the characteriser as built.
      - OpenSTA links and times the launch path
    * - ``tests/bench.test``
      - stage cut rule on ``tests/cases/stage_cut.sp``, the cut stages of the macro, clock load against a small-signal sum, launch path
+   * - ``tests/waveform.test``
+     - driver shapes against hand calculations and the whole launch path's edges, PWL text, Liberty rows in the fresh sample
+   * - ``tests/match.test``
+     - delay-matched pin capacitance: interpolation, refusals, and a second simulation with an ideal shaped source
 
 2. Second review of the plan
 ============================
@@ -142,7 +146,7 @@ of a part that is not built yet, as the table below shows.
    * - The gate of the plan, section 12, judges only early, nominal and late, so an error in the half-ramp placement of earliest and latest would reach the report without failing CI.
      - The coupled-stage gate covers all five modes (earliest, early, nominal, late, latest) on the 8 unseen routes and both victim edges. A class of arcs may take a wider bound only with a measured reason, and at most twice the specification's.
      - ``delay``, ``correlate``
-     - Part built. ``delay`` measures all five modes on both edges and signoff's delay bench checks their ordering at three corners. The coupled-stage row ``stage_L600_S0p21`` takes the worst share over all five modes and both edges; ``reports/correlate_tt.txt`` gives the same figure for all 8 unseen routes at tt, and the rows of the other 7 wait under wuxcor:correlate (section 5). The grid study in ``reports/delay_tt.txt``, rerun with the placement of R15, holds every mode within the bound on all 16 unseen route edges at tt (worst 0.91 of the bound, latest at 600 µm and 0.21 µm, falling victim) and misses on 2 of 230 points, both latest on falling training routes at 800 µm (5.73 % and 5.20 %).
+     - Built. ``delay`` measures all five modes on both edges and signoff's delay bench checks their ordering at three corners. Each coupled-stage row ``stage_<route>`` takes the worst share over all five modes and both edges, on all 8 unseen routes at tt, and ``reports/correlate_tt.txt`` gives every point. No class of arcs takes a wider bound. The grid study in ``reports/delay_tt.txt``, rerun with the placement of R15, holds every mode within the bound on all 16 unseen route edges at tt (worst 0.91 of the bound, latest at 600 µm and 0.21 µm, falling victim) and misses on 2 of 230 points, both latest on falling training routes at 800 µm (5.73 % and 5.20 %).
    * - The budget of the plan, section 16, counts the pin benches at tt only. Running them again at ss and ff would not fit in 60 minutes on 2 cores.
      - The budget holds tt, ss and ff within 60 minutes on 2 cores. Each planted fault reruns on one route that exposes it, and bench runs per corner are cut before any gated point is.
      - CI
@@ -213,22 +217,30 @@ test or run that covers it, or the pending row and the part that will cover it.
 The parts listed as sound in Design review of the architecture, section 2, stand as
 written there and are not repeated here.
 
-5. Open case: the victim driver on short routes
-===============================================
+5. The victim driver on short routes
+====================================
 
-Building ``correlate`` over the 8 unseen routes found a case that the plan does not cover.
-It changes the characterisation of section 6 of the plan and waits for a review decision.
-The table below gives the failing case and what was measured.
+Building ``correlate`` over the 8 unseen routes found two cases that the plan does not
+cover. Both change the characterisation of section 6 of the plan. The fixes below were
+made after the cases were found and have not been through a review by reviewers outside
+this work. The table gives each case, what was measured and the fix as built.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 8 40 22
+   :widths: 6 30 8 34 22
 
-   * - Failing case
+   * - Finding
+     - Failing case
      - Severity
-     - Measured
-     - Status
-   * - On the 75 µm routes a rising victim misses the coupled-stage bound in nominal mode, where alpha is about 0.99 and coupling plays almost no part (shares 1.07 and 1.15 at 0.21 µm and 0.42 µm with the plan's ramp tables).
+     - Fix
+     - Covered by
+   * - R21
+     - On the 75 µm routes a rising victim missed the coupled-stage bound in nominal mode, where alpha is about 0.99 and coupling plays almost no part (shares 1.07 and 1.15 at 0.21 µm and 0.42 µm). OpenSTA timed inv_1 about 6 % fast, because its tables were made with straight input ramps while nand3_2's falling edge approaches ground slowly: into 13 fF at a 27.4 ps slew a ramp drove inv_1 in 119.7 ps and the recorded nand3_2 edge in 127.5 ps. One library-wide waveform for both edges moved the miss to the falling victim (up to 2.6 times the bound).
      - High
-     - OpenSTA times inv_1 about 6 % fast. Its tables are made with straight input ramps, while nand3_2's falling edge approaches ground slowly: into 13 fF at a 27.4 ps slew a ramp drives inv_1 in 119.7 ps and the recorded nand3_2 edge in 127.5 ps. Probe runs with one library-wide driver waveform (signoff re-simulates with one) moved the miss to the falling victim: the mean edge of the path's gates gave up to 2.6 times the bound, nand3_2's edge on inv_1 alone up to 1.8 times, because the hd cells' rising and falling outputs approach their rails differently.
-     - Open. The rows of the 7 routes other than 600 µm at 0.21 µm are not written; pending row wuxcor:correlate.
+     - Built in ``liberty``. inv_1's inputs follow the nand3_2 edges that drive it in the launch path, one shape per edge, recorded from a run of the launch path up to inv_1 (``decks/driver_edges.sp``) and scaled to each slew. The library carries them as ``normalized_driver_waveform`` groups named by inv_1's ``driver_waveform_rise`` and ``driver_waveform_fall``, which signoff's arcs check uses when it simulates inv_1 again. Every other cell keeps straight ramps.
+     - ``tests/waveform.test`` (shapes against hand calculations, the recorded run), signoff's arcs check of inv_1 in ``lib/hd/tt.lib`` and the fresh sample, and the ``stage_<route>`` rows.
+   * - R22
+     - With R21 alone the falling victim came out up to 3 ps slow on the 75 µm routes (1.48 times the bound at 0.42 µm, earliest). The din0[3] stage's D capacitance, charge over the whole swing, was 4.74 fF for a falling pin, while inv_1 driving the pin had the delay of 3.7 fF. Charge over the whole swing counts the charge that flows after the pin has crossed its threshold, which the driver's delay never sees.
+     - High
+     - Built in ``bench``. A stage's D pin takes, for each edge, the capacitor that gives inv_1 the same delay as the pin, both driven through the launch path in one ngspice run over 11 capacitors from 0.5 to 20 fF (``decks/pin_match.sp``). signoff compares the result with charge over swing within its factor of 1.35.
+     - ``tests/match.test`` (the interpolation, and a second simulation with an ideal shaped source into the pin and into the library's capacitor within 2 %, where 1.3 times the capacitor must miss), and the ``stage_<route>`` rows.

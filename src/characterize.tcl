@@ -107,7 +107,9 @@ proc wuxcor::characterize::prepare {cells corner work header {jobs 0}} {
     set root [file join $work $corner liberty]
     set setup {}
     foreach cell $cells {
-        dict set setup $cell [cell_setup $cell $corner [file join $root $cell]]
+        set data [cell_setup $cell $corner [file join $root $cell]]
+        dict set data shapes [wuxcor::waveform::shapes $cell $corner [file join $root driver_edges] $header]
+        dict set setup $cell $data
     }
 
     # truth tables and leakage
@@ -189,11 +191,27 @@ proc wuxcor::characterize::ports_text {data} {
     return [join [lmap port [dict get $data ports] {node $port}]]
 }
 
-# Level parameters of every input, a start and an end value each.
+# Input shapes of a cell: its recorded ones, or straight ramps.
+proc wuxcor::characterize::shapes_of {data} {
+    if {[dict exists $data shapes]} {
+        return [dict get $data shapes]
+    }
+    return [dict create rise [wuxcor::waveform::ramp_shape] fall [wuxcor::waveform::ramp_shape]]
+}
+
+proc wuxcor::characterize::shaped {data} {
+    set shapes [shapes_of $data]
+    return [expr {![wuxcor::waveform::is_ramp [dict get $shapes rise]]
+                  || ![wuxcor::waveform::is_ramp [dict get $shapes fall]]}]
+}
+
+# Level parameters of every input, a start and an end value each, and the edge that
+# picks a recorded shape.
 proc wuxcor::characterize::levels_text {data} {
     set lines {}
     foreach pin [dict get $data inputs] {
-        lappend lines ".param start_[node $pin]=0 end_[node $pin]=0"
+        set n [node $pin]
+        lappend lines [expr {[shaped $data] ? ".param start_$n=0 end_$n=0 rise_$n=1" : ".param start_$n=0 end_$n=0"}]
     }
     return [join $lines \n]
 }
@@ -202,7 +220,7 @@ proc wuxcor::characterize::sources_text {data} {
     set lines {}
     foreach pin [dict get $data inputs] {
         set n [node $pin]
-        lappend lines "v$n $n 0 pwl(0 'start_$n' 't0' 'start_$n' 't0+ramp' 'end_$n')"
+        lappend lines "v$n $n 0 pwl(0 'start_$n' [wuxcor::waveform::pwl_text [shapes_of $data] $n])"
     }
     return [join $lines \n]
 }
@@ -522,10 +540,14 @@ proc wuxcor::characterize::transient {data arc side edge slew load header} {
     set rising [expr {$edge eq "rise"}]
     lappend lines "alterparam start_[node $pin]=[expr {$rising ? 0 : $vdd}]"
     lappend lines "alterparam end_[node $pin]=[expr {$rising ? $vdd : 0}]"
+    if {[shaped $data]} {
+        lappend lines "alterparam rise_[node $pin]=$rising"
+    }
     set ramp [wuxcor::measure::ramp $slew $edge $header]
     lappend lines [format "alterparam ramp=%.6ge-9" $ramp] [format "alterparam load=%.6ge-12" $load]
     lappend lines reset
-    set stop [expr {0.02 + $ramp + 1.0 + 50.0 * $load}]
+    set length [wuxcor::waveform::length [dict get [shapes_of $data] $edge]]
+    set stop [expr {0.02 + $ramp * $length + 1.0 + 50.0 * $load}]
 
     # A step cap tied to the run's length, not the input ramp: a slow input can still give a
     # sharp output edge, and a cap of ramp/20 moved delays by up to 0.8 % in a probe. The
@@ -728,9 +750,13 @@ proc wuxcor::characterize::cell_model {data header points found} {
         lappend leakage [dict create when [when_term [dict get $data inputs] $vector] value $value]
         set total [expr {$total + $value}]
     }
-    return [dict create name [dict get $data cell] area [dict get $data area] pins $ordered arcs $arcs \
-                slews $slews loads $loads supplies [dict get $data supplies] \
-                leakage $leakage cell_leakage_power [expr {$total / [llength $leakage]}]]
+    set model [dict create name [dict get $data cell] area [dict get $data area] pins $ordered arcs $arcs \
+                   slews $slews loads $loads supplies [dict get $data supplies] \
+                   leakage $leakage cell_leakage_power [expr {$total / [llength $leakage]}]]
+    if {[shaped $data]} {
+        dict set model shapes [shapes_of $data]
+    }
+    return $model
 }
 
 # ------------------------------------------------------------------------

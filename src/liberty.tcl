@@ -224,11 +224,16 @@ proc wuxcor::liberty::row_text {values} {
     return "\"[join [lmap value $values {number $value}] {, }]\""
 }
 
+proc wuxcor::liberty::table_values {indent rows} {
+    set pad [string repeat " " $indent]
+    set body [lmap row $rows {row_text $row}]
+    return "${pad}values ( [join $body ", \\\n$pad         "] );"
+}
+
 proc wuxcor::liberty::table_text {indent kind template rows} {
     set pad [string repeat " " $indent]
     set lines [list "$pad$kind (\"$template\") \{"]
-    set body [lmap row $rows {row_text $row}]
-    lappend lines "$pad    values ( [join $body ", \\\n$pad             "] );"
+    lappend lines [table_values [expr {$indent + 4}] $rows]
     lappend lines "$pad\}"
     return [join $lines \n]
 }
@@ -319,6 +324,34 @@ proc wuxcor::liberty::write {path library} {
         }
     }
 
+    # driver waveforms of cells whose inputs are not straight ramps, one pair per cell
+    set waveforms [dict create]
+    foreach cell [dict get $library cells] {
+        if {![dict exists $cell shapes]} {
+            continue
+        }
+        set slews [list [lindex [dict get $cell slews] 0] [lindex [dict get $cell slews] end]]
+        foreach edge {rise fall} {
+            set shape [dict get $cell shapes $edge]
+            set levels [lmap {time level} $shape {set level}]
+            set template driver_waveform_2x[llength $levels]
+            if {![dict exists $waveforms $template]} {
+                dict set waveforms $template $levels
+                lappend out {*}[template_text lu_table_template $template \
+                                    input_net_transition normalized_voltage $slews $levels]
+            } elseif {[dict get $waveforms $template] ne $levels} {
+                error "two driver waveforms of [llength $levels] levels differ in their levels"
+            }
+            set name "[dict get $cell name]_$edge"
+            lappend out "    normalized_driver_waveform (\"$template\") \{" \
+                "        driver_waveform_name : \"$name\";" \
+                "        index_1 ([row_text $slews]);" \
+                "        index_2 ([row_text $levels]);" \
+                [table_values 8 [wuxcor::waveform::liberty_rows $shape $edge $header $slews]] \
+                "    \}"
+        }
+    }
+
     foreach cell [dict get $library cells] {
         set shape [dict get $templates [list [dict get $cell slews] [dict get $cell loads]]]
         set names [dict create delay delay_$shape energy energy_$shape]
@@ -361,6 +394,10 @@ proc wuxcor::liberty::cell_text {cell templates max_slew max_load} {
     set ground [supply_of $cell primary_ground]
     set out {}
     lappend out "    cell (\"[dict get $cell name]\") \{"
+    if {[dict exists $cell shapes]} {
+        lappend out "        driver_waveform_rise : \"[dict get $cell name]_rise\";"
+        lappend out "        driver_waveform_fall : \"[dict get $cell name]_fall\";"
+    }
     if {[dict exists $cell area] && [dict get $cell area] ne ""} {
         lappend out "        area : [number [dict get $cell area]];"
     }

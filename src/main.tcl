@@ -19,7 +19,7 @@ namespace eval wuxcor {
     }
 }
 
-foreach module {kit table liberty spice ngspice measure characterize sequential mapping bench spef route delay fit correlate} {
+foreach module {kit table liberty spice ngspice measure waveform characterize sequential mapping bench spef route delay fit correlate} {
     source [file join [file dirname [info script]] $module.tcl]
 }
 

@@ -18,6 +18,11 @@ namespace eval wuxcor::characterize {
 
     # Data slew of clock-to-output runs, in ns; data settles long before the clock
     variable data_slew 0.08
+
+    # Stage data pins: capacitors of the delay match in pF, and when the pin rises and
+    # falls in the launch path's run
+    variable match_loads {0.0005 0.001 0.002 0.003 0.004 0.005 0.006 0.008 0.01 0.014 0.02}
+    variable match_starts {rise 5e-9 fall 9e-9}
 }
 
 # ------------------------------------------------------------------------
@@ -563,6 +568,110 @@ proc wuxcor::characterize::stage_setup {cell netlist corner folder} {
                 vdd [dict get [wuxcor::kit::corner $corner] vdd] supplies {VDD primary_power VSS primary_ground}]
 }
 
+# ------------------------------------------------------------------------
+# Delay-matched data pin capacitance
+# ------------------------------------------------------------------------
+
+# The stage's data pin takes, for each edge, the capacitor that gives the victim driver the
+# same delay as the pin itself, with both driven through the launch path. Charge over the
+# whole swing also counts what flows after the pin has crossed its threshold, which the
+# driver's delay never sees: 4.74 fF against 3.85 fF for din0[3] falling at tt.
+proc wuxcor::characterize::match_deck {data header} {
+    variable match_loads
+    variable match_starts
+    set vdd [dict get $data vdd]
+    set cell [dict get $data cell]
+    set victim [wuxcor::waveform::net_of xvictim_driver Y]
+    set input [wuxcor::waveform::net_of xvictim_driver A]
+    set nodes [lmap port [dict get $data ports] {
+        switch -- $port {
+            D { set victim }
+            CLK { string cat clk }
+            VDD { string cat vpwr }
+            VSS { string cat vgnd }
+            default { string tolower $port }
+        }
+    }]
+    set chains {}
+    set measures {}
+    foreach edge {rise fall} {
+        set in_edge [expr {$edge eq "rise" ? "fall" : "rise"}]
+        set start [dict get $match_starts $edge]
+        lappend measures [wuxcor::measure::delay pin_$edge $input $in_edge $victim $edge $header $vdd $start]
+    }
+    set k 0
+    foreach load $match_loads {
+        lappend chains [wuxcor::waveform::chain_text _$k] [format "cmatch_%d ${victim}_%d 0 %.6g" $k $k [expr {$load * 1e-12}]]
+        foreach edge {rise fall} {
+            set in_edge [expr {$edge eq "rise" ? "fall" : "rise"}]
+            set start [dict get $match_starts $edge]
+            lappend measures [wuxcor::measure::delay ${edge}_$k ${input}_$k $in_edge ${victim}_$k $edge $header $vdd $start]
+        }
+        incr k
+    }
+    set deck [wuxcor::ngspice::render pin_match.sp [dict create TITLE "$cell [dict get $data data] delay match" \
+        CORNER_NAME [dict get $data corner] CORNER [wuxcor::ngspice::corner_lines [dict get $data corner]] \
+        NETLIST [wuxcor::kit::cell_netlist] STAGE [dict get $data netlist] PIN_CHAIN [wuxcor::waveform::chain_text] \
+        STAGE_NODES [join $nodes] STAGE_CELL $cell CAP_CHAINS [join $chains \n] MEASURES [join $measures \n]]]
+    return [wuxcor::ngspice::prepare [file join [dict get $data folder] match] $deck]
+}
+
+proc wuxcor::characterize::match_names {} {
+    variable match_loads
+    set names {pin_rise pin_fall}
+    for {set k 0} {$k < [llength $match_loads]} {incr k} {
+        lappend names rise_$k fall_$k
+    }
+    return $names
+}
+
+# Capacitance, in the loads' unit, at which delays rising with load reach target.
+proc wuxcor::characterize::matched_capacitance {loads delays target} {
+    if {[llength $loads] != [llength $delays] || [llength $loads] < 2} {
+        error "[llength $loads] loads against [llength $delays] delays"
+    }
+    foreach value [list {*}$loads {*}$delays $target] {
+        if {![string is double -strict $value]} {
+            error "'$value' is not a number"
+        }
+    }
+    for {set k 1} {$k < [llength $loads]} {incr k} {
+        if {[lindex $loads $k] <= [lindex $loads $k-1] || [lindex $delays $k] <= [lindex $delays $k-1]} {
+            error "delay does not rise with load between [lindex $loads $k-1] and [lindex $loads $k]"
+        }
+    }
+    if {$target < [lindex $delays 0] || $target > [lindex $delays end]} {
+        error "delay $target lies outside the matched range [lindex $delays 0] to [lindex $delays end]"
+    }
+    for {set k 1} {$k < [llength $loads]} {incr k} {
+        set high [lindex $delays $k]
+        if {$target <= $high} {
+            set low [lindex $delays $k-1]
+            set from [lindex $loads $k-1]
+            return [expr {$from + ([lindex $loads $k] - $from) * double($target - $low) / ($high - $low)}]
+        }
+    }
+}
+
+# {rise C fall C} of a stage's data pin in pF, from its match run.
+proc wuxcor::characterize::match_read {data} {
+    variable match_loads
+    set folder [file join [dict get $data folder] match]
+    set values [wuxcor::ngspice::results $folder [match_names]]
+    set found [dict create]
+    foreach edge {rise fall} {
+        set delays {}
+        for {set k 0} {$k < [llength $match_loads]} {incr k} {
+            lappend delays [dict get $values ${edge}_$k]
+        }
+        if {[catch {matched_capacitance $match_loads $delays [dict get $values pin_$edge]} capacitance]} {
+            error "$folder: $edge: $capacitance"
+        }
+        dict set found $edge $capacitance
+    }
+    return $found
+}
+
 # Characterise stage netlists as flip-flops and write their library.
 proc wuxcor::characterize::stage_library {stages corner work out name command {jobs 0}} {
     set header [wuxcor::liberty::corner_header $corner]
@@ -572,12 +681,25 @@ proc wuxcor::characterize::stage_library {stages corner work out name command {j
     dict for {cell netlist} $stages {
         set data [stage_setup $cell $netlist $corner [file join $root $cell]]
         lappend descriptions $data
-        lappend folders {*}[flop_decks $data $header]
+        lappend folders {*}[flop_decks $data $header] [match_deck $data $header]
     }
     wuxcor::ngspice::run_all $folders [file join $root stages.jobs] $jobs
-    set written [lmap data $descriptions {flop_model $data $header}]
+    set written {}
+    foreach data $descriptions {
+        set model [flop_model $data $header]
+        set pin [dict get $data data]
+        set matched [match_read $data]
+        foreach edge {rise fall} {
+            dict set model pins $pin ${edge}_capacitance [dict get $matched $edge]
+        }
+        dict set model pins $pin capacitance [expr {0.5 * ([dict get $matched rise] + [dict get $matched fall])}]
+        lappend written $model
+    }
+    set notes [list {*}[constraint_notes] \
+        "Data pin capacitance: for each edge, the capacitor that gives the victim driver" \
+        "(inv_1 in the launch path) the same delay as the pin."]
     set library [dict create name $name corner [wuxcor::kit::corner $corner] header $header \
-                     cells $written command $command notes [constraint_notes]]
+                     cells $written command $command notes $notes]
     wuxcor::liberty::write $out $library
     return $library
 }

@@ -67,3 +67,18 @@ test stage-capacitance-ac {din0[3] stage D capacitance within 10 % of a small-si
         expr {abs($error) <= 0.10 ? "ok" : "table [format %.4g $table] pF, small-signal [format %.4g $small] pF"}
     }
 } -result ok
+
+# dfxtp_1 keeps charge over swing for its pins, so the same small-signal check stands on it
+test flop-capacitance-ac {dfxtp_1 D capacitance within 10 % of a small-signal run} -body {
+    namespace eval ::test::sequential {
+        set cell sky130_fd_sc_hd__dfxtp_1
+        set library [wuxcor::liberty::read $::env(WUXCOR_LIB)]
+        set group [lindex [wuxcor::liberty::subgroups $library cell $cell] 0]
+        set pin [lindex [wuxcor::liberty::subgroups $group pin D] 0]
+        set table [dict get $pin attributes capacitance]
+        set small [wuxcor::characterize::ac_capacitance [wuxcor::kit::cell_netlist] $cell D \
+                       {CLK 0} tt [file join $root flop_ac]]
+        set error [expr {($table - $small) / $small}]
+        expr {abs($error) <= 0.10 ? "ok" : "table [format %.4g $table] pF, small-signal [format %.4g $small] pF"}
+    }
+} -result ok
