@@ -150,7 +150,7 @@ of a part that is not built yet, as the table below shows.
    * - The budget of the plan, section 16, counts the pin benches at tt only. Running them again at ss and ff would not fit in 60 minutes on 2 cores.
      - The budget holds tt, ss and ff within 60 minutes on 2 cores. Each planted fault reruns on one route that exposes it, and bench runs per corner are cut before any gated point is.
      - CI
-     - Part built. CI rebuilds a fixed sample of the libraries instead of the whole, and its 2-core time is measured at each landing (34 minutes with the delay bench at three corners). The ss and ff runs are not built yet; pending row wuxcor:review:ci-budget.
+     - Part built. CI rebuilds a fixed sample of the libraries instead of the whole, and its 2-core time is measured at each landing (40.6 minutes with the delay bench at three corners and the 8 correlate benches at tt). The ss and ff runs are not built yet; pending row wuxcor:review:ci-budget.
    * - Bisection between 0 and Vdd assumes that the two ends bracket a flip. At a narrow width where even a full pulse does not flip the flop, the search would still return an amplitude.
      - Before each search, a 0 V pulse must keep the captured value and a pulse of Vdd must flip it, or the run fails. The curve starts at the narrowest width that flips.
      - ``glitch``
@@ -199,7 +199,7 @@ test or run that covers it, or the pending row and the part that will cover it.
      - The CI budget lines summed to 22 minutes against 34 measured, and the parts still to come would take CI past 60 minutes.
      - Medium
      - Part built. Each part's 2-core time is measured when it lands and written to ``reports/ci_budget.txt``, the planted faults rerun at tt while their rows are tt rows, and a part over its line cuts its own sample first, never a gated point. Every cell of a library now runs in one job list, so that the flip-flop searches no longer wait for the combinational arcs.
-     - ``reports/ci_budget.txt``, read by ``tests/ci_budget.tcl`` from a clean-clone ``.ci/run`` pinned to 2 cores: 32.6 minutes with one correlate bench at tt, the ordering bench at three corners and six planted faults. The line stays open in the pending row wuxcor:review:ci-budget until ss, ff, the other correlate benches and glitch are in it.
+     - ``reports/ci_budget.txt``, read by ``tests/ci_budget.tcl`` from a clean-clone ``.ci/run`` pinned to 2 cores: 40.6 minutes with the 8 correlate benches at tt, the ordering bench at three corners and six planted faults, against 40 minutes for the same lines of the plan. The line stays open in the pending row wuxcor:review:ci-budget until ss, ff and glitch are in it.
    * - R19
      - Folding alpha·C12 into every node's ground capacitance over-counts the coupling by the number of nodes (five times on a 4-segment route, 25 times at 600 µm) and writes negative capacitors.
      - Medium
@@ -221,9 +221,10 @@ written there and are not repeated here.
 ====================================
 
 Building ``correlate`` over the 8 unseen routes found two cases that the plan does not
-cover. Both change the characterisation of section 6 of the plan. The fixes below were
-made after the cases were found and have not been through a review by reviewers outside
-this work. The table gives each case, what was measured and the fix as built.
+cover, R21 and R22. Both change the characterisation of sections 6 and 7 of the plan. The
+change was then reviewed with only the specification, the plan and a description of the
+change in hand, and the review worked its cases in ngspice on the kit's netlists. It gave
+R23 to R25. The table gives each case, what was measured and the fix as built or planned.
 
 .. list-table::
    :header-rows: 1
@@ -244,3 +245,25 @@ this work. The table gives each case, what was measured and the fix as built.
      - High
      - Built in ``bench``. A stage's D pin takes, for each edge, the capacitor that gives inv_1 the same delay as the pin, both driven through the launch path in one ngspice run over 11 capacitors from 0.5 to 20 fF (``decks/pin_match.sp``). signoff compares the result with charge over swing within its factor of 1.35.
      - ``tests/match.test`` (the interpolation, and a second simulation with an ideal shaped source into the pin and into the library's capacitor within 2 %, where 1.3 times the capacitor must miss), and the ``stage_<route>`` rows.
+   * - R23
+     - inv_1's tables move away from the kit's with the recorded edge. On the kit's 7 x 7 grid the median cell_rise error is +24.1 % against +19.0 % with a ramp at tt, and +29.9 % against +24.2 % at ff, past the 25 % of a plain comparison. Most of the shift lies at slews from 0.05 to 1.5 ns, which the launch path never looks up for inv_1.
+     - Medium
+     - None at tt, where signoff's reference check takes one median over the library's delays and slews: 11.2 % over 15 008 entries. If the ff library misses that check, inv_1's shapes keep the recorded edge up to 0.05 ns and turn to a straight ramp from 0.1 ns, which gave +24.2 % at ff in the review's runs.
+     - signoff's reference check of ``signoff/hd.toml`` at tt, and at ss and ff when those corners are filed (pending rows wuxcor:corners:ss and wuxcor:corners:ff).
+   * - R24
+     - The rise capacitance of D is matched with inv_1 driving the pin alone (pin slew 57 ps). At the far end of a route the matching capacitor is larger, 5.05 fF at 150 µm and 5.29 fF at 600 µm against 4.68 fF, so OpenSTA times the rising victim 2.7 to 4.6 ps fast from that part alone.
+     - Low
+     - None. The residual is inside the gated figures: in nominal mode the rising victim is 1.2 to 3.1 ps fast from 75 to 300 µm, at most 0.22 of the bound (``reports/correlate_tt.txt``).
+     - The ``stage_<route>`` rows.
+   * - R25
+     - The glitch model's Cv takes the pin's capacitance, and the Liberty ``capacitance`` is now 4.27 fF. The small-signal capacitance of D is 4.87 fF with the pin held low and 3.50 fF held high, so Liberty would be 12 % low for a victim held low and 22 % high for one held high.
+     - Low
+     - Planned. ``glitch`` takes the pin part of Cv from a small-signal run at the held level, not from Liberty.
+     - Not built yet; pending row wuxcor:glitch.
+
+The review found the rest of the change sound at tt. The recorded edge replayed into 5 to
+200 fF matches the whole path within 0.35 %, so the 13 fF load of the recording does not
+bias heavy loads. The tt shape used at ss or ff keeps inv_1 within 0.56 % at 13 fF and
+above. Its own run gave 4.68 fF and 3.86 fF for the matched D capacitance, and charge over
+swing stays within 1.25 of the matched fall value at tt, ss and ff. Clocking the stage on
+the opposite phase moves the delays by at most 0.9 ps.

@@ -394,10 +394,6 @@ proc wuxcor::liberty::cell_text {cell templates max_slew max_load} {
     set ground [supply_of $cell primary_ground]
     set out {}
     lappend out "    cell (\"[dict get $cell name]\") \{"
-    if {[dict exists $cell shapes]} {
-        lappend out "        driver_waveform_rise : \"[dict get $cell name]_rise\";"
-        lappend out "        driver_waveform_fall : \"[dict get $cell name]_fall\";"
-    }
     if {[dict exists $cell area] && [dict get $cell area] ne ""} {
         lappend out "        area : [number [dict get $cell area]];"
     }
@@ -428,6 +424,10 @@ proc wuxcor::liberty::cell_text {cell templates max_slew max_load} {
         if {[dict get $data direction] eq "input"} {
             if {[dict exists $data clock]} {
                 lappend out "            clock : true;"
+            }
+            if {[dict exists $cell shapes]} {
+                lappend out "            driver_waveform_rise : \"[dict get $cell name]_rise\";"
+                lappend out "            driver_waveform_fall : \"[dict get $cell name]_fall\";"
             }
             lappend out "            capacitance : [number [dict get $data capacitance]];"
             lappend out "            rise_capacitance : [number [dict get $data rise_capacitance]];"

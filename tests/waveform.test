@@ -241,16 +241,17 @@ test shape-against-path {recorded shapes against the whole launch path's nand3_2
     return $findings
 } -result {rise 0.9 ok rise 0.95 ok fall 0.9 ok fall 0.95 ok}
 
-# The fresh sample carries both shapes for inv_1, each row scaled to its slew
-test liberty-driver-waveform {inv_1 in the fresh sample names its shapes, rows as shape times ramp} -body {
+# The fresh sample carries both shapes for inv_1 A, each row scaled to its slew
+test liberty-driver-waveform {inv_1 A in the fresh sample names its shapes, rows as shape times ramp} -body {
     set header $::test::waveform::header
     set shapes [wuxcor::waveform::record xvictim_driver A tt \
                     [wuxcor::path build tests waveform record] $header]
     set library [wuxcor::liberty::read $::env(WUXCOR_SAMPLE)]
     set cell [lindex [wuxcor::liberty::subgroups $library cell sky130_fd_sc_hd__inv_1] 0]
+    set pin [lindex [wuxcor::liberty::subgroups $cell pin A] 0]
     set findings {}
     foreach edge {rise fall} {
-        set name [string trim [dict get $cell attributes driver_waveform_$edge] {"}]
+        set name [string trim [dict get $pin attributes driver_waveform_$edge] {"}]
         set found ""
         foreach group [wuxcor::liberty::subgroups $library normalized_driver_waveform] {
             if {[string trim [dict get $group attributes driver_waveform_name] {"}] eq $name} {

@@ -15,7 +15,7 @@ make check    # the tests: a fresh sample, the tcltest suite and signoff on the 
 
 ### 1.1 The demo
 
-`make demo` characterises the seven launch-path cells and the three pin stages at tt, draws the 600 µm route at 0.21 µm, measures its Miller factors and correlates OpenSTA with the whole path in ngspice on the fresh libraries. It prints a line on stderr for each finished ngspice run (what ran, runs done of the total, seconds since the run list started) and the time of each command, so a long step shows that it is alive. Pinned to 2 cores (`taskset -c 6,7`), the characterisation part took 47 minutes, most of it the flip-flop searches of the three pin stages.
+`make demo` characterises the seven launch-path cells and the three pin stages at tt, draws the 600 µm route at 0.21 µm, measures its Miller factors and correlates OpenSTA with the whole path in ngspice on the fresh libraries. It prints a line on stderr for each finished ngspice run (what ran, runs done of the total, seconds since the run list started) and the time of each command, so a long step shows that it is alive. Pinned to 2 cores (`taskset -c 6,7`), the characterisation part took 47 minutes, most of it the flip-flop searches of the three pin stages. That run was made before the delay match of the stage pins (three more ngspice runs) was added.
 
 The files below are written under `build/` and are the ones to open afterwards.
 
