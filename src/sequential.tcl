@@ -19,10 +19,8 @@ namespace eval wuxcor::characterize {
     # Data slew of clock-to-output runs, in ns; data settles long before the clock
     variable data_slew 0.08
 
-    # Stage data pins: capacitors of the delay match in pF, and when the pin rises and
-    # falls in the launch path's run
+    # Stage data pins: capacitors of the delay match, in pF
     variable match_loads {0.0005 0.001 0.002 0.003 0.004 0.005 0.006 0.008 0.01 0.014 0.02}
-    variable match_starts {rise 5e-9 fall 9e-9}
 }
 
 # ------------------------------------------------------------------------
@@ -578,7 +576,6 @@ proc wuxcor::characterize::stage_setup {cell netlist corner folder} {
 # driver's delay never sees: 4.74 fF against 3.85 fF for din0[3] falling at tt.
 proc wuxcor::characterize::match_deck {data header} {
     variable match_loads
-    variable match_starts
     set vdd [dict get $data vdd]
     set cell [dict get $data cell]
     set victim [wuxcor::waveform::net_of xvictim_driver Y]
@@ -592,26 +589,28 @@ proc wuxcor::characterize::match_deck {data header} {
             default { string tolower $port }
         }
     }]
+    # the pin copy first, then one copy per capacitor, each with both edges
     set chains {}
     set measures {}
-    foreach edge {rise fall} {
-        set in_edge [expr {$edge eq "rise" ? "fall" : "rise"}]
-        set start [dict get $match_starts $edge]
-        lappend measures [wuxcor::measure::delay pin_$edge $input $in_edge $victim $edge $header $vdd $start]
-    }
+    set copies [list pin ""]
     set k 0
     foreach load $match_loads {
         lappend chains [wuxcor::waveform::chain_text _$k] [format "cmatch_%d ${victim}_%d 0 %.6g" $k $k [expr {$load * 1e-12}]]
+        lappend copies $k _$k
+        incr k
+    }
+    foreach {tag suffix} $copies {
         foreach edge {rise fall} {
             set in_edge [expr {$edge eq "rise" ? "fall" : "rise"}]
-            set start [dict get $match_starts $edge]
-            lappend measures [wuxcor::measure::delay ${edge}_$k ${input}_$k $in_edge ${victim}_$k $edge $header $vdd $start]
+            set name [expr {$tag eq "pin" ? "pin_$edge" : "${edge}_$tag"}]
+            lappend measures [wuxcor::measure::delay $name $input$suffix $in_edge $victim$suffix $edge $header $vdd \
+                                  [wuxcor::waveform::window_start $in_edge]]
         }
-        incr k
     }
     set deck [wuxcor::ngspice::render pin_match.sp [dict create TITLE "$cell [dict get $data data] delay match" \
         CORNER_NAME [dict get $data corner] CORNER [wuxcor::ngspice::corner_lines [dict get $data corner]] \
-        NETLIST [wuxcor::kit::cell_netlist] STAGE [dict get $data netlist] PIN_CHAIN [wuxcor::waveform::chain_text] \
+        NETLIST [wuxcor::kit::cell_netlist] STAGE [dict get $data netlist] STIMULUS [wuxcor::waveform::stimulus_text] \
+        PIN_CHAIN [wuxcor::waveform::chain_text] \
         STAGE_NODES [join $nodes] STAGE_CELL $cell CAP_CHAINS [join $chains \n] MEASURES [join $measures \n]]]
     return [wuxcor::ngspice::prepare [file join [dict get $data folder] match] $deck]
 }

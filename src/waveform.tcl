@@ -20,7 +20,7 @@ namespace eval wuxcor::waveform {
     variable load 0.013e-12
 
     # The victim driver's input falls after the clock edge at 5 ns and rises after the
-    # one at 9 ns; each edge must settle inside its window
+    # one at 9 ns (decks/launch_stimulus.sp); each edge must settle inside its window
     variable windows {fall {5e-9 9e-9} rise {9e-9 12e-9}}
 }
 
@@ -190,6 +190,17 @@ proc wuxcor::waveform::chain_text {{suffix ""}} {
     return [join $lines \n]
 }
 
+proc wuxcor::waveform::stimulus_text {} {
+    return [wuxcor::ngspice::template launch_stimulus.sp]
+}
+
+# Start of the window in which the victim driver's input takes one edge.
+proc wuxcor::waveform::window_start {edge} {
+    variable windows
+    wuxcor::measure::check_edge $edge
+    return [lindex [dict get $windows $edge] 0]
+}
+
 proc wuxcor::waveform::net_of {instance pin} {
     foreach {name cell pins} $wuxcor::bench::launch_cells {
         if {$name eq $instance} {
@@ -221,7 +232,7 @@ proc wuxcor::waveform::record {instance pin corner folder header} {
     set loaded [net_of [lindex $wuxcor::waveform::chain end] Y]
     set measures {}
     foreach edge {rise fall} {
-        set start [lindex [dict get $windows $edge] 0]
+        set start [window_start $edge]
         set k 0
         foreach level $levels {
             set volts [expr {$edge eq "rise" ? $level * $vdd : (1.0 - $level) * $vdd}]
@@ -232,7 +243,7 @@ proc wuxcor::waveform::record {instance pin corner folder header} {
     }
     set deck [wuxcor::ngspice::render driver_edges.sp [dict create \
         TITLE "edges at $instance $pin" CORNER_NAME $corner CORNER [wuxcor::ngspice::corner_lines $corner] \
-        NETLIST [wuxcor::kit::cell_netlist] INSTANCES [chain_text] LOADED $loaded \
+        NETLIST [wuxcor::kit::cell_netlist] STIMULUS [stimulus_text] INSTANCES [chain_text] LOADED $loaded \
         LOAD [format %.6g $load] MEASURES [join $measures \n]]]
     set expected [measure_names]
     if {![wuxcor::ngspice::finished $folder $deck $expected]} {
