@@ -19,7 +19,8 @@ namespace eval wuxcor {
     }
 }
 
-foreach module {kit table liberty spice ngspice measure waveform characterize sequential mapping bench spef route delay fit correlate} {
+foreach module {kit table liberty spice ngspice measure waveform characterize sequential mapping bench clock_load
+        stage_netlist launch spef route delay sweep grounded delay_report delay_speed fit correlate} {
     source [file join [file dirname [info script]] $module.tcl]
 }
 
