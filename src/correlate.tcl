@@ -145,13 +145,7 @@ proc wuxcor::correlate::run {options} {
         set runs [dict create]
         foreach edge {rise fall} {
             foreach mode [list {*}$wuxcor::delay::modes path] {
-                if {$mode eq "path"} {
-                    set early [dict get $factors early $edge]
-                    set late [dict get $factors late $edge]
-                } else {
-                    set early [dict get $factors $mode $edge]
-                    set late $early
-                }
+                lassign [bounds $factors $mode $edge] early late
                 if {[dict get $early status] eq "refused" || [dict get $late status] eq "refused"} {
                     continue
                 }
@@ -223,6 +217,16 @@ proc wuxcor::correlate::spef_setting {alpha spefs folder} {
 # ------------------------------------------------------------------------
 # OpenSTA
 # ------------------------------------------------------------------------
+
+# Factors of the two bounds of one OpenSTA run: the mode's own on both, or for the whole
+# path the early mode's on the min bound and the late mode's on the max bound.
+proc wuxcor::correlate::bounds {factors mode edge} {
+    if {$mode eq "path"} {
+        return [list [dict get $factors early $edge] [dict get $factors late $edge]]
+    }
+    set factor [dict get $factors $mode $edge]
+    return [list $factor $factor]
+}
 
 proc wuxcor::correlate::sta_job {folder libraries verilog early late edge} {
     variable period
