@@ -21,9 +21,15 @@ namespace eval wuxcor::bench {
 proc wuxcor::bench::command {words} {
     variable default_macro
     variable default_pins
-    set options [wuxcor::options $words [dict create macro $default_macro pins $default_pins \
-        corner tt work build/wuxcor out build/stages path build/bench victim "" jobs 0 \
-        lib "" characterize *]]
+    set options [wuxcor::options $words [list [list macro $default_macro] \
+        [list pins $default_pins text "macro input pins whose stages are cut"] \
+        {corner tt} {work build/wuxcor} \
+        {out build/stages text "folder the stage netlists are written to, by corner"} \
+        {path build/bench text "folder the launch-path netlists are written to, by corner"} \
+        {victim "" text "pin whose stage ends the launch path; '' takes the first of -pins"} \
+        {jobs 0} \
+        {lib "" text "stage Liberty file to write; '' writes <work>/lib/pins/<macro>_<corner>.lib"} \
+        {characterize * text "pins whose stages are characterised: * every one of -pins, '' none"}]]
     set result [run $options]
     foreach line [summary $result] {
         puts $line
@@ -49,7 +55,7 @@ proc wuxcor::bench::command {words} {
     }
     set lib [dict get $options lib]
     if {$lib eq ""} {
-        set lib [file join build lib pins ${macro}_$corner.lib]
+        set lib [file join [dict get $options work] lib pins ${macro}_$corner.lib]
     }
     set command "wuxcor bench -macro $macro -pins {[dict get $options pins]} -corner $corner"
     if {[dict get $options characterize] ne "*"} {
@@ -94,7 +100,7 @@ proc wuxcor::bench::run {options} {
     launch_check $hd
 
     # one clock-load run per distinct set of other loads, and the m= check, in one job list
-    set root [file join [dict get $options work] [dict get $corner name] bench]
+    set root [wuxcor::lock::step [dict get $options work] [dict get $corner name] bench]
     set runs [dict create]
     set folders {}
     dict for {pin stage} $stages {
@@ -319,15 +325,37 @@ proc wuxcor::bench::pin_ranges {names} {
     return [join $text {, }]
 }
 
-proc wuxcor::bench::check_pin {netlist top pin supplies} {
-    set valid [pins $netlist $top $supplies]
-    if {[string tolower $pin] ni [lmap name $valid {string tolower $name}]} {
-        error "unknown pin '$pin' of $top (valid: [pin_ranges $valid])"
+# Directions of a macro's pins, from the kit's LEF of the macro.
+proc wuxcor::bench::directions {macro} {
+    set path [wuxcor::kit::file_of libs.ref sky130_sram_macros lef $macro.lef]
+    return [dict get [wuxcor::kit::lef_cell $macro $path] pins]
+}
+
+# A pin must be a signal pin of the netlist that the LEF gives as an input.
+proc wuxcor::bench::check_pin {netlist top pin supplies directions} {
+    set inputs {}
+    set kinds [dict create]
+    foreach name [pins $netlist $top $supplies] {
+        set direction [expr {[dict exists $directions $name] ? [dict get $directions $name] : "missing"}]
+        dict set kinds [string tolower $name] $direction
+        if {$direction eq "input"} {
+            lappend inputs $name
+        }
+    }
+    set key [string tolower $pin]
+    if {![dict exists $kinds $key]} {
+        error "unknown pin '$pin' of $top (valid inputs: [pin_ranges $inputs])"
+    }
+    if {[dict get $kinds $key] ne "input"} {
+        set kind [dict get $kinds $key]
+        set text [expr {$kind eq "missing" ? "has no direction in the LEF" : "is an $kind"}]
+        error "pin '$pin' of $top $text, not an input (valid inputs: [pin_ranges $inputs])"
     }
 }
 
-# Pins of a macro read from its netlist, each checked before any run folder is touched;
-# returns the netlist's file, the read netlist and its supplies.
+# Pins of a macro read from its netlist and LEF, each checked before any run folder is
+# touched; returns the netlist's file, the read netlist and its supplies. Every command
+# that takes a pin checks it here.
 proc wuxcor::bench::check_pins {macro pins} {
     set file [macro_netlist $macro]
     set netlist [wuxcor::spice::read $file]
@@ -335,8 +363,9 @@ proc wuxcor::bench::check_pins {macro pins} {
         error "$file: no subcircuit $macro"
     }
     set supplies [supplies $netlist $macro]
+    set directions [directions $macro]
     foreach pin $pins {
-        check_pin $netlist $macro $pin $supplies
+        check_pin $netlist $macro $pin $supplies $directions
     }
     return [list $file $netlist $supplies]
 }

@@ -38,9 +38,15 @@ namespace eval wuxcor::characterize {
 
 proc wuxcor::characterize::command {words} {
     variable default_cells
-    set options [wuxcor::options $words [dict create \
-        cells $default_cells corner tt out lib/hd/tt.lib work build/wuxcor jobs 0]]
+    set options [wuxcor::options $words [list \
+        [list cells $default_cells text "hd cells, with or without the sky130_fd_sc_hd__ prefix"] \
+        {corner tt} \
+        {out "" text "Liberty file to write; '' writes <work>/lib/hd/<corner>.lib"} \
+        {work build/wuxcor} {jobs 0}]]
     set corner [dict get $options corner]
+    if {[dict get $options out] eq ""} {
+        dict set options out [file join [dict get $options work] lib hd $corner.lib]
+    }
     set cells [lmap cell [dict get $options cells] {wuxcor::kit::cell_name $cell}]
     set library [library $cells $corner [dict get $options work] [dict get $options jobs]]
     dict set library command "wuxcor liberty -cells {[dict get $options cells]} -corner $corner"
@@ -58,7 +64,7 @@ proc wuxcor::characterize::library {cells corner work {jobs 0} {sessions arc}} {
 
     # One job list for every cell, the long flip-flop sessions first, so that the cores
     # stay busy to the end
-    set root [file join $work $corner liberty]
+    set root [wuxcor::lock::step $work $corner liberty]
     set folders {}
     set descriptions [lmap cell $flops {flop_setup $cell $corner [file join $root $cell]}]
     foreach data $descriptions {
@@ -104,7 +110,7 @@ proc wuxcor::characterize::grid_of {cell} {
 # Cell views, truth tables, leakage and arcs.
 proc wuxcor::characterize::prepare {cells corner work header {jobs 0}} {
     wuxcor::ngspice::require_tools
-    set root [file join $work $corner liberty]
+    set root [wuxcor::lock::step $work $corner liberty]
     set setup {}
     foreach cell $cells {
         set data [cell_setup $cell $corner [file join $root $cell]]
@@ -765,8 +771,10 @@ proc wuxcor::characterize::cell_model {data header points found} {
 
 # One cell twice on the same decks and grid: one session per arc, then one process per point.
 proc wuxcor::characterize::speed_command {words} {
-    set options [wuxcor::options $words [dict create cell inv_1 corner tt work build/wuxcor/speed \
-                                          jobs 0 report ""]]
+    set options [wuxcor::options $words {
+        {cell   inv_1 text "hd cell to characterise both ways"}
+        {corner tt} {work build/wuxcor/speed} {jobs 0} {report ""}
+    }]
     set cell [wuxcor::kit::cell_name [dict get $options cell]]
     set corner [dict get $options corner]
     set jobs [dict get $options jobs]
@@ -917,8 +925,12 @@ proc wuxcor::characterize::within {rows bound} {
 }
 
 proc wuxcor::characterize::between_command {words} {
-    set options [wuxcor::options $words [dict create cells {inv_1 nand3_2} corner tt lib lib/hd/tt.lib \
-                                          work build/wuxcor jobs 0 report ""]]
+    set options [wuxcor::options $words {
+        {cells  {inv_1 nand3_2} text "hd cells whose tables are checked"}
+        {corner tt}
+        {lib    lib/hd/tt.lib   text "Liberty file that holds the tables"}
+        {work build/wuxcor} {jobs 0} {report ""}
+    }]
     set cells [lmap cell [dict get $options cells] {wuxcor::kit::cell_name $cell}]
     set rows [between [dict get $options lib] $cells [dict get $options corner] \
                   [dict get $options work] [dict get $options jobs]]

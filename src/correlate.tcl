@@ -35,10 +35,16 @@ namespace eval wuxcor::correlate {
 # ------------------------------------------------------------------------
 
 proc wuxcor::correlate::command {words} {
-    set options [wuxcor::options $words [dict create net din0\[3\] length "" spacing "" routes "" corner tt \
-        macro $wuxcor::bench::default_macro fit "" hd_lib "" stage_lib "" report "" work build/wuxcor \
-        route_dir build/routes stages build/stages path build/bench stage "" models "" jobs 0]]
-    set result [run $options]
+    set route $wuxcor::route::default_route
+    set options [wuxcor::options $words [list {net din0[3]} \
+        [list length [dict get $route length]] [list spacing [dict get $route spacing]] {routes ""} \
+        {corner tt} [list macro $wuxcor::bench::default_macro] \
+        {fit "" text "Miller-factor table; '' takes the committed lib/fit/<net>_<corner>.txt"} \
+        {hd_lib "" text "hd Liberty; '' takes the committed lib/hd/<corner>.lib"} \
+        {stage_lib "" text "stage Liberty; '' takes the committed lib/pins/<macro>_<corner>.lib"} \
+        {report ""} {work build/wuxcor} {route_dir build/routes} {stages build/stages} {path build/bench} \
+        {stage ""} {models ""} {jobs 0}] given]
+    set result [run [wuxcor::route_flags $options $given]]
     foreach line [summary_lines $result] {
         puts $line
     }
@@ -57,38 +63,40 @@ proc wuxcor::correlate::command {words} {
 # Run
 # ------------------------------------------------------------------------
 
-# Routes asked for; with neither a grid nor a route, the one that couples most.
-proc wuxcor::correlate::routes_of {options} {
-    if {[dict get $options routes] eq "" && [dict get $options length] eq "" && [dict get $options spacing] eq ""} {
-        dict set options length 600
-        dict set options spacing 0.21
-    }
-    return [wuxcor::route::routes_of $options]
-}
-
 proc wuxcor::correlate::run {options} {
     set corner [dict get $options corner]
     set setting [wuxcor::kit::corner $corner]
     set header [wuxcor::liberty::corner_header $corner]
     set vdd [dict get $setting vdd]
-    set routes [routes_of $options]
+    set routes [wuxcor::route::routes_of $options]
     set macro [dict get $options macro]
     set net [dict get $options net]
     wuxcor::bench::check_pins $macro [list $net]
     wuxcor::ngspice::require_tools
     wuxcor::ngspice::require sta
 
-    # inputs, every one checked before a run folder is touched
+    # inputs, every one read and checked before a run folder is touched
+    set cell [wuxcor::bench::stage_cell_name $macro $net]
     set libraries {}
-    foreach {key default step} [list hd_lib [wuxcor::path lib hd $corner.lib] "wuxcor liberty -corner $corner" \
-                                    stage_lib [wuxcor::path lib pins ${macro}_$corner.lib] "wuxcor bench -corner $corner"] {
+    set parsed {}
+    foreach {key default step needed} [list \
+            hd_lib [wuxcor::path lib hd $corner.lib] "wuxcor liberty -corner $corner" \
+                {sky130_fd_sc_hd__clkbuf_8 sky130_fd_sc_hd__inv_1} \
+            stage_lib [wuxcor::path lib pins ${macro}_$corner.lib] "wuxcor bench -corner $corner" [list $cell]] {
         set file [expr {[dict get $options $key] eq "" ? $default : [dict get $options $key]}]
         if {![file readable $file]} {
             error "Liberty not found: $file (run $step first)"
         }
+        set library [wuxcor::liberty::read $file]
+        foreach name $needed {
+            if {![llength [wuxcor::liberty::subgroups $library cell $name]]} {
+                error "$file: no cell $name"
+            }
+        }
         lappend libraries [file normalize $file]
+        lappend parsed $library
     }
-    set cell [wuxcor::bench::stage_cell_name $macro $net]
+    set aggressor [wuxcor::delay::logic_of [lindex $parsed 0] sky130_fd_sc_hd__clkbuf_8]
     set stage [dict get $options stage]
     if {$stage eq ""} {
         set stage [file join [dict get $options stages] $corner $cell.sp]
@@ -103,9 +111,10 @@ proc wuxcor::correlate::run {options} {
     }
     set fit [dict get $options fit]
     if {$fit eq ""} {
-        set fit [wuxcor::fit::default_file $net $corner]
+        set fit [wuxcor::fit::committed_file $net $corner]
     }
     set rows [wuxcor::fit::read $fit]
+    set missing {}
     foreach route $routes {
         lassign $route name length spacing
         foreach edge {rise fall} {
@@ -113,16 +122,23 @@ proc wuxcor::correlate::run {options} {
                 wuxcor::fit::factor $rows $mode $edge $length $spacing
             }
         }
+        set folder [file join [dict get $options route_dir] $corner $name]
+        if {[file readable [file join $folder route.sp]]} {
+            check_route $folder
+        } else {
+            lappend missing $route
+        }
     }
+    wuxcor::lock::step [dict get $options work] $corner correlate
+    wuxcor::lock::step [dict get $options work] $corner delay
 
     # routes not drawn yet are drawn first
-    foreach route $routes {
+    foreach route $missing {
         lassign $route name length spacing
-        if {![file readable [file join [dict get $options route_dir] $corner $name route.sp]]} {
-            wuxcor::route::run [dict create victim $net layer met2 aggressor sky130_fd_sc_hd__clkbuf_8 \
-                length $length spacing $spacing routes "" corner $corner macro $macro work [dict get $options work] \
-                out [dict get $options route_dir] path [dict get $options path] liberty "" jobs [dict get $options jobs]]
-        }
+        wuxcor::route::run [dict create victim $net layer met2 aggressor sky130_fd_sc_hd__clkbuf_8 \
+            length $length spacing $spacing routes "" corner $corner macro $macro work [dict get $options work] \
+            out [dict get $options route_dir] path [dict get $options path] liberty "" jobs [dict get $options jobs]]
+        check_route [file join [dict get $options route_dir] $corner $name]
     }
 
     # fitted factors and the OpenSTA runs of every route: one per mode and victim edge with
@@ -172,7 +188,7 @@ proc wuxcor::correlate::run {options} {
     }]
 
     # ngspice: the whole path, one session per route and victim edge
-    set plans [path_sessions $options $header $vdd $corner $files [lindex $libraries 0] $plans]
+    set plans [path_sessions $options $header $vdd $corner $files $aggressor $plans]
 
     # comparison
     set found {}
@@ -190,7 +206,20 @@ proc wuxcor::correlate::run {options} {
             spacing [dict get $plan spacing] factors [dict get $plan factors] points $points \
             paths [path_points [dict get $plan reports] [dict get $plan sessions]]]
     }
-    return [dict create corner $corner net $net fit [wuxcor::relative $fit] routes $found]
+    return [dict create corner $corner net $net fit [wuxcor::relative $fit] routes $found \
+                hd_lib [wuxcor::relative [lindex $libraries 0]] stage_lib [wuxcor::relative [lindex $libraries 1]]]
+}
+
+# A drawn route: both nets' SPEF parsed, each holding its own net, and the subcircuit's
+# coupling read.
+proc wuxcor::correlate::check_route {folder} {
+    foreach net $wuxcor::route::nets {
+        set path [file join $folder $net.spef]
+        if {![dict exists [wuxcor::spef::read $path] $net]} {
+            error "$path: no net $net"
+        }
+    }
+    wuxcor::delay::couplings_of [file join $folder route.sp]
 }
 
 # ------------------------------------------------------------------------
@@ -206,7 +235,9 @@ proc wuxcor::correlate::spef_setting {alpha spefs folder} {
     set files {}
     foreach path $spefs {
         set target [file join $folder [file tail $path]]
-        if {[catch {wuxcor::spef::fold $path $alpha $target} message]} {
+        try {
+            wuxcor::spef::fold $path $alpha $target
+        } trap {WUXCOR FOLD} message {
             return [dict create alpha $alpha status refused reason $message]
         }
         lappend files [file normalize $target]
@@ -316,13 +347,11 @@ proc wuxcor::correlate::read_path {section source} {
 
 # One session per route and victim edge, each pin of the OpenSTA path probed at its
 # threshold. Each plan gains sessions: edge -> {folder pins values}.
-proc wuxcor::correlate::path_sessions {options header vdd corner files hd_lib plans} {
+proc wuxcor::correlate::path_sessions {options header vdd corner files aggressor plans} {
     variable timing
     variable clock_slew
     variable input_slew
     set hd [wuxcor::spice::read [wuxcor::kit::cell_netlist]]
-    set library [wuxcor::liberty::read $hd_lib]
-    set aggressor [wuxcor::delay::logic_of $library sky130_fd_sc_hd__clkbuf_8]
     if {[dict get $options models] eq ""} {
         set models [wuxcor::ngspice::corner_lines $corner]
     } else {
@@ -630,6 +659,7 @@ proc wuxcor::correlate::report_lines {result command} {
     set lines [list "Correlation of OpenSTA with fitted Miller factors against the whole path in ngspice" "" \
         "Command: $command" \
         "Routes [join $names {, }] at [dict get $result corner], net [dict get $result net], fit [dict get $result fit]" \
+        "Liberty read: [dict get $result hd_lib] (hd cells) and [dict get $result stage_lib] (pin stages)" \
         "Each mode and victim edge is one OpenSTA run with that mode's fitted factor on both nets' SPEF" \
         "and one ngspice run of the whole path with the aggressor placed as delay places it. Every span" \
         "is between consecutive pins of report_checks -format full, at the kit header's thresholds." \

@@ -455,11 +455,20 @@ proc wuxcor::delay::delay_steps {delays} {
 
 proc wuxcor::delay::command {words} {
     variable modes
-    set options [wuxcor::options $words [dict create net din0\[3\] mode $modes length "" spacing "" \
-        routes "" corner tt macro $wuxcor::bench::default_macro aggressor sky130_fd_sc_hd__clkbuf_8 \
-        work build/wuxcor route_dir build/routes stages build/stages path build/bench stage "" \
-        models "" ordering stop sessions route matched 0 sweep none report "" jobs 0]]
-    set result [run $options]
+    set route $wuxcor::route::default_route
+    set options [wuxcor::options $words [list {net din0[3]} \
+        [list mode $modes text "aggressor modes, run in the table's order from earliest to latest"] \
+        [list length [dict get $route length]] [list spacing [dict get $route spacing]] {routes ""} \
+        {corner tt} [list macro $wuxcor::bench::default_macro] \
+        {aggressor sky130_fd_sc_hd__clkbuf_8 text "hd cell that drives the aggressor wire"} \
+        {work build/wuxcor} {route_dir build/routes} {stages build/stages} {path build/bench} \
+        {stage ""} {models ""} \
+        {ordering stop text "stop: a step down of alpha stops the command; count: print steps_down"} \
+        {sessions route text "route: one ngspice session per route and edge; mode: one per mode"} \
+        {matched 0 bool "1 also runs the grounded network: method error and delay-matched factor"} \
+        {sweep none text "none, or the grid (training or unseen) whose routes get the placement sweep"} \
+        {report ""} {jobs 0}] given]
+    set result [run [wuxcor::route_flags $options $given]]
     foreach line [summary $result] {
         puts $line
     }
@@ -492,24 +501,6 @@ proc wuxcor::delay::check_modes {chosen} {
     }
     # keep the table's order, earliest to latest
     return [lmap mode $modes {expr {$mode in $chosen ? $mode : [continue]}}]
-}
-
-# Routes asked for, or the one route that the route folder holds.
-proc wuxcor::delay::routes_of {options corner} {
-    if {[dict get $options routes] ne "" || [dict get $options length] ne "" || [dict get $options spacing] ne ""} {
-        return [wuxcor::route::routes_of $options]
-    }
-    set root [file join [dict get $options route_dir] $corner]
-    set found [lsort [glob -nocomplain -directory $root -tails */route.sp]]
-    if {[llength $found] != 1} {
-        error "give -length and -spacing or -routes: $root holds [llength $found] routes, not one\
-               (run wuxcor route first)"
-    }
-    set name [file dirname [lindex $found 0]]
-    if {![regexp {^L([0-9.]+)_S([0-9.]+)$} $name -> length spacing]} {
-        error "$root/$name: not a route folder name"
-    }
-    return [list [list $name $length $spacing]]
 }
 
 # Buffer or inverter, from a one-input cell's Liberty function.
@@ -635,7 +626,7 @@ proc wuxcor::delay::run {options} {
     if {[dict get $options ordering] ni {stop count}} {
         error "ordering must be stop or count, not '[dict get $options ordering]'"
     }
-    set routes [routes_of $options $corner]
+    set routes [wuxcor::route::routes_of $options]
     set macro [dict get $options macro]
     wuxcor::bench::check_pins $macro [list [dict get $options net]]
     wuxcor::ngspice::require_tools
@@ -668,7 +659,7 @@ proc wuxcor::delay::run {options} {
     }
 
     # nand3_2 edges of the launch path, once per corner; run folders by net below
-    set base [file join [dict get $options work] $corner delay]
+    set base [wuxcor::lock::step [dict get $options work] $corner delay]
     set edges [record_edges $path $wuxcor::bench::launch_name $corner [file join $base edges] $models]
     set root [file join $base [net_folder [dict get $options net]]]
 

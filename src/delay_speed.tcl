@@ -4,8 +4,9 @@
 
 # One route twice: one session per route and edge, then one process per mode.
 proc wuxcor::delay::speed_command {words} {
-    set options [wuxcor::options $words [dict create length 600 spacing 0.21 corner tt \
-        work build/wuxcor/delay_speed jobs 0 report ""]]
+    set route $wuxcor::route::default_route
+    set options [wuxcor::options $words [list [list length [dict get $route length]] \
+        [list spacing [dict get $route spacing]] {corner tt} {work build/wuxcor/delay_speed} {jobs 0} {report ""}]]
     set jobs [dict get $options jobs]
     if {$jobs < 1} {
         set jobs [wuxcor::ngspice::cores]

@@ -15,16 +15,27 @@ namespace eval wuxcor::fit {
 # ------------------------------------------------------------------------
 
 proc wuxcor::fit::command {words} {
-    set options [wuxcor::options $words [dict create net din0\[3\] corner tt routes training length "" \
-        spacing "" matched 1 out "" report "" work build/wuxcor route_dir build/routes stages build/stages \
-        path build/bench stage "" models "" jobs 0]]
+    set options [wuxcor::options $words {
+        {net din0[3]} {corner tt}
+        {routes  training text "route grid the table is fitted over; a -length and -spacing fit one route"}
+        {length  ""       text "route length in um of a one-route table, inside 50 to 800"}
+        {spacing ""       text "edge spacing in um of a one-route table, inside 0.14 to 0.56"}
+        {matched 1        bool "1 also fits the delay-matched factor from the grounded runs"}
+        {out     ""       text "fit table to write; '' writes <work>/lib/fit/<net>_<corner>.txt"}
+        {report ""} {work build/wuxcor} {route_dir build/routes} {stages build/stages}
+        {path build/bench} {stage ""} {models ""} {jobs 0}
+    } given]
     set corner [dict get $options corner]
     wuxcor::kit::corner $corner
+    wuxcor::bench::check_pins $wuxcor::bench::default_macro [list [dict get $options net]]
     set out [dict get $options out]
     if {$out eq ""} {
-        set out [default_file [dict get $options net] $corner]
+        set out [file join [dict get $options work] lib fit [wuxcor::delay::net_folder [dict get $options net]]_$corner.txt]
     }
-    if {[dict get $options length] ne "" || [dict get $options spacing] ne ""} {
+    if {"length" in $given || "spacing" in $given} {
+        if {"routes" in $given && [dict get $options routes] ne ""} {
+            error "give either -routes or -length and -spacing, not both"
+        }
         dict set options routes ""
     }
 
@@ -66,7 +77,8 @@ proc wuxcor::fit::command {words} {
     return $rows
 }
 
-proc wuxcor::fit::default_file {net corner} {
+# The committed table, which correlate reads unless told otherwise.
+proc wuxcor::fit::committed_file {net corner} {
     return [wuxcor::path lib fit [wuxcor::delay::net_folder $net]_$corner.txt]
 }
 

@@ -8,7 +8,9 @@ namespace eval wuxcor::route {
         training {lengths {50 100 200 400 800} spacings {0.14 0.28 0.56}}
         unseen   {lengths {75 150 300 600}     spacings {0.21 0.42}}
     }
-    variable default_route {length 500 spacing 0.14}
+
+    # Default of every command that takes one route: the unseen route that couples most
+    variable default_route {length 600 spacing 0.21}
 
     # Magic extract style per corner: nominal, high R and C, low R and C
     variable extract_styles {
@@ -47,11 +49,17 @@ namespace eval wuxcor::route {
 # ------------------------------------------------------------------------
 
 proc wuxcor::route::command {words} {
-    set options [wuxcor::options $words [dict create victim din0\[3\] layer met2 \
-        aggressor sky130_fd_sc_hd__clkbuf_8 length "" spacing "" routes "" corner tt \
-        macro $wuxcor::bench::default_macro work build/wuxcor out build/routes path build/bench \
-        liberty "" jobs 0]]
-    set result [run $options]
+    variable default_route
+    set options [wuxcor::options $words [list \
+        {victim din0[3] text "macro input pin whose stage ends the victim net"} \
+        {layer met2 text "metal layer of both wires"} \
+        {aggressor sky130_fd_sc_hd__clkbuf_8 text "hd cell that drives the aggressor wire"} \
+        [list length [dict get $default_route length]] [list spacing [dict get $default_route spacing]] \
+        {routes ""} {corner tt} [list macro $wuxcor::bench::default_macro] {work build/wuxcor} \
+        {out build/routes text "folder the route folders are written to, by corner"} {path build/bench} \
+        {liberty "" text "hd and stage Liberty that OpenSTA links; '' takes the committed tt files"} \
+        {jobs 0}] given]
+    set result [run [wuxcor::route_flags $options $given]]
     foreach line [summary $result] {
         puts $line
     }
@@ -157,6 +165,7 @@ proc wuxcor::route::run {options} {
     set routes [routes_of $options]
     set corner [dict get [wuxcor::kit::corner [dict get $options corner]] name]
     set style [style_of $corner]
+    wuxcor::bench::check_pins [dict get $options macro] [list [dict get $options victim]]
     foreach program {magic sta parallel} {
         wuxcor::ngspice::require $program
     }
@@ -173,7 +182,7 @@ proc wuxcor::route::run {options} {
     check_launch $connections [dict get $options macro] [dict get $options victim] [dict get $options aggressor]
 
     # Magic sessions
-    set root [file join [dict get $options work] $corner route]
+    set root [wuxcor::lock::step [dict get $options work] $corner route]
     set count [dict get $options jobs]
     if {$count < 1} {
         set count [wuxcor::ngspice::cores]
@@ -562,10 +571,12 @@ proc wuxcor::route::quote {text} {
     return '$text'
 }
 
-# Magic session command
+# Magic session command. The kit's magicrc finds its tech file through PDK_ROOT, so Magic
+# gets the kit folder that wuxcor itself uses, set or not.
 proc wuxcor::route::magic_command {log settings routes} {
     dict set settings routes $routes
-    set environment [lmap {key value} $settings {quote WUXCOR_[string toupper $key]=$value}]
+    set environment [list [quote PDK_ROOT=[file dirname [wuxcor::kit::root]]]]
+    lappend environment {*}[lmap {key value} $settings {quote WUXCOR_[string toupper $key]=$value}]
     return [join [list cd [quote [file dirname [file normalize $log]]] && env {*}$environment \
         magic -dnull -noconsole -rcfile [quote [magicrc]] [quote [wuxcor::path magic pair.tcl]] \
         < /dev/null > [quote [file normalize $log]] 2>&1]]

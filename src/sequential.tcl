@@ -674,7 +674,7 @@ proc wuxcor::characterize::match_read {data} {
 # Characterise stage netlists as flip-flops and write their library.
 proc wuxcor::characterize::stage_library {stages corner work out name command {jobs 0}} {
     set header [wuxcor::liberty::corner_header $corner]
-    set root [file join $work $corner stages]
+    set root [wuxcor::lock::step $work $corner stages]
     set descriptions {}
     set folders {}
     dict for {cell netlist} $stages {

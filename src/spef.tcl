@@ -443,8 +443,9 @@ proc wuxcor::spef::fold {path alpha target} {
             set coupling [expr {[dict exists $data coupling $node] ? [dict get $data coupling $node] : 0.0}]
             set value [expr {$ground + $alpha * $coupling}]
             if {$value < 0} {
-                error [format "%s: folding alpha %.4g leaves node %s of %s at %.6g (ground %.6g, coupling %.6g)" \
-                           $path $alpha $node $net $value $ground $coupling]
+                return -code error -errorcode {WUXCOR FOLD} [format \
+                    "%s: folding alpha %.4g leaves node %s of %s at %.6g (ground %.6g, coupling %.6g)" \
+                    $path $alpha $node $net $value $ground $coupling]
             }
             lappend values $node $value
             set total [expr {$total + $value}]

@@ -15,8 +15,9 @@ wuxcor_read_design
 # Parasitics
 # ------------------------------------------------------------------------
 
-# Every file is read under a name per bound. Unnamed reads of two per-net files leave
-# only the last net annotated, and without -keep_capacitive_coupling the factor is ignored.
+# Every file is read under a name per bound. In OpenSTA 3.1.0, two reads with -max and
+# no -name left only the last file's net annotated, and reads with neither flag annotated
+# both nets. Without -keep_capacitive_coupling, -coupling_reduction_factor had no effect.
 set bounds [list early $::env(WUXCOR_EARLY_FACTOR) late $::env(WUXCOR_LATE_FACTOR)]
 foreach {bound factor} $bounds {
     foreach path $::env(WUXCOR_SPEF) {

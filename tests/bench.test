@@ -172,13 +172,13 @@ test macro-unknown {an unknown macro is refused with the macros of the kit liste
     wuxcor::bench::command [::test::bench::options -macro nokit_sram]
 } -returnCodes error -match glob -result {unknown macro 'nokit_sram' (valid, from */sky130_sram_macros/spice: *sky130_sram_1kbyte_1rw1r_32x256_8*)}
 
-test pin-unknown {an unknown pin is refused with the pins listed as ranges; earlier stages stay} -body {
+test pin-unknown {an unknown pin is refused with the input pins listed as ranges; earlier stages stay} -body {
     ::test::bench::result
     set file [dict get [::test::bench::stage din0\[3\]] file]
     set before [::test::bench::text_of $file]
     set code [catch {wuxcor::bench::command [::test::bench::options -pins {din0[3] din0[32]}]} message]
     list $code $message [expr {[::test::bench::text_of $file] eq $before}]
-} -result {1 {unknown pin 'din0[32]' of sky130_sram_1kbyte_1rw1r_32x256_8 (valid: din0[0] to din0[31], addr0[0] to addr0[7], addr1[0] to addr1[7], csb0, csb1, web0, clk0, clk1, wmask0[0] to wmask0[3], dout0[0] to dout0[31], dout1[0] to dout1[31])} 1}
+} -result {1 {unknown pin 'din0[32]' of sky130_sram_1kbyte_1rw1r_32x256_8 (valid inputs: din0[0] to din0[31], addr0[0] to addr0[7], addr1[0] to addr1[7], csb0, csb1, web0, clk0, clk1, wmask0[0] to wmask0[3])} 1}
 
 test load-no-value {a clock-load run that printed no value stops with its run folder} -body {
     set folder [wuxcor::path build tests bench no_value]

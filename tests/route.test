@@ -242,7 +242,7 @@ test grids {15 training routes, 8 unseen, folder names by length and spacing} -b
     set all [wuxcor::route::routes_of [dict create routes all length "" spacing ""]]
     list [llength $training] [llength $unseen] [llength $all] [lindex $training 0 0] [lindex $unseen end 0] \
          [lindex [wuxcor::route::routes_of [dict create routes "" length "" spacing ""]] 0]
-} -result {15 8 23 L50_S0.14 L600_S0.42 {L500_S0.14 500 0.14}}
+} -result {15 8 23 L50_S0.14 L600_S0.42 {L600_S0.21 600 0.21}}
 
 test grids-both {a grid and a length together are refused} -body {
     wuxcor::route::routes_of [dict create routes training length 400 spacing ""]
@@ -578,7 +578,7 @@ foreach which {training unseen} {
     } -result {0 {} 1 {2 2}}
 }
 
-test sta-one-name {read without a name per bound, only the last net stays annotated (design review R1)} -body {
+test sta-one-name {two reads with -max and no name, only the last net stays annotated (design review R1)} -body {
     set route [::test::route::route training]
     set folder [wuxcor::path build tests route sta unnamed]
     file delete -force $folder

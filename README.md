@@ -11,7 +11,7 @@ make demo     # main job: the default cells and the default macro's pin stages a
 make check    # the tests: a fresh sample, the tcltest suite and signoff on the written libraries
 ```
 
-`.ci/run` installs the Debian packages it needs (tcllib, parallel), checks the tools below and calls `make -k check`. The kit is looked for under `PDK_ROOT` (the folder that holds sky130A), which `bin/wuxcor` and `.ci/run` both take as `/opt/pdk` when it is unset. `make models` rebuilds the committed libraries whole, which CI does not do. CI characterises a fixed sample afresh (inv_1, nand2_1, mux2_1, dfxtp_1 and the din0[3] stage) and signoff compares it with the committed sample under `lib/hd/sample/` and `lib/pins/sample/`. The suite's library tests (Yosys mapping, the mux2_1 states and the inv_1 tables between grid points) read that fresh sample, and the tests that need a cell outside it (nand3_2, clkbuf_8 and the whole launch path) read the committed `lib/hd/tt.lib`.
+`.ci/run` installs the Debian packages it needs (tcllib, parallel, make, util-linux for flock), checks the tools below and calls `make -k check`. The kit is looked for under `PDK_ROOT` (the folder that holds sky130A), which `bin/wuxcor` and `.ci/run` both take as `/opt/pdk` when it is unset. `make models` rebuilds the committed libraries whole, which CI does not do. CI characterises a fixed sample afresh (inv_1, nand2_1, mux2_1, dfxtp_1 and the din0[3] stage) and signoff compares it with the committed sample under `lib/hd/sample/` and `lib/pins/sample/`. The suite's library tests (Yosys mapping, the mux2_1 states and the inv_1 tables between grid points) read that fresh sample, and the tests that need a cell outside it (nand3_2, clkbuf_8 and the whole launch path) read the committed `lib/hd/tt.lib`.
 
 ### 1.1 The demo
 
@@ -46,6 +46,7 @@ The project drives the tools in the table below, as installed on the machine.
 | tclsh with tcllib | 8.6.16 | the program and its tcltest suite |
 | ngspice | 45 | every simulation, one thread per run |
 | GNU parallel | 20240222 | run lists, one worker per core |
+| flock (util-linux) | 2.41.5 | one command at a time on a step of the work folder |
 | OpenSTA (`sta`) | 3.1.0 | reading the written Liberty and SPEF, path timing |
 | Yosys | 0.69 | mapping a small design onto the written library |
 | Magic | 8.3 | route drawing and extraction |
@@ -55,21 +56,23 @@ The project drives the tools in the table below, as installed on the machine.
 
 ## 3. Commands
 
-The commands built so far are listed below, written as they paste into bash. Flags take the OpenSTA form `-key value`, and a list goes in quotes. `bin/wuxcor help` lists every command with its flags and their defaults, and `bin/wuxcor COMMAND -help` one command.
+The commands built so far are listed below, written as they paste into bash. Flags take the OpenSTA form `-key value`, a list goes in quotes and `''` is the empty value. `bin/wuxcor help` lists every command with each flag's default and meaning, and `bin/wuxcor COMMAND -help` one command. A boolean flag such as `-matched` takes 0 or 1 and nothing else, and `-jobs 0` runs one job per core.
 
 | Command | Writes |
 |---|---|
-| `bin/wuxcor liberty -cells 'inv_1 nand3_2' -corner tt -out FILE` | a Liberty library of the hd cells at the corner |
-| `bin/wuxcor bench -macro sky130_sram_1kbyte_1rw1r_32x256_8 -pins 'din0[3] addr0[2] csb0' -corner tt` | one stage netlist per pin under `build/stages/<corner>/`, the launch path as Verilog and SPICE under `build/bench/<corner>/`, and the stage Liberty (`-lib`, default `build/lib/pins/<macro>_<corner>.lib`) |
-| `bin/wuxcor route -victim 'din0[3]' -layer met2 -aggressor sky130_fd_sc_hd__clkbuf_8 -length 600 -spacing 0.21 -corner tt` | two parallel met2 wires drawn and extracted in Magic, one SPEF per net and the same segments as a SPICE subcircuit, under `build/routes/<corner>/L<L>_S<S>/`; `-routes training`, `unseen` or `all` builds a grid |
+| `bin/wuxcor liberty -cells 'inv_1 nand3_2' -corner tt` | a Liberty library of the hd cells at the corner (`-out`, default `<work>/lib/hd/<corner>.lib`) |
+| `bin/wuxcor bench -macro sky130_sram_1kbyte_1rw1r_32x256_8 -pins 'din0[3] addr0[2] csb0' -corner tt` | one stage netlist per pin under `build/stages/<corner>/`, the launch path as Verilog and SPICE under `build/bench/<corner>/`, and the stage Liberty (`-lib`, default `<work>/lib/pins/<macro>_<corner>.lib`) |
+| `bin/wuxcor route -victim 'din0[3]' -layer met2 -aggressor sky130_fd_sc_hd__clkbuf_8 -length 600 -spacing 0.21 -corner tt` | two parallel met2 wires drawn and extracted in Magic, one SPEF per net and the same segments as a SPICE subcircuit, under `build/routes/<corner>/L<L>_S<S>/`; `-routes training`, `unseen` or `all` builds a grid in place of the one route |
 | `bin/wuxcor delay -net 'din0[3]' -mode 'earliest early nominal late latest' -length 600 -spacing 0.21 -corner tt` | delay, slew and Miller factor of the coupled stage for each aggressor mode and victim edge, with the ordering check |
-| `bin/wuxcor fit -net 'din0[3]' -corner tt` | the Miller-factor table of the 15 training routes (`lib/fit/din0_3_tt.txt`), running `route` and `delay` where a result is missing, with the leave-one-out error of the fit |
-| `bin/wuxcor correlate -length 600 -spacing 0.21 -corner tt -report FILE` | OpenSTA with the fitted factors against the whole path in ngspice on one route (`-routes unseen` for the grid): every stage, the coupled stage's share of its bound and the whole-path error, printed as `stage_share` and `path_error_pct` |
+| `bin/wuxcor fit -net 'din0[3]' -corner tt` | the Miller-factor table of the 15 training routes (`-out`, default `<work>/lib/fit/din0_3_tt.txt`), running `route` and `delay` where a result is missing, with the leave-one-out error of the fit |
+| `bin/wuxcor correlate -length 600 -spacing 0.21 -corner tt -report FILE` | OpenSTA with the fitted factors against the whole path in ngspice on one route (`-routes unseen` for the grid): every stage, the coupled stage's share of its bound and the whole-path error, printed as `stage_share` and `path_error_pct`; it reads the committed `lib/hd/<corner>.lib`, `lib/pins/<macro>_<corner>.lib` and `lib/fit/<net>_<corner>.txt` unless `-hd_lib`, `-stage_lib` or `-fit` names others, and the report's header names the files read |
 | `bin/wuxcor between -cells 'inv_1 nand3_2' -lib FILE -report FILE` | table error between grid points against fresh ngspice runs |
 | `bin/wuxcor speed -cell inv_1 -report FILE` | one session per arc against one ngspice process per point |
 | `bin/wuxcor delay_speed -length 600 -spacing 0.21 -report FILE` | one session per route and edge against one process per mode |
 
-The work folder is `build/wuxcor` unless `-work` names another. Each ngspice run has its own run folder there (for `delay`, under the net's own folder), and a run that fails or prints no value for a measure stops the command with that folder's path. A run folder that already holds the same deck, with every file it includes unchanged since, and all its values is reused. Every input and tool is checked before a command touches a run folder, so a command that stops on bad input leaves earlier results as they were. `bench -characterize {din0[3]}` characterises only the stages named, and `-characterize {}` none.
+Every command that takes one route (`route`, `delay`, `correlate`) takes 600 µm at 0.21 µm unless `-length` and `-spacing` say otherwise, and a flag given alone keeps the other's default. `-routes` runs a grid in place of that route, and a grid given together with a length or spacing is refused.
+
+The work folder is `build/wuxcor` unless `-work` names another. A command run by hand writes its outputs under it unless `-out` or `-lib` names another file, so only `make models` writes the committed `lib/` and only the report targets write `reports/`. Each ngspice run has its own run folder there (for `delay`, under the net's own folder), and a run that fails or prints no value for a measure stops the command with that folder's path. A run folder that already holds the same deck, with every file it includes unchanged since, and all its values is reused. Every input and tool is checked before a command touches a run folder, and every SPEF, fit table and Liberty file that it will read is parsed, so a command that stops on bad input leaves earlier results as they were. Each command locks every step folder of the work folder that it writes (`build/wuxcor/tt/correlate`, for example) with `flock`, and a second command on the same step stops at once with a message that names the holder. Every command that takes a pin checks it against the macro's SPICE netlist and the kit's LEF of the macro, and an unknown pin or one that is not an input stops it with the input pins listed. `bench -characterize {din0[3]}` characterises only the stages named, and `-characterize {}` none.
 
 ## 4. Characterisation
 
@@ -111,7 +114,7 @@ The training routes are 50, 100, 200, 400 and 800 µm long at 0.14, 0.28 and 0.5
 
 Every deck that moves the aggressor takes its driver's input source from one piece, `decks/aggressor_source.sp`. The placement is set from the run of the aggressor alone, and each mode prints where the aggressor's edge landed against its target in the coupled run (`placed`), because the victim's own coupling moves it by a few tens of ps on the long routes. A placement that would start the aggressor before time zero stops the run with the offset in the message.
 
-The Miller factor is alpha = dQ/(0.5·C12·Vdd), where dQ is the charge through every coupling capacitor of the simulated subcircuit from the first stimulus edge to the victim's last threshold crossing at the pin, and C12 is taken from that subcircuit. With `-matched 1` each route is run again with every coupling capacitor grounded at its victim node and scaled, as STA's reduction does: once at alpha, which gives the method's own error against the coupled delay, and in a bisection of 12 steps for the delay-matched factor. `-routes training`, `unseen` or `all` runs a grid and reuses every run folder that already holds the same deck and its results. alpha must not fall by more than 0.01 from one mode to the next, earliest to latest. A step down stops the command, and `-ordering count` prints the number of steps instead, which signoff's delay bench holds at zero at tt, ss and ff. The victim delay of each mode is listed in the same order with every step down and its size. That is information and not a check, because late and latest can swap by a few ps where the wire sets the aggressor's edge.
+The Miller factor is alpha = dQ/(0.5·C12·Vdd), where dQ is the charge through every coupling capacitor of the simulated subcircuit from the first stimulus edge to the victim's last threshold crossing at the pin, and C12 is taken from that subcircuit. With `-matched 1` each route is run again with every coupling capacitor grounded at its victim node and scaled, as STA's reduction does: once at alpha, which gives the method's own error against the coupled delay, and in a bisection of 12 steps for the delay-matched factor. `-routes training`, `unseen` or `all` runs a grid and reuses every run folder that already holds the same deck and its results. alpha must not fall by more than 0.01 from one mode to the next, earliest to latest. A step down stops the command, and `-ordering count` prints the number of steps instead, which signoff's delay bench holds at zero at tt, ss and ff. The victim delay of each mode is listed in the same order with every step down and its size. That is information and not a check, because late and latest swap where the wire sets the aggressor's edge. On the 600 µm route at 0.21 µm latest comes 15.1 ps (rise) and 11.5 ps (fall) sooner than late in the stage deck (`reports/delay_tt.txt`) and 14.8 ps and 11.4 ps sooner in the whole-path run (`reports/correlate_tt.txt`). OpenSTA gives the two modes delays within 0.1 ps of each other there, because their fitted factors agree to four digits (2.9751 and 2.9752 for a rising victim).
 
 `-sweep unseen` runs the opposite aggressor (equal ramp) on each route of that grid at 21 placements of its pin-end crossing, t50 + x·T with x from −0.5 to 1.5 in steps of 0.1, where T is the victim's full quiet transition at the pin. The report gives the largest delay over the placements and lists every placement at which the victim, having crossed and settled within 10 % of Vdd of its new rail, is pulled back over the threshold. Such a point is a noise failure for `glitch` and no Miller factor is asked to hold it.
 
