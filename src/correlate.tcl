@@ -698,18 +698,16 @@ proc wuxcor::correlate::report_lines {result command} {
     foreach point [all_points $result points] {
         foreach span [dict get $point spans] {
             if {abs([dict get $span ngspice]) > 0} {
-                dict lappend stages "[dict get $span from] to [dict get $span to]" \
-                    [list [percent [dict get $span sta] [dict get $span ngspice]] \
-                         "[dict get $point route] [dict get $point mode] [dict get $point edge]"]
+                dict lappend stages "[dict get $span from] to [dict get $span to]" [dict create \
+                    percent [percent [dict get $span sta] [dict get $span ngspice]] \
+                    where "[dict get $point route] [dict get $point mode] [dict get $point edge]"]
             }
         }
     }
     dict for {stage entries} $stages {
-        set worst [lindex [lsort -real -decreasing -index 0 [lmap entry $entries {
-            list [expr {abs([lindex $entry 0])}] {*}$entry
-        }]] 0]
-        lappend lines [format "%s (worst %.2f %%, %s)" $stage [lindex $worst 1] [lindex $worst 2]] \
-            {*}[histogram [lmap entry $entries {lindex $entry 0}] $edges]
+        set worst [worst $entries percent]
+        lappend lines [format "%s (worst %.2f %%, %s)" $stage [dict get $worst percent] [dict get $worst where]] \
+            {*}[histogram [lmap entry $entries {dict get $entry percent}] $edges]
     }
     lappend lines "" "Whole-path error in percent, over all routes:"
     set paths [all_points $result paths]

@@ -658,6 +658,17 @@ proc wuxcor::delay::run {options} {
         error "$victim_driver is expected to invert"
     }
 
+    # route subcircuits, every one read before a run folder is touched
+    set networks [dict create]
+    foreach route $routes {
+        lassign $route name length spacing
+        set file [file join [dict get $options route_dir] $corner $name route.sp]
+        if {![file readable $file]} {
+            error "$file not found (run wuxcor route -length $length -spacing $spacing -corner $corner first)"
+        }
+        dict set networks $name [list $file {*}[couplings_of $file] [total_capacitance $file]]
+    }
+
     # nand3_2 edges of the launch path, once per corner; run folders by net below
     set base [wuxcor::lock::step [dict get $options work] $corner delay]
     set edges [record_edges $path $wuxcor::bench::launch_name $corner [file join $base edges] $models]
@@ -668,12 +679,8 @@ proc wuxcor::delay::run {options} {
     set folders {}
     foreach route $routes {
         lassign $route name length spacing
-        set file [file join [dict get $options route_dir] $corner $name route.sp]
-        if {![file readable $file]} {
-            error "$file not found (run wuxcor route -length $length -spacing $spacing -corner $corner first)"
-        }
-        lassign [couplings_of $file] route_cell couplings
-        set stop [expr {$wuxcor::delay::lead_time + 2e-9 + 60e3 * [total_capacitance $file]}]
+        lassign [dict get $networks $name] file route_cell couplings capacitance
+        set stop [expr {$wuxcor::delay::lead_time + 2e-9 + 60e3 * $capacitance}]
         foreach edge {rise fall} {
             set input [expr {$edge eq "rise" ? "fall" : "rise"}]
             set recorded [dict get $edges $input]

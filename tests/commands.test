@@ -431,3 +431,21 @@ test lock-no-flock {without flock on PATH the lock is refused before the folder 
     set code [catch {::test::commands::without_tools {wuxcor::lock::step $work tt route}} message]
     list $code $message [file exists $work]
 } -result {1 {flock is not on PATH} 0}
+
+test delay-garbled-route {a garbled route subcircuit of a grid stops delay before the edges or any route's run folder is touched} -body {
+    set base [file join $::test::commands::root garbled_route]
+    file delete -force $base
+    set work [file join $base work]
+    set routes [file join $base routes]
+    file mkdir [file join $routes tt]
+    foreach route [wuxcor::route::routes_of {routes unseen length "" spacing ""}] {
+        file copy [wuxcor::path build routes tt [lindex $route 0]] [file join $routes tt [lindex $route 0]]
+    }
+    set channel [open [file join $routes tt L600_S0.42 route.sp] a]
+    puts $channel "Cbroken victim_3 VSS 1.2ff"
+    close $channel
+    set markers [list [::test::commands::marker [file join $work tt delay edges]] \
+                     [::test::commands::marker [file join $work tt delay din0_3 L75_S0.21 rise]]]
+    set code [catch {wuxcor::delay::command [list -routes unseen -work $work -route_dir $routes]} message]
+    list $code [string match "*L600_S0.42/route.sp:*: garbled capacitor line*" $message] [lmap path $markers {file exists $path}]
+} -result {1 1 {1 1}}

@@ -19,6 +19,37 @@ namespace eval ::test::correlate {
             share [wuxcor::correlate::share $sta $ngspice]]
     }
 
+    # One route of a correlate result whose points each hold one span of the same stage,
+    # from entries {mode edge sta ngspice}
+    proc stage_result {entries} {
+        set points {}
+        set factors [dict create]
+        foreach entry $entries {
+            lassign $entry mode edge sta ngspice
+            set span [dict create from xpath_nand/A to xpath_nand/Y sta $sta ngspice $ngspice \
+                          error [expr {$sta - $ngspice}]]
+            set coupled [dict create from xvictim_driver/A to xpin_stage/D sta 101e-12 ngspice 100e-12 \
+                             error 1e-12 share [wuxcor::correlate::share 101e-12 100e-12]]
+            set path [dict create from xlaunch_ff/CLK to xpin_stage/D sta 1.01e-9 ngspice 1e-9 error 1e-11]
+            lappend points [dict create mode $mode edge $edge spans [list $span] coupled $coupled path $path]
+            dict set factors $mode $edge [wuxcor::correlate::spef_setting 0.5 {} {}]
+        }
+        set paths [list [dict create kind min mode early edge rise sta 1.01e-9 ngspice 1e-9 percent 1.0] \
+                        [dict create kind max mode late edge rise sta 0.995e-9 ngspice 1e-9 percent -0.5]]
+        set route [dict create route L600_S0.21 length 600 spacing 0.21 factors $factors points $points paths $paths]
+        return [dict create corner tt net din0\[3\] fit lib/fit/din0_3_tt.txt routes [list $route] \
+                    hd_lib lib/hd/tt.lib stage_lib lib/pins/sky130_sram_1kbyte_1rw1r_32x256_8_tt.lib]
+    }
+
+    proc stage_worst {entries} {
+        set lines [wuxcor::correlate::report_lines [stage_result $entries] synthetic]
+        set found [lsearch -all -inline -glob $lines {xpath_nand/A to xpath_nand/Y (worst *}]
+        if {[llength $found] != 1} {
+            error "[llength $found] worst lines for the stage"
+        }
+        return [lindex $found 0]
+    }
+
     # A 4-segment route SPEF whose five nodes carry different ground and coupling
     proc route_spef {name} {
         variable root
@@ -141,9 +172,36 @@ test worst-empty {nothing to pick from is refused} -body {
     wuxcor::correlate::worst {} percent
 } -returnCodes error -result {nothing to take the worst of}
 
+# +3 % (early rise) against -5 % (late fall) on the same stage: the worst is the larger in
+# size, whichever comes first
+test report-stage-worst {the by-stage histogram names the span error larger in size, in either order} -body {
+    set entries {{early rise 41.2e-12 40e-12} {late fall 38e-12 40e-12}}
+    list [::test::correlate::stage_worst $entries] [::test::correlate::stage_worst [lreverse $entries]]
+} -result [lrepeat 2 {xpath_nand/A to xpath_nand/Y (worst -5.00 %, L600_S0.21 late fall)}]
+
 test percent-zero {a zero ngspice path delay is refused} -body {
     wuxcor::correlate::percent 1e-10 0
 } -returnCodes error -result {a path delay of zero in ngspice}
+
+# ------------------------------------------------------------------------
+# Bounds of an OpenSTA run
+# ------------------------------------------------------------------------
+
+# Early, late and nominal each carry their own factor, and the two edges differ
+test bounds-order {the path run takes early for min and late for max, a mode its own on both, in either order} -body {
+    set findings {}
+    foreach {early late} {0.5 2.0 2.0 0.5} {
+        set factors [dict create]
+        foreach {mode rise fall} [list early $early [expr {$early / 2}] late $late [expr {$late / 2}] nominal 1.0 0.8] {
+            dict set factors $mode rise [wuxcor::correlate::spef_setting $rise {} {}]
+            dict set factors $mode fall [wuxcor::correlate::spef_setting $fall {} {}]
+        }
+        foreach {mode edge} {path rise path fall nominal rise early fall} {
+            lappend findings [lmap bound [wuxcor::correlate::bounds $factors $mode $edge] {dict get $bound factor}]
+        }
+    }
+    return $findings
+} -result {{0.5 2.0} {0.25 1.0} {1.0 1.0} {0.25 0.25} {2.0 0.5} {1.0 0.25} {1.0 1.0} {1.0 1.0}}
 
 # ------------------------------------------------------------------------
 # Histogram
@@ -264,3 +322,90 @@ foreach edge {rise fall} {
                                                [expr {100 * $error}] [expr {$sta * 1e12}] [expr {$ngspice * 1e12}]]}
     } -result ok
 }
+
+# ------------------------------------------------------------------------
+# Early and late bounds in OpenSTA
+# ------------------------------------------------------------------------
+
+# OpenSTA on the same 600 um route with each bound read at its own factor. The min path
+# must follow the early bound and the max path the late bound, so a run with two unequal
+# factors is set against runs with one factor on both bounds.
+namespace eval ::test::correlate {
+    proc stage_arrival {pins} {
+        foreach pin $pins {
+            if {[dict get $pin pin] eq "xpin_stage/D"} {
+                return [dict get $pin arrival]
+            }
+        }
+        error "the path does not reach xpin_stage/D"
+    }
+
+    proc route_spefs {} {
+        variable route
+        return [list [file join $route victim.spef] [file join $route aggressor.spef]]
+    }
+
+    # Arrival at the stage pin, {min max} in s, of one run per {early late} pair
+    proc bound_runs {edge pairs} {
+        set settings [lmap pair $pairs {
+            lmap factor $pair {dict create factor $factor files [route_spefs]}
+        }]
+        return [setting_runs $edge [lmap pair $pairs {join $pair _}] $settings]
+    }
+
+    # The same for pairs of settings as spef_setting gives them, each run named
+    proc setting_runs {edge names pairs} {
+        variable root
+        variable macro
+        set libraries [list [wuxcor::path lib hd tt.lib] [wuxcor::path lib pins ${macro}_tt.lib]]
+        set jobs {}
+        set folders {}
+        foreach name $names pair $pairs {
+            set folder [file join $root bounds_${edge}_$name]
+            file delete -force $folder
+            file mkdir $folder
+            lassign $pair early late
+            lappend jobs [list $folder [wuxcor::correlate::sta_job $folder $libraries \
+                [wuxcor::path build bench tt launch_path.v] $early $late $edge] sta.log]
+            lappend folders $folder
+        }
+        wuxcor::route::run_jobs $jobs [file join $root bounds_$edge.jobs] 2 OpenSTA
+        lmap folder $folders {
+            set report [wuxcor::correlate::read_log [file join $folder sta.log]]
+            list [stage_arrival [dict get $report min]] [stage_arrival [dict get $report max]]
+        }
+    }
+
+    proc same {found expected} {
+        expr {$found == $expected ? "ok" : [format "%.2f ps against %.2f ps" [expr {$found * 1e12}] [expr {$expected * 1e12}]]}
+    }
+}
+
+test bounds-sta-rise {min path at the early factor and max path at the late factor, early 0.5 late 2.0 and the reverse (victim rise)} -body {
+    lassign [::test::correlate::bound_runs rise {{0.5 0.5} {2.0 2.0} {0.5 2.0} {2.0 0.5}}] low high low_high high_low
+    lassign $low low_min low_max
+    lassign $high high_min high_max
+    lassign $low_high low_high_min low_high_max
+    lassign $high_low high_low_min high_low_max
+    list [expr {$low_min != $high_min}] [expr {$low_max != $high_max}] \
+        [::test::correlate::same $low_high_min $low_min] [::test::correlate::same $low_high_max $high_max] \
+        [::test::correlate::same $high_low_min $high_min] [::test::correlate::same $high_low_max $low_max]
+} -result {1 1 ok ok ok ok}
+
+# With positive factors both bounds read the same files, so only a folded bound shows
+# whether each bound reads its own files
+test bounds-sta-folded {a folded early bound and a late factor of 2 each reach their own path, and the reverse (victim rise)} -body {
+    set folded [wuxcor::correlate::spef_setting -0.1 [::test::correlate::route_spefs] \
+                    [file join $::test::correlate::root bounds_folded_spef]]
+    set factor [wuxcor::correlate::spef_setting 2.0 [::test::correlate::route_spefs] {}]
+    lassign [::test::correlate::setting_runs rise {folded factor folded_factor factor_folded} \
+        [list [list $folded $folded] [list $factor $factor] [list $folded $factor] [list $factor $folded]]] \
+        low high low_high high_low
+    lassign $low low_min low_max
+    lassign $high high_min high_max
+    lassign $low_high low_high_min low_high_max
+    lassign $high_low high_low_min high_low_max
+    list [dict get $folded status] [expr {$low_min != $high_min}] [expr {$low_max != $high_max}] \
+        [::test::correlate::same $low_high_min $low_min] [::test::correlate::same $low_high_max $high_max] \
+        [::test::correlate::same $high_low_min $high_min] [::test::correlate::same $high_low_max $low_max]
+} -result {folded 1 1 ok ok ok ok}

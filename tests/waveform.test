@@ -183,6 +183,18 @@ test liberty-derate {the derate scales the row} -body {
     ::test::waveform::near [lindex $rows 0 1] 0.3
 } -result ok
 
+# Times 0, 0.2 and 1 of a 0.3 ns row are 0, 0.1 and 0.5 ns. A row written in reverse
+# keeps its middle entry, so every entry is compared in order.
+test liberty-row-order {a row holds every shape time in order, scaled to its slew} -body {
+    set rows [wuxcor::waveform::liberty_rows {0 0 0.2 0.3 1 1} rise $::test::waveform::header {0.3}]
+    set hand {0 0.1 0.5}
+    set row [lindex $rows 0]
+    if {[llength $row] != [llength $hand]} {
+        return "[llength $row] entries against [llength $hand]"
+    }
+    lmap written $row expected $hand {::test::waveform::near $written $expected}
+} -result {ok ok ok}
+
 # ------------------------------------------------------------------------
 # Recorded edges on the launch path
 # ------------------------------------------------------------------------
@@ -269,3 +281,57 @@ test liberty-driver-waveform {inv_1 A in the fresh sample names its shapes, rows
     }
     return $findings
 } -result {rise ok fall ok}
+
+# Both rows of each shape, every entry in order: shape time x slew x derate / 0.6, each
+# within 1e-5 of its hand value in proportion, because the writer keeps 6 digits
+test liberty-driver-waveform-rows {inv_1 A in the fresh sample: every entry of both rows, in order, as shape times ramp} -body {
+    set header $::test::waveform::header
+    set shapes [wuxcor::waveform::record xvictim_driver A tt \
+                    [wuxcor::path build tests waveform record] $header]
+    set library [wuxcor::liberty::read $::env(WUXCOR_SAMPLE)]
+    set cell [lindex [wuxcor::liberty::subgroups $library cell sky130_fd_sc_hd__inv_1] 0]
+    set pin [lindex [wuxcor::liberty::subgroups $cell pin A] 0]
+    set derate [dict get $header slew_derate_from_library]
+    set findings {}
+    foreach edge {rise fall} {
+        set name [string trim [dict get $pin attributes driver_waveform_$edge] {"}]
+        set found ""
+        foreach group [wuxcor::liberty::subgroups $library normalized_driver_waveform] {
+            if {[string trim [dict get $group attributes driver_waveform_name] {"}] eq $name} {
+                set found [wuxcor::liberty::table $library $group]
+            }
+        }
+        if {$found eq ""} {
+            lappend findings $edge "no waveform $name"
+            continue
+        }
+        set shape [dict get $shapes $edge]
+        set levels [lmap {time level} $shape {expr {double($level)}}]
+        set written_levels [lmap level [dict get $found index_2] {expr {double($level)}}]
+        if {$written_levels ne $levels} {
+            lappend findings $edge "levels $written_levels against $levels"
+            continue
+        }
+        set slews [dict get $found index_1]
+        set rows [dict get $found rows]
+        if {[llength $rows] != 2 || [llength $slews] != 2} {
+            lappend findings $edge "[llength $rows] rows for [llength $slews] slews"
+            continue
+        }
+        foreach slew $slews row $rows {
+            set misses {}
+            if {[llength $row] != [llength $levels]} {
+                lappend misses "[llength $row] entries for [llength $levels] levels"
+            } else {
+                foreach written $row {time level} $shape {
+                    set hand [expr {$time * $slew * $derate / 0.6}]
+                    if {abs($written - $hand) > 1e-5 * abs($hand)} {
+                        lappend misses "at $level: $written against $hand"
+                    }
+                }
+            }
+            lappend findings $edge $slew [expr {[llength $misses] ? $misses : "ok"}]
+        }
+    }
+    return $findings
+} -result {rise 0.005 ok rise 1.5 ok fall 0.005 ok fall 1.5 ok}

@@ -13,7 +13,39 @@ make check    # the tests: a fresh sample, the tcltest suite and signoff on the 
 
 `.ci/run` installs the Debian packages it needs (tcllib, parallel, make, util-linux for flock), checks the tools below and calls `make -k check`. The kit is looked for under `PDK_ROOT` (the folder that holds sky130A), which `bin/wuxcor` and `.ci/run` both take as `/opt/pdk` when it is unset. `make models` rebuilds the committed libraries whole, which CI does not do. CI characterises a fixed sample afresh (inv_1, nand2_1, mux2_1, dfxtp_1 and the din0[3] stage) and signoff compares it with the committed sample under `lib/hd/sample/` and `lib/pins/sample/`. The suite's library tests (Yosys mapping, the mux2_1 states and the inv_1 tables between grid points) read that fresh sample, and the tests that need a cell outside it (nand3_2, clkbuf_8 and the whole launch path) read the committed `lib/hd/tt.lib`.
 
-### 1.1 The demo
+### 1.1 One route by hand
+
+The shortest session cuts the pin stages, draws the 600 µm route at 0.21 µm beside din0[3], measures its Miller factors and correlates OpenSTA with the whole path in ngspice. It characterises nothing, so `correlate` reads the committed libraries and fit. From the repository's root:
+
+```
+bin/wuxcor bench -macro sky130_sram_1kbyte_1rw1r_32x256_8 -pins 'din0[3] addr0[2] csb0' -corner tt -characterize ''
+bin/wuxcor route -length 600 -spacing 0.21 -corner tt
+bin/wuxcor delay -length 600 -spacing 0.21 -corner tt
+bin/wuxcor correlate -length 600 -spacing 0.21 -corner tt -report build/reports/correlate_L600_S0p21_tt.txt
+```
+
+The steps took the times in the table below on a clean clone, unpinned on the machine's 8 cores while other runs held a load of about 7.
+
+| Step | Time (s) | Writes |
+|---|---|---|
+| `bench` | 9.9 | the three stage netlists under `build/stages/tt/` and the launch path under `build/bench/tt/`, no Liberty |
+| `route` | 1.4 | `victim.spef`, `aggressor.spef` and `route.sp` under `build/routes/tt/L600_S0.21/` |
+| `delay` | 24.5 | run folders under `build/wuxcor/tt/delay/`, and the factors of the five modes and both edges on stdout |
+| `correlate` | 32.5 | `build/reports/correlate_L600_S0p21_tt.txt`, ending with `stage_share = 0.8690` and `path_error_pct = 2.241` |
+
+The report is the file to open afterwards. Its header names the fit table and the two Liberty files read, which are the committed `lib/fit/din0_3_tt.txt`, `lib/hd/tt.lib` and `lib/pins/sky130_sram_1kbyte_1rw1r_32x256_8_tt.lib` unless `-fit`, `-hd_lib` or `-stage_lib` names others. Section 6 says how to read it.
+
+OpenSTA times the same launch path without parasitics with `sta/launch_path.tcl`:
+
+```
+WUXCOR_HD_LIB=lib/hd/tt.lib \
+WUXCOR_STAGE_LIB=lib/pins/sky130_sram_1kbyte_1rw1r_32x256_8_tt.lib \
+WUXCOR_VERILOG=build/bench/tt/launch_path.v sta -no_init -no_splash -exit sta/launch_path.tcl
+```
+
+The script sets a 5 ns clock and reads no SPEF, so the victim net carries the pin's capacitance alone. Its max report is the setup check from `xlaunch_ff/CLK` through the output pin of each stage (`xpath_buf/X`, `xpath_mux/X`, `xpath_nand/Y`, `xvictim_driver/Y`) to `xpin_stage/D`, which arrives at 0.4891 ns. Its min report is the hold check of the launch flop itself, from the input `launch_d` to `xlaunch_ff/D`, with 0.0355 ns of slack.
+
+### 1.2 The demo
 
 `make demo` characterises the seven launch-path cells and the three pin stages at tt, draws the 600 µm route at 0.21 µm, measures its Miller factors and correlates OpenSTA with the whole path in ngspice on the fresh libraries. It prints a line on stderr for each finished ngspice run (what ran, runs done of the total, seconds since the run list started) and the time of each command, so a long step shows that it is alive. Pinned to 2 cores (`taskset -c 6,7`), the characterisation part took 47 minutes, most of it the flip-flop searches of the three pin stages. That run was made before the delay match of the stage pins (three more ngspice runs) was added.
 
@@ -27,15 +59,7 @@ The files below are written under `build/` and are the ones to open afterwards.
 | `build/bench/tt/launch_path.v`, `.sp` | the launch path into the din0[3] stage, as Verilog for OpenSTA and SPICE for ngspice |
 | `build/reports/correlate_L600_S0p21_tt.txt` | OpenSTA against ngspice on every stage of the path, per aggressor mode and victim edge; `stage_share` at the end is the worst coupled-stage error as a share of its bound (1 is the bound) |
 
-OpenSTA times the launch path on the written libraries with `sta/launch_path.tcl`, for example:
-
-```
-WUXCOR_HD_LIB=build/lib/hd/tt.lib \
-WUXCOR_STAGE_LIB=build/lib/pins/sky130_sram_1kbyte_1rw1r_32x256_8_tt.lib \
-WUXCOR_VERILOG=build/bench/tt/launch_path.v sta -no_init -exit sta/launch_path.tcl
-```
-
-Its report lists each stage of the path from the launch flop's clock to the D pin of the pin stage, max and min.
+After the demo the OpenSTA example above reads the fresh libraries when `WUXCOR_HD_LIB` and `WUXCOR_STAGE_LIB` name `build/lib/hd/tt.lib` and `build/lib/pins/sky130_sram_1kbyte_1rw1r_32x256_8_tt.lib`.
 
 ## 2. Tools
 
