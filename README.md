@@ -144,7 +144,7 @@ The Miller factor is alpha = dQ/(0.5·C12·Vdd), where dQ is the charge through 
 
 ## 6. Fit and correlation
 
-`fit` reads the charge-based factor alpha and the delay-matched factor k of each mode and victim edge from `delay` on the 15 training routes and writes them as one table, `lib/fit/<net>_<corner>.txt`, which `make models` rebuilds and CI compares on a sample route (100 µm at 0.28 µm, alpha only). At any route inside the training range the factor is interpolated bilinearly in (ln L, ln S), and a route outside the range is refused. The leave-one-out pass predicts each interior training route from its two neighbours along each axis where it is interior.
+`fit` reads the charge-based factor alpha and the delay-matched factor k of each mode and victim edge from `delay` on the 15 training routes and writes them as one table. `make models` writes the committed table `lib/fit/<net>_<corner>.txt`, and CI compares it on a sample route (100 µm at 0.28 µm, alpha only). By hand `fit` writes `<work>/lib/fit/<net>_<corner>.txt` unless `-out` names another file. At any route inside the training range the factor is interpolated bilinearly in (ln L, ln S), and a route outside the range is refused. The leave-one-out pass predicts each interior training route from its two neighbours along each axis where it is interior.
 
 `correlate` times the launch path in OpenSTA once per mode and victim edge, with that mode's fitted factor on both nets' SPEF under the names `early` and `late`, read with `-keep_capacitive_coupling -coupling_reduction_factor` and bound by `define_scene`. A negative factor, which OpenSTA refuses, is folded into the ground capacitance of a copy of each SPEF, every node taking alpha times its own coupling, and a factor that would leave any node negative is not written and is listed. The victim edge is chosen with `-rise_through` or `-fall_through` on `xpin_stage/D`. The SDC sets a 10 ns clock with a 0.05 ns clock transition and 0.05 ns input transitions, and the ngspice clock and data sources are ramps with the same transitions by the kit header's thresholds and derate.
 
