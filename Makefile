@@ -21,7 +21,7 @@ STAGES  = lib/pins/$(MACRO)_$(CORNER).lib
 
 export TMPDIR ?= /tmp
 
-.PHONY: demo models sample check test signoff bench between correlate clean
+.PHONY: demo models sample check test signoff bench between correlate ci_budget clean
 
 # Main job: the default cells and the default macro's pin stages afresh, then the route
 # that couples most, its Miller factors, and its correlation on the fresh libraries with
@@ -86,6 +86,12 @@ correlate:
 # Table error between grid points of the cells that drive and feed the victim
 between:
 	$(WUXCOR) between -cells "inv_1 nand3_2" -corner $(CORNER) -lib $(HD) -report reports/between.txt
+
+# CI time by step from a .ci/run log: make ci_budget LOG=FILE RUN="how the run was made"
+ci_budget:
+	@test -n "$(LOG)" -a -n "$(RUN)" || { echo "give LOG=FILE and RUN=DESCRIPTION"; exit 1; }
+	tclsh tests/ci_budget.tcl $(LOG) "$(RUN)" > reports/ci_budget.txt.new
+	mv reports/ci_budget.txt.new reports/ci_budget.txt
 
 clean:
 	rm -rf build

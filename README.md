@@ -198,7 +198,7 @@ The short reports under `reports/` each name the command that wrote them.
 | `reports/delay_speed.txt` | Miller-factor speed, session per route and edge against process per mode |
 | `reports/fit_tt.txt` | leave-one-out error of the fit at tt, per mode and edge, for alpha and k |
 | `reports/correlate_tt.txt` | the correlation over the 8 unseen routes at tt (`make correlate`): every span, mode and edge, the coupled stage's share of its bound, the whole-path errors, and histograms by mode and by stage with the worst point of each |
-| `reports/ci_budget.txt` | CI time by step on 2 cores, read from a `.ci/run` log by `tests/ci_budget.tcl` |
+| `reports/ci_budget.txt` | CI time by step on 2 cores, read from a `.ci/run` log by `tests/ci_budget.tcl` (`make ci_budget LOG=FILE RUN=DESCRIPTION`) |
 
 ## 8. Open items
 
