@@ -21,7 +21,7 @@ STAGES  = lib/pins/$(MACRO)_$(CORNER).lib
 
 export TMPDIR ?= /tmp
 
-.PHONY: demo models sample check test signoff bench between correlate ci_budget clean
+.PHONY: demo models fit sample check test signoff bench between correlate ci_budget clean
 
 # Main job: the default cells and the default macro's pin stages afresh, then the route
 # that couples most, its Miller factors, and its correlation on the fresh libraries with
@@ -41,6 +41,11 @@ models:
 	$(WUXCOR) bench -macro $(MACRO) -pins "$(PINS)" -corner $(CORNER) -lib $(STAGES)
 	$(WUXCOR) bench -macro $(MACRO) -pins "$(PINS)" -corner $(CORNER) -characterize "$(SAMPLE_PINS)" \
 	    -lib lib/pins/sample/$(MACRO)_$(CORNER).lib
+	$(MAKE) fit
+
+# The committed Miller-factor tables, whole and the sample, from the delay runs of the
+# training routes; runs already finished in the work folder are reused
+fit:
 	$(WUXCOR) fit -corner $(CORNER) -out lib/fit/$(FIT) -report reports/fit_$(CORNER).txt
 	$(WUXCOR) fit -corner $(CORNER) $(SAMPLE_FIT) -out lib/fit/sample/$(FIT)
 

@@ -853,6 +853,7 @@ proc wuxcor::characterize::table_of {library timing kind} {
 # Table against fresh runs at the geometric middle of every table interval, delay and transition.
 proc wuxcor::characterize::between {path cells corner work {jobs 0}} {
     set library [wuxcor::liberty::read $path]
+    wuxcor::liberty::check_corner $library $corner $path
     set header [wuxcor::liberty::corner_header $corner]
     set setup [prepare $cells $corner $work $header $jobs]
     set rows {}

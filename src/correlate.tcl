@@ -88,6 +88,7 @@ proc wuxcor::correlate::run {options} {
             error "Liberty not found: $file (run $step first)"
         }
         set library [wuxcor::liberty::read $file]
+        wuxcor::liberty::check_corner $library $corner $file
         foreach name $needed {
             if {![llength [wuxcor::liberty::subgroups $library cell $name]]} {
                 error "$file: no cell $name"
@@ -129,8 +130,9 @@ proc wuxcor::correlate::run {options} {
             lappend missing $route
         }
     }
-    wuxcor::lock::step [dict get $options work] $corner correlate
-    wuxcor::lock::step [dict get $options work] $corner delay
+    foreach step {correlate delay route} {
+        wuxcor::lock::step [dict get $options work] $corner $step
+    }
 
     # routes not drawn yet are drawn first
     foreach route $missing {

@@ -457,7 +457,7 @@ proc wuxcor::delay::command {words} {
     variable modes
     set route $wuxcor::route::default_route
     set options [wuxcor::options $words [list {net din0[3]} \
-        [list mode $modes text "aggressor modes, run in the table's order from earliest to latest"] \
+        [list mode $modes text "aggressor modes of the list shown, run from earliest to latest in any order given"] \
         [list length [dict get $route length]] [list spacing [dict get $route spacing]] {routes ""} \
         {corner tt} [list macro $wuxcor::bench::default_macro] \
         {aggressor sky130_fd_sc_hd__clkbuf_8 text "hd cell that drives the aggressor wire"} \
@@ -465,7 +465,7 @@ proc wuxcor::delay::command {words} {
         {stage ""} {models ""} \
         {ordering stop text "stop: a step down of alpha stops the command; count: print steps_down"} \
         {sessions route text "route: one ngspice session per route and edge; mode: one per mode"} \
-        {matched 0 bool "1 also runs the grounded network: method error and delay-matched factor"} \
+        {matched 0 bool "0 or 1; 1 also runs the grounded network for the method error and matched factor"} \
         {sweep none text "none, or the grid (training or unseen) whose routes get the placement sweep"} \
         {report ""} {jobs 0}] given]
     set result [run [wuxcor::route_flags $options $given]]
@@ -669,8 +669,11 @@ proc wuxcor::delay::run {options} {
         dict set networks $name [list $file {*}[couplings_of $file] [total_capacitance $file]]
     }
 
-    # nand3_2 edges of the launch path, once per corner; run folders by net below
+    # nand3_2 edges of the launch path, once per corner; run folders by net below. The route
+    # step is held too, so that no route command of the same work folder redraws a route
+    # that the sessions read.
     set base [wuxcor::lock::step [dict get $options work] $corner delay]
+    wuxcor::lock::step [dict get $options work] $corner route
     set edges [record_edges $path $wuxcor::bench::launch_name $corner [file join $base edges] $models]
     set root [file join $base [net_folder [dict get $options net]]]
 

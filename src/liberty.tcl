@@ -72,6 +72,21 @@ proc wuxcor::liberty::corner_header {corner} {
     return $header
 }
 
+# A written library must be of the corner that a command runs at: its nom_voltage and
+# nom_temperature against the corner's.
+proc wuxcor::liberty::check_corner {library corner path} {
+    set expected [wuxcor::kit::corner $corner]
+    set attributes [dict get $library attributes]
+    foreach {key value unit} [list nom_voltage [dict get $expected vdd] V nom_temperature [dict get $expected temp] C] {
+        if {![dict exists $attributes $key] || ![string is double -strict [dict get $attributes $key]]} {
+            error "$path: no number for $key in the library group"
+        }
+        if {abs([dict get $attributes $key] - $value) > 1e-6} {
+            error "$path: $key [dict get $attributes $key] $unit is not corner $corner's $value $unit"
+        }
+    }
+}
+
 # ------------------------------------------------------------------------
 # Reader
 # ------------------------------------------------------------------------

@@ -124,7 +124,7 @@ proc wuxcor::flag_lines {flags} {
         set value [dict get $flag default]
         if {$value eq ""} {
             set value {''}
-        } elseif {[llength $value] != 1 || [regexp {[\s\[\]$]} $value]} {
+        } elseif {[llength $value] != 1 || [regexp {[\s\[\]$*?]} $value]} {
             set value '$value'
         }
         set value
@@ -207,7 +207,8 @@ proc wuxcor::help {names} {
         set names [dict keys $commands]
         puts "usage: wuxcor COMMAND -flag value ...\ncommands: [join $names {, }]"
         puts "Each flag takes one value; a list goes in quotes (-mode 'early late') and '' is the empty value."
-        puts "Lengths and spacings are in um. A command run by hand writes under its -work folder."
+        puts "Lengths and spacings are in um. A command run by hand writes under build/ unless a flag names"
+        puts "another file, and never into the committed lib/ or reports/."
     }
     foreach name $names {
         if {![dict exists $commands $name]} {

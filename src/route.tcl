@@ -57,7 +57,7 @@ proc wuxcor::route::command {words} {
         [list length [dict get $default_route length]] [list spacing [dict get $default_route spacing]] \
         {routes ""} {corner tt} [list macro $wuxcor::bench::default_macro] {work build/wuxcor} \
         {out build/routes text "folder the route folders are written to, by corner"} {path build/bench} \
-        {liberty "" text "hd and stage Liberty that OpenSTA links; '' takes the committed tt files"} \
+        {liberty "" text "hd and stage Liberty files, both in one list; '' takes the committed tt pair"} \
         {jobs 0}] given]
     set result [run [wuxcor::route_flags $options $given]]
     foreach line [summary $result] {

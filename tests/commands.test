@@ -130,8 +130,13 @@ test help-command {delay -help lists every flag the parser knows, with its defau
     set known [lmap name [split $known ,] {string trimleft [string trim $name] -}]
     list $code [expr {$listed eq $known}] [regexp -line {^\s+-net\s+'din0\[3\]'\s+macro input pin} $output] \
         [regexp -line {^\s+-corner\s+tt\s+process corner: tt, ss or ff$} $output] \
-        [regexp -line {^\s+-matched\s+0\s+1 also runs} $output]
+        [regexp -line {^\s+-matched\s+0\s+0 or 1; 1 also runs} $output]
 } -result {0 1 1 1 1}
+
+test help-glob-quoted {a default that bash would expand is shown in quotes} -body {
+    lassign [::test::commands::run_launcher bench -help] code output
+    list $code [regexp -line {^\s+-characterize\s+'\*'\s} $output]
+} -result {0 1}
 
 test help-all {help lists every command, each flag with a default and a meaning} -body {
     lassign [::test::commands::run_launcher help] code output
@@ -449,3 +454,59 @@ test delay-garbled-route {a garbled route subcircuit of a grid stops delay befor
     set code [catch {wuxcor::delay::command [list -routes unseen -work $work -route_dir $routes]} message]
     list $code [string match "*L600_S0.42/route.sp:*: garbled capacitor line*" $message] [lmap path $markers {file exists $path}]
 } -result {1 1 {1 1}}
+
+test lock-delay-holds-route {delay stops at once while the route step of its work folder is held} -setup {
+    set saved $wuxcor::lock::holder
+    set wuxcor::lock::holder "wuxcor route (test holder)"
+} -body {
+    set work [file join $::test::commands::root route_held]
+    file delete -force $work
+    wuxcor::lock::step $work tt route
+    lassign [::test::commands::run_launcher delay -mode nominal -work $work] code output
+    list $code [string match "wuxcor delay: */route_held/tt/route is in use by wuxcor route (test holder) *" $output] \
+        [file exists [file join $work tt delay edges]]
+} -cleanup {
+    set wuxcor::lock::holder $saved
+} -result {1 1 0}
+
+# ------------------------------------------------------------------------
+# Corner of a written library
+# ------------------------------------------------------------------------
+
+namespace eval ::test::commands {
+    proc library_at {voltage temperature} {
+        set text "library (x) {\n"
+        if {$voltage ne ""} {
+            append text "  nom_voltage : $voltage;\n"
+        }
+        append text "  nom_temperature : $temperature;\n}"
+        return [wuxcor::liberty::parse $text case]
+    }
+}
+
+test corner-match {a library at 1.8 V and 25 C is of corner tt, 0.5 uV off too} -body {
+    wuxcor::liberty::check_corner [::test::commands::library_at 1.8000005 25] tt case
+} -result {}
+
+test corner-voltage-past {2 uV off the corner's supply is refused} -body {
+    wuxcor::liberty::check_corner [::test::commands::library_at 1.800002 25] tt case
+} -returnCodes error -result {case: nom_voltage 1.800002 V is not corner tt's 1.80 V}
+
+test corner-other {the tt library at corner ss is refused by its temperature or voltage} -body {
+    wuxcor::liberty::check_corner [::test::commands::library_at 1.60 25] ss case
+} -returnCodes error -result {case: nom_temperature 25 C is not corner ss's 100 C}
+
+test corner-missing {a library without nom_voltage is refused} -body {
+    wuxcor::liberty::check_corner [::test::commands::library_at "" 25] tt case
+} -returnCodes error -result {case: no number for nom_voltage in the library group}
+
+test corner-garbled {a nom_voltage that is no number is refused} -body {
+    wuxcor::liberty::check_corner [::test::commands::library_at 1.8V 25] tt case
+} -returnCodes error -result {case: no number for nom_voltage in the library group}
+
+test between-other-corner {between at ss on the tt library stops before any run} -body {
+    set work [file join $::test::commands::root between_ss]
+    file delete -force $work
+    set code [catch {wuxcor::characterize::between_command [list -corner ss -work $work]} message]
+    list $code $message [file exists $work]
+} -result {1 {lib/hd/tt.lib: nom_voltage 1.8 V is not corner ss's 1.60 V} 0}
