@@ -37,6 +37,14 @@ proc listed_misses {path} {
     return $names
 }
 
+# The runner's own state lives in a namespace, because a test body that sets a global
+# name such as misses would otherwise overwrite it
+namespace eval ::runner {
+    variable passed {}
+    variable failed {}
+    variable misses {}
+}
+
 # Record each test's outcome by the change in tcltest's failure count
 rename ::tcltest::test ::tcltest::test_counted
 proc ::tcltest::test {name args} {
@@ -47,15 +55,13 @@ proc ::tcltest::test {name args} {
         return
     }
     if {$::tcltest::numTests(Failed) > $before} {
-        lappend ::failed $name
+        lappend ::runner::failed $name
     } else {
-        lappend ::passed $name
+        lappend ::runner::passed $name
     }
 }
 
-set passed {}
-set failed {}
-set misses [listed_misses [file join $home signoff pending]]
+set ::runner::misses [listed_misses [file join $home signoff pending]]
 ::tcltest::configure -verbose {body error}
 
 set pattern [expr {[llength $argv] ? [lindex $argv 0] : "*.test"}]
@@ -66,11 +72,11 @@ proc run_file {file} {
     set ::tcltest::numTests(Skipped) 0
     if {[catch {namespace eval ::test [list source $file]} message]} {
         puts "[file tail $file] stopped: $message"
-        lappend ::failed [file tail $file]
+        lappend ::runner::failed [file tail $file]
     }
     if {$::tcltest::numTests(Skipped) > 0} {
         puts "[file tail $file]: $::tcltest::numTests(Skipped) test(s) skipped"
-        lappend ::failed "[file tail $file]:skipped"
+        lappend ::runner::failed "[file tail $file]:skipped"
     }
     puts [format "== %s took %.1f s" [file tail $file] [expr {([clock milliseconds] - $start) / 1000.0}]]
 }
@@ -81,22 +87,22 @@ foreach file [lsort [glob -directory [file join $home tests] $pattern]] {
 
 # Listed misses are reported; any other failure, or a listed test that passes, fails the run
 set status 0
-foreach name $failed {
-    if {$name in $misses} {
+foreach name $::runner::failed {
+    if {$name in $::runner::misses} {
         puts "listed miss: $name"
     } else {
         puts "FAILED: $name"
         set status 1
     }
 }
-foreach name $misses {
-    if {$name in $passed} {
+foreach name $::runner::misses {
+    if {$name in $::runner::passed} {
         puts "FAILED: $name passes but stands in signoff/pending; remove its row"
         set status 1
-    } elseif {$name ni $failed && $pattern eq "*.test"} {
+    } elseif {$name ni $::runner::failed && $pattern eq "*.test"} {
         puts "FAILED: listed miss $name was not run"
         set status 1
     }
 }
-puts "[llength $passed] passed, [llength $failed] failed"
+puts "[llength $::runner::passed] passed, [llength $::runner::failed] failed"
 exit $status

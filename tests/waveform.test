@@ -319,18 +319,18 @@ test liberty-driver-waveform-rows {inv_1 A in the fresh sample: every entry of b
             continue
         }
         foreach slew $slews row $rows {
-            set misses {}
+            set wrong {}
             if {[llength $row] != [llength $levels]} {
-                lappend misses "[llength $row] entries for [llength $levels] levels"
+                lappend wrong "[llength $row] entries for [llength $levels] levels"
             } else {
                 foreach written $row {time level} $shape {
                     set hand [expr {$time * $slew * $derate / 0.6}]
                     if {abs($written - $hand) > 1e-5 * abs($hand)} {
-                        lappend misses "at $level: $written against $hand"
+                        lappend wrong "at $level: $written against $hand"
                     }
                 }
             }
-            lappend findings $edge $slew [expr {[llength $misses] ? $misses : "ok"}]
+            lappend findings $edge $slew [expr {[llength $wrong] ? $wrong : "ok"}]
         }
     }
     return $findings
