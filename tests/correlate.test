@@ -179,6 +179,11 @@ test report-stage-worst {the by-stage histogram names the span error larger in s
     list [::test::correlate::stage_worst $entries] [::test::correlate::stage_worst [lreverse $entries]]
 } -result [lrepeat 2 {xpath_nand/A to xpath_nand/Y (worst -5.00 %, L600_S0.21 late fall)}]
 
+test report-names-liberty {the report header names the fit table and both Liberty files read} -body {
+    set lines [wuxcor::correlate::report_lines [::test::correlate::stage_result {{early rise 41e-12 40e-12}}] synthetic]
+    list [lsearch -inline -glob $lines {Routes *}] [lsearch -inline -glob $lines {Liberty read: *}]
+} -result {{Routes L600_S0.21 at tt, net din0[3], fit lib/fit/din0_3_tt.txt} {Liberty read: lib/hd/tt.lib (hd cells) and lib/pins/sky130_sram_1kbyte_1rw1r_32x256_8_tt.lib (pin stages)}}
+
 test percent-zero {a zero ngspice path delay is refused} -body {
     wuxcor::correlate::percent 1e-10 0
 } -returnCodes error -result {a path delay of zero in ngspice}

@@ -578,24 +578,34 @@ foreach which {training unseen} {
     } -result {0 {} 1 {2 2}}
 }
 
-test sta-one-name {two reads with -max and no name, only the last net stays annotated (design review R1)} -body {
+# Both nets' SPEF read in one OpenSTA session with the flags given; the routed drivers
+# left unannotated
+proc ::test::route::unnamed_reads {name flags} {
     set route [::test::route::route training]
-    set folder [wuxcor::path build tests route sta unnamed]
+    set folder [wuxcor::path build tests route sta $name]
     file delete -force $folder
     file mkdir $folder
-    set script [file join $folder unnamed.tcl]
+    set script [file join $folder $name.tcl]
     set channel [open $script w]
     puts $channel [join [list \
         "read_liberty [wuxcor::path lib hd tt.lib]" \
         "read_liberty [wuxcor::path lib pins sky130_sram_1kbyte_1rw1r_32x256_8_tt.lib]" \
         "read_verilog [wuxcor::path build bench tt launch_path.v]" \
         "link_design launch_path" \
-        "read_spef -max [dict get $route spef victim]" \
-        "read_spef -max [dict get $route spef aggressor]" \
+        "read_spef $flags [dict get $route spef victim]" \
+        "read_spef $flags [dict get $route spef aggressor]" \
         "report_parasitic_annotation -report_unannotated" \
         exit] \n]
     close $channel
     set output [exec sta -no_init -no_splash -exit $script < /dev/null 2>@1]
     set unannotated [dict get [::test::route::sta_findings $output] unannotated]
-    list [expr {"xvictim_driver/Y" in $unannotated}] [expr {"xaggressor_driver/X" in $unannotated}]
+    return [list [expr {"xvictim_driver/Y" in $unannotated}] [expr {"xaggressor_driver/X" in $unannotated}]]
+}
+
+test sta-one-name {two reads with -max and no name, only the last net stays annotated (design review R1)} -body {
+    ::test::route::unnamed_reads unnamed -max
 } -result {1 0}
+
+test sta-plain-reads {two reads with neither -max nor a name annotate both nets} -body {
+    ::test::route::unnamed_reads plain {-keep_capacitive_coupling -coupling_reduction_factor 2}
+} -result {0 0}
