@@ -37,7 +37,7 @@ The table below lists the findings R1 to R11 in the order of the design review.
      - When each net's SPEF is read with ``-max`` and no name, OpenSTA keeps only the last file, so the victim driver sees 1.8 fF in place of 136.1 fF and every whole-path item is wrong.
      - High
      - Built in ``route`` and ``correlate``. Every net's file is read once under ``early`` and once under ``late``, the two are bound with ``define_scene -spef_min early -spef_max late``, and ``sta/read_spef.tcl`` and ``sta/correlate.tcl`` fail if ``report_parasitic_annotation -report_unannotated`` lists a routed driver. ``correlate`` reads them with the fitted factors.
-     - ``tests/route.test`` reads a training and an unseen route's SPEF under both names and reproduces the single-annotation loss of two unnamed reads. signoff's benches ``corr_L75_S0p21`` to ``corr_L600_S0p42`` time the path on each of the 8 unseen routes with the fitted factors at tt.
+     - ``tests/route.test`` reads a training and an unseen route's SPEF under both names and reproduces the single-annotation loss of two reads with ``-max`` and no name, and shows that two reads with neither flag annotate both nets (OpenSTA 3.1.0). signoff's benches ``corr_L75_S0p21`` to ``corr_L600_S0p42`` time the path on each of the 8 unseen routes with the fitted factors at tt.
    * - R2
      - Aggressor modes placed at the driver inputs do not match the Miller-factor table. The delay of clkbuf_8 (about 105 ps) lets a short victim finish before the aggressor moves, and the inverting inv_1 turns a same-edge input pair into opposite edges on the wires. The fit at an unseen route is then off by 0.49 or more.
      - High
