@@ -96,7 +96,7 @@ The commands built so far are listed below, written as they paste into bash. Fla
 
 Every command that takes one route (`route`, `delay`, `correlate`) takes 600 µm at 0.21 µm unless `-length` and `-spacing` say otherwise, and a flag given alone keeps the other's default. `-routes` runs a grid in place of that route, and a grid given together with a length or spacing is refused.
 
-The work folder is `build/wuxcor` unless `-work` names another. A command run by hand writes only under `build/` unless a flag names another file (its libraries and fit tables under the work folder, stage netlists, launch paths and routes under `build/stages`, `build/bench` and `build/routes`), so only `make models` and `make fit` write the committed `lib/` and only the report targets write `reports/`. Each ngspice run has its own run folder there (for `delay`, under the net's own folder), and a run that fails or prints no value for a measure stops the command with that folder's path. A run folder that already holds the same deck, with every file it includes unchanged since, and all its values is reused. Every input and tool is checked before a command touches a run folder, and every SPEF, fit table and Liberty file that it will read is parsed, so a command that stops on bad input leaves earlier results as they were. Each command locks every step folder of the work folder that it writes or reads from (`build/wuxcor/tt/correlate`, for example) with `flock`, and a second command on the same step stops at once with a message that names the holder. `delay` and `correlate` hold the `route` step as well, so that no `route` of the same work folder redraws a route under them. The lock is the work folder's, so commands with different `-work` folders that share `build/routes` are not held apart. Every command that takes a pin checks it against the macro's SPICE netlist and the kit's LEF of the macro, and an unknown pin or one that is not an input stops it with the input pins listed. `bench -characterize {din0[3]}` characterises only the stages named, and `-characterize {}` none.
+The work folder is `build/wuxcor` unless `-work` names another. A command run by hand writes only under `build/` unless a flag names another file (its libraries and fit tables under the work folder, stage netlists, launch paths and routes under `build/stages`, `build/bench` and `build/routes`), so only `make models` and `make fit` write the committed `lib/` and only the report targets write `reports/`. Each ngspice run has its own run folder there (for `delay`, under the net's own folder), and a run that fails or prints no value for a measure stops the command with that folder's path. A run folder that already holds the same deck, with every file it includes unchanged since, and all its values is reused. Every input and tool is checked before a command touches a run folder, and every SPEF, fit table and Liberty file that it will read is parsed, so a command that stops on bad input leaves earlier results as they were. `correlate` and `between` also refuse a Liberty file whose `nom_voltage` and `nom_temperature` are not those of the corner asked for. Each command locks every step folder of the work folder that it writes or reads from (`build/wuxcor/tt/correlate`, for example) with `flock`, and a second command on the same step stops at once with a message that names the holder. `delay` and `correlate` hold the `route` step as well, so that no `route` of the same work folder redraws a route under them. The lock is the work folder's, so commands with different `-work` folders that share `build/routes` are not held apart. Every command that takes a pin checks it against the macro's SPICE netlist and the kit's LEF of the macro, and an unknown pin or one that is not an input stops it with the input pins listed. `bench -characterize {din0[3]}` characterises only the stages named, and `-characterize {}` none.
 
 ## 4. Characterisation
 
