@@ -150,7 +150,7 @@ of a part that is not built yet, as the table below shows.
    * - The budget of the plan, section 16, counts the pin benches at tt only. Running them again at ss and ff would not fit in 60 minutes on 2 cores.
      - The budget holds tt, ss and ff within 60 minutes on 2 cores. Each planted fault reruns on one route that exposes it, and bench runs per corner are cut before any gated point is.
      - CI
-     - Part built. CI rebuilds a fixed sample of the libraries instead of the whole, and its 2-core time is measured at each landing (40.6 minutes with the delay bench at three corners and the 8 correlate benches at tt). The ss and ff runs are not built yet; pending row wuxcor:review:ci-budget.
+     - Part built. CI rebuilds a fixed sample of the libraries instead of the whole, and its 2-core time is measured at each landing (38.1 minutes with the delay bench at three corners and the 8 correlate benches at tt). The ss and ff runs are not built yet; pending row wuxcor:review:ci-budget.
    * - Bisection between 0 and Vdd assumes that the two ends bracket a flip. At a narrow width where even a full pulse does not flip the flop, the search would still return an amplitude.
      - Before each search, a 0 V pulse must keep the captured value and a pulse of Vdd must flip it, or the run fails. The curve starts at the narrowest width that flips.
      - ``glitch``
@@ -199,7 +199,7 @@ test or run that covers it, or the pending row and the part that will cover it.
      - The CI budget lines summed to 22 minutes against 34 measured, and the parts still to come would take CI past 60 minutes.
      - Medium
      - Part built. Each part's 2-core time is measured when it lands and written to ``reports/ci_budget.txt``, the planted faults rerun at tt while their rows are tt rows, and a part over its line cuts its own sample first, never a gated point. Every cell of a library now runs in one job list, so that the flip-flop searches no longer wait for the combinational arcs.
-     - ``reports/ci_budget.txt``, read by ``tests/ci_budget.tcl`` from a clean-clone ``.ci/run`` pinned to 2 cores: 40.6 minutes with the 8 correlate benches at tt, the ordering bench at three corners and six planted faults, against 40 minutes for the same lines of the plan. The line stays open in the pending row wuxcor:review:ci-budget until ss, ff and glitch are in it.
+     - ``reports/ci_budget.txt``, read by ``tests/ci_budget.tcl`` from a clean-clone ``.ci/run`` pinned to 2 cores: 38.1 minutes with the 8 correlate benches at tt, the ordering bench at three corners and six planted faults, against 40 minutes for the same lines of the plan. The line stays open in the pending row wuxcor:review:ci-budget until ss, ff and glitch are in it.
    * - R19
      - Folding alpha·C12 into every node's ground capacitance over-counts the coupling by the number of nodes (five times on a 4-segment route, 25 times at 600 µm) and writes negative capacitors.
      - Medium
