@@ -5,10 +5,10 @@
 
 @CORNER@
 .include "@NETLIST@"
-* Tight reltol and trtol place the steps where the waveforms bend. abstol stays at the
-* ngspice default of 1 pA: at 0.1 pA the nand3_2 input sources failed Newton at the ramp
-* start (timestep too small), while delay and charge moved by under 0.01 %.
-.option method=gear reltol=1e-6 trtol=1 abstol=1e-12 chgtol=1e-16 noinit
+* Simulator options of deck kind arc, from src/tolerance.tcl. abstol stays at the ngspice
+* default of 1 pA: at 0.1 pA the nand3_2 input sources failed Newton at the ramp start
+* (timestep too small), while delay and charge moved by under 0.01 %.
+@OPTIONS@
 
 * Stimulus levels
 .param t0=20p ramp=100p load=1f

@@ -8,6 +8,7 @@
 
 @CORNER@
 .include "@NETLIST@"
+@OPTIONS@
 
 vvdd vdd 0 'vdd'
 vvss vss 0 0

@@ -6,6 +6,7 @@
 * carries the current; the ratio of the two currents shows whether ngspice applies m=.
 
 @CORNER@
+@OPTIONS@
 
 vvdd vdd 0 'vdd'
 

@@ -5,6 +5,7 @@
 
 @CORNER@
 .include "@STAGE@"
+@OPTIONS@
 
 vvdd vdd 0 'vdd'
 vvss vss 0 0

@@ -7,7 +7,7 @@
 .include "@CELLS@"
 .include "@STAGE@"
 .include "@ROUTE@"
-.option method=gear reltol=1e-6 trtol=1 noinit
+@OPTIONS@
 
 * Victim edge: a recorded nand3_2 output edge, moved by shift
 .param shift=1n

@@ -5,7 +5,7 @@
 
 @CORNER@
 .include "@NETLIST@"
-.option method=gear reltol=1e-6 trtol=1 abstol=1e-12 chgtol=1e-16 noinit
+@OPTIONS@
 
 vpwr vpwr 0 'vdd'
 vgnd vgnd 0 0

@@ -5,7 +5,7 @@
 
 @MODELS@
 .include "@PATH@"
-.option method=gear reltol=1e-6 trtol=1 noinit
+@OPTIONS@
 
 vvdd vdd 0 'vdd'
 vvss vss 0 0

@@ -7,7 +7,7 @@
 .include "@CELLS@"
 .include "@STAGE@"
 .include "@ROUTE@"
-.option method=gear reltol=1e-6 trtol=1 noinit
+@OPTIONS@
 
 * Coupling capacitance of each section pair, grounded at both ends and scaled by kfac
 .param shift=1n kfac=1

@@ -7,7 +7,7 @@
 .include "@STAGE@"
 .include "@PATH@"
 .include "@ROUTE@"
-.option method=gear reltol=1e-6 trtol=1 noinit
+@OPTIONS@
 
 * The first clock edge stores the starting value; the launch edge comes at shift
 .param shift=1.5n

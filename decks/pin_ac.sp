@@ -5,7 +5,7 @@
 
 @CORNER@
 .include "@NETLIST@"
-.option reltol=1e-6
+@OPTIONS@
 
 vpwr vpwr 0 'vdd'
 vgnd vgnd 0 0

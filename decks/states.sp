@@ -6,7 +6,7 @@
 @CORNER@
 .include "@NETLIST@"
 * gmin at 1e-15 so that leakage is that of the devices, not of the solver's shunts
-.option reltol=1e-6 abstol=1e-15 gmin=1e-15 noinit
+@OPTIONS@
 
 .param t0=20p ramp=100p
 @LEVELS@

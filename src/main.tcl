@@ -19,7 +19,7 @@ namespace eval wuxcor {
     }
 }
 
-foreach module {lock kit table liberty spice ngspice measure waveform characterize sequential mapping bench clock_load
+foreach module {lock tolerance kit table liberty spice ngspice measure waveform characterize sequential mapping bench clock_load
         stage_netlist launch spef route delay sweep grounded delay_report delay_speed fit correlate} {
     source [file join [file dirname [info script]] $module.tcl]
 }

@@ -50,13 +50,28 @@ proc wuxcor::ngspice::template {name} {
     return $text
 }
 
-# Fill @KEY@ fields of a deck template; a field left over is an error.
+# Fill @KEY@ fields of a deck template; a field left over is an error. @OPTIONS@ takes the
+# simulator options of the deck's kind from src/tolerance.tcl: the kind named by
+# OPTIONS_KIND, or else the one kind that the template serves.
 proc wuxcor::ngspice::render {name values} {
+    set text [template $name]
+    if {[dict exists $values OPTIONS]} {
+        error "deck template $name: OPTIONS come from src/tolerance.tcl, by OPTIONS_KIND"
+    }
+    if {[string first @OPTIONS@ $text] >= 0} {
+        if {[dict exists $values OPTIONS_KIND]} {
+            set kind [dict get $values OPTIONS_KIND]
+        } else {
+            set kind [wuxcor::tolerance::kind_of $name]
+        }
+        dict set values OPTIONS [wuxcor::tolerance::lines $kind]
+    }
+    dict unset values OPTIONS_KIND
     set map {}
     dict for {key value} $values {
         lappend map @$key@ $value
     }
-    set text [string map $map [template $name]]
+    set text [string map $map $text]
     if {[regexp {@[A-Z_0-9]+@} $text field]} {
         error "deck template $name: field $field has no value"
     }

@@ -55,10 +55,12 @@ proc wuxcor::characterize::flop_transient {values stop {step 0}} {
     return $lines
 }
 
-proc wuxcor::characterize::flop_deck {data title runs {options ""}} {
+# kind names the deck's simulator options in src/tolerance.tcl: flop_clock, constraint,
+# flop_pins or flop_states.
+proc wuxcor::characterize::flop_deck {data title runs kind} {
     set values [dict create TITLE $title CORNER_NAME [dict get $data corner] \
                     CORNER [wuxcor::ngspice::corner_lines [dict get $data corner]] \
-                    NETLIST [dict get $data netlist] OPTIONS $options \
+                    NETLIST [dict get $data netlist] OPTIONS_KIND $kind \
                     CLOCK [node [dict get $data clock]] DATA [node [dict get $data data]] \
                     PORTS [ports_text $data] CELL [dict get $data cell] \
                     OUTPUT [node [dict get $data output]] RUNS [join $runs \n]]
@@ -238,7 +240,7 @@ proc wuxcor::characterize::constraint_keep {tags} {
 # One constraint search in a session of its own; returns {value reference_delay} in s.
 proc wuxcor::characterize::constraint_search {data header kind edge clock_slew data_slew load folder {bracket {}} {steps ""}} {
     set runs [constraint_runs $data $header $kind $edge $clock_slew $data_slew $load one $bracket $steps]
-    set deck [flop_deck $data "[dict get $data cell] $kind, data $edge" [list {*}[constraint_keep one] {*}$runs]]
+    set deck [flop_deck $data "[dict get $data cell] $kind, data $edge" [list {*}[constraint_keep one] {*}$runs] constraint]
     wuxcor::ngspice::run_all [list [wuxcor::ngspice::prepare $folder $deck]] $folder.jobs 1
     set values [wuxcor::ngspice::results $folder [constraint_names one]]
     return [list [constraint_value $values one $folder] [dict get $values r_one]]
@@ -350,12 +352,11 @@ proc wuxcor::characterize::flop_decks {data header} {
     lassign [grid_of $cell] slews loads
     set folders {}
 
-    set deck [flop_deck $data "$cell stored states" [leakage_runs $data $header] \
-                  ".option abstol=1e-14 gmin=1e-15"]
+    set deck [flop_deck $data "$cell stored states" [leakage_runs $data $header] flop_states]
     lappend folders [wuxcor::ngspice::prepare [file join $root states] $deck]
 
     set runs [pin_runs $data $header [reference_slew $cell] ref]
-    lappend folders [wuxcor::ngspice::prepare [file join $root pins] [flop_deck $data "$cell pins" $runs]]
+    lappend folders [wuxcor::ngspice::prepare [file join $root pins] [flop_deck $data "$cell pins" $runs flop_pins]]
 
     set runs {}
     foreach point [grid_points $slews $loads] {
@@ -364,7 +365,7 @@ proc wuxcor::characterize::flop_decks {data header} {
         lappend runs {*}$lines
     }
     lappend folders [wuxcor::ngspice::prepare [file join $root clock] \
-                         [flop_deck $data "$cell [dict get $data clock] to [dict get $data output]" $runs]]
+                         [flop_deck $data "$cell [dict get $data clock] to [dict get $data output]" $runs flop_clock]]
 
     # Vectors made by let after a transient belong to that run's plot and vanish with the
     # next one, so every vector the search carries over is made first, in the const plot.
@@ -385,7 +386,7 @@ proc wuxcor::characterize::flop_decks {data header} {
             }
             set keep [constraint_keep $tags]
             lappend folders [wuxcor::ngspice::prepare [file join $root ${kind}_$edge] \
-                                 [flop_deck $data "$cell $kind, data $edge" [list {*}$keep {*}$runs]]]
+                                 [flop_deck $data "$cell $kind, data $edge" [list {*}$keep {*}$runs] constraint]]
         }
     }
     return $folders
