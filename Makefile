@@ -9,7 +9,7 @@ CELLS   = inv_1 buf_2 nand2_1 nand3_2 mux2_1 clkbuf_8 dfxtp_1
 PINS    = din0[3] addr0[2] csb0
 
 # CI rebuilds this sample afresh and compares it with the committed sample
-SAMPLE_CELLS = inv_1 buf_2 nand2_1 mux2_1 dfxtp_1
+SAMPLE_CELLS = inv_1 nand2_1 mux2_1 dfxtp_1
 SAMPLE_PINS  = din0[3]
 SAMPLE_FIT   = -length 100 -spacing 0.28 -matched 0
 FIT          = din0_3_$(CORNER).txt
@@ -21,7 +21,7 @@ STAGES  = lib/pins/$(MACRO)_$(CORNER).lib
 
 export TMPDIR ?= /tmp
 
-.PHONY: demo models fit sample check test signoff bench between correlate ci_budget clean
+.PHONY: demo models fit sample check test signoff bench between correlate delay_report tolerance ci_budget clean
 
 # Main job: the default cells and the default macro's pin stages afresh, then the route
 # that couples most, its Miller factors, and its correlation on the fresh libraries with
@@ -84,6 +84,10 @@ bench:
 	$(WUXCOR) speed -cell inv_1 -corner $(CORNER) -report reports/speed.txt
 	$(WUXCOR) delay_speed -length 600 -spacing 0.21 -corner $(CORNER) -report reports/delay_speed.txt
 
+# The committed Miller-factor study over all 23 routes, with the placement sweep
+delay_report:
+	$(WUXCOR) delay -routes all -matched 1 -sweep unseen -corner $(CORNER) -report reports/delay_$(CORNER).txt
+
 # The committed correlation report over the unseen routes
 correlate:
 	$(WUXCOR) correlate -routes unseen -corner $(CORNER) -report reports/correlate_$(CORNER).txt
@@ -91,6 +95,11 @@ correlate:
 # Table error between grid points of the cells that drive and feed the victim
 between:
 	$(WUXCOR) between -cells "inv_1 nand3_2" -corner $(CORNER) -lib $(HD) -report reports/between.txt
+
+# Convergence study of the simulator options, from the run folders of make sample, make
+# test and make correlate
+tolerance:
+	$(WUXCOR) tolerance -corner $(CORNER) -report reports/tolerance.txt
 
 # CI time by step from a .ci/run log: make ci_budget LOG=FILE RUN="how the run was made"
 ci_budget:

@@ -823,6 +823,81 @@ proc wuxcor::characterize::write_report {path lines} {
 # Between grid points
 # ------------------------------------------------------------------------
 
+# CI stride of the between-point sample. Every third slew interval by every third load
+# interval, with the last row and column whole, gives 124 of inv_1's 700 intervals and
+# 122 of nand3_2's 644, between a fifth and a sixth of the full set.
+namespace eval wuxcor::characterize {
+    variable between_stride 3
+}
+
+# Interval positions {i j} of a table with the given index counts, in row order: every
+# interval, or with sample 1 the CI sample. The sample depends on the counts alone.
+proc wuxcor::characterize::intervals {slew_count load_count {sample 0}} {
+    variable between_stride
+    foreach {name count} [list slew $slew_count load $load_count] {
+        if {![string is integer -strict $count] || $count < 2} {
+            error "a $name index needs a whole number of at least 2 points, not '$count'"
+        }
+    }
+    if {$sample ni {0 1}} {
+        error "sample takes 0 or 1, not '$sample'"
+    }
+    set last_i [expr {$slew_count - 2}]
+    set last_j [expr {$load_count - 2}]
+    set found {}
+    for {set i 0} {$i <= $last_i} {incr i} {
+        for {set j 0} {$j <= $last_j} {incr j} {
+            if {!$sample || $i == $last_i || $j == $last_j
+                || ($i % $between_stride == 0 && $j % $between_stride == 0)} {
+                lappend found [list $i $j]
+            }
+        }
+    }
+    return $found
+}
+
+# Position of the interval whose geometric middle is value. Reports print four digits, so
+# a value is matched to the nearest middle and refused when it lies more than 0.5 % off.
+proc wuxcor::characterize::interval_of {index value} {
+    set middles [wuxcor::table::middles $index]
+    set best -1
+    set distance 0
+    set position 0
+    foreach middle $middles {
+        set off [expr {abs(log($value / $middle))}]
+        if {$best < 0 || $off < $distance} {
+            set best $position
+            set distance $off
+        }
+        incr position
+    }
+    if {$best < 0 || $distance > log(1.005)} {
+        error "$value is the middle of no interval of the index {$index}"
+    }
+    return $best
+}
+
+# Worst slew and load of every table in a between report, by cell: {cell {{slew load} ...}}.
+proc wuxcor::characterize::report_worst {path} {
+    if {![file readable $path]} {
+        error "$path not found"
+    }
+    set channel [open $path]
+    set found [dict create]
+    while {[gets $channel line] >= 0} {
+        if {[llength $line] == 10
+            && [lindex $line 2] in {cell_rise cell_fall rise_transition fall_transition}
+            && [string is double -strict [lindex $line 4]] && [string is double -strict [lindex $line 5]]} {
+            dict lappend found [wuxcor::kit::cell_name [lindex $line 0]] [lrange $line 4 5]
+        }
+    }
+    close $channel
+    if {![dict size $found]} {
+        error "$path holds no table rows of a between report"
+    }
+    return $found
+}
+
 # Timing group of a Liberty cell for one arc.
 proc wuxcor::characterize::timing_group {library cell arc} {
     foreach group [wuxcor::liberty::subgroups $library cell $cell] {
@@ -850,8 +925,10 @@ proc wuxcor::characterize::table_of {library timing kind} {
     return [wuxcor::liberty::table $library [lindex $groups 0]]
 }
 
-# Table against fresh runs at the geometric middle of every table interval, delay and transition.
-proc wuxcor::characterize::between {path cells corner work {jobs 0}} {
+# Table against fresh runs at the geometric middle of each table interval, delay and
+# transition: every interval, or with sample 1 the CI sample. keep holds, by cell, slews and
+# loads {{slew load} ...} whose intervals are run as well.
+proc wuxcor::characterize::between {path cells corner work {jobs 0} {sample 0} {keep {}}} {
     set library [wuxcor::liberty::read $path]
     wuxcor::liberty::check_corner $library $corner $path
     set header [wuxcor::liberty::corner_header $corner]
@@ -866,16 +943,38 @@ proc wuxcor::characterize::between {path cells corner work {jobs 0}} {
         }
     }
 
-    # one point per interval of each cell's own table indices
+    # one point per chosen interval of each cell's own table indices
     set points [dict create]
     dict for {cell data} $setup {
         set first [dict get $tables $cell [arc_key [lindex [dict get $data arcs] 0]] cell_rise]
-        dict set points $cell [grid_points [wuxcor::table::middles [dict get $first index_1]] \
-                                   [wuxcor::table::middles [dict get $first index_2]]]
-        dict set indices $cell [list [dict get $first index_1] [dict get $first index_2]]
+        lassign [list [dict get $first index_1] [dict get $first index_2]] slews loads
+        dict set indices $cell [list $slews $loads]
+        set chosen [intervals [llength $slews] [llength $loads] $sample]
+        if {[dict size $keep] && ![dict exists $keep $cell]} {
+            error "no worst points are given for $cell"
+        }
+        if {[dict exists $keep $cell]} {
+            foreach pair [dict get $keep $cell] {
+                lassign $pair slew load
+                lappend chosen [list [interval_of $slews $slew] [interval_of $loads $load]]
+            }
+        }
+        set slew_middles [wuxcor::table::middles $slews]
+        set load_middles [wuxcor::table::middles $loads]
+        set cell_points {}
+        foreach edge {rise fall} {
+            foreach position [lsort -unique -dictionary $chosen] {
+                lassign $position i j
+                lappend cell_points [list $edge $i $j [lindex $slew_middles $i] [lindex $load_middles $j]]
+            }
+        }
+        dict set points $cell $cell_points
     }
 
-    set values [run_points $setup $header $points between arc $jobs]
+    # Sampled decks take their own run folders, so that a full run and a sampled one in
+    # the same work folder do not rerun each other.
+    set name [expr {$sample ? "between_sample" : "between"}]
+    set values [run_points $setup $header $points $name arc $jobs]
     dict for {cell data} $setup {
         foreach arc [dict get $data arcs] {
             set key [arc_key $arc]
@@ -927,17 +1026,30 @@ proc wuxcor::characterize::within {rows bound} {
 
 proc wuxcor::characterize::between_command {words} {
     set options [wuxcor::options $words {
-        {cells  {inv_1 nand3_2} text "hd cells whose tables are checked"}
-        {corner tt}
-        {lib    lib/hd/tt.lib   text "Liberty file that holds the tables"}
+        {cells    {inv_1 nand3_2} text "hd cells whose tables are checked"}
+        {corner   tt}
+        {lib      lib/hd/tt.lib   text "Liberty file that holds the tables"}
+        {sample   0               bool "1 runs the CI sample of table intervals, 0 every interval"}
+        {worst_of ""              text "between report whose worst point of every table is run as well; '' names none"}
         {work build/wuxcor} {jobs 0} {report ""}
     }]
     set cells [lmap cell [dict get $options cells] {wuxcor::kit::cell_name $cell}]
+    set keep [expr {[dict get $options worst_of] eq "" ? {} : [report_worst [dict get $options worst_of]]}]
     set rows [between [dict get $options lib] $cells [dict get $options corner] \
-                  [dict get $options work] [dict get $options jobs]]
+                  [dict get $options work] [dict get $options jobs] [dict get $options sample] $keep]
+    set command "bin/wuxcor between -cells {[dict get $options cells]} -corner [dict get $options corner] -lib [dict get $options lib]"
+    set chosen "every table interval"
+    if {[dict get $options sample]} {
+        append command " -sample 1"
+        set chosen "the sampled table intervals"
+    }
+    if {[dict get $options worst_of] ne ""} {
+        append command " -worst_of [dict get $options worst_of]"
+        append chosen " and the worst of each table in [dict get $options worst_of]"
+    }
     set lines [list "Table error between grid points, [dict get $options lib] at [dict get $options corner]" "" \
-        "Command: bin/wuxcor between -cells {[dict get $options cells]} -corner [dict get $options corner] -lib [dict get $options lib]" \
-        "Points: the geometric middle of every table interval, against fresh ngspice runs on the same decks." "" \
+        "Command: $command" \
+        "Points: the geometric middle of $chosen, against fresh ngspice runs on the same decks." "" \
         [format "%-10s %-4s %-16s %6s %10s %10s %10s %10s %8s %9s" Cell Pin Table Points "Slew (ns)" "Load (pF)" \
              "Table (ns)" "ngspice" "Error %" "Error ps"]]
     set groups [dict create]

@@ -16,6 +16,7 @@ namespace eval wuxcor {
         delay_speed wuxcor::delay::speed_command
         fit      wuxcor::fit::command
         correlate wuxcor::correlate::command
+        tolerance wuxcor::tolerance::command
     }
 }
 

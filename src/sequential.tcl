@@ -16,6 +16,12 @@ namespace eval wuxcor::characterize {
     variable push_out 0.10
     variable bisection_steps 14
 
+    # Neighbour brackets, in bisection steps: the first bracket is 2^7 final steps wide, and
+    # one that does not hold is widened fourfold past its failing end, at most twice
+    variable neighbour_steps 7
+    variable widen_steps     2
+    variable widenings       2
+
     # Data slew of clock-to-output runs, in ns; data settles long before the clock
     variable data_slew 0.08
 
@@ -134,7 +140,9 @@ proc wuxcor::characterize::clock_run {data header edge clock_slew load tag} {
 # The reference run gives the settled clock-to-output delay, both ends of the bracket must
 # disagree, then a fixed count of bisection steps follows.
 # A bracket {low high} in s replaces the default one, and steps the default step count.
-proc wuxcor::characterize::constraint_runs {data header kind edge clock_slew data_slew load tag {bracket {}} {steps ""}} {
+# around, an ngspice expression in s (a neighbour's c_ vector), starts the search from a
+# neighbour bracket instead (see neighbour_bracket).
+proc wuxcor::characterize::constraint_runs {data header kind edge clock_slew data_slew load tag {bracket {}} {steps ""} {around ""}} {
     variable push_out
     variable bisection_steps
     if {$steps eq ""} {
@@ -142,6 +150,9 @@ proc wuxcor::characterize::constraint_runs {data header kind edge clock_slew dat
     }
     if {$kind ni {setup hold}} {
         error "constraint kind must be setup or hold, not '$kind'"
+    }
+    if {[llength $bracket] && $around ne ""} {
+        error "a constraint search takes a bracket or a neighbour, not both"
     }
     set stored [expr {$kind eq "setup" ? $edge : [opposite $edge]}]
     set vdd [dict get $data vdd]
@@ -198,19 +209,85 @@ proc wuxcor::characterize::constraint_runs {data header kind edge clock_slew dat
         [format "let pass = (%d * (at_deadline - %.6g) gt 0) * (%d * (at_end - %.6g) gt 0)" \
              $sign $half $sign $half]]
 
-    set high [expr {$reach}]
-    set low [expr {-$reach}]
-    if {[llength $bracket]} {
-        lassign $bracket low high
+    # bracket
+    if {$around ne ""} {
+        lappend lines {*}[neighbour_bracket $trial $tag $around $reach $steps]
+    } else {
+        set high [expr {$reach}]
+        set low [expr {-$reach}]
+        if {[llength $bracket]} {
+            lassign $bracket low high
+        }
+        lappend lines "let offset = $high" {*}$trial "let pass_high_$tag = pass"
+        lappend lines "let offset = $low" {*}$trial "let pass_low_$tag = pass"
+        lappend lines "let high = $high" "let low = $low" "let steps = $steps"
+        lappend lines "let widened_$tag = 0" "let fallback_$tag = 0"
     }
-    lappend lines "let offset = $high" {*}$trial "let pass_high_$tag = pass"
-    lappend lines "let offset = $low" {*}$trial "let pass_low_$tag = pass"
-    lappend lines "let high = $high" "let low = $low" "let count = 0"
-    lappend lines "while count lt $steps"
+
+    # bisection
+    lappend lines "let count = 0"
+    lappend lines "while count lt steps"
     lappend lines "let offset = (high + low) / 2" {*}$trial
     lappend lines "if pass gt 0.5" "let high = offset" "else" "let low = offset" "end"
     lappend lines "let count = count + 1" "end"
-    lappend lines "let c_$tag = high" "print pass_high_$tag pass_low_$tag c_$tag"
+    lappend lines "let c_$tag = high" "print [lrange [constraint_names $tag] 1 end]"
+
+    # The bracket counts are echoed, not printed, so that the tolerance study does not take
+    # them for figures: a count may change between settings while the result does not.
+    lappend lines "echo bracket $tag widened \$&widened_$tag fallback \$&fallback_$tag"
+    return $lines
+}
+
+# Bracket lines of a search that starts near a neighbour's result. Every end lies on the
+# grid that the full search bisects, steps of 2 reach / 2^steps from -reach, and every width
+# is a power of two of those steps. Bisection then visits the full search's own points and
+# ends on the same final bracket wherever the pass boundary is single.
+# A bracket that does not hold is replaced by a wider one past its failing end, whose near
+# end is the old failing end and so is already proved. A bracket that still does not hold,
+# or one that would leave {-reach reach}, falls back to the full default bracket.
+proc wuxcor::characterize::neighbour_bracket {trial tag around reach steps} {
+    variable neighbour_steps
+    variable widen_steps
+    variable widenings
+    set unit [expr {2.0 * $reach / 2**$steps}]
+    set first [expr {min($neighbour_steps, $steps)}]
+    set width [expr {$unit * 2**$first}]
+    set factor [expr {2**$widen_steps}]
+    set edge [format %.17g $reach]
+    set limit [format %.17g [expr {$reach + 0.5 * $unit}]]
+    set unit [format %.17g $unit]
+
+    # first bracket, centred on the neighbour and shifted inside the default one
+    set lines [list \
+        [format "let low = -%s + %s * floor((%s + %s) / %s - %.17g + 0.5)" \
+             $edge $unit $around $edge $unit [expr {$width / $unit / 2.0}]] \
+        "if low lt -$limit" "let low = -$edge" "end" \
+        [format "let high = low + %.17g" $width] \
+        "if high gt $limit" "let high = $edge" [format "let low = %.17g" [expr {$reach - $width}]] "end" \
+        [format "let width = %.17g" $width] "let steps = $first"]
+    lappend lines "let offset = high" {*}$trial "let pass_high_$tag = pass"
+    lappend lines "let offset = low" {*}$trial "let pass_low_$tag = pass"
+
+    # widening
+    lappend lines "let widened_$tag = 0" "let count = 0" "while count lt $widenings"
+    lappend lines "if pass_high_$tag lt 0.5"
+    lappend lines "if high + $factor * width le $limit"
+    lappend lines "let width = $factor * width" "let steps = steps + $widen_steps"
+    lappend lines "let low = high" "let pass_low_$tag = 0" "let high = low + width"
+    lappend lines "let offset = high" {*}$trial "let pass_high_$tag = pass" "let widened_$tag = widened_$tag + 1"
+    lappend lines "end" "else" "if pass_low_$tag gt 0.5"
+    lappend lines "if low - $factor * width ge -$limit"
+    lappend lines "let width = $factor * width" "let steps = steps + $widen_steps"
+    lappend lines "let high = low" "let pass_high_$tag = 1" "let low = high - width"
+    lappend lines "let offset = low" {*}$trial "let pass_low_$tag = pass" "let widened_$tag = widened_$tag + 1"
+    lappend lines "end" "end" "end" "let count = count + 1" "end"
+
+    # fallback
+    lappend lines "let fallback_$tag = 0" "if (pass_high_$tag lt 0.5) | (pass_low_$tag gt 0.5)"
+    lappend lines "let fallback_$tag = 1" "let high = $edge" "let low = -$edge" "let steps = $steps"
+    lappend lines "let offset = high" {*}$trial "let pass_high_$tag = pass"
+    lappend lines "let offset = low" {*}$trial "let pass_low_$tag = pass"
+    lappend lines "end"
     return $lines
 }
 
@@ -230,20 +307,32 @@ proc wuxcor::characterize::constraint_names {tag} {
 
 # Lines that make the vectors a search carries from run to run, before the first run.
 proc wuxcor::characterize::constraint_keep {tags} {
-    set names {deadline position offset pass high low count}
+    set names {deadline position offset pass high low count steps width}
     foreach tag $tags {
-        lappend names {*}[lrange [constraint_names $tag] 1 end]
+        lappend names {*}[lrange [constraint_names $tag] 1 end] widened_$tag fallback_$tag
     }
     return [lmap name $names {string cat "let $name = 0"}]
 }
 
-# One constraint search in a session of its own; returns {value reference_delay} in s.
-proc wuxcor::characterize::constraint_search {data header kind edge clock_slew data_slew load folder {bracket {}} {steps ""}} {
-    set runs [constraint_runs $data $header $kind $edge $clock_slew $data_slew $load one $bracket $steps]
+# One constraint search in a session of its own; returns {value reference_delay widened
+# fallback}, times in s, with the count of widenings and 1 where the default bracket was taken.
+proc wuxcor::characterize::constraint_search {data header kind edge clock_slew data_slew load folder {bracket {}} {steps ""} {around ""}} {
+    set runs [constraint_runs $data $header $kind $edge $clock_slew $data_slew $load one $bracket $steps $around]
     set deck [flop_deck $data "[dict get $data cell] $kind, data $edge" [list {*}[constraint_keep one] {*}$runs] constraint]
     wuxcor::ngspice::run_all [list [wuxcor::ngspice::prepare $folder $deck]] $folder.jobs 1
     set values [wuxcor::ngspice::results $folder [constraint_names one]]
-    return [list [constraint_value $values one $folder] [dict get $values r_one]]
+    return [list [constraint_value $values one $folder] [dict get $values r_one] {*}[bracket_proof $folder one]]
+}
+
+# {widened fallback} of one search as its session echoed them.
+proc wuxcor::characterize::bracket_proof {folder tag} {
+    set channel [open [file join $folder ngspice.log]]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line [format {^bracket %s widened (\d+) fallback (\d+)\s*$} $tag] $text -> widened fallback]} {
+        error "$folder: no bracket line for search $tag"
+    }
+    return [list $widened $fallback]
 }
 
 # ------------------------------------------------------------------------
@@ -358,17 +447,24 @@ proc wuxcor::characterize::flop_decks {data header} {
     set runs [pin_runs $data $header [reference_slew $cell] ref]
     lappend folders [wuxcor::ngspice::prepare [file join $root pins] [flop_deck $data "$cell pins" $runs flop_pins]]
 
-    set runs {}
-    foreach point [grid_points $slews $loads] {
-        lassign $point edge i j slew load
-        lassign [clock_run $data $header $edge $slew $load ${edge}_${i}_$j] lines
-        lappend runs {*}$lines
+    # clock to output, one session per output edge
+    foreach edge {rise fall} {
+        set runs {}
+        foreach point [grid_points $slews $loads] {
+            lassign $point point_edge i j slew load
+            if {$point_edge eq $edge} {
+                lassign [clock_run $data $header $edge $slew $load ${edge}_${i}_$j] lines
+                lappend runs {*}$lines
+            }
+        }
+        set title "$cell [dict get $data clock] to [dict get $data output], output $edge"
+        lappend folders [wuxcor::ngspice::prepare [file join $root clock_$edge] [flop_deck $data $title $runs flop_clock]]
     }
-    lappend folders [wuxcor::ngspice::prepare [file join $root clock] \
-                         [flop_deck $data "$cell [dict get $data clock] to [dict get $data output]" $runs flop_clock]]
 
     # Vectors made by let after a transient belong to that run's plot and vanish with the
     # next one, so every vector the search carries over is made first, in the const plot.
+    # The first point of a table runs the full search and every later one starts from its
+    # neighbour of the previous clock slew, or along the first row from the previous data slew.
     lassign [reference_point $cell] - load
     foreach kind {setup hold} {
         foreach edge {rise fall} {
@@ -378,7 +474,12 @@ proc wuxcor::characterize::flop_decks {data header} {
             foreach clock_slew $constraint_slews {
                 set j 0
                 foreach data_slew $constraint_slews {
-                    lappend runs {*}[constraint_runs $data $header $kind $edge $clock_slew $data_slew $load ${i}_$j]
+                    set around [constraint_neighbour $i $j]
+                    if {$around ne ""} {
+                        set around c_$around
+                    }
+                    lappend runs {*}[constraint_runs $data $header $kind $edge $clock_slew $data_slew $load ${i}_$j \
+                                         {} "" $around]
                     lappend tags ${i}_$j
                     incr j
                 }
@@ -390,6 +491,17 @@ proc wuxcor::characterize::flop_decks {data header} {
         }
     }
     return $folders
+}
+
+# Tag of the point a constraint search at row i, column j starts from; '' for the first.
+proc wuxcor::characterize::constraint_neighbour {i j} {
+    if {$i > 0} {
+        return [expr {$i - 1}]_$j
+    }
+    if {$j > 0} {
+        return 0_[expr {$j - 1}]
+    }
+    return ""
 }
 
 proc wuxcor::characterize::reference_slew {cell} {
@@ -464,12 +576,15 @@ proc wuxcor::characterize::flop_model {data header} {
 
     # clock to output
     set points [grid_points $slews $loads]
-    set names {}
+    set names {rise {} fall {}}
     foreach point $points {
         lassign $point edge i j
-        lappend names d_${edge}_${i}_$j s_${edge}_${i}_$j q_${edge}_${i}_$j qclk_${edge}_${i}_$j
+        dict lappend names $edge d_${edge}_${i}_$j s_${edge}_${i}_$j q_${edge}_${i}_$j qclk_${edge}_${i}_$j
     }
-    set values [wuxcor::ngspice::results [file join $root clock] $names]
+    set values [dict create]
+    dict for {edge wanted} $names {
+        set values [dict merge $values [wuxcor::ngspice::results [file join $root clock_$edge] $wanted]]
+    }
     set tables [dict create]
     foreach point $points {
         lassign $point edge i j slew load
@@ -547,7 +662,8 @@ proc wuxcor::characterize::constraint_notes {} {
     return [list \
         "Setup and hold: the least data-to-clock separation, at the delay thresholds, at which the" \
         "flip-flop stores the new value with its clock-to-output delay pushed out by at most $percent %" \
-        "over the delay with data long settled; found by bisection in $bisection_steps steps."]
+        "over the delay with data long settled; found by bisection to 1/2^$bisection_steps of the full bracket," \
+        "each search after the first of a table starting from a bracket around its neighbour's result."]
 }
 
 # ------------------------------------------------------------------------
@@ -672,6 +788,24 @@ proc wuxcor::characterize::match_read {data} {
     return $found
 }
 
+# Stage run folders in the order of their usual length, longest first. GNU parallel starts
+# jobs in list order, and a long session started last leaves a core idle at the end.
+proc wuxcor::characterize::longest_first {folders} {
+    set ranks {setup_* 0 hold_* 0 match 1 clock_* 2 states 3 pins 4}
+    set ranked {}
+    foreach folder $folders {
+        set rank [llength $ranks]
+        foreach {pattern value} $ranks {
+            if {[string match $pattern [file tail $folder]]} {
+                set rank $value
+                break
+            }
+        }
+        lappend ranked [list $rank $folder]
+    }
+    return [lmap entry [lsort -integer -index 0 $ranked] {lindex $entry 1}]
+}
+
 # Characterise stage netlists as flip-flops and write their library.
 proc wuxcor::characterize::stage_library {stages corner work out name command {jobs 0}} {
     set header [wuxcor::liberty::corner_header $corner]
@@ -683,7 +817,7 @@ proc wuxcor::characterize::stage_library {stages corner work out name command {j
         lappend descriptions $data
         lappend folders {*}[flop_decks $data $header] [match_deck $data $header]
     }
-    wuxcor::ngspice::run_all $folders [file join $root stages.jobs] $jobs
+    wuxcor::ngspice::run_all [longest_first $folders] [file join $root stages.jobs] $jobs
     set written {}
     foreach data $descriptions {
         set model [flop_model $data $header]

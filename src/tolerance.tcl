@@ -17,25 +17,25 @@ namespace eval wuxcor::tolerance {
                       "clock-to-output delay, slew and charge of a flop or stage (flop.sp)"}
         constraint   {{method=gear reltol=1e-6 trtol=1 abstol=1e-12 chgtol=1e-16}
                       "setup and hold bisections of a flop or stage (flop.sp)"}
-        flop_pins    {{method=gear reltol=1e-6 trtol=1 abstol=1e-12 chgtol=1e-16}
+        flop_pins    {{method=gear reltol=1e-5 trtol=1 abstol=1e-12 chgtol=1e-16}
                       "pin charge and energy of a flop or stage (flop.sp)"}
-        flop_states  {{method=gear reltol=1e-6 trtol=1 abstol=1e-14 chgtol=1e-16 gmin=1e-15}
+        flop_states  {{method=gear reltol=1e-3 trtol=7 abstol=1e-14 chgtol=1e-16 gmin=1e-15}
                       "supply current of each stored state after 100 us (flop.sp)"}
-        match        {{method=gear reltol=1e-6 trtol=1 abstol=1e-12 chgtol=1e-16}
+        match        {{method=gear reltol=1e-3 trtol=7 abstol=1e-12 chgtol=1e-16}
                       "delay match of a stage's data pin (pin_match.sp)"}
-        driver_edges {{method=gear reltol=1e-6 trtol=1 abstol=1e-12 chgtol=1e-16}
+        driver_edges {{method=gear reltol=1e-3 trtol=7 abstol=1e-12 chgtol=1e-16}
                       "driver waveforms recorded through the launch path (driver_edges.sp)"}
-        launch_edges {{method=gear reltol=1e-6 trtol=1}
+        launch_edges {{method=gear reltol=1e-3 trtol=7}
                       "edges of the launch path recorded for delay (edge_record.sp)"}
         coupled      {{method=gear reltol=1e-6 trtol=1}
                       "coupled stage, one session per route and edge (coupled.sp)"}
-        grounded     {{method=gear reltol=1e-6 trtol=1}
+        grounded     {{method=gear reltol=1e-3 trtol=7}
                       "route with its coupling grounded and scaled (grounded.sp)"}
         path         {{method=gear reltol=1e-6 trtol=1}
                       "whole launch path beside a route, for correlate (path.sp)"}
-        ac           {{reltol=1e-6}
+        ac           {{reltol=1e-3}
                       "small-signal pin capacitance over the swing (pin_ac.sp)"}
-        dc           {{reltol=1e-6 abstol=1e-15 gmin=1e-15}
+        dc           {{reltol=1e-3 abstol=1e-15 gmin=1e-15}
                       "operating point of each input state of a cell (states.sp)"}
         logic        {{}
                       "logic check of a stage or launch path, ngspice defaults (bench_stage.sp, bench_path.sp)"}
@@ -132,62 +132,87 @@ proc wuxcor::tolerance::kind_in {deck} {
 # ------------------------------------------------------------------------
 
 namespace eval wuxcor::tolerance {
-    # Settings tried, tightest first; the first is the one every deck ran at before the
-    # study and is the reference. ac and dc decks run no transient, so trtol is left out.
+    # Settings tried, tightest first. Each kind starts at the setting its decks ran at before
+    # the study, which is its reference: reltol 1e-6 with trtol 1, or the ngspice defaults
+    # (reltol 1e-3, trtol 7) for the bench checks, which are not loosened further. ac and dc
+    # decks run no transient, so trtol is left out.
     variable candidates {
         {1e-6 1} {1e-5 1} {1e-5 7} {1e-4 1} {1e-4 7} {1e-3 7}
     }
     variable static_kinds {ac dc mult}
+    variable default_kinds {logic clock_load mult}
 
     # Bar of the study: a time figure within 0.1 ps or 0.05 %, any other within 0.05 %
     variable time_bar 1e-13
     variable share_bar 5e-4
 
+    # Figures of each kind: the values its command reads from the run
+    variable read {
+        arc          {^(d|s|q|qin)_(rise|fall)_\d+_\d+$}
+        flop_clock   {^(d|s|q|qclk)_(rise|fall)_\d+_\d+$}
+        constraint   {^(r|c|pass_high|pass_low)_\d+_\d+$}
+        flop_pins    {^(qd|ed|wd|qc|ec|wc)_(rise|fall)_ref$}
+        flop_states  {^(leak|level)_\d+$}
+        match        {^(pin_rise|pin_fall|rise_\d+|fall_\d+)$}
+        driver_edges {^(rise|fall)_\d+$}
+        launch_edges {}
+        coupled      {^((delay|slew|alpha|placed)_(earliest|early|nominal|late|latest)|aggressor_slew_\w+|(delay|placed)_sweep\d+)$}
+        grounded     {^(at_alpha|low_delay|high_delay|held|matched)_(earliest|early|nominal|late|latest)$}
+        path         {^(delay|alpha|p\d+)_(earliest|early|nominal|late|latest)$}
+        ac           {^c_\d+$}
+        dc           {^(out|supply)_\d+$}
+        logic        {.}
+        clock_load   {^(qrise|qfall|cac_\d+_\d+)$}
+        mult         {^(mult|copies)_\d+$}
+    }
+
     # Let-made figures that are times, by kind (a measure by trig and targ, or by when, is
     # a time in every kind)
     variable let_times {
         constraint {^c_}
-        coupled    {^(delay|slew|aggressor_slew)_}
-        grounded   {^(delay|slew|high_delay|low_delay)_}
-        path       {^(delay|slew|aggressor_slew)_}
+        coupled    {^(delay|slew|aggressor_slew|placed)_}
+        grounded   {^(high_delay|low_delay)_}
+        path       {^delay_}
     }
 
-    # Source run folders of each kind, from the project's root; {W} is the work folder,
-    # {C} the corner, {S} the din0[3] stage and {R} the route that couples most.
+    # Source run folders of each kind, from the project's root: %W is the work folder,
+    # %C the corner, %S the din0[3] stage and %R the route that couples most.
     variable sources {
-        arc          {{W}/{C}/liberty/sky130_fd_sc_hd__inv_1/grid/A_neg
-                      {W}/{C}/liberty/sky130_fd_sc_hd__mux2_1/grid/S_neg_10}
-        flop_clock   {{W}/{C}/liberty/sky130_fd_sc_hd__dfxtp_1/clock
-                      {W}/{C}/stages/{S}/clock}
-        constraint   {{W}/{C}/liberty/sky130_fd_sc_hd__dfxtp_1/setup_rise
-                      {W}/{C}/liberty/sky130_fd_sc_hd__dfxtp_1/hold_fall
-                      {W}/{C}/stages/{S}/setup_fall
-                      {W}/{C}/stages/{S}/hold_rise}
-        flop_pins    {{W}/{C}/liberty/sky130_fd_sc_hd__dfxtp_1/pins
-                      {W}/{C}/stages/{S}/pins}
-        flop_states  {{W}/{C}/liberty/sky130_fd_sc_hd__dfxtp_1/states
-                      {W}/{C}/stages/{S}/states}
-        match        {{W}/{C}/stages/{S}/match}
-        driver_edges {{W}/{C}/liberty/driver_edges}
-        launch_edges {{W}/{C}/delay/edges}
-        coupled      {{W}/{C}/delay/din0_3/{R}/rise
-                      {W}/{C}/delay/din0_3/{R}/fall
-                      {W}/{C}/delay/din0_3/L800_S0.14/rise
-                      {W}/{C}/delay/din0_3/L100_S0.28/fall
-                      {W}/{C}/delay/din0_3/{R}/rise_sweep}
-        grounded     {{W}/{C}/delay/din0_3/{R}/rise_matched
-                      {W}/{C}/delay/din0_3/L800_S0.14/fall_matched}
-        path         {{W}/{C}/correlate/din0_3/{R}/path_rise
-                      {W}/{C}/correlate/din0_3/{R}/path_fall
-                      {W}/{C}/correlate/din0_3/L75_S0.21/path_rise}
-        ac           {{T}/ac}
-        dc           {{W}/{C}/liberty/sky130_fd_sc_hd__inv_1/states
-                      {W}/{C}/liberty/sky130_fd_sc_hd__mux2_1/states}
+        arc          {%W/%C/liberty/sky130_fd_sc_hd__inv_1/grid/A_neg
+                      %W/%C/liberty/sky130_fd_sc_hd__mux2_1/grid/S_neg_10}
+        flop_clock   {%W/%C/liberty/sky130_fd_sc_hd__dfxtp_1/clock_rise
+                      %W/%C/liberty/sky130_fd_sc_hd__dfxtp_1/clock_fall
+                      %W/%C/stages/%S/clock_rise
+                      %W/%C/stages/%S/clock_fall}
+        constraint   {%W/%C/liberty/sky130_fd_sc_hd__dfxtp_1/setup_rise
+                      %W/%C/liberty/sky130_fd_sc_hd__dfxtp_1/hold_fall
+                      %W/%C/stages/%S/setup_fall
+                      %W/%C/stages/%S/hold_rise}
+        flop_pins    {%W/%C/liberty/sky130_fd_sc_hd__dfxtp_1/pins
+                      %W/%C/stages/%S/pins}
+        flop_states  {%W/%C/liberty/sky130_fd_sc_hd__dfxtp_1/states
+                      %W/%C/stages/%S/states}
+        match        {%W/%C/stages/%S/match}
+        driver_edges {%W/%C/liberty/driver_edges}
+        launch_edges {%W/%C/delay/edges}
+        coupled      {%W/%C/delay/din0_3/%R/rise
+                      %W/%C/delay/din0_3/%R/fall
+                      %W/%C/delay/din0_3/L800_S0.14/rise
+                      %W/%C/delay/din0_3/L100_S0.28/fall
+                      %W/%C/delay/din0_3/%R/rise_sweep}
+        grounded     {%W/%C/delay/din0_3/%R/rise_matched
+                      %W/%C/delay/din0_3/L800_S0.14/fall_matched}
+        path         {%W/%C/correlate/din0_3/%R/path_rise
+                      %W/%C/correlate/din0_3/%R/path_fall
+                      %W/%C/correlate/din0_3/L75_S0.21/path_rise}
+        ac           {%W/%C/tolerance_source/ac}
+        dc           {%W/%C/liberty/sky130_fd_sc_hd__inv_1/states
+                      %W/%C/liberty/sky130_fd_sc_hd__mux2_1/states}
         logic        {build/tests/bench/checks/stage_din
                       build/tests/bench/checks/path}
-        clock_load   {{W}/{C}/bench/clock_load_1
+        clock_load   {%W/%C/bench/clock_load_1
                       build/tests/bench/checks/ac}
-        mult         {{W}/{C}/bench/mult}
+        mult         {%W/%C/bench/mult}
     }
 }
 
@@ -209,9 +234,14 @@ proc wuxcor::tolerance::with {kind reltol trtol} {
 proc wuxcor::tolerance::settings {kind} {
     variable candidates
     variable static_kinds
+    variable default_kinds
     set settings {}
     set seen {}
-    foreach candidate $candidates {
+    set tried $candidates
+    if {$kind in $default_kinds} {
+        set tried [lrange $candidates end end]
+    }
+    foreach candidate $tried {
         lassign $candidate reltol trtol
         if {$kind in $static_kinds} {
             set trtol ""
@@ -227,14 +257,14 @@ proc wuxcor::tolerance::settings {kind} {
 }
 
 # A deck with every .option line taken out and one line of the options given at the
-# place of the first; a deck with none is refused.
+# place of the first, or after the title line of a deck that had none.
 proc wuxcor::tolerance::replace_options {deck options} {
     set lines [split $deck \n]
-    set at [lsearch -all -regexp $lines {^\.options?\M}]
-    if {![llength $at]} {
-        error "deck holds no .option line"
+    if {![regexp {^\*} [lindex $lines 0]] || [llength $lines] < 2} {
+        error "deck has no title line"
     }
-    set first [lindex $at 0]
+    set at [lsearch -all -regexp $lines {^\.options?\M}]
+    set first [expr {[llength $at] ? [lindex $at 0] : 1}]
     foreach index [lreverse $at] {
         set lines [lreplace $lines $index $index]
     }
@@ -242,8 +272,9 @@ proc wuxcor::tolerance::replace_options {deck options} {
     return [join $lines \n]
 }
 
-# Figures of one run as name -> {value unit}: unit s for a time, 1 for any other. A name
-# printed more than once is a search's working value and is left out.
+# Figures of one run as name -> {value unit}: unit s for a time, 1 for any other. Only the
+# names that the kind's command reads count, and a name printed more than once is a
+# search's working value.
 proc wuxcor::tolerance::figures {kind deck log} {
     variable let_times
     set timed [dict create]
@@ -264,9 +295,11 @@ proc wuxcor::tolerance::figures {kind deck log} {
             dict set values $name $value
         }
     }
+    variable read
+    set wanted [dict get $read $kind]
     set found [dict create]
     dict for {name value} $values {
-        if {[dict get $counts $name] > 1} {
+        if {[dict get $counts $name] > 1 || ![regexp $wanted $name]} {
             continue
         }
         if {[dict exists $timed $name]} {
@@ -373,4 +406,262 @@ proc wuxcor::tolerance::compare {reference figures} {
         set verdict "fail: [llength $missing] figure(s) on one side only, such as [lindex $missing 0]"
     }
     return [list $verdict [expr {$worst_time * 1e12}] $worst_time_name $worst_share $worst_share_name [dict size $reference]]
+}
+
+# Source run folders of each kind asked for, as kind -> folders; every one must hold a deck
+# and the log of a finished run.
+proc wuxcor::tolerance::source_folders {kinds work corner} {
+    variable sources
+    set map [list %W $work %C $corner \
+                 %S sky130_sram_1kbyte_1rw1r_32x256_8__din0_3__stage %R L600_S0.21]
+    set found [dict create]
+    foreach kind $kinds {
+        if {![dict exists $sources $kind]} {
+            error "no source decks for deck kind '$kind' (known: [join [dict keys $sources] {, }])"
+        }
+        foreach folder [dict get $sources $kind] {
+            set folder [string map $map $folder]
+            foreach name {deck.sp ngspice.log} {
+                if {![file readable [file join $folder $name]]} {
+                    error "source run of deck kind $kind has no $name: $folder\
+                           (make sample, make test and make correlate write the source runs)"
+                }
+            }
+            dict lappend found $kind $folder
+        }
+    }
+    return $found
+}
+
+proc wuxcor::tolerance::read_file {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Files of the source run folder that its deck includes, copied beside the study deck.
+proc wuxcor::tolerance::copy_includes {source folder} {
+    set source [file normalize $source]
+    set deck [read_file [file join $source deck.sp]]
+    foreach {- path} [regexp -all -inline -line -nocase {^\s*\.(?:include|inc|lib)\s+"?([^"\s]+)"?} $deck] {
+        if {[file dirname [file normalize $path]] eq $source} {
+            file copy -force $path [file join $folder [file tail $path]]
+        }
+    }
+}
+
+# Figures of one finished study run, by the source deck's kind.
+proc wuxcor::tolerance::run_figures {kind folder} {
+    set deck [read_file [file join $folder deck.sp]]
+    set log [read_file [file join $folder ngspice.log]]
+    wuxcor::ngspice::parse $log {} [file join $folder ngspice.log]
+    if {$kind eq "launch_edges"} {
+        set files [glob -nocomplain -directory $folder *.txt]
+        set files [lmap file $files {expr {[file tail $file] in {includes.txt seconds.txt} ? [continue] : $file}}]
+        if {[llength $files] != 1} {
+            error "$folder: [llength $files] waveform files, not one"
+        }
+        if {![regexp -line {^\.param vdd=(\S+)} $deck -> vdd]} {
+            error "$folder: deck sets no vdd"
+        }
+        return [crossings [lindex $files 0] $vdd]
+    }
+    set figures [figures $kind $deck $log]
+    if {![dict size $figures]} {
+        error "$folder: the run printed no figure"
+    }
+    return $figures
+}
+
+# The loosest setting that passes on every source deck, from {label passed} pairs in the
+# order tried, one pair per source deck and setting; the first setting is the reference.
+proc wuxcor::tolerance::pick {pairs} {
+    if {![llength $pairs] || [llength $pairs] % 2} {
+        error "no settings to pick from"
+    }
+    set passing [dict create]
+    foreach {label ok} $pairs {
+        if {$ok ni {0 1}} {
+            error "setting $label has no verdict"
+        }
+        if {![dict exists $passing $label]} {
+            dict set passing $label 1
+        }
+        if {!$ok} {
+            dict set passing $label 0
+        }
+    }
+    set first [lindex [dict keys $passing] 0]
+    if {![dict get $passing $first]} {
+        error "the reference setting $first did not pass"
+    }
+    set chosen $first
+    dict for {label ok} $passing {
+        if {$ok} {
+            set chosen $label
+        }
+    }
+    return $chosen
+}
+
+# Runtime of each job of a GNU parallel job log, by folder.
+proc wuxcor::tolerance::runtimes {joblog} {
+    set times [dict create]
+    set channel [open $joblog]
+    gets $channel
+    while {[gets $channel line] >= 0} {
+        set fields [split $line \t]
+        if {[regexp {cd '([^']*)'} [lindex $fields 8] -> folder]} {
+            dict set times $folder [lindex $fields 3]
+        }
+    }
+    close $channel
+    return $times
+}
+
+proc wuxcor::tolerance::command {words} {
+    variable kinds
+    variable time_bar
+    variable share_bar
+    set options [wuxcor::options $words [list \
+        {corner tt} {work build/wuxcor} {jobs 0} \
+        [list kinds [dict keys $kinds] text "deck kinds to study"] \
+        {report ""}]]
+    set corner [dict get $options corner]
+    set work [dict get $options work]
+    wuxcor::ngspice::require_tools
+    source_folders [lmap kind [dict get $options kinds] {expr {$kind eq "ac" ? [continue] : $kind}}] $work $corner
+
+    # the AC source is the din0[3] stage's own small-signal run, made here
+    if {"ac" in [dict get $options kinds]} {
+        set cell sky130_sram_1kbyte_1rw1r_32x256_8__din0_3__stage
+        set netlist [wuxcor::path build stages $corner $cell.sp]
+        if {![file readable $netlist]} {
+            error "stage netlist $netlist not found (bin/wuxcor bench writes it)"
+        }
+        wuxcor::characterize::ac_capacitance $netlist $cell D {CLK 0} $corner \
+            [file join $work $corner tolerance_source ac]
+    }
+    set sources [source_folders [dict get $options kinds] $work $corner]
+
+    # one study run per source deck and setting
+    set root [wuxcor::lock::step $work $corner tolerance]
+    set plan {}
+    set folders {}
+    dict for {kind list} $sources {
+        set index 0
+        foreach source $list {
+            set deck [read_file [file join $source deck.sp]]
+            set settings [settings $kind]
+            set number 0
+            foreach {label setting} $settings {
+                set folder [file normalize [file join $root $kind $index.$number]]
+                set text [replace_options [string map [list [file normalize $source] $folder] $deck] $setting]
+                lappend plan [list $kind $source $label $folder]
+                incr number
+                if {[wuxcor::ngspice::finished $folder $text {}] && [file readable [file join $folder seconds.txt]]} {
+                    continue
+                }
+                wuxcor::ngspice::prepare $folder $text
+                copy_includes $source $folder
+                wuxcor::ngspice::stamp $folder $text
+                lappend folders $folder
+            }
+            incr index
+        }
+    }
+    # tightest settings first, because they run longest
+    set folders [lsort -command {apply {{a b} {
+        expr {[lindex [split [file tail $a] .] 1] - [lindex [split [file tail $b] .] 1]}
+    }}} $folders]
+    set listfile [file join $root study.jobs]
+    if {[llength $folders] && [catch {wuxcor::ngspice::run_all $folders $listfile [dict get $options jobs]} message]} {
+        puts stderr "wuxcor tolerance: $message; each failed run counts against its setting"
+    }
+    if {[llength $folders]} {
+        dict for {folder time} [runtimes $listfile.joblog] {
+            set channel [open [file join $folder seconds.txt] w]
+            puts $channel $time
+            close $channel
+        }
+    }
+    set times [dict create]
+    foreach entry $plan {
+        set folder [lindex $entry 3]
+        if {[file readable [file join $folder seconds.txt]]} {
+            dict set times $folder [string trim [read_file [file join $folder seconds.txt]]]
+        }
+    }
+
+    # each setting against the reference run of its source deck
+    set lines [list "Convergence study of the simulator options, deck kind by deck kind, at $corner" "" \
+        "Command: bin/wuxcor tolerance -corner $corner -work $work -kinds {[dict get $options kinds]}" \
+        "Reference: each kind's setting before the study, reltol=1e-6 trtol=1 or, for the bench checks, the ngspice" \
+        "defaults (reltol=1e-3 trtol=7). Other options as in src/tolerance.tcl." \
+        [format "Bar: a time within %.1f ps or %.2f %% of the reference, any other figure within %.2f %%." \
+             [expr {$time_bar * 1e12}] [expr {$share_bar * 100}] [expr {$share_bar * 100}]] \
+        "Figures: every value that the kind's command reads from the run (a time if measured by trig and targ or by" \
+        "when, or made by let from times); launch edges give the crossings of each tenth of vdd, from the waveform that" \
+        "delay reads. Each source deck holds whole tables or route grids, so its worst figure names the point." ""]
+    set reference [dict create]
+    set verdicts [dict create]
+    set seconds [dict create]
+    set current_kind ""
+    foreach entry $plan {
+        lassign $entry kind source label folder
+        if {$kind ne $current_kind} {
+            lappend lines "Kind $kind: [lindex [dict get $kinds $kind] 1]" \
+                [format "  %-58s %-22s %8s %7s %8s  %-24s %8s  %-24s %s" Source Setting Seconds Figures "Time ps" "at" "Share %" "at" "Verdict"]
+            set current_kind $kind
+        }
+        set time [expr {[dict exists $times $folder] ? [dict get $times $folder] : "-"}]
+        if {[catch {run_figures $kind $folder} figures]} {
+            if {![dict exists $reference $source]} {
+                error "reference run of $source failed: $figures"
+            }
+            set result [list "fail: $figures" 0 - 0 - 0]
+        } elseif {![dict exists $reference $source]} {
+            dict set reference $source $figures
+            set result [list reference 0 - 0 - [dict size $figures]]
+        } else {
+            set result [compare [dict get $reference $source] $figures]
+        }
+        lassign $result verdict time_ps time_name share share_name count
+        dict lappend verdicts $kind $label [expr {$verdict in {pass reference}}]
+        if {[string is double -strict $time]} {
+            set sum [expr {[dict exists $seconds $kind $label] ? [dict get $seconds $kind $label] : 0.0}]
+            dict set seconds $kind $label [expr {$sum + $time}]
+        }
+        if {$time_name eq ""} {
+            set time_name -
+        }
+        if {$share_name eq ""} {
+            set share_name -
+        }
+        lappend lines [format "  %-58s %-22s %8s %7d %8.4f  %-24s %8.4f  %-24s %s" [wuxcor::relative $source] $label \
+            $time $count $time_ps $time_name [expr {100 * $share}] $share_name [string range $verdict 0 90]]
+    }
+
+    # loosest setting that every source deck of the kind passes
+    lappend lines "" "Chosen: the loosest setting, in the order tried, that every source deck of the kind passes." \
+        [format "  %-13s %-22s %12s %12s %8s" Kind Setting "Ref. s" "Chosen s" Speed-up]
+    set chosen [dict create]
+    dict for {kind labels} $verdicts {
+        set pick [pick $labels]
+        set first [lindex $labels 0]
+        set before [expr {[dict exists $seconds $kind $first] ? [dict get $seconds $kind $first] : 0.0}]
+        set after [expr {[dict exists $seconds $kind $pick] ? [dict get $seconds $kind $pick] : 0.0}]
+        dict set chosen $kind $pick
+        lappend lines [format "  %-13s %-22s %12.1f %12.1f %8s" $kind $pick $before $after \
+            [expr {$after > 0 ? [format %.2f [expr {$before / $after}]] : "-"}]]
+    }
+    puts [join $lines \n]
+    if {[dict get $options report] ne ""} {
+        file mkdir [file dirname [dict get $options report]]
+        set channel [open [dict get $options report] w]
+        puts $channel [join $lines \n]
+        close $channel
+    }
+    return $chosen
 }

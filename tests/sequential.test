@@ -53,6 +53,53 @@ test search-past-limit {a bracket wholly past the limit is refused} -body {
     }
 } -returnCodes error -match glob -result {*has no bracket (far end passes: 0*, near end passes: 0*)}
 
+# Neighbour brackets at the same point: dfxtp_1 setup, data rising
+namespace eval ::test::sequential {
+    variable full {}
+
+    # full search at the point, run once for the tests below
+    proc full_search {} {
+        variable full
+        variable flop
+        variable header
+        variable root
+        if {![llength $full]} {
+            set full [wuxcor::characterize::constraint_search $flop $header setup rise 0.005 0.0866 0.004 \
+                          [file join $root full]]
+        }
+        return [lindex $full 0]
+    }
+
+    # final bracket width of the full search, 2 reach / 2^14
+    proc resolution {} {
+        variable header
+        set reach [expr {([wuxcor::measure::ramp 0.005 rise $header] + [wuxcor::measure::ramp 0.0866 rise $header]) * 1e-9
+                         + 0.5e-9}]
+        return [expr {2 * $reach / 2**$wuxcor::characterize::bisection_steps}]
+    }
+
+    # search around value + shift; returns how its bracket was proved and its distance
+    # from the full search in final steps
+    proc neighbour_search {shift name} {
+        variable flop
+        variable header
+        variable root
+        set value [full_search]
+        lassign [wuxcor::characterize::constraint_search $flop $header setup rise 0.005 0.0866 0.004 \
+                     [file join $root $name] {} "" [expr {$value + $shift}]] found - widened fallback
+        set steps [expr {abs($found - $value) / [resolution]}]
+        return [list $widened $fallback [expr {$steps <= 1 ? "within" : "off by [format %.2f $steps] steps"}]]
+    }
+}
+
+test search-neighbour {a bracket 3 ps off the result holds and ends within the full search's resolution} -body {
+    ::test::sequential::neighbour_search 3e-12 neighbour
+} -result {0 0 within}
+
+test search-neighbour-widened {brackets that do not hold are widened or fall back to the full search} -body {
+    list [::test::sequential::neighbour_search 20e-12 widened] [::test::sequential::neighbour_search 400e-12 fallback]
+} -result {{1 0 within} {2 1 within}}
+
 # Stage D capacitance against a small-signal run
 test stage-capacitance-ac {din0[3] stage D capacitance within 10 % of a small-signal run} -body {
     namespace eval ::test::sequential {

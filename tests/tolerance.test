@@ -1,0 +1,220 @@
+# ------------------------------------------------------------------------
+# tolerance.test   simulator options and the convergence study
+# ------------------------------------------------------------------------
+
+namespace import ::tcltest::*
+
+namespace eval ::test::tolerance {
+    variable root [wuxcor::path build tests tolerance]
+    file delete -force $root
+    file mkdir $root
+}
+
+proc figure_set {args} {
+    set found [dict create]
+    foreach {name value unit} $args {
+        dict set found $name [list $value $unit]
+    }
+    return $found
+}
+
+# Options in one place
+test render-kind-of-template {arc.sp takes the options of kind arc} -body {
+    set deck [wuxcor::ngspice::render arc.sp [dict create TITLE t CORNER_NAME tt CORNER "" NETLIST n \
+        LEVELS "" SOURCES "" PORTS "" CELL c OUTPUT y RUNS ""]]
+    expr {[string first [wuxcor::tolerance::lines arc] $deck] >= 0}
+} -result 1
+
+test render-named-kind {flop.sp takes the kind its caller names} -body {
+    set deck [wuxcor::ngspice::render flop.sp [dict create TITLE t CORNER_NAME tt CORNER "" NETLIST n \
+        OPTIONS_KIND flop_states CLOCK clk DATA d PORTS "" CELL c OUTPUT q RUNS ""]]
+    list [wuxcor::tolerance::kind_in $deck] [regexp -line {^\.option .*gmin=1e-15.* noinit$} $deck]
+} -result {flop_states 1}
+
+test render-shared-template-unnamed {flop.sp without a kind is refused} -body {
+    wuxcor::ngspice::render flop.sp [dict create TITLE t CORNER_NAME tt CORNER "" NETLIST n \
+        CLOCK clk DATA d PORTS "" CELL c OUTPUT q RUNS ""]
+} -returnCodes error -result {deck template flop.sp serves several deck kinds: its caller must name one}
+
+test render-own-options {options given by the caller are refused} -body {
+    wuxcor::ngspice::render arc.sp [dict create OPTIONS ".option reltol=1e-3"]
+} -returnCodes error -match glob -result {*OPTIONS come from src/tolerance.tcl*}
+
+test unknown-kind {an unknown kind is refused} -body {
+    wuxcor::tolerance::options nokind
+} -returnCodes error -match glob -result {no simulator options for deck kind 'nokind'*}
+
+test every-template-has-options {every full deck template holds @OPTIONS@ and a kind} -body {
+    set missing {}
+    foreach path [glob -directory [wuxcor::path decks] *.sp] {
+        set name [file tail $path]
+        if {$name in {aggressor_source.sp launch_stimulus.sp}} {
+            continue
+        }
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+        if {[string first @OPTIONS@ $text] < 0 || [regexp -line {^\.option} $text]} {
+            lappend missing $name
+        } elseif {$name ne "flop.sp" && [catch {wuxcor::tolerance::kind_of $name}]} {
+            lappend missing $name
+        }
+    }
+    set missing
+} -result {}
+
+# Settings tried
+test settings-reference-first {the first setting is reltol 1e-6 with trtol 1} -body {
+    lindex [wuxcor::tolerance::settings coupled] 0
+} -result {reltol=1e-6 trtol=1}
+
+test settings-static {ac and dc settings leave trtol out} -body {
+    dict keys [wuxcor::tolerance::settings ac]
+} -result {reltol=1e-6 reltol=1e-5 reltol=1e-4 reltol=1e-3}
+
+test settings-keep-others {a setting keeps the kind's other options} -body {
+    wuxcor::tolerance::with flop_states 1e-4 7
+} -result {method=gear abstol=1e-14 chgtol=1e-16 gmin=1e-15 reltol=1e-4 trtol=7}
+
+# Option lines
+test replace-every-line {every .option line goes, one comes in at the first one's place} -body {
+    wuxcor::tolerance::replace_options "* title\n.lib x tt\n.option reltol=1e-6\nr1 a 0 1\n.option abstol=1e-14\n.end" \
+        "reltol=1e-4 trtol=7"
+} -result "* title\n.lib x tt\n.option reltol=1e-4 trtol=7 noinit\nr1 a 0 1\n.end"
+
+test replace-none {a deck with no .option line takes one after its title} -body {
+    wuxcor::tolerance::replace_options "* title\nr1 a 0 1\n.end" "reltol=1e-3"
+} -result "* title\n.option reltol=1e-3 noinit\nr1 a 0 1\n.end"
+
+test replace-no-title {a deck with no title line is refused} -body {
+    wuxcor::tolerance::replace_options "r1 a 0 1\n.end" "reltol=1e-3"
+} -returnCodes error -result {deck has no title line}
+
+test rewrite-garbled {a deck without its kind comment is refused} -body {
+    wuxcor::tolerance::rewrite "* title\n.option reltol=1e-6\n.end" "reltol=1e-4"
+} -returnCodes error -result {deck holds 0 simulator option comments, not one}
+
+# Figures of a run
+test figures-units {trig measures and let times are times, a let ratio is not, unread names are left out} -body {
+    set deck "* t\n.control\nmeas tran r_0_0 trig v(a) val=0.9 rise=1 targ v(y) val=0.9 fall=1\nmeas tran at_deadline find v(y) at=1n\nlet c_0_0 = high\nlet pass_high_0_0 = pass\n.endc"
+    set log "r_0_0 = 1.0e-10 targ= 2e-9 trig= 1.9e-9\nat_deadline = 1.7\nat_deadline = 0.1\nc_0_0 = 5e-11\npass_high_0_0 = 1\nq_y = -3e-15\n"
+    wuxcor::tolerance::figures constraint $deck $log
+} -result {r_0_0 {1.0e-10 s} c_0_0 {5e-11 s} pass_high_0_0 {1 1}}
+
+test figures-path {a path run's delay is a time, its alpha a ratio, its aggressor thresholds unread} -body {
+    set deck "* t\n.control\nmeas tran p1_early when v(x)=0.9 cross=last\nlet delay_early = t2 - t1\nlet alpha_early = q1 / q2\n.endc"
+    set log "p1_early = 2e-9\ndelay_early = 3e-10\nalpha_early = 0.83\nlower_a_early = 1e-9\n"
+    wuxcor::tolerance::figures path $deck $log
+} -result {p1_early {2e-9 s} delay_early {3e-10 s} alpha_early {0.83 1}}
+
+test figures-charge {an integrated charge of an arc is not a time} -body {
+    set deck "* t\n.control\nmeas tran q_rise_0_0 integ i(vpwr) from=1n to=2n\n.endc"
+    wuxcor::tolerance::figures arc $deck "q_rise_0_0 = -3e-15\n"
+} -result {q_rise_0_0 {-3e-15 1}}
+
+# Crossings of a waveform, against a hand calculation: a ramp from 0 to 1.8 V over 1 ns
+# from 1 ns crosses 50 % at 1.5 ns and 10 % at 1.1 ns, and falls back through 90 % at 3.1 ns
+test crossings-hand {crossing times of a ramp up and down} -body {
+    set path [file join $::test::tolerance::root ramp.txt]
+    set channel [open $path w]
+    puts $channel " 0 0\n 1e-9 0\n 2e-9 1.8\n 3e-9 1.8\n 4e-9 0"
+    close $channel
+    set found [wuxcor::tolerance::crossings $path 1.8]
+    lmap name {rise1_10 rise1_50 fall1_90 fall1_10} {format %.4g [lindex [dict get $found $name] 0]}
+} -result {1.1e-09 1.5e-09 3.1e-09 3.9e-09}
+
+test crossings-garbled {an unparsed waveform line is refused} -body {
+    set path [file join $::test::tolerance::root garbled.txt]
+    set channel [open $path w]
+    puts $channel " 0 0\n 1e-9 zero\n"
+    close $channel
+    wuxcor::tolerance::crossings $path 1.8
+} -returnCodes error -match glob -result {*unparsed line ' 1e-9 zero'}
+
+test crossings-flat {a waveform that crosses no level is refused} -body {
+    set path [file join $::test::tolerance::root flat.txt]
+    set channel [open $path w]
+    puts $channel " 0 0\n 1e-9 0\n"
+    close $channel
+    wuxcor::tolerance::crossings $path 1.8
+} -returnCodes error -match glob -result {*crosses no tenth of vdd}
+
+# Bar: 0.1 ps or 0.05 % for a time, 0.05 % for any other figure
+test compare-time-inside {a time 0.099 ps off passes although 0.1 % off} -body {
+    lindex [wuxcor::tolerance::compare [figure_set d 1e-10 s] [figure_set d [expr {1e-10 + 0.099e-12}] s]] 0
+} -result pass
+
+test compare-time-past {a time 0.101 ps and 0.051 % off fails} -body {
+    lindex [wuxcor::tolerance::compare [figure_set d 198e-12 s] [figure_set d [expr {198e-12 + 0.101e-12}] s]] 0
+} -result fail
+
+test compare-long-time-share {a time 0.2 ps off passes at 0.04 % of 500 ps} -body {
+    lindex [wuxcor::tolerance::compare [figure_set d 500e-12 s] [figure_set d [expr {500e-12 + 0.2e-12}] s]] 0
+} -result pass
+
+test compare-charge-past {a charge 0.051 % off fails, however small its value} -body {
+    lindex [wuxcor::tolerance::compare [figure_set q 3e-15 1] [figure_set q [expr {3e-15 * 1.00051}] 1]] 0
+} -result fail
+
+test compare-charge-inside {a charge 0.049 % off passes} -body {
+    lindex [wuxcor::tolerance::compare [figure_set q 3e-15 1] [figure_set q [expr {3e-15 * 1.00049}] 1]] 0
+} -result pass
+
+test compare-zero {a figure zero in the reference and not zero after fails} -body {
+    lindex [wuxcor::tolerance::compare [figure_set q 0 1] [figure_set q 1e-18 1]] 0
+} -result fail
+
+test compare-missing {a figure on one side only fails} -body {
+    lindex [wuxcor::tolerance::compare [figure_set a 1 1 b 2 1] [figure_set a 1 1]] 0
+} -match glob -result {fail: 1 figure(s) on one side only, such as b}
+
+test compare-worst-later {the worst time is the larger difference when it comes second} -body {
+    lassign [wuxcor::tolerance::compare [figure_set a 1e-10 s b 1e-10 s] [figure_set a 1.0001e-10 s b 1.0003e-10 s]] - ps name
+    list [format %.4f $ps] $name
+} -result {0.0300 b}
+
+test compare-worst-earlier {the worst time is the larger difference when it comes first} -body {
+    lassign [wuxcor::tolerance::compare [figure_set a 1e-10 s b 1e-10 s] [figure_set a 1.0003e-10 s b 1.0001e-10 s]] - ps name
+    list [format %.4f $ps] $name
+} -result {0.0300 a}
+
+# The loosest passing setting
+test pick-loosest {the loosest setting that every deck passes} -body {
+    wuxcor::tolerance::pick {r6 1 r5 1 r4 1 r6 1 r5 1 r4 0}
+} -result r5
+
+test pick-loosest-first-deck {a miss on the first deck counts as well} -body {
+    wuxcor::tolerance::pick {r6 1 r5 0 r4 1 r6 1 r5 1 r4 1}
+} -result r4
+
+test pick-reference-fails {a reference that failed is refused} -body {
+    wuxcor::tolerance::pick {r6 0 r5 1}
+} -returnCodes error -result {the reference setting r6 did not pass}
+
+test pick-garbled {a verdict that is not 0 or 1 is refused} -body {
+    wuxcor::tolerance::pick {r6 1 r5 maybe}
+} -returnCodes error -result {setting r5 has no verdict}
+
+# The study's report and the table agree
+# An empty table entry is ngspice's defaults, reltol 1e-3 and trtol 7
+test table-follows-study {every kind's options hold the setting that reports/tolerance.txt chose} -body {
+    set channel [open [wuxcor::path reports tolerance.txt]]
+    set text [read $channel]
+    close $channel
+    set section [string range $text [string first "Chosen:" $text] end]
+    set misses {}
+    set count 0
+    foreach {- kind setting} [regexp -all -inline -line {^  (\S+)\s+(reltol=\S+(?: trtol=\S+)?)\s+[0-9.]+\s+[0-9.]+\s+\S+$} $section] {
+        incr count
+        set options [wuxcor::tolerance::options $kind]
+        if {$options eq ""} {
+            set options {reltol=1e-3 trtol=7}
+        }
+        foreach word $setting {
+            if {$word ni $options} {
+                lappend misses "$kind $word"
+            }
+        }
+    }
+    list $count $misses
+} -result [list [dict size $wuxcor::tolerance::kinds] {}]

@@ -90,7 +90,7 @@ The commands built so far are listed below, written as they paste into bash. Fla
 | `bin/wuxcor delay -net 'din0[3]' -mode 'earliest early nominal late latest' -length 600 -spacing 0.21 -corner tt` | delay, slew and Miller factor of the coupled stage for each aggressor mode and victim edge, with the ordering check |
 | `bin/wuxcor fit -net 'din0[3]' -corner tt` | the Miller-factor table of the 15 training routes (`-out`, default `<work>/lib/fit/din0_3_tt.txt`), running `route` and `delay` where a result is missing, with the leave-one-out error of the fit |
 | `bin/wuxcor correlate -length 600 -spacing 0.21 -corner tt -report FILE` | OpenSTA with the fitted factors against the whole path in ngspice on one route (`-routes unseen` for the grid): every stage, the coupled stage's share of its bound and the whole-path error, printed as `stage_share` and `path_error_pct`; it reads the committed `lib/hd/<corner>.lib`, `lib/pins/<macro>_<corner>.lib` and `lib/fit/<net>_<corner>.txt` unless `-hd_lib`, `-stage_lib` or `-fit` names others, and the report's header names the files read |
-| `bin/wuxcor between -cells 'inv_1 nand3_2' -lib FILE -report FILE` | table error between grid points against fresh ngspice runs |
+| `bin/wuxcor between -cells 'inv_1 nand3_2' -lib FILE -report FILE` | table error between grid points against fresh ngspice runs, at every table interval unless `-sample 1` asks for the CI sample |
 | `bin/wuxcor speed -cell inv_1 -report FILE` | one session per arc against one ngspice process per point |
 | `bin/wuxcor delay_speed -length 600 -spacing 0.21 -report FILE` | one session per route and edge against one process per mode |
 
@@ -100,13 +100,13 @@ The work folder is `build/wuxcor` unless `-work` names another. A command run by
 
 ## 4. Characterisation
 
-Thresholds and `slew_derate_from_library` are read from the kit's hd Liberty header of the corner (tt_025C_1v80 at tt). A header without one of them stops the command. Each arc is simulated in one ngspice session that loads the models once and steps through its grid with `alterparam` and `reset`. The grids are the project's own, with slews from 0.005 to 1.5 ns and loads from 0.5 fF to 300 fF. Most cells take a geometric grid of 12 slews by 14 loads. inv_1 and nand3_2, which drive and feed the victim net, take 29 slews by 26 and 24 loads, held to 1 % of ngspice between grid points by `tests/between.test` (misses are listed in `signoff/pending`). inv_1's loads run to 400 fF, because the 800 µm route at 0.14 µm loads it with about 308 fF at a late factor near 3. An input that sensitises the output in more than one state of the other inputs (the data inputs of mux2_1) gets one arc per state, characterised over the whole grid and written with `when` and `sdf_cond`. OpenSTA picks among them by `set_case_analysis`, and without it takes the largest for max paths and the smallest for min paths.
+Thresholds and `slew_derate_from_library` are read from the kit's hd Liberty header of the corner (tt_025C_1v80 at tt). A header without one of them stops the command. Each arc is simulated in one ngspice session that loads the models once and steps through its grid with `alterparam` and `reset`. The grids are the project's own, with slews from 0.005 to 1.5 ns and loads from 0.5 fF to 300 fF. Most cells take a geometric grid of 12 slews by 14 loads. inv_1 and nand3_2, which drive and feed the victim net, take 29 slews by 26 and 24 loads, held to 1 % of ngspice between grid points by `tests/between.test` (misses are listed in `signoff/pending`). CI checks a fixed sample of the table intervals, chosen by position: the last slew interval and the last load interval whole, every third interval of both axes elsewhere, and the interval of each table's worst point in `reports/between.txt`, so that every listed miss is run where the full check found it. `make between` checks every interval and writes that report. inv_1's loads run to 400 fF, because the 800 µm route at 0.14 µm loads it with about 308 fF at a late factor near 3. An input that sensitises the output in more than one state of the other inputs (the data inputs of mux2_1) gets one arc per state, characterised over the whole grid and written with `when` and `sdf_cond`. OpenSTA picks among them by `set_case_analysis`, and without it takes the largest for max paths and the smallest for min paths.
 
 Inputs are straight ramps, except on inv_1. Its inputs follow the nand3_2 output edges that drive it in the launch path, because nand3_2 approaches each rail slowly and a ramp of the same transition drives inv_1 about 6 % faster than that edge does. One ngspice run of the launch path up to inv_1 (`decks/driver_edges.sp`, the victim net loaded with 13 fF) records each edge at 15 levels from 1 % to 99 % of its swing. Each edge is then scaled so that its slew thresholds lie as far apart as a ramp's, and replayed at every slew of the grid. The library writes the two shapes as `normalized_driver_waveform` groups, which inv_1 names in `driver_waveform_rise` and `driver_waveform_fall`, and signoff drives inv_1 with them when it simulates the tables again.
 
 The library holds sky130_fd_sc_hd__nand2_1 beside the launch-path cells because Yosys's `abc -liberty` stopped on an assertion with a library whose only NAND gate has three inputs.
 
-Flip-flops (dfxtp_1 and the pin stages) are characterised in the same way. Setup and hold are the least data-to-clock separation, at the delay thresholds, at which the flop stores the new value with its clock-to-output delay pushed out by at most 10 % over the delay with data long settled. Each is found by bisection in 14 steps inside one ngspice session, after both ends of the bracket have been run and found to disagree. Constraint tables are 3 × 3 over clock and data slew. Leakage per stored state is read after 100 µs of settling, because inner nodes of the flop settle through leakage alone.
+Flip-flops (dfxtp_1 and the pin stages) are characterised in the same way. Setup and hold are the least data-to-clock separation, at the delay thresholds, at which the flop stores the new value with its clock-to-output delay pushed out by at most 10 % over the delay with data long settled. Each is found by bisection inside one ngspice session per table, after both ends of the bracket have been run and found to disagree. The first point of a table searches the full bracket in 14 steps. Every later point starts from a bracket 2^7 final steps wide around its neighbour's result, with both ends on the full search's own grid, so it ends on the same final bracket. A bracket that does not hold is widened fourfold past its failing end at most twice, and then the search falls back to the full bracket. Clock-to-output runs in two sessions, one per output edge. Constraint tables are 3 × 3 over clock and data slew. Leakage per stored state is read after 100 µs of settling, because inner nodes of the flop settle through leakage alone.
 
 The D pin of a pin stage is the victim net's load, so its capacitance is matched to the delay that inv_1 sees. For each edge it is the capacitor that gives inv_1 the same delay as the pin, with both driven through the launch path in one ngspice run (`decks/pin_match.sp`, 11 capacitors from 0.5 to 20 fF). Charge over the whole swing also counts what flows after the pin has crossed its threshold, and gave the din0[3] stage 4.74 fF for a falling pin where the delay match gives 3.85 fF. The CLK pin and dfxtp_1 keep charge over swing.
 
