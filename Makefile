@@ -101,10 +101,11 @@ between:
 tolerance:
 	$(WUXCOR) tolerance -corner $(CORNER) -report reports/tolerance.txt
 
-# CI time by step from a .ci/run log: make ci_budget LOG=FILE RUN="how the run was made"
+# CI time by step from a .ci/run log: make ci_budget LOG=FILE RUN="how the run was made",
+# with BEFORE=FILE an earlier budget whose seconds go beside the new ones
 ci_budget:
 	@test -n "$(LOG)" -a -n "$(RUN)" || { echo "give LOG=FILE and RUN=DESCRIPTION"; exit 1; }
-	tclsh tests/ci_budget.tcl $(LOG) "$(RUN)" > reports/ci_budget.txt.new
+	tclsh tests/ci_budget.tcl $(LOG) "$(RUN)" $(BEFORE) > reports/ci_budget.txt.new
 	mv reports/ci_budget.txt.new reports/ci_budget.txt
 
 clean:

@@ -267,3 +267,24 @@ bias heavy loads. The tt shape used at ss or ff keeps inv_1 within 0.56 % at 13 
 above. Its own run gave 4.68 fF and 3.86 fF for the matched D capacitance, and charge over
 swing stays within 1.25 of the matched fall value at tt, ss and ff. Clocking the stage on
 the opposite phase moves the delays by at most 0.9 ps.
+
+6. CI time for three corners
+============================
+
+The design review of the glitch part gave R27 against the budget of the plan, section 16.
+The table gives the case and what was built against it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 34 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R27
+     - With three corners and glitch the plan's budget came to about 88 minutes on 2 cores, against the 60 that CI is allowed. The tt part alone was measured at 38.1 minutes (commit cd22008), and the per-step figures add to more than the wall time because signoff's checks overlap.
+     - High
+     - Part built. The simulator options of every deck come from one table in ``src/tolerance.tcl``, set by a convergence study over every deck kind (``reports/tolerance.txt``). Arc, clock-to-output, setup and hold, coupled and path decks keep reltol 1e-6 and trtol 1, because reltol 1e-5 already moved some of their delays by 0.13 to 1.1 ps against the bar of 0.1 ps or 0.05 %. The pin match, recorded launch edges, leakage, AC and DC decks run at reltol 1e-3 with trtol 7, and the driver edges and grounded decks keep their reference because a committed value moved by more than 1 %. Setup and hold searches after the first point of a table start from a bracket around the neighbouring result on the full search's own grid, the clock-to-output session is split per edge, CI checks a fixed sample of the between-point intervals, and the hd sample holds one cell of each kind. The tt part is still over 15 minutes on 2 cores; pending row wuxcor:review:ci-budget holds the measured figure.
+     - ``reports/ci_budget.txt`` (the 2-core clean-clone run, step by step against cd22008) and ``reports/tolerance.txt`` (the study and the setting chosen per deck kind).

@@ -23,13 +23,13 @@ namespace eval wuxcor::tolerance {
                       "supply current of each stored state after 100 us (flop.sp)"}
         match        {{method=gear reltol=1e-3 trtol=7 abstol=1e-12 chgtol=1e-16}
                       "delay match of a stage's data pin (pin_match.sp)"}
-        driver_edges {{method=gear reltol=1e-3 trtol=7 abstol=1e-12 chgtol=1e-16}
+        driver_edges {{method=gear reltol=1e-6 trtol=1 abstol=1e-12 chgtol=1e-16}
                       "driver waveforms recorded through the launch path (driver_edges.sp)"}
         launch_edges {{method=gear reltol=1e-3 trtol=7}
                       "edges of the launch path recorded for delay (edge_record.sp)"}
         coupled      {{method=gear reltol=1e-6 trtol=1}
                       "coupled stage, one session per route and edge (coupled.sp)"}
-        grounded     {{method=gear reltol=1e-3 trtol=7}
+        grounded     {{method=gear reltol=1e-6 trtol=1}
                       "route with its coupling grounded and scaled (grounded.sp)"}
         path         {{method=gear reltol=1e-6 trtol=1}
                       "whole launch path beside a route, for correlate (path.sp)"}
@@ -146,7 +146,14 @@ namespace eval wuxcor::tolerance {
     variable time_bar 1e-13
     variable share_bar 5e-4
 
-    # Figures of each kind: the values its command reads from the run
+    # Kinds that keep their reference although a looser setting met the bar, because a value
+    # that the command derives and commits moved by more than signoff's 1 % rebuilt tolerance
+    variable refused {
+        grounded {reltol 1e-3 moved two near-zero matched factors k of lib/fit/din0_3_tt.txt by 0.0005, one step of the matched search (L100_S0.28 fall earliest -0.0044 to -0.0039, L200_S0.56 fall earliest 0.0382 to 0.0387)}
+    }
+
+    # Figures of each kind: the values its command reads from the run; driver edges give
+    # the normalised shape that the library writes as well
     variable read {
         arc          {^(d|s|q|qin)_(rise|fall)_\d+_\d+$}
         flop_clock   {^(d|s|q|qclk)_(rise|fall)_\d+_\d+$}
@@ -452,7 +459,7 @@ proc wuxcor::tolerance::copy_includes {source folder} {
 }
 
 # Figures of one finished study run, by the source deck's kind.
-proc wuxcor::tolerance::run_figures {kind folder} {
+proc wuxcor::tolerance::run_figures {kind folder corner} {
     set deck [read_file [file join $folder deck.sp]]
     set log [read_file [file join $folder ngspice.log]]
     wuxcor::ngspice::parse $log {} [file join $folder ngspice.log]
@@ -468,6 +475,9 @@ proc wuxcor::tolerance::run_figures {kind folder} {
         return [crossings [lindex $files 0] $vdd]
     }
     set figures [figures $kind $deck $log]
+    if {$kind eq "driver_edges"} {
+        set figures [dict merge $figures [shape_figures $figures $corner]]
+    }
     if {![dict size $figures]} {
         error "$folder: the run printed no figure"
     }
@@ -503,6 +513,28 @@ proc wuxcor::tolerance::pick {pairs} {
         }
     }
     return $chosen
+}
+
+# Normalised driver shapes from the crossing times of a driver edge run, as figures
+# shape_rise_K: the time of level K from the edge's start, in units of its ramp.
+proc wuxcor::tolerance::shape_figures {figures corner} {
+    set header [wuxcor::liberty::corner_header $corner]
+    set found [dict create]
+    foreach edge {rise fall} {
+        set times {}
+        for {set k 0} {$k < [llength $wuxcor::waveform::levels]} {incr k} {
+            if {![dict exists $figures ${edge}_$k]} {
+                error "driver edge run has no ${edge}_$k"
+            }
+            lappend times [lindex [dict get $figures ${edge}_$k] 0]
+        }
+        set k 0
+        foreach {time level} [wuxcor::waveform::shape $times $header $edge] {
+            dict set found shape_${edge}_$k [list $time 1]
+            incr k
+        }
+    }
+    return $found
 }
 
 # Runtime of each job of a GNU parallel job log, by folder.
@@ -616,7 +648,7 @@ proc wuxcor::tolerance::command {words} {
             set current_kind $kind
         }
         set time [expr {[dict exists $times $folder] ? [dict get $times $folder] : "-"}]
-        if {[catch {run_figures $kind $folder} figures]} {
+        if {[catch {run_figures $kind $folder $corner} figures]} {
             if {![dict exists $reference $source]} {
                 error "reference run of $source failed: $figures"
             }
@@ -647,14 +679,23 @@ proc wuxcor::tolerance::command {words} {
     lappend lines "" "Chosen: the loosest setting, in the order tried, that every source deck of the kind passes." \
         [format "  %-13s %-22s %12s %12s %8s" Kind Setting "Ref. s" "Chosen s" Speed-up]
     set chosen [dict create]
+    variable refused
+    set notes {}
     dict for {kind labels} $verdicts {
         set pick [pick $labels]
         set first [lindex $labels 0]
+        if {[dict exists $refused $kind] && $pick ne $first} {
+            lappend notes "  $kind: $pick met the bar but is not taken, because [dict get $refused $kind]."
+            set pick $first
+        }
         set before [expr {[dict exists $seconds $kind $first] ? [dict get $seconds $kind $first] : 0.0}]
         set after [expr {[dict exists $seconds $kind $pick] ? [dict get $seconds $kind $pick] : 0.0}]
         dict set chosen $kind $pick
         lappend lines [format "  %-13s %-22s %12.1f %12.1f %8s" $kind $pick $before $after \
             [expr {$after > 0 ? [format %.2f [expr {$before / $after}]] : "-"}]]
+    }
+    if {[llength $notes]} {
+        lappend lines "" "Not taken:" {*}$notes
     }
     puts [join $lines \n]
     if {[dict get $options report] ne ""} {

@@ -2,13 +2,55 @@
 # ------------------------------------------------------------------------
 # ci_budget.tcl   CI step times from a .ci/run log
 # ------------------------------------------------------------------------
-# usage: tclsh tests/ci_budget.tcl LOG "DESCRIPTION OF THE RUN" > reports/ci_budget.txt
+# usage: tclsh tests/ci_budget.tcl LOG "DESCRIPTION OF THE RUN" ?EARLIER? > reports/ci_budget.txt
+# EARLIER is a budget written by this script, whose seconds go beside the new ones.
 
-if {[llength $argv] != 2} {
-    puts stderr "usage: ci_budget.tcl LOG DESCRIPTION"
+if {[llength $argv] ni {2 3}} {
+    puts stderr "usage: ci_budget.tcl LOG DESCRIPTION ?EARLIER?"
     exit 1
 }
-lassign $argv log description
+lassign $argv log description earlier
+
+# A row is matched by its section, its first two words without a verdict, and how many
+# rows before it in the section share them, because a command's flags may change
+set seen [dict create]
+proc row_key {section label} {
+    global seen
+    regsub {\s*\((PASS|FAIL|OPEN|N/A)\)$} $label "" label
+    set words [join [lrange [regexp -all -inline {\S+} $label] 0 1]]
+    set key "$section|$words"
+    dict incr seen $key
+    return "$key|[dict get $seen $key]"
+}
+
+# Seconds of an earlier budget by section and row
+set before [dict create]
+set before_run ""
+if {$earlier ne ""} {
+    if {[catch {open $earlier} channel]} {
+        puts stderr "ci_budget: $channel"
+        exit 1
+    }
+    set section ""
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^Run: (.*)$} $line -> before_run]} {
+            continue
+        }
+        if {[regexp {^(\S.*?)\s+s$} $line -> name] && $name ne "Run:"} {
+            set section [string trim $name]
+        } elseif {[regexp {^  (.*?)\s+([0-9.]+)$} $line -> name seconds]} {
+            dict set before [row_key $section [string trim $name]] $seconds
+        } elseif {[regexp {^(whole run, as .ci/run timed it|minutes)\s+([0-9.]+)$} $line -> name seconds]} {
+            dict set before "|$name" $seconds
+        }
+    }
+    close $channel
+    set seen [dict create]
+    if {![dict size $before]} {
+        puts stderr "ci_budget: $earlier holds no budget rows"
+        exit 1
+    }
+}
 if {[catch {open $log} channel]} {
     puts stderr "ci_budget: $channel"
     exit 1
@@ -55,28 +97,62 @@ proc sum {rows} {
     return $total
 }
 
+# One row: label, seconds, and the earlier seconds of the same row where a budget was given
+proc row {section label seconds {format %8.1f}} {
+    global before earlier
+    set line [format "  %-70s $format" $label $seconds]
+    if {$earlier ne ""} {
+        set key [row_key $section $label]
+        if {[dict exists $before $key]} {
+            append line [format " %8.1f" [dict get $before $key]]
+        } else {
+            append line [format " %8s" -]
+        }
+    }
+    puts $line
+}
+
+proc heading {name} {
+    global earlier
+    puts [format "%-72s %8s%s" $name "s" [expr {$earlier eq "" ? "" : [format " %8s" before]}]]
+}
+
 puts "CI time by step, read from a .ci/run log by tests/ci_budget.tcl"
 puts ""
 puts "Run: $description"
 puts "Cores seen by the run: $cores"
-puts ""
-puts [format "%-72s %8s" "make sample" "s"]
-foreach row $sample {
-    puts [format "  %-70s %8.1f" [lindex $row 0] [lindex $row 1]]
+if {$earlier ne ""} {
+    puts "Before: $before_run"
 }
-puts [format "  %-70s %8.1f" "sum" [sum $sample]]
 puts ""
-puts [format "%-72s %8s" "tcltest suite" "s"]
-foreach row $tests {
-    puts [format "  %-70s %8.1f" [lindex $row 0] [lindex $row 1]]
+heading "make sample"
+foreach item $sample {
+    row "make sample" [lindex $item 0] [lindex $item 1]
 }
-puts [format "  %-70s %8.1f" "sum" [sum $tests]]
+row "make sample" sum [sum $sample]
 puts ""
-puts [format "%-72s %8s" "signoff checks" "s"]
-foreach row $checks {
-    puts [format "  %-70s %8.1f" "[lindex $row 0] ([lindex $row 2])" [lindex $row 1]]
+heading "tcltest suite"
+foreach item $tests {
+    row "tcltest suite" [lindex $item 0] [lindex $item 1]
 }
-puts [format "  %-70s %8.1f" "sum" [sum $checks]]
+row "tcltest suite" sum [sum $tests]
 puts ""
-puts [format "%-72s %8d" "whole run, as .ci/run timed it" $total]
-puts [format "%-72s %8.1f" "minutes" [expr {$total / 60.0}]]
+heading "signoff checks"
+foreach item $checks {
+    row "signoff checks" "[lindex $item 0] ([lindex $item 2])" [lindex $item 1]
+}
+row "signoff checks" sum [sum $checks]
+puts ""
+set whole [format "%-72s %8d" "whole run, as .ci/run timed it" $total]
+set minutes [format "%-72s %8.1f" "minutes" [expr {$total / 60.0}]]
+if {$earlier ne ""} {
+    foreach name {whole minutes} key {{|whole run, as .ci/run timed it} |minutes} {
+        if {[dict exists $before $key]} {
+            append $name [format " %8s" [dict get $before $key]]
+        } else {
+            append $name [format " %8s" -]
+        }
+    }
+}
+puts $whole
+puts $minutes

@@ -218,3 +218,42 @@ test table-follows-study {every kind's options hold the setting that reports/tol
     }
     list $count $misses
 } -result [list [dict size $wuxcor::tolerance::kinds] {}]
+
+# Sources
+test sources-missing {a missing source run stops the study and names it} -body {
+    wuxcor::tolerance::source_folders {arc} [file join $::test::tolerance::root nowork] tt
+} -returnCodes error -match glob -result {source run of deck kind arc has no deck.sp: */nowork/tt/liberty/sky130_fd_sc_hd__inv_1/grid/A_neg *}
+
+test sources-unknown-kind {a kind without sources is refused} -body {
+    wuxcor::tolerance::source_folders {nokind} build/wuxcor tt
+} -returnCodes error -match glob -result {no source decks for deck kind 'nokind'*}
+
+test runtimes-joblog {job runtimes are read by run folder} -body {
+    set path [file join $::test::tolerance::root study.jobs.joblog]
+    set channel [open $path w]
+    puts $channel "Seq\tHost\tStarttime\tJobRuntime\tSend\tReceive\tExitval\tSignal\tCommand"
+    puts $channel "1\t:\t0\t12.5\t0\t0\t0\t0\tcd '/a/b' && ngspice -b deck.sp"
+    puts $channel "2\t:\t0\t3.25\t0\t0\t0\t0\tcd '/a/c' && ngspice -b deck.sp"
+    close $channel
+    wuxcor::tolerance::runtimes $path
+} -result {/a/b 12.5 /a/c 3.25}
+
+test shape-figures-missing {a driver edge run without one of its crossings is refused} -body {
+    wuxcor::tolerance::shape_figures [figure_set rise_0 1e-9 s] tt
+} -returnCodes error -result {driver edge run has no rise_1}
+
+# A straight ramp through every level gives the straight shape of the kit's thresholds
+test shape-figures-ramp {a ramp's crossings give a shape that rises with level} -body {
+    set figures [dict create]
+    set k 0
+    foreach level $wuxcor::waveform::levels {
+        dict set figures rise_$k [list [expr {1e-9 + $level * 1e-10}] s]
+        dict set figures fall_$k [list [expr {5e-9 + $level * 1e-10}] s]
+        incr k
+    }
+    set shape [wuxcor::tolerance::shape_figures $figures tt]
+    set times [lmap k [lsort -integer [lmap name [dict keys $shape] {expr {[string match shape_rise_* $name] ? [lindex [split $name _] end] : [continue]}}]] {
+        lindex [dict get $shape shape_rise_$k] 0
+    }]
+    expr {[lsort -real $times] eq $times && [lindex $times 0] == 0}
+} -result 1

@@ -11,7 +11,7 @@ make demo     # main job: the default cells and the default macro's pin stages a
 make check    # the tests: a fresh sample, the tcltest suite and signoff on the written libraries
 ```
 
-`.ci/run` installs the Debian packages it needs (tcllib, parallel, make, util-linux for flock), checks the tools below and calls `make -k check`. The kit is looked for under `PDK_ROOT` (the folder that holds sky130A), which `bin/wuxcor` and `.ci/run` both take as `/opt/pdk` when it is unset. `make models` rebuilds the committed libraries whole, which CI does not do. CI characterises a fixed sample afresh (inv_1, nand2_1, mux2_1, dfxtp_1 and the din0[3] stage) and signoff compares it with the committed sample under `lib/hd/sample/` and `lib/pins/sample/`. The suite's library tests (Yosys mapping, the mux2_1 states and the inv_1 tables between grid points) read that fresh sample, and the tests that need a cell outside it (nand3_2, clkbuf_8 and the whole launch path) read the committed `lib/hd/tt.lib`.
+`.ci/run` installs the Debian packages it needs (tcllib, parallel, make, util-linux for flock), checks the tools below and calls `make -k check`. The kit is looked for under `PDK_ROOT` (the folder that holds sky130A), which `bin/wuxcor` and `.ci/run` both take as `/opt/pdk` when it is unset. `make models` rebuilds the committed libraries whole, which CI does not do. CI characterises a fixed sample afresh (inv_1, nand2_1, mux2_1, dfxtp_1 and the din0[3] stage, Section 4) and signoff compares it with the committed sample under `lib/hd/sample/` and `lib/pins/sample/`. The suite's library tests (Yosys mapping, the mux2_1 states and the inv_1 tables between grid points) read that fresh sample, and the tests that need a cell outside it (nand3_2, clkbuf_8 and the whole launch path) read the committed `lib/hd/tt.lib`.
 
 ### 1.1 One route by hand
 
@@ -91,6 +91,7 @@ The commands built so far are listed below, written as they paste into bash. Fla
 | `bin/wuxcor fit -net 'din0[3]' -corner tt` | the Miller-factor table of the 15 training routes (`-out`, default `<work>/lib/fit/din0_3_tt.txt`), running `route` and `delay` where a result is missing, with the leave-one-out error of the fit |
 | `bin/wuxcor correlate -length 600 -spacing 0.21 -corner tt -report FILE` | OpenSTA with the fitted factors against the whole path in ngspice on one route (`-routes unseen` for the grid): every stage, the coupled stage's share of its bound and the whole-path error, printed as `stage_share` and `path_error_pct`; it reads the committed `lib/hd/<corner>.lib`, `lib/pins/<macro>_<corner>.lib` and `lib/fit/<net>_<corner>.txt` unless `-hd_lib`, `-stage_lib` or `-fit` names others, and the report's header names the files read |
 | `bin/wuxcor between -cells 'inv_1 nand3_2' -lib FILE -report FILE` | table error between grid points against fresh ngspice runs, at every table interval unless `-sample 1` asks for the CI sample |
+| `bin/wuxcor tolerance -corner tt -report FILE` | the convergence study of the simulator options, deck kind by deck kind, on the run folders that `make sample`, `make test` and `make correlate` leave in the work folder |
 | `bin/wuxcor speed -cell inv_1 -report FILE` | one session per arc against one ngspice process per point |
 | `bin/wuxcor delay_speed -length 600 -spacing 0.21 -report FILE` | one session per route and edge against one process per mode |
 
@@ -103,6 +104,10 @@ The work folder is `build/wuxcor` unless `-work` names another. A command run by
 Thresholds and `slew_derate_from_library` are read from the kit's hd Liberty header of the corner (tt_025C_1v80 at tt). A header without one of them stops the command. Each arc is simulated in one ngspice session that loads the models once and steps through its grid with `alterparam` and `reset`. The grids are the project's own, with slews from 0.005 to 1.5 ns and loads from 0.5 fF to 300 fF. Most cells take a geometric grid of 12 slews by 14 loads. inv_1 and nand3_2, which drive and feed the victim net, take 29 slews by 26 and 24 loads, held to 1 % of ngspice between grid points by `tests/between.test` (misses are listed in `signoff/pending`). CI checks a fixed sample of the table intervals, chosen by position: the last slew interval and the last load interval whole, every third interval of both axes elsewhere, and the interval of each table's worst point in `reports/between.txt`, so that every listed miss is run where the full check found it. `make between` checks every interval and writes that report. inv_1's loads run to 400 fF, because the 800 µm route at 0.14 µm loads it with about 308 fF at a late factor near 3. An input that sensitises the output in more than one state of the other inputs (the data inputs of mux2_1) gets one arc per state, characterised over the whole grid and written with `when` and `sdf_cond`. OpenSTA picks among them by `set_case_analysis`, and without it takes the largest for max paths and the smallest for min paths.
 
 Inputs are straight ramps, except on inv_1. Its inputs follow the nand3_2 output edges that drive it in the launch path, because nand3_2 approaches each rail slowly and a ramp of the same transition drives inv_1 about 6 % faster than that edge does. One ngspice run of the launch path up to inv_1 (`decks/driver_edges.sp`, the victim net loaded with 13 fF) records each edge at 15 levels from 1 % to 99 % of its swing. Each edge is then scaled so that its slew thresholds lie as far apart as a ramp's, and replayed at every slew of the grid. The library writes the two shapes as `normalized_driver_waveform` groups, which inv_1 names in `driver_waveform_rise` and `driver_waveform_fall`, and signoff drives inv_1 with them when it simulates the tables again.
+
+Every deck takes its simulator options from one table in `src/tolerance.tcl`, by deck kind, through the `@OPTIONS@` field of its template. The settings come from the convergence study in `reports/tolerance.txt` (`make tolerance`), which runs one source deck of each kind, holding its whole table or route grid, at reltol 1e-6 with trtol 1 and at five looser settings, and keeps for each kind the loosest setting whose every figure that the command reads stays within 0.1 ps or 0.05 % of the first. Arc, clock-to-output, setup and hold, coupled and path decks keep reltol 1e-6 and trtol 1, because reltol 1e-5 already moved some of their delays by 0.13 to 1.1 ps. The pin match, grounded, recorded-edge, leakage, AC and DC decks run at reltol 1e-3 with trtol 7, the pin charge runs at reltol 1e-5, and the bench checks keep the ngspice defaults.
+
+The CI sample of the hd library holds one cell of each kind that the generator writes: nand2_1 with straight ramps, inv_1 with its driver waveforms, mux2_1 with one arc per side state, and dfxtp_1 with its setup and hold tables.
 
 The library holds sky130_fd_sc_hd__nand2_1 beside the launch-path cells because Yosys's `abc -liberty` stopped on an assertion with a library whose only NAND gate has three inputs.
 
@@ -198,6 +203,7 @@ The short reports under `reports/` each name the command that wrote them.
 | `reports/delay_speed.txt` | Miller-factor speed, session per route and edge against process per mode |
 | `reports/fit_tt.txt` | leave-one-out error of the fit at tt, per mode and edge, for alpha and k |
 | `reports/correlate_tt.txt` | the correlation over the 8 unseen routes at tt (`make correlate`): every span, mode and edge, the coupled stage's share of its bound, the whole-path errors, and histograms by mode and by stage with the worst point of each |
+| `reports/tolerance.txt` | the convergence study of the simulator options (`make tolerance`): each source deck at each setting, its worst time and share, and the setting chosen per deck kind |
 | `reports/ci_budget.txt` | CI time by step on 2 cores, read from a `.ci/run` log by `tests/ci_budget.tcl` (`make ci_budget LOG=FILE RUN=DESCRIPTION`) |
 
 ## 8. Open items
