@@ -9,7 +9,7 @@ CELLS   = inv_1 buf_2 nand2_1 nand3_2 mux2_1 clkbuf_8 dfxtp_1
 PINS    = din0[3] addr0[2] csb0
 
 # CI rebuilds this sample afresh and compares it with the committed sample
-SAMPLE_CELLS = inv_1 nand2_1 mux2_1 dfxtp_1
+SAMPLE_CELLS = inv_1 buf_2 nand2_1 mux2_1 dfxtp_1
 SAMPLE_PINS  = din0[3]
 SAMPLE_FIT   = -length 100 -spacing 0.28 -matched 0
 FIT          = din0_3_$(CORNER).txt
@@ -21,7 +21,7 @@ STAGES  = lib/pins/$(MACRO)_$(CORNER).lib
 
 export TMPDIR ?= /tmp
 
-.PHONY: demo models fit sample check test signoff bench between correlate delay_report tolerance ci_budget clean
+.PHONY: demo models hd_sample fit sample check test signoff bench between correlate delay_report tolerance ci_budget clean
 
 # Main job: the default cells and the default macro's pin stages afresh, then the route
 # that couples most, its Miller factors, and its correlation on the fresh libraries with
@@ -37,11 +37,15 @@ demo:
 # Committed libraries, rebuilt whole, and the committed samples
 models:
 	$(WUXCOR) liberty -cells "$(CELLS)" -corner $(CORNER) -out $(HD)
-	$(WUXCOR) liberty -cells "$(SAMPLE_CELLS)" -corner $(CORNER) -out lib/hd/sample/$(CORNER).lib
+	$(MAKE) hd_sample
 	$(WUXCOR) bench -macro $(MACRO) -pins "$(PINS)" -corner $(CORNER) -lib $(STAGES)
 	$(WUXCOR) bench -macro $(MACRO) -pins "$(PINS)" -corner $(CORNER) -characterize "$(SAMPLE_PINS)" \
 	    -lib lib/pins/sample/$(MACRO)_$(CORNER).lib
 	$(MAKE) fit
+
+# The committed sample of the hd library
+hd_sample:
+	$(WUXCOR) liberty -cells "$(SAMPLE_CELLS)" -corner $(CORNER) -out lib/hd/sample/$(CORNER).lib
 
 # The committed Miller-factor tables, whole and the sample, from the delay runs of the
 # training routes; runs already finished in the work folder are reused
