@@ -108,10 +108,15 @@ proc wuxcor::ngspice::stamp {folder deck} {
     close $channel
 }
 
+# Paths of the files a deck includes, by .include, .inc or .lib.
+proc wuxcor::ngspice::includes {deck} {
+    return [lmap {- path} [regexp -all -inline -line -nocase {^\s*\.(?:include|inc|lib)\s+"?([^"\s]+)"?} $deck] {set path}]
+}
+
 # Included files as {path size mtime}; a file that is missing stamps as such.
 proc wuxcor::ngspice::include_stamps {deck} {
     set stamps {}
-    foreach {- path} [regexp -all -inline -line -nocase {^\s*\.(?:include|inc|lib)\s+"?([^"\s]+)"?} $deck] {
+    foreach path [includes $deck] {
         if {[file exists $path]} {
             lappend stamps [list $path [file size $path] [file mtime $path]]
         } else {

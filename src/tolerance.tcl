@@ -100,33 +100,6 @@ proc wuxcor::tolerance::kind_of {template} {
     return [dict get $templates $name]
 }
 
-# The options line of a deck as written by lines, replaced by other options; the deck must
-# hold the kind's comment and exactly one .option line after it.
-proc wuxcor::tolerance::rewrite {deck options} {
-    set lines [split $deck \n]
-    set at [lsearch -all -regexp $lines {^\* simulator options of deck kind \S+ }]
-    if {[llength $at] != 1} {
-        error "deck holds [llength $at] simulator option comments, not one"
-    }
-    set next [expr {[lindex $at 0] + 1}]
-    if {![regexp {^\.option\M} [lindex $lines $next]]} {
-        error "deck has no .option line after its simulator option comment"
-    }
-    if {[llength [lsearch -all -regexp $lines {^\.options?\M}]] != 1} {
-        error "deck holds more than one .option line"
-    }
-    lset lines $next [string trim ".option $options noinit"]
-    return [join $lines \n]
-}
-
-# The kind named in a deck's simulator option comment.
-proc wuxcor::tolerance::kind_in {deck} {
-    if {![regexp -line {^\* simulator options of deck kind (\S+) } $deck -> kind]} {
-        error "deck names no deck kind"
-    }
-    return $kind
-}
-
 # ------------------------------------------------------------------------
 # Convergence study
 # ------------------------------------------------------------------------
@@ -325,21 +298,9 @@ proc wuxcor::tolerance::figures {kind deck log} {
 # tenth of vdd from 10 to 90 %, as figures in s: rise3_50 is the third rising crossing
 # of half vdd.
 proc wuxcor::tolerance::crossings {file vdd} {
-    set channel [open $file]
-    set text [read $channel]
-    close $channel
     set points {}
-    foreach line [split $text \n] {
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        if {[llength $line] != 2 || ![string is double -strict [lindex $line 0]] || ![string is double -strict [lindex $line 1]]} {
-            error "$file: unparsed line '$line'"
-        }
-        lappend points $line
-    }
-    if {[llength $points] < 2} {
-        error "$file: fewer than two points"
+    foreach {time value} [wuxcor::delay::read_samples $file] {
+        lappend points [list $time $value]
     }
     set found [dict create]
     foreach share {10 20 30 40 50 60 70 80 90} {
@@ -450,8 +411,7 @@ proc wuxcor::tolerance::read_file {path} {
 # Files of the source run folder that its deck includes, copied beside the study deck.
 proc wuxcor::tolerance::copy_includes {source folder} {
     set source [file normalize $source]
-    set deck [read_file [file join $source deck.sp]]
-    foreach {- path} [regexp -all -inline -line -nocase {^\s*\.(?:include|inc|lib)\s+"?([^"\s]+)"?} $deck] {
+    foreach path [wuxcor::ngspice::includes [read_file [file join $source deck.sp]]] {
         if {[file dirname [file normalize $path]] eq $source} {
             file copy -force $path [file join $folder [file tail $path]]
         }

@@ -28,8 +28,8 @@ test render-kind-of-template {arc.sp takes the options of kind arc} -body {
 test render-named-kind {flop.sp takes the kind its caller names} -body {
     set deck [wuxcor::ngspice::render flop.sp [dict create TITLE t CORNER_NAME tt CORNER "" NETLIST n \
         OPTIONS_KIND flop_states CLOCK clk DATA d PORTS "" CELL c OUTPUT q RUNS ""]]
-    list [wuxcor::tolerance::kind_in $deck] [regexp -line {^\.option .*gmin=1e-15.* noinit$} $deck]
-} -result {flop_states 1}
+    list [regexp -line {^\* simulator options of deck kind flop_states } $deck] [regexp -line {^\.option .*gmin=1e-15.* noinit$} $deck]
+} -result {1 1}
 
 test render-shared-template-unnamed {flop.sp without a kind is refused} -body {
     wuxcor::ngspice::render flop.sp [dict create TITLE t CORNER_NAME tt CORNER "" NETLIST n \
@@ -90,10 +90,6 @@ test replace-no-title {a deck with no title line is refused} -body {
     wuxcor::tolerance::replace_options "r1 a 0 1\n.end" "reltol=1e-3"
 } -returnCodes error -result {deck has no title line}
 
-test rewrite-garbled {a deck without its kind comment is refused} -body {
-    wuxcor::tolerance::rewrite "* title\n.option reltol=1e-6\n.end" "reltol=1e-4"
-} -returnCodes error -result {deck holds 0 simulator option comments, not one}
-
 # Figures of a run
 test figures-units {trig measures and let times are times, a let ratio is not, unread names are left out} -body {
     set deck "* t\n.control\nmeas tran r_0_0 trig v(a) val=0.9 rise=1 targ v(y) val=0.9 fall=1\nmeas tran at_deadline find v(y) at=1n\nlet c_0_0 = high\nlet pass_high_0_0 = pass\n.endc"
@@ -129,7 +125,7 @@ test crossings-garbled {an unparsed waveform line is refused} -body {
     puts $channel " 0 0\n 1e-9 zero\n"
     close $channel
     wuxcor::tolerance::crossings $path 1.8
-} -returnCodes error -match glob -result {*unparsed line ' 1e-9 zero'}
+} -returnCodes error -match glob -result {*garbled waveform line:  1e-9 zero}
 
 test crossings-flat {a waveform that crosses no level is refused} -body {
     set path [file join $::test::tolerance::root flat.txt]
