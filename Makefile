@@ -21,7 +21,7 @@ STAGES  = lib/pins/$(MACRO)_$(CORNER).lib
 
 export TMPDIR ?= /tmp
 
-.PHONY: demo models hd_sample fit sample check test signoff bench between correlate delay_report tolerance ci_budget clean
+.PHONY: demo models hd_sample fit sample check test signoff bench between correlate delay_report glitch tolerance ci_budget clean
 
 # Main job: the default cells and the default macro's pin stages afresh, then the route
 # that couples most, its Miller factors, and its correlation on the fresh libraries with
@@ -53,8 +53,8 @@ fit:
 	$(WUXCOR) fit -corner $(CORNER) -out lib/fit/$(FIT) -report reports/fit_$(CORNER).txt
 	$(WUXCOR) fit -corner $(CORNER) $(SAMPLE_FIT) -out lib/fit/sample/$(FIT)
 
-# Fresh sample, stage netlists and launch paths at every corner, and the CI routes: one
-# training route at tt, the 8 unseen routes that the correlate benches run at tt, and the
+# Fresh sample, stage netlists and launch paths at every corner, and the CI routes: all 23
+# routes at tt (the correlate benches run the 8 unseen ones, the glitch bench all), and the
 # one that couples most at every corner for the delay bench; the fit sample draws its own
 sample:
 	$(WUXCOR) liberty -cells "$(SAMPLE_CELLS)" -corner $(CORNER) -out build/lib/hd/sample/$(CORNER).lib
@@ -63,8 +63,7 @@ sample:
 	for corner in $(OTHER_CORNERS); do \
 	    $(WUXCOR) bench -macro $(MACRO) -pins "$(PINS)" -corner $$corner -characterize "" || exit 1; \
 	done
-	$(WUXCOR) route -length 800 -spacing 0.14 -corner $(CORNER)
-	$(WUXCOR) route -routes unseen -corner $(CORNER)
+	$(WUXCOR) route -routes all -corner $(CORNER)
 	for corner in $(OTHER_CORNERS); do \
 	    $(WUXCOR) route -length 600 -spacing 0.21 -corner $$corner || exit 1; \
 	done
@@ -95,6 +94,10 @@ delay_report:
 # The committed correlation report over the unseen routes
 correlate:
 	$(WUXCOR) correlate -routes unseen -corner $(CORNER) -report reports/correlate_$(CORNER).txt
+
+# The committed crosstalk pulse report: all three pins over all 23 routes
+glitch:
+	$(WUXCOR) glitch -pin "$(PINS)" -routes all -corner $(CORNER) -report reports/glitch_$(CORNER).txt
 
 # Table error between grid points of the cells that drive and feed the victim
 between:

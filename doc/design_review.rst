@@ -288,3 +288,47 @@ The table gives the case and what was built against it.
      - High
      - Part built. The simulator options of every deck come from one table in ``src/tolerance.tcl``, set by a convergence study over every deck kind (``reports/tolerance.txt``). Arc, clock-to-output, setup and hold, coupled and path decks keep reltol 1e-6 and trtol 1, because reltol 1e-5 already moved some of their delays by 0.13 to 1.1 ps against the bar of 0.1 ps or 0.05 %. The pin match, recorded launch edges, leakage, AC and DC decks run at reltol 1e-3 with trtol 7, the driver edges keep their reference because the shape that the library writes moved by more than 0.05 % at every looser setting, and the grounded decks keep theirs because reltol 1e-3 moved two matched factors near zero by one step of their search, more than 1 % of their values. Setup and hold searches after the first point of a table start from a bracket around the neighbouring result on the full search's own grid, the clock-to-output session is split per edge, and CI checks a fixed sample of the between-point intervals. The tt part took 31.9 minutes on 2 cores against 38.1 before, still over the 15 that the review asks for; pending row wuxcor:review:ci-budget holds the measured figure.
      - ``reports/ci_budget.txt`` (the 2-core clean-clone run, step by step against cd22008) and ``reports/tolerance.txt`` (the study and the setting chosen per deck kind).
+
+7. The crosstalk pulse
+======================
+
+The design review of the glitch part gave R26 to R29. ``wuxcor glitch`` as built covers the
+pulse model, its peak bound and the unity-gain margins (plan, sections 11.1 and 11.2); the
+immunity curve, the noise tables and the route verdict (sections 11.3 and 11.4) are not
+built yet. Building the bound found one more case, R26-driver, on the driver side of the
+same bound. The table gives each case and what was built against it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 34 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R26
+     - With the pin and the driver at their small-signal capacitances at the held level, an ideal 1 ps step on a 50 µm route held low peaked at 1.011 of the lecture's bound at tt and 1.029 at ss, because the pin is not a linear capacitor.
+     - High
+     - Built. Ctot counts the pin by the charge that it takes in the run itself up to the peak, through a 0 V source in series with it, divided by the peak; the paper's model keeps the small-signal Cv, and the report shows both. The case at ss is a test.
+     - ``tests/glitch.test``: r26-ss (csb0, 50 µm at 0.14 µm, ideal step, held low, at ss, within its bound), charge-linear-low and charge-linear-high (the run's charge of a linear 5 fF pin within 1 %), bound-linear-low and bound-linear-high (linear capacitors stay below the bound); ``reports/glitch_tt.txt`` (``make glitch``).
+   * - R26-driver
+     - Found while building R26's fix. With the driver at the imaginary part of its output admittance at the held level, as R26's fix has it, csb0 over 50 µm at 0.14 µm held high peaked at 0.8037 V against a bound of 0.7971 V with the ideal step at tt (1.0084 of it): inv_1's output capacitance is 1.248 fF at the rail and 0.866 fF per volt over the 0.80 V swing, because the PMOS leaves its linear region as the output falls.
+     - High
+     - Built, awaiting review. The driver counts by its small-signal output capacitance averaged over the run's own swing, which for a one-stage driver with its input held is the charge that its output takes over that swing. The report prints the share under the held-level value beside the gated one (column ``held``); pending row wuxcor:review:peak-bound-driver.
+     - ``tests/glitch.test``: cv-swing-linear (a linear 1 fF output gives 1 fF over a swing), swing-linear-exact, swing-last-interval and swing-refused; ``reports/glitch_tt.txt`` (``make glitch``).
+   * - R27
+     - The CI budget (section 6).
+     - High
+     - See section 6.
+     - ``reports/ci_budget.txt``
+   * - R28
+     - A kick during the victim's transition was dropped by both delay and glitch.
+     - Medium
+     - Not built yet: the route verdict is part 2 of glitch. The five re-crossing routes of the placement sweep stay in pending row wuxcor:glitch.
+     - Not covered yet.
+   * - R29
+     - The narrow-width rules of the immunity curve contradicted each other.
+     - Medium
+     - Not built yet: the immunity curve is part 2 of glitch; pending rows wuxcor:glitch and wuxcor:review:immunity-bounds.
+     - Not covered yet.

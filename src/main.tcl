@@ -17,11 +17,12 @@ namespace eval wuxcor {
         fit      wuxcor::fit::command
         correlate wuxcor::correlate::command
         tolerance wuxcor::tolerance::command
+        glitch   wuxcor::glitch::command
     }
 }
 
 foreach module {lock tolerance kit table liberty spice ngspice measure waveform characterize sequential mapping bench clock_load
-        stage_netlist launch spef route delay sweep grounded delay_report delay_speed fit correlate} {
+        stage_netlist launch spef route delay sweep grounded delay_report delay_speed fit correlate glitch} {
     source [file join [file dirname [info script]] $module.tcl]
 }
 

@@ -28,7 +28,7 @@ namespace eval wuxcor::tolerance {
         launch_edges {{method=gear reltol=1e-3 trtol=7}
                       "edges of the launch path recorded for delay (edge_record.sp)"}
         coupled      {{method=gear reltol=1e-6 trtol=1}
-                      "coupled stage, one session per route and edge (coupled.sp)"}
+                      "coupled stage, one session per route and edge (coupled.sp); also the glitch pulse runs (glitch_pulse.sp), which the study did not run"}
         grounded     {{method=gear reltol=1e-6 trtol=1}
                       "route with its coupling grounded and scaled (grounded.sp)"}
         path         {{method=gear reltol=1e-6 trtol=1}
@@ -36,7 +36,7 @@ namespace eval wuxcor::tolerance {
         ac           {{reltol=1e-3}
                       "small-signal pin capacitance over the swing (pin_ac.sp)"}
         dc           {{reltol=1e-3 abstol=1e-15 gmin=1e-15}
-                      "operating point of each input state of a cell (states.sp)"}
+                      "operating point of each input state of a cell (states.sp); also the glitch command's operating-point, DC and AC runs (glitch_static.sp), which the study did not run"}
         logic        {{}
                       "logic check of a stage or launch path, ngspice defaults (bench_stage.sp, bench_path.sp)"}
         clock_load   {{}
@@ -52,10 +52,12 @@ namespace eval wuxcor::tolerance {
         driver_edges.sp     driver_edges
         edge_record.sp      launch_edges
         coupled.sp          coupled
+        glitch_pulse.sp     coupled
         grounded.sp         grounded
         path.sp             path
         pin_ac.sp           ac
         states.sp           dc
+        glitch_static.sp    dc
         bench_stage.sp      logic
         bench_path.sp       logic
         bench_clock_load.sp clock_load

@@ -1,0 +1,824 @@
+# ------------------------------------------------------------------------
+# glitch.tcl   crosstalk pulse at a held pin: the pulse model, its peak bound
+#              and the unity-gain margins of the pin's stage
+# ------------------------------------------------------------------------
+
+# The pulse model is paper Section 2 (Energy-efficient Dynamic Circuit Design in the
+# Presence of Crosstalk Noise), equations 4 to 6: the held victim driver is a resistance Rv
+# to its rail, the pulse is k_c*Vdd*exp(-t/tau_c) with k_c = Cc/(Cc+Cv) and
+# tau_c = Rv*(Cc+Cv), and the noise current is the integral of the pulse above V_T. The peak
+# bound Vdd*Cc/Ctot is from the noise analysis lecture (Advanced Circuit Design, Cross Talk
+# Noise), with Ctot counting the pin by the charge it takes in the run itself (design
+# review R26). The unity-gain margins are the lecture's (Circuit Noise Margins).
+
+namespace eval wuxcor::glitch {
+    variable driver sky130_fd_sc_hd__inv_1
+    variable sink sky130_fd_sc_hd__inv_1
+    variable levels {low high}
+
+    # The ideal step's 0 to 100 % time, and the time at which every aggressor edge starts
+    variable step 1e-12
+    variable start 0.5e-9
+
+    # Sweeps: the pin's transfer curve in steps of this, and the driver's output this far
+    # either side of its rail; small-signal runs at this frequency
+    variable curve_step 1e-3
+    variable rv_step 1e-3
+    variable frequency 1e8
+
+    # Levels at which the small-signal capacitances of the driver's output and of the pin
+    # are taken across the swing, as shares of Vdd; the driver's charge over a pulse's
+    # swing is their integral (see swing_capacitance)
+    variable swing_steps 36
+
+    # Noise current: Simpson's rule over this many intervals must agree with equation 6
+    # within a share of it or an absolute figure in V*s, whichever is larger
+    variable intervals 2000
+    variable agreement_share 1e-3
+    variable agreement_floor 1e-15
+
+    # A held victim must sit within this share of Vdd of its rail when the aggressor
+    # starts, and an aggressor must end within it of its far level
+    variable rail_share 0.01
+
+    # Stage devices whose gates the pin drives, as bench names them in the stage netlist
+    variable pin_gates {X1009 X1010}
+}
+
+# ------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------
+
+proc wuxcor::glitch::command {words} {
+    set route $wuxcor::route::default_route
+    set options [wuxcor::options $words [list \
+        {pin csb0 text "macro input pins, each with a table of its own"} \
+        [list length [dict get $route length]] [list spacing [dict get $route spacing]] {routes ""} \
+        {corner tt} [list macro $wuxcor::bench::default_macro] \
+        {aggressor sky130_fd_sc_hd__clkbuf_8 text "hd cell that drives the aggressor wire in the second run"} \
+        {work build/wuxcor} {route_dir build/routes} {stages build/stages} {path build/bench} \
+        {stage ""} {models ""} {report ""} {jobs 0}] given]
+    set result [run [wuxcor::route_flags $options $given]]
+    set lines [summary $result]
+    foreach line $lines {
+        puts $line
+    }
+    if {[dict get $options report] ne ""} {
+        set channel [open [dict get $options report] w]
+        set shown [lmap word $words {expr {[llength $word] == 1 && ![string match {*[[]*} $word] ? $word : "'$word'"}}]
+        puts $channel [join [report_lines $result "bin/wuxcor glitch [join $shown]"] \n]
+        close $channel
+        puts "wrote [dict get $options report]"
+    }
+    check_bound [dict get $result worst]
+    return $result
+}
+
+# The lecture's bound: no simulated peak may exceed it. worst is the run with the largest
+# share of its bound.
+proc wuxcor::glitch::check_bound {worst} {
+    if {[dict get $worst share] > 1.0} {
+        error [format "the %s run of %s, %s held %s, peaked at %.4f V, %.4f of its bound %.4f V" \
+                   [dict get $worst run] [dict get $worst pin] [dict get $worst route] [dict get $worst level] \
+                   [dict get $worst peak] [dict get $worst share] [dict get $worst bound]]
+    }
+    return ok
+}
+
+proc wuxcor::glitch::run {options} {
+    variable driver
+    variable sink
+    set corner [dict get $options corner]
+    set setting [wuxcor::kit::corner $corner]
+    set vdd [dict get $setting vdd]
+    set header [wuxcor::liberty::corner_header $corner]
+    set routes [wuxcor::route::routes_of $options]
+    set macro [dict get $options macro]
+    set pins [dict get $options pin]
+    if {![llength $pins]} {
+        error "no pin given"
+    }
+    wuxcor::bench::check_pins $macro $pins
+    if {[dict get $options stage] ne "" && [llength $pins] != 1} {
+        error "-stage names one stage netlist, so give one pin, not [llength $pins]"
+    }
+    wuxcor::ngspice::require_tools
+
+    # every input is read before a run folder is touched
+    if {[dict get $options models] eq ""} {
+        set models [wuxcor::ngspice::corner_lines $corner]
+    } else {
+        if {![file readable [dict get $options models]]} {
+            error "models file not found: [dict get $options models]"
+        }
+        set models ".include \"[file normalize [dict get $options models]]\""
+    }
+    set path [file join [dict get $options path] $corner launch_path.sp]
+    if {![file readable $path]} {
+        error "$path not found (run wuxcor bench -corner $corner first)"
+    }
+    set stages [dict create]
+    foreach pin $pins {
+        set cell [wuxcor::bench::stage_cell_name $macro $pin]
+        set stage [dict get $options stage]
+        if {$stage eq ""} {
+            set stage [file join [dict get $options stages] $corner $cell.sp]
+        }
+        if {![file readable $stage]} {
+            error "$stage not found (run wuxcor bench -corner $corner first)"
+        }
+        dict set stages $pin [dict create cell $cell file [file normalize $stage] devices [pin_devices $stage $cell]]
+    }
+    set networks [dict create]
+    foreach route $routes {
+        lassign $route name length spacing
+        set file [file join [dict get $options route_dir] $corner $name route.sp]
+        if {![file readable $file]} {
+            error "$file not found (run wuxcor route -length $length -spacing $spacing -corner $corner first)"
+        }
+        dict set networks $name [route_parts $file]
+    }
+    set library [wuxcor::liberty::read [wuxcor::path lib hd tt.lib]]
+    set aggressor [wuxcor::kit::cell_name [dict get $options aggressor]]
+    set logic [wuxcor::delay::logic_of $library $aggressor]
+
+    # run folders from here on; the route step is held so that no route command of the
+    # same work folder redraws a route that the runs read
+    set base [wuxcor::lock::step [dict get $options work] $corner glitch]
+    wuxcor::lock::step [dict get $options work] $corner route
+    set edges [wuxcor::delay::record_edges $path $wuxcor::bench::launch_name $corner [file join $base edges] $models]
+    set ramps [dict create]
+    foreach edge {rise fall} {
+        dict set ramps $edge [wuxcor::delay::full_ramp [dict get $edges $edge] $header $vdd]
+    }
+
+    set cells [wuxcor::kit::cell_netlist]
+    set folders {}
+    set plans {}
+    foreach pin $pins {
+        set stage [dict get $stages $pin]
+        set root [file join $base [wuxcor::delay::net_folder $pin]]
+        set circuit [dict create models $models cells $cells stage [dict get $stage file] \
+                         stage_cell [dict get $stage cell] driver $driver sink $sink aggressor $aggressor \
+                         logic $logic corner $corner]
+        set folder [file join $root static]
+        set deck [static_deck $circuit $vdd [dict get $stage devices] [file join [file normalize $folder] curve.txt] \
+                      "held driver and stage of $pin"]
+        if {![wuxcor::ngspice::finished $folder $deck [static_names]] || ![file readable [file join $folder curve.txt]]} {
+            lappend folders [wuxcor::ngspice::prepare $folder $deck]
+        }
+        set runs {}
+        foreach route $routes {
+            lassign $route name
+            set network [dict get $networks $name]
+            set route_circuit [dict merge $circuit [dict create route [dict get $network file] \
+                                                        route_cell [dict get $network cell]]]
+            set route_folder [file join $root $name]
+            set deck [pulse_deck $route_circuit $header $vdd $ramps [dict get $network total] \
+                          "crosstalk pulse at $pin over $name"]
+            if {![wuxcor::ngspice::finished $route_folder $deck [pulse_names]]} {
+                lappend folders [wuxcor::ngspice::prepare $route_folder $deck]
+            }
+            lappend runs $name $route_folder
+        }
+        lappend plans $pin [dict create static $folder runs $runs stage $stage]
+    }
+    if {[llength $folders]} {
+        wuxcor::ngspice::run_all $folders [file join $base glitch.jobs] [dict get $options jobs]
+    }
+
+    # results
+    set tables {}
+    set rows {}
+    foreach {pin plan} $plans {
+        set folder [dict get $plan static]
+        set static [static_values $folder $vdd]
+        set margins [unity_margins [wuxcor::delay::read_samples [file join $folder curve.txt]] \
+                         [file join $folder curve.txt]]
+        lappend tables [dict create pin $pin stage [dict get $plan stage] static $static margins $margins \
+                            folder $folder]
+        foreach {name route_folder} [dict get $plan runs] {
+            set measured [wuxcor::ngspice::results $route_folder [pulse_names]]
+            foreach level {low high} {
+                lappend rows [route_row $pin $name $level [dict get $networks $name] $static $measured $vdd \
+                                  $route_folder]
+            }
+        }
+    }
+    set shares {}
+    foreach row $rows {
+        foreach run {s c} {
+            lappend shares [dict create pin [dict get $row pin] route [dict get $row route] \
+                                level [dict get $row level] run [run_name $run] \
+                                peak [dict get $row $run peak] bound [dict get $row $run bound] \
+                                share [dict get $row $run share]]
+        }
+    }
+    return [dict create corner $corner vdd $vdd tables $tables rows $rows worst [largest $shares share] \
+                aggressor $aggressor step $wuxcor::glitch::step ramps $ramps]
+}
+
+proc wuxcor::glitch::run_name {run} {
+    return [dict get {s step c driver} $run]
+}
+
+# ------------------------------------------------------------------------
+# Inputs
+# ------------------------------------------------------------------------
+
+# The stage devices whose gates the pin drives, as ngspice names them in a deck whose
+# stage instance is xstage: {nmos vector pmos vector}. The stage netlist's header names
+# the devices and the macro path of their cell, and the stage subcircuit names the
+# instance it kept.
+proc wuxcor::glitch::pin_devices {path cell} {
+    variable pin_gates
+    set text [netlist_text $path]
+    if {![regexp -line {^\*\s*Pin gates:\s*(\S+)\s+(\S+)\s+of\s+(\S+)} $text -> first second owner]} {
+        error "$path: no 'Pin gates:' line in the header of $cell"
+    }
+    if {[lsort [list $first $second]] ne [lsort $pin_gates]} {
+        error "$path: the pin gates are $first and $second, not [join $pin_gates { and }]"
+    }
+    if {![regexp -line {^\*\s*stage\s+(\S+)\s+\(} $text -> kept]} {
+        error "$path: no 'stage' line in $cell"
+    }
+    if {$owner ne $kept && [string first $kept. $owner] != 0} {
+        error "$path: the pin gates' cell $owner is not inside the kept stage $kept"
+    }
+    set inside [lrange [split $owner .] [llength [split $kept .]] end]
+    set chain [list xstage [string tolower [lindex [split $kept .] end]] {*}[string tolower $inside]]
+    set found [dict create]
+    foreach gate $pin_gates {
+        set models {}
+        foreach {- model} [regexp -all -inline -line -nocase "^$gate\\s+\\S+\\s+\\S+\\s+\\S+\\s+\\S+\\s+(\\S+)" $text] {
+            lappend models [string tolower $model]
+        }
+        set models [lsort -unique $models]
+        if {[llength $models] != 1} {
+            error "$path: [llength $models] device models for $gate ([join $models {, }]), one expected"
+        }
+        set model [lindex $models 0]
+        if {[string match *nfet* $model]} {
+            set kind nmos
+        } elseif {[string match *pfet* $model]} {
+            set kind pmos
+        } else {
+            error "$path: $gate is a $model, neither an nfet nor a pfet"
+        }
+        if {[dict exists $found $kind]} {
+            error "$path: both pin gates are ${kind}"
+        }
+        dict set found $kind "@m.[join [list {*}$chain [string tolower $gate] m$model] .]\[vth\]"
+    }
+    return $found
+}
+
+# A netlist's text with the text of every file that it includes, in place, as ngspice reads
+# it (signoff hands a bench a file that includes the stage netlist).
+proc wuxcor::glitch::netlist_text {path {depth 0}} {
+    if {$depth > 4} {
+        error "$path: includes nest deeper than 4 files"
+    }
+    if {![file readable $path]} {
+        error "$path not found"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.(?:include|inc)\s+"?([^"\s]+)"?} $line -> included]} {
+            if {[file pathtype $included] eq "relative"} {
+                set included [file join [file dirname $path] $included]
+            }
+            lappend lines [netlist_text $included [expr {$depth + 1}]]
+        } else {
+            lappend lines $line
+        }
+    }
+    return [join $lines \n]
+}
+
+# Route subcircuit: its file and name, the total coupling Cc, the victim's ground
+# capacitance and all capacitance, in farads.
+proc wuxcor::glitch::route_parts {path} {
+    lassign [wuxcor::delay::route_capacitors $path] cell capacitors
+    set ports [route_ports $path]
+    set ground [lindex $ports 4]
+    set coupling 0.0
+    set victim 0.0
+    set total 0.0
+    foreach capacitor $capacitors {
+        lassign $capacitor name first second value
+        set total [expr {$total + $value}]
+        if {[llength [wuxcor::delay::coupling_pair $first $second]]} {
+            set coupling [expr {$coupling + $value}]
+        } elseif {([string match victim* $first] && $second eq $ground)
+                  || ([string match victim* $second] && $first eq $ground)} {
+            set victim [expr {$victim + $value}]
+        }
+    }
+    if {$coupling <= 0} {
+        error "$path: no coupling capacitor between victim and aggressor nodes"
+    }
+    if {$victim <= 0} {
+        error "$path: no victim capacitor to ground"
+    }
+    return [dict create file [file normalize $path] cell $cell cc $coupling cg $victim total $total]
+}
+
+# Ports of the route subcircuit: victim_in victim_out aggressor_in aggressor_out ground.
+proc wuxcor::glitch::route_ports {path} {
+    foreach entry [wuxcor::spice::lines $path] {
+        lassign $entry number line
+        set words [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $words 0]] eq ".subckt"} {
+            set ports [lrange $words 2 end]
+            if {[llength $ports] != 5 || [lrange $ports 0 3] ne {victim_in victim_out aggressor_in aggressor_out}} {
+                error "$path:$number: route ports are '[join $ports]', not victim_in victim_out aggressor_in aggressor_out and a ground"
+            }
+            return $ports
+        }
+    }
+    error "$path: no subcircuit"
+}
+
+# ------------------------------------------------------------------------
+# Static deck: V_T, small-signal capacitances, Rv and the transfer curve
+# ------------------------------------------------------------------------
+
+proc wuxcor::glitch::static_names {} {
+    variable swing_steps
+    set names {}
+    foreach level {low high} {
+        lappend names vt_$level c_pin_$level c_driver_$level rv_$level
+        for {set i 0} {$i <= $swing_steps} {incr i} {
+            lappend names cd_${level}_$i
+        }
+    }
+    for {set i 0} {$i <= $swing_steps} {incr i} {
+        lappend names cp_$i
+    }
+    return $names
+}
+
+# Levels of the swing tables, in volts.
+proc wuxcor::glitch::swing_levels {vdd} {
+    variable swing_steps
+    set levels {}
+    for {set i 0} {$i <= $swing_steps} {incr i} {
+        lappend levels [expr {$vdd * $i / double($swing_steps)}]
+    }
+    return $levels
+}
+
+# circuit: models cells stage stage_cell driver corner; devices: {nmos vector pmos vector}
+proc wuxcor::glitch::static_deck {circuit vdd devices curve title} {
+    variable frequency
+    variable rv_step
+    variable curve_step
+    set runs {}
+    foreach level {low high} {
+        set rail [expr {$level eq "low" ? 0.0 : $vdd}]
+        set input [expr {$vdd - $rail}]
+        set device [dict get $devices [expr {$level eq "low" ? "nmos" : "pmos"}]]
+        lappend runs "* victim held $level: the driver's input at [format %g $input] V, its output and the pin at [format %g $rail] V" \
+            [format "alter vin dc=%.6g" $input] [format "alter vout dc=%.6g" $rail] [format "alter vpin dc=%.6g" $rail] \
+            op "let vt_$level = abs($device)" "print vt_$level" \
+            [format "ac lin 1 %g %g" $frequency $frequency] \
+            [format "let c_pin_%s = imag(-i(vpin)) / (2 * pi * %g)" $level $frequency] \
+            [format "let c_driver_%s = imag(-i(vout)) / (2 * pi * %g)" $level $frequency] \
+            "print c_pin_$level c_driver_$level" \
+            [format "dc vout %.6g %.6g %.6g" [expr {$rail - $rv_step}] [expr {$rail + $rv_step}] $rv_step] \
+            "let i_out = -i(vout)" \
+            [format "let rv_%s = %.6g / (i_out\[2\] - i_out\[0\])" $level [expr {2 * $rv_step}]] \
+            "print rv_$level"
+        set i 0
+        foreach value [swing_levels $vdd] {
+            lappend runs [format "alter vout dc=%.6g" $value] [format "ac lin 1 %g %g" $frequency $frequency] \
+                [format "let cd_%s_%d = imag(-i(vout)) / (2 * pi * %g)" $level $i $frequency] "print cd_${level}_$i"
+            incr i
+        }
+    }
+    set i 0
+    foreach value [swing_levels $vdd] {
+        lappend runs [format "alter vpin dc=%.6g" $value] [format "ac lin 1 %g %g" $frequency $frequency] \
+            [format "let cp_%d = imag(-i(vpin)) / (2 * pi * %g)" $i $frequency] "print cp_$i"
+        incr i
+    }
+    lappend runs "* transfer curve of the pin at the master node probe, clk0 low" \
+        [format "alter vpin dc=0"] [format "dc vpin 0 %.6g %.6g" $vdd $curve_step] "wrdata $curve v(probe)"
+    return [wuxcor::ngspice::render glitch_static.sp [dict create TITLE $title \
+        CORNER_NAME [dict get $circuit corner] MODELS [dict get $circuit models] CELLS [dict get $circuit cells] \
+        STAGE [dict get $circuit stage] STAGE_CELL [dict get $circuit stage_cell] DRIVER [dict get $circuit driver] \
+        RUNS [join $runs \n]]]
+}
+
+# Rv, V_T and the small-signal capacitances of both levels, each positive, with the swing
+# tables as {volts farads ...}: driver_low, driver_high and pin.
+proc wuxcor::glitch::static_values {folder vdd} {
+    set values [wuxcor::ngspice::results $folder [static_names]]
+    dict for {name value} $values {
+        if {$value <= 0} {
+            error "[file join $folder ngspice.log]: $name is $value, not positive"
+        }
+    }
+    set levels [swing_levels $vdd]
+    foreach {key prefix} {driver_low cd_low_ driver_high cd_high_ pin cp_} {
+        set table {}
+        set i 0
+        foreach level $levels {
+            lappend table $level [dict get $values $prefix$i]
+            incr i
+        }
+        dict set values $key $table
+    }
+    return $values
+}
+
+# Mean capacitance over a swing from one level to another, from a table {volts farads ...}
+# of small-signal capacitance with rising levels: the charge that a quasi-static node takes,
+# the integral of C over the swing, divided by the swing. Levels outside the table are
+# refused.
+proc wuxcor::glitch::swing_capacitance {table from to} {
+    if {[llength $table] < 4 || [llength $table] % 2} {
+        error "a swing table needs two levels at least, as level and capacitance pairs"
+    }
+    set first [lindex $table 0]
+    set last [lindex $table end-1]
+    set slack [expr {1e-9 * max(abs($first), abs($last), 1.0)}]
+    foreach value [list $from $to] {
+        if {$value < $first - $slack || $value > $last + $slack} {
+            error [format "level %.6g V is outside the swing table's %.6g to %.6g V" $value $first $last]
+        }
+    }
+    if {$from == $to} {
+        error "a swing needs two different levels"
+    }
+    set low [expr {min($from, $to)}]
+    set high [expr {max($from, $to)}]
+    # the integrand's points: the ends and every table level strictly between them
+    set points [list $low [wuxcor::delay::interpolate $table $low]]
+    set previous ""
+    foreach {level value} $table {
+        if {$previous ne "" && $level <= $previous} {
+            error "the swing table's levels do not rise at [format %.6g $level] V"
+        }
+        set previous $level
+        if {$level > $low && $level < $high} {
+            lappend points $level $value
+        }
+    }
+    lappend points $high [wuxcor::delay::interpolate $table $high]
+    set charge 0.0
+    set last_level ""
+    foreach {level value} $points {
+        if {$last_level ne ""} {
+            set charge [expr {$charge + ($level - $last_level) * ($value + $last_value) / 2.0}]
+        }
+        set last_level $level
+        set last_value $value
+    }
+    return [expr {$charge / ($high - $low)}]
+}
+
+# ------------------------------------------------------------------------
+# Unity-gain margins
+# ------------------------------------------------------------------------
+
+# The two points of a transfer curve {input output ...} where its slope is -1, and the
+# margins of the lecture (Circuit Noise Margins): UNM(l) = V_iul - V_oul and
+# UNM(h) = V_ouh - V_iuh, with V_ouh the output at the lower point and V_oul at the upper.
+proc wuxcor::glitch::unity_margins {samples source} {
+    set points {}
+    set previous ""
+    foreach {x y} $samples {
+        if {$previous ne ""} {
+            lassign $previous px py
+            if {$x <= $px} {
+                error "$source: the sweep does not rise at [format %.6g $x] V"
+            }
+            lappend points [expr {($x + $px) / 2.0}] [expr {($y - $py) / ($x - $px)}]
+        }
+        set previous [list $x $y]
+    }
+    set crossings {}
+    set last ""
+    foreach {middle slope} $points {
+        if {$last ne ""} {
+            lassign $last lm ls
+            if {($ls + 1.0 < 0) != ($slope + 1.0 < 0)} {
+                lappend crossings [expr {$lm + (-1.0 - $ls) * ($middle - $lm) / ($slope - $ls)}]
+            }
+        }
+        set last [list $middle $slope]
+    }
+    set shown [join [lmap x $crossings {format %.4f $x}] {, }]
+    switch -- [llength $crossings] {
+        0 { error "$source: the transfer curve has no unity-gain point" }
+        2 {}
+        1 { error "$source: the transfer curve has one unity-gain point ($shown V); two are needed" }
+        default { error "$source: the transfer curve has [llength $crossings] unity-gain points ($shown V); two are needed" }
+    }
+    lassign $crossings iul iuh
+    set ouh [wuxcor::delay::interpolate $samples $iul]
+    set oul [wuxcor::delay::interpolate $samples $iuh]
+    return [dict create iul $iul ouh $ouh iuh $iuh oul $oul unm_l [expr {$iul - $oul}] unm_h [expr {$ouh - $iuh}]]
+}
+
+# ------------------------------------------------------------------------
+# Pulse deck: both held levels, an ideal step and the driver cell
+# ------------------------------------------------------------------------
+
+proc wuxcor::glitch::pulse_names {} {
+    set names {}
+    foreach level {low high} {
+        foreach run {s c} {
+            lappend names peak_${run}_$level at_${run}_$level cq_${run}_$level tr_${run}_$level \
+                base_${run}_$level end_${run}_$level
+        }
+    }
+    return $names
+}
+
+# circuit: models cells stage stage_cell driver sink aggressor logic route route_cell corner;
+# ramps: full ramp of the recorded victim driver input edge, by edge; total: the route's
+# capacitance, which sets how long the run lasts.
+proc wuxcor::glitch::pulse_deck {circuit header vdd ramps total title} {
+    variable start
+    variable step
+    set stop [expr {$start + max([dict get $ramps rise], [dict get $ramps fall]) + 2e-9 + 20e3 * $total}]
+    set runs {}
+    foreach level {low high} {
+        # the aggressor pushes a victim held low upwards and one held high downwards
+        set wire [expr {$level eq "low" ? "rise" : "fall"}]
+        set from [expr {$wire eq "rise" ? 0.0 : $vdd}]
+        set to [expr {$vdd - $from}]
+        set push [expr {[dict get $circuit logic] eq "buffer" ? $wire : ($wire eq "rise" ? "fall" : "rise")}]
+        set push_from [expr {$push eq "rise" ? 0.0 : $vdd}]
+        set held [expr {$level eq "low" ? $vdd : 0.0}]
+        lappend runs "* victim held $level: the aggressor wire [expr {$wire eq {rise} ? {rises} : {falls}}]" \
+            [format "alterparam held=%.6g" $held] [format "alterparam s_from=%.6g" $from] \
+            [format "alterparam s_to=%.6g" $to] [format "alterparam a_start=%.6g" $start] \
+            [format "alterparam a_ramp=%.6g" [dict get $ramps $push]] \
+            [format "alterparam a_from=%.6g" $push_from] [format "alterparam a_to=%.6g" [expr {$vdd - $push_from}]] \
+            reset [wuxcor::delay::tran_line $stop]
+        set lower [expr {[dict get $header slew_lower_threshold_pct_$wire] / 100.0}]
+        set upper [expr {[dict get $header slew_upper_threshold_pct_$wire] / 100.0}]
+        set extreme [expr {$level eq "low" ? "max" : "min"}]
+        foreach run {s c} {
+            set tag ${run}_$level
+            lappend runs [format "meas tran base_%s find v(pin_%s) at=%.6g" $tag $run $start] \
+                [format "meas tran top_%s %s v(pin_%s) from=%.6g to=%.6g" $tag $extreme $run $start [expr {0.999 * $stop}]] \
+                [format "meas tran at_%s %s_at v(pin_%s) from=%.6g to=%.6g" $tag $extreme $run $start [expr {0.999 * $stop}]] \
+                [format "meas tran q_%s integ i(vsense_%s) from=%.6g to=\$&at_%s" $tag $run $start $tag] \
+                [format "meas tran lo_%s when v(aggressor_%s)=%.6g %s=1" $tag $run [expr {$lower * $vdd}] $wire] \
+                [format "meas tran up_%s when v(aggressor_%s)=%.6g %s=1" $tag $run [expr {$upper * $vdd}] $wire] \
+                [format "meas tran end_%s find v(aggressor_%s) at=%.6g" $tag $run [expr {0.999 * $stop}]] \
+                "let peak_$tag = abs(top_$tag - base_$tag)" \
+                "let cq_$tag = q_$tag / (top_$tag - base_$tag)" \
+                [format "let tr_%s = abs(up_%s - lo_%s) / %.6g" $tag $tag $tag [expr {$upper - $lower}]] \
+                "print peak_$tag cq_$tag tr_$tag"
+        }
+    }
+    return [wuxcor::ngspice::render glitch_pulse.sp [dict create TITLE $title \
+        CORNER_NAME [dict get $circuit corner] MODELS [dict get $circuit models] CELLS [dict get $circuit cells] \
+        STAGE [dict get $circuit stage] ROUTE [dict get $circuit route] STAGE_CELL [dict get $circuit stage_cell] \
+        ROUTE_CELL [dict get $circuit route_cell] DRIVER [dict get $circuit driver] SINK [dict get $circuit sink] \
+        AGGRESSOR [dict get $circuit aggressor] START [format %.6g $start] STEP [format %.6g $step] \
+        AGGRESSOR_SOURCE [wuxcor::delay::aggressor_source push 0 0] RUNS [join $runs \n]]]
+}
+
+# ------------------------------------------------------------------------
+# Models against the runs
+# ------------------------------------------------------------------------
+
+# One route and held level: the paper's model from the small-signal Cv, the ramp model at
+# each run's aggressor time, and each run's peak against the lecture's bound.
+proc wuxcor::glitch::route_row {pin route level network static measured vdd source} {
+    variable rail_share
+    set cc [dict get $network cc]
+    set cg [dict get $network cg]
+    set rv [dict get $static rv_$level]
+    set vt [dict get $static vt_$level]
+    set cpin [dict get $static c_pin_$level]
+    set cdriver [dict get $static c_driver_$level]
+    set model [pulse_model $cc [expr {$cg + $cpin + $cdriver}] $rv $vdd]
+    set noise [noise_current [dict get $model peak] $vt [dict get $model tau]]
+    set row [dict create pin $pin route $route level $level cc $cc cg $cg cv [dict get $model cv] \
+                 k [dict get $model k] tau [dict get $model tau] rv $rv vt $vt step_model [dict get $model peak] \
+                 noise [dict get $noise closed] quadrature [dict get $noise quadrature]]
+    set rail [expr {$level eq "low" ? 0.0 : $vdd}]
+    set far [expr {$vdd - $rail}]
+    foreach run {s c} {
+        set tag ${run}_$level
+        set base [dict get $measured base_$tag]
+        if {abs($base - $rail) > $rail_share * $vdd} {
+            error "$source: the victim held $level sits at [format %.4f $base] V when the [run_name $run] aggressor starts"
+        }
+        set end [dict get $measured end_$tag]
+        if {abs($end - $far) > $rail_share * $vdd} {
+            error "$source: the [run_name $run] aggressor ends at [format %.4f $end] V, not at [format %.4g $far] V"
+        }
+        set peak [dict get $measured peak_$tag]
+        set tr [dict get $measured tr_$tag]
+        set cq [dict get $measured cq_$tag]
+        set ramp [ramp_peak $rv $cc [dict get $model tau] $vdd $tr]
+        # the driver by its charge over the run's own swing, and the pin's quasi-static
+        # charge over it as the second figure beside the run's measured one
+        set top [expr {$level eq "low" ? $rail + $peak : $rail - $peak}]
+        set cswing [swing_capacitance [dict get $static driver_$level] $rail $top]
+        set bound [peak_bound $cc $cg $cq $cswing $vdd]
+        set held_bound [peak_bound $cc $cg $cq $cdriver $vdd]
+        dict set row $run [dict create peak $peak tr $tr cq $cq ramp_model $ramp bound $bound \
+                               cswing $cswing held_bound $held_bound \
+                               held_share [expr {$peak / $held_bound}] share [expr {$peak / $bound}] \
+                               step_error [expr {[dict get $model peak] / $peak - 1.0}] \
+                               ramp_error [expr {$ramp / $peak - 1.0}]]
+    }
+    return $row
+}
+
+# Paper Section 2, equation 5: k_c, tau_c and the peak k_c*Vdd.
+proc wuxcor::glitch::pulse_model {cc cv rv vdd} {
+    foreach {name value} [list Cc $cc Cv $cv Rv $rv Vdd $vdd] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "the pulse model needs a positive $name, not '$value'"
+        }
+    }
+    set k [expr {$cc / ($cc + $cv)}]
+    return [dict create cv $cv k $k tau [expr {$rv * ($cc + $cv)}] peak [expr {$k * $vdd}]]
+}
+
+# The same RC driven by a ramp of 0 to 100 % time tr: peak Rv*Cc*Vdd/tr*(1-exp(-tr/tau)) at tr.
+proc wuxcor::glitch::ramp_peak {rv cc tau vdd tr} {
+    if {$tr <= 0} {
+        error "the ramp model needs a positive aggressor time, not $tr"
+    }
+    return [expr {$rv * $cc * $vdd / $tr * (1.0 - exp(-$tr / $tau))}]
+}
+
+# Lecture bound Vdd*Cc/Ctot, Ctot = Cc + the route's ground capacitance + the pin's charge
+# over the run's swing + the driver's small-signal output capacitance.
+proc wuxcor::glitch::peak_bound {cc cg cq cdriver vdd} {
+    set total [expr {$cc + $cg + $cq + $cdriver}]
+    if {$total <= 0 || $cq <= 0} {
+        error [format "the peak bound needs a positive pin charge capacitance, not %.4g F" $cq]
+    }
+    return [expr {$vdd * $cc / $total}]
+}
+
+# Paper equations 4 and 6 for the pulse amplitude*exp(-t/tau) above vt, in V*s: the closed
+# form and Simpson's rule over the time the pulse stays above vt; zero at or below vt.
+proc wuxcor::glitch::noise_current {amplitude vt tau} {
+    variable intervals
+    variable agreement_share
+    variable agreement_floor
+    if {$vt <= 0 || $tau <= 0} {
+        error "the noise current needs a positive V_T and tau_c, not $vt V and $tau s"
+    }
+    if {$amplitude <= $vt} {
+        return [dict create closed 0.0 quadrature 0.0]
+    }
+    set closed [expr {$tau * ($amplitude - (1.0 + log($amplitude / $vt)) * $vt)}]
+    set end [expr {$tau * log($amplitude / $vt)}]
+    set h [expr {$end / $intervals}]
+    set sum 0.0
+    for {set i 0} {$i <= $intervals} {incr i} {
+        set value [expr {$amplitude * exp(-$i * $h / $tau) - $vt}]
+        set weight [expr {$i == 0 || $i == $intervals ? 1 : ($i % 2 ? 4 : 2)}]
+        set sum [expr {$sum + $weight * $value}]
+    }
+    set quadrature [expr {$sum * $h / 3.0}]
+    set allowed [expr {max($agreement_share * abs($closed), $agreement_floor)}]
+    if {abs($closed - $quadrature) > $allowed} {
+        error [format "equation 6 gives %.6g V*ns and the quadrature of equation 4 %.6g V*ns" \
+                   [expr {$closed * 1e9}] [expr {$quadrature * 1e9}]]
+    }
+    return [dict create closed $closed quadrature $quadrature]
+}
+
+# The entry of a list of dicts whose key is greatest; the first of equals.
+proc wuxcor::glitch::largest {entries key} {
+    if {![llength $entries]} {
+        error "no $key to compare"
+    }
+    set best [lindex $entries 0]
+    foreach entry [lrange $entries 1 end] {
+        if {[dict get $entry $key] > [dict get $best $key]} {
+            set best $entry
+        }
+    }
+    return $best
+}
+
+# ------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------
+
+proc wuxcor::glitch::summary {result} {
+    set lines {}
+    foreach table [dict get $result tables] {
+        set static [dict get $table static]
+        set margins [dict get $table margins]
+        lappend lines [format "%-9s Rv %.1f / %.1f ohm, V_T %.4f / %.4f V (held low / high), UNM(l) %.4f V, UNM(h) %.4f V" \
+                           [dict get $table pin] [dict get $static rv_low] [dict get $static rv_high] \
+                           [dict get $static vt_low] [dict get $static vt_high] \
+                           [dict get $margins unm_l] [dict get $margins unm_h]]
+    }
+    set worst [dict get $result worst]
+    lappend lines [format "largest peak against its bound: %s %s held %s, %s run, %.4f V of %.4f V" \
+                       [dict get $worst pin] [dict get $worst route] [dict get $worst level] [dict get $worst run] \
+                       [dict get $worst peak] [dict get $worst bound]]
+    lappend lines [format "peak_share = %.6f" [dict get $worst share]]
+    return $lines
+}
+
+proc wuxcor::glitch::report_lines {result command} {
+    set vdd [dict get $result vdd]
+    set lines [list "# $command" \
+        "# Crosstalk pulse at a held pin at [dict get $result corner], written by wuxcor glitch (src/glitch.tcl)." \
+        "# Model: paper Section 2, equations 4 to 6 (Energy-efficient Dynamic Circuit Design in the Presence" \
+        "# of Crosstalk Noise); bound Vdd*Cc/Ctot of the noise analysis lecture (Cross Talk Noise); margins" \
+        "# from the unity-gain points of the pin's transfer curve (lecture, Circuit Noise Margins)." \
+        "" \
+        "Per pin: Rv is the slope of inv_1's held output at its rail (DC sweep of +-1 mV), V_T the threshold" \
+        "that ngspice gives at the held operating point for the input NMOS (held low) or the magnitude of" \
+        "the input PMOS's (held high), C pin and C driver the small-signal capacitances at the held level." \
+        "The transfer curve is a DC sweep of the pin with clk0 low, read at the master node probe." \
+        ""]
+    foreach table [dict get $result tables] {
+        set static [dict get $table static]
+        set margins [dict get $table margins]
+        lappend lines "Pin [dict get $table pin] (stage [dict get $table stage cell], run folder [wuxcor::relative [dict get $table folder]])" \
+            [format "  %-6s %10s %9s %12s %15s" level "Rv (ohm)" "V_T (V)" "C pin (fF)" "C driver (fF)"]
+        foreach level {low high} {
+            lappend lines [format "  %-6s %10.1f %9.4f %12.3f %15.3f" $level [dict get $static rv_$level] \
+                               [dict get $static vt_$level] [expr {[dict get $static c_pin_$level] * 1e15}] \
+                               [expr {[dict get $static c_driver_$level] * 1e15}]]
+        }
+        lappend lines [format "  unity gain: V_iul %.4f V (V_ouh %.4f V), V_iuh %.4f V (V_oul %.4f V)" \
+                           [dict get $margins iul] [dict get $margins ouh] [dict get $margins iuh] [dict get $margins oul]] \
+            [format "  UNM(l) = V_iul - V_oul = %.4f V, UNM(h) = V_ouh - V_iuh = %.4f V" \
+                 [dict get $margins unm_l] [dict get $margins unm_h]] ""
+    }
+    set ramps [dict get $result ramps]
+    lappend lines "Routes: Cc the route's total coupling, Cv its victim ground capacitance plus C pin and C driver," \
+        "k_c = Cc/(Cc+Cv), tau_c = Rv*(Cc+Cv), I_n the noise current of equation 6 (V*ns; 0 where k_c*Vdd <= V_T)," \
+        "checked against the quadrature of equation 4. Two runs each: 'step' drives the aggressor wire by an ideal" \
+        [format "%.0f ps step, 'driver' by %s from a ramp of the recorded victim driver input (%.1f ps rising," \
+             [expr {[dict get $result step] * 1e12}] [dict get $result aggressor] [expr {[dict get $ramps rise] * 1e12}]] \
+        [format "%.1f ps falling). For each run: the ngspice peak at the pin, the step model k_c*Vdd and the ramp" \
+             [expr {[dict get $ramps fall] * 1e12}]] \
+        "model at the run's aggressor 0 to 100 % time tr at the pin (5/3 of its 20 to 80 % time), each model's error," \
+        "the pin's charge over the run's swing per volt (Cq, from the run's 0 V source at the pin), and the driver's" \
+        "small-signal output capacitance averaged over the run's swing (Cds). The bound Vdd*Cc/Ctot takes Ctot = Cc + the route's victim" \
+        "ground capacitance + Cq + Cds; 'share' is the peak's share of that bound, and 'held' its share of the bound" \
+        "with the driver's small-signal capacitance at the held level (C driver) in place of Cds, shown, not gated." \
+        ""
+    set format "%-9s %-11s %-5s %7s %7s %6s %8s %9s | %-6s %7s %7s %7s %7s %7s %7s %7s %7s %7s %6s %6s"
+    lappend lines [format $format pin route level "Cc fF" "Cv fF" k_c "tau ps" "I_n V*ns" run "peak V" "kVdd V" \
+                       "err %" "tr ps" "ramp V" "err %" "Cq fF" "Cds fF" "bound V" share "held"]
+    foreach row [dict get $result rows] {
+        foreach run {s c} {
+            set measured [dict get $row $run]
+            set head [list "" "" "" "" "" "" "" ""]
+            if {$run eq "s"} {
+                set head [list [dict get $row pin] [dict get $row route] [dict get $row level] \
+                              [format %.3f [expr {[dict get $row cc] * 1e15}]] [format %.3f [expr {[dict get $row cv] * 1e15}]] \
+                              [format %.4f [dict get $row k]] [format %.1f [expr {[dict get $row tau] * 1e12}]] \
+                              [format %.5f [expr {[dict get $row noise] * 1e9}]]]
+            }
+            lappend lines [format $format {*}$head [run_name $run] \
+                               [format %.4f [dict get $measured peak]] [format %.4f [dict get $row step_model]] \
+                               [format %+.2f [expr {[dict get $measured step_error] * 100}]] \
+                               [format %.1f [expr {[dict get $measured tr] * 1e12}]] \
+                               [format %.4f [dict get $measured ramp_model]] \
+                               [format %+.2f [expr {[dict get $measured ramp_error] * 100}]] \
+                               [format %.3f [expr {[dict get $measured cq] * 1e15}]] \
+                               [format %.3f [expr {[dict get $measured cswing] * 1e15}]] \
+                               [format %.4f [dict get $measured bound]] [format %.4f [dict get $measured share]] \
+                               [format %.4f [dict get $measured held_share]]]
+        }
+    }
+    lappend lines "" "Worst error of each model against each run:"
+    foreach pin [lmap table [dict get $result tables] {dict get $table pin}] {
+        foreach run {s c} {
+            foreach model {step ramp} {
+                set entries {}
+                foreach row [dict get $result rows] {
+                    if {[dict get $row pin] eq $pin} {
+                        set error [dict get $row $run ${model}_error]
+                        lappend entries [dict create size [expr {abs($error)}] error $error \
+                                             route [dict get $row route] level [dict get $row level]]
+                    }
+                }
+                set worst [largest $entries size]
+                lappend lines [format "  %-9s %-6s run, %-4s model: %+7.2f %% at %s held %s" $pin [run_name $run] $model \
+                                   [expr {[dict get $worst error] * 100}] [dict get $worst route] [dict get $worst level]]
+            }
+        }
+    }
+    lappend lines "" {*}[summary $result]
+    return $lines
+}

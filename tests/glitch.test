@@ -1,0 +1,357 @@
+# ------------------------------------------------------------------------
+# glitch.test   crosstalk pulse model, peak bound and unity-gain margins:
+#               second calculations, limits and bad input
+# ------------------------------------------------------------------------
+
+namespace import ::tcltest::*
+
+namespace eval ::test::glitch {
+    variable root [wuxcor::path build tests glitch]
+    variable cases [wuxcor::path tests cases glitch]
+    variable vdd 1.8
+
+    # Stand-in circuit of tests/cases/glitch: a 10 kohm inverter with 1 fF at its output,
+    # a 5 fF pin with a tanh transfer curve, and a lumped route of 20 fF coupling and
+    # 15 fF victim ground capacitance
+    proc circuit {} {
+        variable cases
+        dict create models [wuxcor::ngspice::corner_lines tt] cells [file join $cases cells.sp] \
+            stage [file join $cases stage.sp] stage_cell test_stage driver test_driver sink test_sink \
+            aggressor test_buffer logic buffer corner tt \
+            route [file join $cases route.sp] route_cell route_test
+    }
+
+    proc run_deck {folder deck names} {
+        if {![wuxcor::ngspice::finished $folder $deck $names]} {
+            wuxcor::ngspice::prepare $folder $deck
+            wuxcor::ngspice::run_all [list $folder] $folder.jobs 1
+        }
+        return [wuxcor::ngspice::results $folder $names]
+    }
+
+    # Static run of the stand-ins, once
+    proc static {} {
+        variable root
+        variable cases
+        variable vdd
+        variable static_values
+        if {![info exists static_values]} {
+            set folder [file join $root static]
+            set devices [wuxcor::glitch::pin_devices [file join $cases stage.sp] test_stage]
+            set deck [wuxcor::glitch::static_deck [circuit] $vdd $devices [file join $folder curve.txt] "glitch test static"]
+            run_deck $folder $deck [wuxcor::glitch::static_names]
+            set static_values [wuxcor::glitch::static_values $folder $vdd]
+        }
+        return $static_values
+    }
+
+    # Pulse runs of the stand-ins, once: a 200 ps ramp at the buffer's input
+    proc pulse {} {
+        variable root
+        variable cases
+        variable vdd
+        variable pulse_values
+        if {![info exists pulse_values]} {
+            set folder [file join $root pulse]
+            set network [wuxcor::glitch::route_parts [file join $cases route.sp]]
+            set deck [wuxcor::glitch::pulse_deck [circuit] [wuxcor::liberty::corner_header tt] $vdd \
+                          {rise 200e-12 fall 200e-12} [dict get $network total] "glitch test pulse"]
+            set pulse_values [run_deck $folder $deck [wuxcor::glitch::pulse_names]]
+        }
+        return $pulse_values
+    }
+
+    proc row {level} {
+        variable cases
+        variable vdd
+        wuxcor::glitch::route_row test route_test $level [wuxcor::glitch::route_parts [file join $cases route.sp]] \
+            [static] [pulse] $vdd [file join $cases route.sp]
+    }
+
+    proc within {value expected share} {
+        expr {abs($value / $expected - 1.0) <= $share ? "ok" : "$value against $expected"}
+    }
+
+    proc marker {folder} {
+        file mkdir $folder
+        set channel [open [file join $folder earlier.txt] w]
+        puts $channel "earlier result"
+        close $channel
+        return [file join $folder earlier.txt]
+    }
+
+    proc read_text {path} {
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+        return $text
+    }
+}
+
+# ------------------------------------------------------------------------
+# Rv, Cv and the transfer curve against the stand-ins' known values
+# ------------------------------------------------------------------------
+
+foreach level {low high} {
+    test rv-resistor-$level "Rv of a 10 kohm resistor driver within 1 % (held $level)" -body {
+        ::test::glitch::within [dict get [::test::glitch::static] rv_$level] 10e3 0.01
+    } -result ok
+
+    test cv-capacitor-$level "a 5 fF pin and a 1 fF driver output by the small-signal run within 1 % (held $level)" -body {
+        set static [::test::glitch::static]
+        list [::test::glitch::within [dict get $static c_pin_$level] 5e-15 0.01] \
+            [::test::glitch::within [dict get $static c_driver_$level] 1e-15 0.01]
+    } -result {ok ok}
+}
+
+test cv-swing-linear {the driver's capacitance over a swing of a linear 1 fF output is 1 fF within 1 %} -body {
+    set table [dict get [::test::glitch::static] driver_low]
+    ::test::glitch::within [wuxcor::glitch::swing_capacitance $table 0 0.83] 1e-15 0.01
+} -result ok
+
+test vt-devices {V_T of both pin-gate devices is a threshold of a 1.8 V device, and differs by type} -body {
+    set static [::test::glitch::static]
+    list [expr {[dict get $static vt_low] > 0.2 && [dict get $static vt_low] < 1.2}] \
+        [expr {[dict get $static vt_high] > 0.2 && [dict get $static vt_high] < 1.2}] \
+        [expr {[dict get $static vt_low] != [dict get $static vt_high]}]
+} -result {1 1 1}
+
+test unm-behavioural {the unity-gain points of a tanh curve within 1 mV of the hand calculation} -body {
+    ::test::glitch::static
+    set folder [file join $::test::glitch::root static]
+    set margins [wuxcor::glitch::unity_margins [wuxcor::delay::read_samples [file join $folder curve.txt]] curve]
+    set offset [expr {log(sqrt(3.6) + sqrt(2.6)) / 4.0}]
+    set iul [expr {0.9 - $offset}]
+    set iuh [expr {0.9 + $offset}]
+    set ouh [expr {0.9 - 0.9 * tanh(4 * ($iul - 0.9))}]
+    set oul [expr {0.9 - 0.9 * tanh(4 * ($iuh - 0.9))}]
+    list [expr {abs([dict get $margins iul] - $iul) < 1e-3}] [expr {abs([dict get $margins iuh] - $iuh) < 1e-3}] \
+        [expr {abs([dict get $margins unm_l] - ($iul - $oul)) < 1e-3}] \
+        [expr {abs([dict get $margins unm_h] - ($ouh - $iuh)) < 1e-3}]
+} -result {1 1 1 1}
+
+# Curves of slope -0.5 and -2 pieces: none reaches -1, or three crossings of it
+test unm-none {a transfer curve with no unity-gain point fails} -body {
+    wuxcor::glitch::unity_margins {0 1.8 0.5 1.55 1.0 1.3 1.5 1.05 1.8 0.9} sweep
+} -returnCodes error -result {sweep: the transfer curve has no unity-gain point}
+
+test unm-three {a transfer curve with three unity-gain points fails} -body {
+    wuxcor::glitch::unity_margins {0 1.8 0.2 1.7 0.4 1.3 0.6 1.2 0.8 0.8} sweep
+} -returnCodes error -result {sweep: the transfer curve has 3 unity-gain points (0.1667, 0.4333, 0.5667 V); two are needed}
+
+test unm-one {a transfer curve with one unity-gain point fails} -body {
+    wuxcor::glitch::unity_margins {0 1.8 0.2 1.7 0.4 1.3 0.6 0.9} sweep
+} -returnCodes error -result {sweep: the transfer curve has one unity-gain point (0.1667 V); two are needed}
+
+test unm-falling-sweep {a sweep whose input does not rise fails} -body {
+    wuxcor::glitch::unity_margins {0 1.8 0.5 1.5 0.4 1.0} sweep
+} -returnCodes error -result {sweep: the sweep does not rise at 0.4 V}
+
+# ------------------------------------------------------------------------
+# Pulse models against ngspice on linear stand-ins
+# ------------------------------------------------------------------------
+
+foreach level {low high} {
+    test step-peak-$level "ideal step on the resistor victim: ngspice peak within 1 % of k_c*Vdd (held $level)" -body {
+        set row [::test::glitch::row $level]
+        # the hand calculation: k_c = 20/(20+15+5+1) fF
+        list [::test::glitch::within [dict get $row step_model] [expr {20.0 / 41.0 * 1.8}] 1e-3] \
+            [::test::glitch::within [dict get $row s peak] [dict get $row step_model] 0.01]
+    } -result {ok ok}
+
+    test ramp-peak-$level "a 200 ps ramp: the closed form against ngspice within 1 % (held $level)" -body {
+        set row [::test::glitch::row $level]
+        list [::test::glitch::within [dict get $row c tr] 200e-12 0.02] \
+            [::test::glitch::within [dict get $row c peak] [dict get $row c ramp_model] 0.01]
+    } -result {ok ok}
+
+    test charge-linear-$level "the run's charge of a linear 5 fF pin over its swing is 5 fF within 1 % (held $level)" -body {
+        set row [::test::glitch::row $level]
+        list [::test::glitch::within [dict get $row s cq] 5e-15 0.01] [::test::glitch::within [dict get $row c cq] 5e-15 0.01]
+    } -result {ok ok}
+
+    test bound-linear-$level "with linear capacitors every peak stays below its bound (held $level)" -body {
+        set row [::test::glitch::row $level]
+        list [expr {[dict get $row s share] < 1}] [expr {[dict get $row c share] < 1}]
+    } -result {1 1}
+}
+
+# ------------------------------------------------------------------------
+# Noise current: equation 6 against the quadrature of equation 4
+# ------------------------------------------------------------------------
+
+test noise-above {just above V_T and well above it, equation 6 agrees with the quadrature within 0.1 %} -body {
+    set results {}
+    foreach amplitude {0.7707 1.2} {
+        set noise [wuxcor::glitch::noise_current $amplitude 0.77 100e-12]
+        lappend results [expr {[dict get $noise closed] > 0}] \
+            [::test::glitch::within [dict get $noise quadrature] [dict get $noise closed] 1e-3]
+    }
+    set results
+} -result {1 ok 1 ok}
+
+test noise-hand {equation 6 by hand: tau*(A - V_T*(1 + ln(A/V_T))) at A = 2 V_T} -body {
+    set noise [wuxcor::glitch::noise_current 1.4 0.7 100e-12]
+    ::test::glitch::within [dict get $noise closed] [expr {100e-12 * (1.4 - 0.7 * (1 + log(2)))}] 1e-9
+} -result ok
+
+test noise-below {just below V_T and at it the noise current is zero} -body {
+    list [dict get [wuxcor::glitch::noise_current 0.7693 0.77 100e-12] closed] \
+        [dict get [wuxcor::glitch::noise_current 0.77 0.77 100e-12] closed]
+} -result {0.0 0.0}
+
+test noise-disagree {a quadrature that misses equation 6 stops the command} -setup {
+    set saved $wuxcor::glitch::intervals
+    set wuxcor::glitch::intervals 2
+} -body {
+    wuxcor::glitch::noise_current 1.8 0.2 100e-12
+} -cleanup {
+    set wuxcor::glitch::intervals $saved
+} -returnCodes error -match glob -result {equation 6 gives * V*ns and the quadrature of equation 4 * V*ns}
+
+# ------------------------------------------------------------------------
+# Peak bound and the largest share
+# ------------------------------------------------------------------------
+
+proc ::test::glitch::share {value} {
+    dict create pin csb0 route L50_S0.14 level low run step peak [expr {0.8 * $value}] bound 0.8 share $value
+}
+
+test bound-just-past {a peak just past its bound fails} -body {
+    wuxcor::glitch::check_bound [::test::glitch::share 1.0001]
+} -returnCodes error -result {the step run of csb0, L50_S0.14 held low, peaked at 0.8001 V, 1.0001 of its bound 0.8000 V}
+
+test bound-just-inside {a peak just inside its bound passes} -body {
+    wuxcor::glitch::check_bound [::test::glitch::share 0.9999]
+} -result ok
+
+test largest-both-orders {the largest share is found in either order} -body {
+    set a [dict create route a share 0.93]
+    set b [dict create route b share 0.97]
+    list [dict get [wuxcor::glitch::largest [list $a $b] share] route] \
+        [dict get [wuxcor::glitch::largest [list $b $a] share] route]
+} -result {b b}
+
+test bound-formula {the bound is Vdd*Cc/(Cc + Cg + Cq + Cd) by hand} -body {
+    ::test::glitch::within [wuxcor::glitch::peak_bound 20e-15 15e-15 5e-15 1e-15 1.8] [expr {1.8 * 20 / 41.0}] 1e-12
+} -result ok
+
+# ------------------------------------------------------------------------
+# Swing capacitance: a table whose values all differ, off the grid and in the last interval
+# ------------------------------------------------------------------------
+
+test swing-linear-exact {C(v) = 2 + 3v on a grid: the mean over 0.25 to 1.7 V is 2 + 3*(0.25+1.7)/2} -body {
+    set table {0 2.0 0.5 3.5 1.0 5.0 1.5 6.5 1.8 7.4}
+    ::test::glitch::within [wuxcor::glitch::swing_capacitance $table 0.25 1.7] [expr {2 + 3 * 0.975}] 1e-12
+} -result ok
+
+test swing-last-interval {a swing inside the last interval of a table of unequal steps, both ways} -body {
+    set table {0 1.0 0.5 4.0 1.0 2.0 1.5 3.0 1.8 6.0}
+    # C = 3 + 10*(v - 1.5) on the last interval: mean over 1.6 to 1.7 is C(1.65) = 4.5
+    list [::test::glitch::within [wuxcor::glitch::swing_capacitance $table 1.6 1.7] 4.5 1e-12] \
+        [::test::glitch::within [wuxcor::glitch::swing_capacitance $table 1.7 1.6] 4.5 1e-12]
+} -result {ok ok}
+
+test swing-refused {a level outside the table is refused, never extrapolated} -body {
+    wuxcor::glitch::swing_capacitance {0 1.0 1.8 2.0} 0 1.9
+} -returnCodes error -result {level 1.9 V is outside the swing table's 0 to 1.8 V}
+
+# ------------------------------------------------------------------------
+# Design review R26's case at ss: the 50 um route at 0.14 um, ideal step, held low
+# ------------------------------------------------------------------------
+
+test r26-ss {csb0 over L50_S0.14 at ss: every peak within the bound that counts the pin by its charge} -body {
+    set folder [file join $::test::glitch::root r26]
+    wuxcor::route::run [dict create victim din0\[3\] layer met2 aggressor sky130_fd_sc_hd__clkbuf_8 \
+        length 50 spacing 0.14 routes "" corner ss macro sky130_sram_1kbyte_1rw1r_32x256_8 \
+        work [file join $folder work] out [file join $folder routes] path [wuxcor::path build bench] liberty "" jobs 0]
+    set result [wuxcor::glitch::run [dict create pin csb0 length 50 spacing 0.14 routes "" corner ss \
+        macro sky130_sram_1kbyte_1rw1r_32x256_8 aggressor sky130_fd_sc_hd__clkbuf_8 work [file join $folder work] \
+        route_dir [file join $folder routes] stages [wuxcor::path build stages] path [wuxcor::path build bench] \
+        stage "" models "" report "" jobs 0]]
+    set row [lindex [dict get $result rows] 0]
+    list [dict get $row level] [expr {[dict get $row s share] <= 1}] [wuxcor::glitch::check_bound [dict get $result worst]]
+} -result {low 1 ok}
+
+# ------------------------------------------------------------------------
+# Bad input: one line naming the input, earlier run folders left as they were
+# ------------------------------------------------------------------------
+
+proc ::test::glitch::options {args} {
+    variable root
+    dict merge [dict create pin csb0 length 50 spacing 0.14 routes "" corner tt \
+        macro sky130_sram_1kbyte_1rw1r_32x256_8 aggressor sky130_fd_sc_hd__clkbuf_8 work [file join $root bad work] \
+        route_dir [file join $root bad routes] stages [wuxcor::path build stages] path [wuxcor::path build bench] \
+        stage "" models "" report "" jobs 0] $args
+}
+
+test bad-route-missing {a missing route subcircuit names its file and leaves earlier runs} -setup {
+    set marker [::test::glitch::marker [file join $::test::glitch::root bad work tt glitch csb0 L50_S0.14]]
+    file delete -force [file join $::test::glitch::root bad routes]
+} -body {
+    set code [catch {wuxcor::glitch::run [::test::glitch::options]} message]
+    list $code [string match "*bad/routes/tt/L50_S0.14/route.sp not found*" $message] [file exists $marker] \
+        [llength [split $message \n]]
+} -result {1 1 1 1}
+
+test bad-route-garbled {a garbled route subcircuit names its line and leaves earlier runs} -setup {
+    set marker [::test::glitch::marker [file join $::test::glitch::root bad work tt glitch csb0 L50_S0.14]]
+    set folder [file join $::test::glitch::root bad routes tt L50_S0.14]
+    file mkdir $folder
+    file copy -force [file join $::test::glitch::cases garbled_route.sp] [file join $folder route.sp]
+} -body {
+    set code [catch {wuxcor::glitch::run [::test::glitch::options]} message]
+    list $code [string match "*route.sp:4: garbled capacitor line: Cvictim_0 victim_out VSS" $message] \
+        [file exists $marker] [::test::glitch::read_text $marker]
+} -result [list 1 1 1 "earlier result\n"]
+
+test bad-pin {a pin the macro does not have is refused with the valid ones} -body {
+    wuxcor::glitch::run [::test::glitch::options pin nopin]
+} -returnCodes error -match glob -result {*nopin*}
+
+test bad-ngspice {ngspice off PATH stops before any run folder is touched} -setup {
+    set marker [::test::glitch::marker [file join $::test::glitch::root bad work tt glitch csb0 L50_S0.14]]
+    set saved $::env(PATH)
+    file mkdir [file join $::test::glitch::root empty_path]
+    set ::env(PATH) [file join $::test::glitch::root empty_path]
+    array unset ::auto_execs
+} -body {
+    set code [catch {wuxcor::glitch::run [::test::glitch::options]} message]
+    list $code [string match "*ngspice*" $message] [file exists $marker]
+} -cleanup {
+    set ::env(PATH) $saved
+    array unset ::auto_execs
+} -result {1 1 1}
+
+test bad-no-value {a run that prints no value for a measure names the log} -setup {
+    set folder [file join $::test::glitch::root bad novalue]
+    file mkdir $folder
+    set channel [open [file join $folder ngspice.log] w]
+    puts $channel "peak_s_low = 0.5\nNo. of Data Rows : 100"
+    close $channel
+} -body {
+    wuxcor::ngspice::results $folder [wuxcor::glitch::pulse_names]
+} -returnCodes error -match glob -result {*novalue/ngspice.log: no value printed for at_s_low}
+
+test bad-pin-gates {a stage netlist that names no pin gates is refused} -setup {
+    set path [file join $::test::glitch::root bad nogates.sp]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel "* a stage without its header\n.subckt test_stage D CLK Q VDD VSS PROBE\n.ends test_stage"
+    close $channel
+} -body {
+    wuxcor::glitch::pin_devices $path test_stage
+} -returnCodes error -match glob -result {*nogates.sp: no 'Pin gates:' line in the header of test_stage}
+
+test pin-gates-included {the pin gates are found through a file that includes the stage netlist, as signoff hands it} -setup {
+    set path [file join $::test::glitch::root included.sp]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel "* The cells of a bench\n.include \"[file join $::test::glitch::cases stage.sp]\""
+    close $channel
+} -body {
+    set devices [wuxcor::glitch::pin_devices $path test_stage]
+    list [dict get $devices nmos] [dict get $devices pmos]
+} -result {{@m.xstage.xff.x1009.msky130_fd_pr__nfet_01v8[vth]} {@m.xstage.xff.x1010.msky130_fd_pr__pfet_01v8[vth]}}
+
+cleanupTests

@@ -92,10 +92,11 @@ The commands built so far are listed below, written as they paste into bash. Fla
 | `bin/wuxcor correlate -length 600 -spacing 0.21 -corner tt -report FILE` | OpenSTA with the fitted factors against the whole path in ngspice on one route (`-routes unseen` for the grid): every stage, the coupled stage's share of its bound and the whole-path error, printed as `stage_share` and `path_error_pct`; it reads the committed `lib/hd/<corner>.lib`, `lib/pins/<macro>_<corner>.lib` and `lib/fit/<net>_<corner>.txt` unless `-hd_lib`, `-stage_lib` or `-fit` names others, and the report's header names the files read |
 | `bin/wuxcor between -cells 'inv_1 nand3_2' -lib FILE -report FILE` | table error between grid points against fresh ngspice runs, at every table interval unless `-sample 1` asks for the CI sample |
 | `bin/wuxcor tolerance -corner tt -report FILE` | the convergence study of the simulator options, deck kind by deck kind, on the run folders that `make sample`, `make test` and `make correlate` leave in the work folder |
+| `bin/wuxcor glitch -pin csb0 -length 600 -spacing 0.21 -corner tt -report FILE` | the crosstalk pulse at a held pin (Section 7): Rv, V_T, UNM and, per route and held level, the pulse model against ngspice with an ideal step and with clkbuf_8, and each peak's share of its bound, printed as `peak_share`; `-pin` takes a list, `-routes` a grid |
 | `bin/wuxcor speed -cell inv_1 -report FILE` | one session per arc against one ngspice process per point |
 | `bin/wuxcor delay_speed -length 600 -spacing 0.21 -report FILE` | one session per route and edge against one process per mode |
 
-Every command that takes one route (`route`, `delay`, `correlate`) takes 600 µm at 0.21 µm unless `-length` and `-spacing` say otherwise, and a flag given alone keeps the other's default. `-routes` runs a grid in place of that route, and a grid given together with a length or spacing is refused.
+Every command that takes one route (`route`, `delay`, `correlate`, `glitch`) takes 600 µm at 0.21 µm unless `-length` and `-spacing` say otherwise, and a flag given alone keeps the other's default. `-routes` runs a grid in place of that route, and a grid given together with a length or spacing is refused.
 
 The work folder is `build/wuxcor` unless `-work` names another. A command run by hand writes only under `build/` unless a flag names another file (its libraries and fit tables under the work folder, stage netlists, launch paths and routes under `build/stages`, `build/bench` and `build/routes`), so only `make models` and `make fit` write the committed `lib/` and only the report targets write `reports/`. Each ngspice run has its own run folder there (for `delay`, under the net's own folder), and a run that fails or prints no value for a measure stops the command with that folder's path. A run folder that already holds the same deck, with every file it includes unchanged since, and all its values is reused. Every input and tool is checked before a command touches a run folder, and every SPEF, fit table and Liberty file that it will read is parsed, so a command that stops on bad input leaves earlier results as they were. `correlate` and `between` also refuse a Liberty file whose `nom_voltage` and `nom_temperature` are not those of the corner asked for. Each command locks every step folder of the work folder that it writes or reads from (`build/wuxcor/tt/correlate`, for example) with `flock`, and a second command on the same step stops at once with a message that names the holder. `delay` and `correlate` hold the `route` step as well, so that no `route` of the same work folder redraws a route under them. The lock is the work folder's, so commands with different `-work` folders that share `build/routes` are not held apart. Every command that takes a pin checks it against the macro's SPICE netlist and the kit's LEF of the macro, and an unknown pin or one that is not an input stops it with the input pins listed. `bench -characterize {din0[3]}` characterises only the stages named, and `-characterize {}` none.
 
@@ -191,7 +192,17 @@ With both rules, `make correlate` gives the worst coupled-stage share and whole-
 | L600_S0.21 | 0.87 | latest, fall | 2.24 % |
 | L600_S0.42 | 0.74 | latest, fall | 1.79 % |
 
-## 7. Reports
+## 7. Crosstalk pulse at a held pin
+
+`wuxcor glitch` answers the first half of the integrator's second question: how large a pulse a route beside the pin puts on a victim that its driver holds at a rail. It is built as the architecture's Sections 11.1 and 11.2 describe; the noise immunity curve, ANTE, the noise tables, their playback and the route verdict are not built yet and stand in `signoff/pending` (`wuxcor:glitch`).
+
+For each pin it runs one static ngspice session (`decks/glitch_static.sp`): inv_1 with its input held and its output on a source, and the pin's stage with clk0 low and the pin on a source. It gives Rv of each held level as the slope of the driver's output current at its rail (a DC sweep of ±1 mV), V_T as the threshold that ngspice reports at the held operating point for the stage's input NMOS (held low) or the magnitude of its input PMOS's (held high), X1009 and X1010 of the SRAM flop as the stage netlist's header names them, the small-signal capacitances of the pin and of the driver output at the held level and across the whole swing (imaginary part of the admittance at 100 MHz), and the pin's transfer curve read at the master node probe in 1 mV steps. UNM(l) = V_iul − V_oul and UNM(h) = V_ouh − V_iuh come from the curve's two points of slope −1 (noise analysis lecture, Circuit Noise Margins); a curve with none, one or more than two such points stops the command.
+
+For each route it runs one pulse session (`decks/glitch_pulse.sp`) with two copies of the coupled stage, both held levels in turn: in the first copy an ideal 1 ps step drives the aggressor wire's driver end, in the second clkbuf_8 drives it from a straight ramp as long as the recorded nand3_2 edge of the launch path in the aggressor input's direction. A 0 V source in series with the pin gives the charge the pin takes up to the peak. The report gives, per route and held level, Cc (all coupling capacitors of the route subcircuit), Cv (the route's victim ground capacitance, the pin and the driver output at the held level, small-signal), k_c, tau_c and the noise current of paper Section 2, equation 6 (Energy-efficient Dynamic Circuit Design in the Presence of Crosstalk Noise), zero where k_c·Vdd ≤ V_T and otherwise checked against Simpson's rule on equation 4 within 0.1 % before it is written; then for each run the ngspice peak, the step model k_c·Vdd, the ramp model Rv·Cc·Vdd/t_r·(1 − exp(−t_r/tau_c)) at the run's own aggressor 0 to 100 % time at the pin (5/3 of its 20 to 80 % time), the error of both, and the peak's share of the lecture's bound Vdd·Cc/Ctot (Cross Talk Noise).
+
+Ctot counts Cc, the route's victim ground capacitance, the pin by the charge that it takes in the run itself divided by the peak (design review R26) and the driver by its small-signal output capacitance averaged over the run's own swing. The last term differs from the plan, which takes the driver at the held level: with that value an ideal step on 50 µm at 0.14 µm held high peaked at 1.0084 of its bound at tt (csb0), because inv_1's output capacitance falls from 1.25 fF at the rail to 0.87 fF per volt over the 0.80 V swing, and two more routes held high passed 1 (50 µm at 0.28 µm and 75 µm at 0.21 µm, 1.0038 and 1.0033), the same at all three pins, whose stages share the SRAM flop (`reports/glitch_tt.txt`, `make glitch`). The report shows the share under the plan's value as well (column `held`), and the decision stands in `signoff/pending` as `wuxcor:review:peak-bound-driver`. The command prints the largest share as `peak_share` and stops if any peak exceeds its bound. `make glitch` writes `reports/glitch_tt.txt` for the three pins over all 23 routes; signoff's `glitch_pulse` bench runs csb0 over the same routes and holds `peak_share` at most 1 (row `peak_bound`, tt only until the ss and ff part), and its fault `peak_from_ground.patch` reads each peak against ground instead of the held level, which the bound must refuse.
+
+## 8. Reports
 
 The short reports under `reports/` each name the command that wrote them.
 
@@ -203,9 +214,10 @@ The short reports under `reports/` each name the command that wrote them.
 | `reports/delay_speed.txt` | Miller-factor speed, session per route and edge against process per mode |
 | `reports/fit_tt.txt` | leave-one-out error of the fit at tt, per mode and edge, for alpha and k |
 | `reports/correlate_tt.txt` | the correlation over the 8 unseen routes at tt (`make correlate`): every span, mode and edge, the coupled stage's share of its bound, the whole-path errors, and histograms by mode and by stage with the worst point of each |
+| `reports/glitch_tt.txt` | the crosstalk pulse at tt (`make glitch`): Rv, V_T, the small-signal capacitances and UNM of each pin, and per route and held level the pulse model, both ngspice runs, both models' errors and each peak's share of its bound |
 | `reports/tolerance.txt` | the convergence study of the simulator options (`make tolerance`): each source deck at each setting, its worst time and share, and the setting chosen per deck kind |
 | `reports/ci_budget.txt` | CI time by step on 2 cores, read from a `.ci/run` log by `tests/ci_budget.tcl` (`make ci_budget LOG=FILE RUN=DESCRIPTION`) |
 
-## 8. Open items
+## 9. Open items
 
 `signoff/pending` lists every figure not met yet and every part of the specification not built yet, one row each. CI prints it at the end of every run.
