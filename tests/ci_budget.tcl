@@ -36,11 +36,11 @@ if {$earlier ne ""} {
         if {[regexp {^Run: (.*)$} $line -> before_run]} {
             continue
         }
-        if {[regexp {^(\S.*?)\s+s$} $line -> name] && $name ne "Run:"} {
+        if {[regexp {^(\S.*?)\s+s(?:\s+before)?$} $line -> name] && $name ne "Run:"} {
             set section [string trim $name]
-        } elseif {[regexp {^  (.*?)\s+([0-9.]+)$} $line -> name seconds]} {
+        } elseif {[regexp {^  (.*?)\s+([0-9.]+)(?:\s+(?:[0-9.]+|-))?$} $line -> name seconds]} {
             dict set before [row_key $section [string trim $name]] $seconds
-        } elseif {[regexp {^(whole run, as .ci/run timed it|minutes)\s+([0-9.]+)$} $line -> name seconds]} {
+        } elseif {[regexp {^(whole run, as .ci/run timed it|minutes)\s+([0-9.]+)(?:\s+(?:[0-9.]+|-))?$} $line -> name seconds]} {
             dict set before "|$name" $seconds
         }
     }

@@ -200,7 +200,7 @@ For each pin it runs one static ngspice session (`decks/glitch_static.sp`): inv_
 
 For each route it runs one pulse session (`decks/glitch_pulse.sp`) with two copies of the coupled stage, both held levels in turn: in the first copy an ideal 1 ps step drives the aggressor wire's driver end, in the second clkbuf_8 drives it from a straight ramp as long as the recorded nand3_2 edge of the launch path in the aggressor input's direction. A 0 V source in series with the pin gives the charge the pin takes up to the peak. The report gives, per route and held level, Cc (all coupling capacitors of the route subcircuit), Cv (the route's victim ground capacitance, the pin and the driver output at the held level, small-signal), k_c, tau_c and the noise current of paper Section 2, equation 6 (Energy-efficient Dynamic Circuit Design in the Presence of Crosstalk Noise), zero where k_c·Vdd ≤ V_T and otherwise checked against Simpson's rule on equation 4 within 0.1 % before it is written; then for each run the ngspice peak, the step model k_c·Vdd, the ramp model Rv·Cc·Vdd/t_r·(1 − exp(−t_r/tau_c)) at the run's own aggressor 0 to 100 % time at the pin (5/3 of its 20 to 80 % time), the error of both, and the peak's share of the lecture's bound Vdd·Cc/Ctot (Cross Talk Noise).
 
-Ctot counts Cc, the route's victim ground capacitance, the pin by the charge that it takes in the run itself divided by the peak (design review R26) and the driver by its small-signal output capacitance averaged over the run's own swing. The last term differs from the plan, which takes the driver at the held level: with that value an ideal step on 50 µm at 0.14 µm held high peaked at 1.0084 of its bound at tt (csb0), because inv_1's output capacitance falls from 1.25 fF at the rail to 0.87 fF per volt over the 0.80 V swing, and two more routes held high passed 1 (50 µm at 0.28 µm and 75 µm at 0.21 µm, 1.0038 and 1.0033), the same at all three pins, whose stages share the SRAM flop (`reports/glitch_tt.txt`, `make glitch`). The report shows the share under the plan's value as well (column `held`), and the decision stands in `signoff/pending` as `wuxcor:review:peak-bound-driver`. The command prints the largest share as `peak_share` and stops if any peak exceeds its bound. `make glitch` writes `reports/glitch_tt.txt` for the three pins over all 23 routes; signoff's `glitch_pulse` bench runs csb0 over the same routes and holds `peak_share` at most 1 (row `peak_bound`, tt only until the ss and ff part), and its fault `peak_from_ground.patch` reads each peak against ground instead of the held level, which the bound must refuse.
+Ctot counts Cc, the route's victim ground capacitance, the pin by the charge that it takes in the run itself divided by the peak (design review R26) and the driver by its small-signal output capacitance averaged over the run's own swing. The last term differs from the plan, which takes the driver at the held level: with that value an ideal step on 50 µm at 0.14 µm held high peaked at 1.0084 of its bound at tt (csb0), because inv_1's output capacitance falls from 1.25 fF at the rail to 0.87 fF per volt over the 0.80 V swing, and two more routes held high passed 1 (50 µm at 0.28 µm and 75 µm at 0.21 µm, 1.0038 and 1.0033), the same at all three pins, whose stages share the SRAM flop (`reports/glitch_tt.txt`, `make glitch`). The report shows the share under the plan's value as well (column `held`), and the decision stands in `signoff/pending` as `wuxcor:review:peak-bound-driver`. The command prints the largest share as `peak_share` and stops if any peak exceeds its bound. `make glitch` writes `reports/glitch_tt.txt` for the three pins over all 23 routes; signoff's `glitch_pulse` bench runs csb0 over the same routes and holds `peak_share` at most 1 (row `peak_bound`, tt only until the ss and ff part), and its fault `peak_from_ground.patch` reads each peak against ground instead of the held level, which the bound must refuse. On 2 cores the bench added about 117 s to signoff's spec step, its fault about 124 s to the faults step and `tests/glitch.test` 32 s (`reports/ci_budget.txt`, the clean-clone run of 755b45a).
 
 ## 8. Reports
 
