@@ -18,10 +18,15 @@ OTHER_CORNERS = ss ff
 
 HD      = lib/hd/$(CORNER).lib
 STAGES  = lib/pins/$(MACRO)_$(CORNER).lib
+CURVES  = lib/pins/$(MACRO)_$(CORNER).curves
+
+# The noise immunity curve that CI rebuilds into the stage sample
+SAMPLE_CURVE = -pins "din0[3]" -polarity low
+SAMPLE_STAGES = $(MACRO)_$(CORNER)
 
 export TMPDIR ?= /tmp
 
-.PHONY: demo models hd_sample fit sample check test signoff bench between correlate delay_report glitch tolerance ci_budget clean
+.PHONY: demo models stages hd_sample fit sample check test signoff bench between correlate delay_report glitch tolerance ci_budget clean
 
 # Main job: the default cells and the default macro's pin stages afresh, then the route
 # that couples most, its Miller factors, and its correlation on the fresh libraries with
@@ -38,10 +43,18 @@ demo:
 models:
 	$(WUXCOR) liberty -cells "$(CELLS)" -corner $(CORNER) -out $(HD)
 	$(MAKE) hd_sample
-	$(WUXCOR) bench -macro $(MACRO) -pins "$(PINS)" -corner $(CORNER) -lib $(STAGES)
-	$(WUXCOR) bench -macro $(MACRO) -pins "$(PINS)" -corner $(CORNER) -characterize "$(SAMPLE_PINS)" \
-	    -lib lib/pins/sample/$(MACRO)_$(CORNER).lib
+	$(MAKE) stages
 	$(MAKE) fit
+
+# The committed stage library with the noise immunity curves of every pin, the curve file,
+# and the committed stage sample with its one curve
+stages:
+	$(WUXCOR) bench -macro $(MACRO) -pins "$(PINS)" -corner $(CORNER) -characterize ""
+	$(WUXCOR) immunity -pins "$(PINS)" -corner $(CORNER) -out $(CURVES)
+	$(WUXCOR) bench -macro $(MACRO) -pins "$(PINS)" -corner $(CORNER) -lib $(STAGES) -curves $(CURVES)
+	$(WUXCOR) immunity $(SAMPLE_CURVE) -corner $(CORNER) -out lib/pins/sample/$(SAMPLE_STAGES).curves
+	$(WUXCOR) bench -macro $(MACRO) -pins "$(PINS)" -corner $(CORNER) -characterize "$(SAMPLE_PINS)" \
+	    -lib lib/pins/sample/$(SAMPLE_STAGES).lib -curves lib/pins/sample/$(SAMPLE_STAGES).curves
 
 # The committed sample of the hd library
 hd_sample:
@@ -58,8 +71,10 @@ fit:
 # one that couples most at every corner for the delay bench; the fit sample draws its own
 sample:
 	$(WUXCOR) liberty -cells "$(SAMPLE_CELLS)" -corner $(CORNER) -out build/lib/hd/sample/$(CORNER).lib
+	$(WUXCOR) bench -macro $(MACRO) -pins "$(PINS)" -corner $(CORNER) -characterize ""
+	$(WUXCOR) immunity $(SAMPLE_CURVE) -corner $(CORNER) -out build/lib/pins/sample/$(SAMPLE_STAGES).curves
 	$(WUXCOR) bench -macro $(MACRO) -pins "$(PINS)" -corner $(CORNER) -characterize "$(SAMPLE_PINS)" \
-	    -lib build/lib/pins/sample/$(MACRO)_$(CORNER).lib
+	    -lib build/lib/pins/sample/$(SAMPLE_STAGES).lib -curves build/lib/pins/sample/$(SAMPLE_STAGES).curves
 	for corner in $(OTHER_CORNERS); do \
 	    $(WUXCOR) bench -macro $(MACRO) -pins "$(PINS)" -corner $$corner -characterize "" || exit 1; \
 	done
@@ -95,9 +110,18 @@ delay_report:
 correlate:
 	$(WUXCOR) correlate -routes unseen -corner $(CORNER) -report reports/correlate_$(CORNER).txt
 
-# The committed crosstalk pulse report: all three pins over all 23 routes
+# The committed glitch report: the crosstalk pulse of all three pins over all 23 routes, the
+# noise immunity curves of the committed curve file (their runs reused from make stages)
+# and the playback of the committed stage library's noise tables, in one file
 glitch:
-	$(WUXCOR) glitch -pin "$(PINS)" -routes all -corner $(CORNER) -report reports/glitch_$(CORNER).txt
+	mkdir -p build/reports
+	$(WUXCOR) glitch -pin "$(PINS)" -routes all -corner $(CORNER) -report build/reports/glitch_pulse_$(CORNER).txt
+	$(WUXCOR) immunity -pins "$(PINS)" -corner $(CORNER) -out build/reports/curves_$(CORNER).curves \
+	    -report build/reports/glitch_curves_$(CORNER).txt
+	cmp build/reports/curves_$(CORNER).curves $(CURVES)
+	$(WUXCOR) playback -pins "$(PINS)" -corner $(CORNER) -report build/reports/glitch_playback_$(CORNER).txt
+	cat build/reports/glitch_pulse_$(CORNER).txt build/reports/glitch_curves_$(CORNER).txt \
+	    build/reports/glitch_playback_$(CORNER).txt > reports/glitch_$(CORNER).txt
 
 # Table error between grid points of the cells that drive and feed the victim
 between:

@@ -292,9 +292,11 @@ The table gives the case and what was built against it.
 7. The crosstalk pulse
 ======================
 
-The design review of the glitch part gave R26 to R29. ``wuxcor glitch`` as built covers the
-pulse model, its peak bound and the unity-gain margins (plan, sections 11.1 and 11.2); the
-immunity curve, the noise tables and the route verdict (sections 11.3 and 11.4) are not
+The design review of the glitch part gave R26 to R29. As built, ``wuxcor glitch`` covers the
+pulse model, its peak bound and the unity-gain margins (plan, sections 11.1 and 11.2) and the
+route verdict of every route's driver-run pulse; ``wuxcor immunity`` and ``wuxcor playback``
+cover the noise immunity curves, ANTE and the noise tables (section 11.3). The judgement of
+the placement sweep's re-crossing victims and the scaled-pulse check of section 11.4 are not
 built yet. Building the bound found one more case, R26-driver, on the driver side of the
 same bound. The table gives each case and what was built against it.
 
@@ -325,10 +327,10 @@ same bound. The table gives each case and what was built against it.
    * - R28
      - A kick during the victim's transition was dropped by both delay and glitch.
      - Medium
-     - Not built yet: the route verdict is part 2 of glitch. The five re-crossing routes of the placement sweep stay in pending row wuxcor:glitch.
+     - Not built yet. The route verdict judges every route's driver-run pulse on a held victim, but the re-crossing victims of the placement sweep (a kick after settling against the curve, a kick during the transition as a push-out beside latest) are not judged; the five re-crossing routes stay in pending row wuxcor:glitch.
      - Not covered yet.
    * - R29
      - The narrow-width rules of the immunity curve contradicted each other.
      - Medium
-     - Not built yet: the immunity curve is part 2 of glitch; pending rows wuxcor:glitch and wuxcor:review:immunity-bounds.
-     - Not covered yet.
+     - Built. Each width runs both bracket ends first: a 0 V pulse that flips fails the width with both captured values, a Vdd pulse that keeps the value records the width as immune with no bisection and no table point, and only a width above the first flipping one (w1) fails that way. The route verdict calls a pulse narrower than w1 immune if no wider than the widest immune width, and otherwise judges it at w1.
+     - ``tests/immunity.test``: bracket-zero-flips, bracket-vdd-keeps, curve-never-flips, curve-wider-keeps, curve-ngspice-never and curve-ngspice-zero (stand-in stages in ngspice); ``tests/glitch.test``: verdict-narrow-immune, verdict-narrow-judged; ``reports/glitch_tt.txt`` (``make glitch``).

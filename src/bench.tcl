@@ -29,7 +29,13 @@ proc wuxcor::bench::command {words} {
         {victim "" text "pin whose stage ends the launch path; '' takes the first of -pins"} \
         {jobs 0} \
         {lib "" text "stage Liberty file to write; '' writes <work>/lib/pins/<macro>_<corner>.lib"} \
-        {characterize * text "pins whose stages are characterised: * every one of -pins, '' none"}]]
+        {characterize * text "pins whose stages are characterised: * every one of -pins, '' none"} \
+        {curves "" text "noise immunity curve file (wuxcor immunity) whose curves go into the stage Liberty; '' none"}]]
+    # the curve file is read before any run folder is touched
+    set curves {}
+    if {[dict get $options curves] ne ""} {
+        set curves [wuxcor::immunity::read_curves [dict get $options curves]]
+    }
     set result [run $options]
     foreach line [summary $result] {
         puts $line
@@ -46,12 +52,19 @@ proc wuxcor::bench::command {words} {
     set macro [dict get $result macro]
     set corner [dict get $result corner]
     set stages [dict create]
+    set macro_pins [dict create]
     foreach pin $chosen {
         if {![dict exists $result stages $pin]} {
             error "pin '$pin' to characterise is not among the pins ([join [dict get $options pins] {, }])"
         }
         set stage [dict get $result stages $pin]
         dict set stages [dict get $stage cell] [dict get $stage file]
+        dict set macro_pins [dict get $stage cell] $pin
+    }
+    foreach key [dict keys $curves] {
+        if {[lindex $key 0] ni $chosen} {
+            error "[dict get $options curves]: curve of [lindex $key 0] held [lindex $key 1], a pin not characterised here ([join $chosen {, }])"
+        }
     }
     set lib [dict get $options lib]
     if {$lib eq ""} {
@@ -61,8 +74,11 @@ proc wuxcor::bench::command {words} {
     if {[dict get $options characterize] ne "*"} {
         append command " -characterize {$chosen}"
     }
+    if {[dict get $options curves] ne ""} {
+        append command " -curves [file tail [dict get $options curves]]"
+    }
     wuxcor::characterize::stage_library $stages $corner [dict get $options work] $lib \
-        wuxcor_${macro}_pins_$corner $command [dict get $options jobs]
+        wuxcor_${macro}_pins_$corner $command [dict get $options jobs] $curves $macro_pins
     puts "wrote $lib ([dict size $stages] stage cells at $corner)"
     dict set result lib $lib
     return $result

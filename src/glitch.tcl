@@ -57,7 +57,9 @@ proc wuxcor::glitch::command {words} {
         {corner tt} [list macro $wuxcor::bench::default_macro] \
         {aggressor sky130_fd_sc_hd__clkbuf_8 text "hd cell that drives the aggressor wire in the second run"} \
         {work build/wuxcor} {route_dir build/routes} {stages build/stages} {path build/bench} \
-        {stage ""} {models ""} {report ""} {jobs 0}] given]
+        {stage ""} {models ""} \
+        {curves "" text "noise immunity curve file for the route verdict; '' takes the committed lib/pins/<macro>_<corner>.curves, none gives no verdict"} \
+        {report ""} {jobs 0}] given]
     set result [run [wuxcor::route_flags $options $given]]
     set lines [summary $result]
     foreach line $lines {
@@ -138,6 +140,24 @@ proc wuxcor::glitch::run {options} {
         }
         dict set networks $name [route_parts $file]
     }
+    set curves none
+    if {![dict exists $options curves]} {
+        dict set options curves none
+    }
+    if {[dict get $options curves] ne "none"} {
+        set file [dict get $options curves]
+        if {$file eq ""} {
+            set file [wuxcor::path lib pins ${macro}_$corner.curves]
+        }
+        set curves [wuxcor::immunity::read_curves $file]
+        foreach pin $pins {
+            foreach level {low high} {
+                if {![dict exists $curves [list $pin $level]]} {
+                    error "$file: no curve of $pin held $level for the route verdict"
+                }
+            }
+        }
+    }
     set library [wuxcor::liberty::read [wuxcor::path lib hd tt.lib]]
     set aggressor [wuxcor::kit::cell_name [dict get $options aggressor]]
     set logic [wuxcor::delay::logic_of $library $aggressor]
@@ -214,8 +234,19 @@ proc wuxcor::glitch::run {options} {
                                 share [dict get $row $run share]]
         }
     }
+    # the driver run's pulse against the pin's curve, for the held level it pushes
+    set verdicts {}
+    if {$curves ne "none"} {
+        foreach row $rows {
+            set curve [dict get $curves [list [dict get $row pin] [dict get $row level]]]
+            set judged [verdict $curve [dict get $row c peak] [dict get $row c width]]
+            lappend verdicts [dict merge $judged [dict create pin [dict get $row pin] route [dict get $row route] \
+                                                     level [dict get $row level] peak [dict get $row c peak] \
+                                                     width [dict get $row c width]]]
+        }
+    }
     return [dict create corner $corner vdd $vdd tables $tables rows $rows worst [largest $shares share] \
-                aggressor $aggressor step $wuxcor::glitch::step ramps $ramps]
+                aggressor $aggressor step $wuxcor::glitch::step ramps $ramps verdicts $verdicts]
 }
 
 proc wuxcor::glitch::run_name {run} {
@@ -534,7 +565,7 @@ proc wuxcor::glitch::pulse_names {} {
     set names {}
     foreach level {low high} {
         foreach run {s c} {
-            lappend names peak_${run}_$level at_${run}_$level cq_${run}_$level tr_${run}_$level \
+            lappend names peak_${run}_$level at_${run}_$level cq_${run}_$level tr_${run}_$level hw_${run}_$level \
                 base_${run}_$level end_${run}_$level
         }
     }
@@ -578,7 +609,11 @@ proc wuxcor::glitch::pulse_deck {circuit header vdd ramps total title} {
                 "let peak_$tag = abs(top_$tag - base_$tag)" \
                 "let cq_$tag = q_$tag / (top_$tag - base_$tag)" \
                 [format "let tr_%s = abs(up_%s - lo_%s) / %.6g" $tag $tag $tag [expr {$upper - $lower}]] \
-                "print peak_$tag cq_$tag tr_$tag"
+                "print peak_$tag cq_$tag tr_$tag" \
+                "let half_$tag = (top_$tag + base_$tag) / 2" \
+                [format "meas tran ha_%s when v(pin_%s)=\$&half_%s cross=1 from=%.6g" $tag $run $tag $start] \
+                [format "meas tran hb_%s when v(pin_%s)=\$&half_%s cross=2 from=%.6g" $tag $run $tag $start] \
+                "let hw_$tag = hb_$tag - ha_$tag" "print hw_$tag"
         }
     }
     return [wuxcor::ngspice::render glitch_pulse.sp [dict create TITLE $title \
@@ -631,12 +666,56 @@ proc wuxcor::glitch::route_row {pin route level network static measured vdd sour
         set bound [peak_bound $cc $cg $cq $cswing $vdd]
         set held_bound [peak_bound $cc $cg $cq $cdriver $vdd]
         dict set row $run [dict create peak $peak tr $tr cq $cq ramp_model $ramp bound $bound \
+                               width [dict get $measured hw_$tag] \
                                cswing $cswing held_bound $held_bound \
                                held_share [expr {$peak / $held_bound}] share [expr {$peak / $bound}] \
                                step_error [expr {[dict get $model peak] / $peak - 1.0}] \
                                ramp_error [expr {$ramp / $peak - 1.0}]]
     }
     return $row
+}
+
+# ------------------------------------------------------------------------
+# Route verdict against the pin's noise immunity curve
+# ------------------------------------------------------------------------
+
+# A pulse of a peak and a width at half height held against a curve (wuxcor::immunity):
+# {verdict immune|judged, against (the curve's height it is held against), margin in V,
+# at (the width it is judged at)}. A pulse narrower than w1 is immune if no wider than the
+# widest immune listed width, and is otherwise judged against the curve's value at w1
+# (design review R29); a pulse wider than the curve's last point is refused.
+proc wuxcor::glitch::verdict {curve peak width} {
+    set points [wuxcor::immunity::points $curve]
+    set w1 [lindex $points 0]
+    set immune ""
+    foreach row [dict get $curve rows] {
+        if {[dict get $row kind] eq "immune"} {
+            set immune [dict get $row width]
+        }
+    }
+    if {$width < $w1} {
+        if {$immune ne "" && $width <= $immune} {
+            return [dict create verdict immune against "" margin "" at $width]
+        }
+        set against [lindex $points 1]
+        return [dict create verdict judged against $against margin [expr {$against - $peak}] at $w1]
+    }
+    set against [wuxcor::immunity::interpolate $points $width]
+    return [dict create verdict judged against $against margin [expr {$against - $peak}] at $width]
+}
+
+# The entry of a list of dicts whose key is least; the first of equals.
+proc wuxcor::glitch::least {entries key} {
+    if {![llength $entries]} {
+        error "no $key to compare"
+    }
+    set best [lindex $entries 0]
+    foreach entry [lrange $entries 1 end] {
+        if {[dict get $entry $key] < [dict get $best $key]} {
+            set best $entry
+        }
+    }
+    return $best
 }
 
 # Paper Section 2, equation 5: k_c, tau_c and the peak k_c*Vdd.
@@ -819,6 +898,40 @@ proc wuxcor::glitch::report_lines {result command} {
             }
         }
     }
-    lappend lines "" {*}[summary $result]
+    lappend lines "" {*}[verdict_lines $result] "" {*}[summary $result]
+    return $lines
+}
+
+proc wuxcor::glitch::verdict_lines {result} {
+    set verdicts [dict get $result verdicts]
+    if {![llength $verdicts]} {
+        return [list "Route verdict: not run (-curves none)."]
+    }
+    set lines [list "Route verdict: the driver run's pulse at the pin (peak and width at half height) held against the" \
+                   "pin's noise immunity curve of its held level; the margin is the curve's height less the peak," \
+                   "negative where the pulse would flip the captured value. A pulse narrower than the curve's first" \
+                   "point w1 is immune if no wider than the widest immune listed width, else judged at w1." \
+                   [format "  %-9s %-11s %-5s %8s %9s %-8s %10s %10s %10s" pin route held "peak V" "width ps" verdict \
+                        "at ps" "curve V" "margin mV"]]
+    set judged {}
+    foreach entry $verdicts {
+        if {[dict get $entry verdict] eq "immune"} {
+            lappend lines [format "  %-9s %-11s %-5s %8.4f %9.1f %-8s" [dict get $entry pin] [dict get $entry route] \
+                               [dict get $entry level] [dict get $entry peak] [expr {[dict get $entry width] * 1e12}] immune]
+            continue
+        }
+        lappend judged $entry
+        lappend lines [format "  %-9s %-11s %-5s %8.4f %9.1f %-8s %10.1f %10.4f %+10.1f" [dict get $entry pin] \
+                           [dict get $entry route] [dict get $entry level] [dict get $entry peak] \
+                           [expr {[dict get $entry width] * 1e12}] judged [expr {[dict get $entry at] * 1e12}] \
+                           [dict get $entry against] [expr {[dict get $entry margin] * 1e3}]]
+    }
+    if {[llength $judged]} {
+        set worst [least $judged margin]
+        lappend lines [format "worst margin: %s %s held %s, %+.1f mV" [dict get $worst pin] [dict get $worst route] \
+                           [dict get $worst level] [expr {[dict get $worst margin] * 1e3}]]
+    } else {
+        lappend lines "worst margin: every pulse is immune"
+    }
     return $lines
 }

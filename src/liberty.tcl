@@ -339,6 +339,33 @@ proc wuxcor::liberty::write {path library} {
         }
     }
 
+    # noise immunity tables over input_noise_width, in a timing group as the Liberty
+    # Reference Manual places the noise immunity groups; one template per width list
+    set noise [dict create]
+    foreach cell [dict get $library cells] {
+        dict for {pin data} [dict get $cell pins] {
+            if {![dict exists $data constraints]} {
+                continue
+            }
+            foreach group [dict get $data constraints] {
+                if {![dict exists $group noise]} {
+                    continue
+                }
+                foreach {kind table} [dict get $group noise] {
+                    set widths [lindex $table 0]
+                    if {![dict exists $noise [list $widths]]} {
+                        set name noise_widths_[expr {[dict size $noise] + 1}]
+                        dict set noise [list $widths] $name
+                        lappend out "    noise_lut_template (\"$name\") \{" \
+                            "        variable_1 : input_noise_width;" \
+                            "        index_1 ([row_text $widths]);" \
+                            "    \}"
+                    }
+                }
+            }
+        }
+    }
+
     # driver waveforms of cells whose inputs are not straight ramps, one pair per cell
     set waveforms [dict create]
     foreach cell [dict get $library cells] {
@@ -373,6 +400,7 @@ proc wuxcor::liberty::write {path library} {
         if {[dict exists $cell constraint_slews]} {
             dict set names constraint constraint_[dict get $constraints [dict get $cell constraint_slews]]
         }
+        dict set names noise $noise
         lappend out [cell_text $cell $names [lindex [dict get $cell slews] end] [lindex [dict get $cell loads] end]]
     }
     lappend out "\}"
@@ -455,6 +483,15 @@ proc wuxcor::liberty::cell_text {cell templates max_slew max_load} {
                     lappend out "                timing_type : \"[dict get $group type]\";"
                     foreach kind {rise_constraint fall_constraint} {
                         lappend out [table_text 16 $kind [dict get $templates constraint] [dict get $group $kind]]
+                    }
+                    if {[dict exists $group noise]} {
+                        foreach {kind table} [dict get $group noise] {
+                            lassign $table widths heights
+                            lappend out "                $kind (\"[dict get $templates noise [list $widths]]\") \{" \
+                                "                    index_1 ([row_text $widths]);" \
+                                [table_values 20 [list $heights]] \
+                                "                \}"
+                        }
                     }
                     lappend out "            \}"
                 }

@@ -18,11 +18,13 @@ namespace eval wuxcor {
         correlate wuxcor::correlate::command
         tolerance wuxcor::tolerance::command
         glitch   wuxcor::glitch::command
+        immunity wuxcor::immunity::command
+        playback wuxcor::immunity::playback_command
     }
 }
 
 foreach module {lock tolerance kit table liberty spice ngspice measure waveform characterize sequential mapping bench clock_load
-        stage_netlist launch spef route delay sweep grounded delay_report delay_speed fit correlate glitch} {
+        stage_netlist launch spef route delay sweep grounded delay_report delay_speed fit correlate glitch immunity} {
     source [file join [file dirname [info script]] $module.tcl]
 }
 

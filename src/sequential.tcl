@@ -807,7 +807,10 @@ proc wuxcor::characterize::longest_first {folders} {
 }
 
 # Characterise stage netlists as flip-flops and write their library.
-proc wuxcor::characterize::stage_library {stages corner work out name command {jobs 0}} {
+# curves: noise immunity curves by {pin polarity} from a curve file, with pins: cell -> pin;
+# each curve goes into the data pin's setup_rising group as noise_immunity_low (held low)
+# or noise_immunity_high (held high), widths in ns and heights in V.
+proc wuxcor::characterize::stage_library {stages corner work out name command {jobs 0} {curves {}} {pins {}}} {
     set header [wuxcor::liberty::corner_header $corner]
     set root [wuxcor::lock::step $work $corner stages]
     set descriptions {}
@@ -827,6 +830,9 @@ proc wuxcor::characterize::stage_library {stages corner work out name command {j
             dict set model pins $pin ${edge}_capacitance [dict get $matched $edge]
         }
         dict set model pins $pin capacitance [expr {0.5 * ([dict get $matched rise] + [dict get $matched fall])}]
+        if {[dict size $curves]} {
+            set model [with_noise $model $pin $curves [dict get $pins [dict get $data cell]]]
+        }
         lappend written $model
     }
     set notes [list {*}[constraint_notes] \
@@ -836,6 +842,44 @@ proc wuxcor::characterize::stage_library {stages corner work out name command {j
                      cells $written command $command notes $notes]
     wuxcor::liberty::write $out $library
     return $library
+}
+
+# The data pin's setup_rising group with the noise tables of the macro pin's curves.
+proc wuxcor::characterize::with_noise {model pin curves macro_pin} {
+    set noise {}
+    foreach polarity {low high} {
+        set key [list $macro_pin $polarity]
+        if {![dict exists $curves $key]} {
+            continue
+        }
+        set widths {}
+        set heights {}
+        foreach {width height} [wuxcor::immunity::points [dict get $curves $key]] {
+            lappend widths [expr {$width * 1e9}]
+            lappend heights $height
+        }
+        if {[llength $widths] < 2} {
+            error "the curve of $macro_pin held $polarity has [llength $widths] point; a noise table needs two"
+        }
+        lappend noise noise_immunity_$polarity [list $widths $heights]
+    }
+    if {![llength $noise]} {
+        return $model
+    }
+    set groups {}
+    set placed 0
+    foreach group [dict get $model pins $pin constraints] {
+        if {[dict get $group type] eq "setup_rising"} {
+            dict set group noise $noise
+            set placed 1
+        }
+        lappend groups $group
+    }
+    if {!$placed} {
+        error "[dict get $model name]: no setup_rising group on $pin for the noise tables"
+    }
+    dict set model pins $pin constraints $groups
+    return $model
 }
 
 # ------------------------------------------------------------------------

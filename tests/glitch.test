@@ -354,4 +354,50 @@ test pin-gates-included {the pin gates are found through a file that includes th
     list [dict get $devices nmos] [dict get $devices pmos]
 } -result {{@m.xstage.xff.x1009.msky130_fd_pr__nfet_01v8[vth]} {@m.xstage.xff.x1010.msky130_fd_pr__pfet_01v8[vth]}}
 
+# ------------------------------------------------------------------------
+# Route verdict against a curve
+# ------------------------------------------------------------------------
+
+namespace eval ::test::glitch {
+    # two immune widths, then points whose heights all differ
+    variable curve [dict create rows [list \
+        [dict create kind immune width 40e-12] [dict create kind immune width 51.6e-12] \
+        [dict create kind point width 66.6e-12 amplitude 1.7] [dict create kind point width 85.9e-12 amplitude 1.5] \
+        [dict create kind point width 110.8e-12 amplitude 1.4]]]
+}
+
+test verdict-margin-inside {a peak just below the curve keeps a margin of +0.1 mV} -body {
+    set judged [wuxcor::glitch::verdict $::test::glitch::curve 1.4999 85.9e-12]
+    format "%s %+.1f" [dict get $judged verdict] [expr {[dict get $judged margin] * 1e3}]
+} -result {judged +0.1}
+
+test verdict-margin-past {a peak just above the curve has a margin of -0.1 mV} -body {
+    set judged [wuxcor::glitch::verdict $::test::glitch::curve 1.5001 85.9e-12]
+    format "%s %+.1f" [dict get $judged verdict] [expr {[dict get $judged margin] * 1e3}]
+} -result {judged -0.1}
+
+test verdict-between {between two points the curve is interpolated in width by hand} -body {
+    set judged [wuxcor::glitch::verdict $::test::glitch::curve 1.0 98.35e-12]
+    expr {abs([dict get $judged against] - 1.45) < 1e-9}
+} -result 1
+
+test verdict-narrow-immune {a pulse no wider than the widest immune width is immune} -body {
+    dict get [wuxcor::glitch::verdict $::test::glitch::curve 1.79 51.6e-12] verdict
+} -result immune
+
+test verdict-narrow-judged {a pulse between the widest immune width and w1 is judged at w1} -body {
+    set judged [wuxcor::glitch::verdict $::test::glitch::curve 1.6 60e-12]
+    list [dict get $judged verdict] [dict get $judged against] [dict get $judged at]
+} -result {judged 1.7 66.6e-12}
+
+test verdict-wide-refused {a pulse wider than the curve is refused, never extrapolated} -body {
+    wuxcor::glitch::verdict $::test::glitch::curve 0.5 200e-12
+} -returnCodes error -match glob -result {width 200 ps is outside the noise table's*}
+
+test verdict-least-both-orders {the least margin is found in either order} -body {
+    set a [dict create route a margin 0.02]
+    set b [dict create route b margin -0.01]
+    list [dict get [wuxcor::glitch::least [list $a $b] margin] route] [dict get [wuxcor::glitch::least [list $b $a] margin] route]
+} -result {b b}
+
 cleanupTests

@@ -20,3 +20,10 @@ Bprobe PROBE GND V = 0.9 - 0.9 * tanh(4 * (V(D) - 0.9))
 Xff D PROBE VDD VSS test_ff
 RQ Q VSS 1meg
 .ends test_stage
+
+* The same stand-in whose Q is held high: for a pin held low even a 0 V pulse "flips" it
+.subckt test_stage_high D CLK Q VDD VSS PROBE
+* stage Xtop.Xff (test_ff); PROBE is its transfer curve
+Xff D PROBE VDD VSS test_ff
+RQ Q VDD 1meg
+.ends test_stage_high

@@ -1,0 +1,889 @@
+# ------------------------------------------------------------------------
+# immunity.tcl   noise immunity curves of the pin stages, ANTE, the curve
+#                file, and their playback in ngspice
+# ------------------------------------------------------------------------
+
+# The curve is paper Section 3 (Energy-efficient Dynamic Circuit Design in the Presence of
+# Crosstalk Noise): for each pulse width, the least pulse height that causes a logic
+# error, and ANTE = E(V^2*T) over its points (equation 10). Here a logic error is a flip of
+# the value that the stage captures at the next clk0 edge, read at Q once it has settled.
+# A pin held low takes a rising pulse (polarity low), one held high a falling pulse.
+
+namespace eval wuxcor::immunity {
+    # Pulse widths at half height, in s: 40 ps times 1.29 to the power i, to 4 digits, so
+    # that adjacent widths are at most 1.3 apart; the same list at every corner
+    variable widths {}
+    for {set i 0} {$i < 18} {incr i} {
+        lappend widths [format %.4g [expr {40e-12 * pow(1.29, $i)}]]
+    }
+    unset i
+
+    # Peak offsets after the clk0 edge that the alignment tries at the middle width, in s
+    variable offsets {0.10e-9 0.15e-9 0.20e-9 0.25e-9 0.30e-9 0.35e-9}
+
+    # Bisection steps between 0 and Vdd, and the clk0 edge's ramp
+    variable steps 10
+    variable clock_ramp 50e-12
+
+    # The capture edge comes this long after the width (so that the pulse starts after
+    # time zero), Q is read this long after the edge
+    variable lead 0.5e-9
+    variable settle 1.2e-9
+
+    # The pin-to-master delay run: a pulse of this share of Vdd, with clk0 held low
+    variable probe_share [expr {1.0 / 6.0}]
+
+    # Q counts as settled within this share of Vdd of a rail
+    variable settled_share 0.1
+}
+
+proc wuxcor::immunity::check_polarity {polarity} {
+    if {$polarity ni {low high}} {
+        error "polarity must be low or high, not '$polarity'"
+    }
+}
+
+# Timing of one width: {tclk tread stop}
+proc wuxcor::immunity::timing {width} {
+    variable lead
+    variable settle
+    set tclk [expr {max(1e-9, 2 * $width + $lead)}]
+    set tread [expr {$tclk + $settle}]
+    return [list $tclk $tread [expr {$tread + 50e-12}]]
+}
+
+# ------------------------------------------------------------------------
+# Control script
+# ------------------------------------------------------------------------
+
+# Vectors that the loops read, declared in the const plot before any analysis so that
+# every later plot updates the same ones.
+proc wuxcor::immunity::preamble {} {
+    return {"let lo = 0" "let hi = 0" "let mid = 0" "let sm = 0" "let worst = 0" "let d = 0" "let go = 0"
+        "let best = 0" "let boff = 0" "let tpk = 0" "let qa = 0" "let qb = 0"}
+}
+
+# The pin's held level; every run after it resets the circuit.
+proc wuxcor::immunity::held_line {polarity vdd} {
+    return [format "alterparam held = %.6g" [expr {$polarity eq "low" ? 0.0 : $vdd}]]
+}
+
+# Lines of one bracketed bisection at the width, clock and placement already set: both ends
+# of the bracket, then the bisection only where 0 V keeps and Vdd flips the captured value.
+proc wuxcor::immunity::bisect_lines {tag polarity vdd tread stop {low 0} {high ""}} {
+    variable steps
+    if {$high eq ""} {
+        set high $vdd
+    }
+    set sign [expr {$polarity eq "low" ? 1 : -1}]
+    set half [format %.6g [expr {$vdd / 2.0}]]
+    set flip [expr {$polarity eq "low" ? "gt" : "lt"}]
+    set keep [expr {$polarity eq "low" ? "lt" : "gt"}]
+    set tran [wuxcor::delay::tran_line $stop]
+    set read [format "at=%.6g" $tread]
+    return [list \
+        [format "alterparam amp = %.6g" [expr {$sign * $low}]] reset $tran "meas tran qa_$tag find v(q) $read" "let qa = qa_$tag" \
+        [format "alterparam amp = %.6g" [expr {$sign * $high}]] reset $tran "meas tran qb_$tag find v(q) $read" \
+        "let qb = qb_$tag" [format "let lo = %.6g" $low] [format "let hi = %.6g" $high] "let worst = 0" \
+        "let go = 0" "if qb $flip $half" "if qa $keep $half" "let go = 1" "end" "end" \
+        "if go gt 0.5" \
+        "repeat $steps" \
+        "let mid = (lo + hi) / 2" [format "let sm = %d * mid" $sign] "alterparam amp = \$&sm" reset $tran \
+        "meas tran qm find v(q) $read" [format "let d = qm * (%.6g - qm)" $vdd] \
+        "if d gt worst" "let worst = d" "end" \
+        "if qm $flip $half" "let hi = mid" "else" "let lo = mid" "end" \
+        "end" \
+        "end" \
+        "let lo_$tag = lo" "let hi_$tag = hi" "let worst_$tag = worst" "print lo_$tag hi_$tag worst_$tag"]
+}
+
+# The pin-to-master delay at one width: a small pulse with clk0 held low, from its peak to
+# the master node probe's extreme.
+proc wuxcor::immunity::delay_lines {tag polarity vdd width} {
+    variable probe_share
+    set sign [expr {$polarity eq "low" ? 1 : -1}]
+    set peak [expr {2 * $width + 0.2e-9}]
+    set stop [expr {$peak + $width + 0.6e-9}]
+    # the probe inverts: a rising pulse pulls it down
+    set extreme [expr {$polarity eq "low" ? "min_at" : "max_at"}]
+    return [list "alterparam pw = [format %.6g $width]" "alterparam tclk = 1" [format "alterparam tpk = %.6g" $peak] \
+        [format "alterparam amp = %.6g" [expr {$sign * $probe_share * $vdd}]] reset [wuxcor::delay::tran_line $stop] \
+        [format "meas tran tx_%s %s v(probe) from=%.6g to=%.6g" $tag $extreme [expr {$peak - $width}] [expr {0.999 * $stop}]] \
+        [format "let dly_%s = tx_%s - %.9g" $tag $tag $peak] "print dly_$tag"]
+}
+
+# Names that a curve session prints, by width index i and offset index k
+proc wuxcor::immunity::bisect_names {tag} {
+    return [list qa_$tag qb_$tag lo_$tag hi_$tag worst_$tag]
+}
+
+proc wuxcor::immunity::curve_names {} {
+    variable widths
+    variable offsets
+    set names {best boff}
+    for {set i 0} {$i < [llength $widths]} {incr i} {
+        lappend names dly_w$i tpk_w$i {*}[bisect_names w$i]
+    }
+    for {set k 0} {$k < [llength $offsets]} {incr k} {
+        lappend names {*}[bisect_names a$k]
+    }
+    return $names
+}
+
+proc wuxcor::immunity::middle {} {
+    variable widths
+    return [expr {[llength $widths] / 2}]
+}
+
+# One pin and polarity: the delay at every width, the alignment at the middle width over the
+# offsets, then every width bisected at the best offset corrected by its delay.
+proc wuxcor::immunity::curve_runs {polarity vdd} {
+    variable widths
+    variable offsets
+    set lines [list {*}[preamble] [held_line $polarity $vdd]]
+    for {set i 0} {$i < [llength $widths]} {incr i} {
+        lappend lines "let dly_w$i = 0"
+    }
+    set i 0
+    foreach width $widths {
+        lappend lines "* pin-to-master delay at width [format %.4g [expr {$width * 1e12}]] ps" \
+            {*}[delay_lines w$i $polarity $vdd $width]
+        incr i
+    }
+    set m [middle]
+    set width [lindex $widths $m]
+    lassign [timing $width] tclk tread stop
+    lappend lines "* alignment at the middle width" [format "let best = %.6g" [expr {2 * $vdd}]] \
+        [format "let boff = %.6g" [lindex $offsets 0]]
+    set k 0
+    foreach offset $offsets {
+        lappend lines "alterparam pw = [format %.6g $width]" [format "alterparam tclk = %.6g" $tclk] \
+            [format "alterparam tpk = %.6g" [expr {$tclk + $offset}]] \
+            {*}[bisect_lines a$k $polarity $vdd $tread $stop] \
+            "if qb [expr {$polarity eq {low} ? {gt} : {lt}}] [format %.6g [expr {$vdd / 2.0}]]" \
+            "if hi lt best" "let best = hi" [format "let boff = %.6g" $offset] "end" "end"
+        incr k
+    }
+    lappend lines "print best boff"
+    set i 0
+    foreach width $widths {
+        lassign [timing $width] tclk tread stop
+        lappend lines "* width [format %.4g [expr {$width * 1e12}]] ps" \
+            "alterparam pw = [format %.6g $width]" [format "alterparam tclk = %.6g" $tclk] \
+            [format "let tpk = %.9g + boff - (dly_w%d - dly_w%d)" $tclk $i $m] "alterparam tpk = \$&tpk" \
+            "let tpk_w$i = tpk" "print tpk_w$i" \
+            {*}[bisect_lines w$i $polarity $vdd $tread $stop]
+        incr i
+    }
+    return $lines
+}
+
+proc wuxcor::immunity::deck {stage cell models corner runs title} {
+    variable clock_ramp
+    return [wuxcor::ngspice::render immunity.sp [dict create TITLE $title CORNER_NAME $corner MODELS $models \
+        STAGE $stage STAGE_CELL $cell CLOCK_RAMP [format %.6g $clock_ramp] RUNS [join $runs \n]]]
+}
+
+# ------------------------------------------------------------------------
+# Reading a session
+# ------------------------------------------------------------------------
+
+# Captured value of a reading: 1 where it flipped, 0 where it kept; one that has not
+# settled within its share of Vdd of a rail stops the command.
+proc wuxcor::immunity::flipped {q polarity vdd what} {
+    variable settled_share
+    if {$q > $settled_share * $vdd && $q < (1.0 - $settled_share) * $vdd} {
+        error [format "%s: Q at %.4f V has not settled" $what $q]
+    }
+    set high [expr {$q > $vdd / 2.0}]
+    return [expr {$polarity eq "low" ? $high : !$high}]
+}
+
+# One bisection: {kind immune|point amplitude lo hi qa qb}; a 0 V pulse that flips fails
+# with both captured values.
+proc wuxcor::immunity::bisection {values tag polarity vdd what} {
+    variable settled_share
+    set qa [dict get $values qa_$tag]
+    set qb [dict get $values qb_$tag]
+    set zero [flipped $qa $polarity $vdd "$what, 0 V pulse"]
+    set full [flipped $qb $polarity $vdd "$what, [format %.4g $vdd] V pulse"]
+    set shown [format "captured Q %.4f V with a 0 V pulse and %.4f V with a %.4g V pulse" $qa $qb $vdd]
+    if {$zero} {
+        error "$what: a 0 V pulse flips the captured value ($shown)"
+    }
+    if {!$full} {
+        return [dict create kind immune qa $qa qb $qb]
+    }
+    set bound [expr {$settled_share * (1.0 - $settled_share) * $vdd * $vdd}]
+    if {[dict get $values worst_$tag] > $bound} {
+        error "$what: Q did not settle within [expr {int($settled_share * 100)}] % of a rail in the bisection"
+    }
+    set lo [dict get $values lo_$tag]
+    set hi [dict get $values hi_$tag]
+    return [dict create kind point amplitude [expr {($lo + $hi) / 2.0}] lo $lo hi $hi qa $qa qb $qb]
+}
+
+# The curve of a session: each listed width immune or a point, the narrowest flipping
+# width w1, and the alignment. A width above w1 that keeps the value at Vdd fails.
+proc wuxcor::immunity::curve_of {values polarity vdd source} {
+    variable widths
+    variable offsets
+    set rows {}
+    set first ""
+    set i 0
+    foreach width $widths {
+        set what [format "%s: width %.4g ps" $source [expr {$width * 1e12}]]
+        set result [bisection $values w$i $polarity $vdd $what]
+        if {[dict get $result kind] eq "immune" && $first ne ""} {
+            error [format "%s keeps the captured value at %.4g V although the narrower %.4g ps flips it; immunity must fall with width (captured Q %.4f V with a 0 V pulse and %.4f V with a %.4g V pulse)" \
+                       $what $vdd [expr {$first * 1e12}] [dict get $result qa] [dict get $result qb] $vdd]
+        }
+        if {[dict get $result kind] eq "point" && $first eq ""} {
+            set first $width
+        }
+        lappend rows [dict merge $result [dict create width $width delay [dict get $values dly_w$i] \
+                                                 peak [dict get $values tpk_w$i]]]
+        incr i
+    }
+    if {$first eq ""} {
+        set last [lindex $rows end]
+        error [format "%s: no listed width flips the captured value at %.4g V (widest: captured Q %.4f V with a 0 V pulse and %.4f V with a %.4g V pulse)" \
+                   $source $vdd [dict get $last qa] [dict get $last qb] $vdd]
+    }
+    set alignment {}
+    set k 0
+    foreach offset $offsets {
+        set result [bisection $values a$k $polarity $vdd [format "%s: alignment offset %.4g ps" $source [expr {$offset * 1e12}]]]
+        lappend alignment [dict merge $result [dict create offset $offset]]
+        incr k
+    }
+    set best [least [lmap entry $alignment {expr {[dict get $entry kind] eq "point" ? $entry : [continue]}}] hi]
+    if {abs([dict get $best offset] - [dict get $values boff]) > 1e-15} {
+        error "$source: the session placed the widths at offset [dict get $values boff] s, the least amplitude is at [dict get $best offset] s"
+    }
+    return [dict create polarity $polarity rows $rows w1 $first offset [dict get $best offset] alignment $alignment \
+                middle [lindex $widths [middle]] middle_delay [dict get $values dly_w[middle]]]
+}
+
+# The entry of a list of dicts whose key is least; the first of equals.
+proc wuxcor::immunity::least {entries key} {
+    if {![llength $entries]} {
+        error "no $key to compare"
+    }
+    set best [lindex $entries 0]
+    foreach entry [lrange $entries 1 end] {
+        if {[dict get $entry $key] < [dict get $best $key]} {
+            set best $entry
+        }
+    }
+    return $best
+}
+
+# The table points of a curve: {width amplitude ...} from w1 on.
+proc wuxcor::immunity::points {curve} {
+    set points {}
+    foreach row [dict get $curve rows] {
+        if {[dict get $row kind] eq "point"} {
+            lappend points [dict get $row width] [dict get $row amplitude]
+        }
+    }
+    return $points
+}
+
+# Paper equation 10: ANTE = E(V^2*T) over the curve's points {width amplitude ...}, in V^2*s.
+proc wuxcor::immunity::ante {points} {
+    if {[llength $points] < 2 || [llength $points] % 2} {
+        error "ANTE needs one point at least, as width and amplitude pairs"
+    }
+    set sum 0.0
+    foreach {width amplitude} $points {
+        set sum [expr {$sum + $amplitude * $amplitude * $width}]
+    }
+    return [expr {$sum / ([llength $points] / 2)}]
+}
+
+# Linear interpolation of a table {width amplitude ...} in width, as a Liberty reader takes
+# it; a width outside the table is refused.
+proc wuxcor::immunity::interpolate {points width} {
+    if {[llength $points] < 4 || [llength $points] % 2} {
+        error "a noise table needs two points at least"
+    }
+    set first [lindex $points 0]
+    set last [lindex $points end-1]
+    if {$width < $first || $width > $last} {
+        error [format "width %.4g ps is outside the noise table's %.4g to %.4g ps; it is not extrapolated" \
+                   [expr {$width * 1e12}] [expr {$first * 1e12}] [expr {$last * 1e12}]]
+    }
+    set previous ""
+    foreach {w a} $points {
+        if {$previous ne ""} {
+            lassign $previous pw pa
+            if {$w <= $pw} {
+                error "the noise table's widths do not rise at [format %.4g [expr {$w * 1e12}]] ps"
+            }
+            if {$width <= $w} {
+                return [expr {$pa + ($a - $pa) * ($width - $pw) / ($w - $pw)}]
+            }
+        }
+        set previous [list $w $a]
+    }
+    return [lindex $points end]
+}
+
+# ------------------------------------------------------------------------
+# Curve file
+# ------------------------------------------------------------------------
+
+# One block per pin and polarity:
+#   curve PIN POLARITY offset S middle S middle_delay S w1 S
+#   width S immune QA QB delay S
+#   width S point AMPLITUDE LO HI QA QB delay S peak S
+#   end
+proc wuxcor::immunity::curve_lines {pin curve} {
+    set lines [list [format "curve %s %s offset %.6g middle %.6g middle_delay %.6g w1 %.6g" $pin \
+                         [dict get $curve polarity] [dict get $curve offset] [dict get $curve middle] \
+                         [dict get $curve middle_delay] [dict get $curve w1]]]
+    foreach row [dict get $curve rows] {
+        if {[dict get $row kind] eq "immune"} {
+            lappend lines [format "width %.6g immune %.6g %.6g delay %.6g" [dict get $row width] \
+                               [dict get $row qa] [dict get $row qb] [dict get $row delay]]
+        } else {
+            lappend lines [format "width %.6g point %.6g %.6g %.6g %.6g %.6g delay %.6g peak %.6g" [dict get $row width] \
+                               [dict get $row amplitude] [dict get $row lo] [dict get $row hi] \
+                               [dict get $row qa] [dict get $row qb] [dict get $row delay] [dict get $row peak]]
+        }
+    }
+    lappend lines end
+    return $lines
+}
+
+proc wuxcor::immunity::write_curves {path curves command} {
+    set lines [list "# Noise immunity curves, generated by $command (src/immunity.tcl); not edited by hand." \
+                   "# Widths, offsets and delays in s, amplitudes and captured Q in V."]
+    foreach {key curve} $curves {
+        lassign $key pin polarity
+        lappend lines {*}[curve_lines $pin $curve]
+    }
+    file mkdir [file dirname $path]
+    set channel [open $path.new w]
+    puts $channel [join $lines \n]
+    close $channel
+    file rename -force $path.new $path
+}
+
+# Curves by {pin polarity}; every line must parse.
+proc wuxcor::immunity::read_curves {path} {
+    if {![file readable $path]} {
+        error "curve file not found: $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set curves [dict create]
+    set current ""
+    set number 0
+    set number_re {[-+0-9.eE]+}
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq "" || [string match #* $line]} {
+            continue
+        }
+        if {$current eq "" && [regexp "^curve (\\S+) (low|high) offset ($number_re) middle ($number_re) middle_delay ($number_re) w1 ($number_re)\$" \
+                                   $line -> pin polarity offset middle delay w1]} {
+            set current [list $pin $polarity]
+            set curve [dict create polarity $polarity offset $offset middle $middle middle_delay $delay w1 $w1 rows {}]
+            continue
+        }
+        if {$current ne "" && [regexp "^width ($number_re) immune ($number_re) ($number_re) delay ($number_re)\$" $line -> width qa qb delay]} {
+            dict lappend curve rows [dict create kind immune width $width qa $qa qb $qb delay $delay]
+            continue
+        }
+        if {$current ne "" && [regexp "^width ($number_re) point ($number_re) ($number_re) ($number_re) ($number_re) ($number_re) delay ($number_re) peak ($number_re)\$" \
+                                   $line -> width amplitude lo hi qa qb delay peak]} {
+            dict lappend curve rows [dict create kind point width $width amplitude $amplitude lo $lo hi $hi qa $qa qb $qb \
+                                         delay $delay peak $peak]
+            continue
+        }
+        if {$current ne "" && $line eq "end"} {
+            if {![llength [points $curve]] } {
+                error "$path:$number: curve [join $current] has no point"
+            }
+            dict set curves $current $curve
+            set current ""
+            continue
+        }
+        error "$path:$number: unparsed line: $line"
+    }
+    if {$current ne ""} {
+        error "$path: curve [join $current] has no end line"
+    }
+    foreach value [list {*}[dict values $curves]] {
+        foreach row [dict get $value rows] {
+            dict for {key number} $row {
+                if {$key ni {kind} && ![string is double -strict $number]} {
+                    error "$path: $key '$number' is not a number"
+                }
+            }
+        }
+    }
+    return $curves
+}
+
+# ------------------------------------------------------------------------
+# Command: curves
+# ------------------------------------------------------------------------
+
+proc wuxcor::immunity::command {words} {
+    set options [wuxcor::options $words [list \
+        {pins {din0[3] addr0[2] csb0} text "macro input pins whose curves are built"} \
+        {polarity {low high} text "low: pin held low, rising pulse; high: held high, falling pulse"} \
+        {corner tt} [list macro $wuxcor::bench::default_macro] {work build/wuxcor} {stages build/stages} \
+        {stage ""} {models ""} \
+        {out "" text "curve file to write; '' writes <work>/lib/pins/<macro>_<corner>.curves"} \
+        {report ""} {jobs 0}]]
+    set result [curves $options]
+    foreach line [curve_summary $result] {
+        puts $line
+    }
+    if {[dict get $options report] ne ""} {
+        set channel [open [dict get $options report] w]
+        puts $channel [join [list "# bin/wuxcor immunity [join $words]" {*}[curve_report $result]] \n]
+        close $channel
+        puts "wrote [dict get $options report]"
+    }
+    return $result
+}
+
+# Stage netlists of the pins, each checked: {pin {cell file}}
+proc wuxcor::immunity::stages_of {options pins} {
+    set corner [dict get $options corner]
+    set macro [dict get $options macro]
+    wuxcor::bench::check_pins $macro $pins
+    if {[dict get $options stage] ne "" && [llength $pins] != 1} {
+        error "-stage names one stage netlist, so give one pin, not [llength $pins]"
+    }
+    set stages [dict create]
+    foreach pin $pins {
+        set cell [wuxcor::bench::stage_cell_name $macro $pin]
+        set file [dict get $options stage]
+        if {$file eq ""} {
+            set file [file join [dict get $options stages] $corner $cell.sp]
+        }
+        if {![file readable $file]} {
+            error "$file not found (run wuxcor bench -corner $corner first)"
+        }
+        dict set stages $pin [dict create cell $cell file [file normalize $file]]
+    }
+    return $stages
+}
+
+proc wuxcor::immunity::models_of {options} {
+    if {[dict get $options models] eq ""} {
+        return [wuxcor::ngspice::corner_lines [dict get $options corner]]
+    }
+    if {![file readable [dict get $options models]]} {
+        error "models file not found: [dict get $options models]"
+    }
+    return ".include \"[file normalize [dict get $options models]]\""
+}
+
+proc wuxcor::immunity::curves {options} {
+    set corner [dict get $options corner]
+    set vdd [dict get [wuxcor::kit::corner $corner] vdd]
+    set pins [dict get $options pins]
+    set polarities [dict get $options polarity]
+    if {![llength $pins] || ![llength $polarities]} {
+        error "give at least one pin and one polarity"
+    }
+    foreach polarity $polarities {
+        check_polarity $polarity
+    }
+    wuxcor::ngspice::require_tools
+    set stages [stages_of $options $pins]
+    set models [models_of $options]
+    set out [dict get $options out]
+    if {$out eq ""} {
+        set out [file join [dict get $options work] lib pins [dict get $options macro]_$corner.curves]
+    }
+    set base [wuxcor::lock::step [dict get $options work] $corner immunity]
+    set folders {}
+    set plans {}
+    foreach pin $pins {
+        set stage [dict get $stages $pin]
+        foreach polarity $polarities {
+            set folder [file join $base [wuxcor::delay::net_folder $pin] curve_$polarity]
+            set deck [deck [dict get $stage file] [dict get $stage cell] $models $corner [curve_runs $polarity $vdd] \
+                          "noise immunity curve of $pin held $polarity"]
+            if {![wuxcor::ngspice::finished $folder $deck [curve_names]]} {
+                lappend folders [wuxcor::ngspice::prepare $folder $deck]
+            }
+            lappend plans [list $pin $polarity] $folder
+        }
+    }
+    if {[llength $folders]} {
+        wuxcor::ngspice::run_all $folders [file join $base curves.jobs] [dict get $options jobs]
+    }
+    set curves {}
+    foreach {key folder} $plans {
+        set values [wuxcor::ngspice::results $folder [curve_names]]
+        set curve [curve_of $values [lindex $key 1] $vdd [file join $folder ngspice.log]]
+        dict set curve ante [ante [points $curve]]
+        dict set curve folder $folder
+        lappend curves $key $curve
+    }
+    set shown [lmap word [list -pins $pins -polarity $polarities -corner $corner] {
+        expr {[llength $word] == 1 && ![string match {*[[]*} $word] ? $word : "'$word'"}
+    }]
+    write_curves $out $curves "bin/wuxcor immunity [join $shown]"
+    return [dict create corner $corner vdd $vdd curves $curves out $out]
+}
+
+proc wuxcor::immunity::curve_summary {result} {
+    set lines {}
+    foreach {key curve} [dict get $result curves] {
+        lassign $key pin polarity
+        set points [points $curve]
+        lappend lines [format "%-9s held %-4s w1 %.1f ps, widest %.1f ps at %.4f V, offset %.0f ps, ANTE %.5g V^2*ns" \
+                           $pin $polarity [expr {[dict get $curve w1] * 1e12}] [expr {[lindex $points end-1] * 1e12}] \
+                           [lindex $points end] [expr {[dict get $curve offset] * 1e12}] [expr {[dict get $curve ante] * 1e9}]]
+    }
+    lappend lines "wrote [dict get $result out]"
+    return $lines
+}
+
+# Curves in the report: table, then a text plot of amplitude against log width.
+proc wuxcor::immunity::curve_report {result} {
+    set vdd [dict get $result vdd]
+    set lines {}
+    foreach {key curve} [dict get $result curves] {
+        lassign $key pin polarity
+        lappend lines "" [format "Curve of %s held %s: peak %.0f ps after the clk0 edge at the middle width (%.1f ps), ANTE %.5g V^2*ns" \
+                              $pin $polarity [expr {[dict get $curve offset] * 1e12}] [expr {[dict get $curve middle] * 1e12}] \
+                              [expr {[dict get $curve ante] * 1e9}]] \
+            [format "  %10s  %-7s %9s  %-19s  %9s" "width ps" kind "amp V" "bracket seen V" "delay ps"]
+        foreach row [dict get $curve rows] {
+            if {[dict get $row kind] eq "immune"} {
+                lappend lines [format "  %10.1f  %-7s %9s  %-19s  %9.1f" [expr {[dict get $row width] * 1e12}] immune "-" \
+                                   [format "0 keeps, %.2f keeps" $vdd] [expr {[dict get $row delay] * 1e12}]]
+            } else {
+                lappend lines [format "  %10.1f  %-7s %9.4f  %-19s  %9.1f" [expr {[dict get $row width] * 1e12}] point \
+                                   [dict get $row amplitude] [format "%.4f to %.4f" [dict get $row lo] [dict get $row hi]] \
+                                   [expr {[dict get $row delay] * 1e12}]]
+            }
+        }
+        lappend lines {*}[plot [points $curve] $vdd]
+    }
+    return $lines
+}
+
+# Text plot: one row per listed point, a bar as long as its amplitude.
+proc wuxcor::immunity::plot {points vdd} {
+    set lines [list "  amplitude against width (each # is [format %.3f [expr {$vdd / 50.0}]] V; | marks Vdd)"]
+    foreach {width amplitude} $points {
+        set count [expr {int(round($amplitude / $vdd * 50))}]
+        lappend lines [format "  %8.1f ps %-50s|" [expr {$width * 1e12}] [string repeat # $count]]
+    }
+    return $lines
+}
+
+# ------------------------------------------------------------------------
+# Noise tables in a stage library
+# ------------------------------------------------------------------------
+
+# The noise table of a stage cell's data pin and polarity as {width_s height_V ...}, from
+# the setup_rising group where the writer puts it; a missing or garbled table fails.
+proc wuxcor::immunity::library_table {library path cell polarity} {
+    set cells [wuxcor::liberty::subgroups $library cell $cell]
+    if {[llength $cells] != 1} {
+        error "$path: no cell $cell"
+    }
+    set found {}
+    foreach pin [wuxcor::liberty::subgroups [lindex $cells 0] pin] {
+        foreach timing [wuxcor::liberty::subgroups $pin timing] {
+            lappend found {*}[wuxcor::liberty::subgroups $timing noise_immunity_$polarity]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "$path: $cell has [llength $found] noise_immunity_$polarity tables, one expected"
+    }
+    set attributes [dict get [lindex $found 0] attributes]
+    foreach key {index_1 values} {
+        if {![dict exists $attributes $key]} {
+            error "$path: the noise_immunity_$polarity table of $cell has no $key"
+        }
+    }
+    if {[catch {
+        set widths [wuxcor::liberty::numbers [dict get $attributes index_1]]
+        set heights [wuxcor::liberty::numbers [join [dict get $attributes values] ,]]
+    } message]} {
+        error "$path: the noise_immunity_$polarity table of $cell: $message"
+    }
+    if {[llength $widths] < 2 || [llength $widths] != [llength $heights]} {
+        error "$path: the noise_immunity_$polarity table of $cell has [llength $widths] widths and [llength $heights] values"
+    }
+    set points {}
+    foreach width $widths height $heights {
+        lappend points [format %.9g [expr {$width * 1e-9}]] $height
+    }
+    return $points
+}
+
+# Four widths that the curve never saw: the geometric middle of its first interval, of the
+# intervals a third and two thirds along, and of its last.
+proc wuxcor::immunity::unseen_widths {points} {
+    set widths [lmap {width height} $points {set width}]
+    set count [expr {[llength $widths] - 1}]
+    if {$count < 4} {
+        error "a curve of [llength $widths] points has too few intervals for four unseen widths"
+    }
+    set chosen {}
+    foreach at [list 0 [expr {$count / 3}] [expr {(2 * $count) / 3}] [expr {$count - 1}]] {
+        lappend chosen [format %.6g [expr {sqrt([lindex $widths $at] * [lindex $widths $at+1])}]]
+    }
+    if {[llength [lsort -unique $chosen]] != 4} {
+        error "the unseen widths of the curve are not four different ones: [join $chosen {, }]"
+    }
+    return $chosen
+}
+
+# Playback session of one pin and polarity: for each width the delay run, then a bisection
+# at the curve's offset corrected by the delay, or over every offset where own is 1.
+proc wuxcor::immunity::playback_runs {polarity vdd curve widths own} {
+    variable offsets
+    set lines [list {*}[preamble] [held_line $polarity $vdd]]
+    set i 0
+    foreach width $widths {
+        lappend lines "let dly_p$i = 0"
+        incr i
+    }
+    set i 0
+    foreach width $widths {
+        lappend lines {*}[delay_lines p$i $polarity $vdd $width]
+        incr i
+    }
+    set i 0
+    foreach width $widths {
+        lassign [timing $width] tclk tread stop
+        lappend lines "alterparam pw = [format %.6g $width]" [format "alterparam tclk = %.6g" $tclk]
+        if {[lindex $own $i]} {
+            set k 0
+            foreach offset $offsets {
+                lappend lines [format "alterparam tpk = %.6g" [expr {$tclk + $offset}]] \
+                    {*}[bisect_lines p${i}_$k $polarity $vdd $tread $stop]
+                incr k
+            }
+        } else {
+            lappend lines [format "let tpk = %.9g + %.9g - (dly_p%d - %.9g)" $tclk [dict get $curve offset] $i \
+                               [dict get $curve middle_delay]] "alterparam tpk = \$&tpk" \
+                {*}[bisect_lines p$i $polarity $vdd $tread $stop]
+        }
+        incr i
+    }
+    return $lines
+}
+
+proc wuxcor::immunity::playback_names {widths own} {
+    variable offsets
+    set names {}
+    set i 0
+    foreach width $widths {
+        lappend names dly_p$i
+        if {[lindex $own $i]} {
+            for {set k 0} {$k < [llength $offsets]} {incr k} {
+                lappend names {*}[bisect_names p${i}_$k]
+            }
+        } else {
+            lappend names {*}[bisect_names p$i]
+        }
+        incr i
+    }
+    return $names
+}
+
+# The playback rows of a session: width, bisected height, the table's, the difference.
+proc wuxcor::immunity::playback_rows {values polarity vdd widths own table source} {
+    variable offsets
+    set rows {}
+    set i 0
+    foreach width $widths {
+        set what [format "%s: width %.4g ps" $source [expr {$width * 1e12}]]
+        if {[lindex $own $i]} {
+            set tried {}
+            set k 0
+            foreach offset $offsets {
+                set result [bisection $values p${i}_$k $polarity $vdd [format "%s, offset %.4g ps" $what [expr {$offset * 1e12}]]]
+                if {[dict get $result kind] eq "point"} {
+                    lappend tried [dict merge $result [dict create offset $offset]]
+                }
+                incr k
+            }
+            if {![llength $tried]} {
+                error "$what: no offset of the list flips the captured value at [format %.4g $vdd] V"
+            }
+            set result [least $tried amplitude]
+        } else {
+            set result [bisection $values p$i $polarity $vdd $what]
+            if {[dict get $result kind] ne "point"} {
+                error "$what keeps the captured value at [format %.4g $vdd] V inside the curve's range"
+            }
+            dict set result offset ""
+        }
+        set expected [interpolate $table $width]
+        lappend rows [dict merge $result [dict create width $width table $expected own [lindex $own $i] \
+                                                 error [expr {[dict get $result amplitude] - $expected}]]]
+        incr i
+    }
+    return $rows
+}
+
+# The entry whose key is largest in size; the first of equals.
+proc wuxcor::immunity::worst_error {rows} {
+    if {![llength $rows]} {
+        error "no playback row to compare"
+    }
+    set best [lindex $rows 0]
+    foreach row [lrange $rows 1 end] {
+        if {abs([dict get $row error]) > abs([dict get $best error])} {
+            set best $row
+        }
+    }
+    return $best
+}
+
+# ------------------------------------------------------------------------
+# Command: playback
+# ------------------------------------------------------------------------
+
+namespace eval wuxcor::immunity {
+    # The pins and polarities whose narrowest unseen width searches its own worst offset
+    variable own_search [list [list {din0[3]} low] [list csb0 high]]
+}
+
+proc wuxcor::immunity::playback_command {words} {
+    set options [wuxcor::options $words [list \
+        {pins {din0[3] addr0[2] csb0} text "macro input pins whose noise tables are played back"} \
+        {corner tt} [list macro $wuxcor::bench::default_macro] {work build/wuxcor} {stages build/stages} \
+        {stage ""} {stage_pin "" text "pin whose stage -stage gives; '' takes the first of -pins"} {models ""} \
+        {lib "" text "stage Liberty with the noise tables; '' takes the committed lib/pins/<macro>_<corner>.lib"} \
+        {curves "" text "curve file of those tables; '' takes the committed lib/pins/<macro>_<corner>.curves"} \
+        {report ""} {jobs 0}]]
+    set result [playback $options]
+    set lines [playback_lines $result]
+    foreach line $lines {
+        puts $line
+    }
+    if {[dict get $options report] ne ""} {
+        set channel [open [dict get $options report] w]
+        puts $channel [join [list "# bin/wuxcor playback [join $words]" {*}$lines] \n]
+        close $channel
+        puts "wrote [dict get $options report]"
+    }
+    return $result
+}
+
+proc wuxcor::immunity::playback {options} {
+    variable own_search
+    set corner [dict get $options corner]
+    set vdd [dict get [wuxcor::kit::corner $corner] vdd]
+    set macro [dict get $options macro]
+    set pins [dict get $options pins]
+    if {![llength $pins]} {
+        error "no pin given"
+    }
+    wuxcor::ngspice::require_tools
+    wuxcor::bench::check_pins $macro $pins
+    set stage_pin [dict get $options stage_pin]
+    if {$stage_pin eq ""} {
+        set stage_pin [lindex $pins 0]
+    }
+    set stages [dict create]
+    foreach pin $pins {
+        set given [expr {$pin eq $stage_pin ? [dict get $options stage] : ""}]
+        dict set stages $pin [dict get [stages_of [dict merge $options [dict create stage $given]] [list $pin]] $pin]
+    }
+    set models [models_of $options]
+    set lib [dict get $options lib]
+    if {$lib eq ""} {
+        set lib [wuxcor::path lib pins ${macro}_$corner.lib]
+    }
+    set file [dict get $options curves]
+    if {$file eq ""} {
+        set file [wuxcor::path lib pins ${macro}_$corner.curves]
+    }
+    set library [wuxcor::liberty::read $lib]
+    wuxcor::liberty::check_corner $library $corner $lib
+    set curves [read_curves $file]
+    set plans {}
+    foreach pin $pins {
+        foreach polarity {low high} {
+            if {![dict exists $curves [list $pin $polarity]]} {
+                error "$file: no curve of $pin held $polarity"
+            }
+            set curve [dict get $curves [list $pin $polarity]]
+            set table [library_table $library $lib [dict get $stages $pin cell] $polarity]
+            set widths [unseen_widths $table]
+            set own [list [expr {[list $pin $polarity] in $own_search}] 0 0 0]
+            lappend plans [list $pin $polarity $curve $table $widths $own]
+        }
+    }
+
+    set base [wuxcor::lock::step [dict get $options work] $corner playback]
+    set folders {}
+    set sessions {}
+    foreach plan $plans {
+        lassign $plan pin polarity curve table widths own
+        set folder [file join $base [wuxcor::delay::net_folder $pin] $polarity]
+        set deck [deck [dict get $stages $pin file] [dict get $stages $pin cell] $models $corner \
+                      [playback_runs $polarity $vdd $curve $widths $own] "noise table playback of $pin held $polarity"]
+        if {![wuxcor::ngspice::finished $folder $deck [playback_names $widths $own]]} {
+            lappend folders [wuxcor::ngspice::prepare $folder $deck]
+        }
+        lappend sessions $plan $folder
+    }
+    if {[llength $folders]} {
+        wuxcor::ngspice::run_all [longest_own $folders $sessions] [file join $base playback.jobs] [dict get $options jobs]
+    }
+    set rows {}
+    foreach {plan folder} $sessions {
+        lassign $plan pin polarity curve table widths own
+        set values [wuxcor::ngspice::results $folder [playback_names $widths $own]]
+        foreach row [playback_rows $values $polarity $vdd $widths $own $table [file join $folder ngspice.log]] {
+            lappend rows [dict merge $row [dict create pin $pin polarity $polarity]]
+        }
+    }
+    return [dict create corner $corner rows $rows worst [worst_error $rows] lib $lib curves $file]
+}
+
+# Folders with an own offset search first, because they run longest.
+proc wuxcor::immunity::longest_own {folders sessions} {
+    set first {}
+    set rest {}
+    foreach {plan folder} $sessions {
+        if {$folder ni $folders} {
+            continue
+        }
+        if {1 in [lindex $plan 5]} {
+            lappend first $folder
+        } else {
+            lappend rest $folder
+        }
+    }
+    return [list {*}$first {*}$rest]
+}
+
+proc wuxcor::immunity::playback_lines {result} {
+    set lines [list "Noise tables of [wuxcor::relative [dict get $result lib]] played back in ngspice at widths that the curves" \
+                   "([wuxcor::relative [dict get $result curves]]) never saw; 'own' rows searched their own worst offset." \
+                   [format "  %-9s %-5s %10s %10s %10s %9s  %s" pin held "width ps" "ngspice V" "table V" "error mV" placement]]
+    foreach row [dict get $result rows] {
+        set placement [expr {[dict get $row own] ? [format "own offset %.0f ps" [expr {[dict get $row offset] * 1e12}]] : "curve's offset"}]
+        lappend lines [format "  %-9s %-5s %10.1f %10.4f %10.4f %+9.2f  %s" [dict get $row pin] [dict get $row polarity] \
+                           [expr {[dict get $row width] * 1e12}] [dict get $row amplitude] [dict get $row table] \
+                           [expr {[dict get $row error] * 1e3}] $placement]
+    }
+    set worst [dict get $result worst]
+    lappend lines [format "worst: %s held %s at %.1f ps, %+.2f mV" [dict get $worst pin] [dict get $worst polarity] \
+                       [expr {[dict get $worst width] * 1e12}] [expr {[dict get $worst error] * 1e3}]] \
+        [format "immunity_error_mv = %.4f" [expr {abs([dict get $worst error]) * 1e3}]]
+    return $lines
+}

@@ -1,0 +1,329 @@
+# ------------------------------------------------------------------------
+# immunity.test   noise immunity curves, ANTE, the curve file, the noise
+#                 tables and their playback: hand calculations, second
+#                 simulations, limits and bad input
+# ------------------------------------------------------------------------
+
+namespace import ::tcltest::*
+
+namespace eval ::test::immunity {
+    variable root [wuxcor::path build tests immunity]
+    variable cases [wuxcor::path tests cases glitch]
+    variable vdd 1.8
+    variable macro sky130_sram_1kbyte_1rw1r_32x256_8
+
+    proc run_deck {folder deck names} {
+        if {![wuxcor::ngspice::finished $folder $deck $names]} {
+            wuxcor::ngspice::prepare $folder $deck
+            wuxcor::ngspice::run_all [list $folder] $folder.jobs 1
+        }
+        return [wuxcor::ngspice::results $folder $names]
+    }
+
+    proc write {path text} {
+        file mkdir [file dirname $path]
+        set channel [open $path w]
+        puts -nonewline $channel $text
+        close $channel
+        return $path
+    }
+
+    # The CI sample curve, as make sample writes it
+    proc sample {} {
+        variable macro
+        wuxcor::immunity::read_curves [wuxcor::path build lib pins sample ${macro}_tt.curves]
+    }
+
+    # Values of a whole curve session where every width and offset reads as given
+    proc values {qa qb} {
+        set values [dict create best 1.0 boff [lindex $wuxcor::immunity::offsets 0]]
+        foreach name [wuxcor::immunity::curve_names] {
+            switch -glob -- $name {
+                qa_* { dict set values $name $qa }
+                qb_* { dict set values $name $qb }
+                lo_* { dict set values $name 0.9 }
+                hi_* { dict set values $name 0.9018 }
+                worst_* { dict set values $name 0 }
+                dly_* - tpk_* { dict set values $name 1e-10 }
+            }
+        }
+        return $values
+    }
+}
+
+# ------------------------------------------------------------------------
+# ANTE, the width list, interpolation
+# ------------------------------------------------------------------------
+
+test ante-hand {ANTE of three points by hand: (1*1 + 0.25*2 + 0.0625*4)/3 V^2*ns} -body {
+    set ante [wuxcor::immunity::ante {1e-9 1.0 2e-9 0.5 4e-9 0.25}]
+    expr {abs($ante * 1e9 - (1.0 + 0.5 + 0.25) / 3.0) < 1e-9}
+} -result 1
+
+test ante-garbled {ANTE of no point is refused} -body {
+    wuxcor::immunity::ante {}
+} -returnCodes error -result {ANTE needs one point at least, as width and amplitude pairs}
+
+test widths-ratio {adjacent listed widths are at most 1.3 apart} -body {
+    set worst 0
+    set previous ""
+    foreach width $wuxcor::immunity::widths {
+        if {$previous ne ""} {
+            set worst [expr {max($worst, $width / $previous)}]
+        }
+        set previous $width
+    }
+    expr {$worst <= 1.3 && $worst > 1.2}
+} -result 1
+
+# A table whose heights all differ and whose steps are unequal
+namespace eval ::test::immunity {
+    variable table {1e-10 1.7 2e-10 1.3 5e-10 1.1 1.1e-9 0.95}
+}
+
+test interpolate-on-grid {a listed width gives its height} -body {
+    wuxcor::immunity::interpolate $::test::immunity::table 2e-10
+} -result 1.3
+
+test interpolate-off-grid {between the first two points by hand} -body {
+    expr {abs([wuxcor::immunity::interpolate $::test::immunity::table 1.25e-10] - (1.7 - 0.4 * 0.25)) < 1e-12}
+} -result 1
+
+test interpolate-last-interval {in the last interval by hand} -body {
+    expr {abs([wuxcor::immunity::interpolate $::test::immunity::table 8e-10] - (1.1 - 0.15 * 0.5)) < 1e-12}
+} -result 1
+
+test interpolate-below {a width below the first point is refused} -body {
+    wuxcor::immunity::interpolate $::test::immunity::table 0.99e-10
+} -returnCodes error -result {width 99 ps is outside the noise table's 100 to 1100 ps; it is not extrapolated}
+
+test interpolate-above {a width above the last point is refused} -body {
+    wuxcor::immunity::interpolate $::test::immunity::table 1.11e-9
+} -returnCodes error -result {width 1110 ps is outside the noise table's 100 to 1100 ps; it is not extrapolated}
+
+test unseen-widths {four unseen widths: the first interval, a third, two thirds and the last} -body {
+    set points {}
+    foreach width {1 2 4 8 16 32 64} {
+        lappend points [expr {$width * 1e-10}] 1.0
+    }
+    wuxcor::immunity::unseen_widths $points
+} -result [list [format %.6g [expr {sqrt(2) * 1e-10}]] [format %.6g [expr {sqrt(32) * 1e-10}]] \
+               [format %.6g [expr {sqrt(512) * 1e-10}]] [format %.6g [expr {sqrt(2048) * 1e-10}]]]
+
+# ------------------------------------------------------------------------
+# Least, worst, and the bracket rules
+# ------------------------------------------------------------------------
+
+test least-both-orders {the least amplitude is found in either order} -body {
+    set a [dict create offset 1 amplitude 1.21]
+    set b [dict create offset 2 amplitude 1.19]
+    list [dict get [wuxcor::immunity::least [list $a $b] amplitude] offset] \
+        [dict get [wuxcor::immunity::least [list $b $a] amplitude] offset]
+} -result {2 2}
+
+test worst-both-orders {the worst playback error by size is found in either order, negative ones too} -body {
+    set a [dict create width 1 error 0.004]
+    set b [dict create width 2 error -0.006]
+    list [dict get [wuxcor::immunity::worst_error [list $a $b]] width] \
+        [dict get [wuxcor::immunity::worst_error [list $b $a]] width]
+} -result {2 2}
+
+test bracket-zero-flips {a 0 V pulse that flips the captured value fails with both captured values} -body {
+    wuxcor::immunity::bisection {qa_w0 1.8 qb_w0 1.8 lo_w0 0 hi_w0 1.8 worst_w0 0} w0 low 1.8 "width 40 ps"
+} -returnCodes error -result {width 40 ps: a 0 V pulse flips the captured value (captured Q 1.8000 V with a 0 V pulse and 1.8000 V with a 1.8 V pulse)}
+
+test bracket-vdd-keeps {a Vdd pulse that keeps the value is an immune width, with no point} -body {
+    dict get [wuxcor::immunity::bisection {qa_w0 0 qb_w0 0 lo_w0 0 hi_w0 1.8 worst_w0 0} w0 low 1.8 "width 40 ps"] kind
+} -result immune
+
+test bracket-unsettled {a Q reading between 10 % and 90 % of Vdd has not settled} -body {
+    wuxcor::immunity::bisection {qa_w0 0 qb_w0 0.9 lo_w0 0 hi_w0 1.8 worst_w0 0} w0 low 1.8 "width 40 ps"
+} -returnCodes error -result {width 40 ps, 1.8 V pulse: Q at 0.9000 V has not settled}
+
+test curve-never-flips {a stage that never flips at Vdd fails with both captured values} -body {
+    wuxcor::immunity::curve_of [::test::immunity::values 0 0] low 1.8 session
+} -returnCodes error -result {session: no listed width flips the captured value at 1.8 V (widest: captured Q 0.0000 V with a 0 V pulse and 0.0000 V with a 1.8 V pulse)}
+
+test curve-wider-keeps {a width above w1 whose Vdd pulse keeps the value fails} -body {
+    set values [::test::immunity::values 0 1.8]
+    dict set values qb_w5 0
+    wuxcor::immunity::curve_of $values low 1.8 session
+} -returnCodes error -match glob -result {session: width * ps keeps the captured value at 1.8 V although the narrower 40 ps flips it; immunity must fall with width (captured Q 0.0000 V with a 0 V pulse and 0.0000 V with a 1.8 V pulse)}
+
+# ngspice: the stand-in stage of tests/cases/glitch, whose Q never moves
+foreach {name cell qa} {never test_stage 0 zero test_stage_high 1.8} {
+    test curve-ngspice-$name "a curve session on a stand-in whose Q stays at $qa V fails with both captured values" -body {
+        set folder [file join $::test::immunity::root stand_in_$name]
+        set deck [wuxcor::immunity::deck [file join $::test::immunity::cases stage.sp] $cell \
+                      [wuxcor::ngspice::corner_lines tt] tt [wuxcor::immunity::curve_runs low 1.8] "stand-in $name"]
+        set values [::test::immunity::run_deck $folder $deck [wuxcor::immunity::curve_names]]
+        wuxcor::immunity::curve_of $values low 1.8 stand-in
+    } -returnCodes error -match glob -result [expr {$name eq "never"
+        ? {stand-in: no listed width flips the captured value at 1.8 V (widest: captured Q * V with a 0 V pulse and * V with a 1.8 V pulse)}
+        : {stand-in: width 40 ps: a 0 V pulse flips the captured value (captured Q 1.8000 V with a 0 V pulse and 1.8000 V with a 1.8 V pulse)}}]
+}
+
+# ------------------------------------------------------------------------
+# The pulse in ngspice
+# ------------------------------------------------------------------------
+
+foreach width {60e-12 1.2e-9} {
+    test pulse-width-[format %g [expr {$width * 1e12}]] "the triangular pulse is [format %g [expr {$width * 1e12}]] ps wide at half height within 1 %" -body {
+        set folder [file join $::test::immunity::root pulse_[format %g [expr {$width * 1e12}]]]
+        set peak [expr {2 * $width + 0.2e-9}]
+        set runs [list "alterparam pw = $width" "alterparam amp = 0.6" "alterparam tpk = $peak" "alterparam tclk = 1" reset \
+                      [wuxcor::delay::tran_line [expr {$peak + 2 * $width}]] \
+                      "meas tran pulse_width trig v(pin) val=0.3 rise=1 targ v(pin) val=0.3 fall=1"]
+        set deck [wuxcor::immunity::deck [file join $::test::immunity::cases stage.sp] test_stage \
+                      [wuxcor::ngspice::corner_lines tt] tt $runs "pulse width"]
+        set values [::test::immunity::run_deck $folder $deck pulse_width]
+        expr {abs([dict get $values pulse_width] / $width - 1) <= 0.01 ? "ok" : [dict get $values pulse_width]}
+    } -result ok
+}
+
+# ------------------------------------------------------------------------
+# The sample curve that make sample builds (din0[3] held low)
+# ------------------------------------------------------------------------
+
+test widest-static-level {at the widest width the curve is within 20 mV of the stage's static switching level} -body {
+    set curve [dict get [::test::immunity::sample] [list {din0[3]} low]]
+    set points [wuxcor::immunity::points $curve]
+    # the static level: where the DC transfer curve at the master node crosses Vdd/2
+    set folder [file join $::test::immunity::root static]
+    set stage [wuxcor::path build stages tt ${::test::immunity::macro}__din0_3__stage.sp]
+    set cell ${::test::immunity::macro}__din0_3__stage
+    set circuit [dict create models [wuxcor::ngspice::corner_lines tt] cells [wuxcor::kit::cell_netlist] \
+                     stage $stage stage_cell $cell driver sky130_fd_sc_hd__inv_1 corner tt]
+    set deck [wuxcor::glitch::static_deck $circuit 1.8 [wuxcor::glitch::pin_devices $stage $cell] \
+                  [file join $folder curve.txt] "static level"]
+    ::test::immunity::run_deck $folder $deck [wuxcor::glitch::static_names]
+    set level ""
+    foreach {x y} [wuxcor::delay::read_samples [file join $folder curve.txt]] {
+        if {$y < 0.9} {
+            set level $x
+            break
+        }
+    }
+    set miss [expr {([lindex $points end] - $level) * 1e3}]
+    expr {abs($miss) <= 20 ? "ok" : [format "widest %.1f ps at %.4f V, static level %.4f V: %+.1f mV" \
+                                          [expr {[lindex $points end-1] * 1e12}] [lindex $points end] $level $miss]}
+} -result ok
+
+test second-bisection {a second bisection with its own bracket at the middle width agrees within 1.8 mV} -body {
+    set curve [dict get [::test::immunity::sample] [list {din0[3]} low]]
+    set row [lindex [dict get $curve rows] [wuxcor::immunity::middle]]
+    set width [dict get $row width]
+    lassign [wuxcor::immunity::timing $width] tclk tread stop
+    set runs [list {*}[wuxcor::immunity::preamble] [wuxcor::immunity::held_line low 1.8] "alterparam pw = $width" "alterparam tclk = $tclk" \
+                  "alterparam tpk = [dict get $row peak]" {*}[wuxcor::immunity::bisect_lines s low 1.8 $tread $stop 0.5 1.8]]
+    set folder [file join $::test::immunity::root second]
+    set deck [wuxcor::immunity::deck [wuxcor::path build stages tt ${::test::immunity::macro}__din0_3__stage.sp] \
+                  ${::test::immunity::macro}__din0_3__stage [wuxcor::ngspice::corner_lines tt] tt $runs "second bisection"]
+    set values [::test::immunity::run_deck $folder $deck [wuxcor::immunity::bisect_names s]]
+    set result [wuxcor::immunity::bisection $values s low 1.8 second]
+    set difference [expr {abs([dict get $result amplitude] - [dict get $row amplitude]) * 1e3}]
+    expr {$difference <= 1.8 ? "ok" : [format "%.2f mV" $difference]}
+} -result ok
+
+# ------------------------------------------------------------------------
+# Curve file and noise tables: round trip and bad input
+# ------------------------------------------------------------------------
+
+namespace eval ::test::immunity {
+    variable curve_text {# a curve file
+curve din0[3] low offset 2e-10 middle 3.957e-10 middle_delay 1.27e-10 w1 8.59e-11
+width 6.66e-11 immune 0 0 delay 6.7e-11
+width 8.59e-11 point 1.7323 1.7314 1.7332 0 1.8 delay 8.6e-11 peak 1.3e-09
+width 1.108e-10 point 1.5706 1.5697 1.5715 0 1.8 delay 9.8e-11 peak 1.35e-09
+end
+}
+}
+
+test curves-round-trip {a curve file reads back as written} -body {
+    set path [::test::immunity::write [file join $::test::immunity::root curves.txt] $::test::immunity::curve_text]
+    set curves [wuxcor::immunity::read_curves $path]
+    set again [file join $::test::immunity::root again.txt]
+    wuxcor::immunity::write_curves $again $curves test
+    list [wuxcor::immunity::points [dict get $curves [list {din0[3]} low]]] \
+        [expr {[wuxcor::immunity::read_curves $again] eq $curves}]
+} -result {{8.59e-11 1.7323 1.108e-10 1.5706} 1}
+
+test curves-unparsed {a curve file with an unparsed line fails and names it} -body {
+    set text [string map {"width 8.59e-11 point" "width 8.59e-11 pont"} $::test::immunity::curve_text]
+    wuxcor::immunity::read_curves [::test::immunity::write [file join $::test::immunity::root garbled.txt] $text]
+} -returnCodes error -match glob -result {*garbled.txt:4: unparsed line: width 8.59e-11 pont 1.7323*}
+
+test curves-no-end {a curve file without its end line fails} -body {
+    set text [string map {"end\n" ""} $::test::immunity::curve_text]
+    wuxcor::immunity::read_curves [::test::immunity::write [file join $::test::immunity::root noend.txt] $text]
+} -returnCodes error -match glob -result {*noend.txt: curve din0\[3\] low has no end line}
+
+test curves-missing {a missing curve file fails} -body {
+    wuxcor::immunity::read_curves [file join $::test::immunity::root none.txt]
+} -returnCodes error -match glob -result {curve file not found: *none.txt}
+
+namespace eval ::test::immunity {
+    proc library {noise} {
+        return "library (\"t\") \{
+    noise_lut_template (\"noise_widths_1\") \{
+        variable_1 : input_noise_width;
+        index_1 (\"0.1, 0.2, 0.5\");
+    \}
+    cell (\"stage\") \{
+        pin (\"D\") \{
+            direction : \"input\";
+            timing () \{
+                related_pin : \"CLK\";
+                timing_type : \"setup_rising\";
+                $noise
+            \}
+        \}
+    \}
+\}
+"
+    }
+}
+
+test table-read {a noise table of the stage library reads as widths in s and heights in V} -body {
+    set library [wuxcor::liberty::parse [::test::immunity::library \
+        {noise_immunity_low ("noise_widths_1") { index_1 ("0.1, 0.2, 0.5"); values ("1.7, 1.3, 1.1"); }}] lib]
+    wuxcor::immunity::library_table $library lib stage low
+} -result {1e-10 1.7 2e-10 1.3 5e-10 1.1}
+
+test table-missing {a stage library without the noise table fails} -body {
+    set library [wuxcor::liberty::parse [::test::immunity::library {}] lib]
+    wuxcor::immunity::library_table $library lib stage high
+} -returnCodes error -result {lib: stage has 0 noise_immunity_high tables, one expected}
+
+test table-garbled {a noise table with a garbled value fails} -body {
+    set library [wuxcor::liberty::parse [::test::immunity::library \
+        {noise_immunity_low ("noise_widths_1") { index_1 ("0.1, 0.2, 0.5"); values ("1.7, x, 1.1"); }}] lib]
+    wuxcor::immunity::library_table $library lib stage low
+} -returnCodes error -result {lib: the noise_immunity_low table of stage: not a number in a Liberty table: 'x'}
+
+test table-short {a noise table with fewer values than widths fails} -body {
+    set library [wuxcor::liberty::parse [::test::immunity::library \
+        {noise_immunity_low ("noise_widths_1") { index_1 ("0.1, 0.2, 0.5"); values ("1.7, 1.3"); }}] lib]
+    wuxcor::immunity::library_table $library lib stage low
+} -returnCodes error -result {lib: the noise_immunity_low table of stage has 3 widths and 2 values}
+
+test table-written {the committed stage library holds both tables of every pin, and they are the committed curves} -body {
+    set lib [wuxcor::path lib pins ${::test::immunity::macro}_tt.lib]
+    set library [wuxcor::liberty::read $lib]
+    set curves [wuxcor::immunity::read_curves [wuxcor::path lib pins ${::test::immunity::macro}_tt.curves]]
+    set misses {}
+    foreach {pin cell} [list {din0[3]} din0_3_ {addr0[2]} addr0_2_ csb0 csb0] {
+        foreach polarity {low high} {
+            set table [wuxcor::immunity::library_table $library $lib ${::test::immunity::macro}__${cell}_stage $polarity]
+            set points [wuxcor::immunity::points [dict get $curves [list $pin $polarity]]]
+            foreach {w a} $table {cw ca} $points {
+                if {abs($w - $cw) > 1e-15 || abs($a - $ca) > 1e-6} {
+                    lappend misses "$pin $polarity $w"
+                }
+            }
+        }
+    }
+    set misses
+} -result {}
+
+cleanupTests

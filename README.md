@@ -11,7 +11,7 @@ make demo     # main job: the default cells and the default macro's pin stages a
 make check    # the tests: a fresh sample, the tcltest suite and signoff on the written libraries
 ```
 
-`.ci/run` installs the Debian packages it needs (tcllib, parallel, make, util-linux for flock), checks the tools below and calls `make -k check`. The kit is looked for under `PDK_ROOT` (the folder that holds sky130A), which `bin/wuxcor` and `.ci/run` both take as `/opt/pdk` when it is unset. `make models` rebuilds the committed libraries whole, which CI does not do. CI characterises a fixed sample afresh (inv_1, buf_2, nand2_1, mux2_1, dfxtp_1 and the din0[3] stage, Section 4) and signoff compares it with the committed sample under `lib/hd/sample/` and `lib/pins/sample/`. The suite's library tests (Yosys mapping, the mux2_1 states and the inv_1 tables between grid points) read that fresh sample, and the tests that need a cell outside it (nand3_2, clkbuf_8 and the whole launch path) read the committed `lib/hd/tt.lib`.
+`.ci/run` installs the Debian packages it needs (tcllib, parallel, make, util-linux for flock), checks the tools below and calls `make -k check`. The kit is looked for under `PDK_ROOT` (the folder that holds sky130A), which `bin/wuxcor` and `.ci/run` both take as `/opt/pdk` when it is unset. `make models` rebuilds the committed libraries whole, which CI does not do. CI characterises a fixed sample afresh (inv_1, buf_2, nand2_1, mux2_1, dfxtp_1 and the din0[3] stage with its noise immunity curve held low, Sections 4 and 7.1) and signoff compares it with the committed sample under `lib/hd/sample/` and `lib/pins/sample/`. The suite's library tests (Yosys mapping, the mux2_1 states and the inv_1 tables between grid points) read that fresh sample, and the tests that need a cell outside it (nand3_2, clkbuf_8 and the whole launch path) read the committed `lib/hd/tt.lib`.
 
 ### 1.1 One route by hand
 
@@ -93,12 +93,14 @@ The commands built so far are listed below, written as they paste into bash. Fla
 | `bin/wuxcor between -cells 'inv_1 nand3_2' -lib FILE -report FILE` | table error between grid points against fresh ngspice runs, at every table interval unless `-sample 1` asks for the CI sample |
 | `bin/wuxcor tolerance -corner tt -report FILE` | the convergence study of the simulator options, deck kind by deck kind, on the run folders that `make sample`, `make test` and `make correlate` leave in the work folder |
 | `bin/wuxcor glitch -pin csb0 -length 600 -spacing 0.21 -corner tt -report FILE` | the crosstalk pulse at a held pin (Section 7): Rv, V_T, UNM and, per route and held level, the pulse model against ngspice with an ideal step and with clkbuf_8, and each peak's share of its bound, printed as `peak_share`; `-pin` takes a list, `-routes` a grid |
+| `bin/wuxcor immunity -pins 'din0[3] addr0[2] csb0' -polarity 'low high' -corner tt -out FILE` | the noise immunity curve of each pin and polarity (Section 7.1) into a curve file, with ANTE; `-report` adds the curves and a text plot of each |
+| `bin/wuxcor playback -pins 'din0[3] addr0[2] csb0' -corner tt -lib FILE -curves FILE` | the stage library's noise tables bisected again in ngspice at four unseen widths per pin and polarity, printed as `immunity_error_mv` |
 | `bin/wuxcor speed -cell inv_1 -report FILE` | one session per arc against one ngspice process per point |
 | `bin/wuxcor delay_speed -length 600 -spacing 0.21 -report FILE` | one session per route and edge against one process per mode |
 
 Every command that takes one route (`route`, `delay`, `correlate`, `glitch`) takes 600 µm at 0.21 µm unless `-length` and `-spacing` say otherwise, and a flag given alone keeps the other's default. `-routes` runs a grid in place of that route, and a grid given together with a length or spacing is refused.
 
-The work folder is `build/wuxcor` unless `-work` names another. A command run by hand writes only under `build/` unless a flag names another file (its libraries and fit tables under the work folder, stage netlists, launch paths and routes under `build/stages`, `build/bench` and `build/routes`), so only `make models` and `make fit` write the committed `lib/` and only the report targets write `reports/`. Each ngspice run has its own run folder there (for `delay`, under the net's own folder), and a run that fails or prints no value for a measure stops the command with that folder's path. A run folder that already holds the same deck, with every file it includes unchanged since, and all its values is reused. Every input and tool is checked before a command touches a run folder, and every SPEF, fit table and Liberty file that it will read is parsed, so a command that stops on bad input leaves earlier results as they were. `correlate` and `between` also refuse a Liberty file whose `nom_voltage` and `nom_temperature` are not those of the corner asked for. Each command locks every step folder of the work folder that it writes or reads from (`build/wuxcor/tt/correlate`, for example) with `flock`, and a second command on the same step stops at once with a message that names the holder. `delay` and `correlate` hold the `route` step as well, so that no `route` of the same work folder redraws a route under them. The lock is the work folder's, so commands with different `-work` folders that share `build/routes` are not held apart. Every command that takes a pin checks it against the macro's SPICE netlist and the kit's LEF of the macro, and an unknown pin or one that is not an input stops it with the input pins listed. `bench -characterize {din0[3]}` characterises only the stages named, and `-characterize {}` none.
+The work folder is `build/wuxcor` unless `-work` names another. A command run by hand writes only under `build/` unless a flag names another file (its libraries and fit tables under the work folder, stage netlists, launch paths and routes under `build/stages`, `build/bench` and `build/routes`), so only `make models`, `make stages` and `make fit` write the committed `lib/` and only the report targets write `reports/`. Each ngspice run has its own run folder there (for `delay`, under the net's own folder), and a run that fails or prints no value for a measure stops the command with that folder's path. A run folder that already holds the same deck, with every file it includes unchanged since, and all its values is reused. Every input and tool is checked before a command touches a run folder, and every SPEF, fit table and Liberty file that it will read is parsed, so a command that stops on bad input leaves earlier results as they were. `correlate` and `between` also refuse a Liberty file whose `nom_voltage` and `nom_temperature` are not those of the corner asked for. Each command locks every step folder of the work folder that it writes or reads from (`build/wuxcor/tt/correlate`, for example) with `flock`, and a second command on the same step stops at once with a message that names the holder. `delay` and `correlate` hold the `route` step as well, so that no `route` of the same work folder redraws a route under them. The lock is the work folder's, so commands with different `-work` folders that share `build/routes` are not held apart. Every command that takes a pin checks it against the macro's SPICE netlist and the kit's LEF of the macro, and an unknown pin or one that is not an input stops it with the input pins listed. `bench -characterize {din0[3]}` characterises only the stages named, and `-characterize {}` none.
 
 ## 4. Characterisation
 
@@ -202,6 +204,14 @@ For each route it runs one pulse session (`decks/glitch_pulse.sp`) with two copi
 
 Ctot counts Cc, the route's victim ground capacitance, the pin by the charge that it takes in the run itself divided by the peak (design review R26) and the driver by its small-signal output capacitance averaged over the run's own swing. The last term differs from the plan, which takes the driver at the held level: with that value an ideal step on 50 µm at 0.14 µm held high peaked at 1.0084 of its bound at tt (csb0), because inv_1's output capacitance falls from 1.25 fF at the rail to 0.87 fF per volt over the 0.80 V swing, and two more routes held high passed 1 (50 µm at 0.28 µm and 75 µm at 0.21 µm, 1.0038 and 1.0033), the same at all three pins, whose stages share the SRAM flop (`reports/glitch_tt.txt`, `make glitch`). The report shows the share under the plan's value as well (column `held`), and the decision stands in `signoff/pending` as `wuxcor:review:peak-bound-driver`. The command prints the largest share as `peak_share` and stops if any peak exceeds its bound. `make glitch` writes `reports/glitch_tt.txt` for the three pins over all 23 routes; signoff's `glitch_pulse` bench runs csb0 over the same routes and holds `peak_share` at most 1 (row `peak_bound`, tt only until the ss and ff part), and its fault `peak_from_ground.patch` reads each peak against ground instead of the held level, which the bound must refuse. On 2 cores the bench added about 117 s to signoff's spec step, its fault about 124 s to the faults step and `tests/glitch.test` 32 s (`reports/ci_budget.txt`, the clean-clone run of 755b45a).
 
+The report ends with the route verdict. For every route and held level the driver run's pulse at the pin, its peak and its width at half height, is held against the pin's curve of that held level (Section 7.1, from `-curves`, the committed curve file by default), and the margin is the curve's height at that width less the peak, negative where the pulse would flip the captured value. A pulse narrower than the curve's first point w1 is immune if it is no wider than the widest immune listed width, and is otherwise judged at w1 (design review R29); a pulse wider than the curve is refused. A negative margin is a finding for the integrator, printed in the report and not listed as a miss of the project. The re-crossing victims of the placement sweep (design review R28) and the scaled-pulse check of the plan's Section 11.4 are not built yet (`signoff/pending`, `wuxcor:glitch`).
+
+### 7.1 Noise immunity curves and their Liberty tables
+
+`wuxcor immunity` builds the noise immunity curve of paper Section 3 for each pin and polarity (held low with a rising pulse, held high with a falling one), in one ngspice session each (`decks/immunity.sp`, run at the constraint searches' simulator options). An ideal source drives the pin with a symmetric triangular pulse from the held level, whose width at half height is the curve's width (its base is twice that), and the value that the stage captures at the next clk0 edge is read at Q 1.2 ns after the edge; a reading that is not within 10 % of a rail stops the command. The widths are a fixed list, 40 ps times 1.29 to the power 0 to 17 (40 ps to 3.03 ns, adjacent ones at most 1.3 apart). For each width the session runs both ends of the bracket first: a 0 V pulse that flips the captured value fails the width with both captured values in the message, and a Vdd pulse that keeps it records the width as immune, with no bisection and no table point; a width wider than the first flipping one (w1) that keeps the value at Vdd fails. Otherwise the amplitude is bisected 10 times between 0 and Vdd (1.8 mV at tt), and the point is the middle of the last bracket. The pulse peak goes at the offset after the clk0 edge, of 100 to 350 ps in 50 ps steps, that needs the least amplitude at the middle width (396 ps), and each width's placement is moved by the difference between its pin-to-master delay and the middle width's, each measured from the peak of a pulse of Vdd/6 to the extreme of the master node probe with clk0 held low. ANTE = E(V²·T) over the curve's points (equation 10) is printed per pin and polarity. The curves are written to a curve file (`lib/pins/<macro>_<corner>.curves`, by `make stages`), and `bench -curves FILE` writes them into the stage library as `noise_immunity_low` and `noise_immunity_high` over `input_noise_width` on a `noise_lut_template`, inside the data pin's `setup_rising` timing group, the group in which the Liberty Reference Manual (timing group, noise immunity groups) places them. signoff's liberty check and the correlate benches' OpenSTA runs read the library with them; neither OpenSTA nor Yosys uses the tables, so they are played back in ngspice.
+
+`wuxcor playback` plays the committed stage library's tables back in ngspice at four widths per pin and polarity that the curve never saw: the geometric middles of the curve's first interval, of the intervals a third and two thirds along, and of its last. Each is bisected with the same bracket rules at the curve's offset, moved by its own measured delay, and compared with the table's value interpolated linearly in width, as a Liberty reader takes it; a width outside the table is refused, never extrapolated. At the narrowest unseen width of din0[3] held low and of csb0 held high the session searches its own least-amplitude offset over the list instead. The worst difference over all pins and both polarities is printed as `immunity_error_mv`; signoff's `glitch_immunity` bench holds it at most 20 mV (row `immunity_error`, tt only until the ss and ff part). CI rebuilds the curve of din0[3] held low into the stage sample, which signoff compares with the committed `lib/pins/sample/`.
+
 ## 8. Reports
 
 The short reports under `reports/` each name the command that wrote them.
@@ -214,7 +224,7 @@ The short reports under `reports/` each name the command that wrote them.
 | `reports/delay_speed.txt` | Miller-factor speed, session per route and edge against process per mode |
 | `reports/fit_tt.txt` | leave-one-out error of the fit at tt, per mode and edge, for alpha and k |
 | `reports/correlate_tt.txt` | the correlation over the 8 unseen routes at tt (`make correlate`): every span, mode and edge, the coupled stage's share of its bound, the whole-path errors, and histograms by mode and by stage with the worst point of each |
-| `reports/glitch_tt.txt` | the crosstalk pulse at tt (`make glitch`): Rv, V_T, the small-signal capacitances and UNM of each pin, and per route and held level the pulse model, both ngspice runs, both models' errors and each peak's share of its bound |
+| `reports/glitch_tt.txt` | glitch at tt (`make glitch`): Rv, V_T, the small-signal capacitances and UNM of each pin; per route and held level the pulse model, both ngspice runs, both models' errors, each peak's share of its bound and the route verdict; the noise immunity curves of each pin and polarity with the bracket ends seen, ANTE and a text plot; the playback of the committed noise tables with each error |
 | `reports/tolerance.txt` | the convergence study of the simulator options (`make tolerance`): each source deck at each setting, its worst time and share, and the setting chosen per deck kind |
 | `reports/ci_budget.txt` | CI time by step on 2 cores, read from a `.ci/run` log by `tests/ci_budget.tcl` (`make ci_budget LOG=FILE RUN=DESCRIPTION`) |
 
