@@ -59,6 +59,7 @@ proc wuxcor::glitch::command {words} {
         {work build/wuxcor} {route_dir build/routes} {stages build/stages} {path build/bench} \
         {stage ""} {models ""} \
         {curves "" text "noise immunity curve file for the route verdict; '' takes the committed lib/pins/<macro>_<corner>.curves, none gives no verdict"} \
+        {scaled 0 bool "0 or 1; 1 also drives the stage of csb0 with L800_S0.14's own pulse held high, scaled until it flips"} \
         {report ""} {jobs 0}] given]
     set result [run [wuxcor::route_flags $options $given]]
     set lines [summary $result]
@@ -245,8 +246,43 @@ proc wuxcor::glitch::run {options} {
                                                      width [dict get $row c width]]]
         }
     }
+    # the verdict's second simulation at one fixed route
+    set scaled {}
+    if {[dict exists $options scaled] && [dict get $options scaled]} {
+        variable scaled_case
+        lassign $scaled_case pin name level
+        if {$curves eq "none" || $pin ni $pins || ![dict exists $networks $name]} {
+            error "-scaled 1 needs the verdict's curves, pin $pin and route $name among those run"
+        }
+        set stage [dict get $stages $pin]
+        set network [dict get $networks $name]
+        set circuit [dict create models $models cells $cells stage [dict get $stage file] \
+                         stage_cell [dict get $stage cell] driver $driver sink $sink aggressor $aggressor \
+                         logic $logic corner $corner route [dict get $network file] route_cell [dict get $network cell]]
+        set folder [file join $base scaled record]
+        set data [file join [file normalize $folder] pulse.txt]
+        set deck [pulse_deck $circuit $header $vdd $ramps [dict get $network total] \
+                      "recorded pulse at $pin over $name" [list $level $data]]
+        if {![wuxcor::ngspice::finished $folder $deck [pulse_names]] || ![file readable $data]} {
+            wuxcor::ngspice::prepare $folder $deck
+            wuxcor::ngspice::run_all [list $folder] [file join $base scaled record.jobs] 1
+        }
+        wuxcor::ngspice::results $folder [pulse_names]
+        set rail [expr {$level eq "low" ? 0.0 : $vdd}]
+        set shape [pulse_shape [wuxcor::delay::read_samples $data] $rail $data]
+        set folder [file join $base scaled bisect]
+        set deck [scaled_deck [dict get $stage file] [dict get $stage cell] $models $corner $shape \
+                      [scaled_runs $shape $level $vdd] "scaled pulse of $name at $pin held $level"]
+        if {![wuxcor::ngspice::finished $folder $deck [scaled_names]]} {
+            wuxcor::ngspice::prepare $folder $deck
+            wuxcor::ngspice::run_all [list $folder] [file join $base scaled bisect.jobs] 1
+        }
+        set scaled [dict merge [scaled_result [wuxcor::ngspice::results $folder [scaled_names]] $level $vdd $shape \
+                                    [dict get $curves [list $pin $level]] [file join $folder ngspice.log]] \
+                        [dict create pin $pin route $name level $level]]
+    }
     return [dict create corner $corner vdd $vdd tables $tables rows $rows worst [largest $shares share] \
-                aggressor $aggressor step $wuxcor::glitch::step ramps $ramps verdicts $verdicts]
+                aggressor $aggressor step $wuxcor::glitch::step ramps $ramps verdicts $verdicts scaled $scaled]
 }
 
 proc wuxcor::glitch::run_name {run} {
@@ -575,7 +611,7 @@ proc wuxcor::glitch::pulse_names {} {
 # circuit: models cells stage stage_cell driver sink aggressor logic route route_cell corner;
 # ramps: full ramp of the recorded victim driver input edge, by edge; total: the route's
 # capacitance, which sets how long the run lasts.
-proc wuxcor::glitch::pulse_deck {circuit header vdd ramps total title} {
+proc wuxcor::glitch::pulse_deck {circuit header vdd ramps total title {record {}}} {
     variable start
     variable step
     set stop [expr {$start + max([dict get $ramps rise], [dict get $ramps fall]) + 2e-9 + 20e3 * $total}]
@@ -614,6 +650,9 @@ proc wuxcor::glitch::pulse_deck {circuit header vdd ramps total title} {
                 [format "meas tran ha_%s when v(pin_%s)=\$&half_%s cross=1 from=%.6g" $tag $run $tag $start] \
                 [format "meas tran hb_%s when v(pin_%s)=\$&half_%s cross=2 from=%.6g" $tag $run $tag $start] \
                 "let hw_$tag = hb_$tag - ha_$tag" "print hw_$tag"
+        }
+        if {[llength $record] && [lindex $record 0] eq $level} {
+            lappend runs "wrdata [lindex $record 1] v(pin_c)"
         }
     }
     return [wuxcor::ngspice::render glitch_pulse.sp [dict create TITLE $title \
@@ -716,6 +755,133 @@ proc wuxcor::glitch::least {entries key} {
         }
     }
     return $best
+}
+
+# ------------------------------------------------------------------------
+# The verdict's second simulation: a route's own pulse, scaled until it flips
+# ------------------------------------------------------------------------
+
+namespace eval wuxcor::glitch {
+    # The one route of the check, fixed: pin, route and held level
+    variable scaled_case [list csb0 L800_S0.14 high]
+    # Points of the normalised pulse, and the share of its peak where its window starts and ends
+    variable scaled_points 200
+    variable scaled_edge 0.01
+}
+
+# The recorded pulse {time volts ...} of a victim held at rail: its peak height, the time
+# of the peak, its width at half height and the normalised pulse as {time_from_peak share ...}.
+proc wuxcor::glitch::pulse_shape {samples rail source} {
+    variable scaled_points
+    variable scaled_edge
+    set peak 0.0
+    set at ""
+    foreach {time value} $samples {
+        if {abs($value - $rail) > $peak} {
+            set peak [expr {abs($value - $rail)}]
+            set at $time
+        }
+    }
+    if {$at eq "" || $peak <= 0} {
+        error "$source: no pulse in the recorded waveform"
+    }
+    # window: where the pulse is above the edge share of its peak, and its half-height width
+    set first ""
+    set last ""
+    set rise ""
+    set fall ""
+    set previous ""
+    foreach {time value} $samples {
+        set share [expr {abs($value - $rail) / $peak}]
+        if {$previous ne ""} {
+            lassign $previous pt ps
+            foreach {level name} [list $scaled_edge edge 0.5 half] {
+                if {$ps < $level && $share >= $level && $time <= $at} {
+                    set crossing [expr {$pt + ($level - $ps) * ($time - $pt) / ($share - $ps)}]
+                    if {$name eq "edge"} { set first $crossing } else { set rise $crossing }
+                }
+                if {$ps >= $level && $share < $level && $time > $at} {
+                    set crossing [expr {$pt + ($ps - $level) * ($time - $pt) / ($ps - $share)}]
+                    if {$name eq "edge" && $last eq ""} { set last $crossing }
+                    if {$name eq "half" && $fall eq ""} { set fall $crossing }
+                }
+            }
+        }
+        set previous [list $time $share]
+    }
+    foreach {name value} [list start $first end $last "half-height rise" $rise "half-height fall" $fall] {
+        if {$value eq ""} {
+            error "$source: the recorded pulse has no $name inside the run"
+        }
+    }
+    set points {}
+    for {set i 0} {$i <= $scaled_points} {incr i} {
+        set time [expr {$first + ($last - $first) * $i / double($scaled_points)}]
+        set value [wuxcor::delay::interpolate $samples $time]
+        lappend points [expr {$time - $at}] [expr {abs($value - $rail) / $peak}]
+    }
+    return [dict create peak $peak at $at width [expr {$fall - $rise}] points $points \
+                before [expr {$at - $first}]]
+}
+
+proc wuxcor::glitch::scaled_deck {stage cell models corner shape runs title} {
+    set words [list 0 'held']
+    foreach {offset share} [dict get $shape points] {
+        lappend words [format "'tpk+%.6g'" $offset] [format "'held+amp*%.6g'" $share]
+    }
+    return [wuxcor::ngspice::render scaled_pulse.sp [dict create TITLE $title CORNER_NAME $corner MODELS $models \
+        STAGE $stage STAGE_CELL $cell CLOCK_RAMP [format %.6g $wuxcor::immunity::clock_ramp] \
+        PIN_POINTS [join $words] RUNS [join $runs \n]]]
+}
+
+# Bisection lines over every offset of the immunity list, the pulse's peak placed that long
+# after the clk0 edge.
+proc wuxcor::glitch::scaled_runs {shape level vdd} {
+    set polarity $level
+    set tclk [expr {max(1e-9, [dict get $shape before] + 0.5e-9)}]
+    set tread [expr {$tclk + $wuxcor::immunity::settle}]
+    set stop [expr {$tread + 50e-12}]
+    set lines [list {*}[wuxcor::immunity::preamble] [wuxcor::immunity::held_line $polarity $vdd] \
+                   [format "alterparam tclk = %.6g" $tclk]]
+    set k 0
+    foreach offset $wuxcor::immunity::offsets {
+        lappend lines [format "alterparam tpk = %.6g" [expr {$tclk + $offset}]] \
+            {*}[wuxcor::immunity::bisect_lines s$k $polarity $vdd $tread $stop]
+        incr k
+    }
+    return $lines
+}
+
+proc wuxcor::glitch::scaled_names {} {
+    set names {}
+    for {set k 0} {$k < [llength $wuxcor::immunity::offsets]} {incr k} {
+        lappend names {*}[wuxcor::immunity::bisect_names s$k]
+    }
+    return $names
+}
+
+# The least scaled peak over the offsets against the curve at the pulse's width.
+proc wuxcor::glitch::scaled_result {values level vdd shape curve source} {
+    set tried {}
+    set k 0
+    foreach offset $wuxcor::immunity::offsets {
+        set result [wuxcor::immunity::bisection $values s$k $level $vdd [format "%s, offset %.4g ps" $source [expr {$offset * 1e12}]]]
+        if {[dict get $result kind] eq "point"} {
+            lappend tried [dict merge $result [dict create offset $offset]]
+        }
+        incr k
+    }
+    if {![llength $tried]} {
+        error "$source: the scaled pulse keeps the captured value at [format %.4g $vdd] V at every offset"
+    }
+    set best [wuxcor::immunity::least $tried amplitude]
+    set judged [verdict $curve [dict get $best amplitude] [dict get $shape width]]
+    if {[dict get $judged verdict] eq "immune"} {
+        error "$source: the recorded pulse is narrower than the curve's immune widths, so the curve gives no height to compare"
+    }
+    return [dict create scaled [dict get $best amplitude] offset [dict get $best offset] width [dict get $shape width] \
+                peak [dict get $shape peak] against [dict get $judged against] \
+                difference [expr {[dict get $best amplitude] - [dict get $judged against]}]]
 }
 
 # Paper Section 2, equation 5: k_c, tau_c and the peak k_c*Vdd.
@@ -925,6 +1091,22 @@ proc wuxcor::glitch::verdict_lines {result} {
                            [dict get $entry route] [dict get $entry level] [dict get $entry peak] \
                            [expr {[dict get $entry width] * 1e12}] judged [expr {[dict get $entry at] * 1e12}] \
                            [dict get $entry against] [expr {[dict get $entry margin] * 1e3}]]
+    }
+    set scaled [dict get $result scaled]
+    if {[llength $scaled]} {
+        lappend lines "" [format "Second simulation: %s's own pulse at %s held %s (peak %.4f V, %.1f ps wide at half height)," \
+                              [dict get $scaled route] [dict get $scaled pin] [dict get $scaled level] [dict get $scaled peak] \
+                              [expr {[dict get $scaled width] * 1e12}]] \
+            [format "scaled until it flips the stage, least over the offsets at %.0f ps: %.4f V against the curve's %.4f V at" \
+                 [expr {[dict get $scaled offset] * 1e12}] [dict get $scaled scaled] [dict get $scaled against]] \
+            [format "that width, %+.1f mV (bound 20 mV)." [expr {[dict get $scaled difference] * 1e3}]]
+        set offsets $wuxcor::immunity::offsets
+        if {[dict get $scaled offset] in [list [lindex $offsets 0] [lindex $offsets end]]} {
+            lappend lines "The least lies at an end of the offset list, so a placement beyond the list may need less."
+        }
+        lappend lines ""
+    } else {
+        lappend lines "Second simulation of the verdict: not run (-scaled 0)."
     }
     if {[llength $judged]} {
         set worst [least $judged margin]

@@ -16,7 +16,7 @@ namespace eval wuxcor::tolerance {
         flop_clock   {{method=gear reltol=1e-6 trtol=1 abstol=1e-12 chgtol=1e-16}
                       "clock-to-output delay, slew and charge of a flop or stage (flop.sp)"}
         constraint   {{method=gear reltol=1e-6 trtol=1 abstol=1e-12 chgtol=1e-16}
-                      "setup and hold bisections of a flop or stage (flop.sp); also the noise immunity bisections of a pin stage (immunity.sp), which the study did not run"}
+                      "setup and hold bisections of a flop or stage (flop.sp); also the noise immunity bisections of a pin stage (immunity.sp, scaled_pulse.sp), which the study did not run"}
         flop_pins    {{method=gear reltol=1e-5 trtol=1 abstol=1e-12 chgtol=1e-16}
                       "pin charge and energy of a flop or stage (flop.sp)"}
         flop_states  {{method=gear reltol=1e-3 trtol=7 abstol=1e-14 chgtol=1e-16 gmin=1e-15}
@@ -59,6 +59,7 @@ namespace eval wuxcor::tolerance {
         states.sp           dc
         glitch_static.sp    dc
         immunity.sp         constraint
+        scaled_pulse.sp     constraint
         bench_stage.sp      logic
         bench_path.sp       logic
         bench_clock_load.sp clock_load
