@@ -115,7 +115,7 @@ correlate:
 # and the playback of the committed stage library's noise tables, in one file
 glitch:
 	mkdir -p build/reports
-	$(WUXCOR) glitch -pin "$(PINS)" -routes all -corner $(CORNER) -scaled 1 -report build/reports/glitch_pulse_$(CORNER).txt
+	$(WUXCOR) glitch -pin "$(PINS)" -routes all -corner $(CORNER) -scaled 1 -sweep 1 -report build/reports/glitch_pulse_$(CORNER).txt
 	$(WUXCOR) immunity -pins "$(PINS)" -corner $(CORNER) -out build/reports/curves_$(CORNER).curves \
 	    -report build/reports/glitch_curves_$(CORNER).txt
 	cmp build/reports/curves_$(CORNER).curves $(CURVES)

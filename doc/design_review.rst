@@ -294,11 +294,12 @@ The table gives the case and what was built against it.
 
 The design review of the glitch part gave R26 to R29. As built, ``wuxcor glitch`` covers the
 pulse model, its peak bound and the unity-gain margins (plan, sections 11.1 and 11.2) and the
-route verdict of every route's driver-run pulse; ``wuxcor immunity`` and ``wuxcor playback``
-cover the noise immunity curves, ANTE and the noise tables (section 11.3). The judgement of
-the placement sweep's re-crossing victims and the scaled-pulse check of section 11.4 are not
-built yet. Building the bound found one more case, R26-driver, on the driver side of the
-same bound. The table gives each case and what was built against it.
+route verdict of every route's driver-run pulse, the placement sweep's re-crossing victims and
+the scaled-pulse check (section 11.4); ``wuxcor immunity`` and ``wuxcor playback`` cover the
+noise immunity curves, ANTE and the noise tables (section 11.3). The scaled-pulse check
+missed its 20 mV (pending row wuxcor:review:scaled-pulse). Building the bound found one more
+case, R26-driver, on the driver side of the same bound. The table gives each case and what
+was built against it.
 
 .. list-table::
    :header-rows: 1
@@ -327,8 +328,8 @@ same bound. The table gives each case and what was built against it.
    * - R28
      - A kick during the victim's transition was dropped by both delay and glitch.
      - Medium
-     - Not built yet. The route verdict judges every route's driver-run pulse on a held victim, but the re-crossing victims of the placement sweep (a kick after settling against the curve, a kick during the transition as a push-out beside latest) are not judged; the five re-crossing routes stay in pending row wuxcor:glitch.
-     - Not covered yet.
+     - Built. ``glitch -sweep 1`` reads every waveform of delay's placement sweep on the unseen routes (din0[3]) and takes each that crosses its threshold more than once: a kick after the victim settled within 10 % of its rail is measured from the last settling and held against the curve of the level it settled at, and a kick during the transition is printed as a push-out, the last crossing less the quiet t50, beside latest's. ``make glitch`` found 27 such glitches and 50 push-outs; the least margin was -43.1 mV (600 µm at 0.21 µm, rising victim, x = 0.6), and the largest push-out 1166.9 ps against latest's 835.8 ps on the same route at x = 0.5.
+     - ``tests/glitch.test``: kick-none, kick-after-settling, kick-in-transition; ``reports/glitch_tt.txt`` (``make glitch``).
    * - R29
      - The narrow-width rules of the immunity curve contradicted each other.
      - Medium

@@ -60,6 +60,7 @@ proc wuxcor::glitch::command {words} {
         {stage ""} {models ""} \
         {curves "" text "noise immunity curve file for the route verdict; '' takes the committed lib/pins/<macro>_<corner>.curves, none gives no verdict"} \
         {scaled 0 bool "0 or 1; 1 also drives the stage of csb0 with L800_S0.14's own pulse held high, scaled until it flips"} \
+        {sweep 0 bool "0 or 1; 1 also judges the re-crossing victims of delay's placement sweep on the unseen routes, for din0[3]"} \
         {report ""} {jobs 0}] given]
     set result [run [wuxcor::route_flags $options $given]]
     set lines [summary $result]
@@ -281,8 +282,24 @@ proc wuxcor::glitch::run {options} {
                                     [dict get $curves [list $pin $level]] [file join $folder ngspice.log]] \
                         [dict create pin $pin route $name level $level]]
     }
+    # the placement sweep's re-crossing victims, from delay's own run folders
+    set swept {}
+    if {[dict exists $options sweep] && [dict get $options sweep]} {
+        set net {din0[3]}
+        if {$curves eq "none" || $net ni $pins} {
+            error "-sweep 1 needs the verdict's curves and pin $net among those run"
+        }
+        set delay [wuxcor::delay::run [dict create net $net mode $wuxcor::delay::modes length "" spacing "" \
+            routes unseen corner $corner macro $macro aggressor $aggressor work [dict get $options work] \
+            route_dir [dict get $options route_dir] stages [dict get $options stages] path [dict get $options path] \
+            stage "" models [dict get $options models] ordering count sessions route matched 0 sweep unseen \
+            report "" jobs [dict get $options jobs]]]
+        set root [file join [dict get $options work] $corner delay [wuxcor::delay::net_folder $net]]
+        set swept [list net $net entries [sweep_verdicts [dict get $delay rows] $root $header $vdd $curves $net]]
+    }
     return [dict create corner $corner vdd $vdd tables $tables rows $rows worst [largest $shares share] \
-                aggressor $aggressor step $wuxcor::glitch::step ramps $ramps verdicts $verdicts scaled $scaled]
+                aggressor $aggressor step $wuxcor::glitch::step ramps $ramps verdicts $verdicts scaled $scaled \
+                swept $swept]
 }
 
 proc wuxcor::glitch::run_name {run} {
@@ -1064,7 +1081,13 @@ proc wuxcor::glitch::report_lines {result command} {
             }
         }
     }
-    lappend lines "" {*}[verdict_lines $result] "" {*}[summary $result]
+    lappend lines "" {*}[verdict_lines $result]
+    if {[llength [dict get $result swept]]} {
+        lappend lines "" {*}[sweep_lines [dict get $result swept entries] [dict get $result swept net]]
+    } else {
+        lappend lines "" "Re-crossing victims of the placement sweep: not judged (-sweep 0)."
+    }
+    lappend lines "" {*}[summary $result]
     return $lines
 }
 
@@ -1114,6 +1137,159 @@ proc wuxcor::glitch::verdict_lines {result} {
                            [dict get $worst level] [expr {[dict get $worst margin] * 1e3}]]
     } else {
         lappend lines "worst margin: every pulse is immune"
+    }
+    return $lines
+}
+
+# ------------------------------------------------------------------------
+# Re-crossing victims of the placement sweep (design review R28)
+# ------------------------------------------------------------------------
+
+namespace eval wuxcor::glitch {
+    # A victim counts as settled within this share of Vdd of its new rail
+    variable settle_share 0.1
+}
+
+# One sweep waveform {time volts ...} of a victim edge: nothing where the pin crosses its
+# threshold once; else a glitch, where the victim had settled within its share of Vdd of its
+# new rail before it crossed back, with the kick measured after the last settling (peak from
+# the rail and width at half height); else a push-out, the victim pulled back during its
+# transition, whose last crossing the sweep's delay gives.
+proc wuxcor::glitch::sweep_kick {samples edge vdd threshold source} {
+    variable settle_share
+    set rail [expr {$edge eq "rise" ? $vdd : 0.0}]
+    set band [expr {$settle_share * $vdd}]
+    set crossings {}
+    set previous ""
+    foreach {time value} $samples {
+        if {$previous ne "" && ($previous - $threshold) * ($value - $threshold) < 0} {
+            lappend crossings $time
+        }
+        set previous $value
+    }
+    if {[llength $crossings] < 2} {
+        return {}
+    }
+    set first [lindex $crossings 0]
+    set back [lindex $crossings 1]
+    # settling between the first crossing and the crossing back, and the last time within
+    # the band before the crossing back
+    set settled ""
+    set last ""
+    foreach {time value} $samples {
+        if {$time <= $first || $time >= $back} {
+            continue
+        }
+        if {abs($value - $rail) <= $band} {
+            if {$settled eq ""} {
+                set settled $time
+            }
+            set last $time
+        }
+    }
+    if {$settled eq ""} {
+        return [dict create kind pushout crossings [llength $crossings]]
+    }
+    # the kick from the last settling on: its peak from the rail and its width at half height
+    set peak 0.0
+    set at ""
+    set kick {}
+    foreach {time value} $samples {
+        if {$time < $last} {
+            continue
+        }
+        lappend kick $time $value
+        if {abs($value - $rail) > $peak} {
+            set peak [expr {abs($value - $rail)}]
+            set at $time
+        }
+    }
+    set half [expr {$peak / 2.0}]
+    set rise ""
+    set fall ""
+    set previous ""
+    foreach {time value} $kick {
+        set deviation [expr {abs($value - $rail)}]
+        if {$previous ne ""} {
+            lassign $previous pt pd
+            if {$rise eq "" && $pd < $half && $deviation >= $half && $time <= $at} {
+                set rise [expr {$pt + ($half - $pd) * ($time - $pt) / ($deviation - $pd)}]
+            }
+            if {$fall eq "" && $pd >= $half && $deviation < $half && $time > $at} {
+                set fall [expr {$pt + ($pd - $half) * ($time - $pt) / ($pd - $deviation)}]
+            }
+        }
+        set previous [list $time $deviation]
+    }
+    if {$rise eq "" || $fall eq ""} {
+        error "$source: the kick after the victim settled has no width at half height inside the run"
+    }
+    return [dict create kind glitch peak $peak width [expr {$fall - $rise}] settled $last \
+                crossings [llength $crossings]]
+}
+
+# The sweep points of delay's rows that cross again, judged: glitches against the curve of
+# the level the victim settled at, push-outs as the last crossing minus the quiet t50
+# beside latest's.
+proc wuxcor::glitch::sweep_verdicts {rows root header vdd curves pin} {
+    set found {}
+    foreach row $rows {
+        if {![dict exists $row sweep]} {
+            continue
+        }
+        set edge [dict get $row edge]
+        set threshold [expr {[dict get $header output_threshold_pct_$edge] / 100.0 * $vdd}]
+        set folder [file join $root [dict get $row route] ${edge}_sweep]
+        set level [expr {$edge eq "rise" ? "high" : "low"}]
+        set nominal [dict get $row values delay_nominal]
+        set latest [dict get $row values delay_latest]
+        set index 0
+        foreach point [dict get $row sweep] {
+            lassign $point offset delay placed again
+            set path [file join $folder sweep$index.txt]
+            set kick [sweep_kick [wuxcor::delay::read_samples $path] $edge $vdd $threshold $path]
+            incr index
+            if {![llength $kick]} {
+                continue
+            }
+            set entry [dict merge $kick [dict create route [dict get $row route] edge $edge offset $offset \
+                                             level $level delay $delay]]
+            if {[dict get $kick kind] eq "glitch"} {
+                set entry [dict merge $entry [verdict [dict get $curves [list $pin $level]] [dict get $kick peak] \
+                                                  [dict get $kick width]]]
+            } else {
+                dict set entry pushout [expr {$delay - $nominal}]
+                dict set entry latest [expr {$latest - $nominal}]
+            }
+            lappend found $entry
+        }
+    }
+    return $found
+}
+
+proc wuxcor::glitch::sweep_lines {entries pin} {
+    set lines [list "Re-crossing victims of the placement sweep (delay -sweep unseen, victim $pin, design review R28):" \
+                   "each placement x (the opposite aggressor's pin-end crossing at t50 + x T) whose victim crosses its" \
+                   "threshold again. A kick after the victim settled within 10 % of its rail is a glitch, measured from" \
+                   "the last settling and held against the curve of the level it settled at; a kick during the" \
+                   "transition is a push-out, the last crossing less the quiet t50, printed beside latest's." \
+                   [format "  %-11s %-5s %6s %-8s %8s %9s %-8s %10s %11s %12s" route edge x kind "peak V" "width ps" \
+                        verdict "margin mV" "push-out ps" "latest ps"]]
+    if {![llength $entries]} {
+        lappend lines "  no placement of the sweep crosses the threshold again"
+        return $lines
+    }
+    foreach entry $entries {
+        if {[dict get $entry kind] eq "glitch"} {
+            set margin [expr {[dict get $entry verdict] eq "immune" ? "-" : [format %+.1f [expr {[dict get $entry margin] * 1e3}]]}]
+            lappend lines [format "  %-11s %-5s %6.2f %-8s %8.4f %9.1f %-8s %10s %11s %12s" [dict get $entry route] \
+                               [dict get $entry edge] [dict get $entry offset] glitch [dict get $entry peak] \
+                               [expr {[dict get $entry width] * 1e12}] [dict get $entry verdict] $margin - -]
+        } else {
+            lappend lines [format "  %-11s %-5s %6.2f %-8s %8s %9s %-8s %10s %11.1f %12.1f" [dict get $entry route] \
+                               [dict get $entry edge] [dict get $entry offset] push-out - - - - \
+                               [expr {[dict get $entry pushout] * 1e12}] [expr {[dict get $entry latest] * 1e12}]]
+        }
     }
     return $lines
 }

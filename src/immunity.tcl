@@ -37,6 +37,11 @@ namespace eval wuxcor::immunity {
     variable settled_share 0.1
 }
 
+# Command words as they paste into bash: a list or a bracketed word in quotes.
+proc wuxcor::immunity::shown {words} {
+    return [join [lmap word $words {expr {[llength $word] == 1 && ![string match {*[[]*} $word] ? $word : "'$word'"}}]]
+}
+
 proc wuxcor::immunity::check_polarity {polarity} {
     if {$polarity ni {low high}} {
         error "polarity must be low or high, not '$polarity'"
@@ -447,7 +452,7 @@ proc wuxcor::immunity::command {words} {
     }
     if {[dict get $options report] ne ""} {
         set channel [open [dict get $options report] w]
-        puts $channel [join [list "# bin/wuxcor immunity [join $words]" {*}[curve_report $result]] \n]
+        puts $channel [join [list "# bin/wuxcor immunity [shown $words]" {*}[curve_report $result]] \n]
         close $channel
         puts "wrote [dict get $options report]"
     }
@@ -531,10 +536,7 @@ proc wuxcor::immunity::curves {options} {
         dict set curve folder $folder
         lappend curves $key $curve
     }
-    set shown [lmap word [list -pins $pins -polarity $polarities -corner $corner] {
-        expr {[llength $word] == 1 && ![string match {*[[]*} $word] ? $word : "'$word'"}
-    }]
-    write_curves $out $curves "bin/wuxcor immunity [join $shown]"
+    write_curves $out $curves "bin/wuxcor immunity [shown [list -pins $pins -polarity $polarities -corner $corner]]"
     return [dict create corner $corner vdd $vdd curves $curves out $out]
 }
 
@@ -774,7 +776,7 @@ proc wuxcor::immunity::playback_command {words} {
     }
     if {[dict get $options report] ne ""} {
         set channel [open [dict get $options report] w]
-        puts $channel [join [list "# bin/wuxcor playback [join $words]" {*}$lines] \n]
+        puts $channel [join [list "# bin/wuxcor playback [shown $words]" {*}$lines] \n]
         close $channel
         puts "wrote [dict get $options report]"
     }

@@ -394,6 +394,21 @@ test verdict-wide-refused {a pulse wider than the curve is refused, never extrap
     wuxcor::glitch::verdict $::test::glitch::curve 0.5 200e-12
 } -returnCodes error -match glob -result {width 200 ps is outside the noise table's*}
 
+# Sweep waveforms of a rising victim, threshold 0.9 V, settled band 0.18 V from 1.8 V
+test kick-none {a victim that crosses once has no kick} -body {
+    wuxcor::glitch::sweep_kick {0 0 1e-9 1.8 2e-9 1.7 3e-9 1.8} rise 1.8 0.9 wave
+} -result {}
+
+test kick-after-settling {a kick after settling is a glitch, its peak and half-height width by hand} -body {
+    # settles at 1.8 V by 1 ns, last within the band at 2 ns, dips 1.2 V at 2.5 ns, back at 3 ns
+    set kick [wuxcor::glitch::sweep_kick {0 0 1e-9 1.8 2e-9 1.8 2.5e-9 0.6 3e-9 1.8 4e-9 1.8} rise 1.8 0.9 wave]
+    list [dict get $kick kind] [format %.4f [dict get $kick peak]] [format %.1f [expr {[dict get $kick width] * 1e12}]]
+} -result {glitch 1.2000 500.0}
+
+test kick-in-transition {a kick before the victim settles is a push-out} -body {
+    dict get [wuxcor::glitch::sweep_kick {0 0 1e-9 1.2 1.5e-9 0.6 2.5e-9 1.8 4e-9 1.8} rise 1.8 0.9 wave] kind
+} -result pushout
+
 test verdict-least-both-orders {the least margin is found in either order} -body {
     set a [dict create route a margin 0.02]
     set b [dict create route b margin -0.01]

@@ -204,7 +204,7 @@ For each route it runs one pulse session (`decks/glitch_pulse.sp`) with two copi
 
 Ctot counts Cc, the route's victim ground capacitance, the pin by the charge that it takes in the run itself divided by the peak (design review R26) and the driver by its small-signal output capacitance averaged over the run's own swing. The last term differs from the plan, which takes the driver at the held level: with that value an ideal step on 50 µm at 0.14 µm held high peaked at 1.0084 of its bound at tt (csb0), because inv_1's output capacitance falls from 1.25 fF at the rail to 0.87 fF per volt over the 0.80 V swing, and two more routes held high passed 1 (50 µm at 0.28 µm and 75 µm at 0.21 µm, 1.0038 and 1.0033), the same at all three pins, whose stages share the SRAM flop (`reports/glitch_tt.txt`, `make glitch`). The report shows the share under the plan's value as well (column `held`), and the decision stands in `signoff/pending` as `wuxcor:review:peak-bound-driver`. The command prints the largest share as `peak_share` and stops if any peak exceeds its bound. `make glitch` writes `reports/glitch_tt.txt` for the three pins over all 23 routes; signoff's `glitch_pulse` bench runs csb0 over the same routes and holds `peak_share` at most 1 (row `peak_bound`, tt only until the ss and ff part), and its fault `peak_from_ground.patch` reads each peak against ground instead of the held level, which the bound must refuse. On 2 cores the bench added about 117 s to signoff's spec step, its fault about 124 s to the faults step and `tests/glitch.test` 32 s (`reports/ci_budget.txt`, the clean-clone run of 755b45a).
 
-The report ends with the route verdict. For every route and held level the driver run's pulse at the pin, its peak and its width at half height, is held against the pin's curve of that held level (Section 7.1, from `-curves`, the committed curve file by default), and the margin is the curve's height at that width less the peak, negative where the pulse would flip the captured value. A pulse narrower than the curve's first point w1 is immune if it is no wider than the widest immune listed width, and is otherwise judged at w1 (design review R29); a pulse wider than the curve is refused. A negative margin is a finding for the integrator, printed in the report and not listed as a miss of the project. The re-crossing victims of the placement sweep (design review R28) and the scaled-pulse check of the plan's Section 11.4 are not built yet (`signoff/pending`, `wuxcor:glitch`).
+The report ends with the route verdict. For every route and held level the driver run's pulse at the pin, its peak and its width at half height, is held against the pin's curve of that held level (Section 7.1, from `-curves`, the committed curve file by default), and the margin is the curve's height at that width less the peak, negative where the pulse would flip the captured value. A pulse narrower than the curve's first point w1 is immune if it is no wider than the widest immune listed width, and is otherwise judged at w1 (design review R29); a pulse wider than the curve is refused. A negative margin is a finding for the integrator, printed in the report and not listed as a miss of the project. With `-sweep 1` (as `make glitch` runs it) the command also reads every waveform of `delay`'s placement sweep on the unseen routes for din0[3] and takes each victim that crosses its threshold more than once (design review R28): a kick after the victim settled within 10 % of its rail is measured from its last settling and held against the curve of the level it settled at, and a kick during the transition is printed as a push-out, the last crossing less the quiet t50, beside latest's. With `-scaled 1` it drives the csb0 stage with the 800 µm, 0.14 µm route's own recorded pulse held high, scaled until it flips, over the offset list, and compares the least scaled peak with the curve at the pulse's width (20 mV). In `reports/glitch_tt.txt` (`make glitch`) the driver-run pulse of that route flips csb0 held high (margin −7.1 mV), one sweep kick on 600 µm at 0.21 µm flips din0[3] (−43.1 mV at x = 0.6), the largest push-out is 1166.9 ps against latest's 835.8 ps on the same route, and the scaled pulse flips at 1.0626 V against the curve's 1.0864 V (−23.8 mV, past its 20 mV, pending row `wuxcor:review:scaled-pulse`).
 
 ### 7.1 Noise immunity curves and their Liberty tables
 
