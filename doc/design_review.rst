@@ -286,7 +286,7 @@ The table gives the case and what was built against it.
    * - R27
      - With three corners and glitch the plan's budget came to about 88 minutes on 2 cores, against the 60 that CI is allowed. The tt part alone was measured at 38.1 minutes (commit cd22008), and the per-step figures add to more than the wall time because signoff's checks overlap.
      - High
-     - Part built. The simulator options of every deck come from one table in ``src/tolerance.tcl``, set by a convergence study over every deck kind (``reports/tolerance.txt``). Arc, clock-to-output, setup and hold, coupled and path decks keep reltol 1e-6 and trtol 1, because reltol 1e-5 already moved some of their delays by 0.13 to 1.1 ps against the bar of 0.1 ps or 0.05 %. The pin match, recorded launch edges, leakage, AC and DC decks run at reltol 1e-3 with trtol 7, the driver edges keep their reference because the shape that the library writes moved by more than 0.05 % at every looser setting, and the grounded decks keep theirs because reltol 1e-3 moved two matched factors near zero by one step of their search, more than 1 % of their values. Setup and hold searches after the first point of a table start from a bracket around the neighbouring result on the full search's own grid, the clock-to-output session is split per edge, and CI checks a fixed sample of the between-point intervals. The tt part took 31.9 minutes on 2 cores against 38.1 before, still over the 15 that the review asks for, and 36.9 minutes once glitch part 1 (its test, its bench and its fault) was in CI; pending row wuxcor:review:ci-budget holds the measured figure. The launch edges that every correlate bench records (about 9 s each) are not shared: signoff hands each bench only its own folder, a header whose first line names the bench and a netlist file that includes the stage, so there is no shared input to take a recording from without writing outside the bench's work folder.
+     - Part built. The simulator options of every deck come from one table in ``src/tolerance.tcl``, set by a convergence study over every deck kind (``reports/tolerance.txt``). Arc, clock-to-output, setup and hold, coupled and path decks keep reltol 1e-6 and trtol 1, because reltol 1e-5 already moved some of their delays by 0.13 to 1.1 ps against the bar of 0.1 ps or 0.05 %. The pin match, recorded launch edges, leakage, AC and DC decks run at reltol 1e-3 with trtol 7, the driver edges keep their reference because the shape that the library writes moved by more than 0.05 % at every looser setting, and the grounded decks keep theirs because reltol 1e-3 moved two matched factors near zero by one step of their search, more than 1 % of their values. Setup and hold searches after the first point of a table start from a bracket around the neighbouring result on the full search's own grid, the clock-to-output session is split per edge, and CI checks a fixed sample of the between-point intervals. The tt part took 31.9 minutes on 2 cores against 38.1 before, still over the 15 that the review asks for, 36.9 minutes once glitch part 1 (its test, its bench and its fault) was in CI, and 52.0 minutes with part 2 (the immunity sample, its test, the playback bench and its fault); pending row wuxcor:review:ci-budget holds the measured figure. The launch edges that every correlate bench records (about 9 s each) are not shared: signoff hands each bench only its own folder, a header whose first line names the bench and a netlist file that includes the stage, so there is no shared input to take a recording from without writing outside the bench's work folder.
      - ``reports/ci_budget.txt`` (the 2-core clean-clone run, step by step against cd22008) and ``reports/tolerance.txt`` (the study and the setting chosen per deck kind).
 
 7. The crosstalk pulse

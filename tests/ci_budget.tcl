@@ -11,13 +11,13 @@ if {[llength $argv] ni {2 3}} {
 }
 lassign $argv log description earlier
 
-# A row is matched by its section, its first two words without a verdict, and how many
-# rows before it in the section share them, because a command's flags may change
+# A row is matched by its section, its label without a verdict, and how many rows before
+# it in the section share that label; a row whose label changed has no earlier figure
 set seen [dict create]
 proc row_key {section label} {
     global seen
     regsub {\s*\((PASS|FAIL|OPEN|N/A)\)$} $label "" label
-    set words [join [lrange [regexp -all -inline {\S+} $label] 0 1]]
+    set words [join [regexp -all -inline {\S+} $label]]
     set key "$section|$words"
     dict incr seen $key
     return "$key|[dict get $seen $key]"
@@ -68,7 +68,11 @@ set total ""
 set cores ""
 foreach line $lines {
     if {[regexp {^bin/wuxcor (\S+)(.*)$} [string trim $line] -> name rest]} {
-        set command "$name[string range $rest 0 60]"
+        # the start and the end of a long command, where the flags that tell runs apart are
+        if {[string length $rest] > 62} {
+            set rest "[string range $rest 0 21] ... [string range $rest end-35 end]"
+        }
+        set command "$name$rest"
     } elseif {[regexp {^wuxcor (\S+): done in ([0-9.]+) s$} $line -> name seconds]} {
         lappend sample [list [expr {$command eq "" ? $name : $command}] $seconds]
         set command ""

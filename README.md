@@ -210,7 +210,7 @@ The report ends with the route verdict. For every route and held level the drive
 
 `wuxcor immunity` builds the noise immunity curve of paper Section 3 for each pin and polarity (held low with a rising pulse, held high with a falling one), in one ngspice session each (`decks/immunity.sp`, run at the constraint searches' simulator options). An ideal source drives the pin with a symmetric triangular pulse from the held level, whose width at half height is the curve's width (its base is twice that), and the value that the stage captures at the next clk0 edge is read at Q 1.2 ns after the edge; a reading that is not within 10 % of a rail stops the command. The widths are a fixed list, 40 ps times 1.29 to the power 0 to 17 (40 ps to 3.03 ns, adjacent ones at most 1.3 apart). For each width the session runs both ends of the bracket first: a 0 V pulse that flips the captured value fails the width with both captured values in the message, and a Vdd pulse that keeps it records the width as immune, with no bisection and no table point; a width wider than the first flipping one (w1) that keeps the value at Vdd fails. Otherwise the amplitude is bisected 10 times between 0 and Vdd (1.8 mV at tt), and the point is the middle of the last bracket. The pulse peak goes at the offset after the clk0 edge, of 100 to 350 ps in 50 ps steps, that needs the least amplitude at the middle width (396 ps), and each width's placement is moved by the difference between its pin-to-master delay and the middle width's, each measured from the peak of a pulse of Vdd/6 to the extreme of the master node probe with clk0 held low. ANTE = E(V²·T) over the curve's points (equation 10) is printed per pin and polarity. The curves are written to a curve file (`lib/pins/<macro>_<corner>.curves`, by `make stages`), and `bench -curves FILE` writes them into the stage library as `noise_immunity_low` and `noise_immunity_high` over `input_noise_width` on a `noise_lut_template`, inside the data pin's `setup_rising` timing group, the group in which the Liberty Reference Manual (timing group, noise immunity groups) places them. signoff's liberty check and the correlate benches' OpenSTA runs read the library with them; neither OpenSTA nor Yosys uses the tables, so they are played back in ngspice.
 
-`wuxcor playback` plays the committed stage library's tables back in ngspice at four widths per pin and polarity that the curve never saw: the geometric middles of the curve's first interval, of the intervals a third and two thirds along, and of its last. Each is bisected with the same bracket rules at the curve's offset, moved by its own measured delay, and compared with the table's value interpolated linearly in width, as a Liberty reader takes it; a width outside the table is refused, never extrapolated. At the narrowest unseen width of din0[3] held low and of csb0 held high the session searches its own least-amplitude offset over the list instead. The worst difference over all pins and both polarities is printed as `immunity_error_mv`; signoff's `glitch_immunity` bench holds it at most 20 mV (row `immunity_error`, tt only until the ss and ff part). CI rebuilds the curve of din0[3] held low into the stage sample, which signoff compares with the committed `lib/pins/sample/`. The fault `table_step_read.patch` reads each noise table as steps, the height of the listed width below, which the playback must refuse.
+`wuxcor playback` plays the committed stage library's tables back in ngspice at four widths per pin and polarity that the curve never saw: the geometric middles of the curve's first interval, of the intervals a third and two thirds along, and of its last. Each is bisected with the same bracket rules at the curve's offset, moved by its own measured delay, and compared with the table's value interpolated linearly in width, as a Liberty reader takes it; a width outside the table is refused, never extrapolated. At the narrowest unseen width of din0[3] held low and of csb0 held high the session searches its own least-amplitude offset over the list instead. The worst difference over all pins and both polarities is printed as `immunity_error_mv`; signoff's `glitch_immunity` bench holds it at most 20 mV (row `immunity_error`, tt only until the ss and ff part). CI rebuilds the curve of din0[3] held low into the stage sample, which signoff compares with the committed `lib/pins/sample/`. The fault `table_step_read.patch` reads each noise table as steps, the height of the listed width below, which the playback must refuse. On 2 cores part 2 added about 14.6 minutes to CI, against the plan's 8 for glitch at tt: the immunity sample 216 s, `tests/immunity.test` 43 s, the `glitch_immunity` bench about 295 s of signoff's spec step and its fault about 323 s of the faults step (`reports/ci_budget.txt`, the clean-clone run of 5d6c6e8, 52.0 minutes in all).
 
 ## 8. Reports
 
