@@ -354,11 +354,7 @@ proc wuxcor::correlate::path_sessions {options header vdd corner files aggressor
     variable clock_slew
     variable input_slew
     set hd [wuxcor::spice::read [wuxcor::kit::cell_netlist]]
-    if {[dict get $options models] eq ""} {
-        set models [wuxcor::ngspice::corner_lines $corner]
-    } else {
-        set models ".include \"[file normalize [dict get $options models]]\""
-    }
+    set models [wuxcor::ngspice::model_lines $corner [dict get $options models]]
     set edges [wuxcor::delay::record_edges [dict get $files spice] $wuxcor::bench::launch_name $corner \
                    [file join [dict get $options work] $corner delay edges] $models]
 

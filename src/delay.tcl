@@ -641,14 +641,7 @@ proc wuxcor::delay::run {options} {
             error "$file not found (run $step first)"
         }
     }
-    if {[dict get $options models] eq ""} {
-        set models [wuxcor::ngspice::corner_lines $corner]
-    } else {
-        if {![file readable [dict get $options models]]} {
-            error "models file not found: [dict get $options models]"
-        }
-        set models ".include \"[file normalize [dict get $options models]]\""
-    }
+    set models [wuxcor::ngspice::model_lines $corner [dict get $options models]]
     set library [wuxcor::liberty::read [wuxcor::path lib hd tt.lib]]
     variable victim_driver
     variable sink

@@ -69,8 +69,7 @@ proc wuxcor::glitch::command {words} {
     }
     if {[dict get $options report] ne ""} {
         set channel [open [dict get $options report] w]
-        set shown [lmap word $words {expr {[llength $word] == 1 && ![string match {*[[]*} $word] ? $word : "'$word'"}}]
-        puts $channel [join [report_lines $result "bin/wuxcor glitch [join $shown]"] \n]
+        puts $channel [join [report_lines $result "bin/wuxcor glitch [wuxcor::immunity::shown $words]"] \n]
         close $channel
         puts "wrote [dict get $options report]"
     }
@@ -102,36 +101,17 @@ proc wuxcor::glitch::run {options} {
     if {![llength $pins]} {
         error "no pin given"
     }
-    wuxcor::bench::check_pins $macro $pins
-    if {[dict get $options stage] ne "" && [llength $pins] != 1} {
-        error "-stage names one stage netlist, so give one pin, not [llength $pins]"
-    }
     wuxcor::ngspice::require_tools
 
     # every input is read before a run folder is touched
-    if {[dict get $options models] eq ""} {
-        set models [wuxcor::ngspice::corner_lines $corner]
-    } else {
-        if {![file readable [dict get $options models]]} {
-            error "models file not found: [dict get $options models]"
-        }
-        set models ".include \"[file normalize [dict get $options models]]\""
-    }
+    set models [wuxcor::ngspice::model_lines $corner [dict get $options models]]
     set path [file join [dict get $options path] $corner launch_path.sp]
     if {![file readable $path]} {
         error "$path not found (run wuxcor bench -corner $corner first)"
     }
-    set stages [dict create]
-    foreach pin $pins {
-        set cell [wuxcor::bench::stage_cell_name $macro $pin]
-        set stage [dict get $options stage]
-        if {$stage eq ""} {
-            set stage [file join [dict get $options stages] $corner $cell.sp]
-        }
-        if {![file readable $stage]} {
-            error "$stage not found (run wuxcor bench -corner $corner first)"
-        }
-        dict set stages $pin [dict create cell $cell file [file normalize $stage] devices [pin_devices $stage $cell]]
+    set stages [wuxcor::immunity::stages_of $options $pins]
+    dict for {pin stage} $stages {
+        dict set stages $pin devices [pin_devices [dict get $stage file] [dict get $stage cell]]
     }
     set networks [dict create]
     foreach route $routes {
@@ -760,20 +740,6 @@ proc wuxcor::glitch::verdict {curve peak width} {
     return [dict create verdict judged against $against margin [expr {$against - $peak}] at $width]
 }
 
-# The entry of a list of dicts whose key is least; the first of equals.
-proc wuxcor::glitch::least {entries key} {
-    if {![llength $entries]} {
-        error "no $key to compare"
-    }
-    set best [lindex $entries 0]
-    foreach entry [lrange $entries 1 end] {
-        if {[dict get $entry $key] < [dict get $best $key]} {
-            set best $entry
-        }
-    }
-    return $best
-}
-
 # ------------------------------------------------------------------------
 # The verdict's second simulation: a route's own pulse, scaled until it flips
 # ------------------------------------------------------------------------
@@ -1132,7 +1098,7 @@ proc wuxcor::glitch::verdict_lines {result} {
         lappend lines "Second simulation of the verdict: not run (-scaled 0)."
     }
     if {[llength $judged]} {
-        set worst [least $judged margin]
+        set worst [wuxcor::immunity::least $judged margin]
         lappend lines [format "worst margin: %s %s held %s, %+.1f mV" [dict get $worst pin] [dict get $worst route] \
                            [dict get $worst level] [expr {[dict get $worst margin] * 1e3}]]
     } else {

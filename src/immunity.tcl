@@ -459,7 +459,8 @@ proc wuxcor::immunity::command {words} {
     return $result
 }
 
-# Stage netlists of the pins, each checked: {pin {cell file}}
+# Stage netlists of the pins, each checked: {pin {cell file}}; -stage names one in place of
+# the one under -stages, so it takes one pin.
 proc wuxcor::immunity::stages_of {options pins} {
     set corner [dict get $options corner]
     set macro [dict get $options macro]
@@ -482,16 +483,6 @@ proc wuxcor::immunity::stages_of {options pins} {
     return $stages
 }
 
-proc wuxcor::immunity::models_of {options} {
-    if {[dict get $options models] eq ""} {
-        return [wuxcor::ngspice::corner_lines [dict get $options corner]]
-    }
-    if {![file readable [dict get $options models]]} {
-        error "models file not found: [dict get $options models]"
-    }
-    return ".include \"[file normalize [dict get $options models]]\""
-}
-
 proc wuxcor::immunity::curves {options} {
     set corner [dict get $options corner]
     set vdd [dict get [wuxcor::kit::corner $corner] vdd]
@@ -505,7 +496,7 @@ proc wuxcor::immunity::curves {options} {
     }
     wuxcor::ngspice::require_tools
     set stages [stages_of $options $pins]
-    set models [models_of $options]
+    set models [wuxcor::ngspice::model_lines $corner [dict get $options models]]
     set out [dict get $options out]
     if {$out eq ""} {
         set out [file join [dict get $options work] lib pins [dict get $options macro]_$corner.curves]
@@ -803,7 +794,7 @@ proc wuxcor::immunity::playback {options} {
         set given [expr {$pin eq $stage_pin ? [dict get $options stage] : ""}]
         dict set stages $pin [dict get [stages_of [dict merge $options [dict create stage $given]] [list $pin]] $pin]
     }
-    set models [models_of $options]
+    set models [wuxcor::ngspice::model_lines $corner [dict get $options models]]
     set lib [dict get $options lib]
     if {$lib eq ""} {
         set lib [wuxcor::path lib pins ${macro}_$corner.lib]

@@ -87,6 +87,18 @@ proc wuxcor::ngspice::corner_lines {corner} {
         ".param vdd=[dict get $corner vdd]"] \n]
 }
 
+# The model lines of a deck: the kit's corner lines, or an include of the file that a
+# command's -models names in their place (signoff's header), which must be readable.
+proc wuxcor::ngspice::model_lines {corner models} {
+    if {$models eq ""} {
+        return [corner_lines $corner]
+    }
+    if {![file readable $models]} {
+        error "models file not found: $models"
+    }
+    return ".include \"[file normalize $models]\""
+}
+
 # A fresh run folder holding the deck, the start-up file ngspice reads from its working
 # folder, and the size and time of every file the deck includes.
 proc wuxcor::ngspice::prepare {folder deck} {

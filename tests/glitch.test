@@ -412,7 +412,7 @@ test kick-in-transition {a kick before the victim settles is a push-out} -body {
 test verdict-least-both-orders {the least margin is found in either order} -body {
     set a [dict create route a margin 0.02]
     set b [dict create route b margin -0.01]
-    list [dict get [wuxcor::glitch::least [list $a $b] margin] route] [dict get [wuxcor::glitch::least [list $b $a] margin] route]
+    list [dict get [wuxcor::immunity::least [list $a $b] margin] route] [dict get [wuxcor::immunity::least [list $b $a] margin] route]
 } -result {b b}
 
 cleanupTests
