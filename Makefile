@@ -8,7 +8,9 @@ MACRO   = sky130_sram_1kbyte_1rw1r_32x256_8
 CELLS   = inv_1 buf_2 nand2_1 nand3_2 mux2_1 clkbuf_8 dfxtp_1
 PINS    = din0[3] addr0[2] csb0
 
-# CI rebuilds this sample afresh and compares it with the committed sample
+# CI rebuilds these samples afresh and compares them with the committed samples: one cell
+# of each kind that the generator writes and the cells that Yosys's mapping needs, and the
+# din0[3] stage, each on the first, a middle and the last index of every table axis
 SAMPLE_CELLS = inv_1 buf_2 nand2_1 mux2_1 dfxtp_1
 SAMPLE_PINS  = din0[3]
 SAMPLE_FIT   = -length 100 -spacing 0.28 -matched 0
@@ -20,13 +22,13 @@ HD      = lib/hd/$(CORNER).lib
 STAGES  = lib/pins/$(MACRO)_$(CORNER).lib
 CURVES  = lib/pins/$(MACRO)_$(CORNER).curves
 
-# The noise immunity curve that CI rebuilds into the stage sample
-SAMPLE_CURVE = -pins "din0[3]" -polarity low
+# The noise immunity curve that CI rebuilds into the stage sample, at four widths of the list
+SAMPLE_CURVE = -pins "din0[3]" -polarity low -sample 1
 SAMPLE_STAGES = $(MACRO)_$(CORNER)
 
 export TMPDIR ?= /tmp
 
-.PHONY: demo models stages hd_sample fit sample check test signoff bench between correlate delay_report glitch tolerance ci_budget clean
+.PHONY: demo models stages stage_sample hd_sample fit sample check test signoff bench between correlate delay_report glitch tolerance ci_budget clean
 
 # Main job: the default cells and the default macro's pin stages afresh, then the route
 # that couples most, its Miller factors, and its correlation on the fresh libraries with
@@ -46,19 +48,24 @@ models:
 	$(MAKE) stages
 	$(MAKE) fit
 
-# The committed stage library with the noise immunity curves of every pin, the curve file,
-# and the committed stage sample with its one curve
+# The committed stage library, one cell per distinct stage with the noise immunity curves of
+# each, the curve file and the pin table, then the committed stage sample
 stages:
 	$(WUXCOR) bench -macro $(MACRO) -pins "$(PINS)" -corner $(CORNER) -characterize ""
 	$(WUXCOR) immunity -pins "$(PINS)" -corner $(CORNER) -out $(CURVES)
 	$(WUXCOR) bench -macro $(MACRO) -pins "$(PINS)" -corner $(CORNER) -lib $(STAGES) -curves $(CURVES)
+	$(MAKE) stage_sample
+
+# The committed stage sample with its one curve
+stage_sample:
+	$(WUXCOR) bench -macro $(MACRO) -pins "$(PINS)" -corner $(CORNER) -characterize ""
 	$(WUXCOR) immunity $(SAMPLE_CURVE) -corner $(CORNER) -out lib/pins/sample/$(SAMPLE_STAGES).curves
-	$(WUXCOR) bench -macro $(MACRO) -pins "$(PINS)" -corner $(CORNER) -characterize "$(SAMPLE_PINS)" \
+	$(WUXCOR) bench -macro $(MACRO) -pins "$(PINS)" -corner $(CORNER) -characterize "$(SAMPLE_PINS)" -sample 1 \
 	    -lib lib/pins/sample/$(SAMPLE_STAGES).lib -curves lib/pins/sample/$(SAMPLE_STAGES).curves
 
 # The committed sample of the hd library
 hd_sample:
-	$(WUXCOR) liberty -cells "$(SAMPLE_CELLS)" -corner $(CORNER) -out lib/hd/sample/$(CORNER).lib
+	$(WUXCOR) liberty -cells "$(SAMPLE_CELLS)" -corner $(CORNER) -sample 1 -out lib/hd/sample/$(CORNER).lib
 
 # The committed Miller-factor tables, whole and the sample, from the delay runs of the
 # training routes; runs already finished in the work folder are reused
@@ -70,10 +77,10 @@ fit:
 # routes at tt (the correlate benches run the 8 unseen ones, the glitch bench all), and the
 # one that couples most at every corner for the delay bench; the fit sample draws its own
 sample:
-	$(WUXCOR) liberty -cells "$(SAMPLE_CELLS)" -corner $(CORNER) -out build/lib/hd/sample/$(CORNER).lib
+	$(WUXCOR) liberty -cells "$(SAMPLE_CELLS)" -corner $(CORNER) -sample 1 -out build/lib/hd/sample/$(CORNER).lib
 	$(WUXCOR) bench -macro $(MACRO) -pins "$(PINS)" -corner $(CORNER) -characterize ""
 	$(WUXCOR) immunity $(SAMPLE_CURVE) -corner $(CORNER) -out build/lib/pins/sample/$(SAMPLE_STAGES).curves
-	$(WUXCOR) bench -macro $(MACRO) -pins "$(PINS)" -corner $(CORNER) -characterize "$(SAMPLE_PINS)" \
+	$(WUXCOR) bench -macro $(MACRO) -pins "$(PINS)" -corner $(CORNER) -characterize "$(SAMPLE_PINS)" -sample 1 \
 	    -lib build/lib/pins/sample/$(SAMPLE_STAGES).lib -curves build/lib/pins/sample/$(SAMPLE_STAGES).curves
 	for corner in $(OTHER_CORNERS); do \
 	    $(WUXCOR) bench -macro $(MACRO) -pins "$(PINS)" -corner $$corner -characterize "" || exit 1; \

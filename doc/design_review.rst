@@ -318,7 +318,7 @@ was built against it.
    * - R26-driver
      - Found while building R26's fix. With the driver at the imaginary part of its output admittance at the held level, as R26's fix has it, csb0 over 50 µm at 0.14 µm held high peaked at 0.8037 V against a bound of 0.7971 V with the ideal step at tt (1.0084 of it): inv_1's output capacitance is 1.248 fF at the rail and 0.866 fF per volt over the 0.80 V swing, because the PMOS leaves its linear region as the output falls.
      - High
-     - Built, awaiting review. The driver counts by its small-signal output capacitance averaged over the run's own swing, which for a one-stage driver with its input held is the charge that its output takes over that swing. The report prints the share under the held-level value beside the gated one (column ``held``); pending row wuxcor:review:peak-bound-driver.
+     - Built. The driver counts by its small-signal output capacitance averaged over the run's own swing, which for a one-stage driver with its input held is the charge that its output takes over that swing. The report prints the share under the held-level value beside the gated one (column ``held``). The plan adopted this as R30 (section 8).
      - ``tests/glitch.test``: cv-swing-linear (a linear 1 fF output gives 1 fF over a swing), swing-linear-exact, swing-last-interval and swing-refused; ``reports/glitch_tt.txt`` (``make glitch``).
    * - R27
      - The CI budget (section 6).

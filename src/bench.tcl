@@ -30,40 +30,57 @@ proc wuxcor::bench::command {words} {
         {jobs 0} \
         {lib "" text "stage Liberty file to write; '' writes <work>/lib/pins/<macro>_<corner>.lib"} \
         {characterize * text "pins whose stages are characterised: * every one of -pins, '' none"} \
-        {curves "" text "noise immunity curve file (wuxcor immunity) whose curves go into the stage Liberty; '' none"}]]
+        {curves "" text "noise immunity curve file (wuxcor immunity) whose curves go into the stage Liberty; '' none"} \
+        {sample 0 bool "0 or 1; 1 characterises the first, a middle and the last index of every table axis"}]]
     # the curve file is read before any run folder is touched
     set curves {}
     if {[dict get $options curves] ne ""} {
         set curves [wuxcor::immunity::read_curves [dict get $options curves]]
     }
-    set result [run $options]
-    foreach line [summary $result] {
-        puts $line
-    }
-
-    # stage Liberty of the pins asked for, all by default
     set chosen [lsearch -all -inline -not -exact [dict get $options characterize] ""]
     if {$chosen eq "*"} {
         set chosen [dict get $options pins]
     }
-    if {![llength $chosen]} {
-        return $result
-    }
-    set macro [dict get $result macro]
-    set corner [dict get $result corner]
-    set stages [dict create]
-    set macro_pins [dict create]
     foreach pin $chosen {
-        if {![dict exists $result stages $pin]} {
+        if {$pin ni [dict get $options pins]} {
             error "pin '$pin' to characterise is not among the pins ([join [dict get $options pins] {, }])"
         }
-        set stage [dict get $result stages $pin]
-        dict set stages [dict get $stage cell] [dict get $stage file]
-        dict set macro_pins [dict get $stage cell] $pin
     }
     foreach key [dict keys $curves] {
         if {[lindex $key 0] ni $chosen} {
             error "[dict get $options curves]: curve of [lindex $key 0] held [lindex $key 1], a pin not characterised here ([join $chosen {, }])"
+        }
+    }
+    set result [run $options]
+    foreach line [summary $result] {
+        puts $line
+    }
+    if {![llength $chosen]} {
+        return $result
+    }
+
+    # stage Liberty: one cell per distinct stage of the pins asked for, each answering for
+    # every pin of the run that reaches it; its curves are those of the pin that names it
+    set macro [dict get $result macro]
+    set corner [dict get $result corner]
+    set stages [dict create]
+    foreach pin $chosen {
+        set stage [dict get $result stages $pin]
+        dict set stages [dict get $stage cell] [dict get $stage file]
+    }
+    set answering [dict create]
+    dict for {pin stage} [dict get $result stages] {
+        if {[dict exists $stages [dict get $stage cell]]} {
+            dict lappend answering [dict get $stage cell] $pin
+        }
+    }
+    foreach key [dict keys $curves] {
+        lassign $key pin polarity
+        set cell [dict get $result stages $pin cell]
+        set first [lindex [dict get $answering $cell] 0]
+        if {$pin ne $first} {
+            error "[dict get $options curves]: curve of $pin held $polarity, whose stage is the cell of $first;\
+                   the curve of that cell goes under $first"
         }
     }
     set lib [dict get $options lib]
@@ -74,13 +91,22 @@ proc wuxcor::bench::command {words} {
     if {[dict get $options characterize] ne "*"} {
         append command " -characterize {$chosen}"
     }
+    if {[dict get $options sample]} {
+        append command " -sample 1"
+    }
     if {[dict get $options curves] ne ""} {
         append command " -curves [file tail [dict get $options curves]]"
     }
     wuxcor::characterize::stage_library $stages $corner [dict get $options work] $lib \
-        wuxcor_${macro}_pins_$corner $command [dict get $options jobs] $curves $macro_pins
-    puts "wrote $lib ([dict size $stages] stage cells at $corner)"
+        wuxcor_${macro}_pins_$corner $command [dict get $options jobs] $curves $answering [dict get $options sample]
+    set table [pin_table_file [file dirname $lib] $macro]
+    set pair [write_temp $table [pin_table_text $macro $corner [dict filter [dict get $result stages] script {pin stage} {
+        dict exists $stages [dict get $stage cell]
+    }] {}]]
+    replace {*}$pair
+    puts "wrote $lib ([dict size $stages] stage cells at $corner) and $table"
     dict set result lib $lib
+    dict set result lib_pins $table
     return $result
 }
 
@@ -151,20 +177,37 @@ proc wuxcor::bench::run {options} {
         dict set mult final [file join $root mult]
     }
 
-    # written files, under temporary names first
+    # written files, under temporary names first; a pin whose stage is the same circuit as
+    # an earlier pin's shares that pin's cell and file
     set written {}
+    set devices [dict create]
+    set pairs [dict create]
+    set folder [file join [dict get $options out] [dict get $corner name]]
     dict for {pin stage} $stages {
         set cell [stage_cell_name $macro $pin]
         set lump [dict get $runs [dict get $stage run]]
         dict set stage lump $lump
-        dict set stage cell $cell
-        dict set stage file [file join [dict get $options out] [dict get $corner name] $cell.sp]
-        set text [stage_text $netlist $macro $stage [dict get $corner name] [dict get $mult expand] \
-                      [dict get $lump final]]
-        lappend written [write_temp [dict get $stage file] $text]
+        set text [stage_text $netlist $macro [dict merge $stage [dict create cell $cell]] [dict get $corner name] \
+                      [dict get $mult expand] [dict get $lump final]]
+        set pair [write_temp [file join $folder $cell.sp] $text]
+        dict set devices $pin [wuxcor::circuit::flatten [wuxcor::spice::parse [lindex $pair 0]] $cell]
+        dict set pairs $pin $pair
         dict set stages $pin $stage
     }
+    dict for {pin cell} [share_cells $macro $devices] {
+        if {$cell eq [stage_cell_name $macro $pin]} {
+            lappend written [dict get $pairs $pin]
+        } else {
+            file delete [lindex [dict get $pairs $pin] 0]
+        }
+        dict set stages $pin cell $cell
+        dict set stages $pin file [file join $folder $cell.sp]
+    }
+    set table [pin_table_text $macro [dict get $corner name] $stages \
+                   [pin_table_merged [pin_table_file $folder $macro] $stages $folder]]
+    lappend written [write_temp [pin_table_file $folder $macro] $table]
     set stage [dict get $stages $victim]
+    set stage_folder $folder
     set folder [file join [dict get $options path] [dict get $corner name]]
     set verilog [file join $folder launch_path.v]
     set spice [file join $folder launch_path.sp]
@@ -177,6 +220,14 @@ proc wuxcor::bench::run {options} {
         lassign $pair temp final
         replace $temp $final
     }
+
+    # a shared pin's own file from an earlier run would be read in place of its cell's
+    dict for {pin stage} $stages {
+        set own [file join $stage_folder [stage_cell_name $macro $pin].sp]
+        if {[dict get $stage file] ne $own} {
+            file delete $own
+        }
+    }
     dict for {key data} $runs {
         file delete -force [dict get $data final]
         file rename [dict get $data folder] [dict get $data final]
@@ -186,7 +237,8 @@ proc wuxcor::bench::run {options} {
         file rename $mult_folder [dict get $mult final]
     }
     return [dict create macro $macro corner [dict get $corner name] netlist $file stages $stages \
-                mult $mult verilog $verilog spice $spice routed $routed victim $victim]
+                mult $mult verilog $verilog spice $spice routed $routed victim $victim \
+                pin_table [pin_table_file $stage_folder $macro]]
 }
 
 # A file that would not change is left as it is, so that run folders which include it stay
@@ -232,7 +284,12 @@ proc wuxcor::bench::summary {result} {
             [dict get $clock flops] [dict get $clock net] [loads_text [dict get $lump groups]] \
             [expr {[dict get $lump c] * 1e15}] [expr {[dict get $lump c_rise] * 1e15}] \
             [expr {[dict get $lump c_fall] * 1e15}] [dict get $lump final]]
-        lappend lines [format "%-9s wrote %s" "" [dict get $stage file]]
+        set cell [dict get $stage cell]
+        if {$cell eq [stage_cell_name [dict get $result macro] $pin]} {
+            lappend lines [format "%-9s wrote %s" "" [dict get $stage file]]
+        } else {
+            lappend lines [format "%-9s same circuit as an earlier pin: shares %s (%s)" "" $cell [dict get $stage file]]
+        }
     }
     set mult [dict get $result mult]
     foreach device [dict get $mult devices] {
@@ -241,6 +298,7 @@ proc wuxcor::bench::summary {result} {
             [dict get $device ratio] [dict get $device m] \
             [expr {[dict get $mult expand] ? "multipliers expanded into copies" : "m= kept as the kit writes it"}]]
     }
+    lappend lines "pin table: wrote [dict get $result pin_table]"
     lappend lines "launch path to [dict get $result victim]: wrote [dict get $result verilog], [dict get $result spice], [dict get $result routed]"
     return $lines
 }
@@ -393,6 +451,155 @@ proc wuxcor::bench::path_text {path} {
 # Cell name of a pin's stage: <macro>__<pin>_stage, each bracket an underscore.
 proc wuxcor::bench::stage_cell_name {macro pin} {
     return [string map {[ _ ] _} "${macro}__${pin}_stage"]
+}
+
+# ------------------------------------------------------------------------
+# Pin table
+# ------------------------------------------------------------------------
+
+# Cell of each pin, given the flat devices of each pin's stage in pin order: a stage that
+# is the same circuit as an earlier pin's takes that pin's cell, any other is named after
+# its own pin.
+proc wuxcor::bench::share_cells {macro devices} {
+    set cells [dict create]
+    set distinct [dict create]
+    dict for {pin flat} $devices {
+        set cell [stage_cell_name $macro $pin]
+        dict for {other first} $distinct {
+            if {[wuxcor::circuit::same $flat $first]} {
+                set cell $other
+                break
+            }
+        }
+        if {![dict exists $distinct $cell]} {
+            dict set distinct $cell $flat
+        }
+        dict set cells $pin $cell
+    }
+    return $cells
+}
+
+proc wuxcor::bench::pin_table_file {folder macro} {
+    return [file join $folder $macro.pins]
+}
+
+# Rows {pin cell} of an earlier table that this run leaves standing: pins it did not cut,
+# whose cell it did not write and whose stage file is still there.
+proc wuxcor::bench::pin_table_merged {path stages folder} {
+    if {![file exists $path]} {
+        return {}
+    }
+    set cells [lsort -unique [lmap {pin stage} $stages {dict get $stage cell}]]
+    set kept {}
+    dict for {pin cell} [read_pin_table $path] {
+        if {![dict exists $stages $pin] && $cell ni $cells && [file readable [file join $folder $cell.sp]]} {
+            lappend kept $pin $cell
+        }
+    }
+    return $kept
+}
+
+proc wuxcor::bench::pin_table_lines {stages {earlier {}}} {
+    set rows [list {*}[lmap {pin stage} $stages {list $pin [dict get $stage cell]}] \
+                  {*}[lmap {pin cell} $earlier {list $pin $cell}]]
+    set width [tcl::mathfunc::max 9 {*}[lmap row $rows {string length [lindex $row 0]}]]
+    set lines [list [format "%-*s  %s" [expr {$width - 2}] pin cell]]
+    foreach row $rows {
+        lappend lines [format "%-*s  %s" $width {*}$row]
+    }
+    return $lines
+}
+
+proc wuxcor::bench::pin_table_text {macro corner stages earlier} {
+    set rows [pin_table_lines $stages $earlier]
+    set lines [list "# Stage cell of every input pin of $macro at $corner, written by wuxcor bench" \
+                   "# (src/bench.tcl); pins whose cut stages are the same circuit share one cell." \
+                   "# [lindex $rows 0]" {*}[lrange $rows 1 end]]
+    return [join $lines \n]
+}
+
+# Pin to cell, in the table's order; a missing file or an unparsed line fails.
+proc wuxcor::bench::read_pin_table {path} {
+    if {![file readable $path]} {
+        error "pin table not found: $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set table [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq "" || [string match #* $line]} {
+            continue
+        }
+        if {![regexp {^(\S+)\s+(\S+_stage)$} [string trim $line] -> pin cell]} {
+            error "$path:$number: unparsed line: $line"
+        }
+        if {[dict exists $table $pin]} {
+            error "$path:$number: pin $pin appears twice"
+        }
+        dict set table $pin $cell
+    }
+    if {![dict size $table]} {
+        error "$path: no pin"
+    }
+    return $table
+}
+
+# The stage of a pin that bench has cut: {cell file}, from the pin table of the corner.
+proc wuxcor::bench::stage_of {stages corner macro pin} {
+    set folder [file join $stages $corner]
+    set path [pin_table_file $folder $macro]
+    if {![file exists $path]} {
+        error "$path not found (run wuxcor bench -corner $corner first)"
+    }
+    set table [read_pin_table $path]
+    if {![dict exists $table $pin]} {
+        error "$path has no stage of pin $pin (its pins: [join [dict keys $table] {, }]); run wuxcor bench\
+               -pins '[join [list {*}[dict keys $table] $pin]]' -corner $corner"
+    }
+    set file [file join $folder [dict get $table $pin].sp]
+    if {![file readable $file]} {
+        error "$file not found (run wuxcor bench -corner $corner first)"
+    }
+    return [dict create cell [dict get $table $pin] file $file]
+}
+
+# The stage of a pin as a command takes it: {cell file}, from the stage file given (-stage)
+# or else from the pin table of the corner.
+proc wuxcor::bench::pin_stage {stages corner macro pin given} {
+    if {$given eq ""} {
+        return [stage_of $stages $corner $macro $pin]
+    }
+    if {![file readable $given]} {
+        error "stage netlist not found: $given"
+    }
+    return [dict create cell [stage_in_file $given] file $given]
+}
+
+# The stage subcircuit of a stage file: the one whose ports are D CLK Q VDD VSS PROBE.
+proc wuxcor::bench::stage_in_file {file} {
+    set netlist [wuxcor::spice::read $file]
+    set found {}
+    dict for {key cell} [dict get $netlist cells] {
+        if {[dict get $cell ports] eq {d clk q vdd vss probe}} {
+            lappend found [dict get $cell name]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "$file holds [llength $found] subcircuits with ports D CLK Q VDD VSS PROBE, one expected"
+    }
+    return [lindex $found 0]
+}
+
+# Pins of each cell in table order, and the pin that names each cell.
+proc wuxcor::bench::cell_pins {table} {
+    set pins [dict create]
+    dict for {pin cell} $table {
+        dict lappend pins $cell $pin
+    }
+    return $pins
 }
 
 # ------------------------------------------------------------------------

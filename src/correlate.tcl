@@ -76,7 +76,8 @@ proc wuxcor::correlate::run {options} {
     wuxcor::ngspice::require sta
 
     # inputs, every one read and checked before a run folder is touched
-    set cell [wuxcor::bench::stage_cell_name $macro $net]
+    set found [wuxcor::bench::pin_stage [dict get $options stages] $corner $macro $net [dict get $options stage]]
+    set cell [dict get $found cell]
     set libraries {}
     set parsed {}
     foreach {key default step needed} [list \
@@ -98,10 +99,7 @@ proc wuxcor::correlate::run {options} {
         lappend parsed $library
     }
     set aggressor [wuxcor::delay::logic_of [lindex $parsed 0] sky130_fd_sc_hd__clkbuf_8]
-    set stage [dict get $options stage]
-    if {$stage eq ""} {
-        set stage [file join [dict get $options stages] $corner $cell.sp]
-    }
+    set stage [dict get $found file]
     set folder [file join [dict get $options path] $corner]
     set files [dict create stage $stage spice [file join $folder launch_path.sp] \
                    routed [file join $folder launch_path_routed.sp] verilog [file join $folder launch_path.v]]
@@ -139,7 +137,8 @@ proc wuxcor::correlate::run {options} {
         lassign $route name length spacing
         wuxcor::route::run [dict create victim $net layer met2 aggressor sky130_fd_sc_hd__clkbuf_8 \
             length $length spacing $spacing routes "" corner $corner macro $macro work [dict get $options work] \
-            out [dict get $options route_dir] path [dict get $options path] liberty "" jobs [dict get $options jobs]]
+            out [dict get $options route_dir] path [dict get $options path] stages [dict get $options stages] \
+            liberty "" jobs [dict get $options jobs]]
         check_route [file join [dict get $options route_dir] $corner $name]
     }
 

@@ -630,11 +630,10 @@ proc wuxcor::delay::run {options} {
     set macro [dict get $options macro]
     wuxcor::bench::check_pins $macro [list [dict get $options net]]
     wuxcor::ngspice::require_tools
-    set cell [wuxcor::bench::stage_cell_name $macro [dict get $options net]]
-    set stage [dict get $options stage]
-    if {$stage eq ""} {
-        set stage [file join [dict get $options stages] $corner $cell.sp]
-    }
+    set found [wuxcor::bench::pin_stage [dict get $options stages] $corner $macro [dict get $options net] \
+                   [dict get $options stage]]
+    set cell [dict get $found cell]
+    set stage [dict get $found file]
     set path [file join [dict get $options path] $corner launch_path.sp]
     foreach {file step} [list $stage "wuxcor bench -corner $corner" $path "wuxcor bench -corner $corner"] {
         if {![file readable $file]} {

@@ -51,7 +51,7 @@ proc wuxcor::fit::command {words} {
         wuxcor::route::run [dict create victim [dict get $options net] layer met2 \
             aggressor sky130_fd_sc_hd__clkbuf_8 length $length spacing $spacing routes "" corner $corner \
             macro $wuxcor::bench::default_macro work [dict get $options work] out [dict get $options route_dir] \
-            path [dict get $options path] liberty "" jobs [dict get $options jobs]]
+            path [dict get $options path] stages [dict get $options stages] liberty "" jobs [dict get $options jobs]]
     }
 
     set delay_options [dict create net [dict get $options net] mode $wuxcor::delay::modes \

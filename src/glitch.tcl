@@ -132,7 +132,7 @@ proc wuxcor::glitch::run {options} {
             set file [wuxcor::path lib pins ${macro}_$corner.curves]
         }
         set curves [wuxcor::immunity::read_curves $file]
-        foreach pin $pins {
+        foreach pin [dict keys $stages] {
             foreach level {low high} {
                 if {![dict exists $curves [list $pin $level]]} {
                     error "$file: no curve of $pin held $level for the route verdict"
@@ -157,8 +157,7 @@ proc wuxcor::glitch::run {options} {
     set cells [wuxcor::kit::cell_netlist]
     set folders {}
     set plans {}
-    foreach pin $pins {
-        set stage [dict get $stages $pin]
+    dict for {pin stage} $stages {
         set root [file join $base [wuxcor::delay::net_folder $pin]]
         set circuit [dict create models $models cells $cells stage [dict get $stage file] \
                          stage_cell [dict get $stage cell] driver $driver sink $sink aggressor $aggressor \
@@ -232,7 +231,7 @@ proc wuxcor::glitch::run {options} {
     if {[dict exists $options scaled] && [dict get $options scaled]} {
         variable scaled_case
         lassign $scaled_case pin name level
-        if {$curves eq "none" || $pin ni $pins || ![dict exists $networks $name]} {
+        if {$curves eq "none" || ![dict exists $stages $pin] || ![dict exists $networks $name]} {
             error "-scaled 1 needs the verdict's curves, pin $pin and route $name among those run"
         }
         set stage [dict get $stages $pin]
@@ -266,7 +265,7 @@ proc wuxcor::glitch::run {options} {
     set swept {}
     if {[dict exists $options sweep] && [dict get $options sweep]} {
         set net {din0[3]}
-        if {$curves eq "none" || $net ni $pins} {
+        if {$curves eq "none" || ![dict exists $stages $net]} {
             error "-sweep 1 needs the verdict's curves and pin $net among those run"
         }
         set delay [wuxcor::delay::run [dict create net $net mode $wuxcor::delay::modes length "" spacing "" \
@@ -950,7 +949,7 @@ proc wuxcor::glitch::summary {result} {
         set static [dict get $table static]
         set margins [dict get $table margins]
         lappend lines [format "%-9s Rv %.1f / %.1f ohm, V_T %.4f / %.4f V (held low / high), UNM(l) %.4f V, UNM(h) %.4f V" \
-                           [dict get $table pin] [dict get $static rv_low] [dict get $static rv_high] \
+                           [wuxcor::immunity::pins_text [dict get $table pin] [dict get $table stage]] [dict get $static rv_low] [dict get $static rv_high] \
                            [dict get $static vt_low] [dict get $static vt_high] \
                            [dict get $margins unm_l] [dict get $margins unm_h]]
     }
@@ -978,7 +977,7 @@ proc wuxcor::glitch::report_lines {result command} {
     foreach table [dict get $result tables] {
         set static [dict get $table static]
         set margins [dict get $table margins]
-        lappend lines "Pin [dict get $table pin] (stage [dict get $table stage cell], run folder [wuxcor::relative [dict get $table folder]])" \
+        lappend lines "Pin [wuxcor::immunity::pins_text [dict get $table pin] [dict get $table stage]] (stage [dict get $table stage cell], run folder [wuxcor::relative [dict get $table folder]])" \
             [format "  %-6s %10s %9s %12s %15s" level "Rv (ohm)" "V_T (V)" "C pin (fF)" "C driver (fF)"]
         foreach level {low high} {
             lappend lines [format "  %-6s %10.1f %9.4f %12.3f %15.3f" $level [dict get $static rv_$level] \

@@ -18,6 +18,10 @@ namespace eval wuxcor::immunity {
     }
     unset i
 
+    # CI sample: four widths of the list by index, din0[3]'s w1 held low, the middle (where
+    # the alignment runs), 1.1 ns and the widest
+    variable sample_indices {3 9 13 17}
+
     # Peak offsets after the clk0 edge that the alignment tries at the middle width, in s
     variable offsets {0.10e-9 0.15e-9 0.20e-9 0.25e-9 0.30e-9 0.35e-9}
 
@@ -122,12 +126,32 @@ proc wuxcor::immunity::bisect_names {tag} {
     return [list qa_$tag qb_$tag lo_$tag hi_$tag worst_$tag]
 }
 
-proc wuxcor::immunity::curve_names {} {
+# Indices of the widths that a curve bisects: every one of the list, or with sample 1 the
+# CI sample's four
+proc wuxcor::immunity::indices {sample} {
     variable widths
+    variable sample_indices
+    if {$sample ni {0 1}} {
+        error "sample takes 0 or 1, not '$sample'"
+    }
+    if {$sample} {
+        return $sample_indices
+    }
+    set all {}
+    for {set i 0} {$i < [llength $widths]} {incr i} {
+        lappend all $i
+    }
+    return $all
+}
+
+proc wuxcor::immunity::curve_names {{sample 0}} {
     variable offsets
     set names {best boff}
-    for {set i 0} {$i < [llength $widths]} {incr i} {
+    foreach i [indices $sample] {
         lappend names dly_w$i tpk_w$i {*}[bisect_names w$i]
+    }
+    if {[middle] ni [indices $sample]} {
+        lappend names dly_w[middle]
     }
     for {set k 0} {$k < [llength $offsets]} {incr k} {
         lappend names {*}[bisect_names a$k]
@@ -142,20 +166,21 @@ proc wuxcor::immunity::middle {} {
 
 # One pin and polarity: the delay at every width, the alignment at the middle width over the
 # offsets, then every width bisected at the best offset corrected by its delay.
-proc wuxcor::immunity::curve_runs {polarity vdd} {
+proc wuxcor::immunity::curve_runs {polarity vdd {sample 0}} {
     variable widths
     variable offsets
+    set m [middle]
+    set chosen [indices $sample]
+    set delays [lsort -integer -unique [list {*}$chosen $m]]
     set lines [list {*}[preamble] [held_line $polarity $vdd]]
-    for {set i 0} {$i < [llength $widths]} {incr i} {
+    foreach i $delays {
         lappend lines "let dly_w$i = 0"
     }
-    set i 0
-    foreach width $widths {
+    foreach i $delays {
+        set width [lindex $widths $i]
         lappend lines "* pin-to-master delay at width [format %.4g [expr {$width * 1e12}]] ps" \
             {*}[delay_lines w$i $polarity $vdd $width]
-        incr i
     }
-    set m [middle]
     set width [lindex $widths $m]
     lassign [timing $width] tclk tread stop
     lappend lines "* alignment at the middle width" [format "let best = %.6g" [expr {2 * $vdd}]] \
@@ -170,15 +195,14 @@ proc wuxcor::immunity::curve_runs {polarity vdd} {
         incr k
     }
     lappend lines "print best boff"
-    set i 0
-    foreach width $widths {
+    foreach i $chosen {
+        set width [lindex $widths $i]
         lassign [timing $width] tclk tread stop
         lappend lines "* width [format %.4g [expr {$width * 1e12}]] ps" \
             "alterparam pw = [format %.6g $width]" [format "alterparam tclk = %.6g" $tclk] \
             [format "let tpk = %.9g + boff - (dly_w%d - dly_w%d)" $tclk $i $m] "alterparam tpk = \$&tpk" \
             "let tpk_w$i = tpk" "print tpk_w$i" \
             {*}[bisect_lines w$i $polarity $vdd $tread $stop]
-        incr i
     }
     return $lines
 }
@@ -230,13 +254,13 @@ proc wuxcor::immunity::bisection {values tag polarity vdd what} {
 
 # The curve of a session: each listed width immune or a point, the narrowest flipping
 # width w1, and the alignment. A width above w1 that keeps the value at Vdd fails.
-proc wuxcor::immunity::curve_of {values polarity vdd source} {
+proc wuxcor::immunity::curve_of {values polarity vdd source {sample 0}} {
     variable widths
     variable offsets
     set rows {}
     set first ""
-    set i 0
-    foreach width $widths {
+    foreach i [indices $sample] {
+        set width [lindex $widths $i]
         set what [format "%s: width %.4g ps" $source [expr {$width * 1e12}]]
         set result [bisection $values w$i $polarity $vdd $what]
         if {[dict get $result kind] eq "immune" && $first ne ""} {
@@ -248,7 +272,6 @@ proc wuxcor::immunity::curve_of {values polarity vdd source} {
         }
         lappend rows [dict merge $result [dict create width $width delay [dict get $values dly_w$i] \
                                                  peak [dict get $values tpk_w$i]]]
-        incr i
     }
     if {$first eq ""} {
         set last [lindex $rows end]
@@ -367,6 +390,9 @@ proc wuxcor::immunity::write_curves {path curves command} {
                    "# Widths, offsets and delays in s, amplitudes and captured Q in V."]
     foreach {key curve} $curves {
         lassign $key pin polarity
+        if {[dict exists $curve cell]} {
+            lappend lines "# [dict get $curve cell], answering for [join [dict get $curve pins] {, }]"
+        }
         lappend lines {*}[curve_lines $pin $curve]
     }
     file mkdir [file dirname $path]
@@ -445,6 +471,7 @@ proc wuxcor::immunity::command {words} {
         {corner tt} [list macro $wuxcor::bench::default_macro] {work build/wuxcor} {stages build/stages} \
         {stage ""} {models ""} \
         {out "" text "curve file to write; '' writes <work>/lib/pins/<macro>_<corner>.curves"} \
+        {sample 0 bool "0 or 1; 1 bisects only the CI sample's four widths of the list"} \
         {report ""} {jobs 0}]]
     set result [curves $options]
     foreach line [curve_summary $result] {
@@ -459,28 +486,47 @@ proc wuxcor::immunity::command {words} {
     return $result
 }
 
-# Stage netlists of the pins, each checked: {pin {cell file}}; -stage names one in place of
-# the one under -stages, so it takes one pin.
+# Stage netlists of the pins, one per distinct stage cell: {pin {cell file pins}}, keyed by
+# the pin that names the cell in the pin table, pins being those asked that it answers for.
+# -stage names one in place of the table's, so it takes one pin, which keys it.
 proc wuxcor::immunity::stages_of {options pins} {
     set corner [dict get $options corner]
     set macro [dict get $options macro]
     wuxcor::bench::check_pins $macro $pins
-    if {[dict get $options stage] ne "" && [llength $pins] != 1} {
-        error "-stage names one stage netlist, so give one pin, not [llength $pins]"
+    set given [dict get $options stage]
+    if {$given ne ""} {
+        if {[llength $pins] != 1} {
+            error "-stage names one stage netlist, so give one pin, not [llength $pins]"
+        }
+        set stage [wuxcor::bench::pin_stage "" $corner $macro [lindex $pins 0] $given]
+        return [dict create [lindex $pins 0] [dict merge $stage [dict create file [file normalize $given] pins $pins]]]
     }
+    set table [wuxcor::bench::read_pin_table \
+                   [wuxcor::bench::pin_table_file [file join [dict get $options stages] $corner] $macro]]
     set stages [dict create]
     foreach pin $pins {
-        set cell [wuxcor::bench::stage_cell_name $macro $pin]
-        set file [dict get $options stage]
-        if {$file eq ""} {
-            set file [file join [dict get $options stages] $corner $cell.sp]
+        set stage [wuxcor::bench::stage_of [dict get $options stages] $corner $macro $pin]
+        set key [lindex [dict get [wuxcor::bench::cell_pins $table] [dict get $stage cell]] 0]
+        if {[dict exists $stages $key]} {
+            dict set stages $key pins [list {*}[dict get $stages $key pins] $pin]
+        } else {
+            dict set stages $key [dict create cell [dict get $stage cell] file [file normalize [dict get $stage file]] \
+                                      pins [list $pin]]
         }
-        if {![file readable $file]} {
-            error "$file not found (run wuxcor bench -corner $corner first)"
-        }
-        dict set stages $pin [dict create cell $cell file [file normalize $file]]
     }
     return $stages
+}
+
+# Pins that a stage answers for, as shown beside its key pin: "din0[3] (also addr0[2])"
+proc wuxcor::immunity::pins_text {key stage} {
+    if {![dict exists $stage pins]} {
+        return $key
+    }
+    set others [lsearch -all -inline -not -exact [dict get $stage pins] $key]
+    if {![llength $others]} {
+        return $key
+    }
+    return "$key (also [join $others {, }])"
 }
 
 proc wuxcor::immunity::curves {options} {
@@ -495,6 +541,8 @@ proc wuxcor::immunity::curves {options} {
         check_polarity $polarity
     }
     wuxcor::ngspice::require_tools
+    set sample [expr {[dict exists $options sample] ? [dict get $options sample] : 0}]
+    indices $sample
     set stages [stages_of $options $pins]
     set models [wuxcor::ngspice::model_lines $corner [dict get $options models]]
     set out [dict get $options out]
@@ -504,13 +552,13 @@ proc wuxcor::immunity::curves {options} {
     set base [wuxcor::lock::step [dict get $options work] $corner immunity]
     set folders {}
     set plans {}
-    foreach pin $pins {
-        set stage [dict get $stages $pin]
+    dict for {pin stage} $stages {
         foreach polarity $polarities {
-            set folder [file join $base [wuxcor::delay::net_folder $pin] curve_$polarity]
-            set deck [deck [dict get $stage file] [dict get $stage cell] $models $corner [curve_runs $polarity $vdd] \
-                          "noise immunity curve of $pin held $polarity"]
-            if {![wuxcor::ngspice::finished $folder $deck [curve_names]]} {
+            set folder [file join $base [wuxcor::delay::net_folder $pin] \
+                            [expr {$sample ? "sample_$polarity" : "curve_$polarity"}]]
+            set deck [deck [dict get $stage file] [dict get $stage cell] $models $corner \
+                          [curve_runs $polarity $vdd $sample] "noise immunity curve of [dict get $stage cell] held $polarity"]
+            if {![wuxcor::ngspice::finished $folder $deck [curve_names $sample]]} {
                 lappend folders [wuxcor::ngspice::prepare $folder $deck]
             }
             lappend plans [list $pin $polarity] $folder
@@ -521,13 +569,19 @@ proc wuxcor::immunity::curves {options} {
     }
     set curves {}
     foreach {key folder} $plans {
-        set values [wuxcor::ngspice::results $folder [curve_names]]
-        set curve [curve_of $values [lindex $key 1] $vdd [file join $folder ngspice.log]]
+        set values [wuxcor::ngspice::results $folder [curve_names $sample]]
+        set curve [curve_of $values [lindex $key 1] $vdd [file join $folder ngspice.log] $sample]
         dict set curve ante [ante [points $curve]]
         dict set curve folder $folder
+        dict set curve cell [dict get $stages [lindex $key 0] cell]
+        dict set curve pins [dict get $stages [lindex $key 0] pins]
         lappend curves $key $curve
     }
-    write_curves $out $curves "bin/wuxcor immunity [shown [list -pins $pins -polarity $polarities -corner $corner]]"
+    set command [list -pins $pins -polarity $polarities -corner $corner]
+    if {$sample} {
+        lappend command -sample 1
+    }
+    write_curves $out $curves "bin/wuxcor immunity [shown $command]"
     return [dict create corner $corner vdd $vdd curves $curves out $out]
 }
 
@@ -537,7 +591,7 @@ proc wuxcor::immunity::curve_summary {result} {
         lassign $key pin polarity
         set points [points $curve]
         lappend lines [format "%-9s held %-4s w1 %.1f ps, widest %.1f ps at %.4f V, offset %.0f ps, ANTE %.5g V^2*ns" \
-                           $pin $polarity [expr {[dict get $curve w1] * 1e12}] [expr {[lindex $points end-1] * 1e12}] \
+                           [pins_text $pin $curve] $polarity [expr {[dict get $curve w1] * 1e12}] [expr {[lindex $points end-1] * 1e12}] \
                            [lindex $points end] [expr {[dict get $curve offset] * 1e12}] [expr {[dict get $curve ante] * 1e9}]]
     }
     lappend lines "wrote [dict get $result out]"
@@ -550,8 +604,8 @@ proc wuxcor::immunity::curve_report {result} {
     set lines {}
     foreach {key curve} [dict get $result curves] {
         lassign $key pin polarity
-        lappend lines "" [format "Curve of %s held %s: peak %.0f ps after the clk0 edge at the middle width (%.1f ps), ANTE %.5g V^2*ns" \
-                              $pin $polarity [expr {[dict get $curve offset] * 1e12}] [expr {[dict get $curve middle] * 1e12}] \
+        lappend lines "" [format "Curve of %s held %s (%s): peak %.0f ps after the clk0 edge at the middle width (%.1f ps), ANTE %.5g V^2*ns" \
+                              [pins_text $pin $curve] $polarity [dict get $curve cell] [expr {[dict get $curve offset] * 1e12}] [expr {[dict get $curve middle] * 1e12}] \
                               [expr {[dict get $curve ante] * 1e9}]] \
             [format "  %10s  %-7s %9s  %-19s  %9s" "width ps" kind "amp V" "bracket seen V" "delay ps"]
         foreach row [dict get $curve rows] {
@@ -754,9 +808,10 @@ namespace eval wuxcor::immunity {
 
 proc wuxcor::immunity::playback_command {words} {
     set options [wuxcor::options $words [list \
-        {pins {din0[3] addr0[2] csb0} text "macro input pins whose noise tables are played back"} \
+        {pins {din0[3] addr0[2] csb0} text "macro input pins whose noise tables are played back, once per stage cell"} \
+        {polarity {low high} text "low: pin held low, rising pulse; high: held high, falling pulse"} \
         {corner tt} [list macro $wuxcor::bench::default_macro] {work build/wuxcor} {stages build/stages} \
-        {stage ""} {stage_pin "" text "pin whose stage -stage gives; '' takes the first of -pins"} {models ""} \
+        {stage ""} {models ""} \
         {lib "" text "stage Liberty with the noise tables; '' takes the committed lib/pins/<macro>_<corner>.lib"} \
         {curves "" text "curve file of those tables; '' takes the committed lib/pins/<macro>_<corner>.curves"} \
         {report ""} {jobs 0}]]
@@ -780,20 +835,15 @@ proc wuxcor::immunity::playback {options} {
     set vdd [dict get [wuxcor::kit::corner $corner] vdd]
     set macro [dict get $options macro]
     set pins [dict get $options pins]
-    if {![llength $pins]} {
-        error "no pin given"
+    set polarities [dict get $options polarity]
+    if {![llength $pins] || ![llength $polarities]} {
+        error "give at least one pin and one polarity"
+    }
+    foreach polarity $polarities {
+        check_polarity $polarity
     }
     wuxcor::ngspice::require_tools
-    wuxcor::bench::check_pins $macro $pins
-    set stage_pin [dict get $options stage_pin]
-    if {$stage_pin eq ""} {
-        set stage_pin [lindex $pins 0]
-    }
-    set stages [dict create]
-    foreach pin $pins {
-        set given [expr {$pin eq $stage_pin ? [dict get $options stage] : ""}]
-        dict set stages $pin [dict get [stages_of [dict merge $options [dict create stage $given]] [list $pin]] $pin]
-    }
+    set stages [stages_of $options $pins]
     set models [wuxcor::ngspice::model_lines $corner [dict get $options models]]
     set lib [dict get $options lib]
     if {$lib eq ""} {
@@ -807,8 +857,8 @@ proc wuxcor::immunity::playback {options} {
     wuxcor::liberty::check_corner $library $corner $lib
     set curves [read_curves $file]
     set plans {}
-    foreach pin $pins {
-        foreach polarity {low high} {
+    foreach pin [dict keys $stages] {
+        foreach polarity $polarities {
             if {![dict exists $curves [list $pin $polarity]]} {
                 error "$file: no curve of $pin held $polarity"
             }
@@ -827,7 +877,8 @@ proc wuxcor::immunity::playback {options} {
         lassign $plan pin polarity curve table widths own
         set folder [file join $base [wuxcor::delay::net_folder $pin] $polarity]
         set deck [deck [dict get $stages $pin file] [dict get $stages $pin cell] $models $corner \
-                      [playback_runs $polarity $vdd $curve $widths $own] "noise table playback of $pin held $polarity"]
+                      [playback_runs $polarity $vdd $curve $widths $own] \
+                      "noise table playback of [dict get $stages $pin cell] held $polarity"]
         if {![wuxcor::ngspice::finished $folder $deck [playback_names $widths $own]]} {
             lappend folders [wuxcor::ngspice::prepare $folder $deck]
         }
@@ -841,10 +892,11 @@ proc wuxcor::immunity::playback {options} {
         lassign $plan pin polarity curve table widths own
         set values [wuxcor::ngspice::results $folder [playback_names $widths $own]]
         foreach row [playback_rows $values $polarity $vdd $widths $own $table [file join $folder ngspice.log]] {
-            lappend rows [dict merge $row [dict create pin $pin polarity $polarity]]
+            lappend rows [dict merge $row [dict create pin $pin polarity $polarity \
+                                               shown [pins_text $pin [dict get $stages $pin]]]]
         }
     }
-    return [dict create corner $corner rows $rows worst [worst_error $rows] lib $lib curves $file]
+    return [dict create corner $corner rows $rows worst [worst_error $rows] lib $lib curves $file stages $stages]
 }
 
 # Folders with an own offset search first, because they run longest.
@@ -867,7 +919,11 @@ proc wuxcor::immunity::longest_own {folders sessions} {
 proc wuxcor::immunity::playback_lines {result} {
     set lines [list "Noise tables of [wuxcor::relative [dict get $result lib]] played back in ngspice at widths that the curves" \
                    "([wuxcor::relative [dict get $result curves]]) never saw; 'own' rows searched their own worst offset." \
-                   [format "  %-9s %-5s %10s %10s %10s %9s  %s" pin held "width ps" "ngspice V" "table V" "error mV" placement]]
+                   "One session per stage cell and polarity, for every pin that the cell answers for:"]
+    dict for {pin stage} [dict get $result stages] {
+        lappend lines "  [pins_text $pin $stage]: [dict get $stage cell]"
+    }
+    lappend lines [format "  %-9s %-5s %10s %10s %10s %9s  %s" pin held "width ps" "ngspice V" "table V" "error mV" placement]
     foreach row [dict get $result rows] {
         set placement [expr {[dict get $row own] ? [format "own offset %.0f ps" [expr {[dict get $row offset] * 1e12}]] : "curve's offset"}]
         lappend lines [format "  %-9s %-5s %10.1f %10.4f %10.4f %+9.2f  %s" [dict get $row pin] [dict get $row polarity] \

@@ -23,7 +23,7 @@ namespace eval wuxcor {
     }
 }
 
-foreach module {lock tolerance kit table liberty spice ngspice measure waveform characterize sequential mapping bench clock_load
+foreach module {lock tolerance kit table liberty spice circuit ngspice measure waveform characterize sequential mapping bench clock_load
         stage_netlist launch spef route delay sweep grounded delay_report delay_speed fit correlate glitch immunity} {
     source [file join [file dirname [info script]] $module.tcl]
 }

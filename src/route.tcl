@@ -56,7 +56,7 @@ proc wuxcor::route::command {words} {
         {aggressor sky130_fd_sc_hd__clkbuf_8 text "hd cell that drives the aggressor wire"} \
         [list length [dict get $default_route length]] [list spacing [dict get $default_route spacing]] \
         {routes ""} {corner tt} [list macro $wuxcor::bench::default_macro] {work build/wuxcor} \
-        {out build/routes text "folder the route folders are written to, by corner"} {path build/bench} \
+        {out build/routes text "folder the route folders are written to, by corner"} {path build/bench} {stages build/stages} \
         {liberty "" text "hd and stage Liberty files, both in one list; '' takes the committed tt pair"} \
         {jobs 0}] given]
     set result [run [wuxcor::route_flags $options $given]]
@@ -178,8 +178,9 @@ proc wuxcor::route::run {options} {
         set libraries [list [wuxcor::path lib hd tt.lib] \
                            [wuxcor::path lib pins [dict get $options macro]_tt.lib]]
     }
+    set stage [wuxcor::bench::stage_of [dict get $options stages] $corner [dict get $options macro] [dict get $options victim]]
     set connections [connections $verilog $libraries $nets]
-    check_launch $connections [dict get $options macro] [dict get $options victim] [dict get $options aggressor]
+    check_launch $connections [dict get $stage cell] [dict get $options victim] [dict get $options aggressor]
 
     # Magic sessions
     set root [wuxcor::lock::step [dict get $options work] $corner route]
@@ -542,10 +543,9 @@ proc wuxcor::route::connections {verilog libraries nets} {
 }
 
 # Launch path against the flags
-proc wuxcor::route::check_launch {connections macro victim aggressor} {
+proc wuxcor::route::check_launch {connections stage victim aggressor} {
     variable nets
     lassign $nets victim_net aggressor_net
-    set stage [wuxcor::bench::stage_cell_name $macro $victim]
     set load [dict get $connections $victim_net load cell]
     if {$load ne $stage} {
         error "the launch path's victim net ends at $load, not at the stage $stage of pin $victim; run wuxcor bench -victim $victim"

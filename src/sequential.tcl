@@ -807,8 +807,9 @@ proc wuxcor::characterize::longest_first {folders} {
 }
 
 # Characterise stage netlists as flip-flops and write their library.
-# curves: noise immunity curves by {pin polarity} from a curve file, with pins: cell -> pin;
-# each curve goes into the data pin's setup_rising group as noise_immunity_low (held low)
+# curves: noise immunity curves by {pin polarity} from a curve file. pins: cell -> the macro
+# pins it answers for, the first naming it and keying its curves; the header lists them.
+# Each curve goes into the data pin's setup_rising group as noise_immunity_low (held low)
 # or noise_immunity_high (held high), widths in ns and heights in V.
 proc wuxcor::characterize::stage_library {stages corner work out name command {jobs 0} {curves {}} {pins {}}} {
     set header [wuxcor::liberty::corner_header $corner]
@@ -831,13 +832,21 @@ proc wuxcor::characterize::stage_library {stages corner work out name command {j
         }
         dict set model pins $pin capacitance [expr {0.5 * ([dict get $matched rise] + [dict get $matched fall])}]
         if {[dict size $curves]} {
-            set model [with_noise $model $pin $curves [dict get $pins [dict get $data cell]]]
+            set model [with_noise $model $pin $curves [lindex [dict get $pins [dict get $data cell]] 0]]
         }
         lappend written $model
     }
     set notes [list {*}[constraint_notes] \
         "Data pin capacitance: for each edge, the capacitor that gives the victim driver" \
         "(inv_1 in the launch path) the same delay as the pin."]
+    if {[dict size $pins]} {
+        lappend notes "Pins whose cut stages are the same circuit share a cell; each macro pin and its cell:"
+        dict for {cell names} $pins {
+            foreach name $names {
+                lappend notes [format "  %-10s %s" $name $cell]
+            }
+        }
+    }
     set library [dict create name $name corner [wuxcor::kit::corner $corner] header $header \
                      cells $written command $command notes $notes]
     wuxcor::liberty::write $out $library

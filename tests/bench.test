@@ -222,6 +222,26 @@ test macro-one-run {the three stages share one clock-load run and one value} -bo
     list [llength $runs] [llength $values] [expr {[lindex $values 0] > 0}]
 } -result {1 1 1}
 
+test macro-shared {din0[3] and addr0[2] reach the same circuit and share its cell; csb0 keeps its own} -body {
+    set macro $::test::bench::macro
+    list [string map [list ${macro}__ ""] [lmap pin {din0[3] addr0[2] csb0} {dict get [::test::bench::stage $pin] cell}]] \
+         [lsort [lmap path [glob -directory $::test::bench::root/stages/tt *] {file tail $path}]]
+} -result {{din0_3__stage din0_3__stage csb0_stage} {sky130_sram_1kbyte_1rw1r_32x256_8.pins sky130_sram_1kbyte_1rw1r_32x256_8__csb0_stage.sp sky130_sram_1kbyte_1rw1r_32x256_8__din0_3__stage.sp}}
+
+test macro-pin-table {the pin table gives every pin its cell, in the order of the pins} -body {
+    set macro $::test::bench::macro
+    set table [wuxcor::bench::read_pin_table [dict get [::test::bench::result] pin_table]]
+    string map [list ${macro}__ ""] $table
+} -result {{din0[3]} din0_3__stage {addr0[2]} din0_3__stage csb0 csb0_stage}
+
+test macro-uncut-first {a pin whose stage cannot be cut is refused before any run folder or file is touched} -body {
+    set folder [file join $::test::bench::root uncut]
+    file delete -force $folder
+    set code [catch {wuxcor::bench::command [list -corner tt -work $folder/work -out $folder/stages -path $folder/path \
+                                                 -characterize {} -pins {din0[3] clk0}]} message]
+    list $code [string match {*pin clk0 * has no CLK port; only flops are cut as stages} $message] [file exists $folder]
+} -result {1 1 0}
+
 test stage-file {the stage file holds the stage subcircuit D CLK Q VDD VSS PROBE and no models} -body {
     set stage [::test::bench::stage din0\[3\]]
     set netlist [wuxcor::spice::read [dict get $stage file]]

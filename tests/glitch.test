@@ -264,7 +264,8 @@ test r26-ss {csb0 over L50_S0.14 at ss: every peak within the bound that counts 
     set folder [file join $::test::glitch::root r26]
     wuxcor::route::run [dict create victim din0\[3\] layer met2 aggressor sky130_fd_sc_hd__clkbuf_8 \
         length 50 spacing 0.14 routes "" corner ss macro sky130_sram_1kbyte_1rw1r_32x256_8 \
-        work [file join $folder work] out [file join $folder routes] path [wuxcor::path build bench] liberty "" jobs 0]
+        work [file join $folder work] out [file join $folder routes] path [wuxcor::path build bench] \
+        stages [wuxcor::path build stages] liberty "" jobs 0]
     set result [wuxcor::glitch::run [dict create pin csb0 length 50 spacing 0.14 routes "" corner ss \
         macro sky130_sram_1kbyte_1rw1r_32x256_8 aggressor sky130_fd_sc_hd__clkbuf_8 work [file join $folder work] \
         route_dir [file join $folder routes] stages [wuxcor::path build stages] path [wuxcor::path build bench] \

@@ -211,7 +211,12 @@ test widest-static-level {at the widest width the curve is within 20 mV of the s
 
 test second-bisection {a second bisection with its own bracket at the middle width agrees within 1.8 mV} -body {
     set curve [dict get [::test::immunity::sample] [list {din0[3]} low]]
-    set row [lindex [dict get $curve rows] [wuxcor::immunity::middle]]
+    set middle [lindex $wuxcor::immunity::widths [wuxcor::immunity::middle]]
+    set row [lsearch -inline -exact -index 1 [lmap row [dict get $curve rows] {list $row [dict get $row width]}] $middle]
+    if {$row eq ""} {
+        error "the sample curve has no row at the middle width $middle"
+    }
+    set row [lindex $row 0]
     set width [dict get $row width]
     lassign [wuxcor::immunity::timing $width] tclk tread stop
     set runs [list {*}[wuxcor::immunity::preamble] [wuxcor::immunity::held_line low 1.8] "alterparam pw = $width" "alterparam tclk = $tclk" \
@@ -224,6 +229,28 @@ test second-bisection {a second bisection with its own bracket at the middle wid
     set difference [expr {abs([dict get $result amplitude] - [dict get $row amplitude]) * 1e3}]
     expr {$difference <= 1.8 ? "ok" : [format "%.2f mV" $difference]}
 } -result ok
+
+test sample-indices {the CI sample bisects four widths of the list, the middle among them; a flag of 2 is refused} -body {
+    set chosen [wuxcor::immunity::indices 1]
+    list [llength $chosen] [expr {[wuxcor::immunity::middle] in $chosen}] [llength [wuxcor::immunity::indices 0]] \
+        [catch {wuxcor::immunity::indices 2}]
+} -result {4 1 18 1}
+
+test sample-against-curve {the sample's points are the committed curve's at the same widths, within 0.1 mV} -body {
+    set sample [dict get [::test::immunity::sample] [list {din0[3]} low]]
+    set curves [wuxcor::immunity::read_curves [wuxcor::path lib pins ${::test::immunity::macro}_tt.curves]]
+    set full [wuxcor::immunity::points [dict get $curves [list {din0[3]} low]]]
+    set misses {}
+    foreach {width amplitude} [wuxcor::immunity::points $sample] {
+        set found [lsearch -real -exact [lmap {w a} $full {set w}] $width]
+        if {$found < 0} {
+            lappend misses "no full point at $width"
+        } elseif {abs([lindex $full [expr {2 * $found + 1}]] - $amplitude) > 1e-4} {
+            lappend misses "$width: $amplitude against [lindex $full [expr {2 * $found + 1}]]"
+        }
+    }
+    list [llength [wuxcor::immunity::points $sample]] $misses
+} -result {8 {}}
 
 # ------------------------------------------------------------------------
 # Curve file and noise tables: round trip and bad input
@@ -307,14 +334,16 @@ test table-short {a noise table with fewer values than widths fails} -body {
     wuxcor::immunity::library_table $library lib stage low
 } -returnCodes error -result {lib: the noise_immunity_low table of stage has 3 widths and 2 values}
 
-test table-written {the committed stage library holds both tables of every pin, and they are the committed curves} -body {
+test table-written {the committed stage library holds both tables of every cell of the pin table, and they are the committed curves of the pin that names it} -body {
     set lib [wuxcor::path lib pins ${::test::immunity::macro}_tt.lib]
     set library [wuxcor::liberty::read $lib]
     set curves [wuxcor::immunity::read_curves [wuxcor::path lib pins ${::test::immunity::macro}_tt.curves]]
+    set cells [wuxcor::bench::cell_pins [wuxcor::bench::read_pin_table [wuxcor::path lib pins ${::test::immunity::macro}.pins]]]
     set misses {}
-    foreach {pin cell} [list {din0[3]} din0_3_ {addr0[2]} addr0_2_ csb0 csb0] {
+    dict for {cell pins} $cells {
+        set pin [lindex $pins 0]
         foreach polarity {low high} {
-            set table [wuxcor::immunity::library_table $library $lib ${::test::immunity::macro}__${cell}_stage $polarity]
+            set table [wuxcor::immunity::library_table $library $lib $cell $polarity]
             set points [wuxcor::immunity::points [dict get $curves [list $pin $polarity]]]
             foreach {w a} $table {cw ca} $points {
                 if {abs($w - $cw) > 1e-15 || abs($a - $ca) > 1e-6} {
@@ -323,7 +352,7 @@ test table-written {the committed stage library holds both tables of every pin, 
             }
         }
     }
-    set misses
-} -result {}
+    list [dict size $cells] $misses
+} -result {2 {}}
 
 cleanupTests

@@ -128,6 +128,8 @@ Each pin stage is cut from the macro's SPICE netlist by `bench`: the flop that t
 | VDD, VSS | the macro supplies |
 | PROBE | the master latch node a_11_624# |
 
+Pins whose cut stages are the same circuit share one stage cell. `bench` flattens each stage to its devices and compares them device by device: model, W, L, every other parameter and the wiring, with instance and net names dropped. The comparison refines classes of nets and devices from the ports inwards and then checks the mapping that results on every device, so a stage is shared only where such a mapping was found and checked. A stage that matches an earlier pin's takes that pin's cell, named after the first pin that reaches it. On the default pins din0[3] and addr0[2] reach the same openram_dff input and share `sky130_sram_1kbyte_1rw1r_32x256_8__din0_3__stage`, while csb0's dff_buf_0 adds two inverters and keeps its own cell. The pin table `build/stages/<corner>/<macro>.pins` gives every pin its cell, and every command that takes a pin finds its stage there. A library that `bench` writes carries the same table in its header comment and in `<macro>.pins` beside it (`lib/pins/sky130_sram_1kbyte_1rw1r_32x256_8.pins` for the committed one). Characterisation, the immunity curves, the playback and the glitch runs take each cell once, and their reports name every pin that the cell answers for.
+
 ## 5. Routes and Miller factors
 
 `route` draws the victim and the aggressor as minimum-width met2 wires (0.14 µm, read from the tech file's DRC rule) over substrate and extracts them with `cthresh 0` in the corner's Magic extract style: `ngspice()` at tt, `ngspice(hrhc)` at ss and `ngspice(lrlc)` at ff. Resistance is the style's sheet resistance from the tech file times the number of squares, because Magic's `extresist` crashed on such a pair. Each wire is split into pi sections of 25 µm (at least 4) and the coupling is spread over the section pairs. OpenSTA reads each net's SPEF under the names `early` and `late`, bound by `define_scene`, and the command fails if any routed driver is left unannotated.
@@ -168,14 +170,16 @@ signoff's `sram_pins` configuration runs each of the 8 unseen routes as its own 
 | `path_<route>` | worst whole-path error, min and max, both edges | at most 10 % |
 | `delay_ordering` | steps down of alpha from earliest to latest at 600 µm and 0.21 µm, at tt, ss and ff | 0 |
 
-Each planted fault below is a patch under `tests/faults/` that signoff applies to a copy of the project, and each reruns the 600 µm route at 0.21 µm, where coupling is largest.
+Each planted fault below is a patch under `tests/faults/` that signoff applies to a copy of the project. Each patch has one `[[fault]]` entry, which names the one row that exposes it on the 600 µm route at 0.21 µm, where coupling is largest, so that signoff reruns that route alone at each corner where the row holds.
 
-| Patch | Bug | Rows it fails |
+| Patch | Bug | Row it fails |
 |---|---|---|
-| `aggressor_edge_inverted.patch` | the aggressor source's edge inverted | `delay_ordering`, `stage_L600_S0p21` |
-| `coupling_pf.patch` | SPEF coupling written in pF under a fF unit; `tests/faults/rewrite_spef.tcl` writes the route's SPEF again, because `route` reads back every SPEF it writes and refuses this one | `stage_L600_S0p21`, `path_L600_S0p21` |
+| `aggressor_edge_inverted.patch` | the aggressor source's edge inverted | `stage_L600_S0p21` |
+| `coupling_pf.patch` | SPEF coupling written in pF under a fF unit; `tests/faults/rewrite_spef.tcl` writes the route's SPEF again, because `route` reads back every SPEF it writes and refuses this one | `stage_L600_S0p21` |
 | `victim_nmos_length.patch` | the NMOS of the victim driver in the routed path netlist twice as long | `stage_L600_S0p21` |
 | `alpha_swap.patch` | the OpenSTA script reads each bound with the other bound's factor | `path_L600_S0p21` |
+
+The ordering check has no fault entry of its own. Its tcltest cases in `tests/delay.test` cover a step down just past and just inside the resolution, one between the first two modes, equal factors and a garbled factor.
 
 ### 6.2 The short routes
 
@@ -196,21 +200,30 @@ With both rules, `make correlate` gives the worst coupled-stage share and whole-
 
 ## 7. Crosstalk pulse at a held pin
 
-`wuxcor glitch` answers the first half of the integrator's second question: how large a pulse a route beside the pin puts on a victim that its driver holds at a rail. It is built as the architecture's Sections 11.1 and 11.2 describe; the noise immunity curve, ANTE, the noise tables, their playback and the route verdict are not built yet and stand in `signoff/pending` (`wuxcor:glitch`).
+`wuxcor glitch` answers the integrator's second question: how large a pulse a route beside the pin puts on a victim that its driver holds at a rail, and whether that pulse flips the value the stage captures. It gives the pulse model and its bound, the unity-gain margins and the route verdict against the pin's noise immunity curve, which `wuxcor immunity` builds and `wuxcor playback` checks (Section 7.1). Pins that share a stage cell (Section 4) are run once, and every line names each pin that the cell answers for.
 
 For each pin it runs one static ngspice session (`decks/glitch_static.sp`): inv_1 with its input held and its output on a source, and the pin's stage with clk0 low and the pin on a source. It gives Rv of each held level as the slope of the driver's output current at its rail (a DC sweep of ±1 mV), V_T as the threshold that ngspice reports at the held operating point for the stage's input NMOS (held low) or the magnitude of its input PMOS's (held high), X1009 and X1010 of the SRAM flop as the stage netlist's header names them, the small-signal capacitances of the pin and of the driver output at the held level and across the whole swing (imaginary part of the admittance at 100 MHz), and the pin's transfer curve read at the master node probe in 1 mV steps. UNM(l) = V_iul − V_oul and UNM(h) = V_ouh − V_iuh come from the curve's two points of slope −1 (noise analysis lecture, Circuit Noise Margins); a curve with none, one or more than two such points stops the command.
 
 For each route it runs one pulse session (`decks/glitch_pulse.sp`) with two copies of the coupled stage, both held levels in turn: in the first copy an ideal 1 ps step drives the aggressor wire's driver end, in the second clkbuf_8 drives it from a straight ramp as long as the recorded nand3_2 edge of the launch path in the aggressor input's direction. A 0 V source in series with the pin gives the charge the pin takes up to the peak. The report gives, per route and held level, Cc (all coupling capacitors of the route subcircuit), Cv (the route's victim ground capacitance, the pin and the driver output at the held level, small-signal), k_c, tau_c and the noise current of paper Section 2, equation 6 (Energy-efficient Dynamic Circuit Design in the Presence of Crosstalk Noise), zero where k_c·Vdd ≤ V_T and otherwise checked against Simpson's rule on equation 4 within 0.1 % before it is written; then for each run the ngspice peak, the step model k_c·Vdd, the ramp model Rv·Cc·Vdd/t_r·(1 − exp(−t_r/tau_c)) at the run's own aggressor 0 to 100 % time at the pin (5/3 of its 20 to 80 % time), the error of both, and the peak's share of the lecture's bound Vdd·Cc/Ctot (Cross Talk Noise).
 
-Ctot counts Cc, the route's victim ground capacitance, the pin by the charge that it takes in the run itself divided by the peak (design review R26) and the driver by its small-signal output capacitance averaged over the run's own swing. The last term differs from the plan, which takes the driver at the held level: with that value an ideal step on 50 µm at 0.14 µm held high peaked at 1.0084 of its bound at tt (csb0), because inv_1's output capacitance falls from 1.25 fF at the rail to 0.87 fF per volt over the 0.80 V swing, and two more routes held high passed 1 (50 µm at 0.28 µm and 75 µm at 0.21 µm, 1.0038 and 1.0033), the same at all three pins, whose stages share the SRAM flop (`reports/glitch_tt.txt`, `make glitch`). The report shows the share under the plan's value as well (column `held`), and the decision stands in `signoff/pending` as `wuxcor:review:peak-bound-driver`. The command prints the largest share as `peak_share` and stops if any peak exceeds its bound. `make glitch` writes `reports/glitch_tt.txt` for the three pins over all 23 routes; signoff's `glitch_pulse` bench runs csb0 over the same routes and holds `peak_share` at most 1 (row `peak_bound`, tt only until the ss and ff part), and its fault `peak_from_ground.patch` reads each peak against ground instead of the held level, which the bound must refuse. On 2 cores the bench added about 117 s to signoff's spec step, its fault about 124 s to the faults step and `tests/glitch.test` 32 s (`reports/ci_budget.txt`, the clean-clone run of 755b45a).
+Ctot counts Cc, the route's victim ground capacitance, the pin by the charge that it takes in the run itself divided by the peak (design review R26) and the driver by its small-signal output capacitance averaged over the run's own swing (design review R30). The driver is counted over the swing because its output capacitance is not linear: held high, inv_1 shows 1.25 fF at the rail and 0.87 fF per volt over a 0.80 V swing, and with the rail value an ideal step on 50 µm at 0.14 µm peaked at 1.0084 of its bound at tt (csb0). The report shows the share under the rail value as well (column `held`). The command prints the largest share as `peak_share` and stops if any peak exceeds its bound. `make glitch` writes `reports/glitch_tt.txt` for the three pins over all 23 routes; signoff's `glitch_pulse` bench runs csb0 over the same routes and holds `peak_share` at most 1 (row `peak_bound`, tt only until the ss and ff part), and its fault `peak_from_ground.patch` reads each peak against ground instead of the held level, which the bound must refuse. On 2 cores the bench added about 117 s to signoff's spec step, its fault about 124 s to the faults step and `tests/glitch.test` 32 s (`reports/ci_budget.txt`, the clean-clone run of 755b45a).
 
 The report ends with the route verdict. For every route and held level the driver run's pulse at the pin, its peak and its width at half height, is held against the pin's curve of that held level (Section 7.1, from `-curves`, the committed curve file by default), and the margin is the curve's height at that width less the peak, negative where the pulse would flip the captured value. A pulse narrower than the curve's first point w1 is immune if it is no wider than the widest immune listed width, and is otherwise judged at w1 (design review R29); a pulse wider than the curve is refused. A negative margin is a finding for the integrator, printed in the report and not listed as a miss of the project. With `-sweep 1` (as `make glitch` runs it) the command also reads every waveform of `delay`'s placement sweep on the unseen routes for din0[3] and takes each victim that crosses its threshold more than once (design review R28): a kick after the victim settled within 10 % of its rail is measured from its last settling and held against the curve of the level it settled at, and a kick during the transition is printed as a push-out, the last crossing less the quiet t50, beside latest's. With `-scaled 1` it drives the csb0 stage with the 800 µm, 0.14 µm route's own recorded pulse held high, scaled until it flips, over the offset list, and compares the least scaled peak with the curve at the pulse's width (20 mV). In `reports/glitch_tt.txt` (`make glitch`) the driver-run pulse of that route flips csb0 held high (margin −7.1 mV), one sweep kick on 600 µm at 0.21 µm flips din0[3] (−43.1 mV at x = 0.6), the largest push-out is 1166.9 ps against latest's 835.8 ps on the same route, and the scaled pulse flips at 1.0626 V against the curve's 1.0864 V (−23.8 mV, past its 20 mV, pending row `wuxcor:review:scaled-pulse`).
 
 ### 7.1 Noise immunity curves and their Liberty tables
 
-`wuxcor immunity` builds the noise immunity curve of paper Section 3 for each pin and polarity (held low with a rising pulse, held high with a falling one), in one ngspice session each (`decks/immunity.sp`, run at the constraint searches' simulator options). An ideal source drives the pin with a symmetric triangular pulse from the held level, whose width at half height is the curve's width (its base is twice that), and the value that the stage captures at the next clk0 edge is read at Q 1.2 ns after the edge; a reading that is not within 10 % of a rail stops the command. The widths are a fixed list, 40 ps times 1.29 to the power 0 to 17 (40 ps to 3.03 ns, adjacent ones at most 1.3 apart). For each width the session runs both ends of the bracket first: a 0 V pulse that flips the captured value fails the width with both captured values in the message, and a Vdd pulse that keeps it records the width as immune, with no bisection and no table point; a width wider than the first flipping one (w1) that keeps the value at Vdd fails. Otherwise the amplitude is bisected 10 times between 0 and Vdd (1.8 mV at tt), and the point is the middle of the last bracket. The pulse peak goes at the offset after the clk0 edge, of 100 to 350 ps in 50 ps steps, that needs the least amplitude at the middle width (396 ps), and each width's placement is moved by the difference between its pin-to-master delay and the middle width's, each measured from the peak of a pulse of Vdd/6 to the extreme of the master node probe with clk0 held low. ANTE = E(V²·T) over the curve's points (equation 10) is printed per pin and polarity. The curves are written to a curve file (`lib/pins/<macro>_<corner>.curves`, by `make stages`), and `bench -curves FILE` writes them into the stage library as `noise_immunity_low` and `noise_immunity_high` over `input_noise_width` on a `noise_lut_template`, inside the data pin's `setup_rising` timing group, the group in which the Liberty Reference Manual (timing group, noise immunity groups) places them. signoff's liberty check and the correlate benches' OpenSTA runs read the library with them; neither OpenSTA nor Yosys uses the tables, so they are played back in ngspice.
+`wuxcor immunity` builds the noise immunity curve of paper Section 3 for each stage cell and polarity (held low with a rising pulse, held high with a falling one), in one ngspice session each (`decks/immunity.sp`, run at the constraint searches' simulator options). An ideal source drives the pin with a symmetric triangular pulse from the held level, whose width at half height is the curve's width (its base is twice that), and the value that the stage captures at the next clk0 edge is read at Q 1.2 ns after the edge; a reading that is not within 10 % of a rail stops the command. The widths are a fixed list, 40 ps times 1.29 to the power 0 to 17 (40 ps to 3.03 ns, adjacent ones at most 1.3 apart). For each width the session runs both ends of the bracket first: a 0 V pulse that flips the captured value fails the width with both captured values in the message, and a Vdd pulse that keeps it records the width as immune, with no bisection and no table point; a width wider than the first flipping one (w1) that keeps the value at Vdd fails. Otherwise the amplitude is bisected 10 times between 0 and Vdd (1.8 mV at tt), and the point is the middle of the last bracket. The pulse peak goes at the offset after the clk0 edge, of 100 to 350 ps in 50 ps steps, that needs the least amplitude at the middle width (396 ps), and each width's placement is moved by the difference between its pin-to-master delay and the middle width's, each measured from the peak of a pulse of Vdd/6 to the extreme of the master node probe with clk0 held low. ANTE = E(V²·T) over the curve's points (equation 10) is printed per pin and polarity. The curves are written to a curve file (`lib/pins/<macro>_<corner>.curves`, by `make stages`), and `bench -curves FILE` writes them into the stage library as `noise_immunity_low` and `noise_immunity_high` over `input_noise_width` on a `noise_lut_template`, inside the data pin's `setup_rising` timing group, the group in which the Liberty Reference Manual (timing group, noise immunity groups) places them. signoff's liberty check and the correlate benches' OpenSTA runs read the library with them; neither OpenSTA nor Yosys uses the tables, so they are played back in ngspice.
 
-`wuxcor playback` plays the committed stage library's tables back in ngspice at four widths per pin and polarity that the curve never saw: the geometric middles of the curve's first interval, of the intervals a third and two thirds along, and of its last. Each is bisected with the same bracket rules at the curve's offset, moved by its own measured delay, and compared with the table's value interpolated linearly in width, as a Liberty reader takes it; a width outside the table is refused, never extrapolated. At the narrowest unseen width of din0[3] held low and of csb0 held high the session searches its own least-amplitude offset over the list instead. The worst difference over all pins and both polarities is printed as `immunity_error_mv`; signoff's `glitch_immunity` bench holds it at most 20 mV (row `immunity_error`, tt only until the ss and ff part). CI rebuilds the curve of din0[3] held low into the stage sample, which signoff compares with the committed `lib/pins/sample/`. The fault `table_step_read.patch` reads each noise table as steps, the height of the listed width below, which the playback must refuse. On 2 cores part 2 added about 14.6 minutes to CI, against the plan's 8 for glitch at tt: the immunity sample 216 s, `tests/immunity.test` 43 s, the `glitch_immunity` bench about 295 s of signoff's spec step and its fault about 323 s of the faults step (`reports/ci_budget.txt`, the clean-clone run of 5d6c6e8, 52.0 minutes in all).
+`wuxcor playback` plays the committed stage library's tables back in ngspice, once per stage cell and polarity (`-polarity` takes `low`, `high` or both), at four widths that the curve never saw: the geometric middles of the curve's first interval, of the intervals a third and two thirds along, and of its last. Each is bisected with the same bracket rules at the curve's offset, moved by its own measured delay, and compared with the table's value interpolated linearly in width, as a Liberty reader takes it; a width outside the table is refused, never extrapolated. At the narrowest unseen width of din0[3] held low and of csb0 held high the session searches its own least-amplitude offset over the list instead. The worst difference over the cells and polarities run is printed as `immunity_error_mv`. signoff runs one playback bench per stage cell and polarity, listed in the table below, and each row holds its figure to 20 mV, the specification's one figure for all pins (tt only until the ss and ff part).
+
+| Bench | Row | Stage cell, pins | Held |
+|---|---|---|---|
+| `playback_din0_3_low` | `immunity_din0_3_low` | din0[3] (also addr0[2]) | low |
+| `playback_din0_3_high` | `immunity_din0_3_high` | din0[3] (also addr0[2]) | high |
+| `playback_csb0_low` | `immunity_csb0_low` | csb0 | low |
+| `playback_csb0_high` | `immunity_csb0_high` | csb0 | high |
+
+CI rebuilds the curve of din0[3] held low into the stage sample at four widths of the list (`immunity -sample 1`: 85.9 ps, 395.7 ps, 1.096 ns and 3.034 ns, the middle width among them because the alignment runs there), and signoff compares it with the committed `lib/pins/sample/`. The fault `table_step_read.patch` reads each noise table as steps, the height of the listed width below, which the playback must refuse; its entry reruns the row of din0[3] held high, the shortest of the four benches. On 2 cores part 2 added about 14.6 minutes to CI, against the plan's 8 for glitch at tt: the immunity sample 216 s, `tests/immunity.test` 43 s, the `glitch_immunity` bench about 295 s of signoff's spec step and its fault about 323 s of the faults step (`reports/ci_budget.txt`, the clean-clone run of 5d6c6e8, 52.0 minutes in all).
 
 ## 8. Reports
 
