@@ -41,21 +41,29 @@ proc wuxcor::characterize::command {words} {
     set options [wuxcor::options $words [list \
         [list cells $default_cells text "hd cells, with or without the sky130_fd_sc_hd__ prefix"] \
         {corner tt} \
-        {out "" text "Liberty file to write; '' writes <work>/lib/hd/<corner>.lib"} \
+        {out "" text "Liberty file to write; '' writes <work>/lib/hd/<corner>.lib, or <work>/lib/hd/sample/<corner>.lib with -sample 1"} \
+        {sample 0 bool "1 characterises the first, middle and last index of every table axis, 0 the whole grid"} \
         {work build/wuxcor} {jobs 0}]]
     set corner [dict get $options corner]
+    set sample [dict get $options sample]
     if {[dict get $options out] eq ""} {
-        dict set options out [file join [dict get $options work] lib hd $corner.lib]
+        dict set options out [file join [dict get $options work] lib hd {*}[expr {$sample ? "sample" : ""}] $corner.lib]
     }
     set cells [lmap cell [dict get $options cells] {wuxcor::kit::cell_name $cell}]
-    set library [library $cells $corner [dict get $options work] [dict get $options jobs]]
-    dict set library command "wuxcor liberty -cells {[dict get $options cells]} -corner $corner"
+    set library [library $cells $corner [dict get $options work] [dict get $options jobs] arc $sample]
+    set command "wuxcor liberty -cells {[dict get $options cells]} -corner $corner"
+    if {$sample} {
+        append command " -sample 1"
+    }
+    dict set library command $command
     wuxcor::liberty::write [dict get $options out] $library
     puts "wrote [dict get $options out] ([llength $cells] cells at $corner)"
 }
 
-# Characterise cells at one corner; returns the library dict the writer takes.
-proc wuxcor::characterize::library {cells corner work {jobs 0} {sessions arc}} {
+# Characterise cells at one corner; returns the library dict the writer takes. With
+# sample 1 every table holds the first, middle and last index of each axis of its grid.
+proc wuxcor::characterize::library {cells corner work {jobs 0} {sessions arc} {sample 0}} {
+    check_sample $sample
     wuxcor::ngspice::require_tools
     set header [wuxcor::liberty::corner_header $corner]
     set combinational [lmap cell $cells {expr {[is_flop $cell] ? [continue] : $cell}}]
@@ -68,33 +76,41 @@ proc wuxcor::characterize::library {cells corner work {jobs 0} {sessions arc}} {
     set folders {}
     set descriptions [lmap cell $flops {flop_setup $cell $corner [file join $root $cell]}]
     foreach data $descriptions {
-        lappend folders {*}[flop_decks $data $header]
+        lappend folders {*}[flop_decks $data $header $sample]
     }
+
+    # Sampled sessions take run folders of their own, so that a whole run and a sample in
+    # the same work folder do not overwrite each other's results.
+    set name [expr {$sample ? "grid_sample" : "grid"}]
     set setup {}
     set points [dict create]
     if {[llength $combinational]} {
         set setup [prepare $combinational $corner $work $header $jobs]
         dict for {cell data} $setup {
-            dict set points $cell [grid_points {*}[grid_of $cell]]
-            lappend folders {*}[point_decks $data $header [dict get $points $cell] grid $sessions]
+            dict set points $cell [cell_points $cell $sample]
+            lappend folders {*}[point_decks $data $header [dict get $points $cell] $name $sessions]
         }
     }
-    wuxcor::ngspice::run_all $folders [file join $root cells.jobs] $jobs
+    wuxcor::ngspice::run_all $folders [file join $root [expr {$sample ? "sample.jobs" : "cells.jobs"}]] $jobs
 
     dict for {cell data} $setup {
         set values {}
         foreach arc [dict get $data arcs] {
-            dict set values [arc_key $arc] [point_values $data $arc [dict get $points $cell] grid $sessions]
+            dict set values [arc_key $arc] [point_values $data $arc [dict get $points $cell] $name $sessions]
         }
-        dict set models $cell [cell_model $data $header [dict get $points $cell] $values]
+        dict set models $cell [cell_model $data $header [dict get $points $cell] $values $sample]
     }
     foreach data $descriptions {
-        dict set models [dict get $data cell] [flop_model $data $header]
+        dict set models [dict get $data cell] [flop_model $data $header $sample]
     }
 
     set written [lmap cell $cells {dict get $models $cell}]
+    set notes [expr {[llength $flops] ? [constraint_notes] : {}}]
+    if {$sample} {
+        lappend notes {*}[sample_notes $cells]
+    }
     return [dict create name "wuxcor_sky130_fd_sc_hd__$corner" corner [wuxcor::kit::corner $corner] \
-                header $header cells $written command "" notes [expr {[llength $flops] ? [constraint_notes] : {}}]]
+                header $header cells $written command "" notes $notes]
 }
 
 # {slews loads} of a cell's tables.
@@ -577,17 +593,97 @@ proc wuxcor::characterize::measures {data arc edge header tag} {
 # Grids
 # ------------------------------------------------------------------------
 
-proc wuxcor::characterize::grid_points {slews loads} {
+# Indices of an axis of count points that a sample holds: the first, the middle
+# (floor((count - 1) / 2)) and the last, so that an axis of two or three points stays whole.
+proc wuxcor::characterize::sample_indices {count} {
+    check_count $count
+    return [lsort -integer -unique [list 0 [expr {($count - 1) / 2}] [expr {$count - 1}]]]
+}
+
+proc wuxcor::characterize::check_count {count} {
+    if {![string is integer -strict $count] || $count < 2} {
+        error "a table axis needs a whole number of at least 2 points, not '$count'"
+    }
+}
+
+proc wuxcor::characterize::check_sample {sample} {
+    if {$sample ni {0 1}} {
+        error "sample takes 0 or 1, not '$sample'"
+    }
+}
+
+# Indices of an axis that a library holds: every one, or with sample 1 those of the sample.
+proc wuxcor::characterize::axis_indices {count sample} {
+    check_sample $sample
+    if {$sample} {
+        return [sample_indices $count]
+    }
+    check_count $count
+    set found {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend found $index
+    }
+    return $found
+}
+
+# Values of an axis at the indices a library holds.
+proc wuxcor::characterize::axis_values {values sample} {
+    return [lmap index [axis_indices [llength $values] $sample] {lindex $values $index}]
+}
+
+# Header comment lines of a sample: what it holds of each cell's whole grid.
+proc wuxcor::characterize::sample_notes {cells} {
+    variable constraint_slews
+    set lines [list \
+        "Sample: every table holds the first, middle and last index of each axis of the whole" \
+        "grid (indices 0, floor((n - 1) / 2) and n - 1 of n points), from the same decks and" \
+        "settings as the whole library; an axis of two or three points is whole."]
+    foreach cell $cells {
+        lassign [grid_of $cell] slews loads
+        lappend lines [format "  %-34s slew indices %s of %d, load indices %s of %d" $cell \
+                           [sample_indices [llength $slews]] [llength $slews] \
+                           [sample_indices [llength $loads]] [llength $loads]]
+        if {[is_flop $cell] || [string match *_stage $cell]} {
+            set count [llength $constraint_slews]
+            lappend lines [format "  %-34s constraint clock and data slew indices %s of %d" $cell \
+                               [sample_indices $count] $count]
+        }
+        if {[dict exists $wuxcor::waveform::followers $cell]} {
+            lappend lines [format "  %-34s driver waveforms at the first and last slew, as in the whole library" $cell]
+        }
+    }
+    return $lines
+}
+
+# Points {edge i j slew load} of a grid, with i and j the whole grid's indices, so that a
+# sample runs and names every point as the whole grid does.
+proc wuxcor::characterize::grid_points {slews loads {sample 0}} {
+    set rows [axis_indices [llength $slews] $sample]
+    set columns [axis_indices [llength $loads] $sample]
     set points {}
     foreach edge {rise fall} {
-        set i 0
-        foreach slew $slews {
-            set j 0
-            foreach load $loads {
-                lappend points [list $edge $i $j $slew $load]
-                incr j
+        foreach i $rows {
+            foreach j $columns {
+                lappend points [list $edge $i $j [lindex $slews $i] [lindex $loads $j]]
             }
-            incr i
+        }
+    }
+    return $points
+}
+
+# Points of a combinational cell's sessions. A sample that leaves out the reference point
+# runs it as well, on both edges, because the pin capacitance is read there and must be
+# the whole library's.
+proc wuxcor::characterize::cell_points {cell sample} {
+    lassign [grid_of $cell] slews loads
+    set points [grid_points $slews $loads $sample]
+    lassign [reference_point $cell] slew load
+    set i [lsearch -exact $slews $slew]
+    set j [lsearch -exact $loads $load]
+    foreach edge {rise fall} {
+        set point [list $edge $i $j $slew $load]
+        if {$point ni $points} {
+            lappend points $point
         }
     }
     return $points
@@ -675,8 +771,10 @@ proc wuxcor::characterize::vector_index {pins assignment} {
     return $index
 }
 
-proc wuxcor::characterize::cell_model {data header points found} {
+proc wuxcor::characterize::cell_model {data header points found {sample 0}} {
     lassign [grid_of [dict get $data cell]] slews loads
+    set slew_indices [axis_indices [llength $slews] $sample]
+    set load_indices [axis_indices [llength $loads] $sample]
     set vdd [dict get $data vdd]
     set arcs {}
     set pins [dict create]
@@ -712,15 +810,7 @@ proc wuxcor::characterize::cell_model {data header points found} {
             dict set tables qin_$in_edge $i $j [dict get $values qin_$tag]
         }
         foreach kind {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
-            set rows {}
-            for {set i 0} {$i < [llength $slews]} {incr i} {
-                set row {}
-                for {set j 0} {$j < [llength $loads]} {incr j} {
-                    lappend row [dict get $tables $kind $i $j]
-                }
-                lappend rows $row
-            }
-            dict set arc $kind $rows
+            dict set arc $kind [table_rows $tables $kind $slew_indices $load_indices]
         }
         dict set arc output [dict get $data output]
         lappend arcs $arc
@@ -757,8 +847,12 @@ proc wuxcor::characterize::cell_model {data header points found} {
         set total [expr {$total + $value}]
     }
     set model [dict create name [dict get $data cell] area [dict get $data area] pins $ordered arcs $arcs \
-                   slews $slews loads $loads supplies [dict get $data supplies] \
+                   slews [axis_values $slews $sample] loads [axis_values $loads $sample] \
+                   supplies [dict get $data supplies] \
                    leakage $leakage cell_leakage_power [expr {$total / [llength $leakage]}]]
+    if {$sample} {
+        dict set model sampled_from "[llength $slews]x[llength $loads]"
+    }
     if {[shaped $data]} {
         dict set model shapes [shapes_of $data]
     }

@@ -308,7 +308,8 @@ proc wuxcor::liberty::write {path library} {
         }
     }
 
-    # one template pair per distinct grid, named by its shape
+    # One template pair per distinct grid, named by its shape. A sampled grid is named by
+    # the whole grid's shape as well, because samples of different grids share one shape.
     set templates [dict create]
     set constraints [dict create]
     foreach cell [dict get $library cells] {
@@ -316,6 +317,9 @@ proc wuxcor::liberty::write {path library} {
         if {![dict exists $templates $grid]} {
             lassign $grid slews loads
             set shape "[llength $slews]x[llength $loads]"
+            if {[dict exists $cell sampled_from]} {
+                append shape _of_[dict get $cell sampled_from]
+            }
             if {$shape in [dict values $templates]} {
                 error "two grids of shape $shape; template names would clash"
             }

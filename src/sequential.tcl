@@ -434,7 +434,8 @@ proc wuxcor::characterize::pin_names {tag} {
 # ------------------------------------------------------------------------
 
 # Run folders of one flop: states, pins, clock to output, and one per constraint kind and edge.
-proc wuxcor::characterize::flop_decks {data header} {
+# With sample 1 the clock-to-output sessions run the sample's points only.
+proc wuxcor::characterize::flop_decks {data header {sample 0}} {
     variable constraint_slews
     set cell [dict get $data cell]
     set root [dict get $data folder]
@@ -450,7 +451,7 @@ proc wuxcor::characterize::flop_decks {data header} {
     # clock to output, one session per output edge
     foreach edge {rise fall} {
         set runs {}
-        foreach point [grid_points $slews $loads] {
+        foreach point [grid_points $slews $loads $sample] {
             lassign $point point_edge i j slew load
             if {$point_edge eq $edge} {
                 lassign [clock_run $data $header $edge $slew $load ${edge}_${i}_$j] lines
@@ -458,7 +459,8 @@ proc wuxcor::characterize::flop_decks {data header} {
             }
         }
         set title "$cell [dict get $data clock] to [dict get $data output], output $edge"
-        lappend folders [wuxcor::ngspice::prepare [file join $root clock_$edge] [flop_deck $data $title $runs flop_clock]]
+        lappend folders [wuxcor::ngspice::prepare [file join $root [sample_folder clock_$edge $sample]] \
+                             [flop_deck $data $title $runs flop_clock]]
     }
 
     # Vectors made by let after a transient belong to that run's plot and vanish with the
@@ -466,40 +468,49 @@ proc wuxcor::characterize::flop_decks {data header} {
     # The first point of a table runs the full search and every later one starts from its
     # neighbour of the previous clock slew, or along the first row from the previous data slew.
     lassign [reference_point $cell] - load
+    set indices [axis_indices [llength $constraint_slews] $sample]
     foreach kind {setup hold} {
         foreach edge {rise fall} {
             set runs {}
             set tags {}
-            set i 0
-            foreach clock_slew $constraint_slews {
-                set j 0
-                foreach data_slew $constraint_slews {
-                    set around [constraint_neighbour $i $j]
+            foreach i $indices {
+                foreach j $indices {
+                    set around [constraint_neighbour $i $j $indices]
                     if {$around ne ""} {
                         set around c_$around
                     }
-                    lappend runs {*}[constraint_runs $data $header $kind $edge $clock_slew $data_slew $load ${i}_$j \
-                                         {} "" $around]
+                    lappend runs {*}[constraint_runs $data $header $kind $edge [lindex $constraint_slews $i] \
+                                         [lindex $constraint_slews $j] $load ${i}_$j {} "" $around]
                     lappend tags ${i}_$j
-                    incr j
                 }
-                incr i
             }
             set keep [constraint_keep $tags]
-            lappend folders [wuxcor::ngspice::prepare [file join $root ${kind}_$edge] \
+            lappend folders [wuxcor::ngspice::prepare [file join $root [sample_folder ${kind}_$edge $sample]] \
                                  [flop_deck $data "$cell $kind, data $edge" [list {*}$keep {*}$runs] constraint]]
         }
     }
     return $folders
 }
 
+# Run folder of a flop session; a sample keeps its own.
+proc wuxcor::characterize::sample_folder {name sample} {
+    check_sample $sample
+    return [expr {$sample ? "${name}_sample" : $name}]
+}
+
 # Tag of the point a constraint search at row i, column j starts from; '' for the first.
-proc wuxcor::characterize::constraint_neighbour {i j} {
-    if {$i > 0} {
-        return [expr {$i - 1}]_$j
+# indices are those of both axes that the table holds.
+proc wuxcor::characterize::constraint_neighbour {i j indices} {
+    set row [lsearch -exact $indices $i]
+    set column [lsearch -exact $indices $j]
+    if {$row < 0 || $column < 0} {
+        error "constraint point ${i}_$j is not among the indices {$indices}"
     }
-    if {$j > 0} {
-        return 0_[expr {$j - 1}]
+    if {$row > 0} {
+        return [lindex $indices $row-1]_$j
+    }
+    if {$column > 0} {
+        return ${i}_[lindex $indices $column-1]
     }
     return ""
 }
@@ -512,7 +523,7 @@ proc wuxcor::characterize::reference_slew {cell} {
 # Model
 # ------------------------------------------------------------------------
 
-proc wuxcor::characterize::flop_model {data header} {
+proc wuxcor::characterize::flop_model {data header {sample 0}} {
     variable constraint_slews
     set cell [dict get $data cell]
     set root [dict get $data folder]
@@ -575,7 +586,7 @@ proc wuxcor::characterize::flop_model {data header} {
     }
 
     # clock to output
-    set points [grid_points $slews $loads]
+    set points [grid_points $slews $loads $sample]
     set names {rise {} fall {}}
     foreach point $points {
         lassign $point edge i j
@@ -583,7 +594,7 @@ proc wuxcor::characterize::flop_model {data header} {
     }
     set values [dict create]
     dict for {edge wanted} $names {
-        set values [dict merge $values [wuxcor::ngspice::results [file join $root clock_$edge] $wanted]]
+        set values [dict merge $values [wuxcor::ngspice::results [file join $root [sample_folder clock_$edge $sample]] $wanted]]
     }
     set tables [dict create]
     foreach point $points {
@@ -601,27 +612,28 @@ proc wuxcor::characterize::flop_model {data header} {
     }
     set arc [dict create pin $clock sense non_unate type rising_edge when "" output $output]
     foreach kind {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
-        dict set arc $kind [table_rows $tables $kind [llength $slews] [llength $loads]]
+        dict set arc $kind [table_rows $tables $kind [axis_indices [llength $slews] $sample] \
+                                [axis_indices [llength $loads] $sample]]
     }
 
     # setup and hold
     set constraints {}
+    set indices [axis_indices [llength $constraint_slews] $sample]
     foreach kind {setup hold} {
         set group [dict create pin $clock type ${kind}_rising]
         foreach edge {rise fall} {
-            set folder [file join $root ${kind}_$edge]
+            set folder [file join $root [sample_folder ${kind}_$edge $sample]]
             set names {}
-            set count [llength $constraint_slews]
-            for {set i 0} {$i < $count} {incr i} {
-                for {set j 0} {$j < $count} {incr j} {
+            foreach i $indices {
+                foreach j $indices {
                     lappend names {*}[constraint_names ${i}_$j]
                 }
             }
             set values [wuxcor::ngspice::results $folder $names]
             set rows {}
-            for {set i 0} {$i < $count} {incr i} {
+            foreach i $indices {
                 set row {}
-                for {set j 0} {$j < $count} {incr j} {
+                foreach j $indices {
                     lappend row [expr {[constraint_value $values ${i}_$j $folder] * 1e9}]
                 }
                 lappend rows $row
@@ -635,18 +647,27 @@ proc wuxcor::characterize::flop_model {data header} {
     dict set pins $input $data_pin
     dict set pins $clock $clock_pin
     dict set pins $output [dict create direction output function IQ]
-    return [dict create name $cell area [dict get $data area] pins $pins arcs [list $arc] \
-                slews $slews loads $loads constraint_slews $constraint_slews \
-                ff [dict create clocked_on $clock next_state $input] \
-                leakage $leakage cell_leakage_power [expr {$mean_leakage * 1e9}] \
-                supplies [dict get $data supplies]]
+    set model [dict create name $cell area [dict get $data area] pins $pins arcs [list $arc] \
+                   slews [axis_values $slews $sample] loads [axis_values $loads $sample] \
+                   constraint_slews [axis_values $constraint_slews $sample] \
+                   ff [dict create clocked_on $clock next_state $input] \
+                   leakage $leakage cell_leakage_power [expr {$mean_leakage * 1e9}] \
+                   supplies [dict get $data supplies]]
+    if {$sample} {
+        dict set model sampled_from "[llength $slews]x[llength $loads]"
+    }
+    return $model
 }
 
+# Rows of one kind of table at the slew indices rows and load indices columns.
 proc wuxcor::characterize::table_rows {tables kind rows columns} {
     set found {}
-    for {set i 0} {$i < $rows} {incr i} {
+    foreach i $rows {
         set row {}
-        for {set j 0} {$j < $columns} {incr j} {
+        foreach j $columns {
+            if {![dict exists $tables $kind $i $j]} {
+                error "no $kind value at slew index $i, load index $j"
+            }
             lappend row [dict get $tables $kind $i $j]
         }
         lappend found $row
@@ -810,7 +831,11 @@ proc wuxcor::characterize::longest_first {folders} {
 # curves: noise immunity curves by {pin polarity} from a curve file, with pins: cell -> pin;
 # each curve goes into the data pin's setup_rising group as noise_immunity_low (held low)
 # or noise_immunity_high (held high), widths in ns and heights in V.
-proc wuxcor::characterize::stage_library {stages corner work out name command {jobs 0} {curves {}} {pins {}}} {
+# With sample 1 every table holds the first, middle and last index of each axis of its grid.
+# The data pin's delay match keeps all its capacitors, because its capacitance is
+# interpolated between them.
+proc wuxcor::characterize::stage_library {stages corner work out name command {jobs 0} {curves {}} {pins {}} {sample 0}} {
+    check_sample $sample
     set header [wuxcor::liberty::corner_header $corner]
     set root [wuxcor::lock::step $work $corner stages]
     set descriptions {}
@@ -818,12 +843,12 @@ proc wuxcor::characterize::stage_library {stages corner work out name command {j
     dict for {cell netlist} $stages {
         set data [stage_setup $cell $netlist $corner [file join $root $cell]]
         lappend descriptions $data
-        lappend folders {*}[flop_decks $data $header] [match_deck $data $header]
+        lappend folders {*}[flop_decks $data $header $sample] [match_deck $data $header]
     }
-    wuxcor::ngspice::run_all [longest_first $folders] [file join $root stages.jobs] $jobs
+    wuxcor::ngspice::run_all [longest_first $folders] [file join $root [sample_folder stages $sample].jobs] $jobs
     set written {}
     foreach data $descriptions {
-        set model [flop_model $data $header]
+        set model [flop_model $data $header $sample]
         set pin [dict get $data data]
         set matched [match_read $data]
         foreach edge {rise fall} {
@@ -838,6 +863,9 @@ proc wuxcor::characterize::stage_library {stages corner work out name command {j
     set notes [list {*}[constraint_notes] \
         "Data pin capacitance: for each edge, the capacitor that gives the victim driver" \
         "(inv_1 in the launch path) the same delay as the pin."]
+    if {$sample} {
+        lappend notes {*}[sample_notes [dict keys $stages]]
+    }
     set library [dict create name $name corner [wuxcor::kit::corner $corner] header $header \
                      cells $written command $command notes $notes]
     wuxcor::liberty::write $out $library
