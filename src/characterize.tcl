@@ -1235,3 +1235,173 @@ proc wuxcor::characterize::within_either {row bound floor} {
                 [dict get $row when] [expr {100 * [dict get $row error]}] [expr {1000 * $difference}] \
                 [dict get $row slew] [dict get $row load]]
 }
+
+# ------------------------------------------------------------------------
+# Sample against the whole library
+# ------------------------------------------------------------------------
+
+namespace eval wuxcor::characterize {
+    # Attributes that tell apart groups of one type and name
+    variable identity {related_pin timing_type timing_sense when driver_waveform_name}
+}
+
+# Label of a group in a key path: type, arguments and identifying attributes. A table's
+# argument is its template, which a sample names after its own shape, so it is left out.
+proc wuxcor::characterize::group_label {group} {
+    variable identity
+    set label "[dict get $group type]([join [dict get $group args] ,])"
+    if {[dict exists $group attributes values]} {
+        set label [dict get $group type]
+    }
+    foreach name $identity {
+        if {[dict exists $group attributes $name]} {
+            append label " $name=[dict get $group attributes $name]"
+        }
+    }
+    return $label
+}
+
+# Tables and numeric attributes of a library, by key path of group labels: each entry is
+# {table {index_1 LIST index_2 LIST rows LIST}} or {attribute VALUE}. Templates are left
+# out, because a sample names its own.
+proc wuxcor::characterize::library_entries {library source} {
+    set found [dict create]
+    set pending [list [list {} $library]]
+    while {[llength $pending]} {
+        set pending [lassign $pending next]
+        lassign $next path group
+        dict for {name value} [dict get $group attributes] {
+            if {[string is double -strict $value]} {
+                dict set found [list {*}$path $name] [list attribute $value]
+            }
+        }
+        foreach child [dict get $group groups] {
+            if {[dict get $child type] in {lu_table_template power_lut_template noise_lut_template}} {
+                continue
+            }
+            set key [list {*}$path [group_label $child]]
+            if {[dict exists $found $key]} {
+                error "$source: two groups at [join $key { / }]"
+            }
+            if {[dict exists $child attributes values]} {
+                dict set found $key [list table [table_entry $library $child $source]]
+            } else {
+                lappend pending [list $key $child]
+            }
+        }
+    }
+    return $found
+}
+
+# A table group as wuxcor::liberty::table gives it; a scalar one has empty indices.
+proc wuxcor::characterize::table_entry {library group source} {
+    if {[lindex [dict get $group args] 0] eq "scalar"} {
+        set rows [lmap row [dict get $group attributes values] {wuxcor::liberty::numbers $row}]
+        if {[llength $rows] != 1 || [llength [lindex $rows 0]] != 1} {
+            error "$source: scalar [dict get $group type] holds [llength [join $rows]] values"
+        }
+        return [dict create index_1 {} index_2 {} rows $rows]
+    }
+    return [wuxcor::liberty::table $library $group]
+}
+
+# Positions in the whole index at which a sample's index lies: those that sample_indices
+# gives, each holding exactly the sample's value. A scalar table has one position.
+proc wuxcor::characterize::sample_positions {sample whole what} {
+    if {![llength $whole] && ![llength $sample]} {
+        return 0
+    }
+    if {[llength $whole] < 2} {
+        error "$what: the whole index holds [llength $whole] point"
+    }
+    set positions [sample_indices [llength $whole]]
+    if {[llength $sample] != [llength $positions]} {
+        error "$what: [llength $sample] index points where a sample of [llength $whole] holds [llength $positions]"
+    }
+    foreach value $sample position $positions {
+        if {$value != [lindex $whole $position]} {
+            error "$what: index point $value is not the whole index's [lindex $whole $position] at position $position"
+        }
+    }
+    return $positions
+}
+
+# Every table entry and numeric attribute of a sample against the whole library at the same
+# grid point. A sample's table index must hold the whole index's first, middle and last point,
+# a driver waveform's voltage levels are whole, and a sampled cell holds every table and
+# attribute that the whole library gives it. Returns one row per value: key, entry (the
+# table position {i j} in the whole grid, or the attribute), sample and whole.
+proc wuxcor::characterize::sample_against {sample_path whole_path} {
+    set sample [library_entries [wuxcor::liberty::read $sample_path] $sample_path]
+    set whole [library_entries [wuxcor::liberty::read $whole_path] $whole_path]
+    set rows {}
+    set tables 0
+    dict for {key entry} $sample {
+        set what [join $key { / }]
+        if {![dict exists $whole $key]} {
+            error "$whole_path has no $what"
+        }
+        lassign $entry kind value
+        lassign [dict get $whole $key] whole_kind whole_value
+        if {$kind ne $whole_kind} {
+            error "$what is a $kind in the sample and a $whole_kind in $whole_path"
+        }
+        if {$kind eq "attribute"} {
+            lappend rows [dict create key $key entry [lindex $key end] sample $value whole $whole_value]
+            continue
+        }
+        incr tables
+        set rows_at [sample_positions [dict get $value index_1] [dict get $whole_value index_1] "$what index_1"]
+        if {[string match normalized_driver_waveform* [lindex $key end]]} {
+            if {[dict get $value index_2] ne [dict get $whole_value index_2]} {
+                error "$what: voltage levels differ from the whole library's"
+            }
+            set columns_at [axis_indices [llength [dict get $value index_2]] 0]
+        } else {
+            set columns_at [sample_positions [dict get $value index_2] [dict get $whole_value index_2] "$what index_2"]
+        }
+        if {[llength [dict get $value rows]] != [llength $rows_at]} {
+            error "$what: [llength [dict get $value rows]] rows for [llength $rows_at] index_1 points"
+        }
+        foreach row [dict get $value rows] i $rows_at {
+            if {[llength $row] != [llength $columns_at]} {
+                error "$what: a row of [llength $row] values for [llength $columns_at] index_2 points"
+            }
+            foreach entry $row j $columns_at {
+                lappend rows [dict create key $key entry [list $i $j] sample $entry \
+                                  whole [lindex [dict get $whole_value rows] $i $j]]
+            }
+        }
+    }
+    if {!$tables} {
+        error "$sample_path holds no tables"
+    }
+
+    # every table and attribute of a sampled cell
+    set cells [lsort -unique [lmap key [dict keys $sample] {
+        expr {[string match cell(* [lindex $key 0]] ? [lindex $key 0] : [continue]}
+    }]]
+    foreach key [dict keys $whole] {
+        if {[lindex $key 0] in $cells && ![dict exists $sample $key]} {
+            error "$sample_path has no [join $key { / }]"
+        }
+    }
+    return $rows
+}
+
+# Largest difference of sample rows against the bound max(relative x |whole|, absolute): the
+# row with the greatest share of its bound, with that share added; ties keep the first.
+proc wuxcor::characterize::sample_worst {rows relative absolute} {
+    set found ""
+    foreach row $rows {
+        set difference [expr {abs([dict get $row sample] - [dict get $row whole])}]
+        set share [expr {$difference / max($relative * abs([dict get $row whole]), $absolute)}]
+        if {$found eq "" || $share > [dict get $found share]} {
+            set found [dict replace $row share $share]
+        }
+    }
+    if {$found eq ""} {
+        error "no sample rows to take the largest difference of"
+    }
+    return $found
+}
