@@ -638,18 +638,20 @@ proc wuxcor::characterize::sample_notes {cells} {
         "Sample: every table holds the first, middle and last index of each axis of the whole" \
         "grid (indices 0, floor((n - 1) / 2) and n - 1 of n points), from the same decks and" \
         "settings as the whole library; an axis of two or three points is whole."]
+    set width [tcl::mathfunc::max 0 {*}[lmap cell $cells {string length $cell}]]
     foreach cell $cells {
         lassign [grid_of $cell] slews loads
-        lappend lines [format "  %-34s slew indices %s of %d, load indices %s of %d" $cell \
+        lappend lines [format "  %-*s  slew indices %s of %d, load indices %s of %d" $width $cell \
                            [sample_indices [llength $slews]] [llength $slews] \
                            [sample_indices [llength $loads]] [llength $loads]]
         if {[is_flop $cell] || [string match *_stage $cell]} {
             set count [llength $constraint_slews]
-            lappend lines [format "  %-34s constraint clock and data slew indices %s of %d" $cell \
+            lappend lines [format "  %-*s  constraint clock and data slew indices %s of %d" $width $cell \
                                [sample_indices $count] $count]
         }
         if {[dict exists $wuxcor::waveform::followers $cell]} {
-            lappend lines [format "  %-34s driver waveforms at the first and last slew, as in the whole library" $cell]
+            lappend lines [format "  %-*s  driver waveforms at the first and last slew, as in the whole library" \
+                               $width $cell]
         }
     }
     return $lines
