@@ -15,8 +15,11 @@ link_design mux_case
 create_clock -name virtual -period 10
 set_input_delay 0 -clock virtual [get_ports a0]
 set_output_delay 0 -clock virtual [get_ports x]
-set_input_transition 0.1 [get_ports a0]
-set_load 0.01 [get_ports x]
+# input slew in ns and load in pF, 0.1 and 0.01 unless given
+set slew [expr {[info exists ::env(WUXCOR_SLEW)] ? $::env(WUXCOR_SLEW) : 0.1}]
+set load [expr {[info exists ::env(WUXCOR_LOAD)] ? $::env(WUXCOR_LOAD) : 0.01}]
+set_input_transition $slew [get_ports a0]
+set_load $load [get_ports x]
 set_case_analysis 0 [get_ports s]
 if {$::env(WUXCOR_A1) ne "none"} {
     set_case_analysis $::env(WUXCOR_A1) [get_ports a1]
