@@ -11,7 +11,7 @@ make demo     # main job: the default cells and the default macro's pin stages a
 make check    # the tests: a fresh sample, the tcltest suite and signoff on the written libraries
 ```
 
-`.ci/run` installs the Debian packages it needs (tcllib, parallel, make, util-linux for flock), checks the tools below and calls `make -k check`. The kit is looked for under `PDK_ROOT` (the folder that holds sky130A), which `bin/wuxcor` and `.ci/run` both take as `/opt/pdk` when it is unset. `make models` rebuilds the committed libraries whole, which CI does not do. CI characterises a fixed sample afresh (inv_1, buf_2, nand2_1, mux2_1, dfxtp_1 and the din0[3] stage with its noise immunity curve held low, Sections 4 and 7.1) and signoff compares it with the committed sample under `lib/hd/sample/` and `lib/pins/sample/`. The suite's library tests (Yosys mapping, the mux2_1 states and the inv_1 tables between grid points) read that fresh sample, and the tests that need a cell outside it (nand3_2, clkbuf_8 and the whole launch path) read the committed `lib/hd/tt.lib`.
+`.ci/run` installs the Debian packages it needs (tcllib, parallel, make, util-linux for flock), checks the tools below and calls `make -k check`. The kit is looked for under `PDK_ROOT` (the folder that holds sky130A), which `bin/wuxcor` and `.ci/run` both take as `/opt/pdk` when it is unset. `make models` rebuilds the committed libraries whole, which CI does not do. CI characterises a fixed sample afresh (inv_1, buf_2, nand2_1, mux2_1, dfxtp_1 and the din0[3] stage with its noise immunity curve held low, Sections 4 and 7.1) and signoff compares it with the committed sample under `lib/hd/sample/` and `lib/pins/sample/`. The suite's library tests (Yosys mapping, the mux2_1 states under OpenSTA, the inv_1 driver waveforms and tables between grid points) read that fresh sample, and the tests that need a cell outside it or its whole grid (nand3_2, clkbuf_8, the whole launch path, and mux2_1 against fresh ngspice runs off the grid) read the committed `lib/hd/tt.lib`.
 
 ### 1.1 One route by hand
 
@@ -111,6 +111,8 @@ Inputs are straight ramps, except on inv_1. Its inputs follow the nand3_2 output
 Every deck takes its simulator options from one table in `src/tolerance.tcl`, by deck kind, through the `@OPTIONS@` field of its template. The settings come from the convergence study in `reports/tolerance.txt` (`make tolerance`), which runs one source deck of each kind, holding its whole table or route grid, at reltol 1e-6 with trtol 1 and at five looser settings, and keeps for each kind the loosest setting whose every figure that the command reads stays within 0.1 ps or 0.05 % of the first. Arc, clock-to-output, setup and hold, coupled and path decks keep reltol 1e-6 and trtol 1, because reltol 1e-5 already moved some of their delays by 0.13 to 1.1 ps. The pin match, grounded, recorded-edge, leakage, AC and DC decks run at reltol 1e-3 with trtol 7, the pin charge runs at reltol 1e-5, and the bench checks keep the ngspice defaults.
 
 The CI sample of the hd library holds one cell of each kind that the generator writes (nand2_1 and buf_2 with straight ramps, inv_1 with its driver waveforms, mux2_1 with one arc per side state, and dfxtp_1 with its setup and hold tables). It keeps buf_2 beside nand2_1 because Yosys's `abc` stopped with status B when it mapped the suite's designs onto a sample without a buffer.
+
+With `-sample 1`, `wuxcor liberty` runs only the first, middle and last index of every table axis of a cell's grid (index 0, floor((n - 1) / 2) and n - 1 of n points) on the same decks and settings as the whole library, so each sampled entry is the whole library's value at that point. An axis of two or three points stays whole, which keeps the 3 × 3 constraint tables and both rows of inv_1's driver waveforms. Pin capacitance is still read at the whole grid's reference point, which the sample runs as well where it leaves it out. The header comment lists the indices held for every cell and the command that wrote the file. `wuxcor::characterize::stage_library` takes the same choice as its last argument. `tests/sample.test` compares every table entry and numeric attribute of the fresh sample with the committed `lib/hd/tt.lib` at the same grid point. A sample of the five CI cells agreed with it in all 792 values to the six digits written, so the test allows one unit in the sixth digit.
 
 The library holds sky130_fd_sc_hd__nand2_1 beside the launch-path cells because Yosys's `abc -liberty` stopped on an assertion with a library whose only NAND gate has three inputs.
 
