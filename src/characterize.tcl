@@ -41,21 +41,29 @@ proc wuxcor::characterize::command {words} {
     set options [wuxcor::options $words [list \
         [list cells $default_cells text "hd cells, with or without the sky130_fd_sc_hd__ prefix"] \
         {corner tt} \
-        {out "" text "Liberty file to write; '' writes <work>/lib/hd/<corner>.lib"} \
+        {out "" text "Liberty file to write; '' writes <work>/lib/hd/<corner>.lib, or <work>/lib/hd/sample/<corner>.lib with -sample 1"} \
+        {sample 0 bool "1 characterises the first, middle and last index of every table axis, 0 the whole grid"} \
         {work build/wuxcor} {jobs 0}]]
     set corner [dict get $options corner]
+    set sample [dict get $options sample]
     if {[dict get $options out] eq ""} {
-        dict set options out [file join [dict get $options work] lib hd $corner.lib]
+        dict set options out [file join [dict get $options work] lib hd {*}[expr {$sample ? "sample" : ""}] $corner.lib]
     }
     set cells [lmap cell [dict get $options cells] {wuxcor::kit::cell_name $cell}]
-    set library [library $cells $corner [dict get $options work] [dict get $options jobs]]
-    dict set library command "wuxcor liberty -cells {[dict get $options cells]} -corner $corner"
+    set library [library $cells $corner [dict get $options work] [dict get $options jobs] arc $sample]
+    set command "wuxcor liberty -cells {[dict get $options cells]} -corner $corner"
+    if {$sample} {
+        append command " -sample 1"
+    }
+    dict set library command $command
     wuxcor::liberty::write [dict get $options out] $library
     puts "wrote [dict get $options out] ([llength $cells] cells at $corner)"
 }
 
-# Characterise cells at one corner; returns the library dict the writer takes.
-proc wuxcor::characterize::library {cells corner work {jobs 0} {sessions arc}} {
+# Characterise cells at one corner; returns the library dict the writer takes. With
+# sample 1 every table holds the first, middle and last index of each axis of its grid.
+proc wuxcor::characterize::library {cells corner work {jobs 0} {sessions arc} {sample 0}} {
+    check_sample $sample
     wuxcor::ngspice::require_tools
     set header [wuxcor::liberty::corner_header $corner]
     set combinational [lmap cell $cells {expr {[is_flop $cell] ? [continue] : $cell}}]
@@ -68,33 +76,41 @@ proc wuxcor::characterize::library {cells corner work {jobs 0} {sessions arc}} {
     set folders {}
     set descriptions [lmap cell $flops {flop_setup $cell $corner [file join $root $cell]}]
     foreach data $descriptions {
-        lappend folders {*}[flop_decks $data $header]
+        lappend folders {*}[flop_decks $data $header $sample]
     }
+
+    # Sampled sessions take run folders of their own, so that a whole run and a sample in
+    # the same work folder do not overwrite each other's results.
+    set name [expr {$sample ? "grid_sample" : "grid"}]
     set setup {}
     set points [dict create]
     if {[llength $combinational]} {
         set setup [prepare $combinational $corner $work $header $jobs]
         dict for {cell data} $setup {
-            dict set points $cell [grid_points {*}[grid_of $cell]]
-            lappend folders {*}[point_decks $data $header [dict get $points $cell] grid $sessions]
+            dict set points $cell [cell_points $cell $sample]
+            lappend folders {*}[point_decks $data $header [dict get $points $cell] $name $sessions]
         }
     }
-    wuxcor::ngspice::run_all $folders [file join $root cells.jobs] $jobs
+    wuxcor::ngspice::run_all $folders [file join $root [expr {$sample ? "sample.jobs" : "cells.jobs"}]] $jobs
 
     dict for {cell data} $setup {
         set values {}
         foreach arc [dict get $data arcs] {
-            dict set values [arc_key $arc] [point_values $data $arc [dict get $points $cell] grid $sessions]
+            dict set values [arc_key $arc] [point_values $data $arc [dict get $points $cell] $name $sessions]
         }
-        dict set models $cell [cell_model $data $header [dict get $points $cell] $values]
+        dict set models $cell [cell_model $data $header [dict get $points $cell] $values $sample]
     }
     foreach data $descriptions {
-        dict set models [dict get $data cell] [flop_model $data $header]
+        dict set models [dict get $data cell] [flop_model $data $header $sample]
     }
 
     set written [lmap cell $cells {dict get $models $cell}]
+    set notes [expr {[llength $flops] ? [constraint_notes] : {}}]
+    if {$sample} {
+        lappend notes {*}[sample_notes $cells]
+    }
     return [dict create name "wuxcor_sky130_fd_sc_hd__$corner" corner [wuxcor::kit::corner $corner] \
-                header $header cells $written command "" notes [expr {[llength $flops] ? [constraint_notes] : {}}]]
+                header $header cells $written command "" notes $notes]
 }
 
 # {slews loads} of a cell's tables.
@@ -577,17 +593,99 @@ proc wuxcor::characterize::measures {data arc edge header tag} {
 # Grids
 # ------------------------------------------------------------------------
 
-proc wuxcor::characterize::grid_points {slews loads} {
+# Indices of an axis of count points that a sample holds: the first, the middle
+# (floor((count - 1) / 2)) and the last, so that an axis of two or three points stays whole.
+proc wuxcor::characterize::sample_indices {count} {
+    check_count $count
+    return [lsort -integer -unique [list 0 [expr {($count - 1) / 2}] [expr {$count - 1}]]]
+}
+
+proc wuxcor::characterize::check_count {count} {
+    if {![string is integer -strict $count] || $count < 2} {
+        error "a table axis needs a whole number of at least 2 points, not '$count'"
+    }
+}
+
+proc wuxcor::characterize::check_sample {sample} {
+    if {$sample ni {0 1}} {
+        error "sample takes 0 or 1, not '$sample'"
+    }
+}
+
+# Indices of an axis that a library holds: every one, or with sample 1 those of the sample.
+proc wuxcor::characterize::axis_indices {count sample} {
+    check_sample $sample
+    if {$sample} {
+        return [sample_indices $count]
+    }
+    check_count $count
+    set found {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend found $index
+    }
+    return $found
+}
+
+# Values of an axis at the indices a library holds.
+proc wuxcor::characterize::axis_values {values sample} {
+    return [lmap index [axis_indices [llength $values] $sample] {lindex $values $index}]
+}
+
+# Header comment lines of a sample: what it holds of each cell's whole grid.
+proc wuxcor::characterize::sample_notes {cells} {
+    variable constraint_slews
+    set lines [list \
+        "Sample: every table holds the first, middle and last index of each axis of the whole" \
+        "grid (indices 0, floor((n - 1) / 2) and n - 1 of n points), from the same decks and" \
+        "settings as the whole library; an axis of two or three points is whole."]
+    set width [tcl::mathfunc::max 0 {*}[lmap cell $cells {string length $cell}]]
+    foreach cell $cells {
+        lassign [grid_of $cell] slews loads
+        lappend lines [format "  %-*s  slew indices %s of %d, load indices %s of %d" $width $cell \
+                           [sample_indices [llength $slews]] [llength $slews] \
+                           [sample_indices [llength $loads]] [llength $loads]]
+        if {[is_flop $cell] || [string match *_stage $cell]} {
+            set count [llength $constraint_slews]
+            lappend lines [format "  %-*s  constraint clock and data slew indices %s of %d" $width $cell \
+                               [sample_indices $count] $count]
+        }
+        if {[dict exists $wuxcor::waveform::followers $cell]} {
+            lappend lines [format "  %-*s  driver waveforms at the first and last slew, as in the whole library" \
+                               $width $cell]
+        }
+    }
+    return $lines
+}
+
+# Points {edge i j slew load} of a grid, with i and j the whole grid's indices, so that a
+# sample runs and names every point as the whole grid does.
+proc wuxcor::characterize::grid_points {slews loads {sample 0}} {
+    set rows [axis_indices [llength $slews] $sample]
+    set columns [axis_indices [llength $loads] $sample]
     set points {}
     foreach edge {rise fall} {
-        set i 0
-        foreach slew $slews {
-            set j 0
-            foreach load $loads {
-                lappend points [list $edge $i $j $slew $load]
-                incr j
+        foreach i $rows {
+            foreach j $columns {
+                lappend points [list $edge $i $j [lindex $slews $i] [lindex $loads $j]]
             }
-            incr i
+        }
+    }
+    return $points
+}
+
+# Points of a combinational cell's sessions. A sample that leaves out the reference point
+# runs it as well, on both edges, because the pin capacitance is read there and must be
+# the whole library's.
+proc wuxcor::characterize::cell_points {cell sample} {
+    lassign [grid_of $cell] slews loads
+    set points [grid_points $slews $loads $sample]
+    lassign [reference_point $cell] slew load
+    set i [lsearch -exact $slews $slew]
+    set j [lsearch -exact $loads $load]
+    foreach edge {rise fall} {
+        set point [list $edge $i $j $slew $load]
+        if {$point ni $points} {
+            lappend points $point
         }
     }
     return $points
@@ -675,8 +773,10 @@ proc wuxcor::characterize::vector_index {pins assignment} {
     return $index
 }
 
-proc wuxcor::characterize::cell_model {data header points found} {
+proc wuxcor::characterize::cell_model {data header points found {sample 0}} {
     lassign [grid_of [dict get $data cell]] slews loads
+    set slew_indices [axis_indices [llength $slews] $sample]
+    set load_indices [axis_indices [llength $loads] $sample]
     set vdd [dict get $data vdd]
     set arcs {}
     set pins [dict create]
@@ -712,15 +812,7 @@ proc wuxcor::characterize::cell_model {data header points found} {
             dict set tables qin_$in_edge $i $j [dict get $values qin_$tag]
         }
         foreach kind {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
-            set rows {}
-            for {set i 0} {$i < [llength $slews]} {incr i} {
-                set row {}
-                for {set j 0} {$j < [llength $loads]} {incr j} {
-                    lappend row [dict get $tables $kind $i $j]
-                }
-                lappend rows $row
-            }
-            dict set arc $kind $rows
+            dict set arc $kind [table_rows $tables $kind $slew_indices $load_indices]
         }
         dict set arc output [dict get $data output]
         lappend arcs $arc
@@ -757,8 +849,12 @@ proc wuxcor::characterize::cell_model {data header points found} {
         set total [expr {$total + $value}]
     }
     set model [dict create name [dict get $data cell] area [dict get $data area] pins $ordered arcs $arcs \
-                   slews $slews loads $loads supplies [dict get $data supplies] \
+                   slews [axis_values $slews $sample] loads [axis_values $loads $sample] \
+                   supplies [dict get $data supplies] \
                    leakage $leakage cell_leakage_power [expr {$total / [llength $leakage]}]]
+    if {$sample} {
+        dict set model sampled_from "[llength $slews]x[llength $loads]"
+    }
     if {[shaped $data]} {
         dict set model shapes [shapes_of $data]
     }
@@ -1140,4 +1236,174 @@ proc wuxcor::characterize::within_either {row bound floor} {
     return [format "%s when %s: %.2f %% (%.2f ps) at slew %.5g ns, load %.4g pF" [dict get $row kind] \
                 [dict get $row when] [expr {100 * [dict get $row error]}] [expr {1000 * $difference}] \
                 [dict get $row slew] [dict get $row load]]
+}
+
+# ------------------------------------------------------------------------
+# Sample against the whole library
+# ------------------------------------------------------------------------
+
+namespace eval wuxcor::characterize {
+    # Attributes that tell apart groups of one type and name
+    variable identity {related_pin timing_type timing_sense when driver_waveform_name}
+}
+
+# Label of a group in a key path: type, arguments and identifying attributes. A table's
+# argument is its template, which a sample names after its own shape, so it is left out.
+proc wuxcor::characterize::group_label {group} {
+    variable identity
+    set label "[dict get $group type]([join [dict get $group args] ,])"
+    if {[dict exists $group attributes values]} {
+        set label [dict get $group type]
+    }
+    foreach name $identity {
+        if {[dict exists $group attributes $name]} {
+            append label " $name=[dict get $group attributes $name]"
+        }
+    }
+    return $label
+}
+
+# Tables and numeric attributes of a library, by key path of group labels: each entry is
+# {table {index_1 LIST index_2 LIST rows LIST}} or {attribute VALUE}. Templates are left
+# out, because a sample names its own.
+proc wuxcor::characterize::library_entries {library source} {
+    set found [dict create]
+    set pending [list [list {} $library]]
+    while {[llength $pending]} {
+        set pending [lassign $pending next]
+        lassign $next path group
+        dict for {name value} [dict get $group attributes] {
+            if {[string is double -strict $value]} {
+                dict set found [list {*}$path $name] [list attribute $value]
+            }
+        }
+        foreach child [dict get $group groups] {
+            if {[dict get $child type] in {lu_table_template power_lut_template noise_lut_template}} {
+                continue
+            }
+            set key [list {*}$path [group_label $child]]
+            if {[dict exists $found $key]} {
+                error "$source: two groups at [join $key { / }]"
+            }
+            if {[dict exists $child attributes values]} {
+                dict set found $key [list table [table_entry $library $child $source]]
+            } else {
+                lappend pending [list $key $child]
+            }
+        }
+    }
+    return $found
+}
+
+# A table group as wuxcor::liberty::table gives it; a scalar one has empty indices.
+proc wuxcor::characterize::table_entry {library group source} {
+    if {[lindex [dict get $group args] 0] eq "scalar"} {
+        set rows [lmap row [dict get $group attributes values] {wuxcor::liberty::numbers $row}]
+        if {[llength $rows] != 1 || [llength [lindex $rows 0]] != 1} {
+            error "$source: scalar [dict get $group type] holds [llength [join $rows]] values"
+        }
+        return [dict create index_1 {} index_2 {} rows $rows]
+    }
+    return [wuxcor::liberty::table $library $group]
+}
+
+# Positions in the whole index at which a sample's index lies: those that sample_indices
+# gives, each holding exactly the sample's value. A scalar table has one position.
+proc wuxcor::characterize::sample_positions {sample whole what} {
+    if {![llength $whole] && ![llength $sample]} {
+        return 0
+    }
+    if {[llength $whole] < 2} {
+        error "$what: the whole index holds [llength $whole] point"
+    }
+    set positions [sample_indices [llength $whole]]
+    if {[llength $sample] != [llength $positions]} {
+        error "$what: [llength $sample] index points where a sample of [llength $whole] holds [llength $positions]"
+    }
+    foreach value $sample position $positions {
+        if {$value != [lindex $whole $position]} {
+            error "$what: index point $value is not the whole index's [lindex $whole $position] at position $position"
+        }
+    }
+    return $positions
+}
+
+# Every table entry and numeric attribute of a sample against the whole library at the same
+# grid point. A sample's table index must hold the whole index's first, middle and last point,
+# a driver waveform's voltage levels are whole, and a sampled cell holds every table and
+# attribute that the whole library gives it. Returns one row per value: key, entry (the
+# table position {i j} in the whole grid, or the attribute), sample and whole.
+proc wuxcor::characterize::sample_against {sample_path whole_path} {
+    set sample [library_entries [wuxcor::liberty::read $sample_path] $sample_path]
+    set whole [library_entries [wuxcor::liberty::read $whole_path] $whole_path]
+    set rows {}
+    set tables 0
+    dict for {key entry} $sample {
+        set what [join $key { / }]
+        if {![dict exists $whole $key]} {
+            error "$whole_path has no $what"
+        }
+        lassign $entry kind value
+        lassign [dict get $whole $key] whole_kind whole_value
+        if {$kind ne $whole_kind} {
+            error "$what is a $kind in the sample and a $whole_kind in $whole_path"
+        }
+        if {$kind eq "attribute"} {
+            lappend rows [dict create key $key entry [lindex $key end] sample $value whole $whole_value]
+            continue
+        }
+        incr tables
+        set rows_at [sample_positions [dict get $value index_1] [dict get $whole_value index_1] "$what index_1"]
+        if {[string match normalized_driver_waveform* [lindex $key end]]} {
+            if {[dict get $value index_2] ne [dict get $whole_value index_2]} {
+                error "$what: voltage levels differ from the whole library's"
+            }
+            set columns_at [axis_indices [llength [dict get $value index_2]] 0]
+        } else {
+            set columns_at [sample_positions [dict get $value index_2] [dict get $whole_value index_2] "$what index_2"]
+        }
+        if {[llength [dict get $value rows]] != [llength $rows_at]} {
+            error "$what: [llength [dict get $value rows]] rows for [llength $rows_at] index_1 points"
+        }
+        foreach row [dict get $value rows] i $rows_at {
+            if {[llength $row] != [llength $columns_at]} {
+                error "$what: a row of [llength $row] values for [llength $columns_at] index_2 points"
+            }
+            foreach entry $row j $columns_at {
+                lappend rows [dict create key $key entry [list $i $j] sample $entry \
+                                  whole [lindex [dict get $whole_value rows] $i $j]]
+            }
+        }
+    }
+    if {!$tables} {
+        error "$sample_path holds no tables"
+    }
+
+    # every table and attribute of a sampled cell
+    set cells [lsort -unique [lmap key [dict keys $sample] {
+        expr {[string match cell(* [lindex $key 0]] ? [lindex $key 0] : [continue]}
+    }]]
+    foreach key [dict keys $whole] {
+        if {[lindex $key 0] in $cells && ![dict exists $sample $key]} {
+            error "$sample_path has no [join $key { / }]"
+        }
+    }
+    return $rows
+}
+
+# Largest difference of sample rows against the bound max(relative x |whole|, absolute): the
+# row with the greatest share of its bound, with that share added; ties keep the first.
+proc wuxcor::characterize::sample_worst {rows relative absolute} {
+    set found ""
+    foreach row $rows {
+        set difference [expr {abs([dict get $row sample] - [dict get $row whole])}]
+        set share [expr {$difference / max($relative * abs([dict get $row whole]), $absolute)}]
+        if {$found eq "" || $share > [dict get $found share]} {
+            set found [dict replace $row share $share]
+        }
+    }
+    if {$found eq ""} {
+        error "no sample rows to take the largest difference of"
+    }
+    return $found
 }
