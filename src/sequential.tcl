@@ -866,9 +866,9 @@ proc wuxcor::characterize::stage_library {stages corner work out name command {j
         "(inv_1 in the launch path) the same delay as the pin."]
     if {[dict size $pins]} {
         lappend notes "Pins whose cut stages are the same circuit share a cell; each macro pin and its cell:"
-        dict for {cell names} $pins {
-            foreach name $names {
-                lappend notes [format "  %-10s %s" $name $cell]
+        dict for {cell answering} $pins {
+            foreach macro_pin $answering {
+                lappend notes [format "  %-10s %s" $macro_pin $cell]
             }
         }
     }

@@ -147,3 +147,21 @@ test stage-in-file {the stage subcircuit of a file is the one with ports D CLK Q
 test stage-in-file-none {a file without a stage subcircuit is refused} -body {
     wuxcor::bench::stage_in_file [::test::share::write none.sp ".subckt inner A Z\nR1 A Z 1k\n.ends\n"]
 } -returnCodes error -match glob -result {*none.sp holds 0 subcircuits with ports D CLK Q VDD VSS PROBE, one expected}
+
+# ------------------------------------------------------------------------
+# The fresh stage sample that make sample writes
+# ------------------------------------------------------------------------
+
+test sample-library {the stage sample keeps its library name and lists the pins its cell answers for} -body {
+    set macro $::test::share::macro
+    set path [wuxcor::path build lib pins sample ${macro}_tt.lib]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    regexp -line {^library \("([^"]+)"\)} $text -> library
+    set listed [regexp -all -inline -line "^\\s+(\\S+)\\s+${macro}__din0_3__stage\\s*(?:\\*/)?\$" $text]
+    list $library [lmap {- pin} $listed {set pin}] \
+        [wuxcor::bench::read_pin_table [wuxcor::path build lib pins sample $macro.pins]]
+} -result [list wuxcor_sky130_sram_1kbyte_1rw1r_32x256_8_pins_tt {{din0[3]} {addr0[2]}} \
+               [list {din0[3]} sky130_sram_1kbyte_1rw1r_32x256_8__din0_3__stage \
+                    {addr0[2]} sky130_sram_1kbyte_1rw1r_32x256_8__din0_3__stage]]

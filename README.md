@@ -11,7 +11,7 @@ make demo     # main job: the default cells and the default macro's pin stages a
 make check    # the tests: a fresh sample, the tcltest suite and signoff on the written libraries
 ```
 
-`.ci/run` installs the Debian packages it needs (tcllib, parallel, make, util-linux for flock), checks the tools below and calls `make -k check`. The kit is looked for under `PDK_ROOT` (the folder that holds sky130A), which `bin/wuxcor` and `.ci/run` both take as `/opt/pdk` when it is unset. `make models` rebuilds the committed libraries whole, which CI does not do. CI characterises a fixed sample afresh (inv_1, buf_2, nand2_1, mux2_1, dfxtp_1 and the din0[3] stage with its noise immunity curve held low, Sections 4 and 7.1) and signoff compares it with the committed sample under `lib/hd/sample/` and `lib/pins/sample/`. The suite's library tests (Yosys mapping, the mux2_1 states under OpenSTA, the inv_1 driver waveforms and tables between grid points) read that fresh sample, and the tests that need a cell outside it or its whole grid (nand3_2, clkbuf_8, the whole launch path, and mux2_1 against fresh ngspice runs off the grid) read the committed `lib/hd/tt.lib`.
+`.ci/run` installs the Debian packages it needs (tcllib, parallel, make, util-linux for flock), checks the tools below and calls `make -k check`. The kit is looked for under `PDK_ROOT` (the folder that holds sky130A), which `bin/wuxcor` and `.ci/run` both take as `/opt/pdk` when it is unset. `make models` rebuilds the committed libraries whole, which CI does not do. CI characterises a fixed sample afresh (inv_1, buf_2, nand2_1, mux2_1, dfxtp_1 and the din0[3] stage, each on the first, a middle and the last index of every table axis, and the din0[3] noise immunity curve held low at four widths, Sections 4 and 7.1) and signoff compares it with the committed sample under `lib/hd/sample/` and `lib/pins/sample/`, which `make models` writes with the same settings. The suite's library tests (Yosys mapping, the mux2_1 states under OpenSTA, the inv_1 driver waveforms and tables between grid points) read that fresh sample, and the tests that need a cell outside it or its whole grid (nand3_2, clkbuf_8, the whole launch path, and mux2_1 against fresh ngspice runs off the grid) read the committed `lib/hd/tt.lib`.
 
 ### 1.1 One route by hand
 
@@ -84,8 +84,8 @@ The commands built so far are listed below, written as they paste into bash. Fla
 
 | Command | Writes |
 |---|---|
-| `bin/wuxcor liberty -cells 'inv_1 nand3_2' -corner tt` | a Liberty library of the hd cells at the corner (`-out`, default `<work>/lib/hd/<corner>.lib`) |
-| `bin/wuxcor bench -macro sky130_sram_1kbyte_1rw1r_32x256_8 -pins 'din0[3] addr0[2] csb0' -corner tt` | one stage netlist per pin under `build/stages/<corner>/`, the launch path as Verilog and SPICE under `build/bench/<corner>/`, and the stage Liberty (`-lib`, default `<work>/lib/pins/<macro>_<corner>.lib`) |
+| `bin/wuxcor liberty -cells 'inv_1 nand3_2' -corner tt` | a Liberty library of the hd cells at the corner (`-out`, default `<work>/lib/hd/<corner>.lib`); `-sample 1` writes the CI sample (Section 4) |
+| `bin/wuxcor bench -macro sky130_sram_1kbyte_1rw1r_32x256_8 -pins 'din0[3] addr0[2] csb0' -corner tt` | one stage netlist per distinct stage and the pin table under `build/stages/<corner>/`, the launch path as Verilog and SPICE under `build/bench/<corner>/`, and the stage Liberty with one cell per distinct stage (`-lib`, default `<work>/lib/pins/<macro>_<corner>.lib`) and its pin table beside it; `-sample 1` writes the CI sample |
 | `bin/wuxcor route -victim 'din0[3]' -layer met2 -aggressor sky130_fd_sc_hd__clkbuf_8 -length 600 -spacing 0.21 -corner tt` | two parallel met2 wires drawn and extracted in Magic, one SPEF per net and the same segments as a SPICE subcircuit, under `build/routes/<corner>/L<L>_S<S>/`; `-routes training`, `unseen` or `all` builds a grid in place of the one route |
 | `bin/wuxcor delay -net 'din0[3]' -mode 'earliest early nominal late latest' -length 600 -spacing 0.21 -corner tt` | delay, slew and Miller factor of the coupled stage for each aggressor mode and victim edge, with the ordering check |
 | `bin/wuxcor fit -net 'din0[3]' -corner tt` | the Miller-factor table of the 15 training routes (`-out`, default `<work>/lib/fit/din0_3_tt.txt`), running `route` and `delay` where a result is missing, with the leave-one-out error of the fit |
@@ -93,8 +93,8 @@ The commands built so far are listed below, written as they paste into bash. Fla
 | `bin/wuxcor between -cells 'inv_1 nand3_2' -lib FILE -report FILE` | table error between grid points against fresh ngspice runs, at every table interval unless `-sample 1` asks for the CI sample |
 | `bin/wuxcor tolerance -corner tt -report FILE` | the convergence study of the simulator options, deck kind by deck kind, on the run folders that `make sample`, `make test` and `make correlate` leave in the work folder |
 | `bin/wuxcor glitch -pin csb0 -length 600 -spacing 0.21 -corner tt -report FILE` | the crosstalk pulse at a held pin (Section 7): Rv, V_T, UNM and, per route and held level, the pulse model against ngspice with an ideal step and with clkbuf_8, and each peak's share of its bound, printed as `peak_share`; `-pin` takes a list, `-routes` a grid |
-| `bin/wuxcor immunity -pins 'din0[3] addr0[2] csb0' -polarity 'low high' -corner tt -out FILE` | the noise immunity curve of each pin and polarity (Section 7.1) into a curve file, with ANTE; `-report` adds the curves and a text plot of each |
-| `bin/wuxcor playback -pins 'din0[3] addr0[2] csb0' -corner tt -lib FILE -curves FILE` | the stage library's noise tables bisected again in ngspice at four unseen widths per pin and polarity, printed as `immunity_error_mv` |
+| `bin/wuxcor immunity -pins 'din0[3] addr0[2] csb0' -polarity 'low high' -corner tt -out FILE` | the noise immunity curve of each stage cell and polarity (Section 7.1) into a curve file, with ANTE; `-report` adds the curves and a text plot of each, and `-sample 1` bisects only the CI sample's four widths |
+| `bin/wuxcor playback -pins 'din0[3] addr0[2] csb0' -polarity 'low high' -corner tt -lib FILE -curves FILE` | the stage library's noise tables bisected again in ngspice at four unseen widths per stage cell and polarity, printed as `immunity_error_mv` |
 | `bin/wuxcor speed -cell inv_1 -report FILE` | one session per arc against one ngspice process per point |
 | `bin/wuxcor delay_speed -length 600 -spacing 0.21 -report FILE` | one session per route and edge against one process per mode |
 
@@ -112,7 +112,7 @@ Every deck takes its simulator options from one table in `src/tolerance.tcl`, by
 
 The CI sample of the hd library holds one cell of each kind that the generator writes (nand2_1 and buf_2 with straight ramps, inv_1 with its driver waveforms, mux2_1 with one arc per side state, and dfxtp_1 with its setup and hold tables). It keeps buf_2 beside nand2_1 because Yosys's `abc` stopped with status B when it mapped the suite's designs onto a sample without a buffer.
 
-With `-sample 1`, `wuxcor liberty` runs only the first, middle and last index of every table axis of a cell's grid (index 0, floor((n - 1) / 2) and n - 1 of n points) on the same decks and settings as the whole library, so each sampled entry is the whole library's value at that point. An axis of two or three points stays whole, which keeps the 3 × 3 constraint tables and both rows of inv_1's driver waveforms. Pin capacitance is still read at the whole grid's reference point, which the sample runs as well where it leaves it out. The header comment lists the indices held for every cell and the command that wrote the file. `wuxcor::characterize::stage_library` takes the same choice as its last argument. `tests/sample.test` compares every table entry and numeric attribute of the fresh sample with the committed `lib/hd/tt.lib` at the same grid point. A sample of the five CI cells agreed with it in all 792 values to the six digits written, so the test allows one unit in the sixth digit.
+With `-sample 1`, `wuxcor liberty` runs only the first, middle and last index of every table axis of a cell's grid (index 0, floor((n - 1) / 2) and n - 1 of n points) on the same decks and settings as the whole library, so each sampled entry is the whole library's value at that point. An axis of two or three points stays whole, which keeps the 3 × 3 constraint tables and both rows of inv_1's driver waveforms. Pin capacitance is still read at the whole grid's reference point, which the sample runs as well where it leaves it out. The header comment lists the indices held for every cell and the command that wrote the file. `bench -sample 1` takes the same choice for the stage library, whose data pin match keeps all 11 capacitors because the pin's capacitance is interpolated between them. `tests/sample.test` compares every table entry and numeric attribute of the fresh sample with the committed `lib/hd/tt.lib` at the same grid point. A sample of the five CI cells agreed with it in all 792 values to the six digits written, so the test allows one unit in the sixth digit.
 
 The library holds sky130_fd_sc_hd__nand2_1 beside the launch-path cells because Yosys's `abc -liberty` stopped on an assertion with a library whose only NAND gate has three inputs.
 
