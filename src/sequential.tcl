@@ -140,6 +140,7 @@ proc wuxcor::characterize::clock_run {data header edge clock_slew load tag} {
 # The reference run gives the settled clock-to-output delay, both ends of the bracket must
 # disagree, then a fixed count of bisection steps follows.
 # A bracket {low high} in s replaces the default one, and steps the default step count.
+# Its ends may be ngspice expressions, such as an earlier search's c_ vector plus a margin.
 # around, an ngspice expression in s (a neighbour's c_ vector), starts the search from a
 # neighbour bracket instead (see neighbour_bracket).
 proc wuxcor::characterize::constraint_runs {data header kind edge clock_slew data_slew load tag {bracket {}} {steps ""} {around ""}} {
@@ -314,14 +315,27 @@ proc wuxcor::characterize::constraint_keep {tags} {
     return [lmap name $names {string cat "let $name = 0"}]
 }
 
-# One constraint search in a session of its own; returns {value reference_delay widened
-# fallback}, times in s, with the count of widenings and 1 where the default bracket was taken.
-proc wuxcor::characterize::constraint_search {data header kind edge clock_slew data_slew load folder {bracket {}} {steps ""} {around ""}} {
-    set runs [constraint_runs $data $header $kind $edge $clock_slew $data_slew $load one $bracket $steps $around]
-    set deck [flop_deck $data "[dict get $data cell] $kind, data $edge" [list {*}[constraint_keep one] {*}$runs] constraint]
-    wuxcor::ngspice::run_all [list [wuxcor::ngspice::prepare $folder $deck]] $folder.jobs 1
-    set values [wuxcor::ngspice::results $folder [constraint_names one]]
-    return [list [constraint_value $values one $folder] [dict get $values r_one] {*}[bracket_proof $folder one]]
+# Run folder of constraint searches in one session, prepared and not run. Each search is
+# {tag kind edge clock_slew data_slew load bracket steps around}, in constraint_runs' terms,
+# and may start from the c_ vector of a search before it.
+proc wuxcor::characterize::constraint_session {data header title searches folder} {
+    set runs {}
+    set tags {}
+    foreach search $searches {
+        lassign $search tag kind edge clock_slew data_slew load bracket steps around
+        lappend runs {*}[constraint_runs $data $header $kind $edge $clock_slew $data_slew $load $tag \
+                             $bracket $steps $around]
+        lappend tags $tag
+    }
+    set deck [flop_deck $data $title [list {*}[constraint_keep $tags] {*}$runs] constraint]
+    return [wuxcor::ngspice::prepare $folder $deck]
+}
+
+# One search of a finished session: {value reference_delay widened fallback}, times in s,
+# with the count of widenings and 1 where the default bracket was taken.
+proc wuxcor::characterize::constraint_result {folder tag} {
+    set values [wuxcor::ngspice::results $folder [constraint_names $tag]]
+    return [list [constraint_value $values $tag $folder] [dict get $values r_$tag] {*}[bracket_proof $folder $tag]]
 }
 
 # {widened fallback} of one search as its session echoed them.
@@ -468,8 +482,7 @@ proc wuxcor::characterize::flop_decks {data header} {
     lassign [reference_point $cell] - load
     foreach kind {setup hold} {
         foreach edge {rise fall} {
-            set runs {}
-            set tags {}
+            set searches {}
             set i 0
             foreach clock_slew $constraint_slews {
                 set j 0
@@ -478,16 +491,13 @@ proc wuxcor::characterize::flop_decks {data header} {
                     if {$around ne ""} {
                         set around c_$around
                     }
-                    lappend runs {*}[constraint_runs $data $header $kind $edge $clock_slew $data_slew $load ${i}_$j \
-                                         {} "" $around]
-                    lappend tags ${i}_$j
+                    lappend searches [list ${i}_$j $kind $edge $clock_slew $data_slew $load {} "" $around]
                     incr j
                 }
                 incr i
             }
-            set keep [constraint_keep $tags]
-            lappend folders [wuxcor::ngspice::prepare [file join $root ${kind}_$edge] \
-                                 [flop_deck $data "$cell $kind, data $edge" [list {*}$keep {*}$runs] constraint]]
+            lappend folders [constraint_session $data $header "$cell $kind, data $edge" $searches \
+                                 [file join $root ${kind}_$edge]]
         }
     }
     return $folders
@@ -889,6 +899,13 @@ proc wuxcor::characterize::with_noise {model pin curves macro_pin} {
 # Mean small-signal capacitance of a pin over its swing, in pF, with other inputs held
 # at the levels given (0 or 1). A second calculation beside charge over swing.
 proc wuxcor::characterize::ac_capacitance {netlist cell pin held corner folder {levels 36} {frequency 1e6}} {
+    ac_folder $netlist $cell $pin $held $corner $folder $levels $frequency
+    wuxcor::ngspice::run_all [list $folder] $folder.jobs 1
+    return [ac_read $folder $levels]
+}
+
+# Run folder of the small-signal run, prepared and not run.
+proc wuxcor::characterize::ac_folder {netlist cell pin held corner folder {levels 36} {frequency 1e6}} {
     set vdd [dict get [wuxcor::kit::corner $corner] vdd]
     set data [dict create ports [wuxcor::spice::ports $netlist $cell]]
     if {$pin ni [dict get $data ports]} {
@@ -899,18 +916,25 @@ proc wuxcor::characterize::ac_capacitance {netlist cell pin held corner folder {
         lappend sources "vheld_[node $name] [node $name] 0 [expr {$level * $vdd}]"
     }
     set runs {}
-    set names {}
     for {set k 0} {$k <= $levels} {incr k} {
         set level [expr {$vdd * $k / double($levels)}]
         lappend runs "alter vpin dc = $level" "ac lin 1 $frequency $frequency"
         lappend runs [format "let c_%d = imag(-i(vpin)) / (2 * pi * %g)" $k $frequency] "print c_$k"
-        lappend names c_$k
     }
     set deck [wuxcor::ngspice::render pin_ac.sp [dict create TITLE "$cell $pin small-signal capacitance" \
         CORNER_NAME $corner CORNER [wuxcor::ngspice::corner_lines $corner] NETLIST [file normalize $netlist] \
         PIN [node $pin] HELD [join $sources \n] PORTS [ports_text $data] CELL $cell RUNS [join $runs \n]]]
-    wuxcor::ngspice::run_all [list [wuxcor::ngspice::prepare $folder $deck]] $folder.jobs 1
+    return [wuxcor::ngspice::prepare $folder $deck]
+}
+
+# Capacitance in pF of a finished small-signal run of levels + 1 points.
+proc wuxcor::characterize::ac_read {folder {levels 36}} {
+    set names {}
+    for {set k 0} {$k <= $levels} {incr k} {
+        lappend names c_$k
+    }
     set values [wuxcor::ngspice::results $folder $names]
+
     # trapezoids over the swing, as charge over swing integrates it
     set total 0.0
     foreach name $names {
