@@ -28,46 +28,100 @@ test constraint-kind {a constraint kind other than setup or hold is refused} -bo
         recovery rise 0.005 0.08 0.004 t
 } -returnCodes error -result {constraint kind must be setup or hold, not 'recovery'}
 
-# dfxtp_1 setup, data rising: the search, then a bracket of 1 ps on each side of its result
-# with no steps, which must pass at the far end and fail just past the push-out limit
-foreach {kind edge} {setup rise hold fall} {
-    test search-$kind-$edge "dfxtp_1 $kind ($edge) sits within 1 ps of the push-out limit" -body {
-        namespace eval ::test::sequential [list set kind $kind]
-        namespace eval ::test::sequential [list set edge $edge]
-        namespace eval ::test::sequential {
-            lassign [wuxcor::characterize::constraint_search $flop $header $kind $edge 0.005 0.0866 0.004 \
-                         [file join $root $kind-$edge]] value
-            set check [catch {wuxcor::characterize::constraint_search $flop $header $kind $edge 0.005 0.0866 0.004 \
-                          [file join $root $kind-$edge-check] [list [expr {$value - 1e-12}] [expr {$value + 1e-12}]] 0} message]
-            expr {$check ? $message : "ok"}
+# ------------------------------------------------------------------------
+# Searches on the stand-in flop
+# ------------------------------------------------------------------------
+
+# The searches run on the ten-device flop of tests/cases/flop.sp in place of dfxtp_1,
+# because their bracket and bisection rules are the same on any flip-flop and its transients
+# cost a third of dfxtp_1's. The searches of one kind and edge share a session, the later
+# ones starting from the full search's c_full vector, and both sessions share one job list
+# with the small-signal runs below.
+namespace eval ::test::sequential {
+    variable stand_in [dict create cell test_flop corner tt folder [file join $root test_flop] \
+        netlist [wuxcor::path tests cases flop.sp] ports {CLK D VGND VNB VPB VPWR Q} \
+        vdd [dict get [wuxcor::kit::corner tt] vdd] data D clock CLK output Q]
+
+    # search at clock slew 5 ps, data slew 86.6 ps, 4 fF
+    proc search {tag kind edge {bracket {}} {steps ""} {around ""}} {
+        return [list $tag $kind $edge 0.005 0.0866 0.004 $bracket $steps $around]
+    }
+
+    # setup with data rising: the full search, a bracket of 1 ps on each side of its result
+    # with no steps, one wholly past the limit, and neighbour brackets 3, 20 and 400 ps off
+    variable setup [file join $root setup_rise]
+    variable hold [file join $root hold_fall]
+    variable sessions [dict create \
+        $setup [list setup rise [list \
+            [search full setup rise] \
+            [search check setup rise {{c_full - 1e-12} {c_full + 1e-12}} 0] \
+            [search past setup rise {{c_full - 3e-12} {c_full - 1e-12}} 0] \
+            [search neighbour setup rise {} "" {c_full + 3e-12}] \
+            [search widened setup rise {} "" {c_full + 20e-12}] \
+            [search fallback setup rise {} "" {c_full + 400e-12}]]] \
+        $hold [list hold fall [list \
+            [search full hold fall] \
+            [search check hold fall {{c_full - 1e-12} {c_full + 1e-12}} 0]]]]
+
+    # Stage D pin of din0[3] and dfxtp_1's D pin, with CLK held low
+    variable stage_cell sky130_sram_1kbyte_1rw1r_32x256_8__din0_3__stage
+    variable stage_ac [file join $root ac]
+    variable flop_ac [file join $root flop_ac]
+
+    # A failure to prepare or run any of them fails every test that reads a result.
+    variable failure ""
+    if {[catch {
+        set folders {}
+        dict for {folder session} $sessions {
+            lassign $session kind edge searches
+            lappend folders [wuxcor::characterize::constraint_session $stand_in $header \
+                                 "test_flop $kind, data $edge" $searches $folder]
         }
+        lappend folders [wuxcor::characterize::ac_folder [wuxcor::path build stages tt $stage_cell.sp] $stage_cell D \
+                             {CLK 0} tt $stage_ac]
+        lappend folders [wuxcor::characterize::ac_folder [wuxcor::kit::cell_netlist] sky130_fd_sc_hd__dfxtp_1 D \
+                             {CLK 0} tt $flop_ac]
+        wuxcor::ngspice::run_all $folders [file join $root runs.jobs]
+    } message]} {
+        set failure $message
+    }
+
+    proc result {folder tag} {
+        variable failure
+        if {$failure ne ""} {
+            error $failure
+        }
+        return [wuxcor::characterize::constraint_result $folder $tag]
+    }
+
+    proc capacitance {folder} {
+        variable failure
+        if {$failure ne ""} {
+            error $failure
+        }
+        return [wuxcor::characterize::ac_read $folder]
+    }
+}
+
+# The check bracket must pass at the far end and fail just past the push-out limit
+foreach {kind edge} {setup rise hold fall} {
+    test search-$kind-$edge "stand-in flop $kind ($edge) sits within 1 ps of the push-out limit" -body {
+        set folder [file join $::test::sequential::root ${kind}_$edge]
+        ::test::sequential::result $folder full
+        set check [catch {::test::sequential::result $folder check} message]
+        expr {$check ? $message : "ok"}
     } -result ok
 }
 
 test search-past-limit {a bracket wholly past the limit is refused} -body {
-    namespace eval ::test::sequential {
-        lassign [wuxcor::characterize::constraint_search $flop $header setup rise 0.005 0.0866 0.004 \
-                     [file join $root past]] value
-        wuxcor::characterize::constraint_search $flop $header setup rise 0.005 0.0866 0.004 \
-            [file join $root past-check] [list [expr {$value - 3e-12}] [expr {$value - 1e-12}]] 0
-    }
+    ::test::sequential::result $::test::sequential::setup past
 } -returnCodes error -match glob -result {*has no bracket (far end passes: 0*, near end passes: 0*)}
 
-# Neighbour brackets at the same point: dfxtp_1 setup, data rising
+# Neighbour brackets at the same point: stand-in flop setup, data rising
 namespace eval ::test::sequential {
-    variable full {}
-
-    # full search at the point, run once for the tests below
     proc full_search {} {
-        variable full
-        variable flop
-        variable header
-        variable root
-        if {![llength $full]} {
-            set full [wuxcor::characterize::constraint_search $flop $header setup rise 0.005 0.0866 0.004 \
-                          [file join $root full]]
-        }
-        return [lindex $full 0]
+        variable setup
+        return [lindex [result $setup full] 0]
     }
 
     # final bracket width of the full search, 2 reach / 2^14
@@ -78,38 +132,34 @@ namespace eval ::test::sequential {
         return [expr {2 * $reach / 2**$wuxcor::characterize::bisection_steps}]
     }
 
-    # search around value + shift; returns how its bracket was proved and its distance
-    # from the full search in final steps
-    proc neighbour_search {shift name} {
-        variable flop
-        variable header
-        variable root
+    # search around the full search's result plus a shift; returns how its bracket was proved
+    # and its distance from the full search in final steps
+    proc neighbour_search {name} {
+        variable setup
         set value [full_search]
-        lassign [wuxcor::characterize::constraint_search $flop $header setup rise 0.005 0.0866 0.004 \
-                     [file join $root $name] {} "" [expr {$value + $shift}]] found - widened fallback
+        lassign [result $setup $name] found - widened fallback
         set steps [expr {abs($found - $value) / [resolution]}]
         return [list $widened $fallback [expr {$steps <= 1 ? "within" : "off by [format %.2f $steps] steps"}]]
     }
 }
 
 test search-neighbour {a bracket 3 ps off the result holds and ends within the full search's resolution} -body {
-    ::test::sequential::neighbour_search 3e-12 neighbour
+    ::test::sequential::neighbour_search neighbour
 } -result {0 0 within}
 
 test search-neighbour-widened {brackets that do not hold are widened or fall back to the full search} -body {
-    list [::test::sequential::neighbour_search 20e-12 widened] [::test::sequential::neighbour_search 400e-12 fallback]
+    list [::test::sequential::neighbour_search widened] [::test::sequential::neighbour_search fallback]
 } -result {{1 0 within} {2 1 within}}
 
 # Stage D capacitance against a small-signal run
 test stage-capacitance-ac {din0[3] stage D capacitance within 10 % of a small-signal run} -body {
     namespace eval ::test::sequential {
-        set cell sky130_sram_1kbyte_1rw1r_32x256_8__din0_3__stage
+        set cell $stage_cell
         set library [wuxcor::liberty::read [wuxcor::path lib pins sky130_sram_1kbyte_1rw1r_32x256_8_tt.lib]]
         set group [lindex [wuxcor::liberty::subgroups $library cell $cell] 0]
         set pin [lindex [wuxcor::liberty::subgroups $group pin D] 0]
         set table [dict get $pin attributes capacitance]
-        set small [wuxcor::characterize::ac_capacitance [wuxcor::path build stages tt $cell.sp] $cell D \
-                       {CLK 0} tt [file join $root ac]]
+        set small [capacitance $stage_ac]
         set error [expr {($table - $small) / $small}]
         expr {abs($error) <= 0.10 ? "ok" : "table [format %.4g $table] pF, small-signal [format %.4g $small] pF"}
     }
@@ -123,8 +173,7 @@ test flop-capacitance-ac {dfxtp_1 D capacitance within 10 % of a small-signal ru
         set group [lindex [wuxcor::liberty::subgroups $library cell $cell] 0]
         set pin [lindex [wuxcor::liberty::subgroups $group pin D] 0]
         set table [dict get $pin attributes capacitance]
-        set small [wuxcor::characterize::ac_capacitance [wuxcor::kit::cell_netlist] $cell D \
-                       {CLK 0} tt [file join $root flop_ac]]
+        set small [capacitance $flop_ac]
         set error [expr {($table - $small) / $small}]
         expr {abs($error) <= 0.10 ? "ok" : "table [format %.4g $table] pF, small-signal [format %.4g $small] pF"}
     }
