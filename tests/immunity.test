@@ -8,9 +8,13 @@ namespace import ::tcltest::*
 
 namespace eval ::test::immunity {
     variable root [wuxcor::path build tests immunity]
-    variable cases [wuxcor::path tests cases glitch]
     variable vdd 1.8
     variable macro sky130_sram_1kbyte_1rw1r_32x256_8
+
+    # Stand-ins of tests/cases/stuck_stage.sp hold no kit device, so their decks take the
+    # corner's temperature and supply without the model library, which takes seconds to load
+    variable stuck [wuxcor::path tests cases stuck_stage.sp]
+    variable corner_params [join [lsearch -all -inline -not -glob [split [wuxcor::ngspice::corner_lines tt] \n] .lib*] \n]
 
     proc run_deck {folder deck names} {
         if {![wuxcor::ngspice::finished $folder $deck $names]} {
@@ -150,12 +154,12 @@ test curve-wider-keeps {a width above w1 whose Vdd pulse keeps the value fails} 
     wuxcor::immunity::curve_of $values low 1.8 session
 } -returnCodes error -match glob -result {session: width * ps keeps the captured value at 1.8 V although the narrower 40 ps flips it; immunity must fall with width (captured Q 0.0000 V with a 0 V pulse and 0.0000 V with a 1.8 V pulse)}
 
-# ngspice: the stand-in stage of tests/cases/glitch, whose Q never moves
-foreach {name cell qa} {never test_stage 0 zero test_stage_high 1.8} {
+# ngspice: the stand-ins of tests/cases/stuck_stage.sp, whose Q never moves
+foreach {name cell qa} {never stuck_low 0 zero stuck_high 1.8} {
     test curve-ngspice-$name "a curve session on a stand-in whose Q stays at $qa V fails with both captured values" -body {
         set folder [file join $::test::immunity::root stand_in_$name]
-        set deck [wuxcor::immunity::deck [file join $::test::immunity::cases stage.sp] $cell \
-                      [wuxcor::ngspice::corner_lines tt] tt [wuxcor::immunity::curve_runs low 1.8] "stand-in $name"]
+        set deck [wuxcor::immunity::deck $::test::immunity::stuck $cell $::test::immunity::corner_params tt \
+                      [wuxcor::immunity::curve_runs low 1.8] "stand-in $name"]
         set values [::test::immunity::run_deck $folder $deck [wuxcor::immunity::curve_names]]
         wuxcor::immunity::curve_of $values low 1.8 stand-in
     } -returnCodes error -match glob -result [expr {$name eq "never"
@@ -174,8 +178,8 @@ foreach width {60e-12 1.2e-9} {
         set runs [list "alterparam pw = $width" "alterparam amp = 0.6" "alterparam tpk = $peak" "alterparam tclk = 1" reset \
                       [wuxcor::delay::tran_line [expr {$peak + 2 * $width}]] \
                       "meas tran pulse_width trig v(pin) val=0.3 rise=1 targ v(pin) val=0.3 fall=1"]
-        set deck [wuxcor::immunity::deck [file join $::test::immunity::cases stage.sp] test_stage \
-                      [wuxcor::ngspice::corner_lines tt] tt $runs "pulse width"]
+        set deck [wuxcor::immunity::deck $::test::immunity::stuck stuck_low $::test::immunity::corner_params tt \
+                      $runs "pulse width"]
         set values [::test::immunity::run_deck $folder $deck pulse_width]
         expr {abs([dict get $values pulse_width] / $width - 1) <= 0.01 ? "ok" : [dict get $values pulse_width]}
     } -result ok
@@ -185,18 +189,60 @@ foreach width {60e-12 1.2e-9} {
 # The sample curve that make sample builds (din0[3] held low)
 # ------------------------------------------------------------------------
 
+# The static run and the second bisection on the din0[3] stage share one job list. A
+# failure to prepare or run either fails both tests.
+namespace eval ::test::immunity {
+    variable stage_cell ${macro}__din0_3__stage
+    variable stage [wuxcor::path build stages tt $stage_cell.sp]
+    variable static [file join $root static]
+    variable second [file join $root second]
+    variable failure ""
+    if {[catch {
+        # static level: the DC transfer curve at the master node
+        set circuit [dict create models [wuxcor::ngspice::corner_lines tt] cells [wuxcor::kit::cell_netlist] \
+                         stage $stage stage_cell $stage_cell driver sky130_fd_sc_hd__inv_1 corner tt]
+        set static_deck [wuxcor::glitch::static_deck $circuit 1.8 [wuxcor::glitch::pin_devices $stage $stage_cell] \
+                             [file join $static curve.txt] "static level"]
+
+        # second bisection at the sample curve's middle width, with its own bracket
+        set row [lindex [dict get [sample] [list {din0[3]} low] rows] [wuxcor::immunity::middle]]
+        set width [dict get $row width]
+        lassign [wuxcor::immunity::timing $width] tclk tread stop
+        set runs [list {*}[wuxcor::immunity::preamble] [wuxcor::immunity::held_line low 1.8] "alterparam pw = $width" \
+                      "alterparam tclk = $tclk" "alterparam tpk = [dict get $row peak]" \
+                      {*}[wuxcor::immunity::bisect_lines s low 1.8 $tread $stop 0.5 1.8]]
+        set second_deck [wuxcor::immunity::deck $stage $stage_cell [wuxcor::ngspice::corner_lines tt] tt $runs \
+                             "second bisection"]
+
+        set folders {}
+        foreach {folder deck names} [list $static $static_deck [wuxcor::glitch::static_names] \
+                                         $second $second_deck [wuxcor::immunity::bisect_names s]] {
+            if {![wuxcor::ngspice::finished $folder $deck $names]} {
+                lappend folders [wuxcor::ngspice::prepare $folder $deck]
+            }
+        }
+        if {[llength $folders]} {
+            wuxcor::ngspice::run_all $folders [file join $root stage.jobs]
+        }
+    } message]} {
+        set failure $message
+    }
+
+    proc stage_values {folder names} {
+        variable failure
+        if {$failure ne ""} {
+            error $failure
+        }
+        return [wuxcor::ngspice::results $folder $names]
+    }
+}
+
 test widest-static-level {at the widest width the curve is within 20 mV of the stage's static switching level} -body {
     set curve [dict get [::test::immunity::sample] [list {din0[3]} low]]
     set points [wuxcor::immunity::points $curve]
     # the static level: where the DC transfer curve at the master node crosses Vdd/2
-    set folder [file join $::test::immunity::root static]
-    set stage [wuxcor::path build stages tt ${::test::immunity::macro}__din0_3__stage.sp]
-    set cell ${::test::immunity::macro}__din0_3__stage
-    set circuit [dict create models [wuxcor::ngspice::corner_lines tt] cells [wuxcor::kit::cell_netlist] \
-                     stage $stage stage_cell $cell driver sky130_fd_sc_hd__inv_1 corner tt]
-    set deck [wuxcor::glitch::static_deck $circuit 1.8 [wuxcor::glitch::pin_devices $stage $cell] \
-                  [file join $folder curve.txt] "static level"]
-    ::test::immunity::run_deck $folder $deck [wuxcor::glitch::static_names]
+    set folder $::test::immunity::static
+    ::test::immunity::stage_values $folder [wuxcor::glitch::static_names]
     set level ""
     foreach {x y} [wuxcor::delay::read_samples [file join $folder curve.txt]] {
         if {$y < 0.9} {
@@ -212,14 +258,7 @@ test widest-static-level {at the widest width the curve is within 20 mV of the s
 test second-bisection {a second bisection with its own bracket at the middle width agrees within 1.8 mV} -body {
     set curve [dict get [::test::immunity::sample] [list {din0[3]} low]]
     set row [lindex [dict get $curve rows] [wuxcor::immunity::middle]]
-    set width [dict get $row width]
-    lassign [wuxcor::immunity::timing $width] tclk tread stop
-    set runs [list {*}[wuxcor::immunity::preamble] [wuxcor::immunity::held_line low 1.8] "alterparam pw = $width" "alterparam tclk = $tclk" \
-                  "alterparam tpk = [dict get $row peak]" {*}[wuxcor::immunity::bisect_lines s low 1.8 $tread $stop 0.5 1.8]]
-    set folder [file join $::test::immunity::root second]
-    set deck [wuxcor::immunity::deck [wuxcor::path build stages tt ${::test::immunity::macro}__din0_3__stage.sp] \
-                  ${::test::immunity::macro}__din0_3__stage [wuxcor::ngspice::corner_lines tt] tt $runs "second bisection"]
-    set values [::test::immunity::run_deck $folder $deck [wuxcor::immunity::bisect_names s]]
+    set values [::test::immunity::stage_values $::test::immunity::second [wuxcor::immunity::bisect_names s]]
     set result [wuxcor::immunity::bisection $values s low 1.8 second]
     set difference [expr {abs([dict get $result amplitude] - [dict get $row amplitude]) * 1e3}]
     expr {$difference <= 1.8 ? "ok" : [format "%.2f mV" $difference]}
