@@ -9,9 +9,10 @@ package require tcltest 2
 set home [file dirname [file dirname [file normalize [info script]]]]
 source [file join $home src main.tcl]
 
-# Libraries under test. The library tests (mapping, mux2_1 states, inv_1 between grid
-# points) read the sample that make sample has just characterised; a missing sample fails
-# them. Tests that need cells outside the sample read the committed library.
+# Libraries under test. The library tests (mapping, mux2_1 states) read the sample that
+# make sample has just characterised; a missing sample fails them. Tests that need cells or
+# table grids outside the sample (inv_1 and nand3_2 between grid points) read the
+# committed library.
 foreach {name default} [list WUXCOR_SAMPLE [file join $home build lib hd sample tt.lib] \
                             WUXCOR_LIB [file join $home lib hd tt.lib]] {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -19,7 +20,7 @@ foreach {name default} [list WUXCOR_SAMPLE [file join $home build lib hd sample 
     }
 }
 puts "fresh sample under test: $::env(WUXCOR_SAMPLE)"
-puts "committed library, for cells outside the sample: $::env(WUXCOR_LIB)"
+puts "committed library, for cells and grids outside the sample: $::env(WUXCOR_LIB)"
 
 # Tests that fail and stand as listed misses in signoff/pending (wuxcor:test:NAME)
 proc listed_misses {path} {

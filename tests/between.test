@@ -92,16 +92,14 @@ test report-worst {the committed full report gives the worst point of each of th
     dict map {cell pairs} [wuxcor::characterize::report_worst [wuxcor::path reports between.txt]] {llength $pairs}
 } -result {sky130_fd_sc_hd__inv_1 4 sky130_fd_sc_hd__nand3_2 12}
 
-# Fresh ngspice runs at the CI sample of table intervals: inv_1 of the fresh sample, nand3_2
-# of the committed library, which the sample leaves out. The interval of each table's worst
+# Fresh ngspice runs at the CI sample of table intervals, on inv_1 and nand3_2 of the
+# committed library, whose tables keep the whole grid. The interval of each table's worst
 # point in the committed full report is run as well, so that every miss listed in
 # signoff/pending is run where make between found it, whether or not the sample holds it.
+# Both cells go into one call, so that their four arc sessions share one job list.
 set worst [wuxcor::characterize::report_worst [wuxcor::path reports between.txt]]
-set rows [concat \
-    [wuxcor::characterize::between $::env(WUXCOR_SAMPLE) sky130_fd_sc_hd__inv_1 tt \
-         [wuxcor::path build tests between sample] 0 1 $worst] \
-    [wuxcor::characterize::between $::env(WUXCOR_LIB) sky130_fd_sc_hd__nand3_2 tt \
-         [wuxcor::path build tests between committed] 0 1 $worst]]
+set rows [wuxcor::characterize::between $::env(WUXCOR_LIB) {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_2} tt \
+              [wuxcor::path build tests between] 0 1 $worst]
 set groups [dict create]
 foreach entry $rows {
     set cell [string map {sky130_fd_sc_hd__ ""} [dict get $entry cell]]

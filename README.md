@@ -11,7 +11,7 @@ make demo     # main job: the default cells and the default macro's pin stages a
 make check    # the tests: a fresh sample, the tcltest suite and signoff on the written libraries
 ```
 
-`.ci/run` installs the Debian packages it needs (tcllib, parallel, make, util-linux for flock), checks the tools below and calls `make -k check`. The kit is looked for under `PDK_ROOT` (the folder that holds sky130A), which `bin/wuxcor` and `.ci/run` both take as `/opt/pdk` when it is unset. `make models` rebuilds the committed libraries whole, which CI does not do. CI characterises a fixed sample afresh (inv_1, buf_2, nand2_1, mux2_1, dfxtp_1 and the din0[3] stage with its noise immunity curve held low, Sections 4 and 7.1) and signoff compares it with the committed sample under `lib/hd/sample/` and `lib/pins/sample/`. The suite's library tests (Yosys mapping, the mux2_1 states and the inv_1 tables between grid points) read that fresh sample, and the tests that need a cell outside it (nand3_2, clkbuf_8 and the whole launch path) read the committed `lib/hd/tt.lib`.
+`.ci/run` installs the Debian packages it needs (tcllib, parallel, make, util-linux for flock), checks the tools below and calls `make -k check`. The kit is looked for under `PDK_ROOT` (the folder that holds sky130A), which `bin/wuxcor` and `.ci/run` both take as `/opt/pdk` when it is unset. `make models` rebuilds the committed libraries whole, which CI does not do. CI characterises a fixed sample afresh (inv_1, buf_2, nand2_1, mux2_1, dfxtp_1 and the din0[3] stage with its noise immunity curve held low, Sections 4 and 7.1) and signoff compares it with the committed sample under `lib/hd/sample/` and `lib/pins/sample/`. The suite's library tests (Yosys mapping and the mux2_1 states) read that fresh sample, and the tests that need a cell or a table grid outside it (inv_1 and nand3_2 between grid points, clkbuf_8 and the whole launch path) read the committed `lib/hd/tt.lib`.
 
 ### 1.1 One route by hand
 
