@@ -114,6 +114,7 @@ foreach {kind edge} {setup rise hold fall} {
 }
 
 test search-past-limit {a bracket wholly past the limit is refused} -body {
+    ::test::sequential::result $::test::sequential::setup full
     ::test::sequential::result $::test::sequential::setup past
 } -returnCodes error -match glob -result {*has no bracket (far end passes: 0*, near end passes: 0*)}
 
