@@ -112,7 +112,7 @@ The tcltest files below, all in ``tests/``, cover the characteriser as built.
    * - ``tests/mapping.test``
      - Yosys mapping of ``tests/cases/select_logic.v`` (``abc -liberty``) and ``tests/cases/select_register.v`` (``dfflibmap`` and ``abc``)
    * - ``tests/sequential.test``
-     - setup and hold search of dfxtp_1 against a 1 ps bracket on each side, bracket refusal, stage D capacitance against a small-signal run
+     - setup and hold search of a ten-device stand-in flop (``tests/cases/flop.sp``) against a 1 ps bracket on each side, bracket refusal, neighbour brackets, stage and dfxtp_1 D capacitance against a small-signal run
    * - ``tests/route.test``
      - Magic routes, SPEF against Magic's lumped extraction and sheet resistance × L/W, a pF case, OpenSTA's named reads
    * - ``tests/delay.test``
@@ -209,7 +209,7 @@ test or run that covers it, or the pending row and the part that will cover it.
      - At 800 µm and 0.14 µm the late load on inv_1 is about 308 fF, past the 300 fF load axis, so OpenSTA extrapolates where the between-point test never looked.
      - Medium
      - Built. The inv_1 load axis runs to 400 fF in 26 geometric points, and the 1 % between-point test covers it.
-     - ``tests/between.test`` on the fresh sample's inv_1 and ``reports/between.txt``: every inv_1 table holds 1 % between points up to 400 fF except cell_fall where the delay crosses zero (listed with its error in ``signoff/pending``).
+     - ``tests/between.test`` on the committed library's inv_1 and ``reports/between.txt``: every inv_1 table holds 1 % between points up to 400 fF except cell_fall where the delay crosses zero (listed with its error in ``signoff/pending``).
 
 4. Checked and found sound
 ==========================
