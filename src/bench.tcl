@@ -578,14 +578,13 @@ proc wuxcor::bench::pin_stage {stages corner macro pin given} {
     return [dict create cell [stage_in_file $given] file $given]
 }
 
-# The stage subcircuit of a stage file: the one whose ports are D CLK Q VDD VSS PROBE.
+# The stage subcircuit of a stage file, or of a file that includes it: the one whose ports
+# are D CLK Q VDD VSS PROBE.
 proc wuxcor::bench::stage_in_file {file} {
-    set netlist [wuxcor::spice::read $file]
     set found {}
-    dict for {key cell} [dict get $netlist cells] {
-        if {[dict get $cell ports] eq {d clk q vdd vss probe}} {
-            lappend found [dict get $cell name]
-        }
+    foreach {- name} [regexp -all -inline -line -nocase \
+                          {^\s*\.subckt\s+(\S+)\s+D\s+CLK\s+Q\s+VDD\s+VSS\s+PROBE\s*$} [wuxcor::spice::expanded_text $file]] {
+        lappend found $name
     }
     if {[llength $found] != 1} {
         error "$file holds [llength $found] subcircuits with ports D CLK Q VDD VSS PROBE, one expected"

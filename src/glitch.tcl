@@ -295,7 +295,7 @@ proc wuxcor::glitch::run_name {run} {
 # instance it kept.
 proc wuxcor::glitch::pin_devices {path cell} {
     variable pin_gates
-    set text [netlist_text $path]
+    set text [wuxcor::spice::expanded_text $path]
     if {![regexp -line {^\*\s*Pin gates:\s*(\S+)\s+(\S+)\s+of\s+(\S+)} $text -> first second owner]} {
         error "$path: no 'Pin gates:' line in the header of $cell"
     }
@@ -334,32 +334,6 @@ proc wuxcor::glitch::pin_devices {path cell} {
         dict set found $kind "@m.[join [list {*}$chain [string tolower $gate] m$model] .]\[vth\]"
     }
     return $found
-}
-
-# A netlist's text with the text of every file that it includes, in place, as ngspice reads
-# it (signoff hands a bench a file that includes the stage netlist).
-proc wuxcor::glitch::netlist_text {path {depth 0}} {
-    if {$depth > 4} {
-        error "$path: includes nest deeper than 4 files"
-    }
-    if {![file readable $path]} {
-        error "$path not found"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set lines {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*\.(?:include|inc)\s+"?([^"\s]+)"?} $line -> included]} {
-            if {[file pathtype $included] eq "relative"} {
-                set included [file join [file dirname $path] $included]
-            }
-            lappend lines [netlist_text $included [expr {$depth + 1}]]
-        } else {
-            lappend lines $line
-        }
-    }
-    return [join $lines \n]
 }
 
 # Route subcircuit: its file and name, the total coupling Cc, the victim's ground

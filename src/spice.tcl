@@ -90,6 +90,32 @@ proc wuxcor::spice::logical_lines {path} {
     return $found
 }
 
+# A netlist's text with the text of every file that it includes, in place, as ngspice reads
+# it (signoff hands a bench a file that includes the stage netlist).
+proc wuxcor::spice::expanded_text {path {depth 0}} {
+    if {$depth > 4} {
+        error "$path: includes nest deeper than 4 files"
+    }
+    if {![file readable $path]} {
+        error "$path not found"
+    }
+    set channel [open $path]
+    set text [::read $channel]
+    close $channel
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.(?:include|inc)\s+"?([^"\s]+)"?} $line -> included]} {
+            if {[file pathtype $included] eq "relative"} {
+                set included [file join [file dirname $path] $included]
+            }
+            lappend lines [expanded_text $included [expr {$depth + 1}]]
+        } else {
+            lappend lines $line
+        }
+    }
+    return [join $lines \n]
+}
+
 # Read a netlist once per file version; later calls return the same dict.
 proc wuxcor::spice::read {path} {
     variable parsed

@@ -22,20 +22,31 @@ foreach {name default} [list WUXCOR_SAMPLE [file join $home build lib hd sample 
 puts "fresh sample under test: $::env(WUXCOR_SAMPLE)"
 puts "committed library, for cells and grids outside the sample: $::env(WUXCOR_LIB)"
 
-# Tests that fail and stand as listed misses in signoff/pending (wuxcor:test:NAME)
+# Tests that fail and stand as listed misses in signoff/pending, each row holding the figure
+# that the miss measured and the case's resolution:
+#   wuxcor:test:NAME   figure VALUE UNIT within RESOLUTION; why it misses
+# Returns {name {value unit resolution} ...}; a row without its figure fails the run.
 proc listed_misses {path} {
     if {![file readable $path]} {
         error "$path not found"
     }
     set channel [open $path]
-    set names {}
+    set listed [dict create]
+    set number 0
     while {[gets $channel line] >= 0} {
-        if {[regexp {^wuxcor:test:(\S+)} $line -> name]} {
-            lappend names $name
+        incr number
+        if {![regexp {^wuxcor:test:(\S+)} $line -> name]} {
+            continue
         }
+        set real {[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?}
+        if {![regexp "^wuxcor:test:\\S+\\s+figure ($real) (\\S+) within ($real);" $line -> value unit resolution]} {
+            close $channel
+            error "$path:$number: listed miss $name gives no 'figure VALUE UNIT within RESOLUTION;'"
+        }
+        dict set listed $name [list $value $unit $resolution]
     }
     close $channel
-    return $names
+    return $listed
 }
 
 # The runner's own state lives in a namespace, because a test body that sets a global
@@ -44,6 +55,14 @@ namespace eval ::runner {
     variable passed {}
     variable failed {}
     variable misses {}
+    variable figures {}
+}
+
+# A test that can stand as a listed miss records the figure it measured under its own name
+proc ::runner::figure {name value} {
+    variable figures
+    dict set figures $name $value
+    return $value
 }
 
 # Record each test's outcome by the change in tcltest's failure count
@@ -86,17 +105,30 @@ foreach file [lsort [glob -directory [file join $home tests] $pattern]] {
     run_file $file
 }
 
-# Listed misses are reported; any other failure, or a listed test that passes, fails the run
+# Listed misses are reported; any other failure, a listed test that passes, or one whose figure
+# moved from the listed one by more than its resolution fails the run
 set status 0
 foreach name $::runner::failed {
-    if {$name in $::runner::misses} {
-        puts "listed miss: $name"
-    } else {
+    if {![dict exists $::runner::misses $name]} {
         puts "FAILED: $name"
         set status 1
+        continue
+    }
+    lassign [dict get $::runner::misses $name] value unit resolution
+    if {![dict exists $::runner::figures $name]} {
+        puts "FAILED: listed miss $name recorded no figure"
+        set status 1
+    } elseif {![string is double -strict [dict get $::runner::figures $name]]} {
+        puts "FAILED: listed miss $name recorded '[dict get $::runner::figures $name]', not a number"
+        set status 1
+    } elseif {abs([dict get $::runner::figures $name] - $value) > $resolution} {
+        puts "FAILED: listed miss $name moved: [dict get $::runner::figures $name] $unit against the listed $value $unit (resolution $resolution)"
+        set status 1
+    } else {
+        puts "listed miss: $name at [dict get $::runner::figures $name] $unit (listed $value $unit)"
     }
 }
-foreach name $::runner::misses {
+foreach name [dict keys $::runner::misses] {
     if {$name in $::runner::passed} {
         puts "FAILED: $name passes but stands in signoff/pending; remove its row"
         set status 1

@@ -133,6 +133,7 @@ test between-worst-held {every worst point of the committed full report was run 
 
 dict for {name group} $groups {
     test between-$name "$name within 1 % of ngspice between grid points" -body {
+        ::runner::figure between-$name [format %.2f [expr {100 * [dict get [wuxcor::characterize::worst $group] error]}]]
         wuxcor::characterize::within $group 0.01
     } -result ok
 }

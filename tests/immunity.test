@@ -262,6 +262,7 @@ test widest-static-level {at the widest width the curve is within 20 mV of the s
         }
     }
     set miss [expr {([lindex $points end] - $level) * 1e3}]
+    ::runner::figure widest-static-level [format %.1f $miss]
     expr {abs($miss) <= 20 ? "ok" : [format "widest %.1f ps at %.4f V, static level %.4f V: %+.1f mV" \
                                           [expr {[lindex $points end-1] * 1e12}] [lindex $points end] $level $miss]}
 } -result ok

@@ -162,6 +162,7 @@ test stage-capacitance-ac {din0[3] stage D capacitance within 10 % of a small-si
         set table [dict get $pin attributes capacitance]
         set small [capacitance $stage_ac]
         set error [expr {($table - $small) / $small}]
+        ::runner::figure stage-capacitance-ac [format %.1f [expr {100 * $error}]]
         expr {abs($error) <= 0.10 ? "ok" : "table [format %.4g $table] pF, small-signal [format %.4g $small] pF"}
     }
 } -result ok

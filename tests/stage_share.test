@@ -165,3 +165,8 @@ test sample-library {the stage sample keeps its library name and lists the pins 
 } -result [list wuxcor_sky130_sram_1kbyte_1rw1r_32x256_8_pins_tt {{din0[3]} {addr0[2]}} \
                [list {din0[3]} sky130_sram_1kbyte_1rw1r_32x256_8__din0_3__stage \
                     {addr0[2]} sky130_sram_1kbyte_1rw1r_32x256_8__din0_3__stage]]
+
+test stage-in-include {the stage subcircuit is found through a file that includes the stage file, as signoff hands it} -body {
+    set stage [::test::share::write inner.sp ".subckt m__y_stage D CLK Q VDD VSS PROBE\nR1 D Q 1k\n.ends\n"]
+    wuxcor::bench::stage_in_file [::test::share::write cells.spice "* the cells of a bench\n.include \"$stage\"\n"]
+} -result m__y_stage
