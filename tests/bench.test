@@ -242,6 +242,15 @@ test macro-uncut-first {a pin whose stage cannot be cut is refused before any ru
     list $code [string match {*pin clk0 * has no CLK port; only flops are cut as stages} $message] [file exists $folder]
 } -result {1 1 0}
 
+test curves-uncharacterised-first {a curve of a pin not characterised is refused before any run folder or file is touched} -body {
+    set folder [file join $::test::bench::root curves_first]
+    file delete -force $folder
+    set code [catch {wuxcor::bench::command [list -corner tt -work $folder/work -out $folder/stages -path $folder/path \
+                                                 -characterize csb0 -lib $folder/stages.lib \
+                                                 -curves [wuxcor::path lib pins ${::test::bench::macro}_tt.curves]]} message]
+    list $code [string match {*curve of din0\[3\] held low, a pin not characterised here (csb0)} $message] [file exists $folder]
+} -result {1 1 0}
+
 test stage-file {the stage file holds the stage subcircuit D CLK Q VDD VSS PROBE and no models} -body {
     set stage [::test::bench::stage din0\[3\]]
     set netlist [wuxcor::spice::read [dict get $stage file]]

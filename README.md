@@ -246,3 +246,5 @@ The short reports under `reports/` each name the command that wrote them.
 ## 9. Open items
 
 `signoff/pending` lists every figure not met yet and every part of the specification not built yet, one row each. CI prints it at the end of every run.
+
+A test case that fails and stands in the list is a listed miss. Its row gives the figure it measured and the case's resolution, in the form `wuxcor:test:NAME   figure VALUE UNIT within RESOLUTION; reason`, and the case records the figure it measures on every run. The test runner (`tests/all.tcl`) fails the run when a listed miss passes, records no figure, or records one that moved from the listed figure by more than the resolution, so a listed miss can neither vanish nor drift unnoticed.
