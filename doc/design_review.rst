@@ -335,3 +335,37 @@ was built against it.
      - Medium
      - Built. Each width runs both bracket ends first: a 0 V pulse that flips fails the width with both captured values, a Vdd pulse that keeps the value records the width as immune with no bisection and no table point, and only a width above the first flipping one (w1) fails that way. The route verdict calls a pulse narrower than w1 immune if no wider than the widest immune width, and otherwise judges it at w1.
      - ``tests/immunity.test``: bracket-zero-flips, bracket-vdd-keeps, curve-never-flips, curve-wider-keeps, curve-ngspice-never and curve-ngspice-zero (stand-in stages in ngspice); ``tests/glitch.test``: verdict-narrow-immune, verdict-narrow-judged; ``reports/glitch_tt.txt`` (``make glitch``).
+
+8. Room for three corners
+=========================
+
+The review of the plan's budget for three corners gave R32 and R34, and the plan adopted
+the peak bound's driver term as built (R30). This part builds changes 1, 2, 3, 7 and 8 of
+the plan's section 16. Windows and steps (change 4), fewer processes for the glitch bench
+(change 5) and the bracketed playback (change 6) follow in the next part. The table gives
+each finding and what was built against it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 34 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R30
+     - With inv_1 at its rail value in the lecture's bound, an ideal step on 50 µm at 0.14 µm held high peaked at 1.0084 of the bound at tt, because the driver's output capacitance is 1.248 fF at the rail and 0.866 fF per volt over the run's 0.80 V swing.
+     - High
+     - Built as in section 7 (R26-driver): the driver counts by its small-signal output capacitance integrated over the run's own swing and divided by it. The plan now says the same, so the pending row wuxcor:review:peak-bound-driver is gone. ``make glitch`` at this part gives the same largest share, 0.9783.
+     - ``tests/glitch.test``: cv-swing-linear, swing-linear-exact, swing-last-interval, swing-refused; signoff row ``peak_bound``; ``reports/glitch_tt.txt``.
+   * - R32
+     - Three corners did not fit in CI: about 113 minutes on 2 cores with the design as it was, about 75 with every lever on the decks.
+     - High
+     - Part built. The fresh samples take the first, a middle and the last index of every table axis (``liberty -sample 1``, ``bench -sample 1``) and the din0[3] curve held low at four widths of the list (``immunity -sample 1``), and ``make models`` writes the committed samples with the same settings. Pins whose cut stages are the same circuit share one cell: ``bench`` compares the flattened stages device by device, and the default pins give two cells where there were three. The suite's sequential and immunity cases run on small stand-in circuits. Each planted patch has one ``[[fault]]`` entry, six in all. The hd sample took 221 s on 2 cores (``make hd_sample``, 444.5 s before) and the din0[3] stage sample 495 s (555 s before), because their 3 x 3 setup and hold tables stay whole. The clean-clone CI of commit d743c5a, pinned to 2 cores, took 28.1 minutes against 52.0: the fresh samples 755 s (1296 s before), the suite 266 s (430 s) and signoff 713 s (1692 s). Neither the 5-minute sample bar nor the 4-minute suite bar is met, and both stand in the pending row wuxcor:review:ci-budget.
+     - ``tests/stage_share.test`` (comparison, sharing in both pin orders, pin table), ``tests/bench.test`` (macro-shared, macro-pin-table, macro-uncut-first), ``tests/sample.test``, ``tests/immunity.test`` (sample-indices, sample-against-curve); ``reports/ci_budget.txt``.
+   * - R34
+     - The per-corner line had no slack, and a tt total could pass while the per-corner figure did not.
+     - Medium
+     - Built. The playback is one bench and one row per stage cell and polarity (``playback_din0_3_low``, ``playback_din0_3_high``, ``playback_csb0_low``, ``playback_csb0_high``), each held to the specification's 20 mV. Run alone on one core they took 82.6, 53.6, 54.9 and 74.2 s, with the same errors as the single bench before (worst -15.68 mV). The fault ``table_step_read`` reruns only ``immunity_din0_3_high``. The guard is the sram_pins signoff figure at tt, 11 minutes on 2 cores. The same run gave 697 s (arcs 44, logic 2, rows 465, faults 186) against 1672 s before, 0.6 minutes over the line, which the next part's deck settings must recover; the pending row wuxcor:review:ci-budget holds the figure.
+     - signoff rows ``immunity_*``; ``reports/ci_budget.txt``.

@@ -46,6 +46,19 @@ proc wuxcor::immunity::shown {words} {
     return [join [lmap word $words {expr {[llength $word] == 1 && ![string match {*[[]*} $word] ? $word : "'$word'"}}]]
 }
 
+# Pins and polarities of a command, each list checked: {pins polarities}
+proc wuxcor::immunity::requested {options} {
+    set pins [dict get $options pins]
+    set polarities [dict get $options polarity]
+    if {![llength $pins] || ![llength $polarities]} {
+        error "give at least one pin and one polarity"
+    }
+    foreach polarity $polarities {
+        check_polarity $polarity
+    }
+    return [list $pins $polarities]
+}
+
 proc wuxcor::immunity::check_polarity {polarity} {
     if {$polarity ni {low high}} {
         error "polarity must be low or high, not '$polarity'"
@@ -532,14 +545,7 @@ proc wuxcor::immunity::pins_text {key stage} {
 proc wuxcor::immunity::curves {options} {
     set corner [dict get $options corner]
     set vdd [dict get [wuxcor::kit::corner $corner] vdd]
-    set pins [dict get $options pins]
-    set polarities [dict get $options polarity]
-    if {![llength $pins] || ![llength $polarities]} {
-        error "give at least one pin and one polarity"
-    }
-    foreach polarity $polarities {
-        check_polarity $polarity
-    }
+    lassign [requested $options] pins polarities
     wuxcor::ngspice::require_tools
     set sample [expr {[dict exists $options sample] ? [dict get $options sample] : 0}]
     indices $sample
@@ -834,14 +840,7 @@ proc wuxcor::immunity::playback {options} {
     set corner [dict get $options corner]
     set vdd [dict get [wuxcor::kit::corner $corner] vdd]
     set macro [dict get $options macro]
-    set pins [dict get $options pins]
-    set polarities [dict get $options polarity]
-    if {![llength $pins] || ![llength $polarities]} {
-        error "give at least one pin and one polarity"
-    }
-    foreach polarity $polarities {
-        check_polarity $polarity
-    }
+    lassign [requested $options] pins polarities
     wuxcor::ngspice::require_tools
     set stages [stages_of $options $pins]
     set models [wuxcor::ngspice::model_lines $corner [dict get $options models]]

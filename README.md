@@ -11,7 +11,7 @@ make demo     # main job: the default cells and the default macro's pin stages a
 make check    # the tests: a fresh sample, the tcltest suite and signoff on the written libraries
 ```
 
-`.ci/run` installs the Debian packages it needs (tcllib, parallel, make, util-linux for flock), checks the tools below and calls `make -k check`. The kit is looked for under `PDK_ROOT` (the folder that holds sky130A), which `bin/wuxcor` and `.ci/run` both take as `/opt/pdk` when it is unset. `make models` rebuilds the committed libraries whole, which CI does not do. CI characterises a fixed sample afresh (inv_1, buf_2, nand2_1, mux2_1, dfxtp_1 and the din0[3] stage, each on the first, a middle and the last index of every table axis, and the din0[3] noise immunity curve held low at four widths, Sections 4 and 7.1) and signoff compares it with the committed sample under `lib/hd/sample/` and `lib/pins/sample/`, which `make models` writes with the same settings. The suite's library tests (Yosys mapping, the mux2_1 states under OpenSTA and the inv_1 driver waveforms) read that fresh sample, and the tests that need a cell outside it or its whole grid (inv_1 and nand3_2 between grid points, clkbuf_8, the whole launch path, and mux2_1 against fresh ngspice runs off the grid) read the committed `lib/hd/tt.lib`.
+`.ci/run` installs the Debian packages it needs (tcllib, parallel, make, util-linux for flock), checks the tools below and calls `make -k check`. The kit is looked for under `PDK_ROOT` (the folder that holds sky130A), which `bin/wuxcor` and `.ci/run` both take as `/opt/pdk` when it is unset. `make models` rebuilds the committed libraries whole, which CI does not do. CI characterises a fixed sample afresh (inv_1, buf_2, nand2_1, mux2_1, dfxtp_1 and the din0[3] stage, each on the first, a middle and the last index of every table axis, and the din0[3] noise immunity curve held low at four widths, Sections 4 and 7.1) and signoff compares it with the committed sample under `lib/hd/sample/` and `lib/pins/sample/`, which `make models` writes with the same settings. The suite's library tests (Yosys mapping, the mux2_1 states under OpenSTA and the inv_1 driver waveforms) read that fresh sample, and the tests that need a cell outside it or its whole grid (inv_1 and nand3_2 between grid points, clkbuf_8, the whole launch path, and mux2_1 against fresh ngspice runs off the grid) read the committed `lib/hd/tt.lib`. The clean-clone CI of commit d743c5a, pinned to 2 cores, took 28.1 minutes, step by step in `reports/ci_budget.txt`.
 
 ### 1.1 One route by hand
 
@@ -28,7 +28,7 @@ The steps took the times in the table below on a clean clone, unpinned on the ma
 
 | Step | Time (s) | Writes |
 |---|---|---|
-| `bench` | 9.9 | the three stage netlists under `build/stages/tt/` and the launch path under `build/bench/tt/`, no Liberty |
+| `bench` | 9.9 | the stage netlists under `build/stages/tt/` and the launch path under `build/bench/tt/`, no Liberty (timed before the pins shared cells, when it wrote one netlist per pin) |
 | `route` | 1.4 | `victim.spef`, `aggressor.spef` and `route.sp` under `build/routes/tt/L600_S0.21/` |
 | `delay` | 24.5 | run folders under `build/wuxcor/tt/delay/`, and the factors of the five modes and both edges on stdout |
 | `correlate` | 32.5 | `build/reports/correlate_L600_S0p21_tt.txt`, ending with `stage_share = 0.8690` and `path_error_pct = 2.241` |
@@ -47,14 +47,14 @@ The script sets a 5 ns clock and reads no SPEF, so the victim net carries the pi
 
 ### 1.2 The demo
 
-`make demo` characterises the seven launch-path cells and the three pin stages at tt, draws the 600 µm route at 0.21 µm, measures its Miller factors and correlates OpenSTA with the whole path in ngspice on the fresh libraries. It prints a line on stderr for each finished ngspice run (what ran, runs done of the total, seconds since the run list started) and the time of each command, so a long step shows that it is alive. Pinned to 2 cores (`taskset -c 6,7`), the characterisation part took 47 minutes, most of it the flip-flop searches of the three pin stages. That run was made before the delay match of the stage pins (three more ngspice runs) was added.
+`make demo` characterises the seven launch-path cells and the two distinct pin stages at tt, draws the 600 µm route at 0.21 µm, measures its Miller factors and correlates OpenSTA with the whole path in ngspice on the fresh libraries. It prints a line on stderr for each finished ngspice run (what ran, runs done of the total, seconds since the run list started) and the time of each command, so a long step shows that it is alive. Pinned to 2 cores (`taskset -c 6,7`), the characterisation part took 47 minutes, most of it the flip-flop searches of the three pin stages that it characterised then. That run was made before the delay match of the stage pins (three more ngspice runs) was added.
 
 The files below are written under `build/` and are the ones to open afterwards.
 
 | File | How to read it |
 |---|---|
 | `build/lib/hd/tt.lib` | Liberty of the hd cells; `cell_rise` and friends are indexed by input slew (ns) and load (pF), with the kit header's thresholds |
-| `build/lib/pins/sky130_sram_1kbyte_1rw1r_32x256_8_tt.lib` | one cell per pin stage: the pin's capacitance (D), clock-to-Q, and setup and hold against CLK |
+| `build/lib/pins/sky130_sram_1kbyte_1rw1r_32x256_8_tt.lib` | one cell per distinct pin stage (its header lists every pin with its cell): the pin's capacitance (D), clock-to-Q, and setup and hold against CLK |
 | `build/stages/tt/*.sp` | the stage subcircuits cut from the macro netlist, ports D CLK Q VDD VSS PROBE |
 | `build/bench/tt/launch_path.v`, `.sp` | the launch path into the din0[3] stage, as Verilog for OpenSTA and SPICE for ngspice |
 | `build/reports/correlate_L600_S0p21_tt.txt` | OpenSTA against ngspice on every stage of the path, per aggressor mode and victim edge; `stage_share` at the end is the worst coupled-stage error as a share of its bound (1 is the bound) |
