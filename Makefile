@@ -134,8 +134,8 @@ glitch:
 between:
 	$(WUXCOR) between -cells "inv_1 nand3_2" -corner $(CORNER) -lib $(HD) -report reports/between.txt
 
-# Convergence study of the simulator options, from the run folders of make sample, make
-# test and make correlate
+# Convergence study of the simulator options, from the run folders of make models (the whole
+# grids' sessions), make sample, make test and make correlate
 tolerance:
 	$(WUXCOR) tolerance -corner $(CORNER) -report reports/tolerance.txt
 

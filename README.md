@@ -91,7 +91,7 @@ The commands built so far are listed below, written as they paste into bash. Fla
 | `bin/wuxcor fit -net 'din0[3]' -corner tt` | the Miller-factor table of the 15 training routes (`-out`, default `<work>/lib/fit/din0_3_tt.txt`), running `route` and `delay` where a result is missing, with the leave-one-out error of the fit |
 | `bin/wuxcor correlate -length 600 -spacing 0.21 -corner tt -report FILE` | OpenSTA with the fitted factors against the whole path in ngspice on one route (`-routes unseen` for the grid): every stage, the coupled stage's share of its bound and the whole-path error, printed as `stage_share` and `path_error_pct`; it reads the committed `lib/hd/<corner>.lib`, `lib/pins/<macro>_<corner>.lib` and `lib/fit/<net>_<corner>.txt` unless `-hd_lib`, `-stage_lib` or `-fit` names others, and the report's header names the files read |
 | `bin/wuxcor between -cells 'inv_1 nand3_2' -lib FILE -report FILE` | table error between grid points against fresh ngspice runs, at every table interval unless `-sample 1` asks for the CI sample |
-| `bin/wuxcor tolerance -corner tt -report FILE` | the convergence study of the simulator options, deck kind by deck kind, on the run folders that `make sample`, `make test` and `make correlate` leave in the work folder |
+| `bin/wuxcor tolerance -corner tt -report FILE` | the convergence study of the simulator options, deck kind by deck kind, on the run folders that `make models` (whole grids, because the CI sample writes its own `*_sample` folders), `make sample`, `make test` and `make correlate` leave in the work folder |
 | `bin/wuxcor glitch -pin csb0 -length 600 -spacing 0.21 -corner tt -report FILE` | the crosstalk pulse at a held pin (Section 7): Rv, V_T, UNM and, per route and held level, the pulse model against ngspice with an ideal step and with clkbuf_8, and each peak's share of its bound, printed as `peak_share`; `-pin` takes a list, `-routes` a grid |
 | `bin/wuxcor immunity -pins 'din0[3] addr0[2] csb0' -polarity 'low high' -corner tt -out FILE` | the noise immunity curve of each stage cell and polarity (Section 7.1) into a curve file, with ANTE; `-report` adds the curves and a text plot of each, and `-sample 1` bisects only the CI sample's four widths |
 | `bin/wuxcor playback -pins 'din0[3] addr0[2] csb0' -polarity 'low high' -corner tt -lib FILE -curves FILE` | the stage library's noise tables bisected again in ngspice at four unseen widths per stage cell and polarity, printed as `immunity_error_mv` |
