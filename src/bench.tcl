@@ -142,6 +142,12 @@ proc wuxcor::bench::run {options} {
     launch_check $hd
 
     # one clock-load run per distinct set of other loads, and the m= check, in one job list
+    # the earlier pin table is read before any run folder is touched
+    set stage_folder [file join [dict get $options out] [dict get $corner name]]
+    set earlier {}
+    if {[file exists [pin_table_file $stage_folder $macro]]} {
+        set earlier [read_pin_table [pin_table_file $stage_folder $macro]]
+    }
     set root [wuxcor::lock::step [dict get $options work] [dict get $corner name] bench]
     set runs [dict create]
     set folders {}
@@ -182,14 +188,13 @@ proc wuxcor::bench::run {options} {
     set written {}
     set devices [dict create]
     set pairs [dict create]
-    set folder [file join [dict get $options out] [dict get $corner name]]
     dict for {pin stage} $stages {
         set cell [stage_cell_name $macro $pin]
         set lump [dict get $runs [dict get $stage run]]
         dict set stage lump $lump
         set text [stage_text $netlist $macro [dict merge $stage [dict create cell $cell]] [dict get $corner name] \
                       [dict get $mult expand] [dict get $lump final]]
-        set pair [write_temp [file join $folder $cell.sp] $text]
+        set pair [write_temp [file join $stage_folder $cell.sp] $text]
         dict set devices $pin [wuxcor::circuit::flatten [wuxcor::spice::parse [lindex $pair 0]] $cell]
         dict set pairs $pin $pair
         dict set stages $pin $stage
@@ -201,13 +206,12 @@ proc wuxcor::bench::run {options} {
             file delete [lindex [dict get $pairs $pin] 0]
         }
         dict set stages $pin cell $cell
-        dict set stages $pin file [file join $folder $cell.sp]
+        dict set stages $pin file [file join $stage_folder $cell.sp]
     }
     set table [pin_table_text $macro [dict get $corner name] $stages \
-                   [pin_table_merged [pin_table_file $folder $macro] $stages $folder]]
-    lappend written [write_temp [pin_table_file $folder $macro] $table]
+                   [pin_table_merged $earlier $stages $stage_folder]]
+    lappend written [write_temp [pin_table_file $stage_folder $macro] $table]
     set stage [dict get $stages $victim]
-    set stage_folder $folder
     set folder [file join [dict get $options path] [dict get $corner name]]
     set verilog [file join $folder launch_path.v]
     set spice [file join $folder launch_path.sp]
@@ -485,13 +489,10 @@ proc wuxcor::bench::pin_table_file {folder macro} {
 
 # Rows {pin cell} of an earlier table that this run leaves standing: pins it did not cut,
 # whose cell it did not write and whose stage file is still there.
-proc wuxcor::bench::pin_table_merged {path stages folder} {
-    if {![file exists $path]} {
-        return {}
-    }
+proc wuxcor::bench::pin_table_merged {earlier stages folder} {
     set cells [lsort -unique [lmap {pin stage} $stages {dict get $stage cell}]]
     set kept {}
-    dict for {pin cell} [read_pin_table $path] {
+    dict for {pin cell} $earlier {
         if {![dict exists $stages $pin] && $cell ni $cells && [file readable [file join $folder $cell.sp]]} {
             lappend kept $pin $cell
         }

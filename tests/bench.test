@@ -242,6 +242,18 @@ test macro-uncut-first {a pin whose stage cannot be cut is refused before any ru
     list $code [string match {*pin clk0 * has no CLK port; only flops are cut as stages} $message] [file exists $folder]
 } -result {1 1 0}
 
+test pin-table-garbled-first {a garbled earlier pin table stops bench before any run folder is touched} -body {
+    set folder [file join $::test::bench::root table_first]
+    file delete -force $folder
+    file mkdir $folder/stages/tt
+    set channel [open $folder/stages/tt/$::test::bench::macro.pins w]
+    puts $channel "din0\[3\]"
+    close $channel
+    set code [catch {wuxcor::bench::command [list -corner tt -work $folder/work -out $folder/stages -path $folder/path \
+                                                 -characterize {} -pins {din0[3]}]} message]
+    list $code [string match {*.pins:1: unparsed line: din0\[3\]} $message] [file exists $folder/work]
+} -result {1 1 0}
+
 test curves-uncharacterised-first {a curve of a pin not characterised is refused before any run folder or file is touched} -body {
     set folder [file join $::test::bench::root curves_first]
     file delete -force $folder
