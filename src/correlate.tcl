@@ -391,7 +391,7 @@ proc wuxcor::correlate::path_sessions {options header vdd corner files aggressor
             set input [expr {$edge eq "rise" ? "fall" : "rise"}]
             set circuit [dict create drive xpath.nand_y pin pin far aggressor_out edge $edge input_edge $input \
                 aggressor $aggressor ramp [wuxcor::delay::full_ramp [dict get $edges $input] $header $vdd] \
-                couplings $couplings probes $probes after [dict get $timing settled]]
+                couplings $couplings probes $probes after [dict get $timing settled] kind path]
             set runs [wuxcor::delay::session_runs $circuit $header $vdd $wuxcor::delay::modes $stop]
             set deck [wuxcor::ngspice::render path.sp [dict create \
                 TITLE "launch path of [dict get $options net] over [dict get $plan name], victim $edge" \

@@ -178,6 +178,7 @@ proc wuxcor::delay::session_runs {circuit header vdd modes stop} {
             lappend lines {*}[placed_run $circuit $header $vdd $stop $mode $relation $ratio $placement]
         }
     }
+    lappend lines "print widened"
     return $lines
 }
 
@@ -200,9 +201,54 @@ proc wuxcor::delay::aggressors_of {modes} {
     return $used
 }
 
-proc wuxcor::delay::tran_line {stop} {
-    set step [expr {$stop / 2000.0}]
+proc wuxcor::delay::tran_line {stop {step ""}} {
+    if {$step eq ""} {
+        set step [expr {$stop / 2000.0}]
+    }
     return [format "tran %.6gn %.6gn 0 %.6gn" [expr {$step * 1e9}] [expr {$stop * 1e9}] [expr {$step * 1e9}]]
+}
+
+# ngspice expression of the later of two times
+proc wuxcor::delay::later {a b} {
+    return "(($a) gt ($b)) * ($a) + (($a) le ($b)) * ($b)"
+}
+
+# One transient of a timed session (wuxcor::tolerance::timing_lines). The maximum step is
+# the run's fastest edge over edge_steps. The run stops window_margin after known, the
+# latest event that earlier runs measured or that this run places, but never past the
+# bound. checks holds {node edge} pairs: at the stop each node must lie past the last slew
+# threshold of its edge, after which no measured threshold is crossed again. A run that
+# has not settled so runs again over the bound, and widened counts it.
+proc wuxcor::delay::timed_tran {fastest known bound checks header vdd} {
+    set lines [list [format "let step_at = %.9g" [expr {$bound / 2000.0}]] \
+        "if edge_steps gt 0" [format "let step_at = %.9g / edge_steps" $fastest] "end" \
+        [format "let stop_at = %.9g" $bound]]
+    if {$known ne ""} {
+        lappend lines "if window_margin gt 0" "let stop_at = $known + window_margin" "end" \
+            [format "if stop_at gt %.9g" $bound] [format "let stop_at = %.9g" $bound] "end"
+    }
+    lappend lines "tran \$&step_at \$&stop_at 0 \$&step_at"
+    if {$known eq "" || ![llength $checks]} {
+        return $lines
+    }
+
+    # settled at the stop, or the bound window once more
+    lappend lines "let settled = 1" "let settle_at = 0.9999 * stop_at"
+    set index 0
+    foreach check $checks {
+        lassign $check node edge
+        if {$edge eq "rise"} {
+            set past [format "gt %.6g" [expr {[dict get $header slew_upper_threshold_pct_rise] / 100.0 * $vdd}]]
+        } else {
+            set past [format "lt %.6g" [expr {[dict get $header slew_lower_threshold_pct_fall] / 100.0 * $vdd}]]
+        }
+        lappend lines "meas tran settle_$index find v($node) at=\$&settle_at" \
+            "let settled = settled * (settle_$index $past)"
+        incr index
+    }
+    lappend lines "if settled lt 0.5" "let widened = widened + 1" [format "let stop_at = %.9g" $bound] \
+        "tran \$&step_at \$&stop_at 0 \$&step_at" "end"
+    return $lines
 }
 
 # Quiet run: the victim's input and pin crossings, its full transition at the pin and its
@@ -212,8 +258,9 @@ proc wuxcor::delay::quiet_run {circuit header vdd stop} {
     set edge [dict get $circuit edge]
     set span [expr {([dict get $header slew_upper_threshold_pct_$edge] - [dict get $header slew_lower_threshold_pct_$edge]) / 100.0}]
     set derate [dict get $header slew_derate_from_library]
-    set lines {}
-    set keep {tin tpin_quiet full_quiet a_begin}
+    set kind [expr {[dict exists $circuit kind] ? [dict get $circuit kind] : "coupled"}]
+    set lines [wuxcor::tolerance::timing_lines $kind]
+    set keep {tin tpin_quiet full_quiet a_begin last_quiet}
     foreach name {same_1.0 same_0.5 opposite_1.0 opposite_0.5} {
         lappend keep delay_[string map {. p} $name] tail_[string map {. p} $name]
     }
@@ -222,10 +269,12 @@ proc wuxcor::delay::quiet_run {circuit header vdd stop} {
     }
     set held [driver_level $circuit [expr {$edge eq "rise" ? 0.0 : $vdd}] $vdd]
     lappend lines [format "alterparam shift=%.6g" $lead_time] \
-        [format "alterparam a_from=%.6g" $held] [format "alterparam a_to=%.6g" $held] reset [tran_line $stop]
+        [format "alterparam a_from=%.6g" $held] [format "alterparam a_to=%.6g" $held] reset \
+        {*}[timed_tran [dict get $circuit ramp] "" $stop {} $header $vdd]
     lappend lines {*}[crossings $header $vdd [dict get $circuit drive] [dict get $circuit input_edge] \
                           [dict get $circuit pin] $edge quiet [after_of $circuit]]
     lappend lines {*}[probe_lines $circuit quiet]
+    lappend lines "let last_quiet = [later tpin_quiet_m [later lower_quiet upper_quiet]]"
     lappend lines "let tin = tin_quiet" "let tpin_quiet = tpin_quiet_m" \
         [format "let full_quiet = abs(upper_quiet - lower_quiet) * %.6g / %.6g" $derate $span]
     lappend lines {*}[charge_lines $circuit $lead_time tpin_quiet_m quiet $edge $vdd]
@@ -239,10 +288,13 @@ proc wuxcor::delay::aggressor_alone {circuit header vdd stop relation ratio} {
     set derate [dict get $header slew_derate_from_library]
     set far [dict get $circuit far]
     set begin 1e-9
+    # the aggressor answers no slower than the victim did from its own input crossing
+    set known [format "%.9g + last_quiet - tin" [expr {$begin + $length * $threshold}]]
     set lines [list [format "alterparam shift=%.6g" [expr {10 * $stop}]] \
         [format "alterparam a_start=%.6g" $begin] [format "alterparam a_ramp=%.6g" $length] \
         [format "alterparam a_from=%.6g" [driver_level $circuit $from $vdd]] \
-        [format "alterparam a_to=%.6g" [driver_level $circuit $to $vdd]] reset [tran_line $stop]]
+        [format "alterparam a_to=%.6g" [driver_level $circuit $to $vdd]] reset \
+        {*}[timed_tran $length $known $stop [list [list $far $wire]] $header $vdd]]
     lappend lines {*}[far_edge $header $vdd $far $wire far_$tag]
     lappend lines [format "let delay_%s = far_far_%s - %.9g" $tag $tag [expr {$begin + $length * $threshold}]]
     lappend lines [format "let tail_%s = end_far_%s - %.9g" $tag $tag $begin]
@@ -294,10 +346,13 @@ proc wuxcor::delay::placed_run {circuit header vdd stop tag relation ratio place
     # ngspice would take a negative start without complaint, so the run stops here
     lappend lines "if a_begin lt 0" "echo Error: aggressor of $tag placed at \$&a_begin s before time zero" \
         "quit" "end"
+    set checks [list [list [dict get $circuit pin] $edge] [list [dict get $circuit far] $wire]]
     lappend lines [format "alterparam shift=%.6g" $lead_time] "alterparam a_start = \$&a_begin" \
         [format "alterparam a_ramp=%.6g" $length] \
         [format "alterparam a_from=%.6g" [driver_level $circuit $from $vdd]] \
-        [format "alterparam a_to=%.6g" [driver_level $circuit $to $vdd]] reset [tran_line $stop]
+        [format "alterparam a_to=%.6g" [driver_level $circuit $to $vdd]] reset \
+        {*}[timed_tran [expr {min([dict get $circuit ramp], $length)}] \
+                [later last_quiet "a_begin + tail_$aggressor"] $stop $checks $header $vdd]
     lappend lines {*}[crossings $header $vdd [dict get $circuit drive] [dict get $circuit input_edge] \
                           [dict get $circuit pin] $edge $tag [after_of $circuit]]
     lappend lines {*}[probe_lines $circuit $tag]

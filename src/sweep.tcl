@@ -21,6 +21,7 @@ proc wuxcor::delay::sweep_runs {circuit header vdd stop folder} {
         lappend lines "wrdata [file join [file normalize $folder] sweep$index.txt] v([dict get $circuit pin])"
         incr index
     }
+    lappend lines "print widened"
     return $lines
 }
 

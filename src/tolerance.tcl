@@ -69,6 +69,48 @@ namespace eval wuxcor::tolerance {
 
     # Options in force of one kind in place of the table's, set only by the study
     variable override {}
+
+    # Window and step of the timed deck kinds, as {edge steps, margin}. The maximum step is
+    # the run's fastest stimulus edge over the edge steps, and a run stops the margin after
+    # the latest event that the session has measured or placed before it. Edge steps 0
+    # keep the step at a 2000th of the bound window, and margin 0 keeps the bound window.
+    #   kind       edge steps  margin (s)
+    variable timing {
+        coupled    {0          0}
+        path       {0          0}
+        glitch     {0          0}
+        immunity   {0          0}
+    }
+
+    # Window and step in force of one kind in place of the table's, set only by the study
+    variable timing_override {}
+}
+
+proc wuxcor::tolerance::check_timing {kind} {
+    variable timing
+    if {![dict exists $timing $kind]} {
+        error "no window and step for deck kind '$kind' (known: [join [dict keys $timing] {, }])"
+    }
+}
+
+# {edge steps, margin} of a timed kind.
+proc wuxcor::tolerance::timing {kind} {
+    variable timing
+    variable timing_override
+    check_timing $kind
+    if {[dict exists $timing_override $kind]} {
+        return [dict get $timing_override $kind]
+    }
+    return [dict get $timing $kind]
+}
+
+# Control lines that set a timed session's window and step, before its first analysis;
+# the vectors that later runs update are declared here in the const plot.
+proc wuxcor::tolerance::timing_lines {kind} {
+    lassign [timing $kind] steps margin
+    return [list "* window and step of deck kind $kind (src/tolerance.tcl)" \
+                [format "let edge_steps = %d" $steps] [format "let window_margin = %.6g" $margin] \
+                "let step_at = 0" "let stop_at = 0" "let settle_at = 0" "let settled = 0" "let widened = 0"]
 }
 
 proc wuxcor::tolerance::check_kind {kind} {
@@ -523,10 +565,32 @@ proc wuxcor::tolerance::command {words} {
     set options [wuxcor::options $words [list \
         {corner tt} {work build/wuxcor} {jobs 0} \
         [list kinds [dict keys $kinds] text "deck kinds to study"] \
-        {report ""}]]
+        {part options text "options: the simulator options of every kind; timing: the window and step of the timed kinds"} \
+        {report ""}] given]
     set corner [dict get $options corner]
     set work [dict get $options work]
     wuxcor::ngspice::require_tools
+    switch -- [dict get $options part] {
+        options {}
+        timing {
+            if {"kinds" ni $given} {
+                variable timing_sources
+                dict set options kinds [dict keys $timing_sources]
+            }
+            lassign [timing_study $options] chosen lines
+            puts [join $lines \n]
+            if {[dict get $options report] ne ""} {
+                file mkdir [file dirname [dict get $options report]]
+                set channel [open [dict get $options report] w]
+                puts $channel [join $lines \n]
+                close $channel
+            }
+            return $chosen
+        }
+        default {
+            error "part must be options or timing, not '[dict get $options part]'"
+        }
+    }
     source_folders [lmap kind [dict get $options kinds] {expr {$kind eq "ac" ? [continue] : $kind}}] $work $corner
 
     # the AC source is the din0[3] stage's own small-signal run, made here
@@ -669,4 +733,288 @@ proc wuxcor::tolerance::command {words} {
         close $channel
     }
     return $chosen
+}
+
+# ------------------------------------------------------------------------
+# Window and step study
+# ------------------------------------------------------------------------
+
+namespace eval wuxcor::tolerance {
+    # Edge steps and margins tried; every pair of them runs on every source deck, and
+    # {0 0} (a 2000th of the bound window, over the whole bound) is the reference
+    variable step_candidates   {0 5 2 1}
+    variable margin_candidates {0 2e-9 1e-9 0.5e-9}
+
+    # Bar of an amplitude, in V
+    variable volt_bar 5e-4
+
+    # Kinds whose window is set by the deck's own read, not by a margin
+    variable fixed_windows {immunity}
+
+    # Source run folders of each timed kind, as for the options study
+    variable timing_sources {
+        coupled  {%W/%C/delay/din0_3/%R/rise
+                  %W/%C/delay/din0_3/%R/fall
+                  %W/%C/delay/din0_3/L800_S0.14/rise
+                  %W/%C/delay/din0_3/L100_S0.28/fall
+                  %W/%C/delay/din0_3/%R/rise_sweep}
+        path     {%W/%C/correlate/din0_3/%R/path_rise
+                  %W/%C/correlate/din0_3/%R/path_fall
+                  %W/%C/correlate/din0_3/L75_S0.21/path_rise}
+    }
+}
+
+# A deck with its window and step lines set as given.
+proc wuxcor::tolerance::replace_timing {deck steps margin} {
+    set count 0
+    set lines [lmap line [split $deck \n] {
+        if {[regexp {^let edge_steps = } $line]} {
+            incr count
+            format "let edge_steps = %d" $steps
+        } elseif {[regexp {^let window_margin = } $line]} {
+            incr count
+            format "let window_margin = %.6g" $margin
+        } else {
+            set line
+        }
+    }]
+    if {$count != 2} {
+        error "deck holds $count window and step lines, not 2"
+    }
+    return [join $lines \n]
+}
+
+# The study's window and step settings of one kind as {label steps margin}, reference first.
+proc wuxcor::tolerance::timing_settings {kind} {
+    variable step_candidates
+    variable margin_candidates
+    variable fixed_windows
+    check_timing $kind
+    set margins [expr {$kind in $fixed_windows ? {0} : $margin_candidates}]
+    set settings {}
+    foreach margin $margins {
+        foreach steps $step_candidates {
+            set label [format "steps=%d margin=%s" $steps [expr {$margin == 0 ? "0" : [format %gns [expr {$margin * 1e9}]]}]]
+            lappend settings $label $steps $margin
+        }
+    }
+    return $settings
+}
+
+# Worst differences against the reference, as compare gives them, with the worst amplitude
+# in V appended: {verdict time_ps time_name share share_name count volts volt_name}.
+proc wuxcor::tolerance::compare_timing {reference figures} {
+    variable volt_bar
+    set result [compare $reference $figures]
+    set worst 0.0
+    set worst_name ""
+    set failed 0
+    dict for {name entry} $reference {
+        lassign $entry value unit
+        if {$unit ne "V" || ![dict exists $figures $name]} {
+            continue
+        }
+        set difference [expr {abs([lindex [dict get $figures $name] 0] - $value)}]
+        if {$difference > $worst || $worst_name eq ""} {
+            set worst $difference
+            set worst_name $name
+        }
+        if {$difference > $volt_bar} {
+            set failed 1
+        }
+    }
+    # an amplitude passes on its own bar, not on the share bar
+    set verdict [lindex $result 0]
+    if {$worst_name ne ""} {
+        set others [dict filter $reference script {name entry} {expr {[lindex $entry 1] ne "V"}}]
+        set verdict [lindex [compare $others [dict filter $figures script {name entry} {dict exists $others $name}]] 0]
+        foreach name [dict keys $reference] {
+            if {![dict exists $figures $name]} {
+                set verdict "fail: figure $name on one side only"
+            }
+        }
+        if {$failed && $verdict eq "pass"} {
+            set verdict fail
+        }
+    }
+    return [list $verdict {*}[lrange $result 1 end] [expr {$worst * 1e3}] $worst_name]
+}
+
+# The cheapest setting that passes on every source deck: {label seconds} pairs of the
+# passing settings, cheapest first; the reference always stands among them.
+proc wuxcor::tolerance::cheapest {verdicts seconds} {
+    set passing [dict create]
+    dict for {label oks} $verdicts {
+        if {[llength $oks] && [lsearch -exact $oks 0] < 0} {
+            if {![dict exists $seconds $label]} {
+                error "setting $label has no time"
+            }
+            dict set passing $label [dict get $seconds $label]
+        }
+    }
+    if {![dict size $passing]} {
+        error "no setting passed on every source deck"
+    }
+    return [lsort -real -stride 2 -index 1 [dict get $passing]]
+}
+
+# Widened runs of a finished session, as its log prints them, or "-".
+proc wuxcor::tolerance::widened_of {folder} {
+    set log [read_file [file join $folder ngspice.log]]
+    if {[regexp -line {^widened\s*=\s*(\S+)} $log -> count] && [string is double -strict $count]} {
+        return [expr {int($count)}]
+    }
+    return -
+}
+
+proc wuxcor::tolerance::timing_study {options} {
+    variable timing
+    variable timing_sources
+    variable time_bar
+    variable share_bar
+    variable volt_bar
+    set corner [dict get $options corner]
+    set work [dict get $options work]
+    set kinds [dict get $options kinds]
+    foreach kind $kinds {
+        check_timing $kind
+        if {![dict exists $timing_sources $kind]} {
+            error "no source decks for the window and step of deck kind '$kind'"
+        }
+    }
+
+    # sources, each checked before any run folder is emptied
+    set map [list %W $work %C $corner \
+                 %S sky130_sram_1kbyte_1rw1r_32x256_8__din0_3__stage %R L600_S0.21]
+    set sources [dict create]
+    foreach kind $kinds {
+        foreach folder [dict get $timing_sources $kind] {
+            set folder [string map $map $folder]
+            foreach name {deck.sp ngspice.log} {
+                if {![file readable [file join $folder $name]]} {
+                    error "source run of deck kind $kind has no $name: $folder"
+                }
+            }
+            replace_timing [read_file [file join $folder deck.sp]] 0 0
+            dict lappend sources $kind $folder
+        }
+    }
+
+    # one study run per source deck and setting
+    set root [wuxcor::lock::step $work $corner timing]
+    set plan {}
+    set folders {}
+    dict for {kind list} $sources {
+        set index 0
+        foreach source $list {
+            set deck [read_file [file join $source deck.sp]]
+            set number 0
+            foreach {label steps margin} [timing_settings $kind] {
+                set folder [file normalize [file join $root $kind $index.$number]]
+                set text [replace_timing [string map [list [file normalize $source] $folder] $deck] $steps $margin]
+                lappend plan [list $kind $source $label $folder]
+                incr number
+                if {[wuxcor::ngspice::finished $folder $text {}] && [file readable [file join $folder seconds.txt]]} {
+                    continue
+                }
+                wuxcor::ngspice::prepare $folder $text
+                copy_includes $source $folder
+                wuxcor::ngspice::stamp $folder $text
+                lappend folders $folder
+            }
+            incr index
+        }
+    }
+    set listfile [file join $root study.jobs]
+    if {[llength $folders] && [catch {wuxcor::ngspice::run_all $folders $listfile [dict get $options jobs]} message]} {
+        puts stderr "wuxcor tolerance: $message; each failed run counts against its setting"
+    }
+    if {[llength $folders]} {
+        dict for {folder time} [runtimes $listfile.joblog] {
+            set channel [open [file join $folder seconds.txt] w]
+            puts $channel $time
+            close $channel
+        }
+    }
+
+    # each setting against the reference run of its source deck
+    set lines [list "Window and step of the timed deck kinds, at $corner" "" \
+        "Command: bin/wuxcor tolerance -part timing -corner $corner -work $work -kinds {$kinds}" \
+        "Each source deck runs at every pair of edge steps and margin below, at its kind's simulator options. The maximum" \
+        "step is the run's fastest stimulus edge over the edge steps, and a run stops the margin after the latest event" \
+        "that its session measured or placed before it, and runs again over the bound window if its pin or aggressor has" \
+        "not passed its last slew threshold by then (Widened). The reference, steps=0 margin=0, is the setting before the" \
+        "study: a maximum step of a 2000th of the bound window, over the whole bound." \
+        [format "Bar: a time within %.1f ps or %.2f %%, an amplitude within %.1f mV, any other figure within %.2f %%." \
+             [expr {$time_bar * 1e12}] [expr {$share_bar * 100}] [expr {$volt_bar * 1e3}] [expr {$share_bar * 100}]] \
+        "Seconds: one ngspice run each, side by side on the study's cores; Ratio: against the reference run of the deck." ""]
+    set reference [dict create]
+    set reference_seconds [dict create]
+    set verdicts [dict create]
+    set seconds [dict create]
+    set current ""
+    foreach entry $plan {
+        lassign $entry kind source label folder
+        if {$kind ne $current} {
+            lappend lines "Kind $kind: [lindex [dict get $wuxcor::tolerance::kinds $kind] 1]" \
+                [format "  %-48s %-22s %8s %6s %8s %7s %8s  %-24s %8s  %-22s %7s  %-14s %s" Source Setting Seconds Ratio \
+                     Widened Figures "Time ps" "at" "Share %" "at" "mV" "at" Verdict]
+            set current $kind
+        }
+        set time [expr {[file readable [file join $folder seconds.txt]] ? [string trim [read_file [file join $folder seconds.txt]]] : "-"}]
+        if {[catch {run_figures $kind $folder $corner} figures]} {
+            if {![dict exists $reference $source]} {
+                error "reference run of $source failed: $figures"
+            }
+            set result [list "fail: $figures" 0 - 0 - 0 0 -]
+        } elseif {![dict exists $reference $source]} {
+            dict set reference $source $figures
+            dict set reference_seconds $source $time
+            set result [list reference 0 - 0 - [dict size $figures] 0 -]
+        } else {
+            set result [compare_timing [dict get $reference $source] $figures]
+        }
+        lassign $result verdict time_ps time_name share share_name count millivolts volt_name
+        dict lappend verdicts $kind $label [expr {$verdict in {pass reference}}]
+        set ratio -
+        if {[string is double -strict $time]} {
+            dict set seconds $kind $label [expr {([dict exists $seconds $kind $label] ? [dict get $seconds $kind $label] : 0.0) + $time}]
+            set base [dict get $reference_seconds $source]
+            if {[string is double -strict $base] && $base > 0} {
+                set ratio [format %.2f [expr {$time / $base}]]
+            }
+        } else {
+            # a run without a time cannot be the cheapest
+            dict set seconds $kind $label Inf
+        }
+        foreach name {time_name share_name volt_name} {
+            if {[set $name] eq ""} {
+                set $name -
+            }
+        }
+        lappend lines [format "  %-48s %-22s %8s %6s %8s %7d %8.4f  %-24s %8.4f  %-22s %7.3f  %-14s %s" \
+            [wuxcor::relative $source] $label $time $ratio [widened_of $folder] $count $time_ps $time_name \
+            [expr {100 * $share}] $share_name $millivolts $volt_name [string range $verdict 0 70]]
+    }
+
+    # cheapest setting that every source deck of the kind passes
+    lappend lines "" "Chosen: the cheapest setting, by its seconds summed over the kind's source decks, that every source deck passes." \
+        [format "  %-10s %-22s %10s %10s %6s   %s" Kind Setting "Ref. s" "Chosen s" Ratio "Next cheapest passing"]
+    set chosen [dict create]
+    dict for {kind labels} $verdicts {
+        set by_label [dict create]
+        foreach {label ok} $labels {
+            dict lappend by_label $label $ok
+        }
+        set ranked [cheapest $by_label [dict get $seconds $kind]]
+        lassign $ranked pick after
+        set first [lindex [dict keys $by_label] 0]
+        set before [dict get $seconds $kind $first]
+        set next [expr {[llength $ranked] > 2 ? "[lindex $ranked 2] ([format %.1f [lindex $ranked 3]] s)" : "-"}]
+        set settings [timing_settings $kind]
+        set at [lsearch -exact $settings $pick]
+        dict set chosen $kind [lrange $settings $at+1 $at+2]
+        lappend lines [format "  %-10s %-22s %10.1f %10.1f %6.2f   %s" $kind $pick $before $after [expr {$after / $before}] $next]
+    }
+    return [list $chosen $lines]
 }

@@ -253,3 +253,114 @@ test shape-figures-ramp {a ramp's crossings give a shape that rises with level} 
     }]
     expr {[lsort -real $times] eq $times && [lindex $times 0] == 0}
 } -result 1
+
+# ------------------------------------------------------------------------
+# Window and step
+# ------------------------------------------------------------------------
+
+test timing-lines-declare {a timed session sets its steps and margin and declares its vectors first} -body {
+    set saved $wuxcor::tolerance::timing_override
+    dict set wuxcor::tolerance::timing_override coupled {5 1e-9}
+    set lines [wuxcor::tolerance::timing_lines coupled]
+    set wuxcor::tolerance::timing_override $saved
+    lrange $lines 1 3
+} -result {{let edge_steps = 5} {let window_margin = 1e-09} {let step_at = 0}}
+
+test timing-unknown-kind {a kind without a window and step is refused} -body {
+    wuxcor::tolerance::timing arc
+} -returnCodes error -match glob -result {no window and step for deck kind 'arc'*}
+
+test replace-timing {both lines take the setting, every other line stays} -body {
+    set deck "* t\nlet edge_steps = 0\nlet window_margin = 0\ntran \$&step_at \$&stop_at"
+    split [wuxcor::tolerance::replace_timing $deck 2 5e-10] \n
+} -result {{* t} {let edge_steps = 2} {let window_margin = 5e-10} {tran $&step_at $&stop_at}}
+
+test replace-timing-missing {a deck without its margin line is refused} -body {
+    wuxcor::tolerance::replace_timing "* t\nlet edge_steps = 0\ntran 1p 1n" 2 1e-9
+} -returnCodes error -result {deck holds 1 window and step lines, not 2}
+
+test timing-settings-reference-first {the reference is the old step over the bound window, then every pair} -body {
+    set settings [wuxcor::tolerance::timing_settings coupled]
+    list [lrange $settings 0 2] [expr {[llength $settings] / 3}]
+} -result [list {{steps=0 margin=0} 0 0} \
+               [expr {[llength $wuxcor::tolerance::step_candidates] * [llength $wuxcor::tolerance::margin_candidates]}]]
+
+test timing-settings-fixed-window {a kind whose window is its read tries steps only} -body {
+    set margins {}
+    foreach {label steps margin} [wuxcor::tolerance::timing_settings immunity] {
+        lappend margins $margin
+    }
+    lsort -unique $margins
+} -result 0
+
+test compare-volts-inside {an amplitude 0.49 mV off passes, whatever its share} -body {
+    lrange [wuxcor::tolerance::compare_timing [figure_set lo_p0 0.01 V] [figure_set lo_p0 0.01049 V]] 0 0
+} -result pass
+
+test compare-volts-past {an amplitude 0.51 mV off fails} -body {
+    set result [wuxcor::tolerance::compare_timing [figure_set lo_p0 0.9 V d_p0 1e-9 s] [figure_set lo_p0 0.90051 V d_p0 1e-9 s]]
+    list [lindex $result 0] [format %.2f [lindex $result 6]] [lindex $result 7]
+} -result {fail 0.51 lo_p0}
+
+test compare-volts-time-past {a time past its bar fails beside an amplitude inside its own} -body {
+    lindex [wuxcor::tolerance::compare_timing [figure_set lo_p0 0.9 V d_p0 1e-9 s] [figure_set lo_p0 0.9 V d_p0 1.0006e-9 s]] 0
+} -result fail
+
+test compare-volts-worst-later {the worst amplitude is the larger difference when it comes second} -body {
+    lindex [wuxcor::tolerance::compare_timing [figure_set a 1.0 V b 1.0 V] [figure_set a 1.0001 V b 1.0003 V]] 7
+} -result b
+
+test compare-volts-worst-earlier {the worst amplitude is the larger difference when it comes first} -body {
+    lindex [wuxcor::tolerance::compare_timing [figure_set a 1.0 V b 1.0 V] [figure_set a 1.0003 V b 1.0001 V]] 7
+} -result a
+
+test cheapest-order {the cheaper passing setting comes first, in either order} -body {
+    list [wuxcor::tolerance::cheapest {r {1 1} x {1 1}} {r 10.0 x 4.0}] \
+         [wuxcor::tolerance::cheapest {x {1 1} r {1 1}} {x 10.0 r 4.0}]
+} -result {{x 4.0 r 10.0} {r 4.0 x 10.0}}
+
+test cheapest-one-miss {a setting that misses on one deck is not taken however cheap} -body {
+    wuxcor::tolerance::cheapest {r {1 1} x {1 0}} {r 10.0 x 4.0}
+} -result {r 10.0}
+
+test cheapest-none {no passing setting is refused} -body {
+    wuxcor::tolerance::cheapest {r {0 1}} {r 10.0}
+} -returnCodes error -result {no setting passed on every source deck}
+
+test cheapest-no-time {a passing setting without a time is refused} -body {
+    wuxcor::tolerance::cheapest {r {1 1}} {}
+} -returnCodes error -result {setting r has no time}
+
+test timing-sources-missing {a missing source of a timed kind stops the study before any run} -body {
+    wuxcor::tolerance::timing_study [dict create corner tt work [file join $::test::tolerance::root nowork] \
+        kinds coupled jobs 1]
+} -returnCodes error -match glob -result {source run of deck kind coupled has no deck.sp: */nowork/tt/delay/din0_3/L600_S0.21/rise}
+
+# A timed run of an RC with a 1 ns time constant: it passes 80 % 1.61 ns after its input,
+# about 1.714 ns here, so a stop at 1.74 ns has settled and one at 1.68 ns runs the bound
+proc timed_rc {margin} {
+    set folder [file join $::test::tolerance::root timed_[string map {. p} $margin]]
+    set saved $wuxcor::tolerance::timing_override
+    dict set wuxcor::tolerance::timing_override coupled [list 2 $margin]
+    set lines [wuxcor::tolerance::timing_lines coupled]
+    set wuxcor::tolerance::timing_override $saved
+    lappend lines {*}[wuxcor::delay::timed_tran 10e-12 0.2e-9 10e-9 {{out rise}} \
+                          [wuxcor::liberty::corner_header tt] 1.8] \
+        "meas tran upper when v(out)=1.44 cross=last" "let stopped = stop_at" "let stepped = step_at" \
+        "print stopped" "print stepped" "print widened"
+    set deck [join [list "* timed rc" "vin in 0 pwl(0 0 0.1n 0 0.11n 1.8)" "r1 in out 1k" "c1 out 0 1p" \
+                        ".control" {*}$lines "quit" ".endc" ".end"] \n]
+    wuxcor::ngspice::prepare $folder $deck
+    wuxcor::ngspice::run_all [list $folder] $folder.jobs 1
+    set values [wuxcor::ngspice::results $folder {upper stopped stepped widened}]
+    list [format %.3g [dict get $values stopped]] [format %.3g [dict get $values stepped]] \
+        [expr {int([dict get $values widened])}] [format %.3f [expr {[dict get $values upper] * 1e9}]]
+}
+
+test timed-settled-just-past {a run just past its last threshold at the stop keeps its window} -body {
+    timed_rc 1.54e-9
+} -result {1.74e-09 5e-12 0 1.714}
+
+test timed-unsettled-just-short {a run just short of its last threshold runs again over the bound} -body {
+    timed_rc 1.48e-9
+} -result {1e-08 5e-12 1 1.714}
