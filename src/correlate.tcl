@@ -128,7 +128,7 @@ proc wuxcor::correlate::run {options} {
             lappend missing $route
         }
     }
-    foreach step {correlate delay route} {
+    foreach step {correlate edges route} {
         wuxcor::lock::step [dict get $options work] $corner $step
     }
 
@@ -354,8 +354,7 @@ proc wuxcor::correlate::path_sessions {options header vdd corner files aggressor
     variable input_slew
     set hd [wuxcor::spice::read [wuxcor::kit::cell_netlist]]
     set models [wuxcor::ngspice::model_lines $corner [dict get $options models]]
-    set edges [wuxcor::delay::record_edges [dict get $files spice] $wuxcor::bench::launch_name $corner \
-                   [file join [dict get $options work] $corner delay edges] $models]
+    set edges [wuxcor::delay::launch_edges [dict get $files spice] [dict get $options work] $corner $models]
 
     set clock_ramp [expr {[wuxcor::measure::ramp $clock_slew rise $header] * 1e-9}]
     set data_ramp [expr {[wuxcor::measure::ramp $input_slew rise $header] * 1e-9}]

@@ -27,19 +27,37 @@ namespace eval wuxcor::delay {
 
     variable victim_driver sky130_fd_sc_hd__inv_1
     variable sink sky130_fd_sc_hd__inv_1
+
+    # End of the launch-path recording's transient (decks/edge_record.sp)
+    variable record_stop 12e-9
 }
 
 # ------------------------------------------------------------------------
 # Recorded victim driver edges
 # ------------------------------------------------------------------------
 
-# Run the launch path once and keep both nand3_2 output edges as PWL points.
+# nand3_2 edges of the launch path for every command of a work folder at a corner, from one
+# recording held under its own lock step.
+proc wuxcor::delay::launch_edges {path work corner models} {
+    set step [wuxcor::lock::step $work $corner edges]
+    return [record_edges $path $wuxcor::bench::launch_name $corner [file join $step nand_y] $models]
+}
+
+# Run the launch path once and keep both nand3_2 output edges as PWL points. An earlier
+# recording in the folder is reused while its deck, the content of every file that the
+# deck reads and its waveform are as they were when it was recorded.
 proc wuxcor::delay::record_edges {path cell corner folder models} {
+    variable record_stop
     set vdd [dict get [wuxcor::kit::corner $corner] vdd]
-    set data [file join [file normalize $folder] nand_y.txt]
+    set folder [file normalize $folder]
+    set data [file join $folder nand_y.txt]
     set deck [wuxcor::ngspice::render edge_record.sp [dict create TITLE "launch path edges" \
         CORNER_NAME $corner MODELS $models PATH [file normalize $path] CELL $cell RAMP 50p DATA $data]]
-    if {![wuxcor::ngspice::finished $folder $deck {}] || ![file readable $data]} {
+
+    # Inputs are stamped before the run, so a netlist rewritten while ngspice reads it does
+    # not match next time and is recorded again.
+    set stamps [wuxcor::ngspice::content_stamps $deck $folder]
+    if {![recorded $folder $deck $stamps $data]} {
         wuxcor::ngspice::prepare $folder $deck
         wuxcor::ngspice::run_all [list $folder] $folder.jobs 1
     }
@@ -48,11 +66,45 @@ proc wuxcor::delay::record_edges {path cell corner folder models} {
         error "$folder: ngspice wrote no waveform"
     }
     set samples [read_samples $data]
+    set end [lindex $samples end-1]
+    if {$end < $record_stop * (1 - 1e-9)} {
+        error [format "%s: the waveform ends at %.6g s, before the run's %.6g s" $data $end $record_stop]
+    }
 
     # nand3_2 falls after the clock edge at 5 ns and rises after the one at 9 ns
-    return [dict create \
+    set edges [dict create \
         fall [cut_edge $samples 5e-9 9e-9 $vdd $folder] \
-        rise [cut_edge $samples 9e-9 12e-9 $vdd $folder]]
+        rise [cut_edge $samples 9e-9 $record_stop $vdd $folder]]
+
+    # the stamps go last, once the edges are cut
+    set channel [open [file join $folder recorded.txt] w]
+    puts $channel [list inputs $stamps waveform [wuxcor::ngspice::digests [list $data]]]
+    close $channel
+    return $edges
+}
+
+# A finished recording of this very deck whose inputs and waveform match their stamps.
+proc wuxcor::delay::recorded {folder deck stamps data} {
+    foreach name {deck.sp recorded.txt} {
+        set path [file join $folder $name]
+        if {![file readable $path]} {
+            return 0
+        }
+        set channel [open $path]
+        set text($name) [read $channel]
+        close $channel
+    }
+    if {$text(deck.sp) ne "$deck\n"} {
+        return 0
+    }
+    if {[catch {dict get $text(recorded.txt) inputs} inputs] || $inputs ne $stamps} {
+        return 0
+    }
+    if {![file readable $data] || [catch {dict get $text(recorded.txt) waveform} waveform]
+        || $waveform ne [wuxcor::ngspice::digests [list $data]]} {
+        return 0
+    }
+    return [expr {![catch {wuxcor::ngspice::results $folder {}}]}]
 }
 
 proc wuxcor::delay::read_samples {path} {
@@ -661,12 +713,11 @@ proc wuxcor::delay::run {options} {
         dict set networks $name [list $file {*}[couplings_of $file] [total_capacitance $file]]
     }
 
-    # nand3_2 edges of the launch path, once per corner; run folders by net below. The route
-    # step is held too, so that no route command of the same work folder redraws a route
-    # that the sessions read.
+    # The route step is held too, so that no route command of the same work folder redraws
+    # a route that the sessions read.
     set base [wuxcor::lock::step [dict get $options work] $corner delay]
     wuxcor::lock::step [dict get $options work] $corner route
-    set edges [record_edges $path $wuxcor::bench::launch_name $corner [file join $base edges] $models]
+    set edges [launch_edges $path [dict get $options work] $corner $models]
     set root [file join $base [net_folder [dict get $options net]]]
 
     # one session per route and victim edge

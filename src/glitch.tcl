@@ -148,7 +148,7 @@ proc wuxcor::glitch::run {options} {
     # same work folder redraws a route that the runs read
     set base [wuxcor::lock::step [dict get $options work] $corner glitch]
     wuxcor::lock::step [dict get $options work] $corner route
-    set edges [wuxcor::delay::record_edges $path $wuxcor::bench::launch_name $corner [file join $base edges] $models]
+    set edges [wuxcor::delay::launch_edges $path [dict get $options work] $corner $models]
     set ramps [dict create]
     foreach edge {rise fall} {
         dict set ramps $edge [wuxcor::delay::full_ramp [dict get $edges $edge] $header $vdd]

@@ -156,6 +156,115 @@ proc wuxcor::ngspice::finished {folder deck expected} {
 }
 
 # ------------------------------------------------------------------------
+# Content stamps
+# ------------------------------------------------------------------------
+
+# Every file that ngspice reads for a deck run in folder, in reading order, as {path how}:
+# read (followed and hashed), kit or missing. A relative path is taken from the folder of
+# the file that names it. Kit files are neither read nor followed, because the model tree
+# is large and is installed read-only.
+proc wuxcor::ngspice::include_tree {deck folder} {
+    set kit ""
+    if {![catch {wuxcor::kit::root} root]} {
+        set kit [file normalize $root]/
+    }
+    set found {}
+    set seen [dict create]
+    include_walk $deck [file normalize $folder] $kit found seen
+    return $found
+}
+
+# Files named in text, each followed where it is named, as ngspice reads them in place.
+proc wuxcor::ngspice::include_walk {text base kit found_name seen_name} {
+    upvar 1 $found_name found $seen_name seen
+    foreach line [split $text \n] {
+        set path [include_of $line]
+        if {$path eq ""} {
+            continue
+        }
+        if {[file pathtype $path] ne "absolute"} {
+            set path [file join $base $path]
+        }
+        set path [file normalize $path]
+        if {[dict exists $seen $path]} {
+            continue
+        }
+        dict set seen $path 1
+        if {![file isfile $path] || ![file readable $path]} {
+            lappend found [list $path missing]
+        } elseif {$kit ne "" && [string first $kit $path] == 0} {
+            lappend found [list $path kit]
+        } else {
+            lappend found [list $path read]
+            set channel [open $path]
+            set body [read $channel]
+            close $channel
+            include_walk $body [file dirname $path] $kit found seen
+        }
+    }
+}
+
+# The file named by an .include, .inc or .lib line, or "". A .lib line with one word opens
+# a section of a library file and names none.
+proc wuxcor::ngspice::include_of {line} {
+    if {![regexp -nocase {^\s*\.(include|inc|lib)\s+(.*)$} $line -> keyword rest]} {
+        return ""
+    }
+    set rest [string trim $rest]
+    if {[regexp {^"([^"]*)"\s*(.*)$} $rest -> path after] || [regexp {^'([^']*)'\s*(.*)$} $rest -> path after]
+        || [regexp {^(\S+)\s*(.*)$} $rest -> path after]} {
+        if {[string tolower $keyword] eq "lib" && [string trim $after] eq ""} {
+            return ""
+        }
+        return $path
+    }
+    return ""
+}
+
+# Stamps of every file a deck reads, one line each: the SHA-256 of a read file, the size
+# and time of a kit file, or missing.
+proc wuxcor::ngspice::content_stamps {deck folder} {
+    set tree [include_tree $deck $folder]
+    set hashed [lmap entry $tree {expr {[lindex $entry 1] eq "read" ? [lindex $entry 0] : [continue]}}]
+    set sums [digests $hashed]
+    set lines {}
+    foreach entry $tree {
+        lassign $entry path how
+        switch -- $how {
+            read {
+                set sums [lassign $sums sum]
+                lappend lines [list sha256 $sum $path]
+            }
+            kit {
+                lappend lines [list stat [file size $path] [file mtime $path] $path]
+            }
+            missing {
+                lappend lines [list missing $path]
+            }
+        }
+    }
+    return [join $lines \n]
+}
+
+# SHA-256 of each file, in order, by one sha256sum run.
+proc wuxcor::ngspice::digests {paths} {
+    if {![llength $paths]} {
+        return {}
+    }
+    require sha256sum
+    set lines [split [string trim [exec sha256sum -- {*}$paths]] \n]
+    if {[llength $lines] != [llength $paths]} {
+        error "sha256sum gave [llength $lines] sums for [llength $paths] files"
+    }
+    return [lmap line $lines {
+        if {![regexp {^\\?([0-9a-f]{64}) } $line -> sum]} {
+            error "sha256sum gave a garbled line: $line"
+        }
+        set sum
+    }]
+}
+
+# ------------------------------------------------------------------------
 # Job lists
 # ------------------------------------------------------------------------
 

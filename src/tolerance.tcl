@@ -178,7 +178,7 @@ namespace eval wuxcor::tolerance {
                       %W/%C/stages/%S/states}
         match        {%W/%C/stages/%S/match}
         driver_edges {%W/%C/liberty/driver_edges}
-        launch_edges {%W/%C/delay/edges}
+        launch_edges {%W/%C/edges/nand_y}
         coupled      {%W/%C/delay/din0_3/%R/rise
                       %W/%C/delay/din0_3/%R/fall
                       %W/%C/delay/din0_3/L800_S0.14/rise

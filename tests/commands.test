@@ -97,7 +97,7 @@ test liberty-no-ngspice {liberty without ngspice fails before it touches earlier
 test delay-no-ngspice {delay without ngspice fails before it touches the edges or run folders} -body {
     set work [file join $::test::commands::root delay_work]
     file delete -force $work
-    set edges [::test::commands::marker [file join $work tt delay edges]]
+    set edges [::test::commands::marker [file join $work tt edges nand_y]]
     set run [::test::commands::marker [file join $work tt delay din0_3 L600_S0.21 rise]]
     set code [catch {::test::commands::without_tools {
         wuxcor::delay::command [list -length 600 -spacing 0.21 -work $work]
@@ -449,7 +449,7 @@ test delay-garbled-route {a garbled route subcircuit of a grid stops delay befor
     set channel [open [file join $routes tt L600_S0.42 route.sp] a]
     puts $channel "Cbroken victim_3 VSS 1.2ff"
     close $channel
-    set markers [list [::test::commands::marker [file join $work tt delay edges]] \
+    set markers [list [::test::commands::marker [file join $work tt edges nand_y]] \
                      [::test::commands::marker [file join $work tt delay din0_3 L75_S0.21 rise]]]
     set code [catch {wuxcor::delay::command [list -routes unseen -work $work -route_dir $routes]} message]
     list $code [string match "*L600_S0.42/route.sp:*: garbled capacitor line*" $message] [lmap path $markers {file exists $path}]
@@ -464,7 +464,7 @@ test lock-delay-holds-route {delay stops at once while the route step of its wor
     wuxcor::lock::step $work tt route
     lassign [::test::commands::run_launcher delay -mode nominal -work $work] code output
     list $code [string match "wuxcor delay: */route_held/tt/route is in use by wuxcor route (test holder) *" $output] \
-        [file exists [file join $work tt delay edges]]
+        [file exists [file join $work tt edges]]
 } -cleanup {
     set wuxcor::lock::holder $saved
 } -result {1 1 0}

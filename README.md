@@ -30,7 +30,7 @@ The steps took the times in the table below on a clean clone, unpinned on the ma
 |---|---|---|
 | `bench` | 9.9 | the stage netlists under `build/stages/tt/` and the launch path under `build/bench/tt/`, no Liberty (timed before the pins shared cells, when it wrote one netlist per pin) |
 | `route` | 1.4 | `victim.spef`, `aggressor.spef` and `route.sp` under `build/routes/tt/L600_S0.21/` |
-| `delay` | 24.5 | run folders under `build/wuxcor/tt/delay/`, and the factors of the five modes and both edges on stdout |
+| `delay` | 24.5 | run folders under `build/wuxcor/tt/delay/`, the launch-path edge recording under `build/wuxcor/tt/edges/`, and the factors of the five modes and both edges on stdout |
 | `correlate` | 32.5 | `build/reports/correlate_L600_S0p21_tt.txt`, ending with `stage_share = 0.8690` and `path_error_pct = 2.241` |
 
 The report is the file to open afterwards. Its header names the fit table and the two Liberty files read, which are the committed `lib/fit/din0_3_tt.txt`, `lib/hd/tt.lib` and `lib/pins/sky130_sram_1kbyte_1rw1r_32x256_8_tt.lib` unless `-fit`, `-hd_lib` or `-stage_lib` names others. Section 6 says how to read it.
@@ -71,6 +71,7 @@ The project drives the tools in the table below, as installed on the machine.
 | ngspice | 45 | every simulation, one thread per run |
 | GNU parallel | 20240222 | run lists, one worker per core |
 | flock (util-linux) | 2.41.5 | one command at a time on a step of the work folder |
+| sha256sum (coreutils) | 9.7 | content stamps of the launch-path edge recording |
 | OpenSTA (`sta`) | 3.1.0 | reading the written Liberty and SPEF, path timing |
 | Yosys | 0.69 | mapping a small design onto the written library |
 | Magic | 8.3 | route drawing and extraction |
@@ -100,7 +101,9 @@ The commands built so far are listed below, written as they paste into bash. Fla
 
 Every command that takes one route (`route`, `delay`, `correlate`, `glitch`) takes 600 µm at 0.21 µm unless `-length` and `-spacing` say otherwise, and a flag given alone keeps the other's default. `-routes` runs a grid in place of that route, and a grid given together with a length or spacing is refused.
 
-The work folder is `build/wuxcor` unless `-work` names another. A command run by hand writes only under `build/` unless a flag names another file (its libraries and fit tables under the work folder, stage netlists, launch paths and routes under `build/stages`, `build/bench` and `build/routes`), so only `make models`, `make stages` and `make fit` write the committed `lib/` and only the report targets write `reports/`. Each ngspice run has its own run folder there (for `delay`, under the net's own folder), and a run that fails or prints no value for a measure stops the command with that folder's path. A run folder that already holds the same deck, with every file it includes unchanged since, and all its values is reused. Every input and tool is checked before a command touches a run folder, and every SPEF, fit table and Liberty file that it will read is parsed, so a command that stops on bad input leaves earlier results as they were. `correlate` and `between` also refuse a Liberty file whose `nom_voltage` and `nom_temperature` are not those of the corner asked for. Each command locks every step folder of the work folder that it writes or reads from (`build/wuxcor/tt/correlate`, for example) with `flock`, and a second command on the same step stops at once with a message that names the holder. `delay` and `correlate` hold the `route` step as well, so that no `route` of the same work folder redraws a route under them. The lock is the work folder's, so commands with different `-work` folders that share `build/routes` are not held apart. Every command that takes a pin checks it against the macro's SPICE netlist and the kit's LEF of the macro, and an unknown pin or one that is not an input stops it with the input pins listed. `bench -characterize {din0[3]}` characterises only the stages named, and `-characterize {}` none.
+The work folder is `build/wuxcor` unless `-work` names another. A command run by hand writes only under `build/` unless a flag names another file (its libraries and fit tables under the work folder, stage netlists, launch paths and routes under `build/stages`, `build/bench` and `build/routes`), so only `make models`, `make stages` and `make fit` write the committed `lib/` and only the report targets write `reports/`. Each ngspice run has its own run folder there (for `delay`, under the net's own folder), and a run that fails or prints no value for a measure stops the command with that folder's path. A run folder that already holds the same deck, with every file it includes unchanged since, and all its values is reused. Every input and tool is checked before a command touches a run folder, and every SPEF, fit table and Liberty file that it will read is parsed, so a command that stops on bad input leaves earlier results as they were. `correlate` and `between` also refuse a Liberty file whose `nom_voltage` and `nom_temperature` are not those of the corner asked for. Each command locks every step folder of the work folder that it writes or reads from (`build/wuxcor/tt/correlate`, for example) with `flock`, and a second command on the same step stops at once with a message that names the holder. `delay`, `correlate` and `glitch` hold the `route` step as well, so that no `route` of the same work folder redraws a route under them.
+
+The nand3_2 output edges of the launch path are recorded once per work folder and corner, in `build/wuxcor/tt/edges/nand_y`, and `delay`, `correlate` and `glitch` all read that recording under the `edges` step lock. The recording is reused only while its deck is the same, every file that the deck reads still has the SHA-256 stamped when it was recorded, and its waveform still matches its own stamp. The files read are the launch path netlist and each file it includes, followed as ngspice resolves them (a relative path from the including file's folder). Kit files are stamped by size and time and are not followed, because the model tree is large and is installed read-only. A recording that fails any of these checks is made again. A new recording whose waveform ends short of the 12 ns transient stops the command. The lock is the work folder's, so commands with different `-work` folders that share `build/routes` are not held apart. Every command that takes a pin checks it against the macro's SPICE netlist and the kit's LEF of the macro, and an unknown pin or one that is not an input stops it with the input pins listed. `bench -characterize {din0[3]}` characterises only the stages named, and `-characterize {}` none.
 
 ## 4. Characterisation
 
@@ -138,7 +141,7 @@ Pins whose cut stages are the same circuit share one stage cell. `bench` flatten
 
 The training routes are 50, 100, 200, 400 and 800 µm long at 0.14, 0.28 and 0.56 µm spacing, and the unseen routes 75, 150, 300 and 600 µm at 0.21 and 0.42 µm. `route` refuses a length or spacing outside the training range.
 
-`delay` simulates inv_1 driving the victim route into the din0[3] stage, with clkbuf_8 driving the aggressor route into an inv_1. The victim driver's input is the nand3_2 output edge of the launch path, recorded once per corner and replayed. One ngspice session per route and victim edge runs the victim with the aggressor quiet, which gives its last threshold crossing t50 at the pin, then the aggressor alone with the victim held, then each mode, with the aggressor placed on the wire at the pin end as the table below gives. The aggressor's end is its extrapolated rail point, the far slew threshold crossing plus a third of its 20 to 80 % time, where a straight ramp through the same thresholds reaches the rail, so ideal ramps give the lecture's −1, 0, 1, 2 and 3.
+`delay` simulates inv_1 driving the victim route into the din0[3] stage, with clkbuf_8 driving the aggressor route into an inv_1. The victim driver's input is the nand3_2 output edge of the launch path, recorded once per work folder and corner (Section 3) and replayed. One ngspice session per route and victim edge runs the victim with the aggressor quiet, which gives its last threshold crossing t50 at the pin, then the aggressor alone with the victim held, then each mode, with the aggressor placed on the wire at the pin end as the table below gives. The aggressor's end is its extrapolated rail point, the far slew threshold crossing plus a third of its 20 to 80 % time, where a straight ramp through the same thresholds reaches the rail, so ideal ramps give the lecture's −1, 0, 1, 2 and 3.
 
 | Mode | Aggressor wire edge | Aggressor driver input ramp | Placement on the victim's quiet t50 |
 |---|---|---|---|
