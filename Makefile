@@ -28,7 +28,7 @@ SAMPLE_STAGES = $(MACRO)_$(CORNER)
 
 export TMPDIR ?= /tmp
 
-.PHONY: demo models stages stage_sample hd_sample fit sample check test signoff bench between correlate delay_report glitch tolerance ci_budget clean
+.PHONY: demo models stages stage_sample hd_sample fit sample check test signoff bench between correlate delay_report glitch tolerance tolerance_timing ci_budget clean
 
 # Main job: the default cells and the default macro's pin stages afresh, then the route
 # that couples most, its Miller factors, and its correlation on the fresh libraries with
@@ -135,9 +135,24 @@ between:
 	$(WUXCOR) between -cells "inv_1 nand3_2" -corner $(CORNER) -lib $(HD) -report reports/between.txt
 
 # Convergence study of the simulator options, from the run folders of make models (the whole
-# grids' sessions), make sample, make test and make correlate
+# grids' sessions), make sample, make test and make correlate; the window and step part of
+# the report stays as it is
 tolerance:
-	$(WUXCOR) tolerance -corner $(CORNER) -report reports/tolerance.txt
+	mkdir -p build/reports
+	$(WUXCOR) tolerance -corner $(CORNER) -report build/reports/tolerance_options.txt
+	sed -n '/^Window and step of the timed deck kinds/,$$p' reports/tolerance.txt > build/reports/tolerance_timing.txt
+	{ cat build/reports/tolerance_options.txt; echo; cat build/reports/tolerance_timing.txt; } > reports/tolerance.txt
+
+# Window and step of the timed deck kinds, from the run folders of the delay runs of the
+# route that couples most, L800_S0.14 and L100_S0.28 (make delay_report), make correlate, make
+# glitch and make stages; the options part of the report stays as it is
+tolerance_timing:
+	mkdir -p build/reports
+	$(WUXCOR) tolerance -part timing -corner $(CORNER) -report build/reports/tolerance_timing.txt
+	awk '/^Window and step of the timed deck kinds/ {exit} {line[n++] = $$0} \
+	    END {while (n > 0 && line[n - 1] == "") n--; for (i = 0; i < n; i++) print line[i]}' \
+	    reports/tolerance.txt > build/reports/tolerance_options.txt
+	{ cat build/reports/tolerance_options.txt; echo; cat build/reports/tolerance_timing.txt; } > reports/tolerance.txt
 
 # CI time by step from a .ci/run log: make ci_budget LOG=FILE RUN="how the run was made",
 # with BEFORE=FILE an earlier budget whose seconds go beside the new ones

@@ -364,3 +364,25 @@ test timed-settled-just-past {a run just past its last threshold at the stop kee
 test timed-unsettled-just-short {a run just short of its last threshold runs again over the bound} -body {
     timed_rc 1.48e-9
 } -result {1e-08 5e-12 1 1.714}
+
+test timing-table-follows-study {every timed kind's window and step is the setting that reports/tolerance.txt chose} -body {
+    set channel [open [wuxcor::path reports tolerance.txt]]
+    set text [read $channel]
+    close $channel
+    set at [string first "Window and step of the timed deck kinds" $text]
+    if {$at < 0} {
+        error "reports/tolerance.txt has no window and step part"
+    }
+    set section [string range $text [string first "Chosen:" $text $at] end]
+    set misses {}
+    set count 0
+    foreach {- kind steps margin} [regexp -all -inline -line {^  (\S+)\s+steps=(\d+) margin=(\S+)\s+[0-9.]+\s+[0-9.]+\s+[0-9.]+} $section] {
+        incr count
+        set margin [expr {$margin eq "0" ? 0 : [string map {ns e-9} $margin]}]
+        lassign [wuxcor::tolerance::timing $kind] table_steps table_margin
+        if {$table_steps != $steps || abs($table_margin - $margin) > 1e-15} {
+            lappend misses "$kind {$table_steps $table_margin} against {$steps $margin}"
+        }
+    }
+    list $count $misses
+} -result [list [dict size $wuxcor::tolerance::timing_sources] {}]
