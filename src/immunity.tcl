@@ -29,6 +29,9 @@ namespace eval wuxcor::immunity {
     variable steps 10
     variable clock_ramp 50e-12
 
+    # Playback bracket on either side of the table value, in V
+    variable near 0.040
+
     # The capture edge comes this long after the width (so that the pulse starts after
     # time zero), Q is read this long after the edge
     variable lead 0.5e-9
@@ -90,6 +93,31 @@ proc wuxcor::immunity::held_line {polarity vdd} {
     return [format "alterparam held = %.6g" [expr {$polarity eq "low" ? 0.0 : $vdd}]]
 }
 
+# Captured-value tests of a polarity: {flip keep}
+proc wuxcor::immunity::senses {polarity} {
+    return [expr {$polarity eq "low" ? {gt lt} : {lt gt}}]
+}
+
+# One run at a pulse height, its captured Q measured as name
+proc wuxcor::immunity::pulse_lines {name polarity amplitude tran read} {
+    set sign [expr {$polarity eq "low" ? 1 : -1}]
+    return [list [format "alterparam amp = %.6g" [expr {$sign * $amplitude}]] reset $tran "meas tran $name find v(q) $read"]
+}
+
+# Halvings of lo and hi, keeping in worst the reading furthest from both rails
+proc wuxcor::immunity::halving_lines {polarity vdd count tran read} {
+    set sign [expr {$polarity eq "low" ? 1 : -1}]
+    set half [format %.6g [expr {$vdd / 2.0}]]
+    lassign [senses $polarity] flip keep
+    return [list \
+        "repeat $count" \
+        "let mid = (lo + hi) / 2" [format "let sm = %d * mid" $sign] "alterparam amp = \$&sm" reset $tran \
+        "meas tran qm find v(q) $read" [format "let d = qm * (%.6g - qm)" $vdd] \
+        "if d gt worst" "let worst = d" "end" \
+        "if qm $flip $half" "let hi = mid" "else" "let lo = mid" "end" \
+        "end"]
+}
+
 # Lines of one bracketed bisection at the width, clock and placement already set: both ends
 # of the bracket, then the bisection only where 0 V keeps and Vdd flips the captured value.
 proc wuxcor::immunity::bisect_lines {tag polarity vdd tread stop {low 0} {high ""}} {
@@ -97,26 +125,63 @@ proc wuxcor::immunity::bisect_lines {tag polarity vdd tread stop {low 0} {high "
     if {$high eq ""} {
         set high $vdd
     }
-    set sign [expr {$polarity eq "low" ? 1 : -1}]
     set half [format %.6g [expr {$vdd / 2.0}]]
-    set flip [expr {$polarity eq "low" ? "gt" : "lt"}]
-    set keep [expr {$polarity eq "low" ? "lt" : "gt"}]
+    lassign [senses $polarity] flip keep
     set tran [wuxcor::delay::tran_line $stop]
     set read [format "at=%.6g" $tread]
     return [list \
-        [format "alterparam amp = %.6g" [expr {$sign * $low}]] reset $tran "meas tran qa_$tag find v(q) $read" "let qa = qa_$tag" \
-        [format "alterparam amp = %.6g" [expr {$sign * $high}]] reset $tran "meas tran qb_$tag find v(q) $read" \
-        "let qb = qb_$tag" [format "let lo = %.6g" $low] [format "let hi = %.6g" $high] "let worst = 0" \
+        {*}[pulse_lines qa_$tag $polarity $low $tran $read] "let qa = qa_$tag" \
+        {*}[pulse_lines qb_$tag $polarity $high $tran $read] "let qb = qb_$tag" \
+        [format "let lo = %.6g" $low] [format "let hi = %.6g" $high] "let worst = 0" \
         "let go = 0" "if qb $flip $half" "if qa $keep $half" "let go = 1" "end" "end" \
-        "if go gt 0.5" \
-        "repeat $steps" \
-        "let mid = (lo + hi) / 2" [format "let sm = %d * mid" $sign] "alterparam amp = \$&sm" reset $tran \
-        "meas tran qm find v(q) $read" [format "let d = qm * (%.6g - qm)" $vdd] \
-        "if d gt worst" "let worst = d" "end" \
-        "if qm $flip $half" "let hi = mid" "else" "let lo = mid" "end" \
-        "end" \
-        "end" \
+        "if go gt 0.5" {*}[halving_lines $polarity $vdd $steps $tran $read] "end" \
         "let lo_$tag = lo" "let hi_$tag = hi" "let worst_$tag = worst" "print lo_$tag hi_$tag worst_$tag"]
+}
+
+# The playback bracket around a table value: {low high count}, clamped to 0 and Vdd, with
+# enough halvings to end no wider than the full bracket does
+proc wuxcor::immunity::near_bracket {value vdd} {
+    variable steps
+    variable near
+    if {![string is double -strict $value] || $value < 0 || $value > $vdd} {
+        error "table value '$value' V is not between 0 and [format %.4g $vdd] V"
+    }
+    set low [format %.6g [expr {max(0.0, $value - $near)}]]
+    set high [format %.6g [expr {min($vdd, $value + $near)}]]
+    set count 0
+    while {($high - $low) * 2 ** $steps > $vdd * 2 ** $count} {
+        incr count
+    }
+    return [list $low $high $count]
+}
+
+# A playback bisection that starts from the table value's bracket. Where that bracket does
+# not hold, the session runs bisect_lines unchanged, so the figure and every refusal are
+# those of the full bracket. qa and qb are the captured Q at the ends actually bisected, and
+# full tells which bracket that was.
+proc wuxcor::immunity::bracketed_lines {tag polarity vdd tread stop value} {
+    lassign [near_bracket $value $vdd] low high count
+    set half [format %.6g [expr {$vdd / 2.0}]]
+    lassign [senses $polarity] flip keep
+    set tran [wuxcor::delay::tran_line $stop]
+    set read [format "at=%.6g" $tread]
+    return [list \
+        {*}[pulse_lines ql_$tag $polarity $low $tran $read] "let ql = ql_$tag" \
+        {*}[pulse_lines qh_$tag $polarity $high $tran $read] "let qh = qh_$tag" \
+        "let full = 1" "if qh $flip $half" "if ql $keep $half" "let full = 0" "end" "end" \
+        "if full lt 0.5" \
+        [format "let lo = %.6g" $low] [format "let hi = %.6g" $high] "let worst = 0" \
+        {*}[halving_lines $polarity $vdd $count $tran $read] \
+        "let qa_$tag = ql" "let qb_$tag = qh" "let lo_$tag = lo" "let hi_$tag = hi" "let worst_$tag = worst" \
+        "print qa_$tag qb_$tag lo_$tag hi_$tag worst_$tag" \
+        "else" \
+        {*}[bisect_lines $tag $polarity $vdd $tread $stop] \
+        "end" \
+        "let full_$tag = full" "print full_$tag"]
+}
+
+proc wuxcor::immunity::bracketed_names {tag} {
+    return [list ql_$tag qh_$tag full_$tag {*}[bisect_names $tag]]
 }
 
 # The pin-to-master delay at one width: a small pulse with clk0 held low, from its peak to
@@ -244,7 +309,6 @@ proc wuxcor::immunity::flipped {q polarity vdd what} {
 # One bisection: {kind immune|point amplitude lo hi qa qb}; a 0 V pulse that flips fails
 # with both captured values.
 proc wuxcor::immunity::bisection {values tag polarity vdd what} {
-    variable settled_share
     set qa [dict get $values qa_$tag]
     set qb [dict get $values qb_$tag]
     set zero [flipped $qa $polarity $vdd "$what, 0 V pulse"]
@@ -256,13 +320,41 @@ proc wuxcor::immunity::bisection {values tag polarity vdd what} {
     if {!$full} {
         return [dict create kind immune qa $qa qb $qb]
     }
+    return [point_of $values $tag $vdd $what]
+}
+
+# The point of a bisection that ran, once its halvings have all settled
+proc wuxcor::immunity::point_of {values tag vdd what} {
+    variable settled_share
     set bound [expr {$settled_share * (1.0 - $settled_share) * $vdd * $vdd}]
     if {[dict get $values worst_$tag] > $bound} {
         error "$what: Q did not settle within [expr {int($settled_share * 100)}] % of a rail in the bisection"
     }
     set lo [dict get $values lo_$tag]
     set hi [dict get $values hi_$tag]
-    return [dict create kind point amplitude [expr {($lo + $hi) / 2.0}] lo $lo hi $hi qa $qa qb $qb]
+    return [dict create kind point amplitude [expr {($lo + $hi) / 2.0}] lo $lo hi $hi \
+                qa [dict get $values qa_$tag] qb [dict get $values qb_$tag]]
+}
+
+# A playback bisection from the table value's bracket, as bisection gives it, with bracket
+# held or fell_back. The session's choice of bracket must agree with its own readings.
+proc wuxcor::immunity::bracketed {values tag polarity vdd value what} {
+    lassign [near_bracket $value $vdd] low high
+    set full [dict get $values full_$tag]
+    if {$full != 0 && $full != 1} {
+        error "$what: the session's bracket flag is $full, not 0 or 1"
+    }
+    set below [flipped [dict get $values ql_$tag] $polarity $vdd [format "%s, %.4g V pulse" $what $low]]
+    set above [flipped [dict get $values qh_$tag] $polarity $vdd [format "%s, %.4g V pulse" $what $high]]
+    set held [expr {!$below && $above}]
+    if {$held == $full} {
+        error [format "%s: the session %s the bracket %.4g to %.4g V, but captured Q %.4f V and %.4f V at its ends" \
+                   $what [expr {$full ? "left" : "kept"}] $low $high [dict get $values ql_$tag] [dict get $values qh_$tag]]
+    }
+    if {$held} {
+        return [dict merge [point_of $values $tag $vdd $what] [dict create bracket held]]
+    }
+    return [dict merge [bisection $values $tag $polarity $vdd $what] [dict create bracket fell_back]]
 }
 
 # The curve of a session: each listed width immune or a point, the narrowest flipping
@@ -700,10 +792,11 @@ proc wuxcor::immunity::unseen_widths {points} {
 }
 
 # Playback session of one pin and polarity: for each width the delay run, then a bisection
-# at the curve's offset corrected by the delay, or over every offset where own is 1.
-proc wuxcor::immunity::playback_runs {polarity vdd curve widths own} {
+# at the curve's offset corrected by the delay, or over every offset where own is 1, each
+# from the table's bracket at that width.
+proc wuxcor::immunity::playback_runs {polarity vdd curve table widths own} {
     variable offsets
-    set lines [list {*}[preamble] [held_line $polarity $vdd]]
+    set lines [list {*}[preamble] "let ql = 0" "let qh = 0" "let full = 0" [held_line $polarity $vdd]]
     set i 0
     foreach width $widths {
         lappend lines "let dly_p$i = 0"
@@ -717,18 +810,19 @@ proc wuxcor::immunity::playback_runs {polarity vdd curve widths own} {
     set i 0
     foreach width $widths {
         lassign [timing $width] tclk tread stop
+        set value [interpolate $table $width]
         lappend lines "alterparam pw = [format %.6g $width]" [format "alterparam tclk = %.6g" $tclk]
         if {[lindex $own $i]} {
             set k 0
             foreach offset $offsets {
                 lappend lines [format "alterparam tpk = %.6g" [expr {$tclk + $offset}]] \
-                    {*}[bisect_lines p${i}_$k $polarity $vdd $tread $stop]
+                    {*}[bracketed_lines p${i}_$k $polarity $vdd $tread $stop $value]
                 incr k
             }
         } else {
             lappend lines [format "let tpk = %.9g + %.9g - (dly_p%d - %.9g)" $tclk [dict get $curve offset] $i \
                                [dict get $curve middle_delay]] "alterparam tpk = \$&tpk" \
-                {*}[bisect_lines p$i $polarity $vdd $tread $stop]
+                {*}[bracketed_lines p$i $polarity $vdd $tread $stop $value]
         }
         incr i
     }
@@ -743,28 +837,35 @@ proc wuxcor::immunity::playback_names {widths own} {
         lappend names dly_p$i
         if {[lindex $own $i]} {
             for {set k 0} {$k < [llength $offsets]} {incr k} {
-                lappend names {*}[bisect_names p${i}_$k]
+                lappend names {*}[bracketed_names p${i}_$k]
             }
         } else {
-            lappend names {*}[bisect_names p$i]
+            lappend names {*}[bracketed_names p$i]
         }
         incr i
     }
     return $names
 }
 
-# The playback rows of a session: width, bisected height, the table's, the difference.
+# The playback rows of a session: width, bisected height, the table's, the difference, and
+# whether the table's bracket held. An own search also counts its offsets that fell back.
 proc wuxcor::immunity::playback_rows {values polarity vdd widths own table source} {
     variable offsets
     set rows {}
     set i 0
     foreach width $widths {
         set what [format "%s: width %.4g ps" $source [expr {$width * 1e12}]]
+        set expected [interpolate $table $width]
+        set fell 0
         if {[lindex $own $i]} {
             set tried {}
             set k 0
             foreach offset $offsets {
-                set result [bisection $values p${i}_$k $polarity $vdd [format "%s, offset %.4g ps" $what [expr {$offset * 1e12}]]]
+                set result [bracketed $values p${i}_$k $polarity $vdd $expected \
+                                [format "%s, offset %.4g ps" $what [expr {$offset * 1e12}]]]
+                if {[dict get $result bracket] eq "fell_back"} {
+                    incr fell
+                }
                 if {[dict get $result kind] eq "point"} {
                     lappend tried [dict merge $result [dict create offset $offset]]
                 }
@@ -775,14 +876,14 @@ proc wuxcor::immunity::playback_rows {values polarity vdd widths own table sourc
             }
             set result [least $tried amplitude]
         } else {
-            set result [bisection $values p$i $polarity $vdd $what]
+            set result [bracketed $values p$i $polarity $vdd $expected $what]
             if {[dict get $result kind] ne "point"} {
                 error "$what keeps the captured value at [format %.4g $vdd] V inside the curve's range"
             }
             dict set result offset ""
+            set fell [expr {[dict get $result bracket] eq "fell_back"}]
         }
-        set expected [interpolate $table $width]
-        lappend rows [dict merge $result [dict create width $width table $expected own [lindex $own $i] \
+        lappend rows [dict merge $result [dict create width $width table $expected own [lindex $own $i] fell $fell \
                                                  error [expr {[dict get $result amplitude] - $expected}]]]
         incr i
     }
@@ -876,7 +977,7 @@ proc wuxcor::immunity::playback {options} {
         lassign $plan pin polarity curve table widths own
         set folder [file join $base [wuxcor::delay::net_folder $pin] $polarity]
         set deck [deck [dict get $stages $pin file] [dict get $stages $pin cell] $models $corner \
-                      [playback_runs $polarity $vdd $curve $widths $own] \
+                      [playback_runs $polarity $vdd $curve $table $widths $own] \
                       "noise table playback of [dict get $stages $pin cell] held $polarity"]
         if {![wuxcor::ngspice::finished $folder $deck [playback_names $widths $own]]} {
             lappend folders [wuxcor::ngspice::prepare $folder $deck]
@@ -916,19 +1017,33 @@ proc wuxcor::immunity::longest_own {folders sessions} {
 }
 
 proc wuxcor::immunity::playback_lines {result} {
+    variable near
+    variable offsets
     set lines [list "Noise tables of [wuxcor::relative [dict get $result lib]] played back in ngspice at widths that the curves" \
                    "([wuxcor::relative [dict get $result curves]]) never saw; 'own' rows searched their own worst offset." \
                    "One session per stage cell and polarity, for every pin that the cell answers for:"]
     dict for {pin stage} [dict get $result stages] {
         lappend lines "  [pins_text $pin $stage]: [dict get $stage cell]"
     }
-    lappend lines [format "  %-9s %-5s %10s %10s %10s %9s  %s" pin held "width ps" "ngspice V" "table V" "error mV" placement]
+    lappend lines "Each bisection starts from the table value +-[format %.0f [expr {$near * 1e3}]] mV and falls back to 0 to Vdd where the flip lies outside."
+    lappend lines [format "  %-9s %-5s %10s %10s %10s %9s  %-9s  %s" pin held "width ps" "ngspice V" "table V" "error mV" bracket placement]
+    set bisections 0
+    set fell 0
     foreach row [dict get $result rows] {
-        set placement [expr {[dict get $row own] ? [format "own offset %.0f ps" [expr {[dict get $row offset] * 1e12}]] : "curve's offset"}]
-        lappend lines [format "  %-9s %-5s %10.1f %10.4f %10.4f %+9.2f  %s" [dict get $row pin] [dict get $row polarity] \
+        if {[dict get $row own]} {
+            set placement [format "own offset %.0f ps, %d of %d offsets fell back" [expr {[dict get $row offset] * 1e12}] \
+                               [dict get $row fell] [llength $offsets]]
+            incr bisections [llength $offsets]
+        } else {
+            set placement "curve's offset"
+            incr bisections
+        }
+        incr fell [dict get $row fell]
+        lappend lines [format "  %-9s %-5s %10.1f %10.4f %10.4f %+9.2f  %-9s  %s" [dict get $row pin] [dict get $row polarity] \
                            [expr {[dict get $row width] * 1e12}] [dict get $row amplitude] [dict get $row table] \
-                           [expr {[dict get $row error] * 1e3}] $placement]
+                           [expr {[dict get $row error] * 1e3}] [string map {_ " "} [dict get $row bracket]] $placement]
     }
+    lappend lines "bracket: $fell of $bisections bisections fell back"
     set worst [dict get $result worst]
     lappend lines [format "worst: %s held %s at %.1f ps, %+.2f mV" [dict get $worst pin] [dict get $worst polarity] \
                        [expr {[dict get $worst width] * 1e12}] [expr {[dict get $worst error] * 1e3}]] \

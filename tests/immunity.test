@@ -186,6 +186,178 @@ foreach width {60e-12 1.2e-9} {
 }
 
 # ------------------------------------------------------------------------
+# Playback bracket around the table value
+# ------------------------------------------------------------------------
+
+test near-bracket-middle {a table value of 1 V gives 0.96 to 1.04 V in 6 halvings (1.25 mV)} -body {
+    wuxcor::immunity::near_bracket 1.0 1.8
+} -result {0.96 1.04 6}
+
+test near-bracket-clamped {the bracket is clamped at 0 and at Vdd, and the narrower one takes 5 halvings} -body {
+    list [wuxcor::immunity::near_bracket 0.01 1.8] [wuxcor::immunity::near_bracket 1.79 1.8]
+} -result {{0 0.05 5} {1.75 1.8 5}}
+
+test near-bracket-resolution {every bracket ends no wider than the full one's 1.8 V / 2^10, with no halving to spare} -body {
+    set misses {}
+    foreach value {0 0.02 0.04 0.3 0.9 1.2345 1.76 1.8} {
+        lassign [wuxcor::immunity::near_bracket $value 1.8] low high count
+        set final [expr {($high - $low) / 2 ** $count}]
+        set previous [expr {($high - $low) / 2 ** ($count - 1)}]
+        if {$final > 1.8 / 1024 || $previous <= 1.8 / 1024} {
+            lappend misses "$value: $low to $high in $count"
+        }
+    }
+    set misses
+} -result {}
+
+test near-bracket-refused {a table value above Vdd, below 0 or not a number is refused} -body {
+    lmap value {1.81 -0.001 x} {
+        catch {wuxcor::immunity::near_bracket $value 1.8} message
+        set message
+    }
+} -result {{table value '1.81' V is not between 0 and 1.8 V} {table value '-0.001' V is not between 0 and 1.8 V} {table value 'x' V is not between 0 and 1.8 V}}
+
+namespace eval ::test::immunity {
+    # Readings of one playback bisection at a table value of 1 V, whose bracket held
+    variable held {ql_p0 0 qh_p0 1.8 full_p0 0 qa_p0 0 qb_p0 1.8 lo_p0 0.99 hi_p0 0.99125 worst_p0 0}
+}
+
+test bracket-held-read {a bracket that held gives the middle of its last halving} -body {
+    set result [wuxcor::immunity::bracketed $::test::immunity::held p0 low 1.8 1.0 w]
+    list [dict get $result bracket] [dict get $result kind] [dict get $result amplitude]
+} -result {held point 0.990625}
+
+test bracket-flag-disagrees {a session whose bracket flag disagrees with its end readings fails, either way} -body {
+    set left [dict replace $::test::immunity::held full_p0 1]
+    set kept [dict replace $::test::immunity::held qh_p0 0]
+    list [catch {wuxcor::immunity::bracketed $left p0 low 1.8 1.0 w} one] $one \
+        [catch {wuxcor::immunity::bracketed $kept p0 low 1.8 1.0 w} two] $two
+} -result {1 {w: the session left the bracket 0.96 to 1.04 V, but captured Q 0.0000 V and 1.8000 V at its ends} 1 {w: the session kept the bracket 0.96 to 1.04 V, but captured Q 0.0000 V and 0.0000 V at its ends}}
+
+test bracket-flag-garbled {a bracket flag other than 0 or 1 fails} -body {
+    wuxcor::immunity::bracketed [dict replace $::test::immunity::held full_p0 0.5] p0 low 1.8 1.0 w
+} -returnCodes error -result {w: the session's bracket flag is 0.5, not 0 or 1}
+
+test bracket-end-unsettled {a bracket end whose Q has not settled fails} -body {
+    wuxcor::immunity::bracketed [dict replace $::test::immunity::held qh_p0 0.9] p0 low 1.8 1.0 w
+} -returnCodes error -result {w, 1.04 V pulse: Q at 0.9000 V has not settled}
+
+test bracket-fell-back-zero-flips {after a fall-back a 0 V pulse that flips still fails the width} -body {
+    wuxcor::immunity::bracketed {ql_p0 1.8 qh_p0 1.8 full_p0 1 qa_p0 1.8 qb_p0 1.8 lo_p0 0 hi_p0 1.8 worst_p0 0} \
+        p0 low 1.8 1.0 w
+} -returnCodes error -result {w: a 0 V pulse flips the captured value (captured Q 1.8000 V with a 0 V pulse and 1.8000 V with a 1.8 V pulse)}
+
+test bracket-fell-back-vdd-keeps {after a fall-back a width that keeps the value at Vdd is still refused} -body {
+    set values {dly_p0 0 ql_p0 0 qh_p0 0 full_p0 1 qa_p0 0 qb_p0 0 lo_p0 0 hi_p0 1.8 worst_p0 0}
+    wuxcor::immunity::playback_rows $values low 1.8 1e-10 0 {5e-11 1.0 2e-10 1.0} session
+} -returnCodes error -result {session: width 100 ps keeps the captured value at 1.8 V inside the curve's range}
+
+# ngspice: stand-ins of tests/cases/threshold_stage.sp that flip at a pulse height of 1.0 V
+# whatever the width and placement. A full bisection at each width gives the reference, and
+# the playback then runs from tables 30 mV and 60 mV above and below it. The tables are
+# offset from the reference and not from 1.0 V itself, because 30 and 60 mV are whole
+# numbers of 1.25 mV halvings, so one halving would land on the threshold and leave Q at
+# mid-rail.
+namespace eval ::test::immunity {
+    variable threshold [wuxcor::path tests cases threshold_stage.sp]
+    variable near_widths {60e-12 200e-12 700e-12 2.4e-9}
+    variable near_offsets {0.030 -0.030 0.060 -0.060}
+
+    # Full bisections at each width, at the curve offset's placement: {width amplitude ...}
+    proc reference {cell polarity} {
+        variable threshold
+        variable corner_params
+        variable near_widths
+        variable root
+        set lines [list {*}[wuxcor::immunity::preamble] [wuxcor::immunity::held_line $polarity 1.8]]
+        set names {}
+        set i 0
+        foreach width $near_widths {
+            lassign [wuxcor::immunity::timing $width] tclk tread stop
+            lappend lines "alterparam pw = $width" "alterparam tclk = $tclk" "alterparam tpk = [expr {$tclk + 0.2e-9}]" \
+                {*}[wuxcor::immunity::bisect_lines r$i $polarity 1.8 $tread $stop]
+            lappend names {*}[wuxcor::immunity::bisect_names r$i]
+            incr i
+        }
+        set deck [wuxcor::immunity::deck $threshold $cell $corner_params tt $lines "reference of $cell"]
+        set values [run_deck [file join $root near_reference_$polarity] $deck $names]
+        set points {}
+        set i 0
+        foreach width $near_widths {
+            lappend points $width [dict get [wuxcor::immunity::bisection $values r$i $polarity 1.8 reference] amplitude]
+            incr i
+        }
+        return $points
+    }
+
+    # A table flat around each width at the reference plus that width's offset
+    proc offset_table {reference} {
+        variable near_offsets
+        set table {}
+        foreach {width amplitude} $reference offset $near_offsets {
+            set value [format %.6g [expr {$amplitude + $offset}]]
+            lappend table [expr {0.9 * $width}] $value [expr {1.1 * $width}] $value
+        }
+        return $table
+    }
+
+    # Playback rows of a stand-in, the narrowest width searching its own offset
+    proc near_rows {cell polarity table} {
+        variable threshold
+        variable corner_params
+        variable near_widths
+        variable root
+        set curve [dict create offset 0.2e-9 middle_delay 0]
+        set own {1 0 0 0}
+        set deck [wuxcor::immunity::deck $threshold $cell $corner_params tt \
+                      [wuxcor::immunity::playback_runs $polarity 1.8 $curve $table $near_widths $own] "playback of $cell"]
+        set values [run_deck [file join $root near_playback_$polarity] $deck \
+                        [wuxcor::immunity::playback_names $near_widths $own]]
+        return [wuxcor::immunity::playback_rows $values $polarity 1.8 $near_widths $own $table $cell]
+    }
+}
+
+foreach {cell polarity} {threshold_rising low threshold_falling high} {
+    test near-exact-$polarity "held $polarity: tables 30 mV off hold the bracket and 60 mV off fall back, above and below, each with the full bisection's error within 1.8 V / 2^10" -body {
+        set reference [::test::immunity::reference $cell $polarity]
+        set table [::test::immunity::offset_table $reference]
+        set rows [::test::immunity::near_rows $cell $polarity $table]
+        set misses {}
+        foreach row $rows {width amplitude} $reference {
+            set full [expr {$amplitude - [dict get $row table]}]
+            if {abs([dict get $row error] - $full) > 1.8 / 1024} {
+                lappend misses [format "%.4g ps: %+.3f mV against %+.3f mV" [expr {$width * 1e12}] \
+                                    [expr {[dict get $row error] * 1e3}] [expr {$full * 1e3}]]
+            }
+        }
+        list [lmap row $rows {dict get $row bracket}] [lmap row $rows {dict get $row fell}] $misses
+    } -result {{held held fell_back fell_back} {0 0 1 1} {}}
+}
+
+test near-threshold {a bracket that held lies within half its last halving (0.625 mV) of the stand-in's 1.0 V} -body {
+    set reference [::test::immunity::reference threshold_rising low]
+    set rows [::test::immunity::near_rows threshold_rising low [::test::immunity::offset_table $reference]]
+    lmap row [lrange $rows 0 1] {
+        expr {abs([dict get $row amplitude] - 1.0) <= 0.000625 ? "ok" : [dict get $row amplitude]}
+    }
+} -result {ok ok}
+
+foreach {name cell message} {
+    never stuck_low {session: width 200 ps keeps the captured value at 1.8 V inside the curve's range}
+    zero stuck_high {session: width 200 ps: a 0 V pulse flips the captured value (captured Q 1.8000 V with a 0 V pulse and 1.8000 V with a 1.8 V pulse)}
+} {
+    test near-stuck-$name "the playback bracket on the stand-in $cell falls back and fails as the full bracket does" -body {
+        set table {1e-10 1.0 4e-10 1.0}
+        set deck [wuxcor::immunity::deck $::test::immunity::stuck $cell $::test::immunity::corner_params tt \
+                      [wuxcor::immunity::playback_runs low 1.8 [dict create offset 0.2e-9 middle_delay 0] $table 2e-10 0] \
+                      "playback of $cell"]
+        set values [::test::immunity::run_deck [file join $::test::immunity::root near_$name] $deck \
+                        [wuxcor::immunity::playback_names 2e-10 0]]
+        wuxcor::immunity::playback_rows $values low 1.8 2e-10 0 $table session
+    } -returnCodes error -result $message
+}
+
+# ------------------------------------------------------------------------
 # The sample curve that make sample builds (din0[3] held low)
 # ------------------------------------------------------------------------
 
