@@ -225,7 +225,14 @@ The report ends with the route verdict. For every route and held level the drive
 | `playback_csb0_low` | `immunity_csb0_low` | csb0 | low |
 | `playback_csb0_high` | `immunity_csb0_high` | csb0 | high |
 
-Each playback bisection starts from a bracket of ±40 mV around the table's value at its width, clamped to 0 and Vdd, and both ends are run first. Where the lower end keeps the captured value and the upper end flips it, the session bisects between them in as many halvings as bring the bracket to 1.76 mV (Vdd/2^10) or below, which is 6 halvings (1.25 mV) for the whole 80 mV. Otherwise the session falls back to the full bisection described above, with its own 0 V and Vdd runs and all of its rules, so a width that keeps the value at Vdd is refused as before. Each row of the report names the bracket that its figure came from (`held` or `fell back`), and a row with an own offset search counts the offsets that fell back. Most offsets of a search need well above the table's value, so they fall back and cost two runs more than before.
+Each playback bisection starts from a bracket of ±40 mV around the table's value at its width, clamped to 0 and Vdd, and both ends are run first. Where the lower end keeps the captured value and the upper end flips it, the session bisects between them in as many halvings as bring the bracket to 1.76 mV (Vdd/2^10) or below, which is 6 halvings (1.25 mV) for the whole 80 mV. Otherwise the session falls back to the full bisection described above, with its own 0 V and Vdd runs and all of its rules, so a width that keeps the value at Vdd is refused as before. Each row of the report names the bracket that its figure came from (`held` or `fell back`), and a row with an own offset search counts the offsets that fell back. Most offsets of a search need well above the table's value, so they fall back and cost two runs more than before. The table below gives the transients of the four signoff benches at tt with the full bracket and with the table's bracket. Every reported error moved by at most 1.12 mV, within the full bracket's resolution.
+
+| Bench | Transients, full bracket | Transients, table's bracket | Bisections that fell back |
+|---|---|---|---|
+| `playback_din0_3_low` | 82 | 76 | 5 of 9 |
+| `playback_din0_3_high` | 52 | 36 | 0 of 4 |
+| `playback_csb0_low` | 52 | 36 | 0 of 4 |
+| `playback_csb0_high` | 72 | 66 | 5 of 9 |
 
 CI rebuilds the curve of din0[3] held low into the stage sample at four widths of the list (`immunity -sample 1`: 85.9 ps, 395.7 ps, 1.096 ns and 3.034 ns, the middle width among them because the alignment runs there), and signoff compares it with the committed `lib/pins/sample/`. The fault `table_step_read.patch` reads each noise table as steps, the height of the listed width below, which the playback must refuse; its entry reruns the row of din0[3] held high, the shortest of the four benches. On 2 cores part 2 added about 14.6 minutes to CI, against the plan's 8 for glitch at tt: the immunity sample 216 s, `tests/immunity.test` 43 s, the `glitch_immunity` bench about 295 s of signoff's spec step and its fault about 323 s of the faults step (`reports/ci_budget.txt`, the clean-clone run of 5d6c6e8, 52.0 minutes in all).
 
