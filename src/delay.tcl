@@ -266,14 +266,17 @@ proc wuxcor::delay::later {a b} {
 }
 
 # One transient of a timed session (wuxcor::tolerance::timing_lines). The maximum step is
-# the run's fastest edge over edge_steps. The run stops window_margin after known, the
+# the run's fastest edge (in s, or a vector that holds it) over edge_steps. The run stops window_margin after known, the
 # latest event that earlier runs measured or that this run places, but never past the
 # bound. checks holds {node edge} pairs: at the stop each node must lie past the last slew
 # threshold of its edge, after which no measured threshold is crossed again. A run that
 # has not settled so runs again over the bound, and widened counts it.
 proc wuxcor::delay::timed_tran {fastest known bound checks header vdd} {
+    if {[string is double -strict $fastest]} {
+        set fastest [format %.9g $fastest]
+    }
     set lines [list [format "let step_at = %.9g" [expr {$bound / 2000.0}]] \
-        "if edge_steps gt 0" [format "let step_at = %.9g / edge_steps" $fastest] "end" \
+        "if edge_steps gt 0" "let step_at = $fastest / edge_steps" "end" \
         [format "let stop_at = %.9g" $bound]]
     if {$known ne ""} {
         lappend lines "if window_margin gt 0" "let stop_at = $known + window_margin" "end" \

@@ -798,7 +798,7 @@ proc wuxcor::glitch::scaled_runs {shape level vdd} {
     set tread [expr {$tclk + $wuxcor::immunity::settle}]
     set stop [expr {$tread + 50e-12}]
     set lines [list {*}[wuxcor::immunity::preamble] [wuxcor::immunity::held_line $polarity $vdd] \
-                   [format "alterparam tclk = %.6g" $tclk]]
+                   [wuxcor::immunity::edge_line [dict get $shape before]] [format "alterparam tclk = %.6g" $tclk]]
     set k 0
     foreach offset $wuxcor::immunity::offsets {
         lappend lines [format "alterparam tpk = %.6g" [expr {$tclk + $offset}]] \

@@ -84,8 +84,21 @@ proc wuxcor::immunity::timing {width} {
 # Vectors that the loops read, declared in the const plot before any analysis so that
 # every later plot updates the same ones.
 proc wuxcor::immunity::preamble {} {
-    return {"let lo = 0" "let hi = 0" "let mid = 0" "let sm = 0" "let worst = 0" "let d = 0" "let go = 0"
-        "let best = 0" "let boff = 0" "let tpk = 0" "let qa = 0" "let qb = 0"}
+    return [list {*}[wuxcor::tolerance::timing_lines immunity] "let edge_at = 0" \
+        "let lo = 0" "let hi = 0" "let mid = 0" "let sm = 0" "let worst = 0" "let d = 0" "let go = 0" \
+        "let best = 0" "let boff = 0" "let tpk = 0" "let qa = 0" "let qb = 0"]
+}
+
+# The fastest stimulus edge of the runs that follow: the pulse's own edge or the clk0 ramp,
+# whichever is shorter; every tran of the session takes its maximum step from it
+proc wuxcor::immunity::edge_line {rise} {
+    variable clock_ramp
+    return [format "let edge_at = %.6g" [expr {min($rise, $clock_ramp)}]]
+}
+
+# The transient of an immunity run, which stops at its bound: the read of Q and a margin
+proc wuxcor::immunity::tran_lines {stop} {
+    return [join [wuxcor::delay::timed_tran edge_at "" $stop {} {} 0] \n]
 }
 
 # The pin's held level; every run after it resets the circuit.
@@ -127,7 +140,7 @@ proc wuxcor::immunity::bisect_lines {tag polarity vdd tread stop {low 0} {high "
     }
     set half [format %.6g [expr {$vdd / 2.0}]]
     lassign [senses $polarity] flip keep
-    set tran [wuxcor::delay::tran_line $stop]
+    set tran [tran_lines $stop]
     set read [format "at=%.6g" $tread]
     return [list \
         {*}[pulse_lines qa_$tag $polarity $low $tran $read] "let qa = qa_$tag" \
@@ -163,7 +176,7 @@ proc wuxcor::immunity::bracketed_lines {tag polarity vdd tread stop value} {
     lassign [near_bracket $value $vdd] low high count
     set half [format %.6g [expr {$vdd / 2.0}]]
     lassign [senses $polarity] flip keep
-    set tran [wuxcor::delay::tran_line $stop]
+    set tran [tran_lines $stop]
     set read [format "at=%.6g" $tread]
     return [list \
         {*}[pulse_lines ql_$tag $polarity $low $tran $read] "let ql = ql_$tag" \
@@ -193,8 +206,8 @@ proc wuxcor::immunity::delay_lines {tag polarity vdd width} {
     set stop [expr {$peak + $width + 0.6e-9}]
     # the probe inverts: a rising pulse pulls it down
     set extreme [expr {$polarity eq "low" ? "min_at" : "max_at"}]
-    return [list "alterparam pw = [format %.6g $width]" "alterparam tclk = 1" [format "alterparam tpk = %.6g" $peak] \
-        [format "alterparam amp = %.6g" [expr {$sign * $probe_share * $vdd}]] reset [wuxcor::delay::tran_line $stop] \
+    return [list "alterparam pw = [format %.6g $width]" [edge_line $width] "alterparam tclk = 1" [format "alterparam tpk = %.6g" $peak] \
+        [format "alterparam amp = %.6g" [expr {$sign * $probe_share * $vdd}]] reset [tran_lines $stop] \
         [format "meas tran tx_%s %s v(probe) from=%.6g to=%.6g" $tag $extreme [expr {$peak - $width}] [expr {0.999 * $stop}]] \
         [format "let dly_%s = tx_%s - %.9g" $tag $tag $peak] "print dly_$tag"]
 }
@@ -265,7 +278,7 @@ proc wuxcor::immunity::curve_runs {polarity vdd {sample 0}} {
         [format "let boff = %.6g" [lindex $offsets 0]]
     set k 0
     foreach offset $offsets {
-        lappend lines "alterparam pw = [format %.6g $width]" [format "alterparam tclk = %.6g" $tclk] \
+        lappend lines "alterparam pw = [format %.6g $width]" [edge_line $width] [format "alterparam tclk = %.6g" $tclk] \
             [format "alterparam tpk = %.6g" [expr {$tclk + $offset}]] \
             {*}[bisect_lines a$k $polarity $vdd $tread $stop] \
             "if qb [expr {$polarity eq {low} ? {gt} : {lt}}] [format %.6g [expr {$vdd / 2.0}]]" \
@@ -277,7 +290,7 @@ proc wuxcor::immunity::curve_runs {polarity vdd {sample 0}} {
         set width [lindex $widths $i]
         lassign [timing $width] tclk tread stop
         lappend lines "* width [format %.4g [expr {$width * 1e12}]] ps" \
-            "alterparam pw = [format %.6g $width]" [format "alterparam tclk = %.6g" $tclk] \
+            "alterparam pw = [format %.6g $width]" [edge_line $width] [format "alterparam tclk = %.6g" $tclk] \
             [format "let tpk = %.9g + boff - (dly_w%d - dly_w%d)" $tclk $i $m] "alterparam tpk = \$&tpk" \
             "let tpk_w$i = tpk" "print tpk_w$i" \
             {*}[bisect_lines w$i $polarity $vdd $tread $stop]
@@ -811,7 +824,7 @@ proc wuxcor::immunity::playback_runs {polarity vdd curve table widths own} {
     foreach width $widths {
         lassign [timing $width] tclk tread stop
         set value [interpolate $table $width]
-        lappend lines "alterparam pw = [format %.6g $width]" [format "alterparam tclk = %.6g" $tclk]
+        lappend lines "alterparam pw = [format %.6g $width]" [edge_line $width] [format "alterparam tclk = %.6g" $tclk]
         if {[lindex $own $i]} {
             set k 0
             foreach offset $offsets {

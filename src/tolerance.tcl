@@ -76,8 +76,8 @@ namespace eval wuxcor::tolerance {
     # keep the step at a 2000th of the bound window, and margin 0 keeps the bound window.
     #   kind       edge steps  margin (s)
     variable timing {
-        coupled    {0          0}
-        path       {0          0}
+        coupled    {1          0}
+        path       {1          2e-9}
         glitch     {0          0}
         immunity   {0          0}
     }
@@ -190,6 +190,7 @@ namespace eval wuxcor::tolerance {
         logic        {.}
         clock_load   {^(qrise|qfall|cac_\d+_\d+)$}
         mult         {^(mult|copies)_\d+$}
+        immunity     {^((lo|hi|dly)_\w+|tpk_w\d+|best|boff)$}
     }
 
     # Let-made figures that are times, by kind (a measure by trig and targ, or by when, is
@@ -199,6 +200,12 @@ namespace eval wuxcor::tolerance {
         coupled    {^(delay|slew|aggressor_slew|placed)_}
         grounded   {^(high_delay|low_delay)_}
         path       {^delay_}
+        immunity   {^(dly|tpk)_|^boff$}
+    }
+
+    # Let-made figures that are amplitudes, in V, by kind
+    variable let_volts {
+        immunity   {^(lo|hi)_|^best$}
     }
 
     # Source run folders of each kind, from the project's root: %W is the work folder,
@@ -303,6 +310,7 @@ proc wuxcor::tolerance::replace_options {deck options} {
 # search's working value.
 proc wuxcor::tolerance::figures {kind deck log} {
     variable let_times
+    variable let_volts
     set timed [dict create]
     foreach {- name how} [regexp -all -inline -line -nocase \
                              {^\s*meas\S*\s+\S+\s+(\S+)\s+(trig|when|find|integ|avg|max|min|pp|rms|deriv|param)} $deck] {
@@ -332,6 +340,8 @@ proc wuxcor::tolerance::figures {kind deck log} {
             set unit [dict get $timed $name]
         } elseif {$pattern ne "" && [regexp $pattern $name]} {
             set unit s
+        } elseif {[dict exists $let_volts $kind] && [regexp [dict get $let_volts $kind] $name]} {
+            set unit V
         } else {
             set unit 1
         }
@@ -751,6 +761,14 @@ namespace eval wuxcor::tolerance {
     # Kinds whose window is set by the deck's own read, not by a margin
     variable fixed_windows {immunity}
 
+    # What the decks of each timed kind hold
+    variable timing_kinds {
+        coupled  "coupled stage, one session per route and edge, and the placement sweep (coupled.sp)"
+        path     "whole launch path beside a route, for correlate (path.sp)"
+        glitch   "crosstalk pulse of the routes at a held pin (glitch_pulse.sp)"
+        immunity "noise immunity curve and playback bisections of a pin stage (immunity.sp); also the verdict's scaled pulse (scaled_pulse.sp), which the study did not run"
+    }
+
     # Source run folders of each timed kind, as for the options study
     variable timing_sources {
         coupled  {%W/%C/delay/din0_3/%R/rise
@@ -761,6 +779,8 @@ namespace eval wuxcor::tolerance {
         path     {%W/%C/correlate/din0_3/%R/path_rise
                   %W/%C/correlate/din0_3/%R/path_fall
                   %W/%C/correlate/din0_3/L75_S0.21/path_rise}
+        immunity {%W/%C/immunity/din0_3/sample_low
+                  %W/%C/playback/din0_3/low}
     }
 }
 
@@ -956,7 +976,7 @@ proc wuxcor::tolerance::timing_study {options} {
     foreach entry $plan {
         lassign $entry kind source label folder
         if {$kind ne $current} {
-            lappend lines "Kind $kind: [lindex [dict get $wuxcor::tolerance::kinds $kind] 1]" \
+            lappend lines "Kind $kind: [dict get $wuxcor::tolerance::timing_kinds $kind]" \
                 [format "  %-48s %-22s %8s %6s %8s %7s %8s  %-24s %8s  %-22s %7s  %-14s %s" Source Setting Seconds Ratio \
                      Widened Figures "Time ps" "at" "Share %" "at" "mV" "at" Verdict]
             set current $kind

@@ -351,7 +351,7 @@ namespace eval ::test::delay {
         set stop 4e-9
         set runs [wuxcor::delay::session_runs $circuit [wuxcor::liberty::corner_header tt] 1.8 \
                       {earliest nominal latest} $stop]
-        set deck [wuxcor::ngspice::render [wuxcor::path tests cases rc_placement.sp] [dict create \
+        set deck [wuxcor::ngspice::render [wuxcor::path tests cases rc_placement.sp] [dict create OPTIONS_KIND coupled \
             EDGE [wuxcor::delay::edge_text [dict create points $points]] \
             AGGRESSOR_SOURCE [wuxcor::delay::aggressor_source push 0 0] RUNS [join $runs \n]]]
         wuxcor::ngspice::prepare $folder $deck

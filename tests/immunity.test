@@ -274,7 +274,7 @@ namespace eval ::test::immunity {
         set i 0
         foreach width $near_widths {
             lassign [wuxcor::immunity::timing $width] tclk tread stop
-            lappend lines "alterparam pw = $width" "alterparam tclk = $tclk" "alterparam tpk = [expr {$tclk + 0.2e-9}]" \
+            lappend lines "alterparam pw = $width" [wuxcor::immunity::edge_line $width] "alterparam tclk = $tclk" "alterparam tpk = [expr {$tclk + 0.2e-9}]" \
                 {*}[wuxcor::immunity::bisect_lines r$i $polarity 1.8 $tread $stop]
             lappend names {*}[wuxcor::immunity::bisect_names r$i]
             incr i
@@ -392,6 +392,7 @@ namespace eval ::test::immunity {
         set width [dict get $row width]
         lassign [wuxcor::immunity::timing $width] tclk tread stop
         set runs [list {*}[wuxcor::immunity::preamble] [wuxcor::immunity::held_line low 1.8] "alterparam pw = $width" \
+                      [wuxcor::immunity::edge_line $width] \
                       "alterparam tclk = $tclk" "alterparam tpk = [dict get $row peak]" \
                       {*}[wuxcor::immunity::bisect_lines s low 1.8 $tread $stop 0.5 1.8]]
         set second_deck [wuxcor::immunity::deck $stage $stage_cell [wuxcor::ngspice::corner_lines tt] tt $runs \

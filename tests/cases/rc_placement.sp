@@ -3,6 +3,7 @@
 * rc_placement.sp   aggressor placement on a known victim crossing
 * ------------------------------------------------------------------------
 
+@OPTIONS@
 .param vdd=1.8
 .param shift=1n
 @AGGRESSOR_SOURCE@

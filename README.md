@@ -113,6 +113,14 @@ Inputs are straight ramps, except on inv_1. Its inputs follow the nand3_2 output
 
 Every deck takes its simulator options from one table in `src/tolerance.tcl`, by deck kind, through the `@OPTIONS@` field of its template. The settings come from the convergence study in `reports/tolerance.txt` (`make tolerance`), which runs one source deck of each kind, holding its whole table or route grid, at reltol 1e-6 with trtol 1 and at five looser settings, and keeps for each kind the loosest setting whose every figure that the command reads stays within 0.1 ps or 0.05 % of the first. Arc, clock-to-output, setup and hold, coupled and path decks keep reltol 1e-6 and trtol 1, because reltol 1e-5 already moved some of their delays by 0.13 to 1.1 ps. The pin match, grounded, recorded-edge, leakage, AC and DC decks run at reltol 1e-3 with trtol 7, the pin charge runs at reltol 1e-5, and the bench checks keep the ngspice defaults.
 
+The coupled, path, glitch pulse and immunity decks also take their maximum step and window from a second table in `src/tolerance.tcl`. The maximum step is the fastest stimulus edge of the run divided by the kind's edge steps (the victim's recorded edge, the aggressor's ramp, or the pulse or the clk0 ramp of an immunity run). A run stops the kind's margin after the latest event that its session has already measured or placed, such as the victim's last slew crossing in the quiet run or the aggressor's end from its run alone, and never later than the bound window that every run had before (the lead time, 2 ns and 60 kΩ times the route's capacitance). The quiet run, whose events no earlier run has measured, keeps the bound. A run whose pin or aggressor has not passed its last slew threshold at the stop runs again over the bound, and the session prints how many runs did so as `widened`. An edge steps of 0 keeps the earlier step of a 2000th of the bound, and a margin of 0 keeps the bound. The settings come from the window and step part of `reports/tolerance.txt` (`make tolerance_timing`), which runs each source deck at every pair of edge steps and margin and takes for each kind the cheapest setting, by its summed seconds, whose every figure stays within 0.1 ps or 0.05 % of the earlier setting (0.5 mV for an amplitude).
+
+The study chose the settings in the table below.
+
+| Kind | Edge steps | Margin | Seconds against the earlier setting |
+|---|---|---|---|
+@TIMING_ROWS@
+
 The CI sample of the hd library holds one cell of each kind that the generator writes (nand2_1 and buf_2 with straight ramps, inv_1 with its driver waveforms, mux2_1 with one arc per side state, and dfxtp_1 with its setup and hold tables). It keeps buf_2 beside nand2_1 because Yosys's `abc` stopped with status B when it mapped the suite's designs onto a sample without a buffer.
 
 With `-sample 1`, `wuxcor liberty` runs only the first, middle and last index of every table axis of a cell's grid (index 0, floor((n - 1) / 2) and n - 1 of n points) on the same decks and settings as the whole library, so each sampled entry is the whole library's value at that point. An axis of two or three points stays whole, which keeps the 3 × 3 constraint tables and both rows of inv_1's driver waveforms. Pin capacitance is still read at the whole grid's reference point, which the sample runs as well where it leaves it out. The header comment lists the indices held for every cell and the command that wrote the file. `bench -sample 1` takes the same choice for the stage library, whose data pin match keeps all 11 capacitors because the pin's capacitance is interpolated between them. `tests/sample.test` compares every table entry and numeric attribute of the fresh sample with the committed `lib/hd/tt.lib` at the same grid point. A sample of the five CI cells agreed with it in all 792 values to the six digits written, so the test allows one unit in the sixth digit.
