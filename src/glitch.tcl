@@ -156,6 +156,7 @@ proc wuxcor::glitch::run {options} {
 
     set cells [wuxcor::kit::cell_netlist]
     set folders {}
+    set owners [dict create]
     set plans {}
     dict for {pin stage} $stages {
         set root [file join $base [wuxcor::delay::net_folder $pin]]
@@ -169,23 +170,29 @@ proc wuxcor::glitch::run {options} {
             lappend folders [wuxcor::ngspice::prepare $folder $deck]
         }
         set runs {}
-        foreach route $routes {
-            lassign $route name
-            set network [dict get $networks $name]
-            set route_circuit [dict merge $circuit [dict create route [dict get $network file] \
-                                                        route_cell [dict get $network cell]]]
-            set route_folder [file join $root $name]
-            set deck [pulse_deck $route_circuit $header $vdd $ramps [dict get $network total] \
-                          "crosstalk pulse at $pin over $name"]
-            if {![wuxcor::ngspice::finished $route_folder $deck [pulse_names]]} {
-                lappend folders [wuxcor::ngspice::prepare $route_folder $deck]
+        foreach group [route_groups $networks] {
+            set group_folder [file join $root [group_folder $group]]
+            set members [dict create]
+            foreach name $group {
+                dict set members $name [dict get $networks $name]
             }
-            lappend runs $name $route_folder
+            set deck [pulse_deck $circuit $members $header $vdd $ramps "crosstalk pulse at $pin over [join $group {, }]"]
+            if {![wuxcor::ngspice::finished $group_folder $deck [deck_names [llength $group]]]} {
+                lappend folders [wuxcor::ngspice::prepare $group_folder $deck]
+                dict set owners [file normalize $group_folder] "the pulse run of $pin over [join $group {, }]"
+            }
+            lappend runs $group $group_folder
         }
         lappend plans $pin [dict create static $folder runs $runs stage $stage]
     }
     if {[llength $folders]} {
-        wuxcor::ngspice::run_all $folders [file join $base glitch.jobs] [dict get $options jobs]
+        if {[catch {wuxcor::ngspice::run_all $folders [file join $base glitch.jobs] [dict get $options jobs]} message]} {
+            if {[regexp {^ngspice failed in (\S+)} $message -> failed]
+                && [dict exists $owners [file normalize $failed]]} {
+                set message "[dict get $owners [file normalize $failed]]: $message"
+            }
+            error $message
+        }
     }
 
     # results
@@ -198,11 +205,19 @@ proc wuxcor::glitch::run {options} {
                          [file join $folder curve.txt]]
         lappend tables [dict create pin $pin stage [dict get $plan stage] static $static margins $margins \
                             folder $folder]
-        foreach {name route_folder} [dict get $plan runs] {
-            set measured [wuxcor::ngspice::results $route_folder [pulse_names]]
+        set measured [dict create]
+        set sources [dict create]
+        foreach {group group_folder} [dict get $plan runs] {
+            set measured [dict merge $measured [deck_values $group_folder $group "the pulse run of $pin"]]
+            foreach name $group {
+                dict set sources $name "$group_folder ($name)"
+            }
+        }
+        foreach route $routes {
+            lassign $route name
             foreach level {low high} {
-                lappend rows [route_row $pin $name $level [dict get $networks $name] $static $measured $vdd \
-                                  $route_folder]
+                lappend rows [route_row $pin $name $level [dict get $networks $name] $static \
+                                  [dict get $measured $name] $vdd [dict get $sources $name]]
             }
         }
     }
@@ -238,16 +253,16 @@ proc wuxcor::glitch::run {options} {
         set network [dict get $networks $name]
         set circuit [dict create models $models cells $cells stage [dict get $stage file] \
                          stage_cell [dict get $stage cell] driver $driver sink $sink aggressor $aggressor \
-                         logic $logic corner $corner route [dict get $network file] route_cell [dict get $network cell]]
+                         logic $logic corner $corner]
         set folder [file join $base scaled record]
         set data [file join [file normalize $folder] pulse.txt]
-        set deck [pulse_deck $circuit $header $vdd $ramps [dict get $network total] \
-                      "recorded pulse at $pin over $name" [list $level $data]]
-        if {![wuxcor::ngspice::finished $folder $deck [pulse_names]] || ![file readable $data]} {
+        set deck [pulse_deck $circuit [dict create $name $network] $header $vdd $ramps \
+                      "recorded pulse at $pin over $name" [list $name $level $data]]
+        if {![wuxcor::ngspice::finished $folder $deck [deck_names 1]] || ![file readable $data]} {
             wuxcor::ngspice::prepare $folder $deck
             wuxcor::ngspice::run_all [list $folder] [file join $base scaled record.jobs] 1
         }
-        wuxcor::ngspice::results $folder [pulse_names]
+        deck_values $folder [list $name] "the recorded pulse run of $pin"
         set rail [expr {$level eq "low" ? 0.0 : $vdd}]
         set shape [pulse_shape [wuxcor::delay::read_samples $data] $rail $data]
         set folder [file join $base scaled bisect]
@@ -564,27 +579,117 @@ proc wuxcor::glitch::unity_margins {samples source} {
 }
 
 # ------------------------------------------------------------------------
-# Pulse deck: both held levels, an ideal step and the driver cell
+# Pulse deck: routes side by side, both held levels, an ideal step and the driver cell
 # ------------------------------------------------------------------------
 
-proc wuxcor::glitch::pulse_names {} {
+namespace eval wuxcor::glitch {
+    # Routes per pulse deck. Every ngspice process loads the models once, but a deck's
+    # transient slows down faster than its route count grows, so decks are kept small.
+    # Three was the fastest size for csb0's 23 routes at tt on one core.
+    variable group_size 3
+}
+
+# Values of one route of a pulse deck, each name ending in the route's suffix.
+proc wuxcor::glitch::pulse_names {{suffix ""}} {
     set names {}
     foreach level {low high} {
         foreach run {s c} {
-            lappend names peak_${run}_$level at_${run}_$level cq_${run}_$level tr_${run}_$level hw_${run}_$level \
-                base_${run}_$level end_${run}_$level
+            foreach name {peak at cq tr hw base end} {
+                lappend names ${name}_${run}_$level$suffix
+            }
         }
     }
     return $names
 }
 
-# circuit: models cells stage stage_cell driver sink aggressor logic route route_cell corner;
-# ramps: full ramp of the recorded victim driver input edge, by edge; total: the route's
-# capacitance, which sets how long the run lasts.
-proc wuxcor::glitch::pulse_deck {circuit header vdd ramps total title {record {}}} {
+# The suffix of the nodes and values of a deck's index-th route, from 1.
+proc wuxcor::glitch::route_suffix {index} {
+    return _$index
+}
+
+# Every value of a deck of count routes.
+proc wuxcor::glitch::deck_names {count} {
+    set names {}
+    for {set index 1} {$index <= $count} {incr index} {
+        lappend names {*}[pulse_names [route_suffix $index]]
+    }
+    return $names
+}
+
+# A route's run lasts until its victim has settled, so it follows the route's capacitance.
+proc wuxcor::glitch::pulse_stop {ramps total} {
+    variable start
+    return [expr {$start + max([dict get $ramps rise], [dict get $ramps fall]) + 2e-9 + 20e3 * $total}]
+}
+
+# The routes of one pin in decks of at most group_size, as lists of route names, least
+# capacitance first. Neighbours in capacitance are neighbours in stop time, so a deck's
+# longest stop is close to each of its routes' own.
+proc wuxcor::glitch::route_groups {networks} {
+    variable group_size
+    set names [lsort -command [list wuxcor::glitch::by_capacitance $networks] [dict keys $networks]]
+    set count [expr {([llength $names] + $group_size - 1) / $group_size}]
+    set groups {}
+    set first 0
+    for {set index 0} {$index < $count} {incr index} {
+        set last [expr {($index + 1) * [llength $names] / $count}]
+        lappend groups [lrange $names $first [expr {$last - 1}]]
+        set first $last
+    }
+    return $groups
+}
+
+proc wuxcor::glitch::by_capacitance {networks first second} {
+    set order [expr {[dict get $networks $first total] < [dict get $networks $second total] ? -1 :
+                     [dict get $networks $first total] > [dict get $networks $second total] ? 1 : 0}]
+    if {$order == 0} {
+        set order [string compare $first $second]
+    }
+    return $order
+}
+
+# Run folder of a deck: the route's own name, or its first and last route's.
+proc wuxcor::glitch::group_folder {group} {
+    if {[llength $group] == 1} {
+        return [lindex $group 0]
+    }
+    return [lindex $group 0]_to_[lindex $group end]
+}
+
+# circuit: models cells stage stage_cell driver sink aggressor logic corner; routes: route
+# name -> route_parts; ramps: full ramp of the recorded victim driver input edge, by
+# edge; record: {route level path} writes that route's driver-run pulse at the pin.
+proc wuxcor::glitch::pulse_deck {circuit routes header vdd ramps title {record {}}} {
     variable start
     variable step
-    set stop [expr {$start + max([dict get $ramps rise], [dict get $ramps fall]) + 2e-9 + 20e3 * $total}]
+    if {![dict size $routes]} {
+        error "a pulse deck needs one route at least"
+    }
+    set stops [dict create]
+    dict for {name network} $routes {
+        dict set stops $name [pulse_stop $ramps [dict get $network total]]
+    }
+    set stop [tcl::mathfunc::max {*}[dict values $stops]]
+    if {[llength $record] && ![dict exists $routes [lindex $record 0]]} {
+        error "the recorded route [lindex $record 0] is not in the deck"
+    }
+
+    # the routes' copies of the coupled stage
+    set includes {}
+    set blocks {}
+    set index 1
+    dict for {name network} $routes {
+        set include ".include \"[dict get $network file]\""
+        if {$include ni $includes} {
+            lappend includes $include
+        }
+        lappend blocks [wuxcor::ngspice::render glitch_pulse_route.sp [dict create NAME $name \
+            N [route_suffix $index] DRIVER [dict get $circuit driver] SINK [dict get $circuit sink] \
+            AGGRESSOR [dict get $circuit aggressor] STAGE_CELL [dict get $circuit stage_cell] \
+            ROUTE_CELL [dict get $network cell] STEP [format %.6g $step]]]
+        incr index
+    }
+
     set runs {}
     foreach level {low high} {
         # the aggressor pushes a victim held low upwards and one held high downwards
@@ -603,34 +708,73 @@ proc wuxcor::glitch::pulse_deck {circuit header vdd ramps total title {record {}
         set lower [expr {[dict get $header slew_lower_threshold_pct_$wire] / 100.0}]
         set upper [expr {[dict get $header slew_upper_threshold_pct_$wire] / 100.0}]
         set extreme [expr {$level eq "low" ? "max" : "min"}]
-        foreach run {s c} {
-            set tag ${run}_$level
-            lappend runs [format "meas tran base_%s find v(pin_%s) at=%.6g" $tag $run $start] \
-                [format "meas tran top_%s %s v(pin_%s) from=%.6g to=%.6g" $tag $extreme $run $start [expr {0.999 * $stop}]] \
-                [format "meas tran at_%s %s_at v(pin_%s) from=%.6g to=%.6g" $tag $extreme $run $start [expr {0.999 * $stop}]] \
-                [format "meas tran q_%s integ i(vsense_%s) from=%.6g to=\$&at_%s" $tag $run $start $tag] \
-                [format "meas tran lo_%s when v(aggressor_%s)=%.6g %s=1" $tag $run [expr {$lower * $vdd}] $wire] \
-                [format "meas tran up_%s when v(aggressor_%s)=%.6g %s=1" $tag $run [expr {$upper * $vdd}] $wire] \
-                [format "meas tran end_%s find v(aggressor_%s) at=%.6g" $tag $run [expr {0.999 * $stop}]] \
-                "let peak_$tag = abs(top_$tag - base_$tag)" \
-                "let cq_$tag = q_$tag / (top_$tag - base_$tag)" \
-                [format "let tr_%s = abs(up_%s - lo_%s) / %.6g" $tag $tag $tag [expr {$upper - $lower}]] \
-                "print peak_$tag cq_$tag tr_$tag" \
-                "let half_$tag = (top_$tag + base_$tag) / 2" \
-                [format "meas tran ha_%s when v(pin_%s)=\$&half_%s cross=1 from=%.6g" $tag $run $tag $start] \
-                [format "meas tran hb_%s when v(pin_%s)=\$&half_%s cross=2 from=%.6g" $tag $run $tag $start] \
-                "let hw_$tag = hb_$tag - ha_$tag" "print hw_$tag"
-        }
-        if {[llength $record] && [lindex $record 0] eq $level} {
-            lappend runs "wrdata [lindex $record 1] v(pin_c)"
+
+        # measures of each route end at its own stop, as in a deck of that route alone
+        set index 1
+        dict for {name network} $routes {
+            set suffix [route_suffix $index]
+            set late [expr {0.999 * [dict get $stops $name]}]
+            lappend runs "* route $name"
+            foreach run {s c} {
+                set tag ${run}_$level$suffix
+                set pin pin_$run$suffix
+                set aggressor aggressor_$run$suffix
+                lappend runs [format "meas tran base_%s find v(%s) at=%.6g" $tag $pin $start] \
+                    [format "meas tran top_%s %s v(%s) from=%.6g to=%.6g" $tag $extreme $pin $start $late] \
+                    [format "meas tran at_%s %s_at v(%s) from=%.6g to=%.6g" $tag $extreme $pin $start $late] \
+                    [format "meas tran q_%s integ i(vsense_%s) from=%.6g to=\$&at_%s" $tag $run$suffix $start $tag] \
+                    [format "meas tran lo_%s when v(%s)=%.6g %s=1" $tag $aggressor [expr {$lower * $vdd}] $wire] \
+                    [format "meas tran up_%s when v(%s)=%.6g %s=1" $tag $aggressor [expr {$upper * $vdd}] $wire] \
+                    [format "meas tran end_%s find v(%s) at=%.6g" $tag $aggressor $late] \
+                    "let peak_$tag = abs(top_$tag - base_$tag)" \
+                    "let cq_$tag = q_$tag / (top_$tag - base_$tag)" \
+                    [format "let tr_%s = abs(up_%s - lo_%s) / %.6g" $tag $tag $tag [expr {$upper - $lower}]] \
+                    "print peak_$tag cq_$tag tr_$tag" \
+                    "let half_$tag = (top_$tag + base_$tag) / 2" \
+                    [format "meas tran ha_%s when v(%s)=\$&half_%s cross=1 from=%.6g" $tag $pin $tag $start] \
+                    [format "meas tran hb_%s when v(%s)=\$&half_%s cross=2 from=%.6g" $tag $pin $tag $start] \
+                    "let hw_$tag = hb_$tag - ha_$tag" "print hw_$tag"
+            }
+            if {[llength $record] && [lindex $record 0] eq $name && [lindex $record 1] eq $level} {
+                lappend runs "wrdata [lindex $record 2] v(pin_c$suffix)"
+            }
+            incr index
         }
     }
     return [wuxcor::ngspice::render glitch_pulse.sp [dict create TITLE $title \
         CORNER_NAME [dict get $circuit corner] MODELS [dict get $circuit models] CELLS [dict get $circuit cells] \
-        STAGE [dict get $circuit stage] ROUTE [dict get $circuit route] STAGE_CELL [dict get $circuit stage_cell] \
-        ROUTE_CELL [dict get $circuit route_cell] DRIVER [dict get $circuit driver] SINK [dict get $circuit sink] \
-        AGGRESSOR [dict get $circuit aggressor] START [format %.6g $start] STEP [format %.6g $step] \
-        AGGRESSOR_SOURCE [wuxcor::delay::aggressor_source push 0 0] RUNS [join $runs \n]]]
+        STAGE [dict get $circuit stage] ROUTE_INCLUDES [join $includes \n] ROUTES [join $blocks \n\n] \
+        START [format %.6g $start] AGGRESSOR_SOURCE [wuxcor::delay::aggressor_source push 0 0] \
+        RUNS [join $runs \n]]]
+}
+
+# Values of every route of a pulse deck's run folder: route name -> {name value ...} under
+# the names of pulse_names. A value that one route lacks or garbles names that route, and
+# a run that failed as a whole names every route of it.
+proc wuxcor::glitch::deck_values {folder names what} {
+    set expected [deck_names [llength $names]]
+    if {[catch {wuxcor::ngspice::results $folder $expected} values]} {
+        set culprits $names
+        set log [file join $folder ngspice.log]
+        set text [string map [list $log {}] $values]
+        if {[regexp {\m[a-z]+_[sc]_(?:low|high)_(\d+)\M} $text -> index]
+            && $index >= 1 && $index <= [llength $names]} {
+            set culprits [list [lindex $names [expr {$index - 1}]]]
+        }
+        error "$what over [join $culprits {, }]: $values"
+    }
+    set found [dict create]
+    set index 1
+    foreach name $names {
+        set suffix [route_suffix $index]
+        set measured [dict create]
+        foreach key [pulse_names] {
+            dict set measured $key [dict get $values $key$suffix]
+        }
+        dict set found $name $measured
+        incr index
+    }
+    return $found
 }
 
 # ------------------------------------------------------------------------

@@ -274,7 +274,8 @@ proc wuxcor::ngspice::parse {text expected source} {
             if {[dict exists $wanted $name]} {
                 set name [dict get $wanted $name]
                 dict incr counts $name
-                if {![string is double -strict $value]} {
+                # Tcl takes nan and inf as doubles, and ngspice prints them for a failed let
+                if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
                     error "$source: $name is not a number: '$value'"
                 }
                 dict set values $name $value

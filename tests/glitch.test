@@ -10,15 +10,35 @@ namespace eval ::test::glitch {
     variable cases [wuxcor::path tests cases glitch]
     variable vdd 1.8
 
-    # Stand-in circuit of tests/cases/glitch: a 10 kohm inverter with 1 fF at its output,
-    # a 5 fF pin with a tanh transfer curve, and a lumped route of 20 fF coupling and
-    # 15 fF victim ground capacitance
+    # Stand-in circuit of tests/cases/glitch: a 10 kohm inverter with 1 fF at its output
+    # and a 5 fF pin with a tanh transfer curve
     proc circuit {} {
         variable cases
         dict create models [wuxcor::ngspice::corner_lines tt] cells [file join $cases cells.sp] \
             stage [file join $cases stage.sp] stage_cell test_stage driver test_driver sink test_sink \
-            aggressor test_buffer logic buffer corner tt \
-            route [file join $cases route.sp] route_cell route_test
+            aggressor test_buffer logic buffer corner tt
+    }
+
+    # Stand-in routes by name: route_test, a lumped route of 20 fF coupling and 15 fF
+    # victim ground capacitance, and route_long of twice that
+    proc routes {args} {
+        variable cases
+        set routes [dict create]
+        foreach name $args {
+            dict set routes $name [wuxcor::glitch::route_parts [file join $cases [dict get {
+                route_test route.sp route_long route_long.sp route_open open_route.sp} $name]]]
+        }
+        return $routes
+    }
+
+    # Pulse run of stand-in routes in one deck: route name -> values; a 200 ps ramp at
+    # the buffer's input
+    proc pulse_run {folder args} {
+        variable vdd
+        set deck [wuxcor::glitch::pulse_deck [circuit] [routes {*}$args] [wuxcor::liberty::corner_header tt] \
+                      $vdd {rise 200e-12 fall 200e-12} "glitch test pulse over [join $args {, }]"]
+        run_deck $folder $deck [wuxcor::glitch::deck_names [llength $args]]
+        return [wuxcor::glitch::deck_values $folder $args "the test pulse run"]
     }
 
     proc run_deck {folder deck names} {
@@ -45,18 +65,12 @@ namespace eval ::test::glitch {
         return $static_values
     }
 
-    # Pulse runs of the stand-ins, once: a 200 ps ramp at the buffer's input
+    # Pulse run of route_test alone, once
     proc pulse {} {
         variable root
-        variable cases
-        variable vdd
         variable pulse_values
         if {![info exists pulse_values]} {
-            set folder [file join $root pulse]
-            set network [wuxcor::glitch::route_parts [file join $cases route.sp]]
-            set deck [wuxcor::glitch::pulse_deck [circuit] [wuxcor::liberty::corner_header tt] $vdd \
-                          {rise 200e-12 fall 200e-12} [dict get $network total] "glitch test pulse"]
-            set pulse_values [run_deck $folder $deck [wuxcor::glitch::pulse_names]]
+            set pulse_values [dict get [pulse_run [file join $root alone_route_test] route_test] route_test]
         }
         return $pulse_values
     }
@@ -66,6 +80,23 @@ namespace eval ::test::glitch {
         variable vdd
         wuxcor::glitch::route_row test route_test $level [wuxcor::glitch::route_parts [file join $cases route.sp]] \
             [static] [pulse] $vdd [file join $cases route.sp]
+    }
+
+    # Values of a route beside another route that moved from its own run past the bar of
+    # their kind: volts for levels and peaks, seconds for times, farads for the pin's
+    # charge per volt. The stand-ins moved by at most 3.6 uV, 0.014 ps and 1.2e-4 fF.
+    variable grouped_bar {10 uV, 0.05 ps and 0.001 fF}
+    proc largest_move {alone grouped} {
+        set bars {peak 1e-5 base 1e-5 end 1e-5 at 5e-14 tr 5e-14 hw 5e-14 cq 1e-18}
+        set moved {}
+        dict for {name value} $alone {
+            set kind [lindex [split $name _] 0]
+            set move [expr {abs([dict get $grouped $name] - $value)}]
+            if {$move > [dict get $bars $kind]} {
+                lappend moved [format "%s %.6g against %.6g" $name [dict get $grouped $name] $value]
+            }
+        }
+        expr {[llength $moved] ? $moved : "ok"}
     }
 
     proc within {value expected share} {
@@ -177,6 +208,94 @@ foreach level {low high} {
 }
 
 # ------------------------------------------------------------------------
+# Routes side by side in one pulse deck
+# ------------------------------------------------------------------------
+
+proc ::test::glitch::networks {args} {
+    set networks [dict create]
+    foreach {name total} $args {
+        dict set networks $name [dict create total $total]
+    }
+    return $networks
+}
+
+test groups-by-capacitance {routes go into decks by capacitance, whatever their order, sizes within one} -setup {
+    set saved $wuxcor::glitch::group_size
+    set wuxcor::glitch::group_size 2
+} -body {
+    set forward [::test::glitch::networks a 5e-15 b 1e-15 c 4e-15 d 2e-15 e 3e-15]
+    set backward [::test::glitch::networks e 3e-15 d 2e-15 c 4e-15 b 1e-15 a 5e-15]
+    list [wuxcor::glitch::route_groups $forward] [wuxcor::glitch::route_groups $backward]
+} -cleanup {
+    set wuxcor::glitch::group_size $saved
+} -result {{b {d e} {c a}} {b {d e} {c a}}}
+
+test groups-equal-capacitance {routes of equal capacitance are ordered by name} -setup {
+    set saved $wuxcor::glitch::group_size
+    set wuxcor::glitch::group_size 2
+} -body {
+    list [wuxcor::glitch::route_groups [::test::glitch::networks y 1e-15 x 1e-15]] \
+        [wuxcor::glitch::route_groups [::test::glitch::networks x 1e-15 y 1e-15]]
+} -cleanup {
+    set wuxcor::glitch::group_size $saved
+} -result {{{x y}} {{x y}}}
+
+test groups-folder {a deck of one route runs in the route's own folder, a larger one is named by its ends} -body {
+    list [wuxcor::glitch::group_folder {L50_S0.14}] [wuxcor::glitch::group_folder {L50_S0.56 L50_S0.28 L50_S0.14}]
+} -result {L50_S0.14 L50_S0.56_to_L50_S0.14}
+
+# Every value of a route in a deck beside another route against the same route alone.
+# The routes share the transient's time points, and the longer route's stop sets the
+# maximum step, so the values move slightly.
+foreach name {route_test route_long} {
+    test grouped-equals-alone-$name "$name's values beside another route equal its own run's within $::test::glitch::grouped_bar" -body {
+        set root $::test::glitch::root
+        set grouped [dict get [::test::glitch::pulse_run [file join $root grouped] route_test route_long] $name]
+        set alone [dict get [::test::glitch::pulse_run [file join $root alone_$name] $name] $name]
+        ::test::glitch::largest_move $alone $grouped
+    } -result ok
+}
+
+test grouped-garbled {a garbled value of the second route of a deck fails naming that route only} -setup {
+    set source [file join $::test::glitch::root grouped]
+    ::test::glitch::pulse_run $source route_test route_long
+    set folder [file join $::test::glitch::root bad grouped_garbled]
+    file delete -force $folder
+    file mkdir $folder
+    set text [::test::glitch::read_text [file join $source ngspice.log]]
+    set channel [open [file join $folder ngspice.log] w]
+    puts -nonewline $channel [regsub -line {^(peak_c_high_2 = ).*$} $text {\1-nan}]
+    close $channel
+} -body {
+    wuxcor::glitch::deck_values $folder {route_test route_long} "the test pulse run"
+} -returnCodes error -match glob -result {the test pulse run over route_long: *grouped_garbled/ngspice.log: peak_c_high_2 is not a number: '-nan'}
+
+test grouped-missing {a missing value of the first route of a deck fails naming that route only} -setup {
+    set source [file join $::test::glitch::root grouped]
+    ::test::glitch::pulse_run $source route_test route_long
+    set folder [file join $::test::glitch::root bad grouped_missing]
+    file delete -force $folder
+    file mkdir $folder
+    set text [::test::glitch::read_text [file join $source ngspice.log]]
+    set channel [open [file join $folder ngspice.log] w]
+    puts -nonewline $channel [regsub -line {^hw_s_low_1 = .*$} $text {}]
+    close $channel
+} -body {
+    wuxcor::glitch::deck_values $folder {route_test route_long} "the test pulse run"
+} -returnCodes error -match glob -result {the test pulse run over route_test: *grouped_missing/ngspice.log: no value printed for hw_s_low_1}
+
+test grouped-failed-run {a log that ngspice cut short names every route of its deck} -setup {
+    set folder [file join $::test::glitch::root bad grouped_failed]
+    file delete -force $folder
+    file mkdir $folder
+    set channel [open [file join $folder ngspice.log] w]
+    puts $channel "doAnalyses: TRAN:  Timestep too small; time = 5.01e-10, timestep = 1.25e-22: trouble with node \"pin_s_2\""
+    close $channel
+} -body {
+    wuxcor::glitch::deck_values $folder {route_test route_long} "the test pulse run"
+} -returnCodes error -match glob -result {the test pulse run over route_test, route_long: *ngspice reported: doAnalyses:*}
+
+# ------------------------------------------------------------------------
 # Noise current: equation 6 against the quadrature of equation 4
 # ------------------------------------------------------------------------
 
@@ -273,6 +392,35 @@ test r26-ss {csb0 over L50_S0.14 at ss: every peak within the bound that counts 
     set row [lindex [dict get $result rows] 0]
     list [dict get $row level] [expr {[dict get $row s share] <= 1}] [wuxcor::glitch::check_bound [dict get $result worst]]
 } -result {low 1 ok}
+
+# A deck of two routes at ss, one of them with an open victim wire whose pulse never falls
+# back through half height: the command fails naming that route. The edges and static
+# runs of r26-ss are reused.
+test grouped-command-open {a route whose measure fails in a shared deck fails the command, named} -setup {
+    set saved_settings [list $wuxcor::route::grids $wuxcor::glitch::group_size]
+    set folder [file join $::test::glitch::root r26]
+    set routes [file join $::test::glitch::root grouped_open routes]
+    file delete -force $routes
+    wuxcor::route::run [dict create victim din0\[3\] layer met2 aggressor sky130_fd_sc_hd__clkbuf_8 \
+        length 50 spacing 0.14 routes "" corner ss macro sky130_sram_1kbyte_1rw1r_32x256_8 \
+        work [file join $folder work] out [file join $folder routes] path [wuxcor::path build bench] \
+        stages [wuxcor::path build stages] liberty "" jobs 0]
+    foreach {name source} [list L50_S0.14 [file join $folder routes ss L50_S0.14 route.sp] \
+                               L50_S0.28 [file join $::test::glitch::cases open_route.sp]] {
+        file mkdir [file join $routes ss $name]
+        file copy -force $source [file join $routes ss $name route.sp]
+    }
+    set wuxcor::route::grids {training {lengths {50} spacings {0.14 0.28}}}
+    set wuxcor::glitch::group_size 2
+} -body {
+    set code [catch {wuxcor::glitch::run [dict create pin csb0 length "" spacing "" routes training corner ss \
+        macro sky130_sram_1kbyte_1rw1r_32x256_8 aggressor sky130_fd_sc_hd__clkbuf_8 work [file join $folder work] \
+        route_dir $routes stages [wuxcor::path build stages] path [wuxcor::path build bench] \
+        stage "" models "" report "" jobs 0]} message]
+    list $code [string match "the pulse run of csb0 over L50_S0.28: *L50_S0.14_to_L50_S0.28/ngspice.log: *_s_low_2*" $message]
+} -cleanup {
+    lassign $saved_settings wuxcor::route::grids wuxcor::glitch::group_size
+} -result {1 1}
 
 # ------------------------------------------------------------------------
 # Bad input: one line naming the input, earlier run folders left as they were

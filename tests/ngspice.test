@@ -23,6 +23,11 @@ test parse-garbled {a garbled number is refused} -body {
     wuxcor::ngspice::parse [log_of ngspice_garbled.log] {d_rise s_rise} garbled
 } -returnCodes error -result {garbled: d_rise is not a number: '6.93#455e-10'}
 
+test parse-not-finite {nan and inf, which Tcl takes as doubles, are refused} -body {
+    list [catch {wuxcor::ngspice::parse "d_rise = -nan\n" d_rise log} first] $first \
+        [catch {wuxcor::ngspice::parse "d_rise = inf\n" d_rise log} second] $second
+} -result {1 {log: d_rise is not a number: '-nan'} 1 {log: d_rise is not a number: 'inf'}}
+
 test parse-missing {a measure that printed nothing is refused} -body {
     wuxcor::ngspice::parse [log_of ngspice_good.log] {d_rise s_rise q_rise} good
 } -returnCodes error -result {good: no value printed for q_rise}
