@@ -269,8 +269,9 @@ proc wuxcor::delay::later {a b} {
 # the run's fastest edge (in s, or a vector that holds it) over edge_steps. The run stops window_margin after known, the
 # latest event that earlier runs measured or that this run places, but never past the
 # bound. checks holds {node edge} pairs: at the stop each node must lie past the last slew
-# threshold of its edge, after which no measured threshold is crossed again. A run that
-# has not settled so runs again over the bound, and widened counts it.
+# threshold of its edge, after which no measured threshold is crossed again, or, for
+# {node pulse from}, back within a quarter of the pulse's height over its level at from. A
+# run that has not settled so runs again over the bound, and widened counts it.
 proc wuxcor::delay::timed_tran {fastest known bound checks header vdd} {
     if {[string is double -strict $fastest]} {
         set fastest [format %.9g $fastest]
@@ -291,7 +292,18 @@ proc wuxcor::delay::timed_tran {fastest known bound checks header vdd} {
     lappend lines "let settled = 1" "let settle_at = 0.9999 * stop_at"
     set index 0
     foreach check $checks {
-        lassign $check node edge
+        lassign $check node edge from
+        if {$edge eq "pulse"} {
+            # a pulse from a held level: back within a quarter of its height
+            lappend lines "meas tran settle_base_$index find v($node) at=$from" \
+                "meas tran settle_top_$index max v($node) from=$from to=\$&settle_at" \
+                "meas tran settle_bottom_$index min v($node) from=$from to=\$&settle_at" \
+                "meas tran settle_$index find v($node) at=\$&settle_at" \
+                "let settle_height = [later "abs(settle_top_$index - settle_base_$index)" "abs(settle_bottom_$index - settle_base_$index)"]" \
+                "let settled = settled * (abs(settle_$index - settle_base_$index) lt 0.25 * settle_height)"
+            incr index
+            continue
+        }
         if {$edge eq "rise"} {
             set past [format "gt %.6g" [expr {[dict get $header slew_upper_threshold_pct_rise] / 100.0 * $vdd}]]
         } else {

@@ -690,7 +690,9 @@ proc wuxcor::glitch::pulse_deck {circuit routes header vdd ramps title {record {
         incr index
     }
 
-    set runs {}
+    set runs [wuxcor::tolerance::timing_lines glitch]
+    set fastest [expr {min([dict get $ramps rise], [dict get $ramps fall])}]
+    set known [format %.9g [expr {$start + max([dict get $ramps rise], [dict get $ramps fall])}]]
     foreach level {low high} {
         # the aggressor pushes a victim held low upwards and one held high downwards
         set wire [expr {$level eq "low" ? "rise" : "fall"}]
@@ -703,8 +705,16 @@ proc wuxcor::glitch::pulse_deck {circuit routes header vdd ramps title {record {
             [format "alterparam held=%.6g" $held] [format "alterparam s_from=%.6g" $from] \
             [format "alterparam s_to=%.6g" $to] [format "alterparam a_start=%.6g" $start] \
             [format "alterparam a_ramp=%.6g" [dict get $ramps $push]] \
-            [format "alterparam a_from=%.6g" $push_from] [format "alterparam a_to=%.6g" [expr {$vdd - $push_from}]] \
-            reset [wuxcor::delay::tran_line $stop]
+            [format "alterparam a_from=%.6g" $push_from] [format "alterparam a_to=%.6g" [expr {$vdd - $push_from}]]
+        set checks {}
+        for {set index 1} {$index <= [dict size $routes]} {incr index} {
+            foreach run {s c} {
+                set suffix [route_suffix $index]
+                lappend checks [list pin_$run$suffix pulse [format %.9g $start]] [list aggressor_$run$suffix $wire]
+            }
+        }
+        lappend runs reset {*}[wuxcor::delay::timed_tran $fastest $known $stop $checks $header $vdd] \
+            "let late_at = 0.999 * stop_at"
         set lower [expr {[dict get $header slew_lower_threshold_pct_$wire] / 100.0}]
         set upper [expr {[dict get $header slew_upper_threshold_pct_$wire] / 100.0}]
         set extreme [expr {$level eq "low" ? "max" : "min"}]
@@ -713,19 +723,21 @@ proc wuxcor::glitch::pulse_deck {circuit routes header vdd ramps title {record {
         set index 1
         dict for {name network} $routes {
             set suffix [route_suffix $index]
-            set late [expr {0.999 * [dict get $stops $name]}]
-            lappend runs "* route $name"
+            set late late$suffix
+            lappend runs "* route $name" \
+                [format "let %s = %.9g" $late [expr {0.999 * [dict get $stops $name]}]] \
+                "if $late gt late_at" "let $late = late_at" "end"
             foreach run {s c} {
                 set tag ${run}_$level$suffix
                 set pin pin_$run$suffix
                 set aggressor aggressor_$run$suffix
                 lappend runs [format "meas tran base_%s find v(%s) at=%.6g" $tag $pin $start] \
-                    [format "meas tran top_%s %s v(%s) from=%.6g to=%.6g" $tag $extreme $pin $start $late] \
-                    [format "meas tran at_%s %s_at v(%s) from=%.6g to=%.6g" $tag $extreme $pin $start $late] \
+                    [format "meas tran top_%s %s v(%s) from=%.6g to=\$&%s" $tag $extreme $pin $start $late] \
+                    [format "meas tran at_%s %s_at v(%s) from=%.6g to=\$&%s" $tag $extreme $pin $start $late] \
                     [format "meas tran q_%s integ i(vsense_%s) from=%.6g to=\$&at_%s" $tag $run$suffix $start $tag] \
                     [format "meas tran lo_%s when v(%s)=%.6g %s=1" $tag $aggressor [expr {$lower * $vdd}] $wire] \
                     [format "meas tran up_%s when v(%s)=%.6g %s=1" $tag $aggressor [expr {$upper * $vdd}] $wire] \
-                    [format "meas tran end_%s find v(%s) at=%.6g" $tag $aggressor $late] \
+                    [format "meas tran end_%s find v(%s) at=\$&%s" $tag $aggressor $late] \
                     "let peak_$tag = abs(top_$tag - base_$tag)" \
                     "let cq_$tag = q_$tag / (top_$tag - base_$tag)" \
                     [format "let tr_%s = abs(up_%s - lo_%s) / %.6g" $tag $tag $tag [expr {$upper - $lower}]] \
@@ -741,6 +753,7 @@ proc wuxcor::glitch::pulse_deck {circuit routes header vdd ramps title {record {
             incr index
         }
     }
+    lappend runs "print widened"
     return [wuxcor::ngspice::render glitch_pulse.sp [dict create TITLE $title \
         CORNER_NAME [dict get $circuit corner] MODELS [dict get $circuit models] CELLS [dict get $circuit cells] \
         STAGE [dict get $circuit stage] ROUTE_INCLUDES [join $includes \n] ROUTES [join $blocks \n\n] \

@@ -78,7 +78,7 @@ namespace eval wuxcor::tolerance {
     variable timing {
         coupled    {1          0}
         path       {1          2e-9}
-        glitch     {0          0}
+        glitch     {1          2e-9}
         immunity   {0          0}
     }
 
@@ -110,7 +110,8 @@ proc wuxcor::tolerance::timing_lines {kind} {
     lassign [timing $kind] steps margin
     return [list "* window and step of deck kind $kind (src/tolerance.tcl)" \
                 [format "let edge_steps = %d" $steps] [format "let window_margin = %.6g" $margin] \
-                "let step_at = 0" "let stop_at = 0" "let settle_at = 0" "let settled = 0" "let widened = 0"]
+                "let step_at = 0" "let stop_at = 0" "let settle_at = 0" "let settle_height = 0" "let settled = 0" \
+                "let widened = 0"]
 }
 
 proc wuxcor::tolerance::check_kind {kind} {
@@ -191,6 +192,7 @@ namespace eval wuxcor::tolerance {
         clock_load   {^(qrise|qfall|cac_\d+_\d+)$}
         mult         {^(mult|copies)_\d+$}
         immunity     {^((lo|hi|dly)_\w+|tpk_w\d+|best|boff)$}
+        glitch       {^(peak|cq|tr|hw)_[sc]_(low|high)_\d+$}
     }
 
     # Let-made figures that are times, by kind (a measure by trig and targ, or by when, is
@@ -201,11 +203,14 @@ namespace eval wuxcor::tolerance {
         grounded   {^(high_delay|low_delay)_}
         path       {^delay_}
         immunity   {^(dly|tpk)_|^boff$}
+        glitch     {^(tr|hw)_}
     }
 
-    # Let-made figures that are amplitudes, in V, by kind
+    # Figures that are levels or amplitudes, in V, by kind, whether let makes them or a
+    # measure finds them
     variable let_volts {
         immunity   {^(lo|hi)_|^best$}
+        glitch     {^peak_}
     }
 
     # Source run folders of each kind, from the project's root: %W is the work folder,
@@ -340,10 +345,11 @@ proc wuxcor::tolerance::figures {kind deck log} {
             set unit [dict get $timed $name]
         } elseif {$pattern ne "" && [regexp $pattern $name]} {
             set unit s
-        } elseif {[dict exists $let_volts $kind] && [regexp [dict get $let_volts $kind] $name]} {
-            set unit V
         } else {
             set unit 1
+        }
+        if {$unit ne "s" && [dict exists $let_volts $kind] && [regexp [dict get $let_volts $kind] $name]} {
+            set unit V
         }
         dict set found $name [list $value $unit]
     }
@@ -779,6 +785,9 @@ namespace eval wuxcor::tolerance {
         path     {%W/%C/correlate/din0_3/%R/path_rise
                   %W/%C/correlate/din0_3/%R/path_fall
                   %W/%C/correlate/din0_3/L75_S0.21/path_rise}
+        glitch   {%W/%C/glitch/csb0/L50_S0.56_to_L50_S0.28
+                  %W/%C/glitch/csb0/L300_S0.21_to_L400_S0.28
+                  %W/%C/glitch/csb0/L800_S0.56_to_L800_S0.14}
         immunity {%W/%C/immunity/din0_3/sample_low
                   %W/%C/playback/din0_3/low}
     }

@@ -247,12 +247,41 @@ test groups-folder {a deck of one route runs in the route's own folder, a larger
 # Every value of a route in a deck beside another route against the same route alone.
 # The routes share the transient's time points, and the longer route's stop sets the
 # maximum step, so the values move slightly.
+# At the earlier step over the whole bound, the grouping alone is seen
 foreach name {route_test route_long} {
-    test grouped-equals-alone-$name "$name's values beside another route equal its own run's within $::test::glitch::grouped_bar" -body {
+    test grouped-equals-alone-$name "$name's values beside another route equal its own run's within $::test::glitch::grouped_bar at the earlier step and window" -setup {
+        set saved $wuxcor::tolerance::timing_override
+        dict set wuxcor::tolerance::timing_override glitch {0 0}
+    } -body {
+        set root $::test::glitch::root
+        set grouped [dict get [::test::glitch::pulse_run [file join $root grouped_bound] route_test route_long] $name]
+        set alone [dict get [::test::glitch::pulse_run [file join $root alone_bound_$name] $name] $name]
+        ::test::glitch::largest_move $alone $grouped
+    } -cleanup {
+        set wuxcor::tolerance::timing_override $saved
+    } -result ok
+}
+
+# At the kind's own window and step, within the convergence study's bar
+foreach name {route_test route_long} {
+    test grouped-alone-study-bar-$name "$name's values beside another route stay within the study's bar of its own run's" -body {
         set root $::test::glitch::root
         set grouped [dict get [::test::glitch::pulse_run [file join $root grouped] route_test route_long] $name]
         set alone [dict get [::test::glitch::pulse_run [file join $root alone_$name] $name] $name]
-        ::test::glitch::largest_move $alone $grouped
+        set moved {}
+        dict for {key value} $alone {
+            set move [expr {abs([dict get $grouped $key] - $value)}]
+            switch -- [lindex [split $key _] 0] {
+                peak { set fails [expr {$move > $wuxcor::tolerance::volt_bar}] }
+                at - tr - hw { set fails [expr {$move > $wuxcor::tolerance::time_bar && $move > $wuxcor::tolerance::share_bar * abs($value)}] }
+                cq { set fails [expr {$move > $wuxcor::tolerance::share_bar * abs($value)}] }
+                default { set fails 0 }
+            }
+            if {$fails} {
+                lappend moved [format "%s %.6g against %.6g" $key [dict get $grouped $key] $value]
+            }
+        }
+        expr {[llength $moved] ? $moved : "ok"}
     } -result ok
 }
 

@@ -48,7 +48,7 @@ test every-template-has-options {every full deck template holds @OPTIONS@ and a 
     set missing {}
     foreach path [glob -directory [wuxcor::path decks] *.sp] {
         set name [file tail $path]
-        if {$name in {aggressor_source.sp launch_stimulus.sp}} {
+        if {$name in {aggressor_source.sp launch_stimulus.sp glitch_pulse_route.sp}} {
             continue
         }
         set channel [open $path]
@@ -386,3 +386,11 @@ test timing-table-follows-study {every timed kind's window and step is the setti
     }
     list $count $misses
 } -result [list [dict size $wuxcor::tolerance::timing_sources] {}]
+
+# The level reads at the run's start and end only feed the check against the rail band
+test figures-glitch-levels {a glitch run's peak is an amplitude, its width a time, its rail reads no figure} -body {
+    set deck "meas tran base_s_low_1 find v(pin_s_1) at=1n\nmeas tran end_s_low_1 find v(aggressor_s_1) at=2n"
+    set log "base_s_low_1 = 1e-6\nend_s_low_1 = 1.79\npeak_s_low_1 = 0.4\nhw_s_low_1 = 2e-10\ncq_s_low_1 = 5e-15"
+    set figures [wuxcor::tolerance::figures glitch $deck $log]
+    list [lsort [dict keys $figures]] [lmap name {peak_s_low_1 hw_s_low_1 cq_s_low_1} {lindex [dict get $figures $name] 1}]
+} -result {{cq_s_low_1 hw_s_low_1 peak_s_low_1} {V s 1}}
