@@ -693,6 +693,11 @@ proc wuxcor::glitch::pulse_deck {circuit routes header vdd ramps title {record {
     set runs [wuxcor::tolerance::timing_lines glitch]
     set fastest [expr {min([dict get $ramps rise], [dict get $ramps fall])}]
     set known [format %.9g [expr {$start + max([dict get $ramps rise], [dict get $ramps fall])}]]
+
+    # a recorded pulse is cut down to a small share of its peak, so its run keeps the bound
+    if {[llength $record]} {
+        set known ""
+    }
     foreach level {low high} {
         # the aggressor pushes a victim held low upwards and one held high downwards
         set wire [expr {$level eq "low" ? "rise" : "fall"}]

@@ -217,7 +217,7 @@ With both rules, `make correlate` gives the worst coupled-stage share and whole-
 
 For each pin it runs one static ngspice session (`decks/glitch_static.sp`): inv_1 with its input held and its output on a source, and the pin's stage with clk0 low and the pin on a source. It gives Rv of each held level as the slope of the driver's output current at its rail (a DC sweep of ±1 mV), V_T as the threshold that ngspice reports at the held operating point for the stage's input NMOS (held low) or the magnitude of its input PMOS's (held high), X1009 and X1010 of the SRAM flop as the stage netlist's header names them, the small-signal capacitances of the pin and of the driver output at the held level and across the whole swing (imaginary part of the admittance at 100 MHz), and the pin's transfer curve read at the master node probe in 1 mV steps. UNM(l) = V_iul − V_oul and UNM(h) = V_ouh − V_iuh come from the curve's two points of slope −1 (noise analysis lecture, Circuit Noise Margins); a curve with none, one or more than two such points stops the command.
 
-Each route has two copies of the coupled stage (`decks/glitch_pulse_route.sp`), run through both held levels in turn. The routes of a pin are sorted by capacitance and share pulse sessions (`decks/glitch_pulse.sp`) of at most three routes, because every session loads the models once. The routes of a session share one transient, which stops at the longest route's stop time, and each route's measures keep their own window. Against one session per route, this moved the peaks of csb0's 23 routes at tt by at most 0.05 mV and the pin charge Cq of a step run by at most 0.009 fF (0.22 %), because the routes share the time points. In the first copy an ideal 1 ps step drives the aggressor wire's driver end, in the second clkbuf_8 drives it from a straight ramp as long as the recorded nand3_2 edge of the launch path in the aggressor input's direction. A 0 V source in series with the pin gives the charge the pin takes up to the peak. The report gives, per route and held level, Cc (all coupling capacitors of the route subcircuit), Cv (the route's victim ground capacitance, the pin and the driver output at the held level, small-signal), k_c, tau_c and the noise current of paper Section 2, equation 6 (Energy-efficient Dynamic Circuit Design in the Presence of Crosstalk Noise), zero where k_c·Vdd ≤ V_T and otherwise checked against Simpson's rule on equation 4 within 0.1 % before it is written; then for each run the ngspice peak, the step model k_c·Vdd, the ramp model Rv·Cc·Vdd/t_r·(1 − exp(−t_r/tau_c)) at the run's own aggressor 0 to 100 % time at the pin (5/3 of its 20 to 80 % time), the error of both, and the peak's share of the lecture's bound Vdd·Cc/Ctot (Cross Talk Noise).
+Each route has two copies of the coupled stage (`decks/glitch_pulse_route.sp`), run through both held levels in turn. The routes of a pin are sorted by capacitance and share pulse sessions (`decks/glitch_pulse.sp`) of at most three routes, because every session loads the models once. The routes of a session share one transient, which stops 2 ns after the aggressor edge ends (Section 4) unless a pulse has not come back within a quarter of its height by then, in which case the transient runs again to the longest route's bound, and each route's measures keep their own window inside it. Against one session per route, this moved the peaks of csb0's 23 routes at tt by at most 0.05 mV and the pin charge Cq of a step run by at most 0.009 fF (0.22 %), because the routes share the time points. In the first copy an ideal 1 ps step drives the aggressor wire's driver end, in the second clkbuf_8 drives it from a straight ramp as long as the recorded nand3_2 edge of the launch path in the aggressor input's direction. A 0 V source in series with the pin gives the charge the pin takes up to the peak. The report gives, per route and held level, Cc (all coupling capacitors of the route subcircuit), Cv (the route's victim ground capacitance, the pin and the driver output at the held level, small-signal), k_c, tau_c and the noise current of paper Section 2, equation 6 (Energy-efficient Dynamic Circuit Design in the Presence of Crosstalk Noise), zero where k_c·Vdd ≤ V_T and otherwise checked against Simpson's rule on equation 4 within 0.1 % before it is written; then for each run the ngspice peak, the step model k_c·Vdd, the ramp model Rv·Cc·Vdd/t_r·(1 − exp(−t_r/tau_c)) at the run's own aggressor 0 to 100 % time at the pin (5/3 of its 20 to 80 % time), the error of both, and the peak's share of the lecture's bound Vdd·Cc/Ctot (Cross Talk Noise).
 
 Ctot counts Cc, the route's victim ground capacitance, the pin by the charge that it takes in the run itself divided by the peak (design review R26) and the driver by its small-signal output capacitance averaged over the run's own swing (design review R30). The driver is counted over the swing because its output capacitance is not linear: held high, inv_1 shows 1.25 fF at the rail and 0.87 fF per volt over a 0.80 V swing, and with the rail value an ideal step on 50 µm at 0.14 µm peaked at 1.0084 of its bound at tt (csb0). The report shows the share under the rail value as well (column `held`). The command prints the largest share as `peak_share` and stops if any peak exceeds its bound. `make glitch` writes `reports/glitch_tt.txt` for the three pins over all 23 routes; signoff's `glitch_pulse` bench runs csb0 over the same routes and holds `peak_share` at most 1 (row `peak_bound`, tt only until the ss and ff part), and its fault `peak_from_ground.patch` reads each peak against ground instead of the held level, which the bound must refuse. On 2 cores the bench added about 117 s to signoff's spec step, its fault about 124 s to the faults step and `tests/glitch.test` 32 s (`reports/ci_budget.txt`, the clean-clone run of 755b45a).
 
