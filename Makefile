@@ -143,9 +143,9 @@ tolerance:
 	sed -n '/^Window and step of the timed deck kinds/,$$p' reports/tolerance.txt > build/reports/tolerance_timing.txt
 	{ cat build/reports/tolerance_options.txt; echo; cat build/reports/tolerance_timing.txt; } > reports/tolerance.txt
 
-# Window and step of the timed deck kinds, from the run folders of the delay runs of the
-# route that couples most, L800_S0.14 and L100_S0.28 (make delay_report), make correlate, make
-# glitch and make stages; the options part of the report stays as it is
+# Window and step of the timed deck kinds, from the run folders of make delay_report, make
+# correlate, make glitch and the curve sample of make sample; the options part of the report
+# stays as it is
 tolerance_timing:
 	mkdir -p build/reports
 	$(WUXCOR) tolerance -part timing -corner $(CORNER) -report build/reports/tolerance_timing.txt

@@ -369,3 +369,40 @@ each finding and what was built against it.
      - Medium
      - Built. The playback is one bench and one row per stage cell and polarity (``playback_din0_3_low``, ``playback_din0_3_high``, ``playback_csb0_low``, ``playback_csb0_high``), each held to the specification's 20 mV. Run alone on one core they took 82.6, 53.6, 54.9 and 74.2 s, with the same errors as the single bench before (worst -15.68 mV). The fault ``table_step_read`` reruns only ``immunity_din0_3_high``. The guard is the sram_pins signoff figure at tt, 11 minutes on 2 cores. The same run gave 697 s (arcs 44, logic 2, rows 465, faults 186) against 1672 s before, 0.6 minutes over the line, which the next part's deck settings must recover; the pending row wuxcor:review:ci-budget holds the figure.
      - signoff rows ``immunity_*``; ``reports/ci_budget.txt``.
+
+9. Room for three corners, part 2
+=================================
+
+This part builds changes 4, 5 and 6 of the plan's section 16 against R32 and R34, and
+records the launch-path edges once per work folder. The table gives each finding and what
+was built against it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 34 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R32 (windows and steps)
+     - Every deck forced a maximum step of its stop over 2000 and ran its whole bound window, 3.7 of 10.05 ns being the last measured event of a coupled session.
+     - High
+     - Built for the coupled, path, glitch pulse and immunity decks. @STUDY@
+     - ``tests/tolerance.test`` (timed-settled-just-past, timed-unsettled-just-short, replace-timing, compare-volts, cheapest, timing-table-follows-study), ``tests/glitch.test`` (grouped-alone-study-bar); ``reports/tolerance.txt``.
+   * - R32 (glitch processes)
+     - The glitch pulse bench ran each of its 23 routes in an ngspice process of its own, half of its time loading the models.
+     - High
+     - Built. The routes of a pin, sorted by capacitance, share decks of at most three, each route with its own copies of the coupled stage. Two runs of csb0 over the 23 routes on one core took 262.0 s before and 182.5 s after (medians); decks of 2, 3, 4, 6 and 8 routes were tried. Against a deck per route, the peaks moved by at most 0.05 mV and a step run's Cq by at most 0.22 %.
+     - ``tests/glitch.test`` (groups-by-capacitance, groups-equal-capacitance, grouped-equals-alone, grouped-garbled, grouped-missing, grouped-failed-run, grouped-command-open), ``tests/ngspice.test`` (nan and inf refused).
+   * - R32 (playback)
+     - Every playback bisection ran from 0 V to Vdd in 10 halvings.
+     - High
+     - Built. Each bisection starts from the table's value ±40 mV in 6 halvings (1.25 mV) and falls back to the full bracket, with all of its rules, where the flip lies outside. The four signoff benches ran 214 transients instead of 258, with 10 of 26 bisections falling back, most of them at the own-offset searches' offsets away from the least one. Every reported error moved by at most 1.12 mV, and the worst went from -15.68 to -15.62 mV.
+     - ``tests/immunity.test`` (near-exact-low, near-exact-high, near-threshold, near-bracket-*, bracket-flag-*, bracket-fell-back-*, near-stuck-*).
+   * - R34
+     - The sram_pins part of signoff at tt stood at 697 s on 2 cores against 11 minutes.
+     - Medium
+     - @BUDGET@
+     - ``reports/ci_budget.txt``.

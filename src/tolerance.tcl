@@ -76,8 +76,8 @@ namespace eval wuxcor::tolerance {
     # keep the step at a 2000th of the bound window, and margin 0 keeps the bound window.
     #   kind       edge steps  margin (s)
     variable timing {
-        coupled    {1          0}
-        path       {1          2e-9}
+        coupled    {2          2e-9}
+        path       {1          0}
         glitch     {1          2e-9}
         immunity   {0          0}
     }

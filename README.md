@@ -93,6 +93,7 @@ The commands built so far are listed below, written as they paste into bash. Fla
 | `bin/wuxcor correlate -length 600 -spacing 0.21 -corner tt -report FILE` | OpenSTA with the fitted factors against the whole path in ngspice on one route (`-routes unseen` for the grid): every stage, the coupled stage's share of its bound and the whole-path error, printed as `stage_share` and `path_error_pct`; it reads the committed `lib/hd/<corner>.lib`, `lib/pins/<macro>_<corner>.lib` and `lib/fit/<net>_<corner>.txt` unless `-hd_lib`, `-stage_lib` or `-fit` names others, and the report's header names the files read |
 | `bin/wuxcor between -cells 'inv_1 nand3_2' -lib FILE -report FILE` | table error between grid points against fresh ngspice runs, at every table interval unless `-sample 1` asks for the CI sample |
 | `bin/wuxcor tolerance -corner tt -report FILE` | the convergence study of the simulator options, deck kind by deck kind, on the run folders that `make models` (whole grids, because the CI sample writes its own `*_sample` folders), `make sample`, `make test` and `make correlate` leave in the work folder |
+| `bin/wuxcor tolerance -part timing -corner tt -report FILE` | the window and step study of the coupled, path, glitch pulse and immunity decks, on the run folders that `make delay_report`, `make correlate`, `make glitch` and `make sample` leave in the work folder |
 | `bin/wuxcor glitch -pin csb0 -length 600 -spacing 0.21 -corner tt -report FILE` | the crosstalk pulse at a held pin (Section 7): Rv, V_T, UNM and, per route and held level, the pulse model against ngspice with an ideal step and with clkbuf_8, and each peak's share of its bound, printed as `peak_share`; `-pin` takes a list, `-routes` a grid |
 | `bin/wuxcor immunity -pins 'din0[3] addr0[2] csb0' -polarity 'low high' -corner tt -out FILE` | the noise immunity curve of each stage cell and polarity (Section 7.1) into a curve file, with ANTE; `-report` adds the curves and a text plot of each, and `-sample 1` bisects only the CI sample's four widths |
 | `bin/wuxcor playback -pins 'din0[3] addr0[2] csb0' -polarity 'low high' -corner tt -lib FILE -curves FILE` | the stage library's noise tables bisected again in ngspice at four unseen widths per stage cell and polarity, printed as `immunity_error_mv` |
@@ -113,7 +114,7 @@ Inputs are straight ramps, except on inv_1. Its inputs follow the nand3_2 output
 
 Every deck takes its simulator options from one table in `src/tolerance.tcl`, by deck kind, through the `@OPTIONS@` field of its template. The settings come from the convergence study in `reports/tolerance.txt` (`make tolerance`), which runs one source deck of each kind, holding its whole table or route grid, at reltol 1e-6 with trtol 1 and at five looser settings, and keeps for each kind the loosest setting whose every figure that the command reads stays within 0.1 ps or 0.05 % of the first. Arc, clock-to-output, setup and hold, coupled and path decks keep reltol 1e-6 and trtol 1, because reltol 1e-5 already moved some of their delays by 0.13 to 1.1 ps. The pin match, grounded, recorded-edge, leakage, AC and DC decks run at reltol 1e-3 with trtol 7, the pin charge runs at reltol 1e-5, and the bench checks keep the ngspice defaults.
 
-The coupled, path, glitch pulse and immunity decks also take their maximum step and window from a second table in `src/tolerance.tcl`. The maximum step is the fastest stimulus edge of the run divided by the kind's edge steps (the victim's recorded edge, the aggressor's ramp, or the pulse or the clk0 ramp of an immunity run). A run stops the kind's margin after the latest event that its session has already measured or placed, such as the victim's last slew crossing in the quiet run or the aggressor's end from its run alone, and never later than the bound window that every run had before (the lead time, 2 ns and 60 kΩ times the route's capacitance). The quiet run, whose events no earlier run has measured, keeps the bound. A run whose pin or aggressor has not passed its last slew threshold at the stop runs again over the bound, and the session prints how many runs did so as `widened`. An edge steps of 0 keeps the earlier step of a 2000th of the bound, and a margin of 0 keeps the bound. The settings come from the window and step part of `reports/tolerance.txt` (`make tolerance_timing`), which runs each source deck at every pair of edge steps and margin and takes for each kind the cheapest setting, by its summed seconds, whose every figure stays within 0.1 ps or 0.05 % of the earlier setting (0.5 mV for an amplitude).
+The coupled, path, glitch pulse and immunity decks also take their maximum step and window from a second table in `src/tolerance.tcl`. The maximum step is the fastest stimulus edge of the run divided by the kind's edge steps: the victim's recorded edge or the aggressor's ramp in a coupled or path session, the driver's input ramp in a glitch pulse deck, and the pulse's edge or the clk0 ramp in an immunity run. A coupled or path run stops the kind's margin after the latest event that its session has already measured or placed, such as the victim's last slew crossing in the quiet run or the aggressor's end from its run alone. A glitch pulse deck, which has no earlier run, stops the margin after its aggressor edge ends. No run goes past the bound window that it had before, for a coupled session the lead time, 2 ns and 60 kΩ times the route's capacitance, and the quiet run, whose events no earlier run has measured, keeps that bound. A run whose pin or aggressor has not passed its last slew threshold at the stop, or whose pulse has not come back within a quarter of its height, runs again over the bound, and the session prints how many runs did so as `widened`. An immunity run already stops 50 ps after its read of Q, so only its step is studied. Edge steps of 0 keep the earlier step of a 2000th of the bound, and a margin of 0 keeps the bound. The settings come from the window and step part of `reports/tolerance.txt` (`make tolerance_timing`). It runs each source deck at every pair of edge steps and margin and takes for each kind the cheapest setting, by its seconds summed over the kind's source decks, whose every figure stays within 0.1 ps or 0.05 % of the earlier setting, or within 0.5 mV for an amplitude. The other deck kinds keep their earlier windows and steps, which the pending row `wuxcor:review:timing-kinds` records.
 
 The study chose the settings in the table below.
 
@@ -260,7 +261,7 @@ The short reports under `reports/` each name the command that wrote them.
 | `reports/fit_tt.txt` | leave-one-out error of the fit at tt, per mode and edge, for alpha and k |
 | `reports/correlate_tt.txt` | the correlation over the 8 unseen routes at tt (`make correlate`): every span, mode and edge, the coupled stage's share of its bound, the whole-path errors, and histograms by mode and by stage with the worst point of each |
 | `reports/glitch_tt.txt` | glitch at tt (`make glitch`): Rv, V_T, the small-signal capacitances and UNM of each pin; per route and held level the pulse model, both ngspice runs, both models' errors, each peak's share of its bound and the route verdict; the noise immunity curves of each pin and polarity with the bracket ends seen, ANTE and a text plot; the playback of the committed noise tables with each error |
-| `reports/tolerance.txt` | the convergence study of the simulator options (`make tolerance`): each source deck at each setting, its worst time and share, and the setting chosen per deck kind |
+| `reports/tolerance.txt` | the convergence study: the simulator options (`make tolerance`), then the window and step of the timed kinds (`make tolerance_timing`), each source deck at each setting with its seconds, its worst time, share and amplitude, and the setting chosen per deck kind |
 | `reports/ci_budget.txt` | CI time by step on 2 cores, read from a `.ci/run` log by `tests/ci_budget.tcl` (`make ci_budget LOG=FILE RUN=DESCRIPTION`) |
 
 ## 9. Open items
