@@ -116,11 +116,16 @@ Every deck takes its simulator options from one table in `src/tolerance.tcl`, by
 
 The coupled, path, glitch pulse and immunity decks also take their maximum step and window from a second table in `src/tolerance.tcl`. The maximum step is the fastest stimulus edge of the run divided by the kind's edge steps: the victim's recorded edge or the aggressor's ramp in a coupled or path session, the driver's input ramp in a glitch pulse deck, and the pulse's edge or the clk0 ramp in an immunity run. A coupled or path run stops the kind's margin after the latest event that its session has already measured or placed, such as the victim's last slew crossing in the quiet run or the aggressor's end from its run alone. A glitch pulse deck, which has no earlier run, stops the margin after its aggressor edge ends. No run goes past the bound window that it had before, for a coupled session the lead time, 2 ns and 60 kΩ times the route's capacitance, and the quiet run, whose events no earlier run has measured, keeps that bound. A run whose pin or aggressor has not passed its last slew threshold at the stop, or whose pulse has not come back within a quarter of its height, runs again over the bound, and the session prints how many runs did so as `widened`. An immunity run already stops 50 ps after its read of Q, so only its step is studied. Edge steps of 0 keep the earlier step of a 2000th of the bound, and a margin of 0 keeps the bound. The settings come from the window and step part of `reports/tolerance.txt` (`make tolerance_timing`). It runs each source deck at every pair of edge steps and margin and takes for each kind the cheapest setting, by its seconds summed over the kind's source decks, whose every figure stays within 0.1 ps or 0.05 % of the earlier setting, or within 0.5 mV for an amplitude. The other deck kinds keep their earlier windows and steps, which the pending row `wuxcor:review:timing-kinds` records.
 
-The study chose the settings in the table below.
+The window and step study in `reports/tolerance.txt` (`make tolerance_timing` at tt, on 7 cores) chose the settings in the table below.
 
 | Kind | Edge steps | Margin | Seconds against the earlier setting |
 |---|---|---|---|
-@TIMING_ROWS@
+| coupled | 2 | 2 ns | 66.0 s against 94.1 s (0.70) |
+| path | 1 | 0 (the bound) | 84.8 s against 121.3 s (0.70) |
+| glitch pulse | 1 | 2 ns | 29.0 s against 53.2 s (0.55) |
+| immunity | 0 (a 2000th of the window) | its own, 50 ps after the read | 211.6 s, unchanged |
+
+Every looser step moved an immunity run's pin-to-master delay by 5 to 15 ps, past the 0.1 ps bar, so those decks keep the earlier step. The seconds are one ngspice run each on 7 cores side by side, so settings within a few percent of each other can change places between two runs of the study. In the study of this table the coupled kind's next cheapest passing setting, edge steps 1 over the bound, took 68.7 s.
 
 The CI sample of the hd library holds one cell of each kind that the generator writes (nand2_1 and buf_2 with straight ramps, inv_1 with its driver waveforms, mux2_1 with one arc per side state, and dfxtp_1 with its setup and hold tables). It keeps buf_2 beside nand2_1 because Yosys's `abc` stopped with status B when it mapped the suite's designs onto a sample without a buffer.
 
