@@ -389,7 +389,7 @@ was built against it.
    * - R32 (windows and steps)
      - Every deck forced a maximum step of its stop over 2000 and ran its whole bound window, 3.7 of 10.05 ns being the last measured event of a coupled session.
      - High
-     - Built for the coupled, path, glitch pulse and immunity decks. @STUDY@
+     - Built for the coupled, path, glitch pulse and immunity decks. The maximum step of a run is its fastest stimulus edge over a count of edge steps, and a coupled, path or glitch run stops a margin after the latest event that its session has measured or placed, with a settle check that runs it again over the bound if its pin, aggressor or pulse has not settled. ``wuxcor tolerance -part timing`` ran every pair of edge steps (0, 5, 2, 1) and margin (bound, 2, 1, 0.5 ns) on each kind's source decks and chose by summed seconds: coupled edge steps 2 with a 2 ns margin (0.70 of the earlier seconds), path edge steps 1 over the bound (0.70), glitch edge steps 1 with a 2 ns margin (0.55), and immunity its earlier step, because every looser step moved a pin-to-master delay by 5 to 15 ps. The windows gave less than the probe's 0.71 and 0.84: once the step follows the edges, the idle tail costs little, and two runs of the study ranked settings within a few percent of each other differently. Rebuilt at these settings, the committed reports moved by at most 0.1 ps (a 1401.6 ps slew of L800_S0.14, ``reports/delay_tt.txt``), 0.08 % points (a correlate span error), 0.0005 in a fitted factor (``lib/fit/din0_3_tt.txt``) and 0.2 ps or 0.2 mV in the glitch report; the curve file came out byte-identical. The other deck kinds keep their earlier windows and steps (pending row wuxcor:review:timing-kinds).
      - ``tests/tolerance.test`` (timed-settled-just-past, timed-unsettled-just-short, replace-timing, compare-volts, cheapest, timing-table-follows-study), ``tests/glitch.test`` (grouped-alone-study-bar); ``reports/tolerance.txt``.
    * - R32 (glitch processes)
      - The glitch pulse bench ran each of its 23 routes in an ngspice process of its own, half of its time loading the models.

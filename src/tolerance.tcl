@@ -86,22 +86,27 @@ namespace eval wuxcor::tolerance {
     variable timing_override {}
 }
 
+# A kind's entry of a table, or of its override where the study set one.
+proc wuxcor::tolerance::entry {table override kind what} {
+    if {![dict exists $table $kind]} {
+        error "no $what for deck kind '$kind' (known: [join [dict keys $table] {, }])"
+    }
+    if {[dict exists $override $kind]} {
+        return [dict get $override $kind]
+    }
+    return [dict get $table $kind]
+}
+
 proc wuxcor::tolerance::check_timing {kind} {
     variable timing
-    if {![dict exists $timing $kind]} {
-        error "no window and step for deck kind '$kind' (known: [join [dict keys $timing] {, }])"
-    }
+    entry $timing {} $kind "window and step"
 }
 
 # {edge steps, margin} of a timed kind.
 proc wuxcor::tolerance::timing {kind} {
     variable timing
     variable timing_override
-    check_timing $kind
-    if {[dict exists $timing_override $kind]} {
-        return [dict get $timing_override $kind]
-    }
-    return [dict get $timing $kind]
+    return [entry $timing $timing_override $kind "window and step"]
 }
 
 # Control lines that set a timed session's window and step, before its first analysis;
@@ -116,20 +121,18 @@ proc wuxcor::tolerance::timing_lines {kind} {
 
 proc wuxcor::tolerance::check_kind {kind} {
     variable kinds
-    if {![dict exists $kinds $kind]} {
-        error "no simulator options for deck kind '$kind' (known: [join [dict keys $kinds] {, }])"
-    }
+    entry $kinds {} $kind "simulator options"
 }
 
 # The options of a kind, as the .option line takes them.
 proc wuxcor::tolerance::options {kind} {
     variable kinds
     variable override
-    check_kind $kind
     if {[dict exists $override $kind]} {
+        check_kind $kind
         return [dict get $override $kind]
     }
-    return [lindex [dict get $kinds $kind] 0]
+    return [lindex [entry $kinds {} $kind "simulator options"] 0]
 }
 
 # The deck lines that stand for @OPTIONS@: a comment naming the kind, then the .option line.
@@ -574,6 +577,38 @@ proc wuxcor::tolerance::runtimes {joblog} {
     return $times
 }
 
+# Run the study decks of a plan, entries {kind source label folder deck}, that have not
+# finished yet, in the order of order's {entry rank} pairs where it is given, and keep each
+# run's seconds beside it. A failed run counts against its setting.
+proc wuxcor::tolerance::run_study {root plan jobs {order {}}} {
+    if {[llength $order]} {
+        set plan [lmap pair $order {lindex $pair 0}]
+    }
+    set folders {}
+    foreach entry $plan {
+        lassign $entry kind source label folder text
+        if {[wuxcor::ngspice::finished $folder $text {}] && [file readable [file join $folder seconds.txt]]} {
+            continue
+        }
+        wuxcor::ngspice::prepare $folder $text
+        copy_includes $source $folder
+        wuxcor::ngspice::stamp $folder $text
+        lappend folders $folder
+    }
+    if {![llength $folders]} {
+        return
+    }
+    set listfile [file join $root study.jobs]
+    if {[catch {wuxcor::ngspice::run_all $folders $listfile $jobs} message]} {
+        puts stderr "wuxcor tolerance: $message; each failed run counts against its setting"
+    }
+    dict for {folder time} [runtimes $listfile.joblog] {
+        set channel [open [file join $folder seconds.txt] w]
+        puts $channel $time
+        close $channel
+    }
+}
+
 proc wuxcor::tolerance::command {words} {
     variable kinds
     variable time_bar
@@ -621,47 +656,26 @@ proc wuxcor::tolerance::command {words} {
     }
     set sources [source_folders [dict get $options kinds] $work $corner]
 
-    # one study run per source deck and setting
+    # one study run per source deck and setting, tightest settings first because they run longest
     set root [wuxcor::lock::step $work $corner tolerance]
     set plan {}
-    set folders {}
     dict for {kind list} $sources {
         set index 0
         foreach source $list {
             set deck [read_file [file join $source deck.sp]]
-            set settings [settings $kind]
             set number 0
-            foreach {label setting} $settings {
+            foreach {label setting} [settings $kind] {
                 set folder [file normalize [file join $root $kind $index.$number]]
-                set text [replace_options [string map [list [file normalize $source] $folder] $deck] $setting]
-                lappend plan [list $kind $source $label $folder]
+                lappend plan [list $kind $source $label $folder \
+                                  [replace_options [string map [list [file normalize $source] $folder] $deck] $setting]]
                 incr number
-                if {[wuxcor::ngspice::finished $folder $text {}] && [file readable [file join $folder seconds.txt]]} {
-                    continue
-                }
-                wuxcor::ngspice::prepare $folder $text
-                copy_includes $source $folder
-                wuxcor::ngspice::stamp $folder $text
-                lappend folders $folder
             }
             incr index
         }
     }
-    # tightest settings first, because they run longest
-    set folders [lsort -command {apply {{a b} {
-        expr {[lindex [split [file tail $a] .] 1] - [lindex [split [file tail $b] .] 1]}
-    }}} $folders]
-    set listfile [file join $root study.jobs]
-    if {[llength $folders] && [catch {wuxcor::ngspice::run_all $folders $listfile [dict get $options jobs]} message]} {
-        puts stderr "wuxcor tolerance: $message; each failed run counts against its setting"
-    }
-    if {[llength $folders]} {
-        dict for {folder time} [runtimes $listfile.joblog] {
-            set channel [open [file join $folder seconds.txt] w]
-            puts $channel $time
-            close $channel
-        }
-    }
+    run_study $root $plan [dict get $options jobs] [lsort -integer -index 1 [lmap entry $plan {
+        list $entry [lindex [split [file tail [lindex $entry 3]] .] 1]
+    }]]
     set times [dict create]
     foreach entry $plan {
         set folder [lindex $entry 3]
@@ -932,7 +946,6 @@ proc wuxcor::tolerance::timing_study {options} {
     # one study run per source deck and setting
     set root [wuxcor::lock::step $work $corner timing]
     set plan {}
-    set folders {}
     dict for {kind list} $sources {
         set index 0
         foreach source $list {
@@ -940,31 +953,14 @@ proc wuxcor::tolerance::timing_study {options} {
             set number 0
             foreach {label steps margin} [timing_settings $kind] {
                 set folder [file normalize [file join $root $kind $index.$number]]
-                set text [replace_timing [string map [list [file normalize $source] $folder] $deck] $steps $margin]
-                lappend plan [list $kind $source $label $folder]
+                lappend plan [list $kind $source $label $folder \
+                                  [replace_timing [string map [list [file normalize $source] $folder] $deck] $steps $margin]]
                 incr number
-                if {[wuxcor::ngspice::finished $folder $text {}] && [file readable [file join $folder seconds.txt]]} {
-                    continue
-                }
-                wuxcor::ngspice::prepare $folder $text
-                copy_includes $source $folder
-                wuxcor::ngspice::stamp $folder $text
-                lappend folders $folder
             }
             incr index
         }
     }
-    set listfile [file join $root study.jobs]
-    if {[llength $folders] && [catch {wuxcor::ngspice::run_all $folders $listfile [dict get $options jobs]} message]} {
-        puts stderr "wuxcor tolerance: $message; each failed run counts against its setting"
-    }
-    if {[llength $folders]} {
-        dict for {folder time} [runtimes $listfile.joblog] {
-            set channel [open [file join $folder seconds.txt] w]
-            puts $channel $time
-            close $channel
-        }
-    }
+    run_study $root $plan [dict get $options jobs]
 
     # each setting against the reference run of its source deck
     set lines [list "Window and step of the timed deck kinds, at $corner" "" \

@@ -394,3 +394,24 @@ test figures-glitch-levels {a glitch run's peak is an amplitude, its width a tim
     set figures [wuxcor::tolerance::figures glitch $deck $log]
     list [lsort [dict keys $figures]] [lmap name {peak_s_low_1 hw_s_low_1 cq_s_low_1} {lindex [dict get $figures $name] 1}]
 } -result {{cq_s_low_1 hw_s_low_1 peak_s_low_1} {V s 1}}
+
+test run-study-once {study runs write their seconds, and a finished run is not run again} -body {
+    set root [file join $::test::tolerance::root study]
+    file delete -force $root
+    set source [file join $root source]
+    file mkdir $source
+    set deck "* rc\nv1 a 0 pwl(0 0 1n 0 1.1n 1)\nr1 a b 1k\nc1 b 0 1p\n.control\ntran 10p 3n\nmeas tran t50 when v(b)=0.5\nquit\n.endc\n.end"
+    set channel [open [file join $source deck.sp] w]
+    puts $channel $deck
+    close $channel
+    set plan {}
+    foreach number {0 1} {
+        lappend plan [list arc $source s$number [file join $root run.$number] $deck]
+    }
+    wuxcor::tolerance::run_study $root $plan 1 [list [list [lindex $plan 1] 0] [list [lindex $plan 0] 1]]
+    set first [lmap entry $plan {file mtime [file join [lindex $entry 3] seconds.txt]}]
+    after 1100
+    wuxcor::tolerance::run_study $root $plan 1
+    set second [lmap entry $plan {file mtime [file join [lindex $entry 3] seconds.txt]}]
+    expr {$first eq $second && [llength $first] == 2}
+} -result 1
