@@ -11,7 +11,7 @@ make demo     # main job: the default cells and the default macro's pin stages a
 make check    # the tests: a fresh sample, the tcltest suite and signoff on the written libraries
 ```
 
-`.ci/run` installs the Debian packages it needs (tcllib, parallel, make, util-linux for flock), checks the tools below and calls `make -k check`. The kit is looked for under `PDK_ROOT` (the folder that holds sky130A), which `bin/wuxcor` and `.ci/run` both take as `/opt/pdk` when it is unset. `make models` rebuilds the committed libraries whole, which CI does not do. CI characterises a fixed sample afresh (inv_1, buf_2, nand2_1, mux2_1, dfxtp_1 and the din0[3] stage, each on the first, a middle and the last index of every table axis, and the din0[3] noise immunity curve held low at four widths, Sections 4 and 7.1) and signoff compares it with the committed sample under `lib/hd/sample/` and `lib/pins/sample/`, which `make models` writes with the same settings. The suite's library tests (Yosys mapping, the mux2_1 states under OpenSTA and the inv_1 driver waveforms) read that fresh sample, and the tests that need a cell outside it or its whole grid (inv_1 and nand3_2 between grid points, clkbuf_8, the whole launch path, and mux2_1 against fresh ngspice runs off the grid) read the committed `lib/hd/tt.lib`. The clean-clone CI of commit d743c5a, pinned to 2 cores, took 28.1 minutes, step by step in `reports/ci_budget.txt`.
+`.ci/run` installs the Debian packages it needs (tcllib, parallel, make, util-linux for flock), checks the tools below and calls `make -k check`. The kit is looked for under `PDK_ROOT` (the folder that holds sky130A), which `bin/wuxcor` and `.ci/run` both take as `/opt/pdk` when it is unset. `make models` rebuilds the committed libraries whole, which CI does not do. CI characterises a fixed sample afresh (inv_1, buf_2, nand2_1, mux2_1, dfxtp_1 and the din0[3] stage, each on the first, a middle and the last index of every table axis, and the din0[3] noise immunity curve held low at four widths, Sections 4 and 7.1) and signoff compares it with the committed sample under `lib/hd/sample/` and `lib/pins/sample/`, which `make models` writes with the same settings. The suite's library tests (Yosys mapping, the mux2_1 states under OpenSTA and the inv_1 driver waveforms) read that fresh sample, and the tests that need a cell outside it or its whole grid (inv_1 and nand3_2 between grid points, clkbuf_8, the whole launch path, and mux2_1 against fresh ngspice runs off the grid) read the committed `lib/hd/tt.lib`. The clean-clone CI of commit 979aeec, pinned to 2 cores, took 28.7 minutes beside 30.2 for the previous part's last commit run at the same time, step by step in `reports/ci_budget.txt`.
 
 ### 1.1 One route by hand
 
