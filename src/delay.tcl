@@ -253,10 +253,8 @@ proc wuxcor::delay::aggressors_of {modes} {
     return $used
 }
 
-proc wuxcor::delay::tran_line {stop {step ""}} {
-    if {$step eq ""} {
-        set step [expr {$stop / 2000.0}]
-    }
+proc wuxcor::delay::tran_line {stop} {
+    set step [expr {$stop / 2000.0}]
     return [format "tran %.6gn %.6gn 0 %.6gn" [expr {$step * 1e9}] [expr {$stop * 1e9}] [expr {$step * 1e9}]]
 }
 
@@ -266,9 +264,9 @@ proc wuxcor::delay::later {a b} {
 }
 
 # One transient of a timed session (wuxcor::tolerance::timing_lines). The maximum step is
-# the run's fastest edge (in s, or a vector that holds it) over edge_steps. The run stops window_margin after known, the
-# latest event that earlier runs measured or that this run places, but never past the
-# bound. checks holds {node edge} pairs: at the stop each node must lie past the last slew
+# the run's fastest edge (in s, or a vector that holds it) over edge_steps. The run stops
+# window_margin after known, the latest event that earlier runs measured or that this run
+# places, but never past the bound. checks holds {node edge} pairs: at the stop each node must lie past the last slew
 # threshold of its edge, after which no measured threshold is crossed again, or, for
 # {node pulse from}, back within a quarter of the pulse's height over its level at from. A
 # run that has not settled so runs again over the bound, and widened counts it.

@@ -97,11 +97,6 @@ proc wuxcor::tolerance::entry {table override kind what} {
     return [dict get $table $kind]
 }
 
-proc wuxcor::tolerance::check_timing {kind} {
-    variable timing
-    entry $timing {} $kind "window and step"
-}
-
 # {edge steps, margin} of a timed kind.
 proc wuxcor::tolerance::timing {kind} {
     variable timing
@@ -832,7 +827,7 @@ proc wuxcor::tolerance::timing_settings {kind} {
     variable step_candidates
     variable margin_candidates
     variable fixed_windows
-    check_timing $kind
+    timing $kind
     set margins [expr {$kind in $fixed_windows ? {0} : $margin_candidates}]
     set settings {}
     foreach margin $margins {
@@ -920,7 +915,7 @@ proc wuxcor::tolerance::timing_study {options} {
     set work [dict get $options work]
     set kinds [dict get $options kinds]
     foreach kind $kinds {
-        check_timing $kind
+        timing $kind
         if {![dict exists $timing_sources $kind]} {
             error "no source decks for the window and step of deck kind '$kind'"
         }

@@ -114,7 +114,7 @@ Inputs are straight ramps, except on inv_1. Its inputs follow the nand3_2 output
 
 Every deck takes its simulator options from one table in `src/tolerance.tcl`, by deck kind, through the `@OPTIONS@` field of its template. The settings come from the convergence study in `reports/tolerance.txt` (`make tolerance`), which runs one source deck of each kind, holding its whole table or route grid, at reltol 1e-6 with trtol 1 and at five looser settings, and keeps for each kind the loosest setting whose every figure that the command reads stays within 0.1 ps or 0.05 % of the first. Arc, clock-to-output, setup and hold, coupled and path decks keep reltol 1e-6 and trtol 1, because reltol 1e-5 already moved some of their delays by 0.13 to 1.1 ps. The pin match, grounded, recorded-edge, leakage, AC and DC decks run at reltol 1e-3 with trtol 7, the pin charge runs at reltol 1e-5, and the bench checks keep the ngspice defaults.
 
-The coupled, path, glitch pulse and immunity decks also take their maximum step and window from a second table in `src/tolerance.tcl`. The maximum step is the fastest stimulus edge of the run divided by the kind's edge steps: the victim's recorded edge or the aggressor's ramp in a coupled or path session, the driver's input ramp in a glitch pulse deck, and the pulse's edge or the clk0 ramp in an immunity run. A coupled or path run stops the kind's margin after the latest event that its session has already measured or placed, such as the victim's last slew crossing in the quiet run or the aggressor's end from its run alone. A glitch pulse deck, which has no earlier run, stops the margin after its aggressor edge ends. No run goes past the bound window that it had before, for a coupled session the lead time, 2 ns and 60 kΩ times the route's capacitance, and the quiet run, whose events no earlier run has measured, keeps that bound. A run whose pin or aggressor has not passed its last slew threshold at the stop, or whose pulse has not come back within a quarter of its height, runs again over the bound, and the session prints how many runs did so as `widened`. An immunity run already stops 50 ps after its read of Q, so only its step is studied. Edge steps of 0 keep the earlier step of a 2000th of the bound, and a margin of 0 keeps the bound. The settings come from the window and step part of `reports/tolerance.txt` (`make tolerance_timing`). It runs each source deck at every pair of edge steps and margin and takes for each kind the cheapest setting, by its seconds summed over the kind's source decks, whose every figure stays within 0.1 ps or 0.05 % of the earlier setting, or within 0.5 mV for an amplitude. The other deck kinds keep their earlier windows and steps, which the pending row `wuxcor:review:timing-kinds` records.
+The coupled, path, glitch pulse and immunity decks also take their maximum step and window from a second table in `src/tolerance.tcl`. The maximum step is the fastest stimulus edge of the run divided by the kind's edge steps: the victim's recorded edge or the aggressor's ramp in a coupled or path session, the driver's input ramp in a glitch pulse deck, and the pulse's edge or the clk0 ramp in an immunity run. A coupled or path run stops the kind's margin after the latest event that its session has already measured or placed, such as the victim's last slew crossing in the quiet run or the aggressor's end from its run alone. A glitch pulse deck, which has no earlier run, stops the margin after its aggressor edge ends, except the deck that records a pulse for the scaled-pulse check, which keeps its bound because the pulse is cut down to a small share of its peak. No run goes past the bound window that it had before, for a coupled session the lead time, 2 ns and 60 kΩ times the route's capacitance, and the quiet run, whose events no earlier run has measured, keeps that bound. A run whose pin or aggressor has not passed its last slew threshold at the stop, or whose pulse has not come back within a quarter of its height, runs again over the bound, and the session prints how many runs did so as `widened`. An immunity run already stops 50 ps after its read of Q, so only its step is studied. Edge steps of 0 keep the earlier step of a 2000th of the bound, and a margin of 0 keeps the bound. The settings come from the window and step part of `reports/tolerance.txt` (`make tolerance_timing`). It runs each source deck at every pair of edge steps and margin and takes for each kind the cheapest setting, by its seconds summed over the kind's source decks, whose every figure stays within 0.1 ps or 0.05 % of the earlier setting, or within 0.5 mV for an amplitude. The other deck kinds keep their earlier windows and steps, which the pending row `wuxcor:review:timing-kinds` records.
 
 The window and step study in `reports/tolerance.txt` (`make tolerance_timing` at tt, on 7 cores) chose the settings in the table below.
 
