@@ -572,6 +572,27 @@ proc wuxcor::tolerance::runtimes {joblog} {
     return $times
 }
 
+# One study run per source deck and setting, as entries {kind source label folder deck}:
+# settings gives a kind's label and setting pairs, and transform makes the deck of a setting.
+proc wuxcor::tolerance::study_plan {root sources settings transform} {
+    set plan {}
+    dict for {kind list} $sources {
+        set index 0
+        foreach source $list {
+            set deck [read_file [file join $source deck.sp]]
+            set number 0
+            foreach {label setting} [{*}$settings $kind] {
+                set folder [file normalize [file join $root $kind $index.$number]]
+                lappend plan [list $kind $source $label $folder \
+                                  [{*}$transform [string map [list [file normalize $source] $folder] $deck] $setting]]
+                incr number
+            }
+            incr index
+        }
+    }
+    return $plan
+}
+
 # Run the study decks of a plan, entries {kind source label folder deck}, that have not
 # finished yet, in the order of order's {entry rank} pairs where it is given, and keep each
 # run's seconds beside it. A failed run counts against its setting.
@@ -604,6 +625,17 @@ proc wuxcor::tolerance::run_study {root plan jobs {order {}}} {
     }
 }
 
+# A study's report on stdout, and in the file named where there is one.
+proc wuxcor::tolerance::print_report {lines report} {
+    puts [join $lines \n]
+    if {$report ne ""} {
+        file mkdir [file dirname $report]
+        set channel [open $report w]
+        puts $channel [join $lines \n]
+        close $channel
+    }
+}
+
 proc wuxcor::tolerance::command {words} {
     variable kinds
     variable time_bar
@@ -624,13 +656,7 @@ proc wuxcor::tolerance::command {words} {
                 dict set options kinds [dict keys $timing_sources]
             }
             lassign [timing_study $options] chosen lines
-            puts [join $lines \n]
-            if {[dict get $options report] ne ""} {
-                file mkdir [file dirname [dict get $options report]]
-                set channel [open [dict get $options report] w]
-                puts $channel [join $lines \n]
-                close $channel
-            }
+            print_report $lines [dict get $options report]
             return $chosen
         }
         default {
@@ -653,21 +679,7 @@ proc wuxcor::tolerance::command {words} {
 
     # one study run per source deck and setting, tightest settings first because they run longest
     set root [wuxcor::lock::step $work $corner tolerance]
-    set plan {}
-    dict for {kind list} $sources {
-        set index 0
-        foreach source $list {
-            set deck [read_file [file join $source deck.sp]]
-            set number 0
-            foreach {label setting} [settings $kind] {
-                set folder [file normalize [file join $root $kind $index.$number]]
-                lappend plan [list $kind $source $label $folder \
-                                  [replace_options [string map [list [file normalize $source] $folder] $deck] $setting]]
-                incr number
-            }
-            incr index
-        }
-    }
+    set plan [study_plan $root $sources settings replace_options]
     run_study $root $plan [dict get $options jobs] [lsort -integer -index 1 [lmap entry $plan {
         list $entry [lindex [split [file tail [lindex $entry 3]] .] 1]
     }]]
@@ -750,13 +762,7 @@ proc wuxcor::tolerance::command {words} {
     if {[llength $notes]} {
         lappend lines "" "Not taken:" {*}$notes
     }
-    puts [join $lines \n]
-    if {[dict get $options report] ne ""} {
-        file mkdir [file dirname [dict get $options report]]
-        set channel [open [dict get $options report] w]
-        puts $channel [join $lines \n]
-        close $channel
-    }
+    print_report $lines [dict get $options report]
     return $chosen
 }
 
@@ -822,7 +828,7 @@ proc wuxcor::tolerance::replace_timing {deck steps margin} {
     return [join $lines \n]
 }
 
-# The study's window and step settings of one kind as {label steps margin}, reference first.
+# The study's window and step settings of one kind as label {steps margin} pairs, reference first.
 proc wuxcor::tolerance::timing_settings {kind} {
     variable step_candidates
     variable margin_candidates
@@ -833,7 +839,7 @@ proc wuxcor::tolerance::timing_settings {kind} {
     foreach margin $margins {
         foreach steps $step_candidates {
             set label [format "steps=%d margin=%s" $steps [expr {$margin == 0 ? "0" : [format %gns [expr {$margin * 1e9}]]}]]
-            lappend settings $label $steps $margin
+            lappend settings $label [list $steps $margin]
         }
     }
     return $settings
@@ -940,21 +946,8 @@ proc wuxcor::tolerance::timing_study {options} {
 
     # one study run per source deck and setting
     set root [wuxcor::lock::step $work $corner timing]
-    set plan {}
-    dict for {kind list} $sources {
-        set index 0
-        foreach source $list {
-            set deck [read_file [file join $source deck.sp]]
-            set number 0
-            foreach {label steps margin} [timing_settings $kind] {
-                set folder [file normalize [file join $root $kind $index.$number]]
-                lappend plan [list $kind $source $label $folder \
-                                  [replace_timing [string map [list [file normalize $source] $folder] $deck] $steps $margin]]
-                incr number
-            }
-            incr index
-        }
-    }
+    set plan [study_plan $root $sources timing_settings \
+                  {apply {{deck setting} {wuxcor::tolerance::replace_timing $deck {*}$setting}}}]
     run_study $root $plan [dict get $options jobs]
 
     # each setting against the reference run of its source deck
@@ -1031,9 +1024,7 @@ proc wuxcor::tolerance::timing_study {options} {
         set first [lindex [dict keys $by_label] 0]
         set before [dict get $seconds $kind $first]
         set next [expr {[llength $ranked] > 2 ? "[lindex $ranked 2] ([format %.1f [lindex $ranked 3]] s)" : "-"}]
-        set settings [timing_settings $kind]
-        set at [lsearch -exact $settings $pick]
-        dict set chosen $kind [lrange $settings $at+1 $at+2]
+        dict set chosen $kind [dict get [timing_settings $kind] $pick]
         lappend lines [format "  %-10s %-22s %10.1f %10.1f %6.2f   %s" $kind $pick $before $after [expr {$after / $before}] $next]
     }
     return [list $chosen $lines]

@@ -281,14 +281,14 @@ test replace-timing-missing {a deck without its margin line is refused} -body {
 
 test timing-settings-reference-first {the reference is the old step over the bound window, then every pair} -body {
     set settings [wuxcor::tolerance::timing_settings coupled]
-    list [lrange $settings 0 2] [expr {[llength $settings] / 3}]
-} -result [list {{steps=0 margin=0} 0 0} \
+    list [lrange $settings 0 1] [dict size $settings]
+} -result [list {{steps=0 margin=0} {0 0}} \
                [expr {[llength $wuxcor::tolerance::step_candidates] * [llength $wuxcor::tolerance::margin_candidates]}]]
 
 test timing-settings-fixed-window {a kind whose window is its read tries steps only} -body {
     set margins {}
-    foreach {label steps margin} [wuxcor::tolerance::timing_settings immunity] {
-        lappend margins $margin
+    foreach {label setting} [wuxcor::tolerance::timing_settings immunity] {
+        lappend margins [lindex $setting 1]
     }
     lsort -unique $margins
 } -result 0
