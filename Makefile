@@ -28,7 +28,7 @@ SAMPLE_STAGES = $(MACRO)_$(CORNER)
 
 export TMPDIR ?= /tmp
 
-.PHONY: demo models stages stage_sample hd_sample fit sample check test signoff bench between correlate delay_report glitch tolerance tolerance_timing ci_budget clean
+.PHONY: demo models hd stages stage_sample hd_sample fit sample check test signoff bench between between_constraints correlate delay_report glitch tolerance tolerance_timing ci_budget clean
 
 # Main job: the default cells and the default macro's pin stages afresh, then the route
 # that couples most, its Miller factors, and its correlation on the fresh libraries with
@@ -43,10 +43,14 @@ demo:
 
 # Committed libraries, rebuilt whole, and the committed samples
 models:
-	$(WUXCOR) liberty -cells "$(CELLS)" -corner $(CORNER) -out $(HD)
-	$(MAKE) hd_sample
+	$(MAKE) hd
 	$(MAKE) stages
 	$(MAKE) fit
+
+# The committed hd library, rebuilt whole, then its committed sample
+hd:
+	$(WUXCOR) liberty -cells "$(CELLS)" -corner $(CORNER) -out $(HD)
+	$(MAKE) hd_sample
 
 # The committed stage library, one cell per distinct stage with the noise immunity curves of
 # each, the curve file and the pin table, then the committed stage sample
@@ -133,6 +137,15 @@ glitch:
 # Table error between grid points of the cells that drive and feed the victim
 between:
 	$(WUXCOR) between -cells "inv_1 nand3_2" -corner $(CORNER) -lib $(HD) -report reports/between.txt
+
+# Setup and hold tables between grid points: every interval of every setup and hold table of
+# the committed hd library (dfxtp_1) and stage library (each stage cell)
+between_constraints:
+	mkdir -p build/reports
+	$(WUXCOR) between_constraints -lib $(HD) -corner $(CORNER) -points all -report build/reports/between_constraints_hd_$(CORNER).txt
+	$(WUXCOR) between_constraints -lib $(STAGES) -corner $(CORNER) -points all -report build/reports/between_constraints_stages_$(CORNER).txt
+	{ cat build/reports/between_constraints_hd_$(CORNER).txt; echo; \
+	  cat build/reports/between_constraints_stages_$(CORNER).txt; } > reports/between_constraints_$(CORNER).txt
 
 # Convergence study of the simulator options, from the run folders of make models (the whole
 # grids' sessions), make sample, make test and make correlate; the window and step part of

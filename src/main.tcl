@@ -10,6 +10,7 @@ namespace eval wuxcor {
         liberty  wuxcor::characterize::command
         speed    wuxcor::characterize::speed_command
         between  wuxcor::characterize::between_command
+        between_constraints wuxcor::characterize::constraints_command
         bench    wuxcor::bench::command
         route    wuxcor::route::command
         delay    wuxcor::delay::command
@@ -23,7 +24,7 @@ namespace eval wuxcor {
     }
 }
 
-foreach module {lock tolerance kit table liberty spice circuit ngspice measure waveform characterize sequential mapping bench clock_load
+foreach module {lock tolerance kit table liberty spice circuit ngspice measure waveform characterize sequential constraints mapping bench clock_load
         stage_netlist launch spef route delay sweep grounded delay_report delay_speed fit correlate glitch immunity} {
     source [file join [file dirname [info script]] $module.tcl]
 }

@@ -62,10 +62,12 @@ proc wuxcor::characterize::flop_transient {values stop {step 0}} {
 }
 
 # kind names the deck's simulator options in src/tolerance.tcl: flop_clock, constraint,
-# flop_pins or flop_states.
+# flop_pins or flop_states. A data key models names a file included in place of the kit's
+# corner models (signoff's header).
 proc wuxcor::characterize::flop_deck {data title runs kind} {
+    set models [expr {[dict exists $data models] ? [dict get $data models] : ""}]
     set values [dict create TITLE $title CORNER_NAME [dict get $data corner] \
-                    CORNER [wuxcor::ngspice::corner_lines [dict get $data corner]] \
+                    CORNER [wuxcor::ngspice::model_lines [dict get $data corner] $models] \
                     NETLIST [dict get $data netlist] OPTIONS_KIND $kind \
                     CLOCK [node [dict get $data clock]] DATA [node [dict get $data data]] \
                     PORTS [ports_text $data] CELL [dict get $data cell] \
@@ -315,10 +317,10 @@ proc wuxcor::characterize::constraint_keep {tags} {
     return [lmap name $names {string cat "let $name = 0"}]
 }
 
-# Run folder of constraint searches in one session, prepared and not run. Each search is
-# {tag kind edge clock_slew data_slew load bracket steps around}, in constraint_runs' terms,
-# and may start from the c_ vector of a search before it.
-proc wuxcor::characterize::constraint_session {data header title searches folder} {
+# Deck of constraint searches in one session. Each search is {tag kind edge clock_slew
+# data_slew load bracket steps around}, in constraint_runs' terms, and may start from the
+# c_ vector of a search before it.
+proc wuxcor::characterize::constraint_deck {data header title searches} {
     set runs {}
     set tags {}
     foreach search $searches {
@@ -327,8 +329,12 @@ proc wuxcor::characterize::constraint_session {data header title searches folder
                              $bracket $steps $around]
         lappend tags $tag
     }
-    set deck [flop_deck $data $title [list {*}[constraint_keep $tags] {*}$runs] constraint]
-    return [wuxcor::ngspice::prepare $folder $deck]
+    return [flop_deck $data $title [list {*}[constraint_keep $tags] {*}$runs] constraint]
+}
+
+# Run folder of a constraint session, prepared and not run.
+proc wuxcor::characterize::constraint_session {data header title searches folder} {
+    return [wuxcor::ngspice::prepare $folder [constraint_deck $data $header $title $searches]]
 }
 
 # One search of a finished session: {value reference_delay widened fallback}, times in s,
@@ -702,9 +708,12 @@ proc wuxcor::characterize::constraint_notes {} {
 # SRAM pin stages
 # ------------------------------------------------------------------------
 
-# A stage cut by bench: ports D (the macro pin), CLK (clk0), Q, VDD, VSS and PROBE.
-proc wuxcor::characterize::stage_setup {cell netlist corner folder} {
-    set ports [wuxcor::spice::ports $netlist $cell]
+# A stage cut by bench: ports D (the macro pin), CLK (clk0), Q, VDD, VSS and PROBE. ports,
+# when given, are those already read from a netlist that includes the stage's.
+proc wuxcor::characterize::stage_setup {cell netlist corner folder {ports {}}} {
+    if {![llength $ports]} {
+        set ports [wuxcor::spice::ports $netlist $cell]
+    }
     foreach port {D CLK Q VDD VSS} {
         if {$port ni $ports} {
             error "$netlist: stage $cell has no port $port"
