@@ -406,3 +406,22 @@ was built against it.
      - Medium
      - Met with little slack. A clean-clone CI of this part (979aeec) and one of part 1's last commit (71e86f0), each pinned to 2 cores and run side by side, took 1720 s and 1811 s. The sram_pins part of signoff took 597 s against 657 s (rows 334 against 432 s, faults 159 against 172 s), within the 11-minute line. An unpaired run of this part an hour earlier, when unchanged steps ran 1.2 to 1.4 times slower than at part 1's budget, gave 648 s. On one core each, in the paired runs, the correlate benches took 42.5 to 46.9 s against 52.8 to 59.2 s, the delay bench 19.6 s against 29.3 s, the glitch bench 47.4 s against 86.1 s and the four playback benches 163.6 s against 197.8 s together. Each correlate bench still records the launch edges again in its own work folder. The tt part of CI, 28.7 minutes, misses its 22-minute line, because the samples (903 s) and the suite (313 s) did not shrink, and the pending row wuxcor:review:ci-budget holds the figures.
      - ``reports/ci_budget.txt``.
+
+10. Defects found after the parts
+=================================
+
+Each row is a defect filed against a part already built, what it was and what was built
+against it; its story is in the commit messages.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 38 38 16
+
+   * - Defect
+     - Case
+     - Fix
+     - Covered by
+   * - D1 (setup and hold between points)
+     - 3 × 3 constraint tables missed 5 % or 2 ps between points by up to 12.5 times.
+     - Ten slews a side; every interval checked, worst 0.65 of the bound.
+     - ``constraints_*`` rows, ``tests/constraints.test``

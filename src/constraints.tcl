@@ -12,6 +12,9 @@ namespace eval wuxcor::characterize {
     # (related pin) transition, index_2 the data (constrained pin) transition
     variable constraint_types {setup setup_rising hold hold_rising}
     variable constraint_axes {related_pin_transition constrained_pin_transition}
+
+    # Searches of one check session: a table's points run in sessions of this many
+    variable session_searches 9
 }
 
 # ------------------------------------------------------------------------
@@ -237,6 +240,7 @@ proc wuxcor::characterize::constraint_cell {cell corner stages netlist models fo
 # table's own value, on the grid of the library's full search, so it ends where a full
 # search would. Returns one row per point, in cell, table and point order.
 proc wuxcor::characterize::constraint_between {path cells corner which work stages netlist models {jobs 0}} {
+    variable session_searches
     if {$netlist ne "" && [llength $cells] != 1} {
         error "-netlist names one cell's netlist, so give one cell, not [llength $cells]"
     }
@@ -254,20 +258,24 @@ proc wuxcor::characterize::constraint_between {path cells corner which work stag
         dict for {key table} $tables {
             lassign $key kind edge
             set points [constraint_points [dict get $table index_1] [dict get $table index_2] $which]
-            set searches {}
-            set looked {}
-            set k 0
-            foreach point $points {
-                lassign $point clock slew
-                set value [wuxcor::table::lookup [dict get $table index_1] [dict get $table index_2] \
-                               [dict get $table rows] $clock $slew]
-                lappend looked $value
-                lappend searches [list p$k $kind $edge $clock $slew $load {} "" [format %.9g [expr {$value * 1e-9}]]]
-                incr k
+            # sessions of at most session_searches searches each, so that they run side by side
+            for {set first 0} {$first < [llength $points]} {incr first $session_searches} {
+                set part [lrange $points $first [expr {$first + $session_searches - 1}]]
+                set searches {}
+                set looked {}
+                set k 0
+                foreach point $part {
+                    lassign $point clock slew
+                    set value [wuxcor::table::lookup [dict get $table index_1] [dict get $table index_2] \
+                                   [dict get $table rows] $clock $slew]
+                    lappend looked $value
+                    lappend searches [list p$k $kind $edge $clock $slew $load {} "" [format %.9g [expr {$value * 1e-9}]]]
+                    incr k
+                }
+                set folder [file join $root $cell ${which}_${kind}_${edge}_[expr {$first / $session_searches}]]
+                set deck [constraint_deck $data $header "$cell $kind, data $edge, between grid points" $searches 1]
+                lappend plans [list $cell $kind $edge $part $looked $folder $deck]
             }
-            set folder [file join $root $cell ${which}_${kind}_$edge]
-            set deck [constraint_deck $data $header "$cell $kind, data $edge, between grid points" $searches]
-            lappend plans [list $cell $kind $edge $points $looked $folder $deck]
         }
     }
     set folders {}
@@ -340,15 +348,28 @@ proc wuxcor::characterize::constraint_lines {rows lib corner command which} {
         "against a fresh bisection on the library's decks, started from a bracket around the table's value." \
         [format "Bound: %g %% of the ngspice value or %g ps, whichever is larger; share = |error| / bound." \
              [dict get $constraint_bound pct] [dict get $constraint_bound ps]] "" \
-        [format "%-50s %-6s %-5s %9s %9s %10s %10s %9s %8s %6s" Cell Check Data "Clock ns" "Data ns" \
+        "Each table's worst point, then every point past the bound:" "" \
+        [format "%-50s %-6s %-5s %6s %9s %9s %10s %10s %9s %8s %6s" Cell Check Data Points "Clock ns" "Data ns" \
              "Table ps" "ngspice ps" "Error ps" "Bound ps" Share]]
+    set groups [dict create]
     foreach row $rows {
-        lappend lines [format "%-50s %-6s %-5s %9.4g %9.4g %10.2f %10.2f %9.2f %8.2f %6.2f%s" \
-            [dict get $row cell] [dict get $row kind] [dict get $row edge] [dict get $row clock] [dict get $row data] \
-            [dict get $row table] [dict get $row ngspice] [dict get $row error] [dict get $row bound] [dict get $row share] \
-            [expr {[dict get $row share] > 1 ? ([dict get $row optimistic] ? "  miss, optimistic" : "  miss") : ""}]]
+        dict lappend groups [list [dict get $row cell] [dict get $row kind] [dict get $row edge]] $row
     }
-    set misses [llength [lmap row $rows {expr {[dict get $row share] > 1 ? 1 : [continue]}}]]
+    set past [lmap row $rows {expr {[dict get $row share] > 1 ? $row : [continue]}}]
+    foreach {title chosen} [list worst [dict values [dict map {key group} $groups {worst_share $group}]] past $past] {
+        if {$title eq "past"} {
+            lappend lines "" [expr {[llength $past] ? "Past the bound:" : "Past the bound: none"}]
+        }
+        foreach row $chosen {
+            set key [list [dict get $row cell] [dict get $row kind] [dict get $row edge]]
+            lappend lines [format "%-50s %-6s %-5s %6d %9.4g %9.4g %10.2f %10.2f %9.2f %8.2f %6.2f%s" \
+                [dict get $row cell] [dict get $row kind] [dict get $row edge] [llength [dict get $groups $key]] \
+                [dict get $row clock] [dict get $row data] [dict get $row table] [dict get $row ngspice] \
+                [dict get $row error] [dict get $row bound] [dict get $row share] \
+                [expr {[dict get $row share] > 1 ? ([dict get $row optimistic] ? "  miss, optimistic" : "  miss") : ""}]]
+        }
+    }
+    set misses [llength $past]
     set worst [worst_share $rows]
     lappend lines "" [format "Worst: %.2f of the bound, %s %s data %s at clock %.4g ns, data %.4g ns (%+.2f ps)" \
         [dict get $worst share] [dict get $worst cell] [dict get $worst kind] [dict get $worst edge] \

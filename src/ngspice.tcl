@@ -16,7 +16,14 @@ namespace eval wuxcor::ngspice {
         {doAnalyses: }
         {could not find a valid modelname}
         {unknown subckt}
+        {^retry failed:}
     }
+
+    # Lines of a transient that stopped with too small a timestep. They count as fatal unless
+    # the deck ran that transient again at a finer step and echoed one retried line for it
+    # (the constraint check's trials), so every such line needs a retried line of its own.
+    variable recoverable {{Timestep too small} {simulation\(s\) aborted}}
+    variable retried {^retried at a finer step: \S+\s*$}
 }
 
 proc wuxcor::ngspice::require {program} {
@@ -362,6 +369,8 @@ proc wuxcor::ngspice::progress {label done total start} {
 # Values printed as "name = number"; every expected name must be there exactly once.
 proc wuxcor::ngspice::parse {text expected source} {
     variable fatal
+    variable recoverable
+    variable retried
     # ngspice prints names in lower case
     set wanted [dict create]
     foreach name $expected {
@@ -369,12 +378,35 @@ proc wuxcor::ngspice::parse {text expected source} {
     }
     set values [dict create]
     set counts [dict create]
+    set retries 0
+    set stopped [dict create]
     foreach line [split $text \n] {
         if {[regexp {^\s*\.?meas\S*\s+\S+\s+(\S+).*failed!} $line -> name]} {
             error "$source: measure $name failed"
         }
+        if {[regexp $retried $line]} {
+            incr retries
+            continue
+        }
+        set held 0
+        foreach pattern $recoverable {
+            if {[regexp $pattern $line]} {
+                dict lappend stopped $pattern [string trim $line]
+                set held 1
+            }
+        }
+        if {$held} {
+            continue
+        }
         foreach pattern $fatal {
             if {[regexp $pattern $line]} {
+                # a transient stopped and not retried is the cause to name
+                foreach held $recoverable {
+                    if {[dict exists $stopped $held] && [llength [dict get $stopped $held]] > $retries} {
+                        set line [lindex [dict get $stopped $held] $retries]
+                        break
+                    }
+                }
                 error "$source: ngspice reported: [string trim $line]"
             }
         }
@@ -389,6 +421,15 @@ proc wuxcor::ngspice::parse {text expected source} {
                 }
                 dict set values $name $value
             }
+        }
+    }
+    foreach pattern $recoverable {
+        set lines [expr {[dict exists $stopped $pattern] ? [dict get $stopped $pattern] : {}}]
+        if {[llength $lines] != $retries} {
+            if {[llength $lines] > $retries} {
+                error "$source: ngspice reported: [lindex $lines $retries]"
+            }
+            error "$source: $retries transients retried at a finer step, but [llength $lines] stopped with '$pattern'"
         }
     }
     foreach name $expected {

@@ -8,8 +8,10 @@ namespace eval wuxcor::characterize {
         sky130_fd_sc_hd__dfxtp_1 {data D clock CLK output Q}
     }
 
-    # Constraint tables: clock slew by data slew, in ns
-    variable constraint_slews [wuxcor::table::geometric 0.005 1.5 3]
+    # Constraint tables: clock slew by data slew, in ns. Setup and hold bend with both slews
+    # up to about 1 ns and cross zero there, where the bound between points is 2 ps, so the
+    # steps grow only from 25 ps to 0.35 ns; make between_constraints checks every interval.
+    variable constraint_slews {0.005 0.03 0.08 0.16 0.27 0.4 0.58 0.82 1.15 1.5}
 
     # Setup and hold: a capture counts while the clock-to-output delay is pushed out by no
     # more than this share of its value with data long settled
@@ -145,7 +147,10 @@ proc wuxcor::characterize::clock_run {data header edge clock_slew load tag} {
 # Its ends may be ngspice expressions, such as an earlier search's c_ vector plus a margin.
 # around, an ngspice expression in s (a neighbour's c_ vector), starts the search from a
 # neighbour bracket instead (see neighbour_bracket).
-proc wuxcor::characterize::constraint_runs {data header kind edge clock_slew data_slew load tag {bracket {}} {steps ""} {around ""}} {
+# With retry 1 a trial whose transient stops short (ngspice's "Timestep too small") runs
+# again once at a quarter of the maximum step and echoes a retried line for the parser;
+# a second stop echoes "retry failed", which the parser refuses.
+proc wuxcor::characterize::constraint_runs {data header kind edge clock_slew data_slew load tag {bracket {}} {steps ""} {around ""} {retry 0}} {
     variable push_out
     variable bisection_steps
     if {$steps eq ""} {
@@ -185,6 +190,10 @@ proc wuxcor::characterize::constraint_runs {data header kind edge clock_slew dat
     lappend lines [wuxcor::measure::delay r_$tag $clock rise $out $stored $header $vdd ${from}e-9]
     lappend lines [format "let deadline = %.9g + %.6g * r_%s" $crossing [expr {1 + $push_out}] $tag]
 
+    # Every run's plot is thrown away once what the search carries is in the const plot;
+    # otherwise a session keeps all of them, and a 10 x 10 table's runs fill memory.
+    lappend lines "destroy all"
+
     # search variable: setup time before, or hold time after, the clock crossing
     if {$kind eq "setup"} {
         set moving td1
@@ -202,15 +211,26 @@ proc wuxcor::characterize::constraint_runs {data header kind edge clock_slew dat
     }
 
     # one trial at the offset held in 'offset'; sets 'pass'
+    set step [expr {$stop / 600}]
     set trial [list \
         $place \
         "alterparam $moving = \$&position" \
         reset \
-        [format "tran %.6gn %.6gn 0 %.6gn" [expr {$stop / 600 * 1e9}] [expr {$stop * 1e9}] [expr {$stop / 600 * 1e9}]] \
+        [format "tran %.6gn %.6gn 0 %.6gn" [expr {$step * 1e9}] [expr {$stop * 1e9}] [expr {$step * 1e9}]]]
+    if {$retry} {
+        # against the stop as the tran line prints it, to six digits
+        set reached [format "if tend lt %.9g" [expr {[format %.6g [expr {$stop * 1e9}]] * 1e-9 * (1 - 1e-6)}]]
+        lappend trial "let tend = vecmax(time)" $reached \
+            "echo retried at a finer step: $tag" "destroy all" "let tend = 0" reset \
+            [format "tran %.6gn %.6gn 0 %.6gn" [expr {$step / 4 * 1e9}] [expr {$stop * 1e9}] [expr {$step / 4 * 1e9}]] \
+            "let tend = vecmax(time)" $reached "echo retry failed: $tag" "end" "end"
+    }
+    lappend trial \
         "meas tran at_deadline find v($out) at=\$&deadline" \
         [format "meas tran at_end find v($out) at=%.9g" [expr {$stop - 1e-12}]] \
         [format "let pass = (%d * (at_deadline - %.6g) gt 0) * (%d * (at_end - %.6g) gt 0)" \
-             $sign $half $sign $half]]
+             $sign $half $sign $half] \
+        "destroy all"
 
     # bracket
     if {$around ne ""} {
@@ -309,8 +329,11 @@ proc wuxcor::characterize::constraint_names {tag} {
 }
 
 # Lines that make the vectors a search carries from run to run, before the first run.
-proc wuxcor::characterize::constraint_keep {tags} {
+proc wuxcor::characterize::constraint_keep {tags {retry 0}} {
     set names {deadline position offset pass high low count steps width}
+    if {$retry} {
+        lappend names tend
+    }
     foreach tag $tags {
         lappend names {*}[lrange [constraint_names $tag] 1 end] widened_$tag fallback_$tag
     }
@@ -319,17 +342,17 @@ proc wuxcor::characterize::constraint_keep {tags} {
 
 # Deck of constraint searches in one session. Each search is {tag kind edge clock_slew
 # data_slew load bracket steps around}, in constraint_runs' terms, and may start from the
-# c_ vector of a search before it.
-proc wuxcor::characterize::constraint_deck {data header title searches} {
+# c_ vector of a search before it. retry is constraint_runs' own.
+proc wuxcor::characterize::constraint_deck {data header title searches {retry 0}} {
     set runs {}
     set tags {}
     foreach search $searches {
         lassign $search tag kind edge clock_slew data_slew load bracket steps around
         lappend runs {*}[constraint_runs $data $header $kind $edge $clock_slew $data_slew $load $tag \
-                             $bracket $steps $around]
+                             $bracket $steps $around $retry]
         lappend tags $tag
     }
-    return [flop_deck $data $title [list {*}[constraint_keep $tags] {*}$runs] constraint]
+    return [flop_deck $data $title [list {*}[constraint_keep $tags $retry] {*}$runs] constraint]
 }
 
 # Run folder of a constraint session, prepared and not run.

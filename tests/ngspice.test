@@ -40,6 +40,32 @@ test parse-timestep {an aborted transient spoils every value in the log} -body {
     wuxcor::ngspice::parse [log_of ngspice_timestep.log] {d_rise s_rise} timestep
 } -returnCodes error -match glob -result {timestep: ngspice reported: *Timestep too small*}
 
+# A transient that stopped and was run again at a finer step, as the constraint check's
+# trials do: each stop needs a retried line of its own
+namespace eval ::test::ngspice {
+    variable stop "Reference value :  4.05900e-09doAnalyses: TRAN:  Timestep too small; time = 4.09235e-09\n\ntran simulation(s) aborted\n"
+    variable retried "retried at a finer step: p21\n"
+    variable values "c_p21 = -2.039120e-10\n"
+}
+
+test parse-retried {a stopped transient that was retried leaves the values good} -body {
+    wuxcor::ngspice::parse "$::test::ngspice::stop$::test::ngspice::retried$::test::ngspice::values" c_p21 retried
+} -result {c_p21 -2.039120e-10}
+
+test parse-retried-twice-once {two stopped transients with one retried line are refused, naming the second} -body {
+    wuxcor::ngspice::parse [string cat $::test::ngspice::stop $::test::ngspice::retried \
+        [string map {4.09235e-09 5.1e-09} $::test::ngspice::stop] $::test::ngspice::values] c_p21 twice
+} -returnCodes error -match glob -result {twice: ngspice reported: *time = 5.1e-09}
+
+test parse-retried-none-stopped {a retried line with no stopped transient is refused} -body {
+    wuxcor::ngspice::parse "$::test::ngspice::retried$::test::ngspice::values" c_p21 none
+} -returnCodes error -result {none: 1 transients retried at a finer step, but 0 stopped with 'Timestep too small'}
+
+test parse-retry-failed {a retry that stopped again is refused} -body {
+    wuxcor::ngspice::parse [string cat $::test::ngspice::stop $::test::ngspice::retried $::test::ngspice::stop \
+        "retry failed: p21\n" $::test::ngspice::values] c_p21 again
+} -returnCodes error -match glob -result {again: ngspice reported: *Timestep too small*}
+
 test parse-twice {a value printed twice is refused} -body {
     wuxcor::ngspice::parse "[log_of ngspice_good.log]\n[log_of ngspice_good.log]" {d_rise} twice
 } -returnCodes error -result {twice: d_rise printed 2 times}

@@ -207,7 +207,7 @@ test fresh-header {the fresh sample's header names the sample, its indices and i
         {*Sample: every table holds the first, middle and last index*}
         {*sky130_fd_sc_hd__inv_1 * slew indices 0 14 28 of 29, load indices 0 12 25 of 26*}
         {*sky130_fd_sc_hd__mux2_1 * slew indices 0 5 11 of 12, load indices 0 6 13 of 14*}
-        {*sky130_fd_sc_hd__dfxtp_1 * constraint clock and data slew indices 0 1 2 of 3*}
+        {*sky130_fd_sc_hd__dfxtp_1 * constraint clock and data slew indices 0 4 9 of 10*}
     } {string match $pattern $header}
 } -result {1 1 1 1 1}
 

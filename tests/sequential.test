@@ -28,6 +28,38 @@ test constraint-kind {a constraint kind other than setup or hold is refused} -bo
         recovery rise 0.005 0.08 0.004 t
 } -returnCodes error -result {constraint kind must be setup or hold, not 'recovery'}
 
+test deck-drops-plots {the reference run and every trial throw their plot away once the search has read it} -body {
+    set lines [wuxcor::characterize::constraint_runs $::test::sequential::flop $::test::sequential::header \
+                   setup rise 0.005 0.08 0.004 t]
+    set trials 0
+    set dropped 0
+    set previous ""
+    foreach line $lines {
+        if {[string match "let pass = *" $line]} {
+            incr trials
+        }
+        if {$line eq "destroy all" && ([string match "let pass = *" $previous] || [string match "let deadline = *" $previous])} {
+            incr dropped
+        }
+        set previous $line
+    }
+    list [expr {$trials > 2}] [expr {$dropped == $trials + 1}]
+} -result {1 1}
+
+test deck-retry {only a deck with retry 1 runs a stopped trial again, at a quarter of the step} -body {
+    set plain [wuxcor::characterize::constraint_runs $::test::sequential::flop $::test::sequential::header \
+                   setup rise 0.005 0.08 0.004 t]
+    set retried [wuxcor::characterize::constraint_runs $::test::sequential::flop $::test::sequential::header \
+                     setup rise 0.005 0.08 0.004 t {} "" "" 1]
+    set steps [lmap line $retried {expr {[regexp {^tran (\S+)n} $line -> step] ? $step : [continue]}}]
+    # a transient that ran to its stop as printed must not count as stopped short
+    regexp {^tran \S+ (\S+)n} [lindex [lsearch -all -inline $retried "tran *"] 1] -> stop
+    regexp {^if tend lt (\S+)$} [lindex [lsearch -all -inline $retried "if tend lt *"] 0] -> reached
+    list [llength [lsearch -all $plain "echo retried*"]] [llength [lsearch -all $retried "echo retried at a finer step: t"]] \
+        [expr {abs([lindex $steps 1] / [lindex $steps 2] - 4) < 1e-3}] \
+        [expr {$reached < $stop * 1e-9 && $reached > $stop * 1e-9 * (1 - 1e-5)}]
+} -result {0 3 1 1}
+
 # ------------------------------------------------------------------------
 # Searches on the stand-in flop
 # ------------------------------------------------------------------------

@@ -92,6 +92,7 @@ The commands built so far are listed below, written as they paste into bash. Fla
 | `bin/wuxcor fit -net 'din0[3]' -corner tt` | the Miller-factor table of the 15 training routes (`-out`, default `<work>/lib/fit/din0_3_tt.txt`), running `route` and `delay` where a result is missing, with the leave-one-out error of the fit |
 | `bin/wuxcor correlate -length 600 -spacing 0.21 -corner tt -report FILE` | OpenSTA with the fitted factors against the whole path in ngspice on one route (`-routes unseen` for the grid): every stage, the coupled stage's share of its bound and the whole-path error, printed as `stage_share` and `path_error_pct`; it reads the committed `lib/hd/<corner>.lib`, `lib/pins/<macro>_<corner>.lib` and `lib/fit/<net>_<corner>.txt` unless `-hd_lib`, `-stage_lib` or `-fit` names others, and the report's header names the files read |
 | `bin/wuxcor between -cells 'inv_1 nand3_2' -lib FILE -report FILE` | table error between grid points against fresh ngspice runs, at every table interval unless `-sample 1` asks for the CI sample |
+| `bin/wuxcor between_constraints -lib lib/hd/tt.lib -cells dfxtp_1 -report FILE` | every setup and hold table of the flop or stage cells (all with a `setup_rising` group unless `-cells` names some) against a fresh bisection between grid points, each error as a share of 5 % or 2 ps and the worst printed as `constraint_share`; `-points ends` (the default) checks the middle of the last interval of each axis against the middle of the first of the other, `-points all` every interval, and `-netlist` replaces the cell's netlist |
 | `bin/wuxcor tolerance -corner tt -report FILE` | the convergence study of the simulator options, deck kind by deck kind, on the run folders that `make models` (whole grids, because the CI sample writes its own `*_sample` folders), `make sample`, `make test` and `make correlate` leave in the work folder |
 | `bin/wuxcor tolerance -part timing -corner tt -report FILE` | the window and step study of the coupled, path, glitch pulse and immunity decks, on the run folders that `make delay_report`, `make correlate`, `make glitch` and `make sample` leave in the work folder |
 | `bin/wuxcor glitch -pin csb0 -length 600 -spacing 0.21 -corner tt -report FILE` | the crosstalk pulse at a held pin (Section 7): Rv, V_T, UNM and, per route and held level, the pulse model against ngspice with an ideal step and with clkbuf_8, and each peak's share of its bound, printed as `peak_share`; `-pin` takes a list, `-routes` a grid |
@@ -102,7 +103,7 @@ The commands built so far are listed below, written as they paste into bash. Fla
 
 Every command that takes one route (`route`, `delay`, `correlate`, `glitch`) takes 600 µm at 0.21 µm unless `-length` and `-spacing` say otherwise, and a flag given alone keeps the other's default. `-routes` runs a grid in place of that route, and a grid given together with a length or spacing is refused.
 
-The work folder is `build/wuxcor` unless `-work` names another. A command run by hand writes only under `build/` unless a flag names another file (its libraries and fit tables under the work folder, stage netlists, launch paths and routes under `build/stages`, `build/bench` and `build/routes`), so only `make models`, `make stages` and `make fit` write the committed `lib/` and only the report targets write `reports/`. Each ngspice run has its own run folder there (for `delay`, under the net's own folder), and a run that fails or prints no value for a measure stops the command with that folder's path. A run folder that already holds the same deck, with every file it includes unchanged since, and all its values is reused. Every input and tool is checked before a command touches a run folder, and every SPEF, fit table and Liberty file that it will read is parsed, so a command that stops on bad input leaves earlier results as they were. `correlate` and `between` also refuse a Liberty file whose `nom_voltage` and `nom_temperature` are not those of the corner asked for. Each command locks every step folder of the work folder that it writes or reads from (`build/wuxcor/tt/correlate`, for example) with `flock`, and a second command on the same step stops at once with a message that names the holder. `delay`, `correlate` and `glitch` hold the `route` step as well, so that no `route` of the same work folder redraws a route under them.
+The work folder is `build/wuxcor` unless `-work` names another. A command run by hand writes only under `build/` unless a flag names another file (its libraries and fit tables under the work folder, stage netlists, launch paths and routes under `build/stages`, `build/bench` and `build/routes`), so only `make models`, `make hd`, `make stages` and `make fit` write the committed `lib/` and only the report targets write `reports/`. Each ngspice run has its own run folder there (for `delay`, under the net's own folder), and a run that fails or prints no value for a measure stops the command with that folder's path. A run folder that already holds the same deck, with every file it includes unchanged since, and all its values is reused. Every input and tool is checked before a command touches a run folder, and every SPEF, fit table and Liberty file that it will read is parsed, so a command that stops on bad input leaves earlier results as they were. `correlate`, `between` and `between_constraints` also refuse a Liberty file whose `nom_voltage` and `nom_temperature` are not those of the corner asked for. Each command locks every step folder of the work folder that it writes or reads from (`build/wuxcor/tt/correlate`, for example) with `flock`, and a second command on the same step stops at once with a message that names the holder. `delay`, `correlate` and `glitch` hold the `route` step as well, so that no `route` of the same work folder redraws a route under them.
 
 The nand3_2 output edges of the launch path are recorded once per work folder and corner, in `build/wuxcor/tt/edges/nand_y`, and `delay`, `correlate` and `glitch` all read that recording under the `edges` step lock. The recording is reused only while its deck is the same, every file that the deck reads still has the SHA-256 stamped when it was recorded, and its waveform still matches its own stamp. The files read are the launch path netlist and each file it includes, followed as ngspice resolves them (a relative path from the including file's folder). Kit files are stamped by size and time and are not followed, because the model tree is large and is installed read-only. A recording that fails any of these checks is made again. A new recording whose waveform ends short of the 12 ns transient stops the command. The lock is the work folder's, so commands with different `-work` folders that share `build/routes` are not held apart. Every command that takes a pin checks it against the macro's SPICE netlist and the kit's LEF of the macro, and an unknown pin or one that is not an input stops it with the input pins listed. `bench -characterize {din0[3]}` characterises only the stages named, and `-characterize {}` none.
 
@@ -129,11 +130,11 @@ Every looser step moved an immunity run's pin-to-master delay by 5 to 15 ps, pas
 
 The CI sample of the hd library holds one cell of each kind that the generator writes (nand2_1 and buf_2 with straight ramps, inv_1 with its driver waveforms, mux2_1 with one arc per side state, and dfxtp_1 with its setup and hold tables). It keeps buf_2 beside nand2_1 because Yosys's `abc` stopped with status B when it mapped the suite's designs onto a sample without a buffer.
 
-With `-sample 1`, `wuxcor liberty` runs only the first, middle and last index of every table axis of a cell's grid (index 0, floor((n - 1) / 2) and n - 1 of n points) on the same decks and settings as the whole library, so each sampled entry is the whole library's value at that point. An axis of two or three points stays whole, which keeps the 3 × 3 constraint tables and both rows of inv_1's driver waveforms. Pin capacitance is still read at the whole grid's reference point, which the sample runs as well where it leaves it out. The header comment lists the indices held for every cell and the command that wrote the file. `bench -sample 1` takes the same choice for the stage library, whose data pin match keeps all 11 capacitors because the pin's capacitance is interpolated between them. `tests/sample.test` compares every table entry and numeric attribute of the fresh sample with the committed `lib/hd/tt.lib` at the same grid point. A sample of the five CI cells agreed with it in all 792 values to the six digits written, so the test allows one unit in the sixth digit.
+With `-sample 1`, `wuxcor liberty` runs only the first, middle and last index of every table axis of a cell's grid (index 0, floor((n - 1) / 2) and n - 1 of n points) on the same decks and settings as the whole library, so each sampled entry is the whole library's value at that point. An axis of two or three points stays whole, which keeps both rows of inv_1's driver waveforms, and the constraint tables of dfxtp_1 and the stages hold clock and data slews of 0.005, 0.27 and 1.5 ns, indices 0, 4 and 9 of 10. Pin capacitance is still read at the whole grid's reference point, which the sample runs as well where it leaves it out. The header comment lists the indices held for every cell and the command that wrote the file. `bench -sample 1` takes the same choice for the stage library, whose data pin match keeps all 11 capacitors because the pin's capacitance is interpolated between them. `tests/sample.test` compares every table entry and numeric attribute of the fresh sample with the committed `lib/hd/tt.lib` at the same grid point. A sample of the five CI cells agreed with it in all 792 values to the six digits written, so the test allows one unit in the sixth digit.
 
 The library holds sky130_fd_sc_hd__nand2_1 beside the launch-path cells because Yosys's `abc -liberty` stopped on an assertion with a library whose only NAND gate has three inputs.
 
-Flip-flops (dfxtp_1 and the pin stages) are characterised in the same way. Setup and hold are the least data-to-clock separation, at the delay thresholds, at which the flop stores the new value with its clock-to-output delay pushed out by at most 10 % over the delay with data long settled. Each is found by bisection inside one ngspice session per table, after both ends of the bracket have been run and found to disagree. The first point of a table searches the full bracket in 14 steps. Every later point starts from a bracket 2^7 final steps wide around its neighbour's result, with both ends on the full search's own grid, so it ends on the same final bracket. A bracket that does not hold is widened fourfold past its failing end at most twice, and then the search falls back to the full bracket. Clock-to-output runs in two sessions, one per output edge. Constraint tables are 3 × 3 over clock and data slew. Leakage per stored state is read after 100 µs of settling, because inner nodes of the flop settle through leakage alone.
+Flip-flops (dfxtp_1 and the pin stages) are characterised in the same way. Setup and hold are the least data-to-clock separation, at the delay thresholds, at which the flop stores the new value with its clock-to-output delay pushed out by at most 10 % over the delay with data long settled. Each is found by bisection inside one ngspice session per table, after both ends of the bracket have been run and found to disagree. The first point of a table searches the full bracket in 14 steps. Every later point starts from a bracket 2^7 final steps wide around its neighbour's result, with both ends on the full search's own grid, so it ends on the same final bracket. A bracket that does not hold is widened fourfold past its failing end at most twice, and then the search falls back to the full bracket. Every run's plot is thrown away once the search has read it, so that a session of 100 searches stays within a few hundred MB. Clock-to-output runs in two sessions, one per output edge. Constraint tables are 10 × 10 over clock and data slew, at 0.005, 0.03, 0.08, 0.16, 0.27, 0.4, 0.58, 0.82, 1.15 and 1.5 ns on both axes. Setup and hold bend with both slews up to about 1 ns and cross zero there, where 2 ps is the whole bound, so the steps grow only from 25 ps to 0.35 ns. `make between_constraints` runs a fresh search at the middle of every interval of every setup and hold table of dfxtp_1 and of both stage cells (81 points a table, 972 in all), reads the table there bilinearly as OpenSTA does (index_1 the clock transition, index_2 the data transition) and holds it to 5 % or 2 ps, whichever is larger (`reports/between_constraints_tt.txt`). Each of these searches starts from a bracket around the table's value on the library's own search grid, so it ends where the library's full search would. A trial of the check whose transient stops with ngspice's "Timestep too small" runs once more at a quarter of the maximum step and echoes a line that says so; the log parser accepts a stopped transient only with such a line of its own, and a second stop fails the command. One trial of the stage check (csb0, setup with data rising, clock 0.113 ns, data 0.208 ns) stopped so at tt, and its retry ran through. In the run of `make between_constraints` that wrote the committed report, no point of the 972 lies past the bound: the worst is 0.65 of it, dfxtp_1's hold with data falling at clock 0.971 ns and data 0.012 ns (35.25 ps in ngspice, 1.30 ps less in the table), and the worst of the stages 0.52 (din0[3] stage, hold with data falling, clock 0.012 ns, data 0.971 ns, 1.04 ps). The signoff rows `constraints_dfxtp_1`, `constraints_din0_3` and `constraints_csb0` run the same check on every CI run, on all four tables of the cell, at the middle of the last interval of each axis against the middle of the first interval of the other. Leakage per stored state is read after 100 µs of settling, because inner nodes of the flop settle through leakage alone.
 
 The D pin of a pin stage is the victim net's load, so its capacitance is matched to the delay that inv_1 sees. For each edge it is the capacitor that gives inv_1 the same delay as the pin, with both driven through the launch path in one ngspice run (`decks/pin_match.sp`, 11 capacitors from 0.5 to 20 fF). Charge over the whole swing also counts what flows after the pin has crossed its threshold, and gave the din0[3] stage 4.74 fF for a falling pin where the delay match gives 3.85 fF. The CLK pin and dfxtp_1 keep charge over swing.
 
@@ -260,6 +261,7 @@ The short reports under `reports/` each name the command that wrote them.
 | Report | Contents |
 |---|---|
 | `reports/between.txt` | worst table error between grid points of inv_1 and nand3_2 |
+| `reports/between_constraints_tt.txt` | every setup and hold table of dfxtp_1 and of each stage cell against fresh searches at the middle of every interval (`make between_constraints`) |
 | `reports/speed.txt` | characterisation speed, session per arc against process per point |
 | `reports/delay_tt.txt` | the charge-based factor's own error over the 23 routes at tt, with the delay-matched factor beside it, the delay order of the modes and the placement sweep on the unseen routes |
 | `reports/delay_speed.txt` | Miller-factor speed, session per route and edge against process per mode |
