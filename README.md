@@ -77,7 +77,7 @@ The project drives the tools in the table below, as installed on the machine.
 | Magic | 8.3 | route drawing and extraction |
 | `signoff` | 1.6c | sign-off of the written library |
 
-`signoff` is the project's sign-off command and is needed to prove any change. It re-simulates the written Liberty in ngspice and compares it with the kit's tables. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+`signoff` is the project's sign-off command and is needed to prove any change. It re-simulates the written Liberty in ngspice and compares it with the kit's tables. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. Once `signoff/hd.toml` holds a `[[spec]]` row, signoff's liberty check only notes that the ss and ff corners have no hd library, so SIGNOFF PASS hd does not say that they are written; the pending row `wuxcor:tool:hd-corner-presence` and the listed miss `wuxcor:test:hd-corner-libraries` (`tests/corners.test`) hold that open.
 
 ## 3. Commands
 
