@@ -32,6 +32,15 @@ namespace eval wuxcor::immunity {
     # Playback bracket on either side of the table value, in V
     variable near 0.040
 
+    # Placement search at each width: the predicted placement and scan_count steps of
+    # scan_step each way, then steps of each fine size from the best, at most step_count
+    # in a row; an improvement is bisected from this far below the best's lower end
+    variable scan_step 10e-12
+    variable scan_count 4
+    variable fine_steps {5e-12 2.5e-12 1.25e-12}
+    variable step_count 3
+    variable below 0.040
+
     # The capture edge comes this long after the width (so that the pulse starts after
     # time zero), Q is read this long after the edge
     variable lead 0.5e-9
@@ -86,7 +95,9 @@ proc wuxcor::immunity::timing {width} {
 proc wuxcor::immunity::preamble {} {
     return [list {*}[wuxcor::tolerance::timing_lines immunity] "let edge_at = 0" \
         "let lo = 0" "let hi = 0" "let mid = 0" "let sm = 0" "let worst = 0" "let d = 0" "let go = 0" \
-        "let best = 0" "let boff = 0" "let tpk = 0" "let qa = 0" "let qb = 0"]
+        "let best = 0" "let boff = 0" "let tpk = 0" "let qa = 0" "let qb = 0" \
+        "let found = 0" "let blo = 0" "let bhi = 0" "let soff = 0" "let bj = 0" "let bound = 0" "let near = 0" \
+        "let better = 0" "let ta = 0" "let x = 0" "let base = 0"]
 }
 
 # The fastest stimulus edge of the runs that follow: the pulse's own edge or the clk0 ramp,
@@ -195,6 +206,372 @@ proc wuxcor::immunity::bracketed_lines {tag polarity vdd tread stop value} {
 
 proc wuxcor::immunity::bracketed_names {tag} {
     return [list ql_$tag qh_$tag full_$tag {*}[bisect_names $tag]]
+}
+
+# ------------------------------------------------------------------------
+# Placement search
+# ------------------------------------------------------------------------
+
+# The least flipping amplitude over placements of the pulse against clk0. At each placement
+# tried, one run at the lower end of the best bracket so far tells whether the placement
+# needs less: where it keeps the captured value, the placement needs at least that much
+# and is passed over; where it flips, a bisection from below that end gives the new best.
+# The first placement that flips at all is bisected from 0 V, or in the playback from the
+# table value's bracket. The session keeps in blo, bhi and soff the best bracket and its
+# peak time, in found whether any placement flipped, and in worst the reading furthest
+# from both rails.
+
+# Halvings that bring a bracket of span V to the full bisection's Vdd / 2^steps or below
+proc wuxcor::immunity::halvings {span vdd} {
+    variable steps
+    set count 0
+    while {$span * 2 ** $steps > $vdd * 2 ** $count} {
+        incr count
+    }
+    return $count
+}
+
+# One run at the amplitude in control vector name, its Q in vector q; the reading's distance
+# from the rails goes into worst
+proc wuxcor::immunity::probe_lines {q name polarity vdd tran read} {
+    set sign [expr {$polarity eq "low" ? 1 : -1}]
+    return [list [format "let sm = %d * %s" $sign $name] "alterparam amp = \$&sm" reset $tran \
+                "meas tran $q find v(q) $read" [format "let d = $q * (%.6g - $q)" $vdd] "if d gt worst" "let worst = d" "end"]
+}
+
+# Bisection of lo and hi into the best bracket at placement x
+proc wuxcor::immunity::settle_lines {polarity vdd count tran read} {
+    return [list {*}[halving_lines $polarity $vdd $count $tran $read] \
+                "let blo = lo" "let bhi = hi" "let soff = x" "let found = 1" "let better = 1"]
+}
+
+# Lines of one placement tried, its peak time in control vector x. first is the bracket of
+# the first flip: {} for 0 V to Vdd, or {low high} from a table value, after which near
+# tells whether that bracket held.
+proc wuxcor::immunity::try_lines {polarity vdd tran read first} {
+    variable steps
+    variable below
+    set half [format %.6g [expr {$vdd / 2.0}]]
+    lassign [senses $polarity] flip keep
+    set full [format %.6g $vdd]
+    set lines [list "alterparam tpk = \$&x" "if found lt 0.5"]
+    if {![llength $first]} {
+        # 0 V keeps the value at every placement, which the width's own 0 V run shows
+        lappend lines "let ta = $full" {*}[probe_lines qt ta $polarity $vdd $tran $read] "let qb = qt" \
+            "if qt $flip $half" "let lo = 0" "let hi = $full" {*}[settle_lines $polarity $vdd $steps $tran $read] "end"
+    } else {
+        lassign $first low high
+        set count [halvings [expr {$high - $low}] $vdd]
+        lappend lines [format "let ta = %.6g" $high] {*}[probe_lines qt ta $polarity $vdd $tran $read] \
+            "if qt $flip $half" \
+            [format "let ta = %.6g" $low] {*}[probe_lines ql ta $polarity $vdd $tran $read] \
+            "if ql $keep $half" \
+            [format "let lo = %.6g" $low] [format "let hi = %.6g" $high] {*}[settle_lines $polarity $vdd $count $tran $read] \
+            "let near = 1" \
+            "else" \
+            "let lo = 0" [format "let hi = %.6g" $low] {*}[settle_lines $polarity $vdd $steps $tran $read] \
+            "end" \
+            "else"
+        if {$high < $vdd} {
+            lappend lines "let ta = $full" {*}[probe_lines qt ta $polarity $vdd $tran $read] \
+                "if qt $flip $half" \
+                [format "let lo = %.6g" $high] "let hi = $full" {*}[settle_lines $polarity $vdd $steps $tran $read] \
+                "end"
+        }
+        lappend lines "end"
+    }
+    # a later placement: one run at the best's lower end, and a bisection where it flips
+    set count [halvings $below $vdd]
+    lappend lines "else" "let ta = blo" {*}[probe_lines qt ta $polarity $vdd $tran $read] \
+        "if qt $flip $half" \
+        [format "let lo = blo - %.6g" $below] "if lo lt 0" "let lo = 0" "end" \
+        "let ta = lo" {*}[probe_lines ql ta $polarity $vdd $tran $read] \
+        "if ql $keep $half" \
+        "let hi = blo" {*}[settle_lines $polarity $vdd $count $tran $read] \
+        "else" \
+        "let hi = lo" "let lo = 0" {*}[settle_lines $polarity $vdd $steps $tran $read] \
+        "end" \
+        "end" \
+        "end"
+    return $lines
+}
+
+# Vectors of a search, reset before each one
+proc wuxcor::immunity::search_start {vdd} {
+    return [list "let found = 0" [format "let blo = %.6g" $vdd] [format "let bhi = %.6g" $vdd] "let soff = 0" \
+                "let bj = 0" "let bound = 0" "let worst = 0" "let near = 0" "let qb = 0" "let better = 0"]
+}
+
+proc wuxcor::immunity::search_end {tag} {
+    set names [search_names $tag]
+    return [list {*}[lmap name $names {
+        if {$name eq "qa_$tag"} continue
+        set short [lindex [split $name _] 0]
+        string cat "let $name = " [dict get {found found lo blo hi bhi off soff worst worst bj bj bound bound near near qb qb} $short]
+    }] "print [join [lrange $names 1 end]]"]
+}
+
+proc wuxcor::immunity::search_names {tag} {
+    return [list qa_$tag qb_$tag found_$tag lo_$tag hi_$tag off_$tag worst_$tag bj_$tag bound_$tag near_$tag]
+}
+
+# Stepped placements: the 0 V run at the first, then each peak time of the list tried in turn
+proc wuxcor::immunity::stepped_lines {tag polarity vdd tread stop placements first} {
+    set tran [tran_lines $stop]
+    set read [format "at=%.6g" $tread]
+    set lines [list {*}[search_start $vdd] [format "let x = %.9g" [lindex $placements 0]] "alterparam tpk = \$&x" \
+                   {*}[pulse_lines qa_$tag $polarity 0 $tran $read]]
+    foreach placement $placements {
+        lappend lines [format "let x = %.9g" $placement] "let better = 0" {*}[try_lines $polarity $vdd $tran $read $first]
+    }
+    return [list {*}$lines {*}[search_end $tag]]
+}
+
+# The search at one width, around the predicted peak time in control vector base: the 0 V
+# run there, the scan of base +-scan_count steps of scan_step from the middle outwards,
+# then from the best, steps of each fine size each way while they gain, at most step_count
+# in a row, after which bound tells that a search still gained.
+proc wuxcor::immunity::search_lines {tag polarity vdd tread stop first} {
+    variable scan_step
+    variable scan_count
+    variable fine_steps
+    variable step_count
+    set tran [tran_lines $stop]
+    set read [format "at=%.6g" $tread]
+    set lines [list {*}[search_start $vdd] "let x = base" "alterparam tpk = \$&x" {*}[pulse_lines qa_$tag $polarity 0 $tran $read]]
+    foreach j [scan_order] {
+        lappend lines [format "let x = base + %.6g" [expr {$j * $scan_step}]] "let better = 0" \
+            {*}[try_lines $polarity $vdd $tran $read $first] "if better gt 0.5" "let bj = $j" "end"
+    }
+    foreach size $fine_steps {
+        foreach sign {1 -1} {
+            lappend lines "let go = found" "repeat $step_count" "if go gt 0.5" \
+                [format "let x = soff + %.6g" [expr {$sign * $size}]] "let better = 0" \
+                {*}[try_lines $polarity $vdd $tran $read $first] \
+                "if better lt 0.5" "let go = 0" "end" "end" "end" "if go gt 0.5" "let bound = 1" "end"
+        }
+    }
+    return [list {*}$lines {*}[search_end $tag]]
+}
+
+# Scan steps from the predicted placement: 0, 1, -1, 2, -2, ...
+proc wuxcor::immunity::scan_order {} {
+    variable scan_count
+    set order 0
+    for {set j 1} {$j <= $scan_count} {incr j} {
+        lappend order $j -$j
+    }
+    return $order
+}
+
+# The result of a search: {kind immune|point amplitude lo hi peak qa qb near}. A 0 V run
+# that flips fails with its captured value, so does a reading that has not settled, a
+# best at either end of the scan, and a fine step still gaining at its count.
+proc wuxcor::immunity::searched {values tag polarity vdd what {ends 1}} {
+    variable settled_share
+    variable scan_count
+    variable step_count
+    set qa [dict get $values qa_$tag]
+    set qb [dict get $values qb_$tag]
+    if {[flipped $qa $polarity $vdd "$what, 0 V pulse"]} {
+        error [format "%s: a 0 V pulse flips the captured value (captured Q %.4f V with a 0 V pulse and %.4f V with a %.4g V pulse)" \
+                   $what $qa $qb $vdd]
+    }
+    set bound [expr {$settled_share * (1.0 - $settled_share) * $vdd * $vdd}]
+    if {[dict get $values worst_$tag] > $bound} {
+        error "$what: Q did not settle within [expr {int($settled_share * 100)}] % of a rail in the placement search"
+    }
+    foreach flag {found bound near} {
+        set value [dict get $values ${flag}_$tag]
+        if {$value != 0 && $value != 1} {
+            error "$what: the session's $flag flag is $value, not 0 or 1"
+        }
+    }
+    set near [expr {[dict get $values near_$tag] ? "held" : "fell_back"}]
+    if {![dict get $values found_$tag]} {
+        if {[flipped $qb $polarity $vdd "$what, [format %.4g $vdd] V pulse"]} {
+            error [format "%s: the session found no flip, but Q read %.4f V at its last %.4g V pulse" $what $qb $vdd]
+        }
+        return [dict create kind immune qa $qa qb $qb near $near]
+    }
+    if {$ends && abs([dict get $values bj_$tag]) >= $scan_count} {
+        error [format "%s: the least amplitude lies at the end of the placement scan (step %+d of %d ps), so the scan may not hold it" \
+                   $what [expr {int([dict get $values bj_$tag])}] [expr {round($wuxcor::immunity::scan_step * 1e12)}]]
+    }
+    if {[dict get $values bound_$tag]} {
+        error "$what: a fine placement step still lowered the amplitude after $step_count steps in a row, so the search did not end"
+    }
+    set lo [dict get $values lo_$tag]
+    set hi [dict get $values hi_$tag]
+    return [dict create kind point amplitude [expr {($lo + $hi) / 2.0}] lo $lo hi $hi peak [dict get $values off_$tag] \
+                qa $qa qb $qb near $near]
+}
+
+# ------------------------------------------------------------------------
+# Command: placements
+# ------------------------------------------------------------------------
+
+# The least flipping amplitude of one width over placements stepped across the flipping
+# window, against the stage library's noise table at that width. The session first runs
+# Vdd at both ends of the steps, which must keep the captured value, so that the steps
+# span the whole window.
+
+proc wuxcor::immunity::placements_command {words} {
+    set options [wuxcor::options $words [list \
+        {pins {din0[3]} text "one macro input pin"} \
+        {polarity high text "low: pin held low, rising pulse; high: held high, falling pulse"} \
+        {corner tt} [list macro $wuxcor::bench::default_macro] {work build/wuxcor} {stages build/stages} \
+        {stage ""} {models ""} \
+        {lib "" text "stage Liberty with the noise tables; '' takes the committed lib/pins/<macro>_<corner>.lib"} \
+        {width "" text "pulse width at half height in s; '' takes the table's first unseen width, as the playback"} \
+        {from 100e-12 text "first peak time after the start of the clk0 ramp, in s"} \
+        {to 400e-12 text "last peak time after the start of the clk0 ramp, in s"} \
+        {step 5e-12 text "step of the peak time, in s, at most 5 ps"} \
+        {report ""} {jobs 0}]]
+    set result [placements $options]
+    set lines [placements_lines $result]
+    foreach line $lines {
+        puts $line
+    }
+    if {[dict get $options report] ne ""} {
+        set channel [open [dict get $options report] w]
+        puts $channel [join [list "# bin/wuxcor placements [shown $words]" {*}$lines] \n]
+        close $channel
+        puts "wrote [dict get $options report]"
+    }
+    return $result
+}
+
+namespace eval wuxcor::immunity {
+    # The stepped placements: the coarsest step and the most steps that a command takes
+    variable placement_step_max 5e-12
+    variable placement_count_max 200
+}
+
+# Peak times after the clk0 edge from from to to in steps of step; each checked
+proc wuxcor::immunity::placement_offsets {from to step} {
+    variable placement_step_max
+    variable placement_count_max
+    foreach {name value} [list from $from to $to step $step] {
+        if {![string is double -strict $value]} {
+            error "-$name takes a time in s, not '$value'"
+        }
+    }
+    if {$step <= 0 || $step > $placement_step_max * (1 + 1e-9)} {
+        error [format "-step must be above 0 and at most %.4g ps, not %.4g ps" [expr {$placement_step_max * 1e12}] [expr {$step * 1e12}]]
+    }
+    if {$to <= $from} {
+        error "-to must lie after -from"
+    }
+    set count [expr {int(round(($to - $from) / $step))}]
+    if {abs($from + $count * $step - $to) > 1e-3 * $step} {
+        error [format "-to is not a whole number of steps after -from (%.4g ps in steps of %.4g ps)" \
+                   [expr {($to - $from) * 1e12}] [expr {$step * 1e12}]]
+    }
+    if {$count + 1 > $placement_count_max} {
+        error "[expr {$count + 1}] placements are more than the $placement_count_max that a command takes"
+    }
+    set offsets {}
+    for {set k 0} {$k <= $count} {incr k} {
+        lappend offsets [format %.6g [expr {$from + $k * $step}]]
+    }
+    return $offsets
+}
+
+proc wuxcor::immunity::placements_runs {polarity vdd width offsets} {
+    lassign [timing $width] tclk tread stop
+    set tran [tran_lines $stop]
+    set read [format "at=%.6g" $tread]
+    set lines [list {*}[preamble] [held_line $polarity $vdd] \
+                   "alterparam pw = [format %.6g $width]" [edge_line $width] [format "alterparam tclk = %.6g" $tclk]]
+    foreach end {first last} offset [list [lindex $offsets 0] [lindex $offsets end]] {
+        lappend lines [format "alterparam tpk = %.9g" [expr {$tclk + $offset}]] \
+            {*}[pulse_lines qe_$end $polarity $vdd $tran $read]
+    }
+    set placements [lmap offset $offsets {expr {$tclk + $offset}}]
+    return [list {*}$lines {*}[stepped_lines s $polarity $vdd $tread $stop $placements {}]]
+}
+
+proc wuxcor::immunity::placements_names {} {
+    return [list qe_first qe_last {*}[search_names s]]
+}
+
+# The least over the stepped placements: {amplitude lo hi offset}; a step end that flips at
+# Vdd, or no placement that flips, fails.
+proc wuxcor::immunity::placements_result {values polarity vdd width offsets source} {
+    set what [format "%s: width %.4g ps" $source [expr {$width * 1e12}]]
+    foreach end {first last} offset [list [lindex $offsets 0] [lindex $offsets end]] {
+        set q [dict get $values qe_$end]
+        if {[flipped $q $polarity $vdd [format "%s, %.4g V pulse at %.4g ps" $what $vdd [expr {$offset * 1e12}]]]} {
+            error [format "%s: a %.4g V pulse at %.4g ps after the clk0 edge flips the captured value (Q %.4f V), so the steps do not span the flipping window" \
+                       $what $vdd [expr {$offset * 1e12}] $q]
+        }
+    }
+    set result [searched $values s $polarity $vdd $what 0]
+    if {[dict get $result kind] ne "point"} {
+        error [format "%s: no placement from %.4g to %.4g ps flips the captured value at %.4g V" $what \
+                   [expr {[lindex $offsets 0] * 1e12}] [expr {[lindex $offsets end] * 1e12}] $vdd]
+    }
+    lassign [timing $width] tclk
+    return [dict merge $result [dict create offset [expr {[dict get $result peak] - $tclk}]]]
+}
+
+proc wuxcor::immunity::placements {options} {
+    set corner [dict get $options corner]
+    set vdd [dict get [wuxcor::kit::corner $corner] vdd]
+    set macro [dict get $options macro]
+    lassign [requested $options] pins polarities
+    if {[llength $pins] != 1 || [llength $polarities] != 1} {
+        error "give one pin and one polarity"
+    }
+    set polarity [lindex $polarities 0]
+    set offsets [placement_offsets [dict get $options from] [dict get $options to] [dict get $options step]]
+    wuxcor::ngspice::require_tools
+    set stages [stages_of $options $pins]
+    set models [wuxcor::ngspice::model_lines $corner [dict get $options models]]
+    set lib [dict get $options lib]
+    if {$lib eq ""} {
+        set lib [wuxcor::path lib pins ${macro}_$corner.lib]
+    }
+    set library [wuxcor::liberty::read $lib]
+    wuxcor::liberty::check_corner $library $corner $lib
+    set pin [lindex [dict keys $stages] 0]
+    set stage [dict get $stages $pin]
+    set table [library_table $library $lib [dict get $stage cell] $polarity]
+    set width [dict get $options width]
+    if {$width eq ""} {
+        set width [lindex [unseen_widths $table] 0]
+    } elseif {![string is double -strict $width] || $width <= 0} {
+        error "-width takes a width in s above 0, not '$width'"
+    }
+    set expected [interpolate $table $width]
+
+    set base [wuxcor::lock::step [dict get $options work] $corner placements]
+    set folder [file join $base [wuxcor::delay::net_folder $pin] ${polarity}_[format %.4g [expr {$width * 1e12}]]ps]
+    set deck [deck [dict get $stage file] [dict get $stage cell] $models $corner \
+                  [placements_runs $polarity $vdd $width $offsets] "stepped placements of [dict get $stage cell] held $polarity"]
+    if {![wuxcor::ngspice::finished $folder $deck [placements_names]]} {
+        wuxcor::ngspice::run_all [list [wuxcor::ngspice::prepare $folder $deck]] [file join $base placements.jobs] [dict get $options jobs]
+    }
+    set values [wuxcor::ngspice::results $folder [placements_names]]
+    set result [placements_result $values $polarity $vdd $width $offsets [file join $folder ngspice.log]]
+    return [dict merge $result [dict create pin $pin polarity $polarity width $width table $expected \
+                                    error [expr {[dict get $result amplitude] - $expected}] offsets $offsets lib $lib \
+                                    shown [pins_text $pin $stage] cell [dict get $stage cell]]]
+}
+
+proc wuxcor::immunity::placements_lines {result} {
+    set offsets [dict get $result offsets]
+    return [list \
+        [format "Least flipping amplitude of %s (%s) held %s at %.1f ps over %d placements, %.4g to %.4g ps after the clk0 edge in steps of %.4g ps," \
+             [dict get $result shown] [dict get $result cell] [dict get $result polarity] [expr {[dict get $result width] * 1e12}] \
+             [llength $offsets] [expr {[lindex $offsets 0] * 1e12}] [expr {[lindex $offsets end] * 1e12}] \
+             [expr {([lindex $offsets 1] - [lindex $offsets 0]) * 1e12}]] \
+        "against the noise table of [wuxcor::relative [dict get $result lib]] read linearly at that width:" \
+        [format "  least %.4f V (bracket %.4f to %.4f V) at %.1f ps after the clk0 edge" [dict get $result amplitude] \
+             [dict get $result lo] [dict get $result hi] [expr {[dict get $result offset] * 1e12}]] \
+        [format "  table %.4f V, error %+.2f mV" [dict get $result table] [expr {[dict get $result error] * 1e3}]] \
+        [format "placement_error_mv = %.4f" [expr {abs([dict get $result error]) * 1e3}]]]
 }
 
 # The pin-to-master delay at one width: a small pulse with clk0 held low, from its peak to

@@ -21,6 +21,7 @@ namespace eval wuxcor {
         glitch   wuxcor::glitch::command
         immunity wuxcor::immunity::command
         playback wuxcor::immunity::playback_command
+        placements wuxcor::immunity::placements_command
     }
 }
 

@@ -358,6 +358,139 @@ foreach {name cell message} {
 }
 
 # ------------------------------------------------------------------------
+# Placement search: limits, rules, and stand-ins whose least lies at a placement
+# ------------------------------------------------------------------------
+
+test placement-offsets {100 to 400 ps in 5 ps steps are 61 placements, both ends among them} -body {
+    set offsets [wuxcor::immunity::placement_offsets 100e-12 400e-12 5e-12]
+    list [llength $offsets] [lindex $offsets 0] [lindex $offsets end]
+} -result {61 1e-10 4e-10}
+
+test placement-offsets-step-past {a step just past 5 ps is refused} -body {
+    wuxcor::immunity::placement_offsets 100e-12 400.6e-12 5.01e-12
+} -returnCodes error -result {-step must be above 0 and at most 5 ps, not 5.01 ps}
+
+test placement-offsets-count {200 placements are taken and 201 refused} -body {
+    list [llength [wuxcor::immunity::placement_offsets 0 199e-12 1e-12]] \
+        [catch {wuxcor::immunity::placement_offsets 0 200e-12 1e-12} message] $message
+} -result {200 1 {201 placements are more than the 200 that a command takes}}
+
+foreach {name from to step message} {
+    zero-step 100e-12 400e-12 0 {-step must be above 0 and at most 5 ps, not 0 ps}
+    backwards 400e-12 100e-12 5e-12 {-to must lie after -from}
+    not-whole 100e-12 402e-12 5e-12 {-to is not a whole number of steps after -from (302 ps in steps of 5 ps)}
+    garbled 100e-12 4x0e-12 5e-12 {-to takes a time in s, not '4x0e-12'}
+} {
+    test placement-offsets-$name "placements $name are refused" -body {
+        wuxcor::immunity::placement_offsets $from $to $step
+    } -returnCodes error -result $message
+}
+
+test halvings {halvings to Vdd/2^10 or below: 6 for 80 mV, 5 for 40 mV, 10 for Vdd, 0 for 1 mV} -body {
+    lmap span {0.080 0.040 1.8 0.001} {wuxcor::immunity::halvings $span 1.8}
+} -result {6 5 10 0}
+
+# Values of one search: a point at 1.0 V, found at scan step 3 of 4
+namespace eval ::test::immunity {
+    variable searched {qa_s 0 qb_s 1.8 found_s 1 lo_s 0.999 hi_s 1.0005 off_s 1.2e-9 worst_s 0 bj_s 3 bound_s 0 near_s 0}
+}
+
+test searched-point {a search that found a flip gives the middle of its last bracket and its peak time} -body {
+    set result [wuxcor::immunity::searched $::test::immunity::searched s low 1.8 w]
+    list [dict get $result kind] [format %.5f [dict get $result amplitude]] [dict get $result peak] [dict get $result near]
+} -result {point 0.99975 1.2e-9 fell_back}
+
+foreach {name change message} {
+    zero-flips {qa_s 1.8} {w: a 0 V pulse flips the captured value (captured Q 1.8000 V with a 0 V pulse and 1.8000 V with a 1.8 V pulse)}
+    unsettled {worst_s 0.2917} {w: Q did not settle within 10 % of a rail in the placement search}
+    scan-end-above {bj_s 4} {w: the least amplitude lies at the end of the placement scan (step +4 of 10 ps), so the scan may not hold it}
+    scan-end-below {bj_s -4} {w: the least amplitude lies at the end of the placement scan (step -4 of 10 ps), so the scan may not hold it}
+    still-gaining {bound_s 1} {w: a fine placement step still lowered the amplitude after 3 steps in a row, so the search did not end}
+    flag-garbled {found_s 0.5} {w: the session's found flag is 0.5, not 0 or 1}
+    immune-flipped {found_s 0} {w: the session found no flip, but Q read 1.8000 V at its last 1.8 V pulse}
+} {
+    test searched-$name "a search with $change fails" -body {
+        wuxcor::immunity::searched [dict merge $::test::immunity::searched $change] s low 1.8 w
+    } -returnCodes error -result $message
+}
+
+test searched-settled-edge {a search whose worst reading lies just inside 10 % of a rail is read} -body {
+    dict get [wuxcor::immunity::searched [dict merge $::test::immunity::searched {worst_s 0.2915}] s low 1.8 w] kind
+} -result point
+
+test searched-immune {a search with no flip and Q kept at its last Vdd pulse is an immune width} -body {
+    dict get [wuxcor::immunity::searched [dict merge $::test::immunity::searched {found_s 0 qb_s 0}] s low 1.8 w] kind
+} -result immune
+
+foreach {name change message} {
+    first {qe_first 1.8} {log: width 162.3 ps: a 1.8 V pulse at 100 ps after the clk0 edge flips the captured value (Q 1.8000 V), so the steps do not span the flipping window}
+    last {qe_last 1.8} {log: width 162.3 ps: a 1.8 V pulse at 400 ps after the clk0 edge flips the captured value (Q 1.8000 V), so the steps do not span the flipping window}
+    none {found_s 0 qb_s 0} {log: width 162.3 ps: no placement from 100 to 400 ps flips the captured value at 1.8 V}
+} {
+    test placements-$name "stepped placements with $change fail" -body {
+        set values [dict merge $::test::immunity::searched {qe_first 0 qe_last 0} $change]
+        wuxcor::immunity::placements_result $values low 1.8 162.3e-12 [wuxcor::immunity::placement_offsets 100e-12 400e-12 5e-12] log
+    } -returnCodes error -result $message
+}
+
+# ngspice: the stand-in threshold_window of tests/cases/threshold_stage.sp, which flips from
+# 1.0 V plus 1 mV per ps that the peak lies from 1.232 ns, at a width of 200 ps (clk0 at 1 ns)
+namespace eval ::test::immunity {
+    variable window_width 200e-12
+
+    proc window_run {name lines names} {
+        variable threshold
+        variable corner_params
+        variable root
+        set deck [wuxcor::immunity::deck $threshold threshold_window $corner_params tt \
+                      [list {*}[wuxcor::immunity::preamble] [wuxcor::immunity::held_line low 1.8] \
+                           "alterparam pw = 200e-12" [wuxcor::immunity::edge_line 200e-12] "alterparam tclk = 1e-9" {*}$lines] \
+                      "placements of the stand-in"]
+        return [run_deck [file join $root $name] $deck $names]
+    }
+
+    # Stepped placements in the order given: the least's amplitude and its peak after 1 ns
+    proc window_stepped {name offsets} {
+        lassign [wuxcor::immunity::timing 200e-12] tclk tread stop
+        set placements [lmap offset $offsets {expr {$tclk + $offset}}]
+        set values [window_run $name [wuxcor::immunity::stepped_lines s low 1.8 $tread $stop $placements {}] \
+                        [wuxcor::immunity::search_names s]]
+        set result [wuxcor::immunity::searched $values s low 1.8 $name 0]
+        return [list [dict get $result amplitude] [format %.4g [expr {([dict get $result peak] - $tclk) * 1e12}]]]
+    }
+
+    # The search around a predicted peak time
+    proc window_search {name predicted} {
+        lassign [wuxcor::immunity::timing 200e-12] tclk tread stop
+        set values [window_run $name [list "let base = $predicted" \
+                                          {*}[wuxcor::immunity::search_lines s low 1.8 $tread $stop {}]] \
+                        [wuxcor::immunity::search_names s]]
+        return [wuxcor::immunity::searched $values s low 1.8 $name]
+    }
+}
+
+test placements-both-orders {stepped placements pick the least, at 230 ps (1.002 V) and not 235 ps (1.003 V), in either order, within 1.8 V / 2^10} -body {
+    set offsets [wuxcor::immunity::placement_offsets 200e-12 260e-12 5e-12]
+    set rising [::test::immunity::window_stepped stepped_rising $offsets]
+    set falling [::test::immunity::window_stepped stepped_falling [lreverse $offsets]]
+    lmap pair [list $rising $falling] {
+        lassign $pair amplitude offset
+        expr {abs($amplitude - 1.002) <= 1.8 / 1024 ? $offset : [format "%.4f V at %s ps" $amplitude $offset]}
+    }
+} -result {230 230}
+
+test search-finds-least {the search from a prediction 23 ps late ends within 2.5 ps and 1.8 V / 2^10 + 2.5 mV of the stand-in's least, 1.0 V at 232 ps} -body {
+    set result [::test::immunity::window_search search_late 1.255e-9]
+    set miss [expr {[dict get $result amplitude] - 1.0}]
+    set off [expr {([dict get $result peak] - 1.232e-9) * 1e12}]
+    expr {$miss >= -1.8 / 2048 && $miss <= 1.8 / 1024 + 0.0025 && abs($off) <= 2.5 ? "ok" : [format "%+.2f mV at %+.2f ps" [expr {$miss * 1e3}] $off]}
+} -result ok
+
+test search-scan-end {a prediction 45 ps late puts the least at the end of the scan, which fails} -body {
+    ::test::immunity::window_search search_far 1.277e-9
+} -returnCodes error -result {search_far: the least amplitude lies at the end of the placement scan (step -4 of 10 ps), so the scan may not hold it}
+
+# ------------------------------------------------------------------------
 # The sample curve that make sample builds (din0[3] held low)
 # ------------------------------------------------------------------------
 

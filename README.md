@@ -98,6 +98,7 @@ The commands built so far are listed below, written as they paste into bash. Fla
 | `bin/wuxcor glitch -pin csb0 -length 600 -spacing 0.21 -corner tt -report FILE` | the crosstalk pulse at a held pin (Section 7): Rv, V_T, UNM and, per route and held level, the pulse model against ngspice with an ideal step and with clkbuf_8, and each peak's share of its bound, printed as `peak_share`; `-pin` takes a list, `-routes` a grid |
 | `bin/wuxcor immunity -pins 'din0[3] addr0[2] csb0' -polarity 'low high' -corner tt -out FILE` | the noise immunity curve of each stage cell and polarity (Section 7.1) into a curve file, with ANTE; `-report` adds the curves and a text plot of each, and `-sample 1` bisects only the CI sample's four widths |
 | `bin/wuxcor playback -pins 'din0[3] addr0[2] csb0' -polarity 'low high' -corner tt -lib FILE -curves FILE` | the stage library's noise tables bisected again in ngspice at four unseen widths per stage cell and polarity, printed as `immunity_error_mv` |
+| `bin/wuxcor placements -pins 'din0[3]' -polarity high -corner tt -lib FILE -width S -from S -to S -step S` | the least flipping amplitude of one pulse width over placements stepped at most 5 ps apart across the flipping window, against the stage library's noise table at that width, printed as `placement_error_mv` |
 | `bin/wuxcor speed -cell inv_1 -report FILE` | one session per arc against one ngspice process per point |
 | `bin/wuxcor delay_speed -length 600 -spacing 0.21 -report FILE` | one session per route and edge against one process per mode |
 
@@ -234,7 +235,7 @@ The report ends with the route verdict. For every route and held level the drive
 
 `wuxcor immunity` builds the noise immunity curve of paper Section 3 for each stage cell and polarity (held low with a rising pulse, held high with a falling one), in one ngspice session each (`decks/immunity.sp`, run at the constraint searches' simulator options). An ideal source drives the pin with a symmetric triangular pulse from the held level, whose width at half height is the curve's width (its base is twice that), and the value that the stage captures at the next clk0 edge is read at Q 1.2 ns after the edge; a reading that is not within 10 % of a rail stops the command. The widths are a fixed list, 40 ps times 1.29 to the power 0 to 17 (40 ps to 3.03 ns, adjacent ones at most 1.3 apart). For each width the session runs both ends of the bracket first: a 0 V pulse that flips the captured value fails the width with both captured values in the message, and a Vdd pulse that keeps it records the width as immune, with no bisection and no table point; a width wider than the first flipping one (w1) that keeps the value at Vdd fails. Otherwise the amplitude is bisected 10 times between 0 and Vdd (1.8 mV at tt), and the point is the middle of the last bracket. The pulse peak goes at the offset after the clk0 edge, of 100 to 350 ps in 50 ps steps, that needs the least amplitude at the middle width (396 ps), and each width's placement is moved by the difference between its pin-to-master delay and the middle width's, each measured from the peak of a pulse of Vdd/6 to the extreme of the master node probe with clk0 held low. ANTE = E(V²·T) over the curve's points (equation 10) is printed per pin and polarity. The curves are written to a curve file (`lib/pins/<macro>_<corner>.curves`, by `make stages`), and `bench -curves FILE` writes them into the stage library as `noise_immunity_low` and `noise_immunity_high` over `input_noise_width` on a `noise_lut_template`, inside the data pin's `setup_rising` timing group, the group in which the Liberty Reference Manual (timing group, noise immunity groups) places them. signoff's liberty check and the correlate benches' OpenSTA runs read the library with them; neither OpenSTA nor Yosys uses the tables, so they are played back in ngspice.
 
-`wuxcor playback` plays the committed stage library's tables back in ngspice, once per stage cell and polarity (`-polarity` takes `low`, `high` or both), at four widths that the curve never saw: the geometric middles of the curve's first interval, of the intervals a third and two thirds along, and of its last. Each is bisected with the same bracket rules at the curve's offset, moved by its own measured delay, and compared with the table's value interpolated linearly in width, as a Liberty reader takes it; a width outside the table is refused, never extrapolated. At the narrowest unseen width of din0[3] held low and of csb0 held high the session searches its own least-amplitude offset over the list instead. The worst difference over the cells and polarities run is printed as `immunity_error_mv`. signoff runs one playback bench per stage cell and polarity, listed in the table below, and each row holds its figure to 20 mV, the specification's one figure for all pins (tt only until the ss and ff part).
+`wuxcor playback` plays the committed stage library's tables back in ngspice, once per stage cell and polarity (`-polarity` takes `low`, `high` or both), at four widths that the curve never saw: the geometric middles of the curve's first interval, of the intervals a third and two thirds along, and of its last. Each is bisected with the same bracket rules at the curve's offset, moved by its own measured delay, and compared with the table's value interpolated linearly in width, as a Liberty reader takes it; a width outside the table is refused, never extrapolated. At the narrowest unseen width of din0[3] held low and of csb0 held high the session searches its own least-amplitude offset over the list instead. The worst difference over the cells and polarities run is printed as `immunity_error_mv`. signoff runs one playback bench per stage cell and polarity, listed in the table below, and each row holds its figure to 20 mV, the specification's one figure for all pins (tt only until the ss and ff part). `wuxcor placements` steps the pulse peak across the whole flipping window at one width, from 100 to 400 ps after the clk0 edge in 5 ps steps by default, after a Vdd run at each end that must keep the captured value, and compares the least amplitude over those placements with the table. signoff's bench `placements_din0_3_high` runs it at the first unseen width of din0[3] held high (162.3 ps), and its row `placements_din0_3_high` holds the figure to 20 mV (tt only until the ss and ff part).
 
 | Bench | Row | Stage cell, pins | Held |
 |---|---|---|---|
