@@ -400,7 +400,7 @@ was built against it.
      - Every playback bisection ran from 0 V to Vdd in 10 halvings.
      - High
      - Built. Each bisection starts from the table's value ±40 mV in 6 halvings (1.25 mV) and falls back to the full bracket, with all of its rules, where the flip lies outside. The four signoff benches ran 214 transients instead of 258, with 10 of 26 bisections falling back, most of them at the own-offset searches' offsets away from the least one. Every reported error moved by at most 1.12 mV, and the worst went from -15.68 to -15.62 mV.
-     - ``tests/immunity.test`` (near-exact-low, near-exact-high, near-threshold, near-bracket-*, bracket-flag-*, bracket-fell-back-*, near-stuck-*).
+     - ``tests/immunity.test`` (near-exact-low, near-exact-high, near-threshold, near-bracket-*, playback-vdd-keeps, near-stuck-*).
    * - R34
      - The sram_pins part of signoff at tt stood at 697 s on 2 cores against 11 minutes.
      - Medium
@@ -425,3 +425,7 @@ against it; its story is in the commit messages.
      - 3 × 3 constraint tables missed 5 % or 2 ps between points by up to 12.5 times.
      - Ten slews a side; every interval checked, worst 0.65 of the bound.
      - ``constraints_*`` rows, ``tests/constraints.test``
+   * - D2 (immunity placement)
+     - Held high at 162.3 ps the table stood 46.8 mV above the least over placements.
+     - Each width's placement is searched to 1.25 ps or a 320th of the width, the playback's too.
+     - ``placements_din0_3_high`` row, ``tests/immunity.test``

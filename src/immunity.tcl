@@ -32,12 +32,17 @@ namespace eval wuxcor::immunity {
     # Playback bracket on either side of the table value, in V
     variable near 0.040
 
-    # Placement search at each width: the predicted placement and scan_count steps of
-    # scan_step each way, then steps of each fine size from the best, at most step_count
-    # in a row; an improvement is bisected from this far below the best's lower end
+    # Placement search at each width: the predicted placement and scan_count steps each
+    # way, of 10 ps or a 40th of the width if that is longer; where the best is at an end,
+    # up to extend_count more steps that way while they gain; then from the best, steps of
+    # a half, a quarter and an eighth of the scan's each way while they gain, at most
+    # step_count in a row. An improvement is bisected from this far below the best's lower
+    # end.
     variable scan_step 10e-12
+    variable scan_share 40
     variable scan_count 4
-    variable fine_steps {5e-12 2.5e-12 1.25e-12}
+    variable extend_count 4
+    variable fine_halvings 3
     variable step_count 3
     variable below 0.040
 
@@ -97,7 +102,7 @@ proc wuxcor::immunity::preamble {} {
         "let lo = 0" "let hi = 0" "let mid = 0" "let sm = 0" "let worst = 0" "let d = 0" "let go = 0" \
         "let best = 0" "let boff = 0" "let tpk = 0" "let qa = 0" "let qb = 0" \
         "let found = 0" "let blo = 0" "let bhi = 0" "let soff = 0" "let bj = 0" "let bound = 0" "let near = 0" \
-        "let better = 0" "let ta = 0" "let x = 0" "let base = 0"]
+        "let better = 0" "let ta = 0" "let x = 0" "let base = 0" "let qba = 0" "let zero = 0"]
 }
 
 # The fastest stimulus edge of the runs that follow: the pulse's own edge or the clk0 ramp,
@@ -179,35 +184,6 @@ proc wuxcor::immunity::near_bracket {value vdd} {
     return [list $low $high $count]
 }
 
-# A playback bisection that starts from the table value's bracket. Where that bracket does
-# not hold, the session runs bisect_lines unchanged, so the figure and every refusal are
-# those of the full bracket. qa and qb are the captured Q at the ends actually bisected, and
-# full tells which bracket that was.
-proc wuxcor::immunity::bracketed_lines {tag polarity vdd tread stop value} {
-    lassign [near_bracket $value $vdd] low high count
-    set half [format %.6g [expr {$vdd / 2.0}]]
-    lassign [senses $polarity] flip keep
-    set tran [tran_lines $stop]
-    set read [format "at=%.6g" $tread]
-    return [list \
-        {*}[pulse_lines ql_$tag $polarity $low $tran $read] "let ql = ql_$tag" \
-        {*}[pulse_lines qh_$tag $polarity $high $tran $read] "let qh = qh_$tag" \
-        "let full = 1" "if qh $flip $half" "if ql $keep $half" "let full = 0" "end" "end" \
-        "if full lt 0.5" \
-        [format "let lo = %.6g" $low] [format "let hi = %.6g" $high] "let worst = 0" \
-        {*}[halving_lines $polarity $vdd $count $tran $read] \
-        "let qa_$tag = ql" "let qb_$tag = qh" "let lo_$tag = lo" "let hi_$tag = hi" "let worst_$tag = worst" \
-        "print qa_$tag qb_$tag lo_$tag hi_$tag worst_$tag" \
-        "else" \
-        {*}[bisect_lines $tag $polarity $vdd $tread $stop] \
-        "end" \
-        "let full_$tag = full" "print full_$tag"]
-}
-
-proc wuxcor::immunity::bracketed_names {tag} {
-    return [list ql_$tag qh_$tag full_$tag {*}[bisect_names $tag]]
-}
-
 # ------------------------------------------------------------------------
 # Placement search
 # ------------------------------------------------------------------------
@@ -257,12 +233,12 @@ proc wuxcor::immunity::try_lines {polarity vdd tran read first} {
     set lines [list "alterparam tpk = \$&x" "if found lt 0.5"]
     if {![llength $first]} {
         # 0 V keeps the value at every placement, which the width's own 0 V run shows
-        lappend lines "let ta = $full" {*}[probe_lines qt ta $polarity $vdd $tran $read] "let qb = qt" \
+        lappend lines "let ta = $full" {*}[probe_lines qt ta $polarity $vdd $tran $read] "let qb = qt" "let qba = ta" \
             "if qt $flip $half" "let lo = 0" "let hi = $full" {*}[settle_lines $polarity $vdd $steps $tran $read] "end"
     } else {
         lassign $first low high
         set count [halvings [expr {$high - $low}] $vdd]
-        lappend lines [format "let ta = %.6g" $high] {*}[probe_lines qt ta $polarity $vdd $tran $read] \
+        lappend lines [format "let ta = %.6g" $high] {*}[probe_lines qt ta $polarity $vdd $tran $read] "let qb = qt" "let qba = ta" \
             "if qt $flip $half" \
             [format "let ta = %.6g" $low] {*}[probe_lines ql ta $polarity $vdd $tran $read] \
             "if ql $keep $half" \
@@ -273,7 +249,7 @@ proc wuxcor::immunity::try_lines {polarity vdd tran read first} {
             "end" \
             "else"
         if {$high < $vdd} {
-            lappend lines "let ta = $full" {*}[probe_lines qt ta $polarity $vdd $tran $read] \
+            lappend lines "let ta = $full" {*}[probe_lines qt ta $polarity $vdd $tran $read] "let qb = qt" "let qba = ta" \
                 "if qt $flip $half" \
                 [format "let lo = %.6g" $high] "let hi = $full" {*}[settle_lines $polarity $vdd $steps $tran $read] \
                 "end"
@@ -299,7 +275,7 @@ proc wuxcor::immunity::try_lines {polarity vdd tran read first} {
 # Vectors of a search, reset before each one
 proc wuxcor::immunity::search_start {vdd} {
     return [list "let found = 0" [format "let blo = %.6g" $vdd] [format "let bhi = %.6g" $vdd] "let soff = 0" \
-                "let bj = 0" "let bound = 0" "let worst = 0" "let near = 0" "let qb = 0" "let better = 0"]
+                "let bj = 0" "let bound = 0" "let worst = 0" "let near = 0" "let qb = 0" "let qba = 0" "let better = 0"]
 }
 
 proc wuxcor::immunity::search_end {tag} {
@@ -307,12 +283,12 @@ proc wuxcor::immunity::search_end {tag} {
     return [list {*}[lmap name $names {
         if {$name eq "qa_$tag"} continue
         set short [lindex [split $name _] 0]
-        string cat "let $name = " [dict get {found found lo blo hi bhi off soff worst worst bj bj bound bound near near qb qb} $short]
+        string cat "let $name = " [dict get {found found lo blo hi bhi off soff worst worst bj bj bound bound near near qb qb qba qba} $short]
     }] "print [join [lrange $names 1 end]]"]
 }
 
 proc wuxcor::immunity::search_names {tag} {
-    return [list qa_$tag qb_$tag found_$tag lo_$tag hi_$tag off_$tag worst_$tag bj_$tag bound_$tag near_$tag]
+    return [list qa_$tag qb_$tag qba_$tag found_$tag lo_$tag hi_$tag off_$tag worst_$tag bj_$tag bound_$tag near_$tag]
 }
 
 # Stepped placements: the 0 V run at the first, then each peak time of the list tried in turn
@@ -320,38 +296,67 @@ proc wuxcor::immunity::stepped_lines {tag polarity vdd tread stop placements fir
     set tran [tran_lines $stop]
     set read [format "at=%.6g" $tread]
     set lines [list {*}[search_start $vdd] [format "let x = %.9g" [lindex $placements 0]] "alterparam tpk = \$&x" \
-                   {*}[pulse_lines qa_$tag $polarity 0 $tran $read]]
+                   {*}[pulse_lines qa_$tag $polarity 0 $tran $read] {*}[zero_lines qa_$tag $polarity $vdd $tran $read]]
     foreach placement $placements {
         lappend lines [format "let x = %.9g" $placement] "let better = 0" {*}[try_lines $polarity $vdd $tran $read $first]
     }
-    return [list {*}$lines {*}[search_end $tag]]
+    return [list {*}$lines "end" {*}[search_end $tag]]
+}
+
+# The scan's step at a width: 10 ps, or a 40th of the width where that is longer
+proc wuxcor::immunity::scan_step_of {width} {
+    variable scan_step
+    variable scan_share
+    return [format %.4g [expr {max($scan_step, $width / $scan_share)}]]
 }
 
 # The search at one width, around the predicted peak time in control vector base: the 0 V
-# run there, the scan of base +-scan_count steps of scan_step from the middle outwards,
-# then from the best, steps of each fine size each way while they gain, at most step_count
-# in a row, after which bound tells that a search still gained.
-proc wuxcor::immunity::search_lines {tag polarity vdd tread stop first} {
-    variable scan_step
+# run there, the scan of base +-scan_count steps from the middle outwards, its extension
+# where the best lies at an end, then the fine steps from the best. bound tells that the
+# extension or a fine size still gained at its last step.
+proc wuxcor::immunity::search_lines {tag polarity vdd tread stop first width} {
     variable scan_count
-    variable fine_steps
+    variable extend_count
+    variable fine_halvings
     variable step_count
+    set step [scan_step_of $width]
     set tran [tran_lines $stop]
     set read [format "at=%.6g" $tread]
-    set lines [list {*}[search_start $vdd] "let x = base" "alterparam tpk = \$&x" {*}[pulse_lines qa_$tag $polarity 0 $tran $read]]
+    set lines [list {*}[search_start $vdd] "let x = base" "alterparam tpk = \$&x" {*}[pulse_lines qa_$tag $polarity 0 $tran $read] \
+                   {*}[zero_lines qa_$tag $polarity $vdd $tran $read]]
     foreach j [scan_order] {
-        lappend lines [format "let x = base + %.6g" [expr {$j * $scan_step}]] "let better = 0" \
+        lappend lines [format "let x = base + %.6g" [expr {$j * $step}]] "let better = 0" \
             {*}[try_lines $polarity $vdd $tran $read $first] "if better gt 0.5" "let bj = $j" "end"
     }
-    foreach size $fine_steps {
+    foreach sign {1 -1} {
+        lappend lines "let go = 0" "if found gt 0.5" [format "if bj %s %d" [expr {$sign > 0 ? "gt" : "lt"}] [expr {$sign * $scan_count - $sign}]] \
+            "let go = 1" "end" "end" \
+            {*}[stride_lines $polarity $vdd $tran $read $first [expr {$sign * $step}] $extend_count]
+    }
+    for {set k 1} {$k <= $fine_halvings} {incr k} {
+        set size [expr {$step / 2 ** $k}]
         foreach sign {1 -1} {
-            lappend lines "let go = found" "repeat $step_count" "if go gt 0.5" \
-                [format "let x = soff + %.6g" [expr {$sign * $size}]] "let better = 0" \
-                {*}[try_lines $polarity $vdd $tran $read $first] \
-                "if better lt 0.5" "let go = 0" "end" "end" "end" "if go gt 0.5" "let bound = 1" "end"
+            lappend lines "let go = found" {*}[stride_lines $polarity $vdd $tran $read $first [expr {$sign * $size}] $step_count]
         }
     }
-    return [list {*}$lines {*}[search_end $tag]]
+    return [list {*}$lines "end" {*}[search_end $tag]]
+}
+
+# Where the 0 V run flipped the captured value the width fails, so the search is left out
+# after one Vdd run for the message
+proc wuxcor::immunity::zero_lines {q polarity vdd tran read} {
+    lassign [senses $polarity] flip
+    return [list [format "if %s %s %.6g" $q $flip [expr {$vdd / 2.0}]] "let zero = 1" [format "let ta = %.6g" $vdd] \
+                {*}[probe_lines qt ta $polarity $vdd $tran $read] "let qb = qt" "let qba = ta" \
+                "else" "let zero = 0" "end" "if zero lt 0.5"]
+}
+
+# Steps of size from the best while go holds and they gain, at most count; bound is set
+# where the last one still gained
+proc wuxcor::immunity::stride_lines {polarity vdd tran read first size count} {
+    return [list "repeat $count" "if go gt 0.5" [format "let x = soff + %.6g" $size] "let better = 0" \
+                {*}[try_lines $polarity $vdd $tran $read $first] \
+                "if better lt 0.5" "let go = 0" "end" "end" "end" "if go gt 0.5" "let bound = 1" "end"]
 }
 
 # Scan steps from the predicted placement: 0, 1, -1, 2, -2, ...
@@ -365,17 +370,16 @@ proc wuxcor::immunity::scan_order {} {
 }
 
 # The result of a search: {kind immune|point amplitude lo hi peak qa qb near}. A 0 V run
-# that flips fails with its captured value, so does a reading that has not settled, a
-# best at either end of the scan, and a fine step still gaining at its count.
-proc wuxcor::immunity::searched {values tag polarity vdd what {ends 1}} {
+# that flips fails with its captured value, so does a reading that has not settled and a
+# search whose extension or fine steps still gained at their count.
+proc wuxcor::immunity::searched {values tag polarity vdd what} {
     variable settled_share
-    variable scan_count
-    variable step_count
     set qa [dict get $values qa_$tag]
     set qb [dict get $values qb_$tag]
+    set qba [dict get $values qba_$tag]
     if {[flipped $qa $polarity $vdd "$what, 0 V pulse"]} {
         error [format "%s: a 0 V pulse flips the captured value (captured Q %.4f V with a 0 V pulse and %.4f V with a %.4g V pulse)" \
-                   $what $qa $qb $vdd]
+                   $what $qa $qb $qba]
     }
     set bound [expr {$settled_share * (1.0 - $settled_share) * $vdd * $vdd}]
     if {[dict get $values worst_$tag] > $bound} {
@@ -389,17 +393,13 @@ proc wuxcor::immunity::searched {values tag polarity vdd what {ends 1}} {
     }
     set near [expr {[dict get $values near_$tag] ? "held" : "fell_back"}]
     if {![dict get $values found_$tag]} {
-        if {[flipped $qb $polarity $vdd "$what, [format %.4g $vdd] V pulse"]} {
-            error [format "%s: the session found no flip, but Q read %.4f V at its last %.4g V pulse" $what $qb $vdd]
+        if {[flipped $qb $polarity $vdd "$what, [format %.4g $qba] V pulse"]} {
+            error [format "%s: the session found no flip, but Q read %.4f V at its last %.4g V pulse" $what $qb $qba]
         }
         return [dict create kind immune qa $qa qb $qb near $near]
     }
-    if {$ends && abs([dict get $values bj_$tag]) >= $scan_count} {
-        error [format "%s: the least amplitude lies at the end of the placement scan (step %+d of %d ps), so the scan may not hold it" \
-                   $what [expr {int([dict get $values bj_$tag])}] [expr {round($wuxcor::immunity::scan_step * 1e12)}]]
-    }
     if {[dict get $values bound_$tag]} {
-        error "$what: a fine placement step still lowered the amplitude after $step_count steps in a row, so the search did not end"
+        error "$what: a placement step still lowered the amplitude at the last step of its count, so the search did not end"
     }
     set lo [dict get $values lo_$tag]
     set hi [dict get $values hi_$tag]
@@ -507,7 +507,7 @@ proc wuxcor::immunity::placements_result {values polarity vdd width offsets sour
                        $what $vdd [expr {$offset * 1e12}] $q]
         }
     }
-    set result [searched $values s $polarity $vdd $what 0]
+    set result [searched $values s $polarity $vdd $what]
     if {[dict get $result kind] ne "point"} {
         error [format "%s: no placement from %.4g to %.4g ps flips the captured value at %.4g V" $what \
                    [expr {[lindex $offsets 0] * 1e12}] [expr {[lindex $offsets end] * 1e12}] $vdd]
@@ -616,7 +616,7 @@ proc wuxcor::immunity::curve_names {{sample 0}} {
     variable offsets
     set names {best boff}
     foreach i [indices $sample] {
-        lappend names dly_w$i tpk_w$i {*}[bisect_names w$i]
+        lappend names dly_w$i {*}[search_names w$i]
     }
     if {[middle] ni [indices $sample]} {
         lappend names dly_w[middle]
@@ -633,7 +633,8 @@ proc wuxcor::immunity::middle {} {
 }
 
 # One pin and polarity: the delay at every width, the alignment at the middle width over the
-# offsets, then every width bisected at the best offset corrected by its delay.
+# offsets, then at every width the placement search around the best offset corrected by its
+# delay.
 proc wuxcor::immunity::curve_runs {polarity vdd {sample 0}} {
     variable widths
     variable offsets
@@ -668,9 +669,8 @@ proc wuxcor::immunity::curve_runs {polarity vdd {sample 0}} {
         lassign [timing $width] tclk tread stop
         lappend lines "* width [format %.4g [expr {$width * 1e12}]] ps" \
             "alterparam pw = [format %.6g $width]" [edge_line $width] [format "alterparam tclk = %.6g" $tclk] \
-            [format "let tpk = %.9g + boff - (dly_w%d - dly_w%d)" $tclk $i $m] "alterparam tpk = \$&tpk" \
-            "let tpk_w$i = tpk" "print tpk_w$i" \
-            {*}[bisect_lines w$i $polarity $vdd $tread $stop]
+            [format "let base = %.9g + boff - (dly_w%d - dly_w%d)" $tclk $i $m] \
+            {*}[search_lines w$i $polarity $vdd $tread $stop {} $width]
     }
     return $lines
 }
@@ -726,29 +726,9 @@ proc wuxcor::immunity::point_of {values tag vdd what} {
                 qa [dict get $values qa_$tag] qb [dict get $values qb_$tag]]
 }
 
-# A playback bisection from the table value's bracket, as bisection gives it, with bracket
-# held or fell_back. The session's choice of bracket must agree with its own readings.
-proc wuxcor::immunity::bracketed {values tag polarity vdd value what} {
-    lassign [near_bracket $value $vdd] low high
-    set full [dict get $values full_$tag]
-    if {$full != 0 && $full != 1} {
-        error "$what: the session's bracket flag is $full, not 0 or 1"
-    }
-    set below [flipped [dict get $values ql_$tag] $polarity $vdd [format "%s, %.4g V pulse" $what $low]]
-    set above [flipped [dict get $values qh_$tag] $polarity $vdd [format "%s, %.4g V pulse" $what $high]]
-    set held [expr {!$below && $above}]
-    if {$held == $full} {
-        error [format "%s: the session %s the bracket %.4g to %.4g V, but captured Q %.4f V and %.4f V at its ends" \
-                   $what [expr {$full ? "left" : "kept"}] $low $high [dict get $values ql_$tag] [dict get $values qh_$tag]]
-    }
-    if {$held} {
-        return [dict merge [point_of $values $tag $vdd $what] [dict create bracket held]]
-    }
-    return [dict merge [bisection $values $tag $polarity $vdd $what] [dict create bracket fell_back]]
-}
-
-# The curve of a session: each listed width immune or a point, the narrowest flipping
-# width w1, and the alignment. A width above w1 that keeps the value at Vdd fails.
+# The curve of a session: each listed width immune (no placement of its search flips the
+# captured value at Vdd) or the least over its search, the narrowest flipping width w1, and
+# the alignment. A width above w1 that is immune fails.
 proc wuxcor::immunity::curve_of {values polarity vdd source {sample 0}} {
     variable widths
     variable offsets
@@ -757,7 +737,7 @@ proc wuxcor::immunity::curve_of {values polarity vdd source {sample 0}} {
     foreach i [indices $sample] {
         set width [lindex $widths $i]
         set what [format "%s: width %.4g ps" $source [expr {$width * 1e12}]]
-        set result [bisection $values w$i $polarity $vdd $what]
+        set result [searched $values w$i $polarity $vdd $what]
         if {[dict get $result kind] eq "immune" && $first ne ""} {
             error [format "%s keeps the captured value at %.4g V although the narrower %.4g ps flips it; immunity must fall with width (captured Q %.4f V with a 0 V pulse and %.4f V with a %.4g V pulse)" \
                        $what $vdd [expr {$first * 1e12}] [dict get $result qa] [dict get $result qb] $vdd]
@@ -765,8 +745,7 @@ proc wuxcor::immunity::curve_of {values polarity vdd source {sample 0}} {
         if {[dict get $result kind] eq "point" && $first eq ""} {
             set first $width
         }
-        lappend rows [dict merge $result [dict create width $width delay [dict get $values dly_w$i] \
-                                                 peak [dict get $values tpk_w$i]]]
+        lappend rows [dict merge $result [dict create width $width delay [dict get $values dly_w$i]]]
     }
     if {$first eq ""} {
         set last [lindex $rows end]
@@ -1092,18 +1071,19 @@ proc wuxcor::immunity::curve_report {result} {
     set lines {}
     foreach {key curve} [dict get $result curves] {
         lassign $key pin polarity
-        lappend lines "" [format "Curve of %s held %s (%s): peak %.0f ps after the clk0 edge at the middle width (%.1f ps), ANTE %.5g V^2*ns" \
+        lappend lines "" [format "Curve of %s held %s (%s): alignment's least at %.0f ps after the clk0 edge at the middle width (%.1f ps), ANTE %.5g V^2*ns" \
                               [pins_text $pin $curve] $polarity [dict get $curve cell] [expr {[dict get $curve offset] * 1e12}] [expr {[dict get $curve middle] * 1e12}] \
                               [expr {[dict get $curve ante] * 1e9}]] \
-            [format "  %10s  %-7s %9s  %-19s  %9s" "width ps" kind "amp V" "bracket seen V" "delay ps"]
+            [format "  %10s  %-7s %9s  %-19s  %9s  %s" "width ps" kind "amp V" "bracket seen V" "delay ps" "least's peak after clk0 ps"]
         foreach row [dict get $curve rows] {
             if {[dict get $row kind] eq "immune"} {
-                lappend lines [format "  %10.1f  %-7s %9s  %-19s  %9.1f" [expr {[dict get $row width] * 1e12}] immune "-" \
-                                   [format "0 keeps, %.2f keeps" $vdd] [expr {[dict get $row delay] * 1e12}]]
+                lappend lines [format "  %10.1f  %-7s %9s  %-19s  %9.1f  %s" [expr {[dict get $row width] * 1e12}] immune "-" \
+                                   [format "0 keeps, %.2f keeps" $vdd] [expr {[dict get $row delay] * 1e12}] "-"]
             } else {
-                lappend lines [format "  %10.1f  %-7s %9.4f  %-19s  %9.1f" [expr {[dict get $row width] * 1e12}] point \
+                lassign [timing [dict get $row width]] tclk
+                lappend lines [format "  %10.1f  %-7s %9.4f  %-19s  %9.1f  %.2f" [expr {[dict get $row width] * 1e12}] point \
                                    [dict get $row amplitude] [format "%.4f to %.4f" [dict get $row lo] [dict get $row hi]] \
-                                   [expr {[dict get $row delay] * 1e12}]]
+                                   [expr {[dict get $row delay] * 1e12}] [expr {([dict get $row peak] - $tclk) * 1e12}]]
             }
         }
         lappend lines {*}[plot [points $curve] $vdd]
@@ -1181,12 +1161,11 @@ proc wuxcor::immunity::unseen_widths {points} {
     return $chosen
 }
 
-# Playback session of one pin and polarity: for each width the delay run, then a bisection
-# at the curve's offset corrected by the delay, or over every offset where own is 1, each
-# from the table's bracket at that width.
-proc wuxcor::immunity::playback_runs {polarity vdd curve table widths own} {
-    variable offsets
-    set lines [list {*}[preamble] "let ql = 0" "let qh = 0" "let full = 0" [held_line $polarity $vdd]]
+# Playback session of one pin and polarity: for each width the delay run, then the curve's
+# placement search around the curve's offset corrected by the delay, whose first bisection
+# starts from the table value's bracket at that width.
+proc wuxcor::immunity::playback_runs {polarity vdd curve table widths} {
+    set lines [list {*}[preamble] [held_line $polarity $vdd]]
     set i 0
     foreach width $widths {
         lappend lines "let dly_p$i = 0"
@@ -1200,80 +1179,40 @@ proc wuxcor::immunity::playback_runs {polarity vdd curve table widths own} {
     set i 0
     foreach width $widths {
         lassign [timing $width] tclk tread stop
-        set value [interpolate $table $width]
-        lappend lines "alterparam pw = [format %.6g $width]" [edge_line $width] [format "alterparam tclk = %.6g" $tclk]
-        if {[lindex $own $i]} {
-            set k 0
-            foreach offset $offsets {
-                lappend lines [format "alterparam tpk = %.6g" [expr {$tclk + $offset}]] \
-                    {*}[bracketed_lines p${i}_$k $polarity $vdd $tread $stop $value]
-                incr k
-            }
-        } else {
-            lappend lines [format "let tpk = %.9g + %.9g - (dly_p%d - %.9g)" $tclk [dict get $curve offset] $i \
-                               [dict get $curve middle_delay]] "alterparam tpk = \$&tpk" \
-                {*}[bracketed_lines p$i $polarity $vdd $tread $stop $value]
-        }
+        lassign [near_bracket [interpolate $table $width] $vdd] low high
+        lappend lines "alterparam pw = [format %.6g $width]" [edge_line $width] [format "alterparam tclk = %.6g" $tclk] \
+            [format "let base = %.9g + %.9g - (dly_p%d - %.9g)" $tclk [dict get $curve offset] $i [dict get $curve middle_delay]] \
+            {*}[search_lines p$i $polarity $vdd $tread $stop [list $low $high] $width]
         incr i
     }
     return $lines
 }
 
-proc wuxcor::immunity::playback_names {widths own} {
-    variable offsets
+proc wuxcor::immunity::playback_names {widths} {
     set names {}
     set i 0
     foreach width $widths {
-        lappend names dly_p$i
-        if {[lindex $own $i]} {
-            for {set k 0} {$k < [llength $offsets]} {incr k} {
-                lappend names {*}[bracketed_names p${i}_$k]
-            }
-        } else {
-            lappend names {*}[bracketed_names p$i]
-        }
+        lappend names dly_p$i {*}[search_names p$i]
         incr i
     }
     return $names
 }
 
-# The playback rows of a session: width, bisected height, the table's, the difference, and
-# whether the table's bracket held. An own search also counts its offsets that fell back.
-proc wuxcor::immunity::playback_rows {values polarity vdd widths own table source} {
-    variable offsets
+# The playback rows of a session: width, searched height and its peak after the clk0 edge,
+# the table's height, the difference, and whether the table's bracket held.
+proc wuxcor::immunity::playback_rows {values polarity vdd widths table source} {
     set rows {}
     set i 0
     foreach width $widths {
         set what [format "%s: width %.4g ps" $source [expr {$width * 1e12}]]
         set expected [interpolate $table $width]
-        set fell 0
-        if {[lindex $own $i]} {
-            set tried {}
-            set k 0
-            foreach offset $offsets {
-                set result [bracketed $values p${i}_$k $polarity $vdd $expected \
-                                [format "%s, offset %.4g ps" $what [expr {$offset * 1e12}]]]
-                if {[dict get $result bracket] eq "fell_back"} {
-                    incr fell
-                }
-                if {[dict get $result kind] eq "point"} {
-                    lappend tried [dict merge $result [dict create offset $offset]]
-                }
-                incr k
-            }
-            if {![llength $tried]} {
-                error "$what: no offset of the list flips the captured value at [format %.4g $vdd] V"
-            }
-            set result [least $tried amplitude]
-        } else {
-            set result [bracketed $values p$i $polarity $vdd $expected $what]
-            if {[dict get $result kind] ne "point"} {
-                error "$what keeps the captured value at [format %.4g $vdd] V inside the curve's range"
-            }
-            dict set result offset ""
-            set fell [expr {[dict get $result bracket] eq "fell_back"}]
+        set result [searched $values p$i $polarity $vdd $what]
+        if {[dict get $result kind] ne "point"} {
+            error "$what keeps the captured value at [format %.4g $vdd] V inside the curve's range"
         }
-        lappend rows [dict merge $result [dict create width $width table $expected own [lindex $own $i] fell $fell \
+        lassign [timing $width] tclk
+        lappend rows [dict merge $result [dict create width $width table $expected bracket [dict get $result near] \
+                                                 offset [expr {[dict get $result peak] - $tclk}] \
                                                  error [expr {[dict get $result amplitude] - $expected}]]]
         incr i
     }
@@ -1297,11 +1236,6 @@ proc wuxcor::immunity::worst_error {rows} {
 # ------------------------------------------------------------------------
 # Command: playback
 # ------------------------------------------------------------------------
-
-namespace eval wuxcor::immunity {
-    # The pins and polarities whose narrowest unseen width searches its own worst offset
-    variable own_search [list [list {din0[3]} low] [list csb0 high]]
-}
 
 proc wuxcor::immunity::playback_command {words} {
     set options [wuxcor::options $words [list \
@@ -1327,7 +1261,6 @@ proc wuxcor::immunity::playback_command {words} {
 }
 
 proc wuxcor::immunity::playback {options} {
-    variable own_search
     set corner [dict get $options corner]
     set vdd [dict get [wuxcor::kit::corner $corner] vdd]
     set macro [dict get $options macro]
@@ -1354,9 +1287,7 @@ proc wuxcor::immunity::playback {options} {
             }
             set curve [dict get $curves [list $pin $polarity]]
             set table [library_table $library $lib [dict get $stages $pin cell] $polarity]
-            set widths [unseen_widths $table]
-            set own [list [expr {[list $pin $polarity] in $own_search}] 0 0 0]
-            lappend plans [list $pin $polarity $curve $table $widths $own]
+            lappend plans [list $pin $polarity $curve $table [unseen_widths $table]]
         }
     }
 
@@ -1364,24 +1295,24 @@ proc wuxcor::immunity::playback {options} {
     set folders {}
     set sessions {}
     foreach plan $plans {
-        lassign $plan pin polarity curve table widths own
+        lassign $plan pin polarity curve table widths
         set folder [file join $base [wuxcor::delay::net_folder $pin] $polarity]
         set deck [deck [dict get $stages $pin file] [dict get $stages $pin cell] $models $corner \
-                      [playback_runs $polarity $vdd $curve $table $widths $own] \
+                      [playback_runs $polarity $vdd $curve $table $widths] \
                       "noise table playback of [dict get $stages $pin cell] held $polarity"]
-        if {![wuxcor::ngspice::finished $folder $deck [playback_names $widths $own]]} {
+        if {![wuxcor::ngspice::finished $folder $deck [playback_names $widths]]} {
             lappend folders [wuxcor::ngspice::prepare $folder $deck]
         }
         lappend sessions $plan $folder
     }
     if {[llength $folders]} {
-        wuxcor::ngspice::run_all [longest_own $folders $sessions] [file join $base playback.jobs] [dict get $options jobs]
+        wuxcor::ngspice::run_all $folders [file join $base playback.jobs] [dict get $options jobs]
     }
     set rows {}
     foreach {plan folder} $sessions {
-        lassign $plan pin polarity curve table widths own
-        set values [wuxcor::ngspice::results $folder [playback_names $widths $own]]
-        foreach row [playback_rows $values $polarity $vdd $widths $own $table [file join $folder ngspice.log]] {
+        lassign $plan pin polarity curve table widths
+        set values [wuxcor::ngspice::results $folder [playback_names $widths]]
+        foreach row [playback_rows $values $polarity $vdd $widths $table [file join $folder ngspice.log]] {
             lappend rows [dict merge $row [dict create pin $pin polarity $polarity \
                                                shown [pins_text $pin [dict get $stages $pin]]]]
         }
@@ -1389,51 +1320,36 @@ proc wuxcor::immunity::playback {options} {
     return [dict create corner $corner rows $rows worst [worst_error $rows] lib $lib curves $file stages $stages]
 }
 
-# Folders with an own offset search first, because they run longest.
-proc wuxcor::immunity::longest_own {folders sessions} {
-    set first {}
-    set rest {}
-    foreach {plan folder} $sessions {
-        if {$folder ni $folders} {
-            continue
-        }
-        if {1 in [lindex $plan 5]} {
-            lappend first $folder
-        } else {
-            lappend rest $folder
-        }
-    }
-    return [list {*}$first {*}$rest]
-}
-
 proc wuxcor::immunity::playback_lines {result} {
     variable near
-    variable offsets
+    variable scan_step
+    variable scan_share
+    variable scan_count
+    variable extend_count
+    variable fine_halvings
     set lines [list "Noise tables of [wuxcor::relative [dict get $result lib]] played back in ngspice at widths that the curves" \
-                   "([wuxcor::relative [dict get $result curves]]) never saw; 'own' rows searched their own worst offset." \
+                   "([wuxcor::relative [dict get $result curves]]) never saw, each the least over the curves' placement search." \
                    "One session per stage cell and polarity, for every pin that the cell answers for:"]
     dict for {pin stage} [dict get $result stages] {
         lappend lines "  [pins_text $pin $stage]: [dict get $stage cell]"
     }
-    lappend lines "Each bisection starts from the table value +-[format %.0f [expr {$near * 1e3}]] mV and falls back to 0 to Vdd where the flip lies outside."
-    lappend lines [format "  %-9s %-5s %10s %10s %10s %9s  %-9s  %s" pin held "width ps" "ngspice V" "table V" "error mV" bracket placement]
-    set bisections 0
+    lappend lines [format "The search tries the curve's offset moved by the width's own delay and %d steps each way of %.4g ps or a %dth of the width," \
+                       $scan_count [expr {$scan_step * 1e12}] $scan_share] \
+        [format "up to %d more where the best is at an end, then from the best steps of a half down to a %dth of that step each way." \
+             $extend_count [expr {2 ** $fine_halvings}]] \
+        "Its first bisection starts from the table value +-[format %.0f [expr {$near * 1e3}]] mV and falls back where the flip lies outside."
+    lappend lines [format "  %-9s %-5s %10s %10s %10s %9s  %-9s  %s" pin held "width ps" "ngspice V" "table V" "error mV" bracket "peak after clk0 ps"]
     set fell 0
     foreach row [dict get $result rows] {
-        if {[dict get $row own]} {
-            set placement [format "own offset %.0f ps, %d of %d offsets fell back" [expr {[dict get $row offset] * 1e12}] \
-                               [dict get $row fell] [llength $offsets]]
-            incr bisections [llength $offsets]
-        } else {
-            set placement "curve's offset"
-            incr bisections
+        if {[dict get $row bracket] eq "fell_back"} {
+            incr fell
         }
-        incr fell [dict get $row fell]
-        lappend lines [format "  %-9s %-5s %10.1f %10.4f %10.4f %+9.2f  %-9s  %s" [dict get $row pin] [dict get $row polarity] \
+        lappend lines [format "  %-9s %-5s %10.1f %10.4f %10.4f %+9.2f  %-9s  %.2f" [dict get $row pin] [dict get $row polarity] \
                            [expr {[dict get $row width] * 1e12}] [dict get $row amplitude] [dict get $row table] \
-                           [expr {[dict get $row error] * 1e3}] [string map {_ " "} [dict get $row bracket]] $placement]
+                           [expr {[dict get $row error] * 1e3}] [string map {_ " "} [dict get $row bracket]] \
+                           [expr {[dict get $row offset] * 1e12}]]
     }
-    lappend lines "bracket: $fell of $bisections bisections fell back"
+    lappend lines "bracket: $fell of [llength [dict get $result rows]] first bisections fell back"
     set worst [dict get $result worst]
     lappend lines [format "worst: %s held %s at %.1f ps, %+.2f mV" [dict get $worst pin] [dict get $worst polarity] \
                        [expr {[dict get $worst width] * 1e12}] [expr {[dict get $worst error] * 1e3}]] \

@@ -38,17 +38,20 @@ namespace eval ::test::immunity {
         wuxcor::immunity::read_curves [wuxcor::path build lib pins sample ${macro}_tt.curves]
     }
 
-    # Values of a whole curve session where every width and offset reads as given
+    # Values of a whole curve session where every width and offset reads as given, held low:
+    # each search found a flip where qb flipped
     proc values {qa qb} {
         set values [dict create best 1.0 boff [lindex $wuxcor::immunity::offsets 0]]
         foreach name [wuxcor::immunity::curve_names] {
             switch -glob -- $name {
                 qa_* { dict set values $name $qa }
                 qb_* { dict set values $name $qb }
+                qba_* { dict set values $name 1.8 }
+                found_* { dict set values $name [expr {$qb > 0.9}] }
                 lo_* { dict set values $name 0.9 }
                 hi_* { dict set values $name 0.9018 }
-                worst_* { dict set values $name 0 }
-                dly_* - tpk_* { dict set values $name 1e-10 }
+                worst_* - bj_* - bound_* - near_* { dict set values $name 0 }
+                dly_* - off_* { dict set values $name 1e-10 }
             }
         }
         return $values
@@ -151,6 +154,7 @@ test curve-never-flips {a stage that never flips at Vdd fails with both captured
 test curve-wider-keeps {a width above w1 whose Vdd pulse keeps the value fails} -body {
     set values [::test::immunity::values 0 1.8]
     dict set values qb_w5 0
+    dict set values found_w5 0
     wuxcor::immunity::curve_of $values low 1.8 session
 } -returnCodes error -match glob -result {session: width * ps keeps the captured value at 1.8 V although the narrower 40 ps flips it; immunity must fall with width (captured Q 0.0000 V with a 0 V pulse and 0.0000 V with a 1.8 V pulse)}
 
@@ -217,39 +221,9 @@ test near-bracket-refused {a table value above Vdd, below 0 or not a number is r
     }
 } -result {{table value '1.81' V is not between 0 and 1.8 V} {table value '-0.001' V is not between 0 and 1.8 V} {table value 'x' V is not between 0 and 1.8 V}}
 
-namespace eval ::test::immunity {
-    # Readings of one playback bisection at a table value of 1 V, whose bracket held
-    variable held {ql_p0 0 qh_p0 1.8 full_p0 0 qa_p0 0 qb_p0 1.8 lo_p0 0.99 hi_p0 0.99125 worst_p0 0}
-}
-
-test bracket-held-read {a bracket that held gives the middle of its last halving} -body {
-    set result [wuxcor::immunity::bracketed $::test::immunity::held p0 low 1.8 1.0 w]
-    list [dict get $result bracket] [dict get $result kind] [dict get $result amplitude]
-} -result {held point 0.990625}
-
-test bracket-flag-disagrees {a session whose bracket flag disagrees with its end readings fails, either way} -body {
-    set left [dict replace $::test::immunity::held full_p0 1]
-    set kept [dict replace $::test::immunity::held qh_p0 0]
-    list [catch {wuxcor::immunity::bracketed $left p0 low 1.8 1.0 w} one] $one \
-        [catch {wuxcor::immunity::bracketed $kept p0 low 1.8 1.0 w} two] $two
-} -result {1 {w: the session left the bracket 0.96 to 1.04 V, but captured Q 0.0000 V and 1.8000 V at its ends} 1 {w: the session kept the bracket 0.96 to 1.04 V, but captured Q 0.0000 V and 0.0000 V at its ends}}
-
-test bracket-flag-garbled {a bracket flag other than 0 or 1 fails} -body {
-    wuxcor::immunity::bracketed [dict replace $::test::immunity::held full_p0 0.5] p0 low 1.8 1.0 w
-} -returnCodes error -result {w: the session's bracket flag is 0.5, not 0 or 1}
-
-test bracket-end-unsettled {a bracket end whose Q has not settled fails} -body {
-    wuxcor::immunity::bracketed [dict replace $::test::immunity::held qh_p0 0.9] p0 low 1.8 1.0 w
-} -returnCodes error -result {w, 1.04 V pulse: Q at 0.9000 V has not settled}
-
-test bracket-fell-back-zero-flips {after a fall-back a 0 V pulse that flips still fails the width} -body {
-    wuxcor::immunity::bracketed {ql_p0 1.8 qh_p0 1.8 full_p0 1 qa_p0 1.8 qb_p0 1.8 lo_p0 0 hi_p0 1.8 worst_p0 0} \
-        p0 low 1.8 1.0 w
-} -returnCodes error -result {w: a 0 V pulse flips the captured value (captured Q 1.8000 V with a 0 V pulse and 1.8000 V with a 1.8 V pulse)}
-
-test bracket-fell-back-vdd-keeps {after a fall-back a width that keeps the value at Vdd is still refused} -body {
-    set values {dly_p0 0 ql_p0 0 qh_p0 0 full_p0 1 qa_p0 0 qb_p0 0 lo_p0 0 hi_p0 1.8 worst_p0 0}
-    wuxcor::immunity::playback_rows $values low 1.8 1e-10 0 {5e-11 1.0 2e-10 1.0} session
+test playback-vdd-keeps {a playback width whose search finds no flip at Vdd is refused} -body {
+    set values {dly_p0 0 qa_p0 0 qb_p0 0 qba_p0 1.8 found_p0 0 lo_p0 1.8 hi_p0 1.8 off_p0 0 worst_p0 0 bj_p0 0 bound_p0 0 near_p0 0}
+    wuxcor::immunity::playback_rows $values low 1.8 1e-10 {5e-11 1.0 2e-10 1.0} session
 } -returnCodes error -result {session: width 100 ps keeps the captured value at 1.8 V inside the curve's range}
 
 # ngspice: stand-ins of tests/cases/threshold_stage.sp that flip at a pulse height of 1.0 V
@@ -301,19 +275,18 @@ namespace eval ::test::immunity {
         return $table
     }
 
-    # Playback rows of a stand-in, the narrowest width searching its own offset
+    # Playback rows of a stand-in, each width's placement searched
     proc near_rows {cell polarity table} {
         variable threshold
         variable corner_params
         variable near_widths
         variable root
         set curve [dict create offset 0.2e-9 middle_delay 0]
-        set own {1 0 0 0}
         set deck [wuxcor::immunity::deck $threshold $cell $corner_params tt \
-                      [wuxcor::immunity::playback_runs $polarity 1.8 $curve $table $near_widths $own] "playback of $cell"]
+                      [wuxcor::immunity::playback_runs $polarity 1.8 $curve $table $near_widths] "playback of $cell"]
         set values [run_deck [file join $root near_playback_$polarity] $deck \
-                        [wuxcor::immunity::playback_names $near_widths $own]]
-        return [wuxcor::immunity::playback_rows $values $polarity 1.8 $near_widths $own $table $cell]
+                        [wuxcor::immunity::playback_names $near_widths]]
+        return [wuxcor::immunity::playback_rows $values $polarity 1.8 $near_widths $table $cell]
     }
 }
 
@@ -330,8 +303,8 @@ foreach {cell polarity} {threshold_rising low threshold_falling high} {
                                     [expr {[dict get $row error] * 1e3}] [expr {$full * 1e3}]]
             }
         }
-        list [lmap row $rows {dict get $row bracket}] [lmap row $rows {dict get $row fell}] $misses
-    } -result {{held held fell_back fell_back} {0 0 1 1} {}}
+        list [lmap row $rows {dict get $row bracket}] $misses
+    } -result {{held held fell_back fell_back} {}}
 }
 
 test near-threshold {a bracket that held lies within half its last halving (0.625 mV) of the stand-in's 1.0 V} -body {
@@ -346,14 +319,14 @@ foreach {name cell message} {
     never stuck_low {session: width 200 ps keeps the captured value at 1.8 V inside the curve's range}
     zero stuck_high {session: width 200 ps: a 0 V pulse flips the captured value (captured Q 1.8000 V with a 0 V pulse and 1.8000 V with a 1.8 V pulse)}
 } {
-    test near-stuck-$name "the playback bracket on the stand-in $cell falls back and fails as the full bracket does" -body {
+    test near-stuck-$name "the playback on the stand-in $cell fails as the curve does" -body {
         set table {1e-10 1.0 4e-10 1.0}
         set deck [wuxcor::immunity::deck $::test::immunity::stuck $cell $::test::immunity::corner_params tt \
-                      [wuxcor::immunity::playback_runs low 1.8 [dict create offset 0.2e-9 middle_delay 0] $table 2e-10 0] \
+                      [wuxcor::immunity::playback_runs low 1.8 [dict create offset 0.2e-9 middle_delay 0] $table 2e-10] \
                       "playback of $cell"]
         set values [::test::immunity::run_deck [file join $::test::immunity::root near_$name] $deck \
-                        [wuxcor::immunity::playback_names 2e-10 0]]
-        wuxcor::immunity::playback_rows $values low 1.8 2e-10 0 $table session
+                        [wuxcor::immunity::playback_names 2e-10]]
+        wuxcor::immunity::playback_rows $values low 1.8 2e-10 $table session
     } -returnCodes error -result $message
 }
 
@@ -392,7 +365,7 @@ test halvings {halvings to Vdd/2^10 or below: 6 for 80 mV, 5 for 40 mV, 10 for V
 
 # Values of one search: a point at 1.0 V, found at scan step 3 of 4
 namespace eval ::test::immunity {
-    variable searched {qa_s 0 qb_s 1.8 found_s 1 lo_s 0.999 hi_s 1.0005 off_s 1.2e-9 worst_s 0 bj_s 3 bound_s 0 near_s 0}
+    variable searched {qa_s 0 qb_s 1.8 qba_s 1.8 found_s 1 lo_s 0.999 hi_s 1.0005 off_s 1.2e-9 worst_s 0 bj_s 3 bound_s 0 near_s 0}
 }
 
 test searched-point {a search that found a flip gives the middle of its last bracket and its peak time} -body {
@@ -403,9 +376,7 @@ test searched-point {a search that found a flip gives the middle of its last bra
 foreach {name change message} {
     zero-flips {qa_s 1.8} {w: a 0 V pulse flips the captured value (captured Q 1.8000 V with a 0 V pulse and 1.8000 V with a 1.8 V pulse)}
     unsettled {worst_s 0.2917} {w: Q did not settle within 10 % of a rail in the placement search}
-    scan-end-above {bj_s 4} {w: the least amplitude lies at the end of the placement scan (step +4 of 10 ps), so the scan may not hold it}
-    scan-end-below {bj_s -4} {w: the least amplitude lies at the end of the placement scan (step -4 of 10 ps), so the scan may not hold it}
-    still-gaining {bound_s 1} {w: a fine placement step still lowered the amplitude after 3 steps in a row, so the search did not end}
+    still-gaining {bound_s 1} {w: a placement step still lowered the amplitude at the last step of its count, so the search did not end}
     flag-garbled {found_s 0.5} {w: the session's found flag is 0.5, not 0 or 1}
     immune-flipped {found_s 0} {w: the session found no flip, but Q read 1.8000 V at its last 1.8 V pulse}
 } {
@@ -455,7 +426,7 @@ namespace eval ::test::immunity {
         set placements [lmap offset $offsets {expr {$tclk + $offset}}]
         set values [window_run $name [wuxcor::immunity::stepped_lines s low 1.8 $tread $stop $placements {}] \
                         [wuxcor::immunity::search_names s]]
-        set result [wuxcor::immunity::searched $values s low 1.8 $name 0]
+        set result [wuxcor::immunity::searched $values s low 1.8 $name]
         return [list [dict get $result amplitude] [format %.4g [expr {([dict get $result peak] - $tclk) * 1e12}]]]
     }
 
@@ -463,7 +434,7 @@ namespace eval ::test::immunity {
     proc window_search {name predicted} {
         lassign [wuxcor::immunity::timing 200e-12] tclk tread stop
         set values [window_run $name [list "let base = $predicted" \
-                                          {*}[wuxcor::immunity::search_lines s low 1.8 $tread $stop {}]] \
+                                          {*}[wuxcor::immunity::search_lines s low 1.8 $tread $stop {} 200e-12]] \
                         [wuxcor::immunity::search_names s]]
         return [wuxcor::immunity::searched $values s low 1.8 $name]
     }
@@ -486,9 +457,20 @@ test search-finds-least {the search from a prediction 23 ps late ends within 2.5
     expr {$miss >= -1.8 / 2048 && $miss <= 1.8 / 1024 + 0.0025 && abs($off) <= 2.5 ? "ok" : [format "%+.2f mV at %+.2f ps" [expr {$miss * 1e3}] $off]}
 } -result ok
 
-test search-scan-end {a prediction 45 ps late puts the least at the end of the scan, which fails} -body {
-    ::test::immunity::window_search search_far 1.277e-9
-} -returnCodes error -result {search_far: the least amplitude lies at the end of the placement scan (step -4 of 10 ps), so the scan may not hold it}
+test search-extends {from a prediction 65 ps late, past the scan's 40 ps, the extension reaches the least: within 2.5 ps and 1.8 V / 2^10 + 2.5 mV} -body {
+    set result [::test::immunity::window_search search_far 1.297e-9]
+    set miss [expr {[dict get $result amplitude] - 1.0}]
+    set off [expr {([dict get $result peak] - 1.232e-9) * 1e12}]
+    expr {$miss >= -1.8 / 2048 && $miss <= 1.8 / 1024 + 0.0025 && abs($off) <= 2.5 ? "ok" : [format "%+.2f mV at %+.2f ps" [expr {$miss * 1e3}] $off]}
+} -result ok
+
+test search-bound {from a prediction 95 ps late the extension still gains at its fourth step, which fails} -body {
+    ::test::immunity::window_search search_farther 1.327e-9
+} -returnCodes error -result {search_farther: a placement step still lowered the amplitude at the last step of its count, so the search did not end}
+
+test scan-step {the scan's step is 10 ps up to a width of 400 ps and a 40th of the width above} -body {
+    lmap width {40e-12 400e-12 1.096e-9 3.034e-9} {wuxcor::immunity::scan_step_of $width}
+} -result {1e-11 1e-11 2.74e-11 7.585e-11}
 
 # ------------------------------------------------------------------------
 # The sample curve that make sample builds (din0[3] held low)

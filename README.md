@@ -229,13 +229,13 @@ Each route has two copies of the coupled stage (`decks/glitch_pulse_route.sp`), 
 
 Ctot counts Cc, the route's victim ground capacitance, the pin by the charge that it takes in the run itself divided by the peak (design review R26) and the driver by its small-signal output capacitance averaged over the run's own swing (design review R30). The driver is counted over the swing because its output capacitance is not linear: held high, inv_1 shows 1.25 fF at the rail and 0.87 fF per volt over a 0.80 V swing, and with the rail value an ideal step on 50 µm at 0.14 µm peaked at 1.0084 of its bound at tt (csb0). The report shows the share under the rail value as well (column `held`). The command prints the largest share as `peak_share` and stops if any peak exceeds its bound. `make glitch` writes `reports/glitch_tt.txt` for the three pins over all 23 routes; signoff's `glitch_pulse` bench runs csb0 over the same routes and holds `peak_share` at most 1 (row `peak_bound`, tt only until the ss and ff part), and its fault `peak_from_ground.patch` reads each peak against ground instead of the held level, which the bound must refuse. On 2 cores the bench added about 117 s to signoff's spec step, its fault about 124 s to the faults step and `tests/glitch.test` 32 s (`reports/ci_budget.txt`, the clean-clone run of 755b45a).
 
-The report ends with the route verdict. For every route and held level the driver run's pulse at the pin, its peak and its width at half height, is held against the pin's curve of that held level (Section 7.1, from `-curves`, the committed curve file by default), and the margin is the curve's height at that width less the peak, negative where the pulse would flip the captured value. A pulse narrower than the curve's first point w1 is immune if it is no wider than the widest immune listed width, and is otherwise judged at w1 (design review R29); a pulse wider than the curve is refused. A negative margin is a finding for the integrator, printed in the report and not listed as a miss of the project. With `-sweep 1` (as `make glitch` runs it) the command also reads every waveform of `delay`'s placement sweep on the unseen routes for din0[3] and takes each victim that crosses its threshold more than once (design review R28): a kick after the victim settled within 10 % of its rail is measured from its last settling and held against the curve of the level it settled at, and a kick during the transition is printed as a push-out, the last crossing less the quiet t50, beside latest's. With `-scaled 1` it drives the csb0 stage with the 800 µm, 0.14 µm route's own recorded pulse held high, scaled until it flips, over the offset list, and compares the least scaled peak with the curve at the pulse's width (20 mV). In `reports/glitch_tt.txt` (`make glitch`) the driver-run pulse of that route flips csb0 held high (margin −7.1 mV), one sweep kick on 600 µm at 0.21 µm flips din0[3] (−43.1 mV at x = 0.6), the largest push-out is 1166.9 ps against latest's 835.8 ps on the same route, and the scaled pulse flips at 1.0626 V against the curve's 1.0864 V (−23.8 mV, past its 20 mV, pending row `wuxcor:review:scaled-pulse`).
+The report ends with the route verdict. For every route and held level the driver run's pulse at the pin, its peak and its width at half height, is held against the pin's curve of that held level (Section 7.1, from `-curves`, the committed curve file by default), and the margin is the curve's height at that width less the peak, negative where the pulse would flip the captured value. A pulse narrower than the curve's first point w1 is immune if it is no wider than the widest immune listed width, and is otherwise judged at w1 (design review R29); a pulse wider than the curve is refused. A negative margin is a finding for the integrator, printed in the report and not listed as a miss of the project. With `-sweep 1` (as `make glitch` runs it) the command also reads every waveform of `delay`'s placement sweep on the unseen routes for din0[3] and takes each victim that crosses its threshold more than once (design review R28): a kick after the victim settled within 10 % of its rail is measured from its last settling and held against the curve of the level it settled at, and a kick during the transition is printed as a push-out, the last crossing less the quiet t50, beside latest's. With `-scaled 1` it drives the csb0 stage with the 800 µm, 0.14 µm route's own recorded pulse held high, scaled until it flips, over the offset list, and compares the least scaled peak with the curve at the pulse's width (20 mV). In `reports/glitch_tt.txt` (`make glitch`) the driver-run pulse of that route flips csb0 held high (margin −13.6 mV), one sweep kick on 600 µm at 0.21 µm flips din0[3] (−47.3 mV at x = 0.6), the largest push-out is 1166.9 ps against latest's 835.8 ps on the same route, and the scaled pulse flips at 1.0626 V against the curve's 1.0799 V (−17.3 mV, within its 20 mV), with its least at the first offset of its list (pending row `wuxcor:review:scaled-pulse`). Three pulses held high on din0[3] and csb0 (100 µm at 0.28 and 0.56 µm, 75 µm at 0.21 µm), 89 to 108 ps wide, are judged at w1 = 110.8 ps with margins of 1076 to 1240 mV, since that width now flips.
 
 ### 7.1 Noise immunity curves and their Liberty tables
 
-`wuxcor immunity` builds the noise immunity curve of paper Section 3 for each stage cell and polarity (held low with a rising pulse, held high with a falling one), in one ngspice session each (`decks/immunity.sp`, run at the constraint searches' simulator options). An ideal source drives the pin with a symmetric triangular pulse from the held level, whose width at half height is the curve's width (its base is twice that), and the value that the stage captures at the next clk0 edge is read at Q 1.2 ns after the edge; a reading that is not within 10 % of a rail stops the command. The widths are a fixed list, 40 ps times 1.29 to the power 0 to 17 (40 ps to 3.03 ns, adjacent ones at most 1.3 apart). For each width the session runs both ends of the bracket first: a 0 V pulse that flips the captured value fails the width with both captured values in the message, and a Vdd pulse that keeps it records the width as immune, with no bisection and no table point; a width wider than the first flipping one (w1) that keeps the value at Vdd fails. Otherwise the amplitude is bisected 10 times between 0 and Vdd (1.8 mV at tt), and the point is the middle of the last bracket. The pulse peak goes at the offset after the clk0 edge, of 100 to 350 ps in 50 ps steps, that needs the least amplitude at the middle width (396 ps), and each width's placement is moved by the difference between its pin-to-master delay and the middle width's, each measured from the peak of a pulse of Vdd/6 to the extreme of the master node probe with clk0 held low. ANTE = E(V²·T) over the curve's points (equation 10) is printed per pin and polarity. The curves are written to a curve file (`lib/pins/<macro>_<corner>.curves`, by `make stages`), and `bench -curves FILE` writes them into the stage library as `noise_immunity_low` and `noise_immunity_high` over `input_noise_width` on a `noise_lut_template`, inside the data pin's `setup_rising` timing group, the group in which the Liberty Reference Manual (timing group, noise immunity groups) places them. signoff's liberty check and the correlate benches' OpenSTA runs read the library with them; neither OpenSTA nor Yosys uses the tables, so they are played back in ngspice.
+`wuxcor immunity` builds the noise immunity curve of paper Section 3 for each stage cell and polarity (held low with a rising pulse, held high with a falling one), in one ngspice session each (`decks/immunity.sp`, run at the constraint searches' simulator options). An ideal source drives the pin with a symmetric triangular pulse from the held level, whose width at half height is the curve's width (its base is twice that), and the value that the stage captures at the next clk0 edge is read at Q 1.2 ns after the edge; a reading that is not within 10 % of a rail stops the command. The widths are a fixed list, 40 ps times 1.29 to the power 0 to 17 (40 ps to 3.03 ns, adjacent ones at most 1.3 apart). A pulse can reach the pin at any time against clk0, so each point is the least amplitude over placements of the pulse peak. The session first finds the offset after the clk0 edge, of 100 to 350 ps in 50 ps steps, that needs the least amplitude at the middle width (396 ps), and predicts each width's placement from it, moved by the difference between its pin-to-master delay and the middle width's, each measured from the peak of a pulse of Vdd/6 to the extreme of the master node probe with clk0 held low. At each width it runs a 0 V pulse at the prediction, which must keep the captured value (otherwise the width fails with both captured values in the message), and then searches the placement: the prediction and 4 steps each way of 10 ps or a 40th of the width, whichever is longer; up to 4 more steps where the best lies at an end; then from the best, steps of a half, a quarter and an eighth of that step each way, at most 3 in a row, for as long as they lower the amplitude. Each placement tried runs once at the lower end of the best bracket so far and is passed over where that keeps the captured value; where it flips, the amplitude is bisected again from 40 mV below that end in 5 halvings (1.25 mV), or from 0 V in 10 where that end flips too. The first placement that flips at Vdd is bisected from 0 V to Vdd in 10 halvings (1.8 mV at tt). A width where no placement tried flips at Vdd is immune, with no table point; a width wider than the first flipping one (w1) that is immune fails, and so does a search whose extension or fine steps still lower the amplitude at their last step. The point is the middle of the best bracket. In `make stages` at tt the least lay up to 152 ps before the prediction (held high at 3.034 ns), the search lowered the points by up to 55.3 mV from the curves that `make stages` had built at the prediction alone (held high at 142.9 ps), and 110.8 ps held high, which kept the captured value at Vdd at the prediction, flips at 1.7446 V, so that curve's w1 is now 110.8 ps. ANTE = E(V²·T) over the curve's points (equation 10) is printed per pin and polarity. The curves are written to a curve file (`lib/pins/<macro>_<corner>.curves`, by `make stages`), and `bench -curves FILE` writes them into the stage library as `noise_immunity_low` and `noise_immunity_high` over `input_noise_width` on a `noise_lut_template`, inside the data pin's `setup_rising` timing group, the group in which the Liberty Reference Manual (timing group, noise immunity groups) places them. signoff's liberty check and the correlate benches' OpenSTA runs read the library with them; neither OpenSTA nor Yosys uses the tables, so they are played back in ngspice.
 
-`wuxcor playback` plays the committed stage library's tables back in ngspice, once per stage cell and polarity (`-polarity` takes `low`, `high` or both), at four widths that the curve never saw: the geometric middles of the curve's first interval, of the intervals a third and two thirds along, and of its last. Each is bisected with the same bracket rules at the curve's offset, moved by its own measured delay, and compared with the table's value interpolated linearly in width, as a Liberty reader takes it; a width outside the table is refused, never extrapolated. At the narrowest unseen width of din0[3] held low and of csb0 held high the session searches its own least-amplitude offset over the list instead. The worst difference over the cells and polarities run is printed as `immunity_error_mv`. signoff runs one playback bench per stage cell and polarity, listed in the table below, and each row holds its figure to 20 mV, the specification's one figure for all pins (tt only until the ss and ff part). `wuxcor placements` steps the pulse peak across the whole flipping window at one width, from 100 to 400 ps after the clk0 edge in 5 ps steps by default, after a Vdd run at each end that must keep the captured value, and compares the least amplitude over those placements with the table. signoff's bench `placements_din0_3_high` runs it at the first unseen width of din0[3] held high (162.3 ps), and its row `placements_din0_3_high` holds the figure to 20 mV (tt only until the ss and ff part).
+`wuxcor playback` plays the committed stage library's tables back in ngspice, once per stage cell and polarity (`-polarity` takes `low`, `high` or both), at four widths that the curve never saw: the geometric middles of the curve's first interval, of the intervals a third and two thirds along, and of its last. Each is searched as the curve's widths are, around the curve's offset moved by its own measured delay, and the least is compared with the table's value interpolated linearly in width, as a Liberty reader takes it; a width outside the table is refused, never extrapolated. The worst difference over the cells and polarities run is printed as `immunity_error_mv`. signoff runs one playback bench per stage cell and polarity, listed in the table below, and each row holds its figure to 20 mV, the specification's one figure for all pins (tt only until the ss and ff part). `wuxcor placements` steps the pulse peak across the whole flipping window at one width, from 100 to 400 ps after the clk0 edge in 5 ps steps by default, after a Vdd run at each end that must keep the captured value, and compares the least amplitude over those placements with the table. signoff's bench `placements_din0_3_high` runs it at 162.3 ps held high on din0[3], between the curve's points at 142.9 and 184.3 ps, and its row `placements_din0_3_high` holds the figure to 20 mV (tt only until the ss and ff part). On the rebuilt library at tt (`bin/wuxcor placements -pins 'din0[3]' -polarity high -width 162.3e-12`) the least is 1.4903 V at 230 ps after the clk0 edge, against the table's 1.4987 V (−8.47 mV).
 
 | Bench | Row | Stage cell, pins | Held |
 |---|---|---|---|
@@ -244,14 +244,14 @@ The report ends with the route verdict. For every route and held level the drive
 | `playback_csb0_low` | `immunity_csb0_low` | csb0 | low |
 | `playback_csb0_high` | `immunity_csb0_high` | csb0 | high |
 
-Each playback bisection starts from a bracket of ±40 mV around the table's value at its width, clamped to 0 and Vdd, and both ends are run first. Where the lower end keeps the captured value and the upper end flips it, the session bisects between them in as many halvings as bring the bracket to 1.76 mV (Vdd/2^10) or below, which is 6 halvings (1.25 mV) for the whole 80 mV. Otherwise the session falls back to the full bisection described above, with its own 0 V and Vdd runs and all of its rules, so a width that keeps the value at Vdd is refused as before. Each row of the report names the bracket that its figure came from (`held` or `fell back`), and a row with an own offset search counts the offsets that fell back. Most offsets of a search need well above the table's value, so they fall back and cost two runs more than before. The table below gives the transients of the four signoff benches at tt with the full bracket and with the table's bracket. Every reported error moved by at most 1.12 mV, within the full bracket's resolution.
+The first bisection of each playback search starts from a bracket of ±40 mV around the table's value at its width, clamped to 0 and Vdd. Where the lower end keeps the captured value and the upper end flips it, the session bisects between them in as many halvings as bring the bracket to 1.76 mV (Vdd/2^10) or below, which is 6 halvings (1.25 mV) for the whole 80 mV; where both ends flip, it bisects from 0 V to the lower end in 10 halvings, and where the upper end keeps, from it to Vdd in 10 if Vdd flips, and otherwise the placement is passed over. Each row of the report names whether that bracket held (`held` or `fell back`) and the least's peak after the clk0 edge. The table below gives the transients and the worst error of the four signoff benches' sessions at tt, from the playback of `make glitch` on the rebuilt library; in each the worst lies at the narrowest unseen width, where the curve bends most between its points, and only the bracket of held high at 125.8 ps fell back.
 
-| Bench | Transients, full bracket | Transients, table's bracket | Bisections that fell back |
+| Bench | Transients | Worst error | At width |
 |---|---|---|---|
-| `playback_din0_3_low` | 82 | 76 | 5 of 9 |
-| `playback_din0_3_high` | 52 | 36 | 0 of 4 |
-| `playback_csb0_low` | 52 | 36 | 0 of 4 |
-| `playback_csb0_high` | 72 | 66 | 5 of 9 |
+| `playback_din0_3_low` | 121 | −11.88 mV | 97.5 ps |
+| `playback_din0_3_high` | 155 | −15.76 mV | 125.8 ps |
+| `playback_csb0_low` | 121 | −11.88 mV | 97.5 ps |
+| `playback_csb0_high` | 155 | −15.76 mV | 125.8 ps |
 
 CI rebuilds the curve of din0[3] held low into the stage sample at four widths of the list (`immunity -sample 1`: 85.9 ps, 395.7 ps, 1.096 ns and 3.034 ns, the middle width among them because the alignment runs there), and signoff compares it with the committed `lib/pins/sample/`. The fault `table_step_read.patch` reads each noise table as steps, the height of the listed width below, which the playback must refuse; its entry reruns the row of din0[3] held high, the shortest of the four benches. On 2 cores part 2 added about 14.6 minutes to CI, against the plan's 8 for glitch at tt: the immunity sample 216 s, `tests/immunity.test` 43 s, the `glitch_immunity` bench about 295 s of signoff's spec step and its fault about 323 s of the faults step (`reports/ci_budget.txt`, the clean-clone run of 5d6c6e8, 52.0 minutes in all).
 
