@@ -411,6 +411,19 @@ proc wuxcor::immunity::searched {values tag polarity vdd what} {
 # Command: placements
 # ------------------------------------------------------------------------
 
+# A command's lines on standard output and, with -report, in that file under the command
+proc wuxcor::immunity::emit {lines options command words} {
+    foreach line $lines {
+        puts $line
+    }
+    if {[dict get $options report] ne ""} {
+        set channel [open [dict get $options report] w]
+        puts $channel [join [list "# bin/wuxcor $command [shown $words]" {*}$lines] \n]
+        close $channel
+        puts "wrote [dict get $options report]"
+    }
+}
+
 # The least flipping amplitude of one width over placements stepped across the flipping
 # window, against the stage library's noise table at that width. The session first runs
 # Vdd at both ends of the steps, which must keep the captured value, so that the steps
@@ -430,15 +443,7 @@ proc wuxcor::immunity::placements_command {words} {
         {report ""} {jobs 0}]]
     set result [placements $options]
     set lines [placements_lines $result]
-    foreach line $lines {
-        puts $line
-    }
-    if {[dict get $options report] ne ""} {
-        set channel [open [dict get $options report] w]
-        puts $channel [join [list "# bin/wuxcor placements [shown $words]" {*}$lines] \n]
-        close $channel
-        puts "wrote [dict get $options report]"
-    }
+    emit $lines $options placements $words
     return $result
 }
 
@@ -516,10 +521,22 @@ proc wuxcor::immunity::placements_result {values polarity vdd width offsets sour
     return [dict merge $result [dict create offset [expr {[dict get $result peak] - $tclk}]]]
 }
 
+# The stage library of -lib, or the committed one of the macro and corner: {path library},
+# read and checked against the corner
+proc wuxcor::immunity::stage_library {options} {
+    set corner [dict get $options corner]
+    set lib [dict get $options lib]
+    if {$lib eq ""} {
+        set lib [wuxcor::path lib pins [dict get $options macro]_$corner.lib]
+    }
+    set library [wuxcor::liberty::read $lib]
+    wuxcor::liberty::check_corner $library $corner $lib
+    return [list $lib $library]
+}
+
 proc wuxcor::immunity::placements {options} {
     set corner [dict get $options corner]
     set vdd [dict get [wuxcor::kit::corner $corner] vdd]
-    set macro [dict get $options macro]
     lassign [requested $options] pins polarities
     if {[llength $pins] != 1 || [llength $polarities] != 1} {
         error "give one pin and one polarity"
@@ -529,12 +546,7 @@ proc wuxcor::immunity::placements {options} {
     wuxcor::ngspice::require_tools
     set stages [stages_of $options $pins]
     set models [wuxcor::ngspice::model_lines $corner [dict get $options models]]
-    set lib [dict get $options lib]
-    if {$lib eq ""} {
-        set lib [wuxcor::path lib pins ${macro}_$corner.lib]
-    }
-    set library [wuxcor::liberty::read $lib]
-    wuxcor::liberty::check_corner $library $corner $lib
+    lassign [stage_library $options] lib library
     set pin [lindex [dict keys $stages] 0]
     set stage [dict get $stages $pin]
     set table [library_table $library $lib [dict get $stage cell] $polarity]
@@ -1248,15 +1260,7 @@ proc wuxcor::immunity::playback_command {words} {
         {report ""} {jobs 0}]]
     set result [playback $options]
     set lines [playback_lines $result]
-    foreach line $lines {
-        puts $line
-    }
-    if {[dict get $options report] ne ""} {
-        set channel [open [dict get $options report] w]
-        puts $channel [join [list "# bin/wuxcor playback [shown $words]" {*}$lines] \n]
-        close $channel
-        puts "wrote [dict get $options report]"
-    }
+    emit $lines $options playback $words
     return $result
 }
 
@@ -1268,16 +1272,11 @@ proc wuxcor::immunity::playback {options} {
     wuxcor::ngspice::require_tools
     set stages [stages_of $options $pins]
     set models [wuxcor::ngspice::model_lines $corner [dict get $options models]]
-    set lib [dict get $options lib]
-    if {$lib eq ""} {
-        set lib [wuxcor::path lib pins ${macro}_$corner.lib]
-    }
+    lassign [stage_library $options] lib library
     set file [dict get $options curves]
     if {$file eq ""} {
         set file [wuxcor::path lib pins ${macro}_$corner.curves]
     }
-    set library [wuxcor::liberty::read $lib]
-    wuxcor::liberty::check_corner $library $corner $lib
     set curves [read_curves $file]
     set plans {}
     foreach pin [dict keys $stages] {

@@ -404,6 +404,31 @@ foreach {name change message} {
     } -returnCodes error -result $message
 }
 
+# The placements command refuses its input before any run folder is made
+namespace eval ::test::immunity {
+    proc placements_options {changes} {
+        variable macro
+        variable root
+        return [dict merge [dict create pins {din0[3]} polarity high corner tt macro $macro \
+                                work [file join $root placements_refused] stages [wuxcor::path build stages] \
+                                stage "" models "" lib "" width "" from 100e-12 to 400e-12 step 5e-12 report "" jobs 1] $changes]
+    }
+}
+
+foreach {name changes pattern} {
+    two-pins {pins {din0[3] csb0}} {give one pin and one polarity}
+    both-polarities {polarity {low high}} {give one pin and one polarity}
+    lib-missing {lib /nonexistent/stages.lib} {*/nonexistent/stages.lib*}
+    width-garbled {width 16x2e-12} {-width takes a width in s above 0, not '16x2e-12'}
+    width-outside {width 30e-12} {width 30 ps is outside the noise table's 110.8 to 3034 ps; it is not extrapolated}
+} {
+    test placements-refused-$name "the placements command with $changes fails before any run folder is made" -body {
+        set options [::test::immunity::placements_options $changes]
+        set code [catch {wuxcor::immunity::placements $options} message]
+        list $code [string match $pattern $message] [file exists [file join [dict get $options work] tt placements din0_3]]
+    } -result {1 1 0}
+}
+
 # ngspice: the stand-in threshold_window of tests/cases/threshold_stage.sp, which flips from
 # 1.0 V plus 1 mV per ps that the peak lies from 1.232 ns, at a width of 200 ps (clk0 at 1 ns)
 namespace eval ::test::immunity {
