@@ -233,7 +233,7 @@ The report ends with the route verdict. For every route and held level the drive
 
 ### 7.1 Noise immunity curves and their Liberty tables
 
-`wuxcor immunity` builds the noise immunity curve of paper Section 3 for each stage cell and polarity (held low with a rising pulse, held high with a falling one), in one ngspice session each (`decks/immunity.sp`, run at the constraint searches' simulator options). An ideal source drives the pin with a symmetric triangular pulse from the held level, whose width at half height is the curve's width (its base is twice that), and the value that the stage captures at the next clk0 edge is read at Q 1.2 ns after the edge; a reading that is not within 10 % of a rail stops the command. The widths are a fixed list, 40 ps times 1.29 to the power 0 to 17 (40 ps to 3.03 ns, adjacent ones at most 1.3 apart). A pulse can reach the pin at any time against clk0, so each point is the least amplitude over placements of the pulse peak. The session first finds the offset after the clk0 edge, of 100 to 350 ps in 50 ps steps, that needs the least amplitude at the middle width (396 ps), and predicts each width's placement from it, moved by the difference between its pin-to-master delay and the middle width's, each measured from the peak of a pulse of Vdd/6 to the extreme of the master node probe with clk0 held low. At each width it runs a 0 V pulse at the prediction, which must keep the captured value (otherwise the width fails with both captured values in the message), and then searches the placement: the prediction and 4 steps each way of 10 ps or a 40th of the width, whichever is longer; up to 4 more steps where the best lies at an end; then from the best, steps of a half, a quarter and an eighth of that step each way, at most 3 in a row, for as long as they lower the amplitude. Each placement tried runs once at the lower end of the best bracket so far and is passed over where that keeps the captured value; where it flips, the amplitude is bisected again from 40 mV below that end in 5 halvings (1.25 mV), or from 0 V in 10 where that end flips too. The first placement that flips at Vdd is bisected from 0 V to Vdd in 10 halvings (1.8 mV at tt). A width where no placement tried flips at Vdd is immune, with no table point; a width wider than the first flipping one (w1) that is immune fails, and so does a search whose extension or fine steps still lower the amplitude at their last step. The point is the middle of the best bracket. In `make stages` at tt the least lay up to 152 ps before the prediction (held high at 3.034 ns), the search lowered the points by up to 55.3 mV from the curves that `make stages` had built at the prediction alone (held high at 142.9 ps), and 110.8 ps held high, which kept the captured value at Vdd at the prediction, flips at 1.7446 V, so that curve's w1 is now 110.8 ps. ANTE = E(V²·T) over the curve's points (equation 10) is printed per pin and polarity. The curves are written to a curve file (`lib/pins/<macro>_<corner>.curves`, by `make stages`), and `bench -curves FILE` writes them into the stage library as `noise_immunity_low` and `noise_immunity_high` over `input_noise_width` on a `noise_lut_template`, inside the data pin's `setup_rising` timing group, the group in which the Liberty Reference Manual (timing group, noise immunity groups) places them. signoff's liberty check and the correlate benches' OpenSTA runs read the library with them; neither OpenSTA nor Yosys uses the tables, so they are played back in ngspice.
+`wuxcor immunity` builds the noise immunity curve of paper Section 3 for each stage cell and polarity (held low with a rising pulse, held high with a falling one), in one ngspice session each (`decks/immunity.sp`, run at the constraint searches' simulator options). An ideal source drives the pin with a symmetric triangular pulse from the held level, whose width at half height is the curve's width (its base is twice that), and the value that the stage captures at the next clk0 edge is read at Q 1.2 ns after the edge; a reading that is not within 10 % of a rail stops the command. The widths are a fixed list, 40 ps times 1.29 to the power 0 to 17 (40 ps to 3.03 ns, adjacent ones at most 1.3 apart). A pulse can reach the pin at any time against clk0, so each point is the least amplitude over placements of the pulse peak. The session first finds the offset after the clk0 edge, of 100 to 350 ps in 50 ps steps, that needs the least amplitude at the middle width (396 ps), and predicts each width's placement from it, moved by the difference between its pin-to-master delay and the middle width's, each measured from the peak of a pulse of Vdd/6 to the extreme of the master node probe with clk0 held low. At each width it runs a 0 V pulse at the prediction, which must keep the captured value (otherwise the width fails with both captured values in the message), and then searches the placement: the prediction and 4 steps each way of 10 ps or a 40th of the width, whichever is longer; up to 4 more steps where the best lies at an end; then from the best, steps of a half, a quarter and an eighth of that step each way, at most 3 in a row, for as long as they lower the amplitude. Each placement tried runs once at the lower end of the best bracket so far and is passed over where that keeps the captured value; where it flips, the amplitude is bisected again from 40 mV below that end in 5 halvings (1.25 mV), or from 0 V in 10 where that end flips too. The first placement that flips at Vdd is bisected from 0 V to Vdd in 10 halvings (1.8 mV at tt). A width where no placement tried flips at Vdd is immune, with no table point; a width wider than the first flipping one (w1) that is immune fails, and so does a search whose extension or fine steps still lower the amplitude at their last step. The point is the middle of the best bracket. In `make stages` at tt the least lay up to 152 ps before the prediction (held high at 3.034 ns) and up to 55.3 mV below the bisection at the prediction alone (held high at 142.9 ps, 1.5575 V against 1.6128 V), and 110.8 ps held high, which keeps the captured value at Vdd at the prediction, flips at 1.7446 V 244 ps after the clk0 edge, so that curve's w1 is 110.8 ps. ANTE = E(V²·T) over the curve's points (equation 10) is printed per pin and polarity. The curves are written to a curve file (`lib/pins/<macro>_<corner>.curves`, by `make stages`), and `bench -curves FILE` writes them into the stage library as `noise_immunity_low` and `noise_immunity_high` over `input_noise_width` on a `noise_lut_template`, inside the data pin's `setup_rising` timing group, the group in which the Liberty Reference Manual (timing group, noise immunity groups) places them. signoff's liberty check and the correlate benches' OpenSTA runs read the library with them; neither OpenSTA nor Yosys uses the tables, so they are played back in ngspice.
 
 `wuxcor playback` plays the committed stage library's tables back in ngspice, once per stage cell and polarity (`-polarity` takes `low`, `high` or both), at four widths that the curve never saw: the geometric middles of the curve's first interval, of the intervals a third and two thirds along, and of its last. Each is searched as the curve's widths are, around the curve's offset moved by its own measured delay, and the least is compared with the table's value interpolated linearly in width, as a Liberty reader takes it; a width outside the table is refused, never extrapolated. The worst difference over the cells and polarities run is printed as `immunity_error_mv`. signoff runs one playback bench per stage cell and polarity, listed in the table below, and each row holds its figure to 20 mV, the specification's one figure for all pins (tt only until the ss and ff part). `wuxcor placements` steps the pulse peak across the whole flipping window at one width, from 100 to 400 ps after the clk0 edge in 5 ps steps by default, after a Vdd run at each end that must keep the captured value, and compares the least amplitude over those placements with the table. signoff's bench `placements_din0_3_high` runs it at 162.3 ps held high on din0[3], between the curve's points at 142.9 and 184.3 ps, and its row `placements_din0_3_high` holds the figure to 20 mV (tt only until the ss and ff part). On the rebuilt library at tt (`bin/wuxcor placements -pins 'din0[3]' -polarity high -width 162.3e-12`) the least is 1.4903 V at 230 ps after the clk0 edge, against the table's 1.4987 V (−8.47 mV).
 
@@ -253,7 +253,7 @@ The first bisection of each playback search starts from a bracket of ±40 mV aro
 | `playback_csb0_low` | 121 | −11.88 mV | 97.5 ps |
 | `playback_csb0_high` | 155 | −15.76 mV | 125.8 ps |
 
-CI rebuilds the curve of din0[3] held low into the stage sample at four widths of the list (`immunity -sample 1`: 85.9 ps, 395.7 ps, 1.096 ns and 3.034 ns, the middle width among them because the alignment runs there), and signoff compares it with the committed `lib/pins/sample/`. The fault `table_step_read.patch` reads each noise table as steps, the height of the listed width below, which the playback must refuse; its entry reruns the row of din0[3] held high, the shortest of the four benches. On 2 cores part 2 added about 14.6 minutes to CI, against the plan's 8 for glitch at tt: the immunity sample 216 s, `tests/immunity.test` 43 s, the `glitch_immunity` bench about 295 s of signoff's spec step and its fault about 323 s of the faults step (`reports/ci_budget.txt`, the clean-clone run of 5d6c6e8, 52.0 minutes in all).
+CI rebuilds the curve of din0[3] held low into the stage sample at four widths of the list (`immunity -sample 1`: 85.9 ps, 395.7 ps, 1.096 ns and 3.034 ns, the middle width among them because the alignment runs there), and signoff compares it with the committed `lib/pins/sample/`. The fault `table_step_read.patch` reads each noise table as steps, the height of the listed width below, which the playback must refuse; its entry reruns the row of din0[3] held high. On 2 cores part 2 added about 14.6 minutes to CI, against the plan's 8 for glitch at tt: the immunity sample 216 s, `tests/immunity.test` 43 s, the `glitch_immunity` bench about 295 s of signoff's spec step and its fault about 323 s of the faults step (`reports/ci_budget.txt`, the clean-clone run of 5d6c6e8, 52.0 minutes in all).
 
 ## 8. Reports
 
