@@ -170,18 +170,13 @@ proc wuxcor::immunity::bisect_lines {tag polarity vdd tread stop {low 0} {high "
 # The playback bracket around a table value: {low high count}, clamped to 0 and Vdd, with
 # enough halvings to end no wider than the full bracket does
 proc wuxcor::immunity::near_bracket {value vdd} {
-    variable steps
     variable near
     if {![string is double -strict $value] || $value < 0 || $value > $vdd} {
         error "table value '$value' V is not between 0 and [format %.4g $vdd] V"
     }
     set low [format %.6g [expr {max(0.0, $value - $near)}]]
     set high [format %.6g [expr {min($vdd, $value + $near)}]]
-    set count 0
-    while {($high - $low) * 2 ** $steps > $vdd * 2 ** $count} {
-        incr count
-    }
-    return [list $low $high $count]
+    return [list $low $high [halvings [expr {$high - $low}] $vdd]]
 }
 
 # ------------------------------------------------------------------------
@@ -222,8 +217,8 @@ proc wuxcor::immunity::settle_lines {polarity vdd count tran read} {
 }
 
 # Lines of one placement tried, its peak time in control vector x. first is the bracket of
-# the first flip: {} for 0 V to Vdd, or {low high} from a table value, after which near
-# tells whether that bracket held.
+# the first flip: {} for 0 V to Vdd, or {low high count} from a table value (near_bracket),
+# after which near tells whether that bracket held.
 proc wuxcor::immunity::try_lines {polarity vdd tran read first} {
     variable steps
     variable below
@@ -236,8 +231,7 @@ proc wuxcor::immunity::try_lines {polarity vdd tran read first} {
         lappend lines "let ta = $full" {*}[probe_lines qt ta $polarity $vdd $tran $read] "let qb = qt" "let qba = ta" \
             "if qt $flip $half" "let lo = 0" "let hi = $full" {*}[settle_lines $polarity $vdd $steps $tran $read] "end"
     } else {
-        lassign $first low high
-        set count [halvings [expr {$high - $low}] $vdd]
+        lassign $first low high count
         lappend lines [format "let ta = %.6g" $high] {*}[probe_lines qt ta $polarity $vdd $tran $read] "let qb = qt" "let qba = ta" \
             "if qt $flip $half" \
             [format "let ta = %.6g" $low] {*}[probe_lines ql ta $polarity $vdd $tran $read] \
@@ -1191,10 +1185,10 @@ proc wuxcor::immunity::playback_runs {polarity vdd curve table widths} {
     set i 0
     foreach width $widths {
         lassign [timing $width] tclk tread stop
-        lassign [near_bracket [interpolate $table $width] $vdd] low high
+        set first [near_bracket [interpolate $table $width] $vdd]
         lappend lines "alterparam pw = [format %.6g $width]" [edge_line $width] [format "alterparam tclk = %.6g" $tclk] \
             [format "let base = %.9g + %.9g - (dly_p%d - %.9g)" $tclk [dict get $curve offset] $i [dict get $curve middle_delay]] \
-            {*}[search_lines p$i $polarity $vdd $tread $stop [list $low $high] $width]
+            {*}[search_lines p$i $polarity $vdd $tread $stop $first $width]
         incr i
     }
     return $lines

@@ -189,7 +189,7 @@ namespace eval wuxcor::tolerance {
         logic        {.}
         clock_load   {^(qrise|qfall|cac_\d+_\d+)$}
         mult         {^(mult|copies)_\d+$}
-        immunity     {^((lo|hi|dly)_\w+|tpk_w\d+|best|boff)$}
+        immunity     {^((lo|hi|dly)_\w+|best|boff)$}
         glitch       {^(peak|cq|tr|hw)_[sc]_(low|high)_\d+$}
     }
 
@@ -200,7 +200,7 @@ namespace eval wuxcor::tolerance {
         coupled    {^(delay|slew|aggressor_slew|placed)_}
         grounded   {^(high_delay|low_delay)_}
         path       {^delay_}
-        immunity   {^(dly|tpk)_|^boff$}
+        immunity   {^dly_|^boff$}
         glitch     {^(tr|hw)_}
     }
 
